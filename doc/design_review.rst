@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the specification, the plan and the locked limits. A second reading of the plan and the specification added cases C1 to C6; nothing was simulated for those. Every finding below held for the plan. The plan was fixed for each, and no limit of the specification was changed.
+
+The last column names the test or run that covers each finding. Where that part is not built yet, the finding says so, and its part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With ck_i at 50.8% duty and ck_q, ck_qb at 50%, a plain XOR detector balances where the I-to-Q rising-edge spacing is 1.44 degrees off, so the trim settles on a point the quadrature row measures as wrong.
+     - blocking
+     - nqc_quadrature_detector regenerates I and Q with latches set and reset by rising edges only (I by ck_i and ck_ib, Q by ck_q and ck_qb) before the XOR comparison. All four outputs load it equally.
+     - Detector block bench (``signoff sim ... detector``) with ck_i at 51% duty. The outputs bench case with ck_i loaded to 51% duty is not built yet.
+   * - R2
+     - Bands 51 MHz apart and one count of 31 MHz: with 4.0 GHz 46 MHz above the chosen band's centre, vctrl rails, most windows still read exactly 64, lock is declared one band short, and lol with endless restarts follows.
+     - blocking
+     - nqc_vctrl_window compares vctrl with about 0.5 and 1.3 V. Lock needs vctrl inside the window, a rail steps the band towards it (clamped at 0 and 15), and lol also fires when vctrl leaves it.
+     - The window block bench (``signoff sim ... window``) prints both thresholds with their hysteresis. The logic-bench case 0.9 of a step above a band centre is not built yet.
+   * - R3
+     - A beta-multiplier pump current moves Icp x R by +27% at ss and 105 C and -23% at ff and -40 C, which leaves 54 degrees of phase margin at ff. C1/C2 = 12.9 peaks at 60 degrees.
+     - blocking
+     - Icp = k vdd / R_rep through a res_high_po matched to the filter resistor, C1/C2 = 20, and Kvco within 20% at the lock point.
+     - The charge-pump block bench prints Icp x R at tt, ss and ff. The model bench at every corner is not built yet.
+   * - R4
+     - At ss, MIM rises 13.8% while the varactor range falls, leaving 23% band overlap against the 30% limit with 51 MHz steps.
+     - blocking
+     - Band step at most 40 MHz at every corner, span set from the tank spread, varactor span at least 1.5 steps at typical.
+     - The vco bench at tt, ss and ff, printing the least overlap and both ends.
+   * - R5
+     - The comparator is noiseless in a transient, so inside its offset the chopped readings split evenly and the SAR has no sign. A 12 mV offset leaves 0.6 degrees.
+     - major
+     - The SAR runs with chop 0 and with chop 1, and the rounded mean of the end codes is loaded. See C4 for the final step.
+     - Logic-bench case with a 12 mV comparator offset, not built yet.
+   * - R6
+     - The planned benches add up to 284 CPU-minutes, and the outputs bench's trim needs about a million time steps.
+     - major
+     - Detector averager poles near 10 ns, each bench budgeted from simulated time, step and device count, minutes set on the lock bench.
+     - The lock bench records its simulated time, time points, device count and CPU time in the datasheet. The other benches' records follow with their parts.
+   * - R7
+     - A restart after lol keeps iq_swap, so the order step reads swapped outputs and can leave Q leading at the pins with no flag.
+     - major
+     - Every restart reloads all reset values first.
+     - Logic-bench restart case, not built yet.
+   * - R8
+     - With the VCO or bias dead, fb4 stays low and the band search hangs with no flag.
+     - major
+     - Each count times out after W + 16 cycles and reads 0, no_fb is set, acquire fails with cal_fail, band steps are clamped.
+     - Logic-bench case with fb4 stuck low, not built yet.
+   * - R9
+     - One ib_buf output for four buffers would share 5 uA each on one bias node.
+     - minor
+     - nqc_bias has one output per buffer, placed symmetrically.
+     - The bias block bench prints the four buffer currents and their spread. The outputs bench driven from nqc_bias is not built yet.
+   * - R10
+     - Start, four band steps, two lock windows, order and trim add to 26.9 us against the 25 us stretch row.
+     - minor
+     - Count both edges of fb4, W = 64, shorter trim.
+     - Logic bench around the model printing reset-to-locked time, not built yet.
+   * - C1
+     - In lock, fb4 and clk run at exactly 31.25 MHz with a fixed phase. Where an fb4 edge sits on the count gate's transition, the count reads 127 or 129, lol rises on a healthy loop, and the same phase in acquire gives cal_fail.
+     - major
+     - Acquire and locked accept a count error of up to 2. A real loss of lock still shows, because the pump rails vctrl out of the window.
+     - Logic-bench case sweeping the fb4 phase with random synchroniser capture, not built yet.
+   * - C2
+     - At the slow corner the band search corrects the VCO's MIM shift (about 2.0%) but the dividers, whose tanks hold more MIM, stay about 3.2% low. The divider rows accept any trim code and pass, while the chip runs at phi near 45 degrees with little locking margin.
+     - major
+     - The outputs bench runs at the band code the VCO needs for 4.0 GHz at that corner, and fails where either divider's detuning there exceeds 2%.
+     - Outputs bench, not built yet.
+   * - C3
+     - Two chopped 6-bit searches take about 1.7 us of transistor time, far more than an outputs run can afford, and choosing the code from the output edges leaves out the detector's own errors.
+     - major
+     - The outputs bench averages the XOR outputs over whole periods at three codes, interpolates the detector's null, adds the same seed's comparator offset from a short run, applies the logic's rounding, then measures the outputs at that code.
+     - Outputs bench, not built yet.
+   * - C4
+     - A final half-LSB decision taken in one chop state brings the comparator offset back. With the null at 20.1 and an offset of 1.3 steps, it moves the code to 19 or 21, 0.54 to 0.66 degrees off against a 0.3 degree budget.
+     - major
+     - The rounded mean of the two chopped end codes is kept unless a final decision taken in both chop states agrees on the direction.
+     - Logic-bench case with a 1.3-step comparator offset, not built yet.
+   * - C5
+     - Acquire accepts vctrl just inside a threshold, and locked raises lol at the same threshold, so 2 MHz of drift after lock at 0.51 V raises lol and drops the clocks.
+     - major
+     - Once locked, the window thresholds widen to 0.4 and 1.4 V, and acquire keeps 0.5 and 1.3 V. nqc_vctrl_window has a ``wide`` input for that, driven by the logic.
+     - The window block bench prints both pairs of thresholds (0.50 and 1.31 V narrow, 0.42 and 1.40 V wide, at tt). The logic-bench case that locks near a threshold and then drifts is not built yet.
+   * - C6
+     - With the count window raised to W = 128, two windows take 8.19 us, so acquire always times out at its fixed 8 us limit.
+     - major
+     - The acquire limit is 3 x (W + 16) clk cycles.
+     - Logic-bench start-up case at the smallest and largest permitted W, not built yet.
