@@ -19,21 +19,27 @@ SETTLED_WINDOW = 8
 INITIAL_LEAD = 80e-12
 PRE_RUN = 10e-9
 
-# lock point and start-up kicks at the typical corner, from the block benches
-PRESET = loopdeck.Preset(
-    band=8,
-    fine_i=32,
-    fine_q=32,
-    vctrl=0.9,
-    initial={
-        "v(xtop.tank_p)": 1.0,
-        "v(xtop.tank_n)": 0.8,
-        "v(xtop.i_p)": 1.85,
-        "v(xtop.i_n)": 1.75,
-        "v(xtop.q_p)": 1.8,
-        "v(xtop.q_n)": 1.8,
-    },
-)
+
+
+def preset(vdd):
+    """Lock point and start-up state at the typical corner, from the block
+    benches. The pfd's dynamic nodes float while armed, so they start high."""
+    return loopdeck.Preset(
+        band=8,
+        fine_i=32,
+        fine_q=32,
+        vctrl=0.9,
+        initial={
+            "v(xtop.tank_p)": 1.0,
+            "v(xtop.tank_n)": 0.8,
+            "v(xtop.i_p)": vdd + 0.005,
+            "v(xtop.i_n)": vdd - 0.005,
+            "v(xtop.q_p)": vdd + 0.005,
+            "v(xtop.q_n)": vdd - 0.005,
+            "v(xtop.xpfd.up_dyn)": vdd,
+            "v(xtop.xpfd.dn_dyn)": vdd,
+        },
+    )
 
 BEHAVIOURAL = {"f0": "4e9", "kv": "80e6", "v0": "0.9", "fstep": "38e6", "band_ref": "8"}
 
@@ -67,8 +73,9 @@ def main():
     # first feedback edge with the reference held low
     pre = loopdeck.Run(folder, "pre_run")
     time, waves = pre.simulate(
-        loopdeck.deck(header, netlists, top, vdd, PRESET, 1.0, PRE_RUN, pre.data_path,
-                      f"nilquadclock loop start {corner}")
+        loopdeck.deck(header, netlists, top, vdd, preset(float(vdd)), 1.0, PRE_RUN, pre.data_path,
+                      f"nilquadclock loop start {corner}"),
+        PRE_RUN,
     )
     threshold = float(vdd) / 2
     first = edges.rising_edges(time, waves["fb"], threshold)
@@ -82,8 +89,9 @@ def main():
     stop = ref_first + CYCLES * loopdeck.REF_PERIOD + 1e-9
     run = loopdeck.Run(folder, "loop")
     time, waves = run.simulate(
-        loopdeck.deck(header, netlists, top, vdd, PRESET, ref_first, stop, run.data_path,
-                      f"nilquadclock loop {corner}")
+        loopdeck.deck(header, netlists, top, vdd, preset(float(vdd)), ref_first, stop, run.data_path,
+                      f"nilquadclock loop {corner}"),
+        stop,
     )
     reference = edges.rising_edges(time, waves["ref"], threshold)
     feedback = edges.rising_edges(time, waves["fb"], threshold)
@@ -93,7 +101,7 @@ def main():
     current = edges.mean_between(time, waves["idd"], start, stop_window)
     power = -current * float(vdd)
 
-    devices = loopdeck.count_devices([netlist] + netlists[1:])
+    devices = loopdeck.count_devices(netlists, top)
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"ref_cycles = {len(errors)}")
     print(f"phase_wander_ps = {wander * 1e12:.3f}")

@@ -13,7 +13,7 @@ Xwindow vdd vss ib_win vctrl wide vc_low vc_high nqc_vctrl_window
 
 * oscillator and tank coil
 Xvco vdd vss en ib_vco vctrl band3 band2 band1 band0 tank_p tank_n nqc_vco
-Xcoil_vco tank_p tank_n nqc_coil l=1.5n q=10 f=4g
+Xcoil_vco tank_p tank_n nqc_coil l=2n q=10 f=4g
 * wire estimate
 Cw_tank_p tank_p vss 8f
 Cw_tank_n tank_n vss 8f
@@ -23,8 +23,8 @@ Xdividers vdd vss en ib_div tank_p tank_n
 + trim_i9 trim_i8 trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
 + trim_q9 trim_q8 trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
 + i_p i_n q_p q_n nqc_divider_pair
-Xcoil_i i_p i_n vdd nqc_coil_ct l=4n k=0.5 q=10 f=2g
-Xcoil_q q_p q_n vdd nqc_coil_ct l=4n k=0.5 q=10 f=2g
+Xcoil_i i_p i_n vdd nqc_coil_ct l=16n k=0.5 q=10 f=2g
+Xcoil_q q_p q_n vdd nqc_coil_ct l=16n k=0.5 q=10 f=2g
 * wire estimate
 Cw_i_p i_p vss 5f
 Cw_i_n i_n vss 5f

@@ -1,0 +1,85 @@
+* one divider: differential cascode colpitts, injection common to both lower gates
+.subckt nqc_ilfd vdd vss vbn vbc inj out_p out_n t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
+
+* injection coupling and gate bias
+XCc inj g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRb vbc g vss sky130_fd_pr__res_high_po w=0.35 l=21
+* wire estimate
+Cwg g vss 5f
+
+* lower devices take the 2f injection
+XM1p s_p g t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1n s_n g t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* tail, bypassed at 4 GHz so the injection cannot pump up the supply current
+XMt t vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XCt1 t vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCt2 t vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* common-gate cascodes, gates at vdd
+XM2p out_p vdd s_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2n out_n vdd s_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* colpitts divider
+XC1p out_p s_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XC1n out_n s_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* the source capacitor floats between the halves so that the common mode sees no feedback
+XC2 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
+* fixed tank capacitance
+XCf out_p out_n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+* wire estimate
+Cwp out_p vss 10f
+Cwn out_n vss 10f
+
+* coarse trim, differential mim pairs with one switch each
+XC9p out_p a9 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58
+XC9n out_n b9 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58
+XS9 a9 t9 b9 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XC8p out_p a8 sky130_fd_pr__cap_mim_m3_1 w=6.07 l=6.07
+XC8n out_n b8 sky130_fd_pr__cap_mim_m3_1 w=6.07 l=6.07
+XS8 a8 t8 b8 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC7p out_p a7 sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+XC7n out_n b7 sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+XS7 a7 t7 b7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC6p out_p a6 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XC6n out_n b6 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XS6 a6 t6 b6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fine trim, varactors on the source nodes
+* the source node reflects about a fifth of its capacitance to the drain, which allows
+* fine steps well below the smallest drawable capacitor on the tank
+XV5p t5 s_p vss sky130_fd_pr__cap_var_lvt w=8 l=1
+XV5n t5 s_n vss sky130_fd_pr__cap_var_lvt w=8 l=1
+XV4p t4 s_p vss sky130_fd_pr__cap_var_lvt w=4 l=1
+XV4n t4 s_n vss sky130_fd_pr__cap_var_lvt w=4 l=1
+XV3p t3 s_p vss sky130_fd_pr__cap_var_lvt w=2 l=1
+XV3n t3 s_n vss sky130_fd_pr__cap_var_lvt w=2 l=1
+XV2p t2 s_p vss sky130_fd_pr__cap_var_lvt w=1 l=1
+XV2n t2 s_n vss sky130_fd_pr__cap_var_lvt w=1 l=1
+XV1p t1 s_p vss sky130_fd_pr__cap_var_lvt w=1 l=0.5
+XV1n t1 s_n vss sky130_fd_pr__cap_var_lvt w=1 l=0.5
+XV0p t0 s_p vss sky130_fd_pr__cap_var_lvt w=1 l=0.25
+XV0n t0 s_n vss sky130_fd_pr__cap_var_lvt w=1 l=0.25
+.ends nqc_ilfd
+
+.subckt nqc_divider_pair vdd vss en ib inj_i inj_q trim_i9 trim_i8 trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q9 trim_q8 trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 i_p i_n q_p q_n
+
+* enable
+XMie en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpe en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* reference mirror, 20 uA in, 40 uA into the tail and gate bias diodes
+XMpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpm pm ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMps vbc en_b pm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRc vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=13.5
+XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wire estimate
+Cwb vbn vss 20f
+
+* dividers
+Xi vdd vss vbn vbc inj_i i_p i_n trim_i9 trim_i8 trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 nqc_ilfd
+Xq vdd vss vbn vbc inj_q q_p q_n trim_q9 trim_q8 trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 nqc_ilfd
+.ends nqc_divider_pair
