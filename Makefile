@@ -12,7 +12,7 @@ setup:
 # typical lock on transistors, with its plot
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
-	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/plots/lock_tt.png
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/plots/lock_tt.png "Lock at tt, whole loop on transistors (schematic, lock bench)"
 
 # one bench at one corner, while designing
 sim:

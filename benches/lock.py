@@ -15,23 +15,29 @@ from nqc import edges, loopdeck  # noqa: E402
 
 CYCLES = 40
 SETTLED_WINDOW = 8
-# ref edge placed this far ahead of the first feedback edge
-INITIAL_LEAD = 80e-12
-PRE_RUN = 10e-9
+# ref edge placed this far ahead of the first feedback edge; the first feedback
+# period runs short while the oscillators start, so part of the lead is start-up
+INITIAL_LEAD = 100e-12
+PRE_RUN = 34e-9
+# open-loop runs that find the lock point, as the band search and acquire would
+FREQUENCY_RUN = 48e-9
+FREQUENCY_SETTLE = 16e-9
+VCTRL_LOW = 0.85
+VCTRL_HIGH = 1.05
 
 
 
-def preset(vdd):
+def preset(vdd, vctrl):
     """Lock point and start-up state at the typical corner, from the block
     benches. The pfd's dynamic nodes float while armed, so they start high."""
     return loopdeck.Preset(
         band=8,
         fine_i=32,
         fine_q=32,
-        vctrl=0.9,
+        vctrl=vctrl,
         initial={
-            "v(xtop.tank_p)": 1.0,
-            "v(xtop.tank_n)": 0.8,
+            "v(xtop.tank_p)": 0.8,
+            "v(xtop.tank_n)": 0.6,
             "v(xtop.i_p)": vdd + 0.005,
             "v(xtop.i_n)": vdd - 0.005,
             "v(xtop.q_p)": vdd + 0.005,
@@ -70,17 +76,39 @@ def main():
         netlists.append(top_path)
         top = "nqc_top_bhv"
 
-    # first feedback edge with the reference held low
+    threshold = float(vdd) / 2
+    held_low = 1.0
+
+    # open-loop frequency at two control voltages, side by side
+    frequency_runs = []
+    for name, level in (("frequency_low", VCTRL_LOW), ("frequency_high", VCTRL_HIGH)):
+        run = loopdeck.Run(folder, name)
+        run.start(
+            loopdeck.deck(header, netlists, top, vdd, preset(float(vdd), level), held_low, FREQUENCY_RUN,
+                          run.data_path, f"nilquadclock open loop {corner}", force_vctrl=level),
+            FREQUENCY_RUN,
+        )
+        frequency_runs.append((level, run))
+    points = []
+    for level, run in frequency_runs:
+        time, waves = run.finish()
+        points.append((level, loopdeck.feedback_frequency(time, waves["fb"], threshold, FREQUENCY_SETTLE)))
+    vctrl_lock = loopdeck.lock_point(points[0], points[1], 1 / loopdeck.REF_PERIOD)
+    if not 0.4 <= vctrl_lock <= 1.4:
+        raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V lies outside the pump's range")
+    start = preset(float(vdd), vctrl_lock)
+
+    # feedback edges at the lock point with the reference held low
     pre = loopdeck.Run(folder, "pre_run")
     time, waves = pre.simulate(
-        loopdeck.deck(header, netlists, top, vdd, preset(float(vdd)), 1.0, PRE_RUN, pre.data_path,
-                      f"nilquadclock loop start {corner}"),
+        loopdeck.deck(header, netlists, top, vdd, start, held_low, PRE_RUN, pre.data_path,
+                      f"nilquadclock loop start {corner}", force_vctrl=vctrl_lock),
         PRE_RUN,
     )
-    threshold = float(vdd) / 2
     first = edges.rising_edges(time, waves["fb"], threshold)
-    if not first:
-        raise edges.MeasurementError("no feedback edge in the pre-run")
+    if len(first) < 4:
+        raise edges.MeasurementError(f"{len(first)} feedback edges in the pre-run, expected 4")
+    start_shift = loopdeck.start_shift(first)
 
     # reference edge ahead of it, then the loop's run
     ref_first = first[0] - INITIAL_LEAD - loopdeck.REF_EDGE / 2
@@ -89,7 +117,7 @@ def main():
     stop = ref_first + CYCLES * loopdeck.REF_PERIOD + 1e-9
     run = loopdeck.Run(folder, "loop")
     time, waves = run.simulate(
-        loopdeck.deck(header, netlists, top, vdd, preset(float(vdd)), ref_first, stop, run.data_path,
+        loopdeck.deck(header, netlists, top, vdd, start, ref_first, stop, run.data_path,
                       f"nilquadclock loop {corner}"),
         stop,
     )
@@ -97,21 +125,25 @@ def main():
     feedback = edges.rising_edges(time, waves["fb"], threshold)
     errors = edges.edge_errors(reference, feedback)
     wander, offset = edges.settled_figures(errors, SETTLED_WINDOW)
-    start, stop_window = reference[-SETTLED_WINDOW - 1], reference[-1]
-    current = edges.mean_between(time, waves["idd"], start, stop_window)
+    window_start, window_stop = reference[-SETTLED_WINDOW - 1], reference[-1]
+    current = edges.mean_between(time, waves["idd"], window_start, window_stop)
     power = -current * float(vdd)
 
     devices = loopdeck.count_devices(netlists, top)
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.2f}")
+    print(f"start_shift_ps = {start_shift * 1e12:.2f}")
     print(f"ref_cycles = {len(errors)}")
     print(f"phase_wander_ps = {wander * 1e12:.3f}")
     print(f"phase_offset_ps = {offset * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
+    print(f"kvco_mhz_per_v = {32 * (points[1][1] - points[0][1]) / (VCTRL_HIGH - VCTRL_LOW) / 1e6:.1f}")
     print(f"simulated_ns = {time[-1] * 1e9:.1f}")
     print(f"time_points = {run.points}")
     print(f"devices = {devices}")
-    print(f"cpu_s = {pre.cpu_seconds + run.cpu_seconds:.0f}")
+    cpu = pre.cpu_seconds + run.cpu_seconds + sum(job.cpu_seconds for _, job in frequency_runs)
+    print(f"cpu_s = {cpu:.0f}")
     with open(os.path.join(folder, "errors.csv"), "w") as handle:
         handle.write("ref_edge_s,error_s\n")
         for edge, error in zip(reference, errors):

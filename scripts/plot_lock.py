@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from nqc import edges  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, title):
     time, waves = edges.read_columns(os.path.join(folder, "loop.dat"), ["ref", "fb", "idd", "vctrl"])
     reference, errors = [], []
     with open(os.path.join(folder, "errors.csv")) as handle:
@@ -34,13 +34,13 @@ def main(folder, output):
     lower.set_ylabel("FB minus REF edge (ps)")
     lower.set_xlabel("time (ns)")
     lower.grid(True, alpha=0.3)
-    upper.set_title("Lock transient at tt, whole loop on transistors (schematic)")
+    upper.set_title(title)
     figure.tight_layout()
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     figure.savefig(output, dpi=90)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png TITLE")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

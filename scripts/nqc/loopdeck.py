@@ -3,7 +3,6 @@ behavioural oscillator and dividers."""
 
 import os
 import re
-import resource
 import subprocess
 
 from . import edges
@@ -79,7 +78,7 @@ def behavioural_top(text, parameters):
     return body.replace(".ends nqc_top_bhv", instance + "\n.ends nqc_top_bhv")
 
 
-def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title):
+def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None):
     supply = float(vdd)
     lines = [title]
     lines.append(f".include {header}")
@@ -96,7 +95,12 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title):
     lines.append(f"Xtop {TOP_PORTS} {top}")
     for output in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
         lines.append(f"Cload_{output} {output} 0 {OUTPUT_LOAD}")
-    initial = {"v(vctrl)": preset.vctrl, "v(xtop.xfilter.nz)": preset.vctrl}
+    if force_vctrl is not None:
+        # open-loop frequency run: vctrl held by the bench
+        lines.append(f"Vforce vctrl_force 0 {force_vctrl}")
+        lines.append("Rforce vctrl_force vctrl 1")
+    vctrl = preset.vctrl if force_vctrl is None else force_vctrl
+    initial = {"v(vctrl)": vctrl, "v(xtop.xfilter.nz)": vctrl}
     initial.update(preset.initial)
     lines.append(".ic " + " ".join(f"{node}={value}" for node, value in initial.items()))
     lines.append(".options method=trap")
@@ -112,6 +116,8 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title):
 
 
 class Run:
+    """One ngspice run in its own files of the run folder."""
+
     def __init__(self, folder, name):
         self.folder = folder
         self.deck_path = os.path.join(folder, f"{name}.sp")
@@ -120,35 +126,81 @@ class Run:
         self.cpu_seconds = 0.0
         self.points = None
 
-    def simulate(self, text):
+    def start(self, text, stop):
+        self.stop = stop
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
         with open(self.deck_path, "w") as handle:
             handle.write(text)
         if os.path.exists(self.data_path):
             os.remove(self.data_path)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.log_path, "w") as log:
-            result = subprocess.run(
-                ["ngspice", "-b", self.deck_path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT
-            )
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-b", self.deck_path], cwd=self.folder, stdout=self.log, stderr=subprocess.STDOUT
+        )
+
+    def finish(self):
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
         with open(self.log_path) as handle:
             log_text = handle.read()
-        if result.returncode != 0:
-            raise edges.MeasurementError(f"ngspice exited with {result.returncode}, see {self.log_path}")
-        for marker in ("Error", "error:", "singular matrix", "Timestep too small"):
+        if self.process.returncode != 0:
+            raise edges.MeasurementError(f"ngspice exited with {self.process.returncode}, see {self.log_path}")
+        # the kit's varactor model can print a range error from cosh at the operating
+        # point and still solve, so only fatal messages and a short run fail here
+        for marker in ("fatal", "singular matrix", "Timestep too small", "aborted"):
             if marker in log_text:
                 raise edges.MeasurementError(f"ngspice reported '{marker}', see {self.log_path}")
         match = re.search(r"Transient timepoints\s*=\s*(\d+)", log_text)
         if not match:
             raise edges.MeasurementError(f"no time-point count in {self.log_path}")
         self.points = int(match.group(1))
-        return edges.read_columns(self.data_path, ["ref", "fb", "idd", "vctrl"])
+        time, waves = edges.read_columns(self.data_path, ["ref", "fb", "idd", "vctrl"])
+        if time[-1] < self.stop * (1 - 1e-6):
+            raise edges.MeasurementError(f"the run stopped at {time[-1]:.4e} s of {self.stop:.4e} s")
+        return time, waves
+
+    def simulate(self, text, stop):
+        self.start(text, stop)
+        return self.finish()
 
 
-def count_devices(paths):
+def feedback_frequency(time, values, threshold, after):
+    """Mean frequency of the rising edges after `after`, by a least-squares
+    fit of edge time against edge number."""
+    found = [edge for edge in edges.rising_edges(time, values, threshold) if edge > after]
+    if len(found) < 3:
+        raise edges.MeasurementError(f"{len(found)} feedback edges after {after:.3e} s, too few for a frequency")
+    count = len(found)
+    mean_index = (count - 1) / 2
+    mean_time = sum(found) / count
+    slope = sum((index - mean_index) * (edge - mean_time) for index, edge in enumerate(found))
+    slope /= sum((index - mean_index) ** 2 for index in range(count))
+    return 1 / slope
+
+
+def start_shift(feedback_edges):
+    """How far the first feedback edge lies after the steady edge train,
+    extrapolated back from the second edge on."""
+    train = feedback_edges[1:]
+    if len(train) < 3:
+        raise edges.MeasurementError("too few feedback edges for the edge train")
+    period = (train[-1] - train[0]) / (len(train) - 1)
+    return feedback_edges[0] - (train[0] - period)
+
+
+def lock_point(low, high, target):
+    """vctrl where the line through (vctrl, frequency) points low and high
+    meets the target frequency."""
+    (v_low, f_low), (v_high, f_high) = low, high
+    if f_high == f_low:
+        raise edges.MeasurementError("the two frequency runs gave the same frequency")
+    return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
+
+
+def count_devices(paths, top="nqc_top"):
     """MOSFETs, counted once per instance through the hierarchy of nqc_top."""
     bodies = {}
     current = None
@@ -187,4 +239,4 @@ def count_devices(paths):
         counted[name] = total
         return total
 
-    return count("nqc_top")
+    return count(top)
