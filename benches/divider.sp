@@ -228,9 +228,11 @@ setplot const
 let lock_low = lo/1e9
 let lock_high = hi/1e9
 let free_ghz = free/1e9
+let track_err = 100*(2*free/4e9 - 1)
 echo "lock_low_ghz = $&lock_low"
 echo "lock_high_ghz = $&lock_high"
 echo "free_ghz = $&free_ghz"
+echo "track_err_pct = $&track_err"
 echo "iq_deg = $&iq"
 echo "swing_v = $&swing"
 echo "idd_ma = $&idd"

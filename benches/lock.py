@@ -15,9 +15,9 @@ from nqc import edges, loopdeck  # noqa: E402
 
 CYCLES = 40
 SETTLED_WINDOW = 8
-# ref edge placed this far ahead of the first feedback edge; the first feedback
-# period runs short while the oscillators start, so part of the lead is start-up
-INITIAL_LEAD = 100e-12
+# ref edge placed this far ahead of the steady feedback edge train; the first
+# feedback edge comes late while the oscillators start, so it is not the reference
+INITIAL_LEAD = 70e-12
 PRE_RUN = 34e-9
 # open-loop runs that find the lock point, as the band search and acquire would
 FREQUENCY_RUN = 48e-9
@@ -27,9 +27,11 @@ VCTRL_HIGH = 1.05
 
 
 
-def preset(vdd, vctrl):
+def preset(vdd, vctrl, behavioural=False):
     """Lock point and start-up state at the typical corner, from the block
     benches. The pfd's dynamic nodes float while armed, so they start high."""
+    # the behavioural oscillator's phase integrator has no dc path, so it starts at zero
+    extra = {"v(xtop.xoscillator.dev)": 0} if behavioural else {}
     return loopdeck.Preset(
         band=8,
         fine_i=32,
@@ -44,6 +46,7 @@ def preset(vdd, vctrl):
             "v(xtop.q_n)": vdd - 0.005,
             "v(xtop.xpfd.up_dyn)": vdd,
             "v(xtop.xpfd.dn_dyn)": vdd,
+            **extra,
         },
     )
 
@@ -76,6 +79,7 @@ def main():
         netlists.append(top_path)
         top = "nqc_top_bhv"
 
+    behavioural = arguments.oscillator == "behavioural"
     threshold = float(vdd) / 2
     held_low = 1.0
 
@@ -84,7 +88,7 @@ def main():
     for name, level in (("frequency_low", VCTRL_LOW), ("frequency_high", VCTRL_HIGH)):
         run = loopdeck.Run(folder, name)
         run.start(
-            loopdeck.deck(header, netlists, top, vdd, preset(float(vdd), level), held_low, FREQUENCY_RUN,
+            loopdeck.deck(header, netlists, top, vdd, preset(float(vdd), level, behavioural), held_low, FREQUENCY_RUN,
                           run.data_path, f"nilquadclock open loop {corner}", force_vctrl=level),
             FREQUENCY_RUN,
         )
@@ -96,7 +100,7 @@ def main():
     vctrl_lock = loopdeck.lock_point(points[0], points[1], 1 / loopdeck.REF_PERIOD)
     if not 0.4 <= vctrl_lock <= 1.4:
         raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V lies outside the pump's range")
-    start = preset(float(vdd), vctrl_lock)
+    start = preset(float(vdd), vctrl_lock, behavioural)
 
     # feedback edges at the lock point with the reference held low
     pre = loopdeck.Run(folder, "pre_run")
@@ -111,7 +115,7 @@ def main():
     start_shift = loopdeck.start_shift(first)
 
     # reference edge ahead of it, then the loop's run
-    ref_first = first[0] - INITIAL_LEAD - loopdeck.REF_EDGE / 2
+    ref_first = first[0] - start_shift - INITIAL_LEAD - loopdeck.REF_EDGE / 2
     if ref_first <= 0:
         raise edges.MeasurementError(f"first feedback edge at {first[0]:.3e} s leaves no room for the reference")
     stop = ref_first + CYCLES * loopdeck.REF_PERIOD + 1e-9
@@ -130,7 +134,9 @@ def main():
     power = -current * float(vdd)
 
     devices = loopdeck.count_devices(netlists, top)
-    print(f"initial_error_ps = {abs(errors[0]) * 1e12:.2f}")
+    # error against the steady edge train, the start-up shift taken out
+    print(f"initial_error_ps = {abs(errors[0] - start_shift) * 1e12:.2f}")
+    print(f"first_edge_error_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"start_shift_ps = {start_shift * 1e12:.2f}")
     print(f"ref_cycles = {len(errors)}")
     print(f"phase_wander_ps = {wander * 1e12:.3f}")

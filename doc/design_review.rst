@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the specification, the plan and the locked limits. A second reading of the plan and the specification added cases C1 to C6; nothing was simulated for those. Every finding below held for the plan. The plan was fixed for each, and no limit of the specification was changed.
+The plan was reviewed before any circuit existed, by reviewers who saw only the specification, the plan and the locked limits. A second reading of the plan and the specification added cases C1 to C6. They were found by reading, and C2 was later confirmed on the divider bench. Every finding below held for the plan. The plan was fixed for each, and no limit of the specification was changed.
 
 The last column names the test or run that covers each finding. Where that part is not built yet, the finding says so, and its part is listed in ``signoff/pending``.
 
@@ -28,7 +28,7 @@ The last column names the test or run that covers each finding. Where that part 
      - A beta-multiplier pump current moves Icp x R by +27% at ss and 105 C and -23% at ff and -40 C, which leaves 54 degrees of phase margin at ff. C1/C2 = 12.9 peaks at 60 degrees.
      - blocking
      - Icp = k vdd / R_rep through a res_high_po matched to the filter resistor, C1/C2 = 20, and Kvco within 20% at the lock point.
-     - The charge-pump block bench prints Icp x R at tt, ss and ff. The model bench at every corner is not built yet.
+     - The charge-pump block bench prints Icp x R at tt, ss and ff (5.30, 5.05 and 5.57 V). Icp x R / vdd stays within 0.3%, so Icp x R itself moves only with the +-5% supply. The model bench at every corner is not built yet.
    * - R4
      - At ss, MIM rises 13.8% while the varactor range falls, leaving 23% band overlap against the 30% limit with 51 MHz steps.
      - blocking
@@ -72,8 +72,8 @@ The last column names the test or run that covers each finding. Where that part 
    * - C2
      - At the slow corner the band search corrects the VCO's MIM shift (about 2.0%) but the dividers, whose tanks hold more MIM, stay about 3.2% low. The divider rows accept any trim code and pass, while the chip runs at phi near 45 degrees with little locking margin.
      - major
-     - The outputs bench runs at the band code the VCO needs for 4.0 GHz at that corner, and fails where either divider's detuning there exceeds 2%.
-     - Outputs bench, not built yet.
+     - The outputs bench runs at the band code the VCO needs for 4.0 GHz at that corner, and fails where either divider's detuning there exceeds 2%. The divider bench showed the case was worse than read: with MIM tank capacitors the dividers moved +7.1% at ff and -5.8% at ss against about +-1.1% for the VCO, and ff missed its lock span. The Colpitts and fixed tank capacitors are now MOS gate capacitors, which leaves +0.7%, +0.2% and +2.2% against the VCO's half frequency at tt, ss and ff.
+     - The divider bench prints track_err_pct at every corner. ff is still 2.2% off, outside the 2% budget, and stays open in ``signoff/pending``. The outputs bench is not built yet.
    * - C3
      - Two chopped 6-bit searches take about 1.7 us of transistor time, far more than an outputs run can afford, and choosing the code from the output edges leaves out the detector's own errors.
      - major

@@ -21,13 +21,23 @@ XM2p out_p vdd s_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80
 XM2n out_n vdd s_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * colpitts divider
-XC1p out_p s_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XC1n out_n s_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-* the source capacitor floats between the halves so that the common mode sees no feedback
-XC2 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* the tank capacitors are gate capacitors, not mim. MIM falls about 11% at the low-cap
+* corner and rises about 13% at the high one, while these move near 1%, so the divider
+* follows the vco band over corners with the shared coarse code.
+XMc_p out_p s_p out_p out_p sky130_fd_pr__pfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36.54 pd=255.48 ps=255.48
+XMc_n out_n s_n out_n out_n sky130_fd_pr__pfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36.54 pd=255.48 ps=255.48
+* the source capacitor floats between the halves so that the common mode sees no feedback.
+* sc returns to vss through 25 kOhm, which keeps the 4 GHz injection off the junctions.
+XMs_p sc s_p sc vss sky130_fd_pr__nfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36.54 pd=255.48 ps=255.48
+XMs_n sc s_n sc vss sky130_fd_pr__nfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36.54 pd=255.48 ps=255.48
+XRs sc vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 
 * fixed tank capacitance
-XCf out_p out_n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+* channels at vdd/4 keep the oxide below 1.8 V at full swing
+XRw1 vdd wb vss sky130_fd_pr__res_high_po w=0.35 l=81
+XRw2 wb vss vss sky130_fd_pr__res_high_po w=0.35 l=27
+XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=4 ad=7.395 as=7.395 pd=52.74 ps=52.74
+XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=4 ad=7.395 as=7.395 pd=52.74 ps=52.74
 * wire estimate
 Cwp out_p vss 10f
 Cwn out_n vss 10f

@@ -1,0 +1,58 @@
+# nilquadclock
+
+nilquadclock is a 2.0 GHz quadrature clock generator IP in SKY130 at 1.8 V. It is the sampling-clock source for a four-way time-interleaved ADC that samples on the rising edges of I, Q and their complements. A 125 MHz integer-N charge-pump PLL locks a 4.0 GHz LC VCO, and the VCO's two tank nodes drive a pair of superharmonic injection-locked dividers in antiphase, so that the dividers' 2.0 GHz outputs fall in quadrature. Each divider is a differential cascode Colpitts oscillator that takes the incident signal at the gates of its lower devices and locks at half its frequency (H. R. Rategh and T. H. Lee, "Superharmonic Injection Locked Oscillators as Low Power Frequency Dividers", sections III and IV). Because sin(phi) follows the detuning over the locking range, a capacitor trim on a divider moves its output phase, and that is the quadrature trim.
+
+```
+ ref 125M --+--------------> PFD --> pump --> filter -- vctrl --+--> VCO 4.0G ==+== tank_p --> divider I ==> buffers ck_i, ck_ib
+            |                 ^                                 |      ^ band    +== tank_n --> divider Q ==> buffers ck_q, ck_qb
+            |                 | fb 125M               vctrl window     |               ^ trim_i    ^ trim_q     | (sel = iq_swap)
+            |                 +------- TSPC /16 <-- ck_i -------+------|---------------|-----------|------------+
+            +--> prescaler /4 --> clk 31.25M --> control <------+ vc_low, vc_high, fb4 <-- prescaler /4 <-- fb
+                                                 logic   <-- qerr, order <-- quadrature detector <-------------+
+```
+
+## Results
+
+Every figure is from the schematic, simulated in ngspice 45 with the kit's models. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet, so none comes from the model. The run that made each figure is named beside it. doc/datasheet.md has the block figures at every corner.
+
+| Figure | Value | Limit | From | Run |
+|---|---|---|---|---|
+| Phase error at the start, against the steady feedback edge train | 69.5 ps | at least 50 ps | schematic | lock bench at tt |
+| Reference cycles simulated, whole transistor loop | 41 | at least 40 | schematic | lock bench at tt |
+| REF-to-FB error, peak to peak over the last 8 cycles | 7.9 ps | at most 10 ps | schematic | lock bench at tt |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 10.0 ps | at most 50 ps | schematic | lock bench at tt |
+| Supply power in lock | 25.7 mW | at most 40 mW | schematic | lock bench at tt |
+| VCO range, lowest and highest over all bands | 3.726 to 4.251 GHz (ss), 3.788 to 4.281 GHz (tt), 3.852 to 4.299 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
+| Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.8% (tt), 215.4% (ff) | at least 30% | schematic | vco bench at each corner |
+| Divider pair input span locked, gap-free from 4.0 GHz | 3.73 to at least 4.30 GHz (ss), 3.70 to 4.30 (tt), 3.85 to 4.30 (ff) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
+
+The whole transistor loop holds 563 MOSFETs. Its run at tt takes 20 minutes of CPU for 323 ns of simulated time in 65,066 time points (trap integration, 5 ps maximum step), including three short runs that find the lock point and the first feedback edge. doc/plots/lock_tt.png shows the transient. No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
+
+The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits in signoff/nilquadclock.limits.toml, which signoff/nilquadclock.toml includes. Only a last line of SIGNOFF PASS is signed off. At present the whole run ends SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built yet.
+
+## Use
+
+Two commands do all the set-up on a fresh machine with signoff, ngspice and the kit under $PDK_ROOT:
+
+| Command | What it does |
+|---|---|
+| `make lock` | the typical-corner lock of the whole transistor loop (bench lock, about 15 minutes), and its plot in doc/plots/lock_tt.png |
+| `make test` | the measurement tests, then `signoff run` on the whole configuration; `.ci/run` calls this |
+
+`make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing. `make setup` installs the Python packages of requirements.txt (pytest and matplotlib), and both commands above run it first.
+
+## Contents
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit per block, the coil pi models (Q of 10) and the top netlist nqc_top |
+| benches/ | ngspice decks for each block, and the lock bench (benches/lock.py) |
+| model/ | the behavioural oscillator and dividers used by the loop's settling run |
+| scripts/ | the loop deck builder and edge measurements used by the lock bench, and the lock plot |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review table, control logic rules, block pages, and notes on each design failure (doc/notes/) |
