@@ -58,9 +58,9 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 | Time points, loop run | 65,066 |
 | CPU time, all four runs | 1,200 s |
 
-The phase error settles within about 60 ns and then rings at about 6 MHz, decaying by about half each period (doc/plots/lock_tt.png). The linear loop from the block figures (Icp = 402 uA, R = 13.2 kOhm, C1 = 27.4 pF, Kvco = 84.7 MHz/V, N = 32) has a damping factor near 1.1 and a unity-gain frequency near 2.2 MHz, so it does not predict this ringing, and its cause is not found yet. vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells. Both are listed in signoff/pending for the model comparison and the spur bench.
+The phase error settles within about 60 ns and then rings at about 6 MHz, decaying by about half each period (doc/plots/lock_tt.png). The linear loop from the block figures (Icp = 402 uA, R = 13.2 kOhm, C1 = 27.4 pF, Kvco = 84.7 MHz/V, N = 32) has a damping factor near 1.1 and a unity-gain frequency near 2.2 MHz, so it does not predict this ringing, and its cause is not found yet. vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells. Both are listed in signoff/pending.
 
-The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. It locked first, from 79.8 ps, to 1.0 ps peak to peak and 5.3 ps mean over the last 8 cycles, in 327 s of CPU, before the bench found its lock point by itself and placed the reference from the edge train.
+The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice (4.0 GHz at 0.9 V, 80 MHz/V, 38 MHz band step) and keeps every other block on transistors. It finds its lock point at 0.900 V, starts 69.8 ps from the edge train and ends at 5.6 ps peak to peak and 2.1 ps mean over the last 8 cycles, in 540 s of CPU for 322 ns. It rings at the same 6 MHz as the transistor loop, so the ringing does not come from the oscillator or the dividers.
 
 ## Blocks
 
