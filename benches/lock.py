@@ -26,7 +26,6 @@ VCTRL_LOW = 0.85
 VCTRL_HIGH = 1.05
 
 
-
 def preset(vdd, vctrl, behavioural=False):
     """Lock point and start-up state at the typical corner, from the block
     benches. The pfd's dynamic nodes float while armed, so they start high."""
@@ -50,6 +49,8 @@ def preset(vdd, vctrl, behavioural=False):
         },
     )
 
+
+# stand-in for the vco and dividers at the typical corner, from the vco bench
 BEHAVIOURAL = {"f0": "4e9", "kv": "80e6", "v0": "0.9", "fstep": "38e6", "band_ref": "8"}
 
 

@@ -40,7 +40,7 @@ Two commands do all the set-up on a fresh machine with signoff, ngspice and the 
 
 | Command | What it does |
 |---|---|
-| `make lock` | the typical-corner lock of the whole transistor loop (bench lock, about 15 minutes), and its plot in doc/plots/lock_tt.png |
+| `make lock` | the typical-corner lock of the whole transistor loop (bench lock, about 20 minutes of CPU), and its plot in doc/plots/lock_tt.png |
 | `make test` | the measurement tests, then `signoff run` on the whole configuration; `.ci/run` calls this |
 
 `make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing. `make setup` installs the Python packages of requirements.txt (pytest and matplotlib), and both commands above run it first.
