@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= lock
 LOCK_RUN := build/signoff/nilquadclock.sim.lock/spec/lock/tt
 
-.PHONY: setup lock sim test signoff plots clean
+.PHONY: setup lock sim test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -88,3 +88,10 @@ def test_start_shift_sign_and_size():
 def test_start_shift_needs_a_train():
     with pytest.raises(edges.MeasurementError):
         loopdeck.start_shift([1e-9, 9e-9, 17e-9])
+
+
+def test_count_devices_missing_top_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt inv a y\n.ends inv\n")
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.count_devices([str(path)])

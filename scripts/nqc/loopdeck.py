@@ -223,6 +223,8 @@ def count_devices(paths, top="nqc_top"):
                 elif current and line and line[0] in "xX":
                     bodies[current].append(line)
 
+    if top not in bodies:
+        raise edges.MeasurementError(f"no subcircuit {top} in the netlists")
     counted = {}
 
     def count(name):
