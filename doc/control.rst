@@ -1,51 +1,464 @@
 Control logic
 =============
 
-nqc_control is the SystemVerilog calibration and lock logic. It is not built yet, and it is listed in ``signoff/pending``. This page gives the rules that it must follow, including those added by the design review. The loop's codes are loaded by DC levels in the transistor benches until it exists.
+nqc_control is the calibration and lock logic of nilquadclock, written in synthesisable SystemVerilog (``rtl/``). It runs on clk, the reference divided by 4 (31.25 MHz), and takes the loop from reset to lock: it starts the oscillators, finds the VCO band by counting fb4, acquires lock with the vctrl window, corrects the I/Q order, trims the quadrature with divider I's fine code and then watches the lock. The RTL has no real types, initial blocks or delays.
 
-Clocks
-------
+.. list-table::
+   :header-rows: 1
 
-The logic runs on clk, the reference divided by 4 (31.25 MHz). It counts both edges of fb4 in fb4's own domain and passes each count to clk through a handshake. A count window is W clk cycles (W = 64 by default, 31 MHz of VCO frequency per count). Every count times out after W + 16 clk cycles, reads 0 and sets no_fb.
+   * - Module
+     - Contents
+   * - nqc_control
+     - sequencer, band search, acquire, I/Q order, quadrature trim, lock monitor, flags
+   * - nqc_freq_counter
+     - count window, handshake with the fb4 domains, timeout
+   * - nqc_edge_count
+     - edge counter in the domain of one edge of fb4
+   * - nqc_registers
+     - register block and bus
+   * - nqc_sync, nqc_reset_sync
+     - two-flop synchroniser, reset synchroniser
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 31.25 MHz, ref / 4
+   * - rst_n
+     - input
+     - reset, active low, asserted asynchronously and released on clk
+   * - fb4
+     - input
+     - fb / 4, both edges counted
+   * - qerr, order
+     - input
+     - quadrature comparator decision and I/Q order sample, synchronised to clk
+   * - vc_low, vc_high
+     - input
+     - vctrl window comparators, synchronised to clk
+   * - bus_en, bus_write, bus_addr[2:0], bus_wdata[15:0]
+     - input
+     - register bus, sampled on the rising edge of clk
+   * - bus_rdata[15:0]
+     - output
+     - register read data
+   * - en
+     - output
+     - enables bias, pump, VCO and dividers
+   * - hold
+     - output
+     - presets vctrl to mid-supply and stops the pump
+   * - chop
+     - output
+     - swaps the quadrature comparator's inputs
+   * - iq_swap
+     - output
+     - inverts the Q pair in its output buffers
+   * - wide
+     - output
+     - selects the wide vctrl window, high from the lock decision on
+   * - band[3:0]
+     - output
+     - VCO band, a higher code is a lower frequency
+   * - trim_i[9:0], trim_q[9:0]
+     - output
+     - divider trims. Bits 9:6 equal band. trim_i[5:0] is the quadrature trim and trim_q[5:0] is held at 32.
+   * - trim_sat, cal_fail, no_fb, lol
+     - output
+     - flags
+   * - locked
+     - output
+     - high in the locked state, with every trim done
+
+Clocks and reset
+----------------
+
+rst_n clears every flop at once. The clk domain leaves reset on the second rising edge of clk after rst_n rises, through nqc_reset_sync. Each of the two fb4 counters has its own reset synchroniser on its own edge, so it stays in reset while fb4 is stopped. qerr, order, vc_low and vc_high pass two-flop synchronisers and reach the sequencer 2 cycles late. en, hold, wide and locked are decoded from the state and registered, so they follow a state change by one cycle.
+
+Frequency count
+---------------
+
+A count raises a request for W cycles of clk (the count window, 64 by default). Two counters in fb4's own domains, one on the rising and one on the falling edge, synchronise the request with two flops, count the edges at which they see it high and return an acknowledge that follows it. The clk side synchronises both acknowledges, waits until each has been high and then low again, and adds the two counts. The counts are stable from the time the acknowledges fall, so they cross to clk as a bus without further synchronisation.
+
+In lock a count reads 2W, and each count of error is 2 GHz / W of VCO frequency (31.25 MHz at W = 64). A count takes W + 7 cycles in lock. A count whose handshake has not finished W + 16 cycles after it started ends there, reads 0 and sets no_fb. In lock fb4 and clk run at the same frequency with a fixed phase, and an edge that falls on the request's transition can be taken either way at either end of the window, so each counter can be one off and a count within 2W +- 2 is taken as on frequency. Each count keeps the window it started with, and its target 2W is taken from that window.
 
 Sequence
 --------
+
+The sequencer starts on its own when reset is released.
 
 .. list-table::
    :header-rows: 1
 
    * - State
+     - en, hold, wide
      - Action
-   * - reset
-     - band 8, fine trims 32, iq_swap 0, wide 0, hold 1, pump off
+     - Cycles at W = 64
+   * - idle
+     - 0, 1, 0
+     - every reset value is loaded: band 8, fine trims 32, iq_swap 0, chop 0
+     - 1, plus 2 for the reset synchroniser
    * - start
-     - 16 cycles for bias and oscillators
+     - 1, 1, 0
+     - bias and oscillators settle
+     - 16
    * - band
-     - 4-bit binary search, 8 settling cycles and one count window per bit
+     - 1, 1, 0
+     - 4-bit binary search from code 8. Each bit waits 8 cycles, then counts one window. A trial bit is kept when the count is at least 2W, since the VCO then runs at or above 4.0 GHz less half a count and a higher code is wanted.
+     - 4 x (8 + W + 7) = 316
    * - acquire
-     - hold 0, pump on. Lock when the count error is within 2 in two windows and vctrl lies between vc_low and vc_high. A railed vctrl steps the band towards the window, clamped at 0 and 15. Two failed steps, or 3 x (W + 16) cycles without lock, give cal_fail.
+     - 1, 0, 0
+     - counts back to back until two counts in a row lie within 2W +- 2 and vctrl lies inside the narrow window at the second
+     - 2 x (W + 8) = 144
+   * - step
+     - 1, 1, 0
+     - after a band step, vctrl is preset for 8 cycles
+     - 8 on each step
    * - order
-     - majority of 8 order samples, iq_swap set if Q leads I
+     - 1, 0, 1
+     - 8 samples of order, 4 cycles apart. iq_swap is set when 5 or more read 1 (Q leads I).
+     - 32
    * - trim
-     - 6-bit SAR on trim_i fine with chop 0, again with chop 1. The rounded mean of the two end codes is loaded. A final half-LSB move is made only where decisions taken in both chop states agree on its direction. Each bit waits 4 cycles, then takes 8 comparator decisions.
+     - 1, 0, 1
+     - two chopped SAR passes on trim_i[5:0] and the final decision, 14 decisions of 6 + 8 cycles
+     - 196
    * - locked
-     - wide 1. lol on a count error of more than 2, or on vctrl leaving the wide window. A restart reloads every reset value before the band search, when auto_restart is set.
+     - 1, 0, 1
+     - locked is high and the lock monitor runs
+     -
+   * - halt
+     - 1, 0, 0
+     - after lol without auto_restart, codes held, until a written restart
+     -
+   * - fail
+     - 1, 1, 0
+     - after cal_fail, codes held, until a written restart
+     -
 
-Rules from the review
----------------------
+Reset to locked takes about 6W + 324 cycles (22.7 us at W = 64) when acquire needs no band step. Each band step adds about W + 16 cycles.
 
-- A count error of up to 2 is accepted in acquire and locked, because fb4 and clk have a fixed phase in lock and an edge can fall on the count gate's transition.
-- The acquire limit scales with W, so that a longer count window does not make every acquisition fail.
-- A single decision in one chop state would bring the comparator offset back after chopping removed it, so the final move needs both chop states to agree.
-- wide is set only in the locked state, so that acquire keeps the 0.5 and 1.3 V thresholds and drift after lock is not taken for a loss of lock.
-- Every restart reloads iq_swap with the other reset values.
+Acquire and band steps
+~~~~~~~~~~~~~~~~~~~~~~
+
+At the end of every count in acquire the sequencer looks at vc_low and vc_high. If either is high, vctrl has run out of the window and the band steps towards it: down one code (higher frequency) on vc_high and up one on vc_low, clamped at 0 and 15. A step sets hold for 8 cycles and restarts acquire. A railed reading after two steps gives cal_fail, as do a timed-out count and 3 x (W + 16) cycles without lock since acquire began or last stepped. Lock needs the two good counts and vctrl inside the window, so a loop that is on frequency with vctrl railed is never taken as locked.
+
+Quadrature trim
+~~~~~~~~~~~~~~~
+
+Each decision loads a code, waits 6 cycles (4 for the detector's averager and 2 for the qerr synchroniser) and then takes 8 samples of qerr XOR chop. The decision is raise when 5 or more samples are 1, which means the I-to-Q spacing is above 90 degrees and a higher code (ck_i later) is wanted, and lower when 3 or fewer are. A SAR pass runs bits 5 to 0 from code 32 and keeps a trial bit on raise, so it ends on the highest code below its null.
+
+The first pass runs with chop 0 and ends at code c0, the second with chop 1 and ends at c1. The comparator offset moves the two nulls in opposite directions, and (c0 + c1 + 1) / 2, rounded down, is loaded. One decision is then taken at that code in each chop state. The code moves up one where both say raise, down one where both say lower, and stays otherwise, so a decision taken in one chop state alone never brings the offset back. chop returns to 0. Without offset both passes end on the code below the null and the final decision moves up one, so the trim ends on the first code above the null. trim_sat is set when c0, c1 or the final code is 0 or 63. c0 and c1 can be read in the trim result register.
+
+Lock monitor and restart
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Counts run back to back from the lock decision in acquire. In the order, trim and locked states a count that times out, a count error above 2, or vc_low or vc_high at the end of a count raises lol. wide is high in these states, so vctrl can drift between the narrow and the wide thresholds after lock without a loss of lock. With auto_restart set (the default) the sequencer then goes through idle, which reloads every reset value including iq_swap and holds en low for one cycle, and calibrates again from the band search. Without auto_restart it waits in halt.
 
 Flags
 -----
 
-trim_sat is set when a search ends at a code limit, cal_fail on a timeout or a failed acquire, no_fb when a count times out, and lol on loss of lock.
+Each flag is sticky. A flag is cleared by reset, by writing 1 to its bit of the status register, or by a written restart. An automatic restart after lol leaves the flags as they are, so that lol stays visible.
 
-Bench cases
+.. list-table::
+   :header-rows: 1
+
+   * - Flag
+     - Set when
+   * - trim_sat
+     - the band search ends at 0 or 15, or a trim pass or the final trim code ends at 0 or 63
+   * - cal_fail
+     - acquire fails (a timed-out count, a third railed reading, or 3 x (W + 16) cycles without lock)
+   * - no_fb
+     - any count times out
+   * - lol
+     - the lock monitor finds a count error above 2, a timed-out count or vctrl outside the wide window
+
+Registers
+---------
+
+The bus is synchronous to clk. bus_en, bus_write, bus_addr and bus_wdata are sampled on the rising edge of clk. A write (bus_en and bus_write high) takes effect on that edge. A read (bus_en high, bus_write low) loads bus_rdata on that edge, and bus_rdata holds the value until the next read. The register block runs on the synchronised reset, so the bus works from the third rising edge of clk after rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Access
+     - Reset
+   * - 0
+     - control
+     - 0 auto_restart. 1 restart, write 1 to restart the calibration, reads 0.
+     - read, write
+     - 0x0001
+   * - 1
+     - band
+     - 3:0 band code
+     - read
+     - 0x0008
+   * - 2
+     - trim_i
+     - 9:0 trim_i
+     - read
+     - 0x0220
+   * - 3
+     - trim_q
+     - 9:0 trim_q
+     - read
+     - 0x0220
+   * - 4
+     - window
+     - 7:0 count window W, writes clamped to 32 to 128
+     - read, write
+     - 0x0040
+   * - 5
+     - count
+     - 9:0 last count, 15 the last count timed out
+     - read
+     - 0x0000
+   * - 6
+     - status
+     - 0 trim_sat, 1 cal_fail, 2 no_fb, 3 lol (write 1 to clear), 4 locked, 11:8 state
+     - read, write 1 to clear
+     - 0x0000
+   * - 7
+     - trim result
+     - 5:0 end code of the chop 0 pass, 13:8 end code of the chop 1 pass
+     - read
+     - 0x0000
+
+The state field reads 0 idle, 1 start, 2 and 3 band, 4 acquire, 5 step, 6 order, 7 and 8 trim, 9 locked, 10 halt and 11 fail. A window below 32 leaves the band search coarser than a band step, and one above 128 only slows the calibration.
+
+Implementation
+--------------
+
+``verilator --lint-only -Wall rtl/*.sv`` reports nothing. ``yosys -p "read_slang rtl/*.sv; synth -top nqc_control"`` maps the design to 191 flip-flops and 1291 cells of yosys's generic library. Of the flip-flops, 14 are clocked on the falling edge of fb4 and 14 on its rising edge. The stock OpenROAD flow is run by the flow script, which is not part of this page.
+
+Logic bench
 -----------
 
-The logic bench closes its loops around the model and must hold these cases: a normal calibration; a start 0.9 of a band step above a band centre over several window phases, ending one band up with vctrl inside the window; a calibration with fb4 stuck low, which must reach cal_fail in the computed time with no unknown outputs; a 12 mV and a 1.3-step comparator offset, whose end code must lie within one LSB of the offset-free one; a restart with Q leading, twice, with divider Q's state kept and flipped; a sweep of the fb4 phase with random synchroniser capture; a lock near a window threshold followed by drift; and start-up at the smallest and largest permitted W.
+The logic bench closes the loops of nqc_control around nqc_loop_model, the real-number models of the analog blocks, in Icarus 13. It is run by ``signoff sim signoff/nilquadclock.toml logic --out build/logic/run`` or by ``python3 benches/logic.py`` from the project's root. The script compiles benches/logic/nqc_logic_tb.sv with the models and the RTL, and benches/logic/nqc_reset_tb.sv with the RTL, in $SIGNOFF_DIR (build/logic/bench when it is not set). It runs the reset test, then every case of the bench in its own vvp process, two at a time. It prints ``cases``, ``failures`` (failed checks, model assertion errors and reset values missed), ``unknown_outputs``, ``lock_time_normal_us`` and ``lock_time_retry_us``, and a line ``listed miss: CASE: first failure`` for every case that fails. It exits non-zero when iverilog or vvp is missing, a compile or a run fails, or a case's output lacks a line or holds one that it cannot parse. Each case ends with a check failure if it has not finished within 200 us of simulated time.
+
+Every case sets the model's parameters hierarchically before it releases reset. Three additions of the bench stand in for what the model does not have:
+
+- fb4 reaches the logic through a bench delay, which sets the phase of fb4 against clk for the count-phase cases (zero elsewhere).
+- The first flop of every synchroniser that crosses between clk and fb4 is forced to a seeded random value whenever its data changes within 0.25 ns of its clock edge.
+- The model's two dividers share one free-running frequency, so its quadrature null sits at fine code 32 exactly. The bench adds a fixed skew to the I-to-Q spacing that the detector model sees, chosen at the lock decision to place the null at a stated fractional code (drawn from 8 to 56 where the case does not state it).
+
+Each calibration that must succeed is checked for: locked within 1200 cycles, no flag, en high and hold, chop low, wide high, coarse trims equal to band and trim_q[5:0] at 32, vctrl inside the narrow window, ck_q lagging ck_i at the pins, the quadrature error at the pins within one trim step, the status register reading locked, and lock held for three more windows. Every case also fails on any unknown output after reset and on any assertion error of the model.
+
+Parameter ranges
+~~~~~~~~~~~~~~~~
+
+The ranges take the block figures of the datasheet at tt, ss and ff and widen them. The dividers' free-running frequency is set as an offset from half the VCO's band-8 frequency, and their coarse step as a share of half the band step, because the two banks track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Range
+   * - vdd
+     - 1.80 V
+     - 1.71 V
+     - 1.89 V
+     - 1.71 to 1.89 V
+   * - icp_up
+     - 402 uA
+     - 324 uA
+     - 506 uA
+     - 300 to 550 uA
+   * - icp_dn against icp_up
+     - 0
+     - +1.9%
+     - +0.4%
+     - -2 to +2%
+   * - r_filter
+     - 13.2 kohm
+     - 15.6 kohm
+     - 11.0 kohm
+     - 10.5 to 16.5 kohm
+   * - c1, c2
+     - 27.4, 1.40 pF
+     - 30.7, 1.57 pF
+     - 24.1, 1.23 pF
+     - 24 to 31 pF, 1.2 to 1.6 pF
+   * - pfd_reset
+     - 193 ps
+     - 247 ps
+     - 152 ps
+     - 120 to 300 ps
+   * - kvco
+     - 81.7 MHz/V
+     - 78.2 MHz/V
+     - 74.1 MHz/V
+     - 60 to 100 MHz/V
+   * - vco_f_band8 at 0.9 V
+     - 3.998 GHz
+     - 3.955 GHz
+     - 4.044 GHz
+     - 3.90 to 4.10 GHz
+   * - vco_band_step
+     - 32.3 MHz
+     - 36.5 MHz
+     - 28.1 MHz
+     - 25 to 40 MHz
+   * - div_f_free against vco_f_band8 / 2
+     - +0.7%
+     - +0.2%
+     - +2.2%
+     - -1 to +3%
+   * - div_coarse_step against vco_band_step / 2
+     - 1.0
+     - 1.0
+     - 1.0
+     - 0.9 to 1.1
+   * - div_fine_step
+     - 0.333 MHz
+     - 0.333 MHz
+     - 0.333 MHz
+     - 0.25 to 0.45 MHz
+   * - div_lock_range
+     - 90 MHz
+     - 90 MHz
+     - 90 MHz
+     - 70 to 120 MHz
+   * - fb_delay
+     - 465 ps
+     - 642 ps
+     - 351 ps
+     - 300 to 750 ps
+   * - window thresholds
+     - 0.503, 0.537, 1.305, 1.270 V, wide 0.420, 0.451, 1.399, 1.364 V
+     - tt x 0.95
+     - tt x 1.05
+     - tt scaled with vdd, then moved together by -40 to +40 mV
+   * - det_gain
+     - 26.4 mV/deg
+     - 44.1 mV/deg
+     - 25.2 mV/deg
+     - 20 to 50 mV/deg
+   * - det_tau
+     - 10 ns
+     - 10 ns
+     - 10 ns
+     - 5 to 20 ns
+
+The low set takes the lower end of every range (tracking -1%, window -40 mV), except the band step, which takes its largest value, and the high set the upper end, with the smallest band step. The four random sets draw each parameter uniformly from its range with a fixed seed. The datasheet gives no ss or ff window thresholds, fine step or locking range, so those columns repeat the model's defaults or scale tt. The fitted values that the model bench makes at each corner must lie inside these ranges.
+
+Cases
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Finding
+     - What is run and checked
+   * - normal_tt, normal_ss, normal_ff, normal_low, normal_high, normal_random_1 to _4
+     - R10
+     - a normal calibration with each parameter set. normal_tt prints the reset-to-locked time.
+   * - fb_dead
+     - R8
+     - fb4 stuck low from reset (fb_dead). cal_fail must rise exactly 5W + 137 cycles after rst_n rises (457 at W = 64), with no_fb, band 0, trim_sat and hold, and stay there.
+   * - registers
+     -
+     - reset values, window clamping, a timed-out count, status, clearing a flag by writing 1, a written restart that clears the flags, then a calibration
+   * - fb4_phase_00ns to fb4_phase_28ns
+     - C1
+     - fb4 delayed by 0 to 28 ns in 4 ns steps against clk, with random capture. A whole calibration, then eight more windows in lock.
+   * - offset_steps_plus, offset_steps_minus
+     - C4
+     - null at 20.1, comparator offset of +-1.3 trim steps. The end code must lie within one step of the offset-free code of the same run.
+   * - offset_12mv_plus, offset_12mv_minus
+     - R5
+     - null at 37.6, comparator offset of +-12 mV, same check
+   * - drift_low, drift_high
+     - C5
+     - after the band search the VCO is moved so that lock falls 45 mV inside a narrow threshold. After lock it drifts until vctrl lies halfway between the narrow and the wide threshold, with no lol.
+   * - window_min, window_max
+     - C6
+     - W = 32 and W = 128, each a normal calibration
+   * - restart_q_leading
+     - R7
+     - divider Q leading from the start (q_leads 1). After lock, vc_high is forced high at the logic's input to raise lol, twice. The first restart keeps Q leading and the second flips it. Each restart must reload the reset values, and ck_q must lag ck_i at the end of both.
+   * - rail_high_step, rail_low_step
+     - P5, R2, R10
+     - after the band search the VCO is moved so that 4.0 GHz lies 1.3 window half-widths above or below the band's centre. It must end locked one band over with vctrl inside the window. rail_high_step prints the reset-to-locked time with one band step.
+   * - rail_high_step_phase_1, rail_high_step_phase_2
+     - P5, R2
+     - as rail_high_step, with the VCO moved a third and two thirds of a window after acquire begins
+   * - rail_high_hold, rail_low_hold
+     - P5
+     - as above at 0.7 half-widths, which must lock without a band step
+   * - halt_after_lol
+     -
+     - auto_restart cleared, then lol forced. The sequencer must halt with the codes held and the pump on, and a written restart must clear lol and calibrate again.
+
+Results
+~~~~~~~
+
+The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``signoff sim signoff/nilquadclock.toml logic --out build/logic/run``. The run took 102 s of CPU and 53 s of wall time on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - cases
+     - 35
+     - at least 6
+   * - failures
+     - 0
+     - at most 0
+   * - unknown_outputs (reset test)
+     - 0
+     - at most 0
+   * - lock_time_normal_us (normal_tt)
+     - 22.685 us
+     -
+   * - lock_time_retry_us (rail_high_step, one band step)
+     - 25.277 us
+     -
+   * - cal_fail with fb4 stuck low
+     - 457 cycles, 14.62 us
+     - 457 cycles computed
+   * - reset to locked, W = 32 and W = 128
+     - 16.57 and 35.04 us
+     -
+   * - quadrature error at the pins, every calibration of the run
+     - -0.210 to -0.031 degrees
+     - one trim step (about 0.21 degrees at tt)
+   * - end codes with +-1.3 steps of offset (null at 20.1)
+     - 21 and 18, loaded 20, offset-free 21
+     - within one step
+   * - end codes with +-12 mV of offset (null at 37.6)
+     - 39 and 35, loaded 37, offset-free 38
+     - within one step
+
+No case is listed as a miss. The reset-to-locked time with one band step is over 25 us, the specification's stretch figure, which applies to a normal calibration. In the count-phase cases the random capture acted about 100 times at 0 and 16 ns, where fb4's edges fall on those of clk in lock, and at most once at the other phases.
+
+Reset test
+----------
+
+benches/logic/nqc_reset_tb.sv checks every output bit of nqc_control for x or z: with rst_n asserted and no clock running, after 8 clock cycles in reset with every input unknown, on each of 200 cycles after the release, and after a reset asserted again between clock edges. It also checks the reset values. It prints ``unknown_outputs`` and ``reset_value_errors``, and the logic bench reports both.
+
+Lock-time bench
+---------------
+
+benches/logic/nqc_lock_time_tb.sv runs one normal calibration from reset around nqc_loop_model, whose parameters come from plusargs, and prints ``lock_time_us``, the time from rst_n rising to locked. It stops with ``$fatal`` when the loop has not locked within 1500 cycles (48 us). The model bench runs it with its fitted parameters at each corner. With the model's defaults it prints 22.685 us.
+
+Planted fault
+-------------
+
+tests/faults/restart_keeps_iq_swap.patch removes iq_swap from the values that idle reloads, the slip of finding R7. With the patch, restart_q_leading finds iq_swap still set after the first restart, and the order step then reads the outputs through it, so that restart ends with ck_q leading ck_i. The logic bench prints failures = 8, which fails logic_failures, and passes without the patch. The signoff configuration lists the patch as a fault of that row.

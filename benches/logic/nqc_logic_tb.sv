@@ -1,0 +1,783 @@
+`timescale 1ns/1fs
+
+module nqc_logic_tb;
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real TARGET_HZ = 4.0e9;
+
+  // capture window around a synchroniser's clock edge, inside which the first stage resolves at random
+  localparam real APERTURE_NS = 0.25;
+
+  localparam logic [2:0] ADDR_CONTROL = 3'd0;
+  localparam logic [2:0] ADDR_BAND = 3'd1;
+  localparam logic [2:0] ADDR_TRIM_I = 3'd2;
+  localparam logic [2:0] ADDR_TRIM_Q = 3'd3;
+  localparam logic [2:0] ADDR_WINDOW = 3'd4;
+  localparam logic [2:0] ADDR_COUNT = 3'd5;
+  localparam logic [2:0] ADDR_STATUS = 3'd6;
+  localparam logic [2:0] ADDR_TRIM_RESULT = 3'd7;
+
+  string case_name;
+  integer seed = 1;
+  int checks = 0;
+  int failed = 0;
+
+  logic ref_clock = 1'b0;
+  logic ref_running = 1'b0;
+  logic rst_n;
+  logic clk, fb, fb4, vc_low, vc_high, qerr, order;
+  real  vctrl;
+  logic fb4_logic = 1'b0;
+  wire  vc_high_logic = vc_high;
+  real  fb4_shift_ns = 0.0;
+
+  logic        en, hold, chop, iq_swap, wide;
+  logic [3:0]  band;
+  logic [9:0]  trim_i, trim_q;
+  logic        trim_sat, cal_fail, no_fb, lol, locked;
+  logic        bus_en = 1'b0;
+  logic        bus_write = 1'b0;
+  logic [2:0]  bus_addr = '0;
+  logic [15:0] bus_wdata = '0;
+  logic [15:0] bus_rdata;
+
+  // placement of the quadrature null, as a skew between the divider outputs
+  real  skew_deg = 0.0;
+  real  null_code = 32.0;
+  logic place_null = 1'b0;
+
+  real  release_ns = 0.0;
+  logic watch_unknown = 1'b0;
+  logic unknown_seen = 1'b0;
+
+  nqc_loop_model model (
+    .\ref (ref_clock), .en(en), .hold(hold), .chop(chop), .iq_swap(iq_swap), .wide(wide),
+    .band(band), .trim_i(trim_i), .trim_q(trim_q),
+    .fb(fb), .fb4(fb4), .clk(clk), .vc_low(vc_low), .vc_high(vc_high),
+    .qerr(qerr), .order(order), .vctrl(vctrl)
+  );
+
+  nqc_control dut (
+    .clk(clk), .rst_n(rst_n), .fb4(fb4_logic), .qerr(qerr), .order(order),
+    .vc_low(vc_low), .vc_high(vc_high_logic),
+    .bus_en(bus_en), .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
+    .bus_rdata(bus_rdata),
+    .en(en), .hold(hold), .chop(chop), .iq_swap(iq_swap), .wide(wide), .band(band),
+    .trim_i(trim_i), .trim_q(trim_q), .trim_sat(trim_sat), .cal_fail(cal_fail),
+    .no_fb(no_fb), .lol(lol), .locked(locked)
+  );
+
+  // reference, 125 MHz
+  initial begin
+    wait (ref_running);
+    forever #4.0 ref_clock = ~ref_clock;
+  end
+
+  // fb4 reaches the logic with a phase set by the case
+  always @(fb4) fb4_logic <= #(fb4_shift_ns) fb4;
+
+  // sequencer trace with +trace
+  always @(dut.state)
+    if ($test$plusargs("trace"))
+      $display("note: %10.3f us state %0d band %0d fine %0d vctrl %.3f count %0d", $realtime * 1e-3,
+               dut.state, band, trim_i[5:0], vctrl, dut.last_count);
+
+  // unknown outputs; Icarus 13 misreads $isunknown on a concatenation over 32 bits
+  always @(posedge clk)
+    if (watch_unknown && ^{bus_rdata, en, hold, chop, iq_swap, wide, band, trim_i, trim_q,
+                           trim_sat, cal_fail, no_fb, lol, locked} === 1'bx) begin
+      if (!unknown_seen)
+        $display("note: unknown output at %.3f us: rdata %h en %b hold %b chop %b iq_swap %b wide %b band %b trim_i %b trim_q %b flags %b%b%b%b locked %b",
+                 $realtime * 1e-3, bus_rdata, en, hold, chop, iq_swap, wide, band, trim_i, trim_q,
+                 trim_sat, cal_fail, no_fb, lol, locked);
+      unknown_seen = 1'b1;
+    end
+
+  // random capture in every synchroniser that crosses between clk and fb4
+  real request_change = -1.0e9;
+  real ack_rise_change = -1.0e9;
+  real ack_fall_change = -1.0e9;
+  real fb4_rise_edge = -1.0e9;
+  real fb4_fall_edge = -1.0e9;
+  real clk_edge = -1.0e9;
+  int  random_captures = 0;
+
+  logic capture_rise, capture_fall, capture_ack_rise, capture_ack_fall;
+
+  // the first draws of $random follow its seed almost linearly, so each seed is spread and one draw dropped
+  task automatic reseed(input integer value);
+    seed = value * 32'd2654435761;
+    void'($random(seed));
+  endtask
+
+  function automatic logic coin();
+    coin = $random(seed) & 1;
+  endfunction
+
+  task scramble_rise();
+    capture_rise = coin();
+    random_captures++;
+    force dut.u_counter.u_rise.u_request.meta = capture_rise;
+    #0.001 release dut.u_counter.u_rise.u_request.meta;
+  endtask
+
+  task scramble_fall();
+    capture_fall = coin();
+    random_captures++;
+    force dut.u_counter.u_fall.u_request.meta = capture_fall;
+    #0.001 release dut.u_counter.u_fall.u_request.meta;
+  endtask
+
+  task scramble_ack_rise();
+    capture_ack_rise = coin();
+    random_captures++;
+    force dut.u_counter.u_ack_rise.meta = capture_ack_rise;
+    #0.001 release dut.u_counter.u_ack_rise.meta;
+  endtask
+
+  task scramble_ack_fall();
+    capture_ack_fall = coin();
+    random_captures++;
+    force dut.u_counter.u_ack_fall.meta = capture_ack_fall;
+    #0.001 release dut.u_counter.u_ack_fall.meta;
+  endtask
+
+  always @(dut.u_counter.request) begin
+    request_change = $realtime;
+    #0.001;
+    if (request_change - fb4_rise_edge < APERTURE_NS) scramble_rise();
+    if (request_change - fb4_fall_edge < APERTURE_NS) scramble_fall();
+  end
+
+  always @(posedge fb4_logic) begin
+    fb4_rise_edge = $realtime;
+    #0.001;
+    if (fb4_rise_edge - request_change < APERTURE_NS) scramble_rise();
+  end
+
+  always @(negedge fb4_logic) begin
+    fb4_fall_edge = $realtime;
+    #0.001;
+    if (fb4_fall_edge - request_change < APERTURE_NS) scramble_fall();
+  end
+
+  always @(dut.u_counter.ack_rise) begin
+    ack_rise_change = $realtime;
+    #0.001;
+    if (ack_rise_change - clk_edge < APERTURE_NS) scramble_ack_rise();
+  end
+
+  always @(dut.u_counter.ack_fall) begin
+    ack_fall_change = $realtime;
+    #0.001;
+    if (ack_fall_change - clk_edge < APERTURE_NS) scramble_ack_fall();
+  end
+
+  always @(posedge clk) begin
+    clk_edge = $realtime;
+    #0.001;
+    if (clk_edge - ack_rise_change < APERTURE_NS) scramble_ack_rise();
+    if (clk_edge - ack_fall_change < APERTURE_NS) scramble_ack_fall();
+  end
+
+  // checks
+  task automatic check(input logic condition, input string what);
+    checks++;
+    assert (condition === 1'b1)
+      else begin
+        failed++;
+        $display("check failed: %s (at %.3f us)", what, $realtime * 1e-3);
+      end
+  endtask
+
+  task automatic finish_case();
+    check(!unknown_seen, "no unknown output after reset");
+    $display("random_captures = %0d", random_captures);
+    $display("checks = %0d", checks);
+    $display("failed_checks = %0d", failed);
+    $display("case %s %s", case_name, failed == 0 ? "pass" : "fail");
+    $finish;
+  endtask
+
+  // bus
+  task automatic bus_write_word(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clk);
+    bus_en = 1'b1;
+    bus_write = 1'b1;
+    bus_addr = address;
+    bus_wdata = data;
+    @(negedge clk);
+    bus_en = 1'b0;
+    bus_write = 1'b0;
+  endtask
+
+  task automatic bus_read_word(input logic [2:0] address, output logic [15:0] data);
+    @(negedge clk);
+    bus_en = 1'b1;
+    bus_write = 1'b0;
+    bus_addr = address;
+    @(negedge clk);
+    bus_en = 1'b0;
+    data = bus_rdata;
+  endtask
+
+  // parameter sets: tt, ss and ff from the block benches, and the widened box around them
+  task automatic set_window(input real shift, input real scale);
+    model.vc_low_set = 0.503 * scale + shift;
+    model.vc_low_clear = 0.537 * scale + shift;
+    model.vc_high_set = 1.305 * scale + shift;
+    model.vc_high_clear = 1.270 * scale + shift;
+    model.vc_low_set_wide = 0.420 * scale + shift;
+    model.vc_low_clear_wide = 0.451 * scale + shift;
+    model.vc_high_set_wide = 1.399 * scale + shift;
+    model.vc_high_clear_wide = 1.364 * scale + shift;
+  endtask
+
+  task automatic set_loop(input real vdd, input real icp, input real mismatch, input real r_filter,
+                          input real c1, input real c2, input real pfd_reset);
+    model.vdd = vdd;
+    model.icp_up = icp;
+    model.icp_dn = icp * (1.0 + mismatch);
+    model.r_filter = r_filter;
+    model.c1 = c1;
+    model.c2 = c2;
+    model.pfd_reset = pfd_reset;
+  endtask
+
+  task automatic set_oscillators(input real kvco, input real f_band8, input real band_step,
+                                 input real tracking, input real coarse_ratio, input real fine_step,
+                                 input real lock_range, input real fb_delay);
+    model.kvco = kvco;
+    model.vco_v0 = 0.9;
+    model.vco_f_band8 = f_band8;
+    model.vco_band_step = band_step;
+    model.div_f_free = 0.5 * f_band8 * (1.0 + tracking);
+    model.div_coarse_step = 0.5 * band_step * coarse_ratio;
+    model.div_fine_step = fine_step;
+    model.div_lock_range = lock_range;
+    model.fb_delay = fb_delay;
+  endtask
+
+  task automatic set_detector(input real gain, input real tau);
+    model.det_gain = gain;
+    model.det_tau = tau;
+    model.det_offset = 0.0;
+  endtask
+
+  function automatic real uniform(input real low, input real high);
+    uniform = low + (high - low) * ($unsigned($random(seed)) % 1000001) / 1.0e6;
+  endfunction
+
+  // ranges: vdd 1.71-1.89 V, icp 300-550 uA with 2% up/down mismatch, R 10.5-16.5 kohm,
+  // C1 24-31 pF, C2 1.2-1.6 pF, PFD reset 120-300 ps, kvco 60-100 MHz/V, band 8 at 0.9 V
+  // 3.90-4.10 GHz, band step 25-40 MHz, divider tracking -1 to +3%, coarse step 0.9-1.1 of half
+  // the band step, fine step 0.25-0.45 MHz, locking range 70-120 MHz, fb delay 300-750 ps,
+  // window thresholds scaled with vdd and moved by up to 40 mV, detector 20-50 mV/deg, 5-20 ns
+  task automatic apply_set(input string name);
+    if (name == "tt") begin
+      set_loop(1.80, 402e-6, 0.0, 13.2e3, 27.4e-12, 1.40e-12, 193e-12);
+      set_oscillators(81.7e6, 3.998e9, 32.3e6, 0.007, 1.0, 0.333e6, 90e6, 465e-12);
+      set_window(0.0, 1.0);
+      set_detector(26.4e-3, 10e-9);
+    end else if (name == "ss") begin
+      set_loop(1.71, 324e-6, 0.019, 15.6e3, 30.7e-12, 1.57e-12, 247e-12);
+      set_oscillators(78.2e6, 3.955e9, 36.5e6, 0.002, 1.0, 0.333e6, 90e6, 642e-12);
+      set_window(0.0, 0.95);
+      set_detector(44.1e-3, 10e-9);
+    end else if (name == "ff") begin
+      set_loop(1.89, 506e-6, 0.004, 11.0e3, 24.1e-12, 1.23e-12, 152e-12);
+      set_oscillators(74.1e6, 4.044e9, 28.1e6, 0.022, 1.0, 0.333e6, 90e6, 351e-12);
+      set_window(0.0, 1.05);
+      set_detector(25.2e-3, 10e-9);
+    end else if (name == "low") begin
+      set_loop(1.71, 300e-6, -0.02, 10.5e3, 24.0e-12, 1.2e-12, 120e-12);
+      set_oscillators(60e6, 3.90e9, 40e6, -0.01, 0.9, 0.25e6, 70e6, 750e-12);
+      set_window(-0.04, 0.95);
+      set_detector(20e-3, 20e-9);
+    end else if (name == "high") begin
+      set_loop(1.89, 550e-6, 0.02, 16.5e3, 31.0e-12, 1.6e-12, 300e-12);
+      set_oscillators(100e6, 4.10e9, 25e6, 0.03, 1.1, 0.45e6, 120e6, 300e-12);
+      set_window(0.04, 1.05);
+      set_detector(50e-3, 5e-9);
+    end else if (name == "random") begin
+      real vdd;
+      vdd = uniform(1.71, 1.89);
+      set_loop(vdd, uniform(300e-6, 550e-6), uniform(-0.02, 0.02), uniform(10.5e3, 16.5e3),
+               uniform(24e-12, 31e-12), uniform(1.2e-12, 1.6e-12), uniform(120e-12, 300e-12));
+      set_oscillators(uniform(60e6, 100e6), uniform(3.90e9, 4.10e9), uniform(25e6, 40e6),
+                      uniform(-0.01, 0.03), uniform(0.9, 1.1), uniform(0.25e6, 0.45e6),
+                      uniform(70e6, 120e6), uniform(300e-12, 750e-12));
+      set_window(uniform(-0.04, 0.04), vdd / 1.8);
+      set_detector(uniform(20e-3, 50e-3), uniform(5e-9, 20e-9));
+    end else $fatal(1, "unknown parameter set %s", name);
+    $display("note: set %s: vdd %.3f V, icp %.0f/%.0f uA, R %.2f kohm, C1 %.2f pF, C2 %.3f pF, reset %.0f ps",
+             name, model.vdd, model.icp_up * 1e6, model.icp_dn * 1e6, model.r_filter * 1e-3,
+             model.c1 * 1e12, model.c2 * 1e12, model.pfd_reset * 1e12);
+    $display("note: set %s: kvco %.1f MHz/V, band 8 %.4f GHz, step %.1f MHz, divider %.4f GHz, coarse %.2f MHz, fine %.3f MHz, range %.1f MHz, fb delay %.0f ps",
+             name, model.kvco * 1e-6, model.vco_f_band8 * 1e-9, model.vco_band_step * 1e-6,
+             model.div_f_free * 1e-9, model.div_coarse_step * 1e-6, model.div_fine_step * 1e-6,
+             model.div_lock_range * 1e-6, model.fb_delay * 1e12);
+    $display("note: set %s: window %.3f to %.3f V (wide %.3f to %.3f V), detector %.1f mV/deg, %.1f ns",
+             name, model.vc_low_set, model.vc_high_set, model.vc_low_set_wide, model.vc_high_set_wide,
+             model.det_gain * 1e3, model.det_tau * 1e9);
+  endtask
+
+  // the divider model's phase against injection, for a fine code at the present band
+  function automatic real divider_theta(input real fine_code);
+    real free, detune;
+    free = model.div_f_free - model.div_coarse_step * ($itor(band) - 8.0)
+           - model.div_fine_step * (fine_code - 32.0);
+    detune = (0.5 * TARGET_HZ - free) / model.div_lock_range;
+    divider_theta = $asin(detune);
+  endfunction
+
+  // degrees of I-to-Q spacing per fine code at the null
+  function automatic real lsb_degrees();
+    lsb_degrees = (divider_theta(null_code + 0.5) - divider_theta(null_code - 0.5)) * 180.0 / PI;
+  endfunction
+
+  // the skew is fixed once acquire declares lock, which places the null at null_code
+  always @(posedge wide)
+    if (place_null)
+      skew_deg = (divider_theta(null_code) - divider_theta(32.0)) * 180.0 / PI;
+
+  // Icarus evaluates a forced expression once, so the force is renewed on every change
+  real pin_spacing_forced;
+
+  always @(model.spacing, skew_deg, iq_swap) begin
+    pin_spacing_forced = model.spacing + skew_deg + (iq_swap === 1'b1 ? 180.0 : 0.0);
+    force model.pin_spacing = pin_spacing_forced;
+  end
+
+  function automatic real quadrature_error();
+    real folded;
+    folded = model.pin_spacing - 360.0 * $floor(model.pin_spacing / 360.0);
+    quadrature_error = folded - 90.0;
+  endfunction
+
+  function automatic real window_centre();
+    window_centre = 0.5 * (model.vc_low_set + model.vc_high_set);
+  endfunction
+
+  function automatic real window_half_width();
+    window_half_width = 0.5 * (model.vc_high_set - model.vc_low_set);
+  endfunction
+
+  // sequencing
+  task automatic release_reset(input real offset_ns);
+    ref_running = 1'b1;
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk);
+    #(offset_ns);
+    rst_n = 1'b1;
+    release_ns = $realtime;
+    watch_unknown = 1'b1;
+  endtask
+
+  task automatic wait_outcome(input int limit_cycles, output int cycles);
+    cycles = 0;
+    while (locked !== 1'b1 && cal_fail !== 1'b1 && cycles < limit_cycles) begin
+      @(posedge clk);
+      cycles++;
+    end
+  endtask
+
+  function automatic real since_release_us();
+    since_release_us = ($realtime - release_ns) * 1e-3;
+  endfunction
+
+  task automatic hold_lock(input int windows, input int window_cycles);
+    int lost;
+    lost = 0;
+    repeat (windows * (window_cycles + 8)) begin
+      @(posedge clk);
+      if (locked !== 1'b1 || lol !== 1'b0) lost++;
+    end
+    check(lost == 0, $sformatf("stays locked for %0d windows", windows));
+  endtask
+
+  // checks after a calibration that must succeed
+  task automatic check_calibrated(input string label);
+    real error_deg, lsb;
+    logic [15:0] status;
+    check(locked === 1'b1, {label, ": locked"});
+    check(cal_fail === 1'b0 && no_fb === 1'b0 && lol === 1'b0 && trim_sat === 1'b0,
+          $sformatf("%s: no flag (trim_sat %b cal_fail %b no_fb %b lol %b)", label,
+                    trim_sat, cal_fail, no_fb, lol));
+    check(en === 1'b1 && hold === 1'b0 && wide === 1'b1 && chop === 1'b0, {label, ": enables in lock"});
+    check(trim_i[9:6] === band && trim_q === {band, 6'd32}, {label, ": coarse trims follow the band"});
+    check(vctrl > model.vc_low_set && vctrl < model.vc_high_set,
+          $sformatf("%s: vctrl %.3f V inside the window", label, vctrl));
+    check(model.order === 1'b0, {label, ": ck_q lags ck_i at the pins"});
+    error_deg = quadrature_error();
+    lsb = lsb_degrees();
+    check(error_deg > -lsb - 1e-3 && error_deg < lsb + 1e-3,
+          $sformatf("%s: quadrature error %.3f deg within one step of %.3f deg", label, error_deg, lsb));
+    bus_read_word(ADDR_STATUS, status);
+    check(status[4] === 1'b1 && status[3:0] === 4'd0, {label, ": status register reads locked"});
+    $display("note: %s: band %0d, trim_i fine %0d, null at %.2f, vctrl %.3f V, quadrature error %.3f deg",
+             label, band, trim_i[5:0], null_code, vctrl, error_deg);
+  endtask
+
+  task automatic normal_calibration(input string set, input real phase_ns, input string label,
+                                    output real lock_us);
+    int cycles;
+    apply_set(set);
+    null_code = uniform(8.0, 56.0);
+    place_null = 1'b1;
+    release_reset(phase_ns);
+    wait_outcome(1200, cycles);
+    lock_us = since_release_us();
+    check(locked === 1'b1, $sformatf("%s: locked within 1200 cycles", label));
+    if (locked === 1'b1) begin
+      check_calibrated(label);
+      hold_lock(3, 64);
+    end
+  endtask
+
+  // cases
+  task automatic case_normal(input string set);
+    real lock_us;
+    normal_calibration(set, 3.0, {"normal ", set}, lock_us);
+    $display("lock_time_us = %.3f", lock_us);
+  endtask
+
+  task automatic case_fb_dead();
+    int cycles, expected;
+    apply_set("tt");
+    model.fb_dead = 1.0;
+    expected = 5 * 64 + 137;
+    release_reset(3.0);
+    cycles = 0;
+    while (cal_fail !== 1'b1 && cycles < 2000) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+    $display("note: cal_fail after %0d cycles, %.3f us (computed %0d)", cycles, since_release_us(), expected);
+    check(cycles == expected, $sformatf("cal_fail after %0d cycles, computed %0d", cycles, expected));
+    repeat (2) @(posedge clk);
+    check(no_fb === 1'b1 && locked === 1'b0 && hold === 1'b1, "no_fb set, hold, not locked");
+    check(band === 4'd0 && trim_sat === 1'b1, "every count read 0, band 0 and trim_sat");
+    repeat (500) @(posedge clk);
+    check(cal_fail === 1'b1 && locked === 1'b0 && en === 1'b1 && hold === 1'b1, "stays failed");
+  endtask
+
+  task automatic case_count_phase(input int step);
+    real lock_us;
+    fb4_shift_ns = 4.0 * step;
+    reseed(100 + step);
+    normal_calibration("tt", 3.0, $sformatf("fb4 shifted %.1f ns", fb4_shift_ns), lock_us);
+    hold_lock(5, 64);
+  endtask
+
+  task automatic case_offset(input real offset_steps, input real offset_volts, input real null_at);
+    int cycles, free_code, offset_code;
+    real offset;
+    logic [15:0] ends;
+    apply_set("tt");
+    null_code = null_at;
+    place_null = 1'b1;
+    release_reset(3.0);
+    wait_outcome(1200, cycles);
+    check_calibrated("offset-free");
+    free_code = trim_i[5:0];
+
+    offset = offset_volts != 0.0 ? offset_volts : offset_steps * lsb_degrees() * model.det_gain;
+    model.det_offset = offset;
+    release_reset(5.0);
+    wait_outcome(1200, cycles);
+    check(locked === 1'b1, "locked with the offset");
+    offset_code = trim_i[5:0];
+    bus_read_word(ADDR_TRIM_RESULT, ends);
+    $display("note: offset %.2f mV (%.2f steps): end codes %0d and %0d, loaded %0d, offset-free %0d",
+             offset * 1e3, offset / (lsb_degrees() * model.det_gain), ends[5:0], ends[13:8],
+             offset_code, free_code);
+    check(offset_code - free_code <= 1 && free_code - offset_code <= 1,
+          $sformatf("code %0d within one step of the offset-free %0d", offset_code, free_code));
+    check(ends[13:8] != ends[5:0], "the two chopped passes see the offset");
+  endtask
+
+  task automatic case_drift(input logic low_side);
+    int cycles, chosen;
+    real lock_volts, drift_volts, start_hz, end_hz, lock_us;
+    apply_set("tt");
+    place_null = 1'b1;
+    null_code = 27.3;
+    release_reset(3.0);
+    @(negedge hold);
+    chosen = band;
+
+    // lock 45 mV inside a narrow threshold, then drift out past it
+    lock_volts = low_side ? model.vc_low_set + 0.045 : model.vc_high_set - 0.045;
+    drift_volts = low_side ? 0.5 * (model.vc_low_set + model.vc_low_set_wide)
+                           : 0.5 * (model.vc_high_set + model.vc_high_set_wide);
+    start_hz = TARGET_HZ - model.kvco * (lock_volts - model.vco_v0)
+               + model.vco_band_step * ($itor(chosen) - 8.0);
+    model.vco_f_band8 = start_hz;
+    wait_outcome(1200, cycles);
+    check(locked === 1'b1 && band === chosen, "locked near the threshold in the searched band");
+    $display("note: locked at %.3f V, narrow thresholds %.3f and %.3f V", vctrl, model.vc_low_set,
+             model.vc_high_set);
+    end_hz = start_hz + model.kvco * (lock_volts - drift_volts);
+    for (int i = 1; i <= 20; i++) begin
+      model.vco_f_band8 = start_hz + (end_hz - start_hz) * i / 20.0;
+      repeat (16) @(posedge clk);
+    end
+    hold_lock(3, 64);
+    check(low_side ? vctrl < model.vc_low_set : vctrl > model.vc_high_set,
+          $sformatf("vctrl %.3f V beyond the narrow threshold after the drift", vctrl));
+    check(lol === 1'b0 && locked === 1'b1, "no lol after the drift");
+  endtask
+
+  task automatic case_window(input logic [7:0] written, input logic [7:0] expected);
+    int cycles, limit;
+    logic [15:0] readback;
+    real lock_us;
+    apply_set("tt");
+    null_code = 40.6;
+    place_null = 1'b1;
+    release_reset(3.0);
+    repeat (3) @(posedge clk);
+    bus_write_word(ADDR_WINDOW, {8'd0, written});
+    bus_read_word(ADDR_WINDOW, readback);
+    check(readback[7:0] === expected, $sformatf("window reads %0d after writing %0d", readback[7:0], written));
+    limit = 40 + 4 * (8 + expected + 20) + 2 * 3 * (expected + 16) + 40 + 14 * 14 + 100;
+    wait_outcome(limit, cycles);
+    lock_us = since_release_us();
+    $display("note: window %0d: locked %b after %.3f us", expected, locked, lock_us);
+    check(locked === 1'b1, $sformatf("locked within %0d cycles", limit));
+    if (locked === 1'b1) begin
+      check_calibrated($sformatf("window %0d", expected));
+      hold_lock(3, expected);
+    end
+  endtask
+
+  task automatic case_rail(input real half_widths, input real shift_fraction, input logic expect_step);
+    int cycles, chosen, expected_band;
+    real lock_us, centre_hz;
+    apply_set("tt");
+    null_code = 33.7;
+    place_null = 1'b1;
+    release_reset(3.0);
+    @(negedge hold);
+    chosen = band;
+    repeat ($rtoi(shift_fraction * 64.0)) @(posedge clk);
+
+    // 4.0 GHz placed the given number of window half-widths from the band's centre
+    centre_hz = TARGET_HZ - model.kvco * (window_centre() - model.vco_v0 + half_widths * window_half_width());
+    model.vco_f_band8 = centre_hz + model.vco_band_step * ($itor(chosen) - 8.0);
+    expected_band = expect_step ? (half_widths > 0.0 ? chosen - 1 : chosen + 1) : chosen;
+    wait_outcome(1600, cycles);
+    lock_us = since_release_us();
+    $display("note: searched band %0d, locked %b in band %0d at %.3f V after %.3f us", chosen, locked,
+             band, vctrl, lock_us);
+    check(band === expected_band[3:0], $sformatf("band %0d, expected %0d", band, expected_band));
+    check(locked === 1'b1, "locked");
+    if (locked === 1'b1) begin
+      check_calibrated("rail");
+      hold_lock(3, 64);
+    end
+    if (expect_step && shift_fraction == 0.0) $display("lock_time_retry_us = %.3f", lock_us);
+  endtask
+
+  task automatic case_restart();
+    int cycles;
+    apply_set("tt");
+    model.q_leads = 1.0;
+    null_code = 29.4;
+    place_null = 1'b1;
+    release_reset(3.0);
+    wait_outcome(1200, cycles);
+    check_calibrated("first calibration, Q leading");
+    check(iq_swap === 1'b1, "iq_swap set with Q leading");
+
+    for (int restart = 0; restart < 2; restart++) begin
+      force vc_high_logic = 1'b1;
+      @(negedge en);
+      #1;
+      release vc_high_logic;
+      check(lol === 1'b1, "lol raised");
+      bus_write_word(ADDR_STATUS, 16'h0008);
+      @(posedge clk);
+      #1;
+      check(lol === 1'b0, "lol clears on writing one");
+      check(iq_swap === 1'b0 && band === 4'd8 && trim_i === {4'd8, 6'd32} && hold === 1'b1,
+            "restart reloads the reset values");
+      if (restart == 1) model.q_leads = 0.0;
+      cycles = 0;
+      while (locked !== 1'b1 && cycles < 1200) begin
+        @(posedge clk);
+        cycles++;
+      end
+      check_calibrated(restart == 0 ? "restart with Q kept" : "restart with Q flipped");
+      check(iq_swap === (restart == 0 ? 1'b1 : 1'b0), "iq_swap follows divider Q's state");
+    end
+  endtask
+
+  task automatic case_halt();
+    int cycles;
+    logic [3:0] band_locked;
+    logic [9:0] trim_locked;
+    logic [15:0] status;
+    apply_set("tt");
+    null_code = 41.3;
+    place_null = 1'b1;
+    release_reset(3.0);
+    repeat (3) @(posedge clk);
+    bus_write_word(ADDR_CONTROL, 16'h0000);
+    wait_outcome(1200, cycles);
+    check_calibrated("before lol");
+    band_locked = band;
+    trim_locked = trim_i;
+
+    force vc_high_logic = 1'b1;
+    @(posedge lol);
+    repeat (4) @(posedge clk);
+    release vc_high_logic;
+    repeat (200) @(posedge clk);
+    bus_read_word(ADDR_STATUS, status);
+    check(status[11:8] === 4'd10 && locked === 1'b0, "halted after lol without auto_restart");
+    check(en === 1'b1 && hold === 1'b0 && wide === 1'b0, "pump on and narrow window in halt");
+    check(band === band_locked && trim_i === trim_locked && iq_swap === 1'b0, "codes held in halt");
+
+    bus_write_word(ADDR_CONTROL, 16'h0002);
+    @(negedge en);
+    #1;
+    check(lol === 1'b0 && band === 4'd8, "a written restart clears lol and reloads the codes");
+    cycles = 0;
+    while (locked !== 1'b1 && cal_fail !== 1'b1 && cycles < 1200) begin
+      @(posedge clk);
+      cycles++;
+    end
+    check_calibrated("after a written restart");
+  endtask
+
+  task automatic case_registers();
+    logic [15:0] value;
+    apply_set("tt");
+    model.fb_dead = 1.0;
+    release_reset(3.0);
+    repeat (3) @(posedge clk);
+    bus_read_word(ADDR_CONTROL, value);
+    check(value === 16'h0001, "control resets with auto_restart");
+    bus_read_word(ADDR_WINDOW, value);
+    check(value === 16'd64, "window resets to 64");
+    bus_read_word(ADDR_BAND, value);
+    check(value === 16'd8, "band reads 8");
+    bus_read_word(ADDR_TRIM_I, value);
+    check(value === {6'd0, 4'd8, 6'd32}, "trim_i reads its reset value");
+    bus_read_word(ADDR_TRIM_Q, value);
+    check(value === {6'd0, 4'd8, 6'd32}, "trim_q reads its reset value");
+    bus_write_word(ADDR_WINDOW, 16'd5);
+    bus_read_word(ADDR_WINDOW, value);
+    check(value === 16'd32, "window clamps at 32");
+    bus_write_word(ADDR_WINDOW, 16'd255);
+    bus_read_word(ADDR_WINDOW, value);
+    check(value === 16'd128, "window clamps at 128");
+    bus_write_word(ADDR_WINDOW, 16'd48);
+    bus_read_word(ADDR_WINDOW, value);
+    check(value === 16'd48, "window takes 48");
+    bus_write_word(ADDR_CONTROL, 16'h0000);
+    bus_read_word(ADDR_CONTROL, value);
+    check(value === 16'h0000, "auto_restart clears");
+    wait (cal_fail === 1'b1);
+    bus_read_word(ADDR_COUNT, value);
+    check(value === 16'h8000, "last count reads a timeout");
+    bus_read_word(ADDR_STATUS, value);
+    check(value[3:0] === 4'b0111 && value[11:8] === 4'd11, "status shows trim_sat, cal_fail, no_fb and the fail state");
+    bus_write_word(ADDR_STATUS, 16'h0002);
+    bus_read_word(ADDR_STATUS, value);
+    check(value[3:0] === 4'b0101 && cal_fail === 1'b0, "cal_fail clears on writing one");
+    model.fb_dead = 0.0;
+    bus_write_word(ADDR_WINDOW, 16'd64);
+    bus_write_word(ADDR_CONTROL, 16'h0003);
+    repeat (2) @(posedge clk);
+    #1;
+    check(trim_sat === 1'b0 && no_fb === 1'b0 && en === 1'b0, "a written restart clears the flags");
+    bus_read_word(ADDR_CONTROL, value);
+    check(value === 16'h0001, "restart bit reads 0");
+    place_null = 1'b1;
+    null_code = 18.2;
+    wait (locked === 1'b1 || cal_fail === 1'b1);
+    check_calibrated("calibration after a written restart");
+  endtask
+
+  // a case that hangs fails on simulated time
+  localparam real WATCHDOG_NS = 200000.0;
+
+  initial begin
+    #(WATCHDOG_NS);
+    check(1'b0, "finished within 200 us of simulated time");
+    finish_case();
+  end
+
+  // every case, by index
+  task automatic run_case(input int index, input logic execute, output string name);
+    name = "";
+    case (index)
+      0: begin name = "normal_tt"; if (execute) case_normal("tt"); end
+      1: begin name = "normal_ss"; if (execute) case_normal("ss"); end
+      2: begin name = "normal_ff"; if (execute) case_normal("ff"); end
+      3: begin name = "normal_low"; if (execute) case_normal("low"); end
+      4: begin name = "normal_high"; if (execute) case_normal("high"); end
+      5: begin name = "normal_random_1"; if (execute) begin reseed(11); case_normal("random"); end end
+      6: begin name = "normal_random_2"; if (execute) begin reseed(12); case_normal("random"); end end
+      7: begin name = "normal_random_3"; if (execute) begin reseed(13); case_normal("random"); end end
+      8: begin name = "normal_random_4"; if (execute) begin reseed(14); case_normal("random"); end end
+      9: begin name = "fb_dead"; if (execute) case_fb_dead(); end
+      10: begin name = "registers"; if (execute) case_registers(); end
+      11: begin name = "fb4_phase_00ns"; if (execute) case_count_phase(0); end
+      12: begin name = "fb4_phase_04ns"; if (execute) case_count_phase(1); end
+      13: begin name = "fb4_phase_08ns"; if (execute) case_count_phase(2); end
+      14: begin name = "fb4_phase_12ns"; if (execute) case_count_phase(3); end
+      15: begin name = "fb4_phase_16ns"; if (execute) case_count_phase(4); end
+      16: begin name = "fb4_phase_20ns"; if (execute) case_count_phase(5); end
+      17: begin name = "fb4_phase_24ns"; if (execute) case_count_phase(6); end
+      18: begin name = "fb4_phase_28ns"; if (execute) case_count_phase(7); end
+      19: begin name = "offset_steps_plus"; if (execute) case_offset(1.3, 0.0, 20.1); end
+      20: begin name = "offset_steps_minus"; if (execute) case_offset(-1.3, 0.0, 20.1); end
+      21: begin name = "offset_12mv_plus"; if (execute) case_offset(0.0, 12e-3, 37.6); end
+      22: begin name = "offset_12mv_minus"; if (execute) case_offset(0.0, -12e-3, 37.6); end
+      23: begin name = "drift_low"; if (execute) case_drift(1'b1); end
+      24: begin name = "drift_high"; if (execute) case_drift(1'b0); end
+      25: begin name = "window_min"; if (execute) case_window(8'd32, 8'd32); end
+      26: begin name = "window_max"; if (execute) case_window(8'd128, 8'd128); end
+      27: begin name = "restart_q_leading"; if (execute) case_restart(); end
+      28: begin name = "rail_high_step"; if (execute) case_rail(1.3, 0.0, 1'b1); end
+      29: begin name = "rail_low_step"; if (execute) case_rail(-1.3, 0.0, 1'b1); end
+      30: begin name = "rail_high_step_phase_1"; if (execute) case_rail(1.3, 0.33, 1'b1); end
+      31: begin name = "rail_high_step_phase_2"; if (execute) case_rail(1.3, 0.67, 1'b1); end
+      32: begin name = "rail_high_hold"; if (execute) case_rail(0.7, 0.0, 1'b0); end
+      33: begin name = "rail_low_hold"; if (execute) case_rail(-0.7, 0.0, 1'b0); end
+      34: begin name = "halt_after_lol"; if (execute) case_halt(); end
+      default: ;
+    endcase
+  endtask
+
+  initial begin
+    string name;
+    int found;
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "logic bench: +case=NAME or +case=list is required");
+    if (case_name == "list") begin
+      for (int index = 0; index < 100; index++) begin
+        run_case(index, 1'b0, name);
+        if (name != "") $display("listed case %s", name);
+      end
+      $finish;
+    end
+    found = -1;
+    for (int index = 0; index < 100; index++) begin
+      run_case(index, 1'b0, name);
+      if (name == case_name) found = index;
+    end
+    if (found < 0)
+      $fatal(1, "logic bench: unknown case %s", case_name);
+    $display("case %s begin", case_name);
+    reseed(1000 + found);
+    run_case(found, 1'b1, name);
+    finish_case();
+  end
+
+endmodule

@@ -1,0 +1,202 @@
+`timescale 1ns/1fs
+
+// pump into r in series with c1, and c2, solved exactly between pump events
+module nqc_charge_pump_model (
+  input  logic   up,
+  input  logic   dn,
+  input  logic   en,
+  input  logic   hold,
+  input  real    vdd,
+  input  real    icp_up,
+  input  real    icp_dn,
+  input  real    r_filter,
+  input  real    c1,
+  input  real    c2,
+  output real    vctrl,
+  output real    vc1,
+  output real    seg_t0,
+  output real    seg_y0,
+  output real    seg_a1,
+  output real    seg_a3,
+  output real    seg_tau,
+  output integer seg_count
+);
+
+  nqc_segment segment();
+
+  integer published = 0;
+
+  real state_time = 0.0;
+  real state_vctrl = 0.0;
+  real state_vc1 = 0.0;
+  real current = 0.0;
+  real rail_time = -1.0;
+  integer railed = 0;
+  logic recheck = 1'b0;
+  logic ready = 1'b0;
+  logic tick = 1'b0;
+  event replan;
+
+  function automatic real now();
+    now = $realtime * 1e-9;
+  endfunction
+
+  function automatic real total_c();
+    total_c = c1 + c2;
+  endfunction
+
+  function automatic real filter_tau();
+    filter_tau = r_filter * c1 * c2 / (c1 + c2);
+  endfunction
+
+  // capacitor voltages after span at the present current
+  task automatic evaluate(input real span, output real v_out, output real v1_out);
+    real mean, difference, final_difference;
+    if (railed != 0) begin
+      v_out = railed > 0 ? vdd : 0.0;
+      v1_out = v_out + (state_vc1 - v_out) * $exp(-span / (r_filter * c1));
+    end else begin
+      mean = (c1 * state_vc1 + c2 * state_vctrl) / total_c() + current * span / total_c();
+      final_difference = current * r_filter * c1 / total_c();
+      difference = final_difference
+                   + (state_vctrl - state_vc1 - final_difference) * $exp(-span / filter_tau());
+      v_out = mean + c1 / total_c() * difference;
+      v1_out = mean - c2 / total_c() * difference;
+    end
+  endtask
+
+  task automatic advance();
+    real v_out, v1_out;
+    evaluate(now() - state_time, v_out, v1_out);
+    state_vctrl = v_out;
+    state_vc1 = v1_out;
+    state_time = now();
+  endtask
+
+  // a railed output stays there while the net current still pushes it outwards
+  task automatic check_rail();
+    real net;
+    if (railed != 0) begin
+      net = current + (state_vc1 - state_vctrl) / r_filter;
+      if ((railed > 0 && net <= 0.0) || (railed < 0 && net >= 0.0))
+        railed = 0;
+    end
+  endtask
+
+  task automatic publish();
+    real to_top, to_bottom, horizon;
+    seg_t0 = state_time;
+    seg_y0 = state_vctrl;
+    seg_tau = filter_tau();
+    if (railed != 0) begin
+      seg_a1 = 0.0;
+      seg_a3 = 0.0;
+    end else begin
+      seg_a1 = current / total_c();
+      seg_a3 = c1 / total_c() * (current * r_filter * c1 / total_c() - (state_vctrl - state_vc1));
+    end
+    vctrl = state_vctrl;
+    vc1 = state_vc1;
+
+    rail_time = -1.0;
+    recheck = 0;
+    if (railed == 0 && (seg_a1 != 0.0 || seg_a3 != 0.0)) begin
+      horizon = segment.reach(seg_a1, seg_a3, seg_tau);
+      to_top = segment.level_crossing(seg_y0, seg_a1, seg_a3, seg_tau, vdd, horizon);
+      to_bottom = segment.level_crossing(seg_y0, seg_a1, seg_a3, seg_tau, 0.0, horizon);
+      if (to_top > 0.0)
+        rail_time = state_time + to_top;
+      if (to_bottom > 0.0 && (rail_time < 0.0 || state_time + to_bottom < rail_time))
+        rail_time = state_time + to_bottom;
+      if (rail_time < 0.0 && horizon < 1e-3) begin
+        rail_time = state_time + horizon;
+        recheck = 1;
+      end
+    end
+    // every update gets its own count, so that none is lost within a time step
+    published = published + 1;
+    seg_count <= published;
+    -> replan;
+  endtask
+
+  task automatic preset(input real vctrl_start, input real vc1_start);
+    state_time = now();
+    state_vctrl = vctrl_start;
+    state_vc1 = vc1_start;
+    railed = 0;
+    check_rail();
+    publish();
+  endtask
+
+  initial begin
+    seg_count = 0;
+    state_vctrl = 0.5 * vdd;
+    state_vc1 = 0.5 * vdd;
+    ready = 1'b1;
+    publish();
+  end
+
+  // pump and hold
+  always @(up, dn, en, hold) if (ready) begin
+    real next;
+    logic preset_now;
+    preset_now = hold === 1'b1 && (state_vctrl != 0.5 * vdd || state_vc1 != 0.5 * vdd);
+    next = 0.0;
+    if (hold !== 1'b1 && en === 1'b1) begin
+      if (up === 1'b1)
+        next = next + icp_up;
+      if (dn === 1'b1)
+        next = next - icp_dn;
+    end
+
+    // unchanged current keeps the segment
+    if (next != current || preset_now) begin
+      advance();
+      current = next;
+      if (preset_now) begin
+        state_vctrl = 0.5 * vdd;
+        state_vc1 = 0.5 * vdd;
+        railed = 0;
+      end
+      check_rail();
+      publish();
+    end
+  end
+
+  // rails
+  initial forever begin
+    if (rail_time >= 0.0) begin
+      fork
+        #((rail_time > now() ? rail_time - now() : 0.0) * 1e9) begin
+          advance();
+          if (!recheck) begin
+            state_vctrl = state_vctrl > 0.5 * vdd ? vdd : 0.0;
+            railed = state_vctrl > 0.0 ? 1 : -1;
+            check_rail();
+          end
+          publish();
+        end
+        @(replan);
+      join_any
+      disable fork;
+    end else
+      @(replan);
+  end
+
+  // vctrl readout and checks every 8 ns, besides each new segment
+  always #4 tick = ~tick;
+
+  always @(posedge tick) if (ready) begin
+    real v_out, v1_out;
+    evaluate(now() - state_time, v_out, v1_out);
+    vctrl = v_out;
+    vc1 = v1_out;
+    assert (vctrl >= -1e-6 && vctrl <= vdd + 1e-6)
+      else $error("pump: vctrl %g V outside the rails", vctrl);
+    assert (^{en, hold} !== 1'bx && (hold === 1'b1 || en === 1'b0 || ^{up, dn} !== 1'bx))
+      else $error("pump: unknown control input");
+    assert (icp_up > 0.0 && icp_dn > 0.0 && r_filter > 0.0 && c1 > 0.0 && c2 > 0.0)
+      else $error("pump: non-positive pump or filter parameter");
+  end
+
+endmodule

@@ -1,0 +1,138 @@
+import importlib.util
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(HERE, "..", "benches", "logic.py")
+
+spec = importlib.util.spec_from_file_location("logic_bench", SCRIPT)
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def result(name, checks, failed, figures=None, errors=0):
+    case = logic.CaseResult(name)
+    case.checks = checks
+    case.failed_checks = failed
+    case.verdict = "pass" if failed == 0 else "fail"
+    case.failures = [f"check {index}" for index in range(failed)]
+    case.errors = [f"ERROR: model {index}" for index in range(errors)]
+    case.figures = figures or {}
+    return case
+
+
+def test_passing_case():
+    case = logic.parse_case("normal_tt", read("logic_case_pass.log"))
+    assert case.passed
+    assert case.checks == 11
+    assert case.failure_count == 0
+    assert case.figures["lock_time_us"] == pytest.approx(22.685)
+
+
+def test_failing_case_counts_each_check():
+    case = logic.parse_case("restart_q_leading", read("logic_case_fail.log"))
+    assert not case.passed
+    assert case.failure_count == 3
+    assert case.failures[0].startswith("restart reloads the reset values")
+
+
+def test_model_error_fails_a_passing_verdict():
+    case = logic.parse_case("normal_tt", read("logic_case_model_error.log"))
+    assert not case.passed
+    assert case.failure_count == 1
+
+
+@pytest.mark.parametrize("name", [
+    "logic_case_miscounted.log",
+    "logic_case_no_verdict.log",
+    "logic_case_garbled.log",
+    "logic_case_fatal.log",
+])
+def test_broken_case_output_raises(name):
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("normal_tt" if "fatal" not in name else "fb_dead", read(name))
+
+
+def test_empty_case_output_raises():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("normal_tt", "")
+
+
+def test_case_output_under_another_name_raises():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("normal_ss", read("logic_case_pass.log"))
+
+
+def test_reset_clean():
+    assert logic.parse_reset(read("logic_reset_clean.log")) == (0, 0, [])
+
+
+def test_reset_unknown_outputs_listed():
+    unknown, value_errors, names = logic.parse_reset(read("logic_reset_unknown.log"))
+    assert (unknown, value_errors) == (2, 2)
+    assert names == ["iq_swap", "trim_i[3]"]
+
+
+@pytest.mark.parametrize("name", ["logic_reset_miscounted.log", "logic_reset_truncated.log"])
+def test_broken_reset_output_raises(name):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(read(name))
+
+
+def test_case_list():
+    assert logic.parse_list(read("logic_list.log")) == ["normal_tt", "fb_dead", "rail_high_step"]
+
+
+@pytest.mark.parametrize("text", ["", "listed case a\nlisted case a\n", "listed case a\nsomething else\n"])
+def test_bad_case_list_raises(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_list(text)
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        if " = " in line:
+            key, value = line.split(" = ")
+            found[key] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_in_both_orders(reverse):
+    cases = [
+        result("normal_tt", 11, 0, {"lock_time_us": 22.5}),
+        result("rail_high_step", 12, 2, {"lock_time_retry_us": 25.5}),
+        result("fb_dead", 5, 0, errors=1),
+    ]
+    if reverse:
+        cases.reverse()
+    lines = logic.summarize(cases, 0, 3)
+    found = figures(lines)
+    assert found["lock_time_normal_us"] == pytest.approx(22.5)
+    assert found["lock_time_retry_us"] == pytest.approx(25.5)
+    assert found["cases"] == 3
+    assert found["failures"] == 2 + 1 + 3
+    misses = sorted(line for line in lines if line.startswith("listed miss: "))
+    assert [miss.split(":")[1].strip() for miss in misses] == ["fb_dead", "rail_high_step", "reset test"]
+
+
+def test_summary_needs_both_lock_times():
+    with pytest.raises(logic.BenchError):
+        logic.summarize([result("normal_tt", 11, 0, {"lock_time_us": 22.5})], 0, 0)
+
+
+def test_missing_simulator_fails(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path))
+    completed = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+    assert completed.returncode != 0
+    assert "missing tool" in completed.stdout
