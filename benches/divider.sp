@@ -3,7 +3,8 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
 * bias stand-in: 20 uA sink, as nqc_bias gives
-Ibias ib 0 20u
+.param ibias=20u
+Ibias ib 0 {ibias}
 
 * vco stand-in: antiphase tank nodes through the tank source impedance
 Vinj_i src_i 0 sin(0 0.5 4g 0 0 0)
@@ -68,7 +69,7 @@ let fin = 4e9
 let code = 0
 
 * jobs: 16 free-running runs for the coarse map, then the sweep up and the sweep down
-* from 4.0 GHz; a failed point gets a second try with the next nearest coarse code
+* from 4.0 GHz (divider_span.ctl)
 let job = 0
 let dir = 0
 let n = 0
@@ -82,20 +83,8 @@ while done = 0
     let const.amp = 0
     let const.fin = 4e9
   else
-    let const.fin = 4e9 + const.dir*const.n*const.fstep
     let const.amp = 0.5
-    let best = 1e12
-    let c = 0
-    while c < 16
-      let err = abs(2*const.fmap[c] - const.fin)
-      if err < best
-        if c ne const.tried
-          let best = err
-          let const.coarse = c
-        end
-      end
-      let c = c + 1
-    end
+    .include divider_coarse.ctl
   end
   let const.code = const.coarse*64 + 32
 
@@ -112,17 +101,7 @@ while done = 0
 
   if const.dir = 0
     tran 10p 36n 0 10p
-    let vdi = v(i_p) - v(i_n)
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when vdi=0 rise=1 td=24n
-    meas tran t2 when vdi=0 rise=21 td=24n
-    let fr = 0
-    if t1 > 0
-      if t2 > t1
-        let fr = 20/(t2 - t1)
-      end
-    end
+    .include divider_frequency.ctl
     let const.fmap[const.job] = fr
     echo "coarse $&const.job fine 32 free running at $&fr Hz"
     if const.job = 8
@@ -135,54 +114,12 @@ while done = 0
     end
   else
     tran 5p 90n 0 5p
-    let vdi = v(i_p) - v(i_n)
-    let vdq = v(q_p) - v(q_n)
     let half = const.fin/2
-
-    * output phase against the input in three windows, locked when it holds still
-    let ok = 1
-    foreach w 66n 76n 86n
-      let ti = -1
-      let tq = -1
-      meas tran ti when vdi=0 rise=1 td=$w
-      meas tran tq when vdq=0 rise=1 td=$w
-      if ti < 0
-        let ok = 0
-      end
-      if tq < 0
-        let ok = 0
-      end
-      let ph_i_$w = ti*half - floor(ti*half)
-      let ph_q_$w = tq*half - floor(tq*half)
-    end
-    let drift = vector(4)*0 + 1
-    if ok = 1
-      let drift[0] = ph_i_76n - ph_i_66n
-      let drift[1] = ph_i_86n - ph_i_76n
-      let drift[2] = ph_q_76n - ph_q_66n
-      let drift[3] = ph_q_86n - ph_q_76n
-      let drift = abs(drift - floor(drift + 0.5))
-      if vecmax(drift) > 0.03
-        let ok = 0
-      end
-      if drift[1] > 0.005
-        let ok = 0
-      end
-      if drift[3] > 0.005
-        let ok = 0
-      end
-    end
-    let vpp = 0
-    meas tran vpp pp vdi from=82n to=90n
-    if vpp < 0.1
-      let ok = 0
-    end
+    .include divider_lock.ctl
     echo "input $&const.fin Hz coarse $&const.coarse locked $&ok drift $&drift"
 
     if const.n = 0
       if ok = 1
-        let dq = ph_q_86n - ph_i_86n
-        let dq = dq - floor(dq)
         meas tran ivdd avg i(vdd) from=80n to=90n
         let const.iq = 360*dq
         let const.swing = vpp/2
@@ -190,37 +127,7 @@ while done = 0
       end
     end
 
-    if ok = 1
-      if const.dir > 0
-        let const.hi = const.fin
-      else
-        let const.lo = const.fin
-      end
-      let const.tried = -1
-      let const.attempt = 0
-      let const.n = const.n + 1
-    else
-      if const.attempt = 0
-        if const.n > 0
-          let const.attempt = 1
-          let const.tried = const.coarse
-        else
-          let const.n = const.nmax + 1
-        end
-      else
-        let const.n = const.nmax + 1
-      end
-    end
-    if const.n > const.nmax
-      let const.attempt = 0
-      let const.tried = -1
-      if const.dir > 0
-        let const.dir = -1
-        let const.n = 1
-      else
-        let const.done = 1
-      end
-    end
+    .include divider_span.ctl
   end
 end
 

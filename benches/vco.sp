@@ -4,7 +4,8 @@ nqc_vco band sweep, range, overlap, gain and swing
 .csparam vsup={vdd}
 
 Vdd vdd 0 {vdd}
-Iib ib 0 20u
+.param ibias=20u
+Iib ib 0 {ibias}
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
 
@@ -42,8 +43,7 @@ let vhigh = 1.4
 let swing = 10
 let idd = 0
 
-* each run settles 8 ns, then counts 40 periods of the difference. meas output goes to
-* /dev/null because its own name = value lines would be read as figures.
+* each run settles 8 ns, then counts 40 periods of the difference
 let band = 0
 while band < 16
   let bit3 = band ge 8
@@ -62,25 +62,12 @@ while band < 16
       alter vc dc = vhigh
     end
     tran 5p 20n 0 5p
-    let tstart = 0
-    let tstop = 0
-    meas tran tstart when v(tank_p)=v(tank_n) rise=1 td=8n > /dev/null
-    meas tran tstop when v(tank_p)=v(tank_n) rise=41 td=8n > /dev/null
-    meas tran pmax max v(tank_p) from=10n to=20n > /dev/null
-    meas tran pmin min v(tank_p) from=10n to=20n > /dev/null
-    meas tran nmax max v(tank_n) from=10n to=20n > /dev/null
-    meas tran nmin min v(tank_n) from=10n to=20n > /dev/null
-    let fosc = 40e-9/(tstop - tstart)
+    .include vco_frequency.ctl
+    .include vco_swing.ctl
     if side = 0
       let flow[band] = fosc
     else
       let fhigh[band] = fosc
-    end
-    let pswing = (pmax - pmin)/2
-    let nswing = (nmax - nmin)/2
-    let half = (pswing lt nswing)*pswing + (pswing ge nswing)*nswing
-    if half < swing
-      let swing = half
     end
     destroy all
     let side = side + 1
@@ -98,11 +85,8 @@ let point = 0
 while point < 3
   alter vc dc = 0.8 + 0.1*point
   tran 5p 20n 0 5p
-  let tstart = 0
-  let tstop = 0
-  meas tran tstart when v(tank_p)=v(tank_n) rise=1 td=8n > /dev/null
-  meas tran tstop when v(tank_p)=v(tank_n) rise=41 td=8n > /dev/null
-  let fgain[point] = 40e-9/(tstop - tstart)
+  .include vco_frequency.ctl
+  let fgain[point] = fosc
   if point = 1
     meas tran isupply avg i(vdd) from=10n to=20n > /dev/null
     let idd = -1000*isupply
@@ -111,32 +95,7 @@ while point < 3
   let point = point + 1
 end
 
-let lowest = vecmin(flow)
-let other = vecmin(fhigh)
-let fmin = (lowest lt other)*lowest + (lowest ge other)*other
-let highest = vecmax(fhigh)
-let other = vecmax(flow)
-let fmax = (highest gt other)*highest + (highest le other)*other
-let overlap = 1000
-let stepmax = 0
-let band = 0
-while band < 15
-  let upper = band + 1
-  let top = (fhigh[band] lt fhigh[upper])*fhigh[band] + (fhigh[band] ge fhigh[upper])*fhigh[upper]
-  let bottom = (flow[band] gt flow[upper])*flow[band] + (flow[band] le flow[upper])*flow[upper]
-  let shared = top - bottom
-  let step = (flow[band] + fhigh[band] - flow[upper] - fhigh[upper])/2
-  let share = 100*shared/step
-  if step > stepmax
-    let stepmax = step
-  end
-  if share < overlap
-    let overlap = share
-  end
-  let band = band + 1
-end
-let kvco = 1000*(fgain[2] - fgain[0])/0.2
-let f8 = fgain[1]
+.include vco_bands.ctl
 
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"

@@ -1,0 +1,360 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+TANK = {"stop": "20n", "cm": 0.75, "freq": "4g", "phase": 0,
+        "first_p": 0.3, "first_n": 0.3, "second_p": 0.3, "second_n": 0.3}
+OUTPUTS = {"stop": "90n", "fin": "4g", "cm": 1.8, "freq_i": "2g", "freq_q": "2g", "phase_i": 0, "phase_q": -90,
+           "amp_i": 0.4, "amp_q": 0.4, "jump_i": 0, "jump_q": 0, "jump_at": "70n"}
+FREE = {"stop": "36n", "cm": 1.8, "amp": 0.4, "freq": "2.01324g", "phase": 0}
+SWEEP = {"low": 3.82e9, "high": 4.12e9, "broken": -1, "gap": 0}
+STEP = {"fstep": 30e6, "nmax": 10, "lo": 4e9, "hi": 4.12e9, "done": 0}
+
+
+class Run:
+    def __init__(self, code, log):
+        self.code = code
+        self.log = log
+        self.figures = {}
+        for line in log.splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                self.figures[match[1]] = match[2]
+
+    def __getitem__(self, name):
+        assert self.code == 0, self.log
+        return float(self.figures[name])
+
+    def failed(self, message):
+        return self.code != 0 and any(line.startswith(f"Error: {message}") for line in self.log.splitlines())
+
+
+def simulate(folder, case, params=None, vectors=None):
+    """Run tests/cases/CASE under ngspice, with PARAMS as .param lines and VECTORS composed ahead of its control section."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice is not on the path")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    lines = [f"* {case}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    if vectors:
+        lines.append(".control")
+        for name, values in vectors.items():
+            values = values if isinstance(values, (list, tuple)) else [values]
+            lines.append(f"compose {name} values " + " ".join(repr(float(value)) for value in values))
+        lines.append(".endc")
+    lines += [f".include {os.path.join(CASES, case)}", ".end"]
+    deck = folder / "run.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True)
+    return Run(done.returncode, done.stdout + done.stderr)
+
+
+# vco frequency
+
+@pytest.mark.parametrize("ghz", [3.6, 4.0, 4.45])
+def test_vco_frequency_known_answer(tmp_path, ghz):
+    run = simulate(tmp_path, "vco_tank.cir", TANK | {"freq": f"{ghz}g"})
+    assert run["first_ghz"] == pytest.approx(ghz, rel=1e-4)
+    assert run["second_ghz"] == pytest.approx(ghz, rel=1e-4)
+
+
+def test_vco_frequency_ignores_start_phase(tmp_path):
+    run = simulate(tmp_path, "vco_tank.cir", TANK | {"freq": "4.1g", "phase": 137})
+    assert run["first_ghz"] == pytest.approx(4.1, rel=1e-4)
+
+
+def test_vco_frequency_too_few_periods_fails(tmp_path):
+    assert simulate(tmp_path, "vco_tank.cir", TANK | {"freq": "3g"}).failed("vco frequency")
+
+
+def test_vco_flat_tank_fails(tmp_path):
+    run = simulate(tmp_path, "vco_tank.cir", TANK | {"first_p": 0, "first_n": 0})
+    assert run.failed("vco frequency")
+
+
+@pytest.mark.parametrize("check, script", [(1, "vco frequency"), (2, "vco swing")])
+def test_vco_missing_tank_node_fails(tmp_path, check, script):
+    assert simulate(tmp_path, "vco_tank_one_node.cir", {"check": check}).failed(script)
+
+
+# vco swing
+
+@pytest.mark.parametrize("first_p, first_n", [(0.3, 0.4), (0.4, 0.3)])
+def test_vco_swing_takes_smaller_node(tmp_path, first_p, first_n):
+    run = simulate(tmp_path, "vco_tank.cir", TANK | {"first_p": first_p, "first_n": first_n})
+    assert run["first_swing"] == pytest.approx(0.3, rel=3e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.25), (0.25, 0.35)])
+def test_vco_swing_least_over_runs(tmp_path, first, second):
+    amplitudes = {"first_p": first, "first_n": first, "second_p": second, "second_n": second}
+    run = simulate(tmp_path, "vco_tank.cir", TANK | amplitudes)
+    assert run["first_swing"] == pytest.approx(first, rel=3e-3)
+    assert run["least_swing"] == pytest.approx(0.25, rel=3e-3)
+
+
+def test_vco_swing_short_run_fails(tmp_path):
+    run = simulate(tmp_path, "vco_tank.cir", TANK | {"freq": "4.45g", "stop": "18.5n"})
+    assert run.failed("vco swing")
+
+
+# vco bands
+
+def curves(centres, spans):
+    low = [centre - span for centre, span in zip(centres, spans)]
+    high = [centre + span for centre, span in zip(centres, spans)]
+    return low, high
+
+
+def bands(folder, centres, spans, gain=(3.992, 4.0, 4.008)):
+    low, high = curves(centres, spans)
+    return simulate(folder, "vco_bands.cir", vectors={"flow": low, "fhigh": high, "fgain": list(gain)})
+
+
+CENTRES = [4.30 - 0.04 * band for band in range(16)]
+SPANS = [0.03] * 16
+
+
+def test_vco_bands_known_answer(tmp_path):
+    run = bands(tmp_path, CENTRES, SPANS)
+    assert run["fmin"] == pytest.approx(3.67)
+    assert run["fmax"] == pytest.approx(4.33)
+    assert run["overlap"] == pytest.approx(50)
+    assert run["stepmax"] == pytest.approx(0.04)
+    assert run["kvco"] == pytest.approx(80)
+    assert run["f8"] == pytest.approx(4.0)
+
+
+def test_vco_gain_sign(tmp_path):
+    run = bands(tmp_path, CENTRES, SPANS, gain=(4.008, 4.0, 3.992))
+    assert run["kvco"] == pytest.approx(-80)
+
+
+@pytest.mark.parametrize("band, span, least", [(3, 0.02, 25), (12, 0.025, 37.5)])
+def test_vco_least_overlap_early_and_late(tmp_path, band, span, least):
+    spans = list(SPANS)
+    spans[band] = span
+    assert bands(tmp_path, CENTRES, spans)["overlap"] == pytest.approx(least)
+
+
+@pytest.mark.parametrize("band, step", [(2, 0.05), (14, 0.045)])
+def test_vco_largest_step_early_and_late(tmp_path, band, step):
+    centres = [centre - (step - 0.04) * (number >= band) for number, centre in enumerate(CENTRES)]
+    run = bands(tmp_path, centres, SPANS)
+    assert run["stepmax"] == pytest.approx(step)
+    assert run["overlap"] == pytest.approx(100 * (0.06 - step) / step, rel=1e-5)
+
+
+def test_vco_range_ends_inside_the_code_range(tmp_path):
+    centres, spans = list(CENTRES), list(SPANS)
+    centres[14], spans[14] = 3.715, 0.055
+    centres[1], spans[1] = 4.285, 0.055
+    run = bands(tmp_path, centres, spans)
+    assert run["fmin"] == pytest.approx(3.66)
+    assert run["fmax"] == pytest.approx(4.34)
+
+
+def test_vco_falling_band_fails(tmp_path):
+    low, high = curves(CENTRES, SPANS)
+    low[5], high[5] = high[5], low[5]
+    run = simulate(tmp_path, "vco_bands.cir", vectors={"flow": low, "fhigh": high, "fgain": [3.992, 4.0, 4.008]})
+    assert run.failed("vco bands")
+
+
+def test_vco_bands_out_of_order_fail(tmp_path):
+    centres = list(CENTRES)
+    centres[6], centres[7] = centres[7], centres[6]
+    assert bands(tmp_path, centres, SPANS).failed("vco bands")
+
+
+def test_vco_unmeasured_band_fails(tmp_path):
+    low, high = curves(CENTRES, SPANS)
+    low[9] = high[9] = 0
+    run = simulate(tmp_path, "vco_bands.cir", vectors={"flow": low, "fhigh": high, "fgain": [3.992, 4.0, 4.008]})
+    assert run.failed("vco bands")
+
+
+def test_vco_short_curve_fails(tmp_path):
+    low, high = curves(CENTRES, SPANS)
+    run = simulate(tmp_path, "vco_bands.cir", vectors={"flow": low, "fhigh": high[:15], "fgain": [3.992, 4.0, 4.008]})
+    assert run.failed("vco bands")
+
+
+def test_vco_short_gain_fails(tmp_path):
+    low, high = curves(CENTRES, SPANS)
+    run = simulate(tmp_path, "vco_bands.cir", vectors={"flow": low, "fhigh": high, "fgain": [3.992, 4.0]})
+    assert run.failed("vco bands")
+
+
+def test_vco_missing_curve_fails(tmp_path):
+    low, high = curves(CENTRES, SPANS)
+    run = simulate(tmp_path, "vco_bands.cir", vectors={"fhigh": high, "fgain": [3.992, 4.0, 4.008]})
+    assert run.failed("vco bands")
+
+
+# divider free-running frequency
+
+@pytest.mark.parametrize("hertz", [2.01324e9, 1.87e9, 2.23e9])
+def test_divider_free_running_known_answer(tmp_path, hertz):
+    run = simulate(tmp_path, "divider_free_running.cir", FREE | {"freq": hertz, "phase": 33})
+    assert run["free_running"] == pytest.approx(hertz, rel=1e-4)
+
+
+def test_divider_free_running_too_slow_fails(tmp_path):
+    run = simulate(tmp_path, "divider_free_running.cir", FREE | {"freq": "1.5g"})
+    assert run.failed("divider frequency")
+
+
+def test_divider_dead_output_fails(tmp_path):
+    run = simulate(tmp_path, "divider_free_running.cir", FREE | {"amp": 0})
+    assert run.failed("divider frequency")
+
+
+# divider lock decision
+
+@pytest.mark.parametrize("phase_q, quadrature", [(-90, 0.25), (90, 0.75), (-107, 107 / 360)])
+def test_divider_locked_quadrature(tmp_path, phase_q, quadrature):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"phase_i": 20, "phase_q": 20 + phase_q})
+    assert run["locked"] == 1
+    assert run["quadrature"] == pytest.approx(quadrature, abs=1e-3)
+    assert run["peak_to_peak"] == pytest.approx(1.6, rel=3e-3)
+    for name in ("drift_i_early", "drift_i_late", "drift_q_early", "drift_q_late"):
+        assert run[name] == pytest.approx(0, abs=1e-4)
+
+
+def test_divider_locked_off_centre(tmp_path):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"fin": "3.97g", "freq_i": "1.985g", "freq_q": "1.985g"})
+    assert run["locked"] == 1
+
+
+@pytest.mark.parametrize("output, offset", [("i", 20e6), ("q", -20e6)])
+def test_divider_beating_output(tmp_path, output, offset):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {f"freq_{output}": 2e9 + offset})
+    assert run["locked"] == 0
+    assert run[f"drift_{output}_early"] == pytest.approx(0.2, abs=0.015)
+    assert run[f"drift_{output}_late"] == pytest.approx(0.2, abs=0.015)
+    other = "q" if output == "i" else "i"
+    assert run[f"drift_{other}_early"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("output, offset, locked", [
+    ("i", 0.3e6, 1), ("q", -0.3e6, 1), ("i", -0.7e6, 0), ("q", 0.7e6, 0)])
+def test_divider_slow_drift_threshold(tmp_path, output, offset, locked):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {f"freq_{output}": 2e9 + offset})
+    assert run[f"drift_{output}_late"] == pytest.approx(20 * abs(offset) / 2e9, rel=0.1)
+    assert run["locked"] == locked
+
+
+@pytest.mark.parametrize("output", ["i", "q"])
+@pytest.mark.parametrize("jump_at, jump, locked", [("70n", 0.02, 1), ("80n", 0.02, 0), ("70n", 0.1, 0)])
+def test_divider_phase_step_early_and_late(tmp_path, output, jump_at, jump, locked):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"jump_at": jump_at, f"jump_{output}": jump})
+    late = jump_at == "80n"
+    assert run[f"drift_{output}_early"] == pytest.approx(0 if late else jump, abs=1e-3)
+    assert run[f"drift_{output}_late"] == pytest.approx(jump if late else 0, abs=1e-3)
+    assert run["locked"] == locked
+
+
+@pytest.mark.parametrize("amplitude, locked", [(0.02, 0), (0.03, 1)])
+def test_divider_small_swing(tmp_path, amplitude, locked):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"amp_i": amplitude})
+    assert run["peak_to_peak"] == pytest.approx(4 * amplitude, rel=3e-3)
+    assert run["locked"] == locked
+
+
+def test_divider_dead_q_is_not_locked(tmp_path):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"amp_q": 0})
+    assert run["locked"] == 0
+
+
+def test_divider_lock_short_run_fails(tmp_path):
+    assert simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"stop": "80n"}).failed("divider lock")
+
+
+def test_divider_lock_without_input_frequency_fails(tmp_path):
+    assert simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"fin": 0}).failed("divider lock")
+
+
+def test_divider_lock_missing_q_fails(tmp_path):
+    assert simulate(tmp_path, "divider_outputs_no_q.cir").failed("divider lock")
+
+
+# divider coarse code and span
+
+COARSE_MAP = [2.1e9 - 15e6 * code for code in range(16)]
+
+
+@pytest.mark.parametrize("fin, tried, code", [(4.0e9, -1, 7), (4.015e9, -1, 6), (4.0e9, 7, 6), (4.015e9, 6, 7)])
+def test_divider_nearest_coarse_code(tmp_path, fin, tried, code):
+    run = simulate(tmp_path, "divider_coarse.cir", vectors={"fmap": COARSE_MAP, "fin": fin, "tried": tried})
+    assert run["coarse"] == code
+
+
+def test_divider_coarse_code_in_a_rising_map(tmp_path):
+    run = simulate(tmp_path, "divider_coarse.cir", vectors={"fmap": COARSE_MAP[::-1], "fin": 4.0e9, "tried": -1})
+    assert run["coarse"] == 8
+
+
+@pytest.mark.parametrize("low, high", [(3.82e9, 4.12e9), (3.88e9, 4.24e9)])
+def test_divider_span_known_answer(tmp_path, low, high):
+    run = simulate(tmp_path, "divider_sweep.cir", SWEEP | {"low": low, "high": high})
+    assert run["lock_low"] == pytest.approx(low)
+    assert run["lock_high"] == pytest.approx(high)
+
+
+def test_divider_span_stops_at_sweep_ends(tmp_path):
+    run = simulate(tmp_path, "divider_sweep.cir", SWEEP | {"low": 3e9, "high": 5e9})
+    assert run["lock_low"] == pytest.approx(3.70e9)
+    assert run["lock_high"] == pytest.approx(4.30e9)
+    assert run["points"] == 21
+
+
+def test_divider_span_retries_next_code(tmp_path):
+    plain = simulate(tmp_path, "divider_sweep.cir", SWEEP)
+    run = simulate(tmp_path, "divider_sweep.cir", SWEEP | {"broken": 5})
+    assert run["lock_low"] == pytest.approx(3.82e9)
+    assert run["lock_high"] == pytest.approx(4.12e9)
+    assert (plain["points"], run["points"]) == (15, 16)
+
+
+@pytest.mark.parametrize("gap, low, high", [(4.09e9, 3.82e9, 4.06e9), (3.91e9, 3.94e9, 4.12e9)])
+def test_divider_span_ends_at_a_gap(tmp_path, gap, low, high):
+    run = simulate(tmp_path, "divider_sweep.cir", SWEEP | {"gap": gap})
+    assert run["lock_low"] == pytest.approx(low)
+    assert run["lock_high"] == pytest.approx(high)
+
+
+def test_divider_span_needs_the_centre(tmp_path):
+    run = simulate(tmp_path, "divider_sweep.cir", SWEEP | {"gap": 4.0e9})
+    assert run["lock_low"] == pytest.approx(4.0e9)
+    assert run["lock_high"] == pytest.approx(4.0e9)
+    assert run["points"] == 1
+
+
+def test_divider_span_retry_keeps_the_point(tmp_path):
+    state = {"fin": 4.06e9, "coarse": 5, "dir": 1, "n": 2, "attempt": 0, "tried": -1, "ok": 0}
+    run = simulate(tmp_path, "divider_span_step.cir", vectors=STEP | state)
+    assert (run["fin"], run["n"], run["attempt"], run["tried"], run["done"]) == (4.06e9, 2, 1, 5, 0)
+
+
+def test_divider_span_turns_down_after_the_retry(tmp_path):
+    state = {"fin": 4.15e9, "coarse": 2, "dir": 1, "n": 5, "attempt": 1, "tried": 3, "ok": 0}
+    run = simulate(tmp_path, "divider_span_step.cir", vectors=STEP | state)
+    assert (run["fin"], run["dir"], run["n"], run["attempt"], run["tried"]) == (3.97e9, -1, 1, 0, -1)
+    assert run["lock_high"] == 4.12e9
+
+
+@pytest.mark.parametrize("decision", [None, 0.5, -1])
+def test_divider_span_without_decision_fails(tmp_path, decision):
+    state = {"fin": 4.06e9, "coarse": 5, "dir": 1, "n": 2, "attempt": 0, "tried": -1}
+    if decision is not None:
+        state["ok"] = decision
+    assert simulate(tmp_path, "divider_span_step.cir", vectors=STEP | state).failed("divider span")
