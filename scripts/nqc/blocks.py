@@ -1,0 +1,842 @@
+"""Block measurements at one corner and the loop model's parameters fitted from them."""
+
+import math
+import os
+import re
+import subprocess
+import time as clock
+
+from . import edges, loopdeck
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+BENCHES = os.path.join(ROOT, "benches")
+
+TARGET = 4.0e9
+BAND_CENTRE = 8
+FINE_CENTRE = 32
+VCTRL_SPAN = 0.1
+VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
+EDGE_WINDOW = 4e-9
+LOCK_TOLERANCE = 1e-3
+
+PARAMETERS = (
+    "vdd", "icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset",
+    "kvco", "vco_v0", "vco_f_band8", "vco_band_step",
+    "vc_low_set", "vc_low_clear", "vc_high_set", "vc_high_clear",
+    "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
+    "det_gain", "det_offset", "det_tau",
+    "div_f_free", "div_coarse_step", "div_fine_step", "div_lock_range",
+    "fb_delay", "q_leads", "fb_dead",
+)
+
+
+# decks and runs
+
+def fill_deck(text, values):
+    """Set the deck's .param lines to values; every name must have its line."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param {re.escape(name)}=.*$", re.MULTILINE)
+        if not pattern.search(text):
+            raise edges.MeasurementError(f"the deck has no '.param {name}=' line")
+        text = pattern.sub(f".param {name}={value}", text, count=1)
+    return text
+
+
+class Run:
+    """One ngspice run of a model_ deck in a folder of its own."""
+
+    def __init__(self, folder, name, deck, values, header, netlist, columns, stop):
+        self.folder = os.path.join(folder, name)
+        self.name = name
+        self.deck = deck
+        self.values = dict(values)
+        self.header = header
+        self.netlist = netlist
+        self.columns = columns
+        self.stop = stop
+        self.cpu_seconds = 0.0
+        self.points = None
+        self.process = None
+        self.log_text = ""
+
+    def start(self):
+        os.makedirs(self.folder, exist_ok=True)
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write(loopdeck.SPICEINIT)
+        for link, target in (("header.spice", self.header), ("cells.spice", self.netlist)):
+            path = os.path.join(self.folder, link)
+            if os.path.lexists(path):
+                os.remove(path)
+            os.symlink(os.path.abspath(target), path)
+        with open(os.path.join(BENCHES, self.deck)) as handle:
+            text = fill_deck(handle.read(), self.values)
+        self.deck_path = os.path.join(self.folder, self.deck)
+        with open(self.deck_path, "w") as handle:
+            handle.write(text)
+        self.data_path = os.path.join(self.folder, self.deck.replace(".sp", ".dat"))
+        if os.path.exists(self.data_path):
+            os.remove(self.data_path)
+        self.log_path = os.path.join(self.folder, "ngspice.log")
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-b", self.deck], cwd=self.folder, stdout=self.log, stderr=subprocess.STDOUT
+        )
+
+    def reaped(self, status, usage):
+        self.log.close()
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        with open(self.log_path) as handle:
+            self.log_text = handle.read()
+        if code != 0:
+            raise edges.MeasurementError(f"ngspice exited with {code}, see {self.log_path}")
+        # the varactor model's cosh range message is harmless, as in the lock bench
+        for marker in ("fatal", "singular matrix", "Timestep too small", "aborted", "Error on line"):
+            if marker in self.log_text:
+                raise edges.MeasurementError(f"ngspice reported '{marker}', see {self.log_path}")
+        if self.stop:
+            match = re.search(r"Transient timepoints\s*=\s*(\d+)", self.log_text)
+            if not match:
+                raise edges.MeasurementError(f"no time-point count in {self.log_path}")
+            self.points = int(match.group(1))
+
+    def waves(self):
+        time, columns = edges.read_columns(self.data_path, self.columns)
+        if self.stop and time[-1] < self.stop * (1 - 1e-6):
+            raise edges.MeasurementError(f"{self.name} stopped at {time[-1]:.4e} s of {self.stop:.4e} s")
+        return time, columns
+
+
+class Pool:
+    """Runs at most `slots` ngspice processes at once."""
+
+    def __init__(self, slots=2):
+        self.slots = slots
+        self.queue = []
+        self.running = {}
+        self.done = []
+
+    def submit(self, run, urgent=False):
+        if urgent:
+            self.queue.insert(0, run)
+        else:
+            self.queue.append(run)
+        self._fill()
+        return run
+
+    def _fill(self):
+        while self.queue and len(self.running) < self.slots:
+            run = self.queue.pop(0)
+            run.start()
+            self.running[run.process.pid] = run
+
+    def wait(self, run):
+        # each process is reaped by its own pid, so a caller's other children are left alone
+        while run not in self.done:
+            if not self.running:
+                raise edges.MeasurementError(f"{run.name} was never started")
+            finished = None
+            for pid in list(self.running):
+                reaped, status, usage = os.wait4(pid, os.WNOHANG)
+                if reaped == pid:
+                    finished = self.running.pop(pid)
+                    break
+            if finished is None:
+                clock.sleep(0.05)
+                continue
+            self.done.append(finished)
+            try:
+                finished.reaped(status, usage)
+            finally:
+                self._fill()
+        return run
+
+    def close(self):
+        for run in list(self.running.values()):
+            run.process.kill()
+            run.process.wait()
+            run.log.close()
+        self.running.clear()
+        self.queue.clear()
+
+
+# waveform measurements
+
+def difference(first, second):
+    return [a - b for a, b in zip(first, second)]
+
+
+def window_frequency(edge_times, start, stop):
+    """Frequency of the edges between start and stop, by a least-squares
+    fit of edge time against edge number."""
+    found = [edge for edge in edge_times if start <= edge <= stop]
+    if len(found) < 3:
+        raise edges.MeasurementError(f"{len(found)} edges between {start:.3e} and {stop:.3e} s, too few")
+    count = len(found)
+    middle = (count - 1) / 2
+    mean_time = sum(found) / count
+    slope = sum((index - middle) * (edge - mean_time) for index, edge in enumerate(found))
+    slope /= sum((index - middle) ** 2 for index in range(count))
+    return 1 / slope
+
+
+def circular_mean(fractions):
+    """Mean of phases given as fractions of a cycle, in [0, 1)."""
+    if not fractions:
+        raise edges.MeasurementError("no edges for a phase")
+    x = sum(math.cos(2 * math.pi * value) for value in fractions)
+    y = sum(math.sin(2 * math.pi * value) for value in fractions)
+    if math.hypot(x, y) < 0.5 * len(fractions):
+        raise edges.MeasurementError("the phase wanders over the window")
+    return (math.atan2(y, x) / (2 * math.pi)) % 1.0
+
+
+def edge_phase(later, reference, frequency, start, stop):
+    """Mean delay of the `later` edges in the window after the reference edge
+    before each, as a fraction of the reference cycle (1 / frequency)."""
+    _, fractions = edge_phases(later, reference, frequency, start, stop)
+    return circular_mean([value % 1.0 for value in fractions])
+
+
+def edge_phases(later, reference, frequency, start, stop):
+    """Times and delays of each `later` edge in the window after the reference
+    edge before it, as fractions of the reference cycle, unwrapped about their mean."""
+    moments, fractions = [], []
+    for edge in later:
+        if not start <= edge <= stop:
+            continue
+        before = [ref for ref in reference if ref <= edge]
+        if before:
+            moments.append(edge)
+            fractions.append(((edge - before[-1]) * frequency) % 1.0)
+    centre = circular_mean(fractions)
+    return moments, [centre + wrap_half(value - centre) for value in fractions]
+
+
+def settled_value(moments, values, start, longest=20e-9, tolerance=2e-4):
+    """Final value of a first-order settling that began at `start`: values
+    fitted by v + a exp(-(t - start) / tau), tau searched on a grid and refined.
+    A record still moving by more than `tolerance` with tau at `longest` fails."""
+    if len(moments) < 4:
+        raise edges.MeasurementError("too few points for a settling fit")
+
+    def fit(tau):
+        shape = [math.exp(-(moment - start) / tau) for moment in moments]
+        count = len(values)
+        mean_shape = sum(shape) / count
+        mean_value = sum(values) / count
+        spread = sum((x - mean_shape) ** 2 for x in shape)
+        amplitude = 0.0 if spread < 1e-30 else sum(
+            (x - mean_shape) * (y - mean_value) for x, y in zip(shape, values)) / spread
+        final = mean_value - amplitude * mean_shape
+        residual = sum((final + amplitude * x - y) ** 2 for x, y in zip(shape, values))
+        return residual, final, tau, amplitude
+
+    grid = []
+    tau = 0.1e-9
+    while tau <= longest * 1.0001:
+        grid.append(fit(tau))
+        tau *= 1.05
+    best = min(grid, key=lambda entry: entry[0])
+    low, high = best[2] / 1.05, best[2] * 1.05
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if fit(first)[0] < fit(second)[0]:
+            high = second
+        else:
+            low = first
+    best = min(best, fit(0.5 * (low + high)), key=lambda entry: entry[0])
+    _, final, tau, amplitude = best
+    remaining = abs(amplitude) * math.exp(-(moments[-1] - start) / tau)
+    if remaining > max(0.5 * (max(values) - min(values)), tolerance) and tau > longest / 1.1:
+        raise edges.MeasurementError("the phase does not settle within the window")
+    return final
+
+
+def wrap_half(cycles):
+    """A phase difference in cycles, wrapped into (-0.5, 0.5]."""
+    return cycles - math.ceil(cycles - 0.5)
+
+
+def line_slope(xs, ys):
+    if len(xs) < 2 or len(xs) != len(ys):
+        raise edges.MeasurementError("a slope needs two or more points")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise edges.MeasurementError("a slope needs two different abscissae")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
+def crossing_values(signal, probe, threshold, rising):
+    """Values of `probe` where `signal` crosses threshold, rising or falling."""
+    found = []
+    for index in range(1, len(signal)):
+        before, after = signal[index - 1], signal[index]
+        if (rising and before < threshold <= after) or (not rising and before > threshold >= after):
+            fraction = (threshold - before) / (after - before)
+            found.append(probe[index - 1] + fraction * (probe[index] - probe[index - 1]))
+    return found
+
+
+def falling_edges(time, values, threshold):
+    return edges.rising_edges(time, [-value for value in values], -threshold)
+
+
+# vco
+
+def band_step(f_low_code, f_high_code, low_code, high_code):
+    """Mean band step from two bands at one vctrl; a higher code is a lower frequency."""
+    if high_code <= low_code:
+        raise edges.MeasurementError("the second band must have the higher code")
+    step = (f_low_code - f_high_code) / (high_code - low_code)
+    if step <= 0:
+        raise edges.MeasurementError(f"band step {step:.4g} Hz is not positive")
+    return step
+
+
+def choose_band(f_centre, step, target=TARGET):
+    """The band whose frequency at the centre vctrl lies nearest the target,
+    from band 8's frequency there."""
+    if step <= 0:
+        raise edges.MeasurementError(f"band step {step:.4g} Hz is not positive")
+    return min(max(BAND_CENTRE + math.floor((f_centre - target) / step + 0.5), 0), 15)
+
+
+def _solve(matrix, vector):
+    size = len(vector)
+    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise edges.MeasurementError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[k][size] / rows[k][k] for k in range(size)]
+
+
+def vco_curve(levels, frequencies, moments):
+    """Frequency and Kvco against vctrl from four runs at three or four vctrl
+    levels: f = a + b v + c v^2 + r (t - t_last), with r a linear start-up
+    drift that is taken out to the last run's time."""
+    if not len(levels) == len(frequencies) == len(moments) == 4:
+        raise edges.MeasurementError("the vco fit needs four runs")
+    if max(levels) - min(levels) < 0.05:
+        raise edges.MeasurementError("the vco runs span less than 50 mV of vctrl")
+    matrix = [[1.0, level, level * level, moment - moments[-1]] for level, moment in zip(levels, moments)]
+    a, b, c, _ = _solve(matrix, list(frequencies))
+
+    def value(v):
+        return a + b * v + c * v * v
+
+    def slope(v):
+        return b + 2 * c * v
+
+    if slope(min(levels)) <= 0 or slope(max(levels)) <= 0:
+        raise edges.MeasurementError(
+            f"Kvco {slope(min(levels)):.4g} to {slope(max(levels)):.4g} Hz/V is not positive over the runs"
+        )
+    return value, slope
+
+
+def vco_lock(levels, frequencies, moments, target=TARGET, reach=VCTRL_SPAN):
+    """Lock vctrl and Kvco there, from the fitted curve; the lock point may lie
+    at most `reach` outside the runs' vctrl."""
+    value, slope = vco_curve(levels, frequencies, moments)
+    low, high = min(levels), max(levels)
+    vctrl = 0.5 * (low + high)
+    for _ in range(30):
+        gain = slope(vctrl)
+        if gain <= 0 or not low - reach <= vctrl <= high + reach:
+            raise edges.MeasurementError(f"no lock point within {reach} V of the runs ({low:.3f} to {high:.3f} V)")
+        vctrl -= (value(vctrl) - target) / gain
+    if not low - reach <= vctrl <= high + reach or abs(value(vctrl) - target) > 1e3:
+        raise edges.MeasurementError(f"no lock point within {reach} V of the runs ({low:.3f} to {high:.3f} V)")
+    return slope(vctrl), vctrl
+
+
+# divider
+
+def divider_steps(f_i_first, f_q_first, f_i_second, f_q_second, codes):
+    """Free-running frequency, coarse and fine steps from the divider run:
+    first segment i at (8, 32) and q at (9, 32), second i at (8, fine_i) and
+    q at (9, fine_q). Higher codes are lower frequencies."""
+    coarse_i, coarse_q, fine_i, fine_q = codes
+    coarse = (f_i_first - f_q_first) / (coarse_q - coarse_i)
+    fine = 0.5 * ((f_i_second - f_i_first) / (FINE_CENTRE - fine_i) + (f_q_first - f_q_second) / (fine_q - FINE_CENTRE))
+    if coarse <= 0 or fine <= 0:
+        raise edges.MeasurementError(f"divider steps {coarse:.4g} and {fine:.4g} Hz are not both positive")
+    return f_i_first, coarse, fine
+
+
+def lock_range(output_frequencies, phases, free_frequency):
+    """Adler's sin(theta) = (f_inj/2 - f_free) / f_lock fitted to the output
+    lag theta (radians of the output) at several injection frequencies. The
+    slope gives f_lock cos(theta), and the mean detuning gives theta."""
+    slope = line_slope(output_frequencies, phases)
+    if slope <= 0:
+        raise edges.MeasurementError(
+            f"the divider's lag falls as the injection rises ({slope:.4g} rad/Hz), against Adler's relation"
+        )
+    detuning = sum(output_frequencies) / len(output_frequencies) - free_frequency
+    return math.sqrt(1 / slope ** 2 + detuning ** 2)
+
+
+def iq_spacing(i_edges, q_edges, frequency, start, stop):
+    """I-to-Q rising-edge spacing in degrees of the output."""
+    return 360 * edge_phase(q_edges, i_edges, frequency, start, stop)
+
+
+def q_leads(spacing):
+    if abs(spacing - 90) < 30:
+        return 0
+    if abs(spacing - 270) < 30:
+        return 1
+    raise edges.MeasurementError(f"I-to-Q spacing {spacing:.1f} degrees is near neither 90 nor 270")
+
+
+# filter
+
+def filter_admittance(frequency, resistance, c1, c2, shunt=0.0):
+    omega = 2 * math.pi * frequency
+    return shunt + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * resistance * c1)
+
+
+def fit_filter(frequencies, admittances, tolerance=0.03):
+    """R, C1 and C2 of R + C1 in series with C2 in shunt, and a shunt
+    conductance, fitted to the admittance at vctrl by Gauss-Newton on the
+    logarithms of R, C1 and C2 and on the conductance in uS."""
+    if len(frequencies) < 4 or len(frequencies) != len(admittances):
+        raise edges.MeasurementError("the filter fit needs four or more frequencies")
+    pairs = sorted(zip(frequencies, admittances))
+    (f_low, y_low), (f_high, y_high) = pairs[0], pairs[-1]
+    total = y_low.imag / (2 * math.pi * f_low)
+    c2 = y_high.imag / (2 * math.pi * f_high) * 0.5
+    if total <= 0 or c2 <= 0 or y_high.real <= 0:
+        raise edges.MeasurementError("the admittance at vctrl is not that of a loop filter")
+    guess = [math.log(1 / y_high.real), math.log(max(total - c2, c2)), math.log(c2), 0.0]
+
+    def values(point):
+        return [math.exp(value) for value in point[:3]] + [point[3] * 1e-6]
+
+    def residuals(point):
+        out = []
+        for frequency, measured in pairs:
+            error = (filter_admittance(frequency, *values(point)) - measured) / abs(measured)
+            out.extend((error.real, error.imag))
+        return out
+
+    size = len(guess)
+    for _ in range(60):
+        base = residuals(guess)
+        jacobian = []
+        for index in range(size):
+            moved = list(guess)
+            moved[index] += 1e-6
+            jacobian.append([(a - b) / 1e-6 for a, b in zip(residuals(moved), base)])
+        normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(size)] for i in range(size)]
+        gradient = [-sum(a * b for a, b in zip(jacobian[i], base)) for i in range(size)]
+        step = _solve(normal, gradient)
+        step = [max(min(value, 1.0), -1.0) for value in step]
+        guess = [a + b for a, b in zip(guess, step)]
+        if max(abs(value) for value in step) < 1e-9:
+            break
+    errors = residuals(guess)
+    worst = max(abs(complex(a, b)) for a, b in zip(errors[::2], errors[1::2]))
+    if worst > tolerance:
+        raise edges.MeasurementError(f"the admittance at vctrl misses R, C1, C2 by {100 * worst:.1f}%")
+    return tuple(values(guess))
+
+
+def read_admittance(path):
+    frequencies, admittances = [], []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise edges.MeasurementError(f"cannot read {path}: {error}") from error
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise edges.MeasurementError(f"{path}:{number}: {len(fields)} fields, expected 3")
+            try:
+                frequency, real, imaginary = (float(field) for field in fields)
+            except ValueError as error:
+                raise edges.MeasurementError(f"{path}:{number}: {error}") from error
+            if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
+                raise edges.MeasurementError(f"{path}:{number}: not a finite number")
+            frequencies.append(frequency)
+            admittances.append(complex(real, imaginary))
+    return frequencies, admittances
+
+
+def pump_currents(log_text):
+    """Up and down currents into vctrl, each less the idle current."""
+    found = {}
+    for kind, value in re.findall(r"^current (idle|up|down) (\S+)\s*$", log_text, re.MULTILINE):
+        try:
+            found[kind] = float(value)
+        except ValueError as error:
+            raise edges.MeasurementError(f"pump current '{value}' is not a number") from error
+    missing = {"idle", "up", "down"} - set(found)
+    if missing:
+        raise edges.MeasurementError(f"no pump current for {', '.join(sorted(missing))}")
+    up = found["up"] - found["idle"]
+    down = found["idle"] - found["down"]
+    if up <= 0 or down <= 0:
+        raise edges.MeasurementError(f"pump currents {up:.4g} and {down:.4g} A are not both positive")
+    return up, down
+
+
+# pfd, feedback divider, window
+
+def reset_pulse(time, up, down, threshold, after):
+    """Time that up and dn are both high, for the first pulse pair after `after`."""
+    up_rise = [edge for edge in edges.rising_edges(time, up, threshold) if edge > after]
+    down_rise = [edge for edge in edges.rising_edges(time, down, threshold) if edge > after]
+    if not up_rise or not down_rise:
+        raise edges.MeasurementError("no up or dn pulse after the start")
+    both = max(up_rise[0], down_rise[0])
+    up_fall = [edge for edge in falling_edges(time, up, threshold) if edge > up_rise[0]]
+    down_fall = [edge for edge in falling_edges(time, down, threshold) if edge > down_rise[0]]
+    if not up_fall or not down_fall:
+        raise edges.MeasurementError("an up or dn pulse does not end")
+    width = min(up_fall[0], down_fall[0]) - both
+    if width <= 0:
+        raise edges.MeasurementError("up and dn are never high together")
+    return width
+
+
+def feedback_delay(time, clock, stages, output, threshold):
+    """ck_i to fb delay, traced back from the last fb rising edge through the
+    rising edge of each ripple stage (last stage first) to its ck_i edge."""
+    found = edges.rising_edges(time, output, threshold)
+    if not found:
+        raise edges.MeasurementError("fb never rises")
+    moment = found[-1]
+    for signal in list(stages) + [clock]:
+        earlier = [edge for edge in edges.rising_edges(time, signal, threshold) if edge < moment]
+        if not earlier:
+            raise edges.MeasurementError("the ripple trace found no earlier edge")
+        moment = earlier[-1]
+    return found[-1] - moment
+
+
+def window_thresholds(time, vctrl, vc_low, vc_high, wide, threshold):
+    """Set and clear levels of both comparators with wide low and high: the
+    vctrl at which each output rises (set) and falls (clear)."""
+    result = {}
+    for setting, suffix in ((0, ""), (1, "_wide")):
+        keep = [index for index, level in enumerate(wide) if (level > threshold) == bool(setting)]
+        if len(keep) < 2:
+            raise edges.MeasurementError(f"no samples with wide {setting}")
+        part = lambda values: [values[index] for index in keep]  # noqa: E731
+        sub_vctrl = part(vctrl)
+        for name, signal in (("vc_low", vc_low), ("vc_high", vc_high)):
+            rises = crossing_values(part(signal), sub_vctrl, threshold, True)
+            falls = crossing_values(part(signal), sub_vctrl, threshold, False)
+            if len(rises) != 1 or len(falls) != 1:
+                raise edges.MeasurementError(
+                    f"{name} with wide {setting}: {len(rises)} rises and {len(falls)} falls, expected one each"
+                )
+            result[f"{name}_set{suffix}"] = rises[0]
+            result[f"{name}_clear{suffix}"] = falls[0]
+    for suffix in ("", "_wide"):
+        order = [result[f"{name}{suffix}"] for name in ("vc_low_set", "vc_low_clear", "vc_high_clear", "vc_high_set")]
+        if order != sorted(order):
+            raise edges.MeasurementError(f"window thresholds{suffix} are out of order")
+    return result
+
+
+# detector
+
+def bin_means(time, values, width, start, stop):
+    means = []
+    left = start
+    while left + width <= stop * (1 + 1e-9):
+        means.append(edges.mean_between(time, values, left, min(left + width, time[-1])))
+        left += width
+    return means
+
+
+def averager_delay(time, driven, averaged, settled_from, width=1e-9):
+    """Mean delay of the averager, the first moment of its step response:
+    the area between its input and output over the input's step, with the
+    tail past the record extended by its own decay."""
+    stop = time[-1]
+    final = edges.mean_between(time, driven, settled_from, stop)
+    start_level = averaged[0]
+    step = final - start_level
+    if abs(step) < 5e-3:
+        raise edges.MeasurementError(f"the averager's input step of {step * 1e3:.2f} mV is too small")
+    area = edges.mean_between(time, difference(driven, averaged), time[0], stop) * (stop - time[0])
+    tail = bin_means(time, averaged, width, settled_from, stop)
+    errors = [final - value for value in tail]
+    if any(error / step <= 0 for error in errors):
+        raise edges.MeasurementError("the averager overshoots its input")
+    logs = [math.log(error / step) for error in errors]
+    centres = [settled_from + (index + 0.5) * width for index in range(len(tail))]
+    decay = -1 / line_slope(centres, logs) if line_slope(centres, logs) < 0 else None
+    if decay is None:
+        raise edges.MeasurementError("the averager's output does not settle")
+    return area / step + errors[-1] / step * decay
+
+
+def detector_gain(level_below, level_above, below, above):
+    if above <= below:
+        raise edges.MeasurementError("the second spacing must be the larger")
+    gain = (level_above - level_below) / (above - below)
+    if gain <= 0:
+        raise edges.MeasurementError(f"detector gain {gain:.4g} V/deg is not positive")
+    # spacing error that the averaged difference reads as zero
+    null = -(level_below + (90 - below) * gain) / gain
+    return gain, null
+
+
+# logic around the model
+
+LOCK_TIME = re.compile(r"^lock_time_us = (\S+)$", re.MULTILINE)
+
+
+def parse_lock_time(text):
+    """The one lock_time_us figure of nqc_lock_time_tb, in us."""
+    if re.search(r"\b(FATAL|ERROR|Error)\b", text) or "$fatal" in text:
+        raise edges.MeasurementError("the lock-time bench reported an error")
+    found = LOCK_TIME.findall(text)
+    if len(found) != 1:
+        raise edges.MeasurementError(f"{len(found)} lock_time_us lines, expected one")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise edges.MeasurementError(f"lock_time_us '{found[0]}' is not a number") from error
+    if not math.isfinite(value) or value <= 0:
+        raise edges.MeasurementError(f"lock_time_us {value} is not a positive time")
+    return value
+
+
+# plusargs
+
+def format_plusargs(parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise edges.MeasurementError(f"no value for {', '.join(missing)}")
+    lines = []
+    for name in PARAMETERS:
+        value = float(parameters[name])
+        if not math.isfinite(value):
+            raise edges.MeasurementError(f"{name} is not finite")
+        lines.append(f"+{name}={value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def read_plusargs(path):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.strip()
+            if not line:
+                continue
+            match = re.fullmatch(r"\+(\w+)=(\S+)", line)
+            if not match:
+                raise edges.MeasurementError(f"{path}:{number}: not a +NAME=value line")
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+# the whole measurement
+
+def measure(header, netlist, folder, vdd, corner, runs=None):
+    """Every parameter of nqc_loop_model at this corner, plus lock_band and
+    lock_vctrl, the band and vctrl where the VCO with its divider pair runs
+    at 4.0 GHz. Each run is appended to `runs` when a list is given."""
+    supply = float(vdd)
+    middle = supply / 2
+    threshold = supply / 2
+    pool = Pool(2)
+    made = [] if runs is None else runs
+
+    def run(name, deck, values, columns, stop, urgent=False):
+        job = Run(folder, name, deck, values, header, netlist, columns, stop)
+        made.append(job)
+        return pool.submit(job, urgent)
+
+    try:
+        # vco with its divider pair at band 8, and the vco alone either side of it for the step
+        def locked_run(band, centre, name):
+            centre = min(max(centre, 0.5 + VCTRL_SPAN), 1.3 - VCTRL_SPAN)
+            levels = [centre, centre + VCTRL_SPAN, centre - VCTRL_SPAN]
+            return run(name, "model_vco.sp",
+                       {"band": band, "fine": FINE_CENTRE, "vc1": f"{levels[0]:.4f}", "vc2": f"{levels[1]:.4f}",
+                        "vc3": f"{levels[2]:.4f}", "first": "16n", "segment": "7n"},
+                       ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "vctrl"], 37e-9, urgent=True)
+
+        job = locked_run(BAND_CENTRE, middle, f"vco_band{BAND_CENTRE}_divider")
+        band_runs = {
+            band: run(f"vco_band{band}", "model_vco_band.sp", {"band": band, "vc": f"{middle:.4f}", "stop": "16n"},
+                      ["tank_p", "tank_n"], 16e-9)
+            for band in (BAND_CENTRE - 1, BAND_CENTRE + 1)
+        }
+        detector = run("detector", "model_detector.sp", {"stop": "30n"},
+                       ["xor_iq_below", "xor_iqb_below", "avg_iq_below", "avg_iqb_below",
+                        "xor_iq_above", "xor_iqb_above", "avg_iq_above", "avg_iqb_above",
+                        "qerr_below", "qerr_above"], 30e-9)
+        divider = run("divider", "model_divider.sp",
+                      {"coarse_i": 8, "coarse_q": 9, "fine_i_a": 32, "fine_i_b": 0, "fine_q_a": 32,
+                       "fine_q_b": 63, "first": "12n", "segment": "6n"},
+                      ["i_p", "i_n", "q_p", "q_n"], 18e-9)
+        window = run("window", "model_window.sp", {}, ["vctrl", "vc_low", "vc_high", "wide"], 8e-6)
+        pfd = run("pfd", "model_pfd.sp", {"vlock": f"{middle:.4f}", "cycles": 2},
+                  ["up", "dn", "vctrl"], 18e-9)
+        tspc = run("tspc", "model_tspc.sp", {"stop": "14n"}, ["ck_i", "q1", "q2", "q3", "fb"], 14e-9)
+
+        frequencies = {}
+        for band, band_job in band_runs.items():
+            time, waves = pool.wait(band_job).waves()
+            tank = edges.rising_edges(time, difference(waves["tank_p"], waves["tank_n"]), 0.0)
+            frequencies[band] = window_frequency(tank, time[-1] - EDGE_WINDOW, time[-1])
+        step = band_step(frequencies[BAND_CENTRE - 1], frequencies[BAND_CENTRE + 1], BAND_CENTRE - 1, BAND_CENTRE + 1)
+
+        vco = oscillator_points(pool.wait(job))
+        value, slope = vco_curve(vco["vctrl"], vco["vco"], vco["moments"])
+        band = choose_band(value(middle), step)
+        try:
+            kvco, vctrl_lock = vco_lock(vco["vctrl"], vco["vco"], vco["moments"], reach=VCTRL_SPAN / 2)
+        except edges.MeasurementError:
+            vctrl_lock = None
+        if band != BAND_CENTRE or vctrl_lock is None:
+            # again at the chosen band, centred where band 8's curve puts its lock point
+            centre = middle + (TARGET + step * (band - BAND_CENTRE) - value(middle)) / slope(middle)
+            job = locked_run(band, centre, f"vco_band{band}_divider_again")
+            vco = oscillator_points(pool.wait(job))
+            kvco, vctrl_lock = vco_lock(vco["vctrl"], vco["vco"], vco["moments"], reach=VCTRL_SPAN / 2)
+        if not VCTRL_MIN <= vctrl_lock <= VCTRL_MAX:
+            raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V at band {band} lies outside the pump's range")
+
+        # pump and filter at the lock point
+        pump = run("pump", "model_pump.sp", {"vlock": f"{vctrl_lock:.4f}", "band": band}, [], 0, urgent=True)
+
+        # divider steps, then its locking range from the locked phases
+        time, waves = pool.wait(divider).waves()
+        segment_end = 12e-9
+        i_edges = edges.rising_edges(time, difference(waves["i_p"], waves["i_n"]), 0.0)
+        q_edges = edges.rising_edges(time, difference(waves["q_p"], waves["q_n"]), 0.0)
+        free, coarse_step, fine_step = divider_steps(
+            window_frequency(i_edges, segment_end - EDGE_WINDOW, segment_end),
+            window_frequency(q_edges, segment_end - EDGE_WINDOW, segment_end),
+            window_frequency(i_edges, time[-1] - EDGE_WINDOW, time[-1]),
+            window_frequency(q_edges, time[-1] - EDGE_WINDOW, time[-1]),
+            (8, 9, 0, 63),
+        )
+        free_at_band = free - coarse_step * (band - BAND_CENTRE)
+        lock_half_width = lock_range(vco["locked_output"], vco["locked_phase"], free_at_band)
+
+        # detector
+        time, waves = pool.wait(detector).waves()
+        means = {}
+        delays = []
+        for side in ("below", "above"):
+            driven = difference(waves[f"xor_iq_{side}"], waves[f"xor_iqb_{side}"])
+            averaged = difference(waves[f"avg_iq_{side}"], waves[f"avg_iqb_{side}"])
+            means[side] = edges.mean_between(time, driven, time[-1] - 8e-9, time[-1])
+            delays.append(averager_delay(time, driven, averaged, time[-1] - 10e-9))
+        gain, null = detector_gain(means["below"], means["above"], 88, 92)
+        if waves["qerr_below"][-1] > threshold or waves["qerr_above"][-1] < threshold:
+            raise edges.MeasurementError("qerr with chop 0 is not 0 at 88 and 1 at 92 degrees")
+
+        time, waves = pool.wait(window).waves()
+        window_levels = window_thresholds(time, waves["vctrl"], waves["vc_low"], waves["vc_high"], waves["wide"],
+                                          threshold)
+
+        time, waves = pool.wait(pfd).waves()
+        reset = reset_pulse(time, waves["up"], waves["dn"], threshold, 2e-9 + 8e-9 - 1e-9)
+
+        time, waves = pool.wait(tspc).waves()
+        delay = feedback_delay(time, waves["ck_i"], [waves["q3"], waves["q2"], waves["q1"]], waves["fb"], threshold)
+
+        pool.wait(pump)
+        icp_up, icp_dn = pump_currents(pump.log_text)
+        resistance, c1, c2, shunt = fit_filter(*read_admittance(os.path.join(pump.folder, "model_pump_ac.dat")))
+    finally:
+        pool.close()
+
+    parameters = {
+        "vdd": supply,
+        "icp_up": icp_up,
+        "icp_dn": icp_dn,
+        "r_filter": resistance,
+        "c1": c1,
+        "c2": c2,
+        "pfd_reset": reset,
+        "kvco": kvco,
+        "vco_v0": vctrl_lock,
+        "vco_f_band8": TARGET + step * (band - BAND_CENTRE),
+        "vco_band_step": step,
+        **window_levels,
+        "det_gain": gain,
+        # a nominal run has no mismatch, and the comparator is symmetric
+        "det_offset": 0.0,
+        "det_tau": sum(delays) / len(delays),
+        "div_f_free": free,
+        "div_coarse_step": coarse_step,
+        "div_fine_step": fine_step,
+        "div_lock_range": lock_half_width,
+        "fb_delay": delay,
+        "q_leads": vco["q_leads"],
+        "fb_dead": 0,
+        "lock_band": band,
+        "lock_vctrl": vctrl_lock,
+        "det_null_deg": null,
+        "iq_spacing": vco["spacing"],
+        "vco_swing": vco["swing"],
+        "vctrl_shunt": shunt,
+    }
+    return parameters
+
+
+def oscillator_points(job, first=16e-9, segment=7e-9, window=3e-9):
+    """VCO frequency and vctrl at the end of each of the four segments of a
+    model_vco run; divider I's settled lag after each vctrl step, where it is
+    locked; and the I-to-Q spacing at the end. Divider I and Q must be locked
+    in the last segment. The first segment holds the pull-in from the start,
+    so it gives no lag."""
+    time, waves = job.waves()
+    ends = [first + index * segment for index in range(4)]
+    tank = difference(waves["tank_p"], waves["tank_n"])
+    tank_rise = edges.rising_edges(time, tank, 0.0)
+    i_edges = edges.rising_edges(time, difference(waves["i_p"], waves["i_n"]), 0.0)
+    q_edges = edges.rising_edges(time, difference(waves["q_p"], waves["q_n"]), 0.0)
+    result = {"vco": [], "vctrl": [], "moments": [], "locked_output": [], "locked_phase": []}
+    for index, end in enumerate(ends):
+        start = end - window
+        f_vco = window_frequency(tank_rise, start, end)
+        result["vco"].append(f_vco)
+        result["vctrl"].append(edges.mean_between(time, waves["vctrl"], start, end))
+        result["moments"].append(end - window / 2)
+        locked = abs(2 * window_frequency(i_edges, start, end) / f_vco - 1) <= LOCK_TOLERANCE
+        if not locked and end == ends[-1]:
+            raise edges.MeasurementError(f"divider I is not locked to the VCO at {end * 1e9:.0f} ns")
+        if index == 0 or not locked:
+            continue
+        step_time = end - segment
+        moments, fractions = edge_phases(i_edges, tank_rise, f_vco, step_time + 0.5e-9, end)
+        result["locked_output"].append(f_vco / 2)
+        result["locked_phase"].append(settled_value(moments, fractions, step_time))
+    if len(result["locked_phase"]) < 2:
+        raise edges.MeasurementError("divider I is locked in fewer than two segments")
+    start = ends[-1] - window
+    if abs(2 * window_frequency(q_edges, start, ends[-1]) / result["vco"][-1] - 1) > LOCK_TOLERANCE:
+        raise edges.MeasurementError("divider Q is not locked to the VCO at the end of the run")
+    phases = result["locked_phase"]
+    # a vco cycle is half an output cycle, pi radians of the output
+    result["locked_phase"] = [math.pi * (phases[0] + wrap_half(value - phases[0])) for value in phases]
+    result["spacing"] = iq_spacing(i_edges, q_edges, result["vco"][-1] / 2, start, ends[-1])
+    result["q_leads"] = q_leads(result["spacing"])
+    inside = [index for index, moment in enumerate(time) if moment >= start]
+    result["swing"] = 0.25 * (max(tank[index] for index in inside) - min(tank[index] for index in inside))
+    return result
