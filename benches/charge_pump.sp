@@ -2,7 +2,8 @@ charge pump into the loop filter
 Vdd vdd 0 {vdd}
 
 * bias: nmos mirror sinking 20 uA, as nqc_bias gives
-Iref vdd bref 20u
+.param ibias=20u
+Iref vdd bref {ibias}
 XMB1 bref bref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 ib bref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -49,6 +50,11 @@ let r_filter = 1/real(-i(vac))
 let r_filter_kohm = r_filter/1e3
 set rfilter = "$&r_filter"
 echo "r_filter_kohm = $&r_filter_kohm"
+
+* filter capacitance, for the charge of the phase-step run
+ac lin 1 100e3 100e3
+let c_filter = imag(-i(vac))/(2*pi*100e3)
+set cfilter = "$&c_filter"
 
 * up current at 0.4, 0.9 and 1.4 V
 alter vup dc = $vhi
@@ -133,6 +139,39 @@ let pair_step_uv = (mean(settled) - v(vctrl)[900])*1e6
 let idle_offset_mv = (v(xpump.idle)[900] - v(vctrl)[900])*1e3
 echo "pair_step_uv = $&pair_step_uv"
 echo "idle_offset_mv = $&idle_offset_mv"
+
+* phase step as the loop makes one: eight up pulses of 300 ps at 125 MHz, then eight down
+* vctrl is read 80 ns after each run, when c2 has shared its charge with c1
+alter @vup[pulse] = [ 0 $vhi 10n 30p 30p 270p 8n 8 ]
+alter @vupb[pulse] = [ $vhi 0 10n 30p 30p 270p 8n 8 ]
+alter @vdn[pulse] = [ 0 $vhi 170n 30p 30p 270p 8n 8 ]
+alter @vdnb[pulse] = [ $vhi 0 170n 30p 30p 270p 8n 8 ]
+tran 5p 400n 0 5p
+linearize v(vctrl) v(xpump.idle)
+let step_start = v(vctrl)[1800]
+let step_top = mean(v(vctrl)[30000,32000])
+let step_end = mean(v(vctrl)[76000,80000])
+let step_up_mv = (step_top - step_start)*1e3
+let net_charge_fc = (step_end - step_start)*$cfilter*1e15
+let net_charge_pct = 100*(step_end - step_start)/(step_top - step_start)
+
+* idle against vctrl 0.1 ns before each switch-over, where a difference is shared into vctrl
+let idle_track_mv = 0
+let pulse = 0
+while pulse < 16
+  let index = 1980 + 1600*pulse + 19200*floor(pulse/8)
+  let gap = abs(v(xpump.idle)[index] - v(vctrl)[index])*1e3
+  if gap > idle_track_mv
+    let idle_track_mv = gap
+  end
+  let pulse = pulse + 1
+end
+let idle_peak_mv = vecmax(abs(v(xpump.idle)[2000,48000] - v(vctrl)[2000,48000]))*1e3
+echo "step_up_mv = $&step_up_mv"
+echo "net_charge_fc = $&net_charge_fc"
+echo "net_charge_pct = $&net_charge_pct"
+echo "idle_track_mv = $&idle_track_mv"
+echo "idle_peak_mv = $&idle_peak_mv"
 
 * pump down for 20 ns, hold from 0.2 to 3.2 us, then release
 alter @vup[pulse] = [ 0 0 0 30p 30p 1n 1 ]
