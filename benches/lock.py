@@ -6,12 +6,13 @@ Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
 
 import argparse
 import os
+import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from nqc import edges, loopdeck  # noqa: E402
+from nqc import blocks, edges, loopdeck  # noqa: E402
 
 CYCLES = 40
 SETTLED_WINDOW = 8
@@ -120,10 +121,11 @@ def main():
     if ref_first <= 0:
         raise edges.MeasurementError(f"first feedback edge at {first[0]:.3e} s leaves no room for the reference")
     stop = ref_first + CYCLES * loopdeck.REF_PERIOD + 1e-9
-    run = loopdeck.Run(folder, "loop")
+    probes = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"),)
+    run = loopdeck.Run(folder, "loop", probes)
     time, waves = run.simulate(
         loopdeck.deck(header, netlists, top, vdd, start, ref_first, stop, run.data_path,
-                      f"nilquadclock loop {corner}"),
+                      f"nilquadclock loop {corner}", probes=probes),
         stop,
     )
     reference = edges.rising_edges(time, waves["ref"], threshold)
@@ -155,6 +157,26 @@ def main():
         handle.write("ref_edge_s,error_s\n")
         for edge, error in zip(reference, errors):
             handle.write(f"{edge:.6e},{error:.6e}\n")
+
+    if behavioural:
+        return
+
+    # loop model from the corner's block measurements, its vco on this run's open-loop line
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = blocks.measure(header, netlist, os.path.join(folder, "blocks"), vdd, corner)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"measure_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
+    kvco = 32 * (points[1][1] - points[0][1]) / (VCTRL_HIGH - VCTRL_LOW)
+    overrides = {"kvco": kvco, "vco_v0": vctrl_lock, "vco_f_band8": 32 / loopdeck.REF_PERIOD}
+    begin = loopdeck.first_pair_state(time, waves, reference, feedback)
+    simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"))
+    print(f"model_initial_error_ps = {begin['error'] * 1e12:.2f}")
+    # share of the error against the steady edge train, as initial_error_ps
+    print(f"model_error_pct = {loopdeck.model_gap(simulated, errors, errors[0] - start_shift):.2f}")
+    with open(os.path.join(folder, "model_errors.csv"), "w") as handle:
+        handle.write("pair,error_s\n")
+        for index, error in enumerate(simulated):
+            handle.write(f"{index},{error:.6e}\n")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,14 @@ behavioural oscillator and dividers."""
 import os
 import re
 import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from . import edges
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import agreement  # noqa: E402
 
 REF_PERIOD = 8e-9
 REF_EDGE = 50e-12
@@ -20,6 +26,9 @@ set norefvalue
 """
 
 OSCILLATOR_INSTANCES = ("Xvco", "Xcoil_vco", "Xdividers", "Xcoil_i", "Xcoil_q")
+
+# waveform columns after time, as (name, ngspice vector)
+PROBES = (("ref", "v(ref)"), ("fb", "v(fb)"), ("idd", "i(vdd)"), ("vctrl", "v(vctrl)"))
 
 
 def code_bits(value, width):
@@ -78,17 +87,35 @@ def behavioural_top(text, parameters):
     return body.replace(".ends nqc_top_bhv", instance + "\n.ends nqc_top_bhv")
 
 
-def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None):
+def reference_points(rising, supply):
+    """PWL points of a reference clock whose rising edges cross mid-swing at
+    the given times, each high for half a period."""
+    if not rising or rising[0] < REF_EDGE or any(later - earlier < REF_PERIOD / 2 + REF_EDGE
+                                                 for earlier, later in zip(rising, rising[1:])):
+        raise edges.MeasurementError("reference edges too early or too close for the pwl")
+    points = [(0.0, 0.0)]
+    half = REF_EDGE / 2
+    for edge in rising:
+        fall = edge + REF_PERIOD / 2
+        points += [(edge - half, 0.0), (edge + half, supply), (fall - half, supply), (fall + half, 0.0)]
+    return " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
+
+
+def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None,
+         probes=PROBES, max_step=MAX_STEP):
     supply = float(vdd)
     lines = [title]
     lines.append(f".include {header}")
     for netlist in netlists:
         lines.append(f".include {netlist}")
     lines.append(f"Vdd vdd 0 {supply}")
-    lines.append(
-        f"Vref ref_source 0 pulse(0 {supply} {ref_first:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})"
-    )
+    if isinstance(ref_first, (list, tuple)):
+        lines.append(f"Vref ref_source 0 pwl({reference_points(ref_first, supply)})")
+    else:
+        lines.append(
+            f"Vref ref_source 0 pulse(0 {supply} {ref_first:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+            f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})"
+        )
     lines.append(f"Rref ref_source ref {REF_RESISTANCE}")
     for pin, level in preset.pins().items():
         lines.append(f"V{pin} {pin} 0 {supply * level}")
@@ -104,22 +131,39 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
     initial.update(preset.initial)
     lines.append(".ic " + " ".join(f"{node}={value}" for node, value in initial.items()))
     lines.append(".options method=trap")
-    lines.append(f".tran 1p {stop:.6e} 0 {MAX_STEP}")
+    lines.append(f".tran 1p {stop:.6e} 0 {max_step}")
     lines.append(".control")
     lines.append("run")
     lines.append("rusage tranpoints traniter")
     lines.append("set wr_singlescale")
-    lines.append(f"wrdata {data_path} v(ref) v(fb) i(vdd) v(vctrl)")
+    lines.append(f"wrdata {data_path} " + " ".join(vector for _, vector in probes))
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
+def log_problem(text):
+    """The first fatal message of an ngspice log, or None. The kit's varactor
+    model can print a range error from cosh at the operating point and still
+    solve, and a singular matrix inside a homotopy step counts only if the
+    step fails for good. When every homotopy fails, ngspice finds the point by
+    its transient op, which drops the .ic start state, so that fails too."""
+    for marker in ("fatal", "Timestep too small", "aborted", "Transient op started"):
+        if marker in text:
+            return marker
+    solved = text.find("Initial Transient Solution")
+    if "singular matrix" in (text[solved:] if solved >= 0 else text):
+        return "singular matrix"
+    return None
+
+
 class Run:
     """One ngspice run in its own files of the run folder."""
 
-    def __init__(self, folder, name):
+    def __init__(self, folder, name, probes=PROBES):
+        os.makedirs(folder, exist_ok=True)
         self.folder = folder
+        self.columns = [column for column, _ in probes]
         self.deck_path = os.path.join(folder, f"{name}.sp")
         self.log_path = os.path.join(folder, f"{name}.log")
         self.data_path = os.path.join(folder, f"{name}.dat")
@@ -148,16 +192,14 @@ class Run:
             log_text = handle.read()
         if self.process.returncode != 0:
             raise edges.MeasurementError(f"ngspice exited with {self.process.returncode}, see {self.log_path}")
-        # the kit's varactor model can print a range error from cosh at the operating
-        # point and still solve, so only fatal messages and a short run fail here
-        for marker in ("fatal", "singular matrix", "Timestep too small", "aborted"):
-            if marker in log_text:
-                raise edges.MeasurementError(f"ngspice reported '{marker}', see {self.log_path}")
+        problem = log_problem(log_text)
+        if problem:
+            raise edges.MeasurementError(f"ngspice reported '{problem}', see {self.log_path}")
         match = re.search(r"Transient timepoints\s*=\s*(\d+)", log_text)
         if not match:
             raise edges.MeasurementError(f"no time-point count in {self.log_path}")
         self.points = int(match.group(1))
-        time, waves = edges.read_columns(self.data_path, ["ref", "fb", "idd", "vctrl"])
+        time, waves = edges.read_columns(self.data_path, self.columns)
         if time[-1] < self.stop * (1 - 1e-6):
             raise edges.MeasurementError(f"the run stopped at {time[-1]:.4e} s of {self.stop:.4e} s")
         return time, waves
@@ -242,3 +284,66 @@ def count_devices(paths, top="nqc_top"):
         return total
 
     return count(top)
+
+
+def tank_crossings(time, waves):
+    """Rising zero crossings of the tank's differential voltage."""
+    difference = [positive - negative for positive, negative in zip(waves["tank_p"], waves["tank_n"])]
+    return edges.rising_edges(time, difference, 0.0)
+
+
+# the pump, filter, pfd and feedback divider must come from the corner's own measurement
+MODEL_MEASURED = ("icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset", "fb_delay")
+
+
+def model_errors(parameters, overrides, start, cycles, folder):
+    """REF-to-FB errors of the SystemVerilog loop model (benches/model_step.sv)
+    from a measured state at the first edge pair."""
+    missing = [name for name in MODEL_MEASURED if name not in parameters]
+    if missing:
+        raise edges.MeasurementError(f"no measured {', '.join(missing)} for the model")
+    os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, "model_step.vvp")
+    sources = [os.path.join(ROOT, "benches", "model_step.sv")]
+    model = os.path.join(ROOT, "model")
+    sources += sorted(os.path.join(model, name) for name in os.listdir(model) if name.endswith(".sv"))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise edges.MeasurementError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    values = {name: value for name, value in parameters.items()
+              if not name.startswith("lock_") and isinstance(value, (int, float))}
+    values.update(overrides)
+    arguments = [f"+{name}={float(value):.9g}" for name, value in sorted(values.items())]
+    arguments += [f"+init_error={start['error']:.6e}", f"+init_vctrl={start['vctrl']:.6f}",
+                  f"+init_vc1={start['vc1']:.6f}", f"+cycles={cycles}"]
+    result = subprocess.run(["vvp", "-n", image] + arguments, capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "model_step.log"), "w") as handle:
+        handle.write(" ".join(arguments) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or result.stderr.strip():
+        raise edges.MeasurementError(f"the model's step bench failed, see {folder}/model_step.log")
+    try:
+        return agreement.read_errors(result.stdout, f"{folder}/model_step.log")
+    except agreement.AgreementError as error:
+        raise edges.MeasurementError(str(error)) from error
+
+
+def model_gap(model, circuit, initial):
+    """Gap of the model's error sequence from the circuit's, as a share of
+    the initial error (model/agreement.py)."""
+    try:
+        return agreement.gap_pct(model, circuit, initial)
+    except agreement.AgreementError as error:
+        raise edges.MeasurementError(str(error)) from error
+
+
+def first_pair_state(time, waves, reference, feedback):
+    """Edge error, vctrl and the C1 node just before the earlier edge of the
+    first pair, averaged over 0.5 ns against the ripple on vctrl."""
+    error = edges.edge_errors(reference[:1], feedback)[0]
+    moment = min(reference[0], reference[0] + error) - 20e-12
+    begin = max(time[0], moment - 0.5e-9)
+    return {
+        "error": error,
+        "vctrl": edges.mean_between(time, waves["vctrl"], begin, moment),
+        "vc1": edges.mean_between(time, waves["nz"], begin, moment),
+    }
