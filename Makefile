@@ -25,3 +25,26 @@ test: setup
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the supply, temperature and passive ranges, outside ci
+# the bias runs go first, since each crossing's ibias in CROSSINGS is the current nqc_bias gives there
+CROSSINGS := crossings/nilquadclock_crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := pfd window buffer detector tspc vco divider charge_pump
+CROSSING_BIAS := $(foreach corner,$(CROSSING_CORNERS),crossing.bias.$(corner))
+CROSSING_BLOCKS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing.$(bench).$(corner)))
+CROSSING_LOOP := crossing.loop.ss_cold crossing.loop.ff_hot
+
+.PHONY: crossings $(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP)
+
+# a run that fails or misses a row does not stop the others, and the target then fails
+crossings:
+	$(MAKE) -k $(CROSSING_BIAS); bias=$$?; $(MAKE) -k $(CROSSING_BLOCKS) $(CROSSING_LOOP) && exit $$bias
+
+# cpu time per run in build/crossings/NAME.cpu (user and system seconds, signoff included)
+$(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP): crossing.%:
+	@mkdir -p build/crossings
+	/usr/bin/time -f "%U %S" -o build/crossings/$*.cpu signoff sim $(CROSSINGS) $(basename $*) \
+	  --corner $(subst .,,$(suffix $*)) --out build/crossings/$* > build/crossings/$*.log 2>&1 \
+	  || { cat build/crossings/$*.log; exit 1; }
+	@cat build/crossings/$*.log build/crossings/$*.cpu

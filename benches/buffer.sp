@@ -4,7 +4,8 @@ nqc_output_buffer testbench
 .param selv=0
 
 Vdd vdd 0 {vdd}
-Iib ib 0 20u
+.param ibias=20u
+Iib ib 0 {ibias}
 Vsel sel_drive 0 {selv*vdd}
 Rsel sel_drive sel 1k
 

@@ -27,11 +27,12 @@ Vclk sclk 0 pulse(0 {vdd} 4n {edge} {edge} {4n-edge} 8n)
 Vchop chop 0 pwl(0 0 138n 0 {138n+edge} {vdd})
 
 * bias stand-ins, 20 uA sinks as nqc_bias gives
-Ib88 ib88 0 20u
-Ib92 ib92 0 20u
-Ib90 ib90 0 20u
-Ib51 ib51 0 20u
-Iblead iblead 0 20u
+.param ibias=20u
+Ib88 ib88 0 {ibias}
+Ib92 ib92 0 {ibias}
+Ib90 ib90 0 {ibias}
+Ib51 ib51 0 {ibias}
+Iblead iblead 0 {ibias}
 
 * 88 degrees
 Ri88 si i88 50

@@ -7,7 +7,8 @@ Rwide wide_source wide 100
 Cload_l vc_low 0 5f
 Cload_h vc_high 0 5f
 * bias stand-in: 20 uA sink, as nqc_bias gives
-Ibias ib 0 20u
+.param ibias=20u
+Ibias ib 0 {ibias}
 Xwin vdd 0 ib vctrl wide vc_low vc_high nqc_vctrl_window
 .options method=trap
 .tran 2n 4u
