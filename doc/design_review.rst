@@ -23,12 +23,12 @@ The last column names the test or run that covers each finding. Where that part 
      - Bands 51 MHz apart and one count of 31 MHz: with 4.0 GHz 46 MHz above the chosen band's centre, vctrl rails, most windows still read exactly 64, lock is declared one band short, and lol with endless restarts follows.
      - blocking
      - nqc_vctrl_window compares vctrl with about 0.5 and 1.3 V. Lock needs vctrl inside the window, a rail steps the band towards it (clamped at 0 and 15), and lol also fires when vctrl leaves it.
-     - The window block bench (``signoff sim ... window``) prints both thresholds with their hysteresis. The logic-bench case 0.9 of a step above a band centre is not built yet.
+     - The window block bench (``signoff sim ... window``) prints both thresholds with their hysteresis. The logic-bench cases rail_high_step and rail_low_step end locked one band over with vctrl inside the window (see P5).
    * - R3
      - A beta-multiplier pump current moves Icp x R by +27% at ss and 105 C and -23% at ff and -40 C, which leaves 54 degrees of phase margin at ff. C1/C2 = 12.9 peaks at 60 degrees.
      - blocking
      - Icp = k vdd / R_rep through a res_high_po matched to the filter resistor, C1/C2 = 20, and Kvco within 20% at the lock point.
-     - The charge-pump block bench prints Icp x R at tt, ss and ff (5.30, 5.05 and 5.57 V). Icp x R / vdd stays within 0.3%, so Icp x R itself moves only with the +-5% supply. The model bench at every corner is not built yet.
+     - The charge-pump block bench prints Icp x R at tt, ss and ff (5.30, 5.05 and 5.57 V). Icp x R / vdd stays within 0.3%, so Icp x R itself moves only with the +-5% supply. The model bench prints Icp, R, C1, C2, Kvco, bandwidth and phase margin at every corner (1.90, 1.57 and 1.58 MHz, 59.7, 60.3 and 57.6 degrees at tt, ss and ff). Kvco at the lock point is 59.3 MHz/V at ff, outside the plan's 20%, and is listed in ``signoff/pending`` (kvco_spread).
    * - R4
      - At ss, MIM rises 13.8% while the varactor range falls, leaving 23% band overlap against the 30% limit with 51 MHz steps.
      - blocking
@@ -38,7 +38,7 @@ The last column names the test or run that covers each finding. Where that part 
      - The comparator is noiseless in a transient, so inside its offset the chopped readings split evenly and the SAR has no sign. A 12 mV offset leaves 0.6 degrees.
      - major
      - The SAR runs with chop 0 and with chop 1, and the rounded mean of the end codes is loaded. See C4 for the final step.
-     - Logic-bench case with a 12 mV comparator offset, not built yet.
+     - Logic-bench cases offset_12mv_plus and offset_12mv_minus, each ending within one step of the offset-free code.
    * - R6
      - The planned benches add up to 284 CPU-minutes, and the outputs bench's trim needs about a million time steps.
      - major
@@ -48,12 +48,12 @@ The last column names the test or run that covers each finding. Where that part 
      - A restart after lol keeps iq_swap, so the order step reads swapped outputs and can leave Q leading at the pins with no flag.
      - major
      - Every restart reloads all reset values first.
-     - Logic-bench restart case, not built yet.
+     - Logic-bench case restart_q_leading, and the planted fault tests/faults/restart_keeps_iq_swap.patch, which the bench catches.
    * - R8
      - With the VCO or bias dead, fb4 stays low and the band search hangs with no flag.
      - major
      - Each count times out after W + 16 cycles and reads 0, no_fb is set, acquire fails with cal_fail, band steps are clamped.
-     - Logic-bench case with fb4 stuck low, not built yet.
+     - Logic-bench case fb_dead, reaching cal_fail 5W + 137 cycles after reset (457 at W = 64) with no unknown output.
    * - R9
      - One ib_buf output for four buffers would share 5 uA each on one bias node.
      - minor
@@ -63,12 +63,12 @@ The last column names the test or run that covers each finding. Where that part 
      - Start, four band steps, two lock windows, order and trim add to 26.9 us against the 25 us stretch row.
      - minor
      - Count both edges of fb4, W = 64, shorter trim.
-     - Logic bench around the model printing reset-to-locked time, not built yet.
+     - The logic bench prints the reset-to-locked time from the model, 22.7 us for a normal calibration and 25.3 us with one band step, and the model bench prints lock_time_us at every corner.
    * - C1
      - In lock, fb4 and clk run at exactly 31.25 MHz with a fixed phase. Where an fb4 edge sits on the count gate's transition, the count reads 127 or 129, lol rises on a healthy loop, and the same phase in acquire gives cal_fail.
      - major
      - Acquire and locked accept a count error of up to 2. A real loss of lock still shows, because the pump rails vctrl out of the window.
-     - Logic-bench case sweeping the fb4 phase with random synchroniser capture, not built yet.
+     - Logic-bench cases fb4_phase_00ns to fb4_phase_28ns, with seeded random capture.
    * - C2
      - At the slow corner the band search corrects the VCO's MIM shift (about 2.0%) but the dividers, whose tanks hold more MIM, stay about 3.2% low. The divider rows accept any trim code and pass, while the chip runs at phi near 45 degrees with little locking margin.
      - major
@@ -83,14 +83,69 @@ The last column names the test or run that covers each finding. Where that part 
      - A final half-LSB decision taken in one chop state brings the comparator offset back. With the null at 20.1 and an offset of 1.3 steps, it moves the code to 19 or 21, 0.54 to 0.66 degrees off against a 0.3 degree budget.
      - major
      - The rounded mean of the two chopped end codes is kept unless a final decision taken in both chop states agrees on the direction.
-     - Logic-bench case with a 1.3-step comparator offset, not built yet.
+     - Logic-bench cases offset_steps_plus and offset_steps_minus, each ending within one step of the offset-free code.
    * - C5
      - Acquire accepts vctrl just inside a threshold, and locked raises lol at the same threshold, so 2 MHz of drift after lock at 0.51 V raises lol and drops the clocks.
      - major
      - Once locked, the window thresholds widen to 0.4 and 1.4 V, and acquire keeps 0.5 and 1.3 V. nqc_vctrl_window has a ``wide`` input for that, driven by the logic.
-     - The window block bench prints both pairs of thresholds (0.50 and 1.31 V narrow, 0.42 and 1.40 V wide, at tt). The logic-bench case that locks near a threshold and then drifts is not built yet.
+     - The window block bench prints both pairs of thresholds (0.50 and 1.31 V narrow, 0.42 and 1.40 V wide, at tt). Logic-bench cases drift_low and drift_high lock near a threshold and drift past it with no lol.
    * - C6
      - With the count window raised to W = 128, two windows take 8.19 us, so acquire always times out at its fixed 8 us limit.
      - major
      - The acquire limit is 3 x (W + 16) clk cycles.
-     - Logic-bench start-up case at the smallest and largest permitted W, not built yet.
+     - Logic-bench cases window_min and window_max (W = 32 and 128).
+
+Review of the first landing
+---------------------------
+
+The first landing was read again after the whole transistor loop had locked at typical, with its netlists, benches, waveforms and datasheet, and with short runs of the behavioural loop. Findings L1 to L3 are faults of the circuits, and P1 to P5 are faults of the plan for the following work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - After a 70 ps start the REF-to-FB error rings with a 150 to 160 ns period, with the behavioural oscillator too. When vctrl moves, the pump's up/down matching loop lags, the difference current flows into the idle node, which the replica buffer cannot hold, and the drain capacitance at pu and nd shares the idle drift into vctrl at each switch-over. From a lagging reference the whole transistor loop does not settle.
+     - blocking
+     - The matching amplifier now charges an integrator that steers a small trim current into the vbn diode, so matching is a slow trim (unity gain 9 to 126 kHz over corners and vctrl, against the loop's 2 MHz). The replica buffer is a symmetric amplifier with both input pairs and 4x output mirrors, 80 uA each way at mid-range (doc/notes/nqc_charge_pump-idle-drift.md).
+     - The charge-pump bench's phase-step run prints idle_track_mv (26, 17 and 37 mV at tt, ss and ff, from 519 to 589 mV before) and the net charge error. The behavioural loop at tt settles to 0.83 ps peak to peak with the reference leading and 0.86 ps with it lagging 70 ps. The lock bench at tt (reference leading), the loop bench's settling run at every corner (reference lagging, 1.9 ps at tt and 4.5 ps at ss), and rows lock_model and loop_model.
+   * - L2
+     - The divider's coarse-trim plates have no DC path with their switch off, so an off plate self-biases through its drain junctions and turns the switch partly on.
+     - major
+     - Every plate returns to vdd through res_high_po when off, as in the VCO bank.
+     - Not repaired yet. It is listed in ``signoff/pending`` (divider_plates) until the divider bench prints the off plates' DC level and the tank's loss.
+   * - L3
+     - The divider pair's low end at ff is 3.85 GHz against 3.86 GHz with one 30 MHz sweep step of margin, and ff tracks 2.2% above the VCO's half frequency against the 2% budget.
+     - major
+     - Tracking within 2% at every corner before the pair is drawn.
+     - The divider bench's track_err_pct at every corner. It is still 2.2% at ff and stays in ``signoff/pending`` (divider_tracking).
+   * - P1
+     - The benches planned for the following landings add up to about 394 CPU-minutes, 49 minutes on 8 cores against the 30-minute aim.
+     - major
+     - A budget of 200 CPU-minutes with the faults, bench by bench, and benches cut to it (lock point from the loop bench's own VCO measurement, one process a sample in the outputs bench, the noise budget at tt only).
+     - The CPU time, simulated time and steps of every bench, recorded in doc/datasheet.md.
+   * - P2
+     - A parameter file fitted once and committed goes stale when a block changes, and a comparison that runs only the Python loop leaves the SystemVerilog models untested.
+     - major
+     - The model and loop benches measure the blocks and fit the models' parameters in their own run at their corner, and run the SystemVerilog models in Icarus. No fitted file is committed.
+     - Rows lock_model and loop_model, and the model bench's bandwidth and phase_margin at every corner.
+   * - P3
+     - The first feedback edge comes 73.7 ps late while the oscillators start, so comparing error sequences from the first edge pair with a model started from the nominal error gives a gap of 106%.
+     - major
+     - The model starts from the measured state at the first edge pair (edge error, vctrl and the C1 node), and the gap is the largest difference of the two error sequences from there, as a share of the initial error.
+     - Rows lock_model and loop_model, and the known-answer tests of the gap measure.
+   * - P4
+     - Every block bench is fed an ideal 20 uA, while nqc_bias gives 13.1 uA at ss and -40 C and 32.2 uA at ff and 105 C, so no crossing run on stand-ins would see the VCO's tail move.
+     - major
+     - The crossings run before the corners count as closed, with each block's bias at the current nqc_bias gives there, and the ten-cycle transistor loop at both temperature crossings.
+     - doc/crossings.md, from ``make crossings``, with each block's bias at nqc_bias's current there. The buffer, VCO, divider tracking, pump mismatch, bias start-up and the loop bench fail or miss a budget at one or more crossings. Each is kept as a row of crossings/nilquadclock_crossings.toml or listed in ``signoff/pending``.
+   * - P5
+     - With 32.3 MHz band steps, a start 0.9 of a step above a band centre no longer rails vctrl at every corner, so the logic's band-stepping path is not exercised.
+     - moderate
+     - The logic bench forces a railed vctrl through the models' parameters, with the target 1.3 window half-widths from the band centre, and a case at 0.7 must not step.
+     - Logic-bench cases rail_high_step, rail_low_step, rail_high_step_phase_1 and _2 (1.3 half-widths, locked one band over), and rail_high_hold and rail_low_hold (0.7 half-widths, no step).
