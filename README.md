@@ -13,22 +13,29 @@ nilquadclock is a 2.0 GHz quadrature clock generator IP in SKY130 at 1.8 V. It i
 
 ## Results
 
-Every figure is from the schematic, simulated in ngspice 45 with the kit's models. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet, so none comes from the model. The run that made each figure is named beside it. doc/datasheet.md has the block figures at every corner.
+No block is drawn yet, so no figure comes from an extracted layout. Circuit figures come from the schematic, simulated in ngspice 45 with the kit's models. Bandwidth, phase margin and calibration time come from the model, fitted to the schematic at the same corner. The run that made each figure is named beside it, and doc/datasheet.md has the block figures at every corner.
 
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
 | Phase error at the start, against the steady feedback edge train | 69.5 ps | at least 50 ps | schematic | lock bench at tt |
 | Reference cycles simulated, whole transistor loop | 41 | at least 40 | schematic | lock bench at tt |
-| REF-to-FB error, peak to peak over the last 8 cycles | 7.9 ps | at most 10 ps | schematic | lock bench at tt |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 10.0 ps | at most 50 ps | schematic | lock bench at tt |
-| Supply power in lock | 25.7 mW | at most 40 mW | schematic | lock bench at tt |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.40 ps | at most 10 ps | schematic | lock bench's loop run at tt |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 6.9 ps | at most 50 ps | schematic | lock bench's loop run at tt |
+| Supply power in lock | 25.9 mW | at most 40 mW | schematic | lock bench's loop run at tt |
 | VCO range, lowest and highest over all bands | 3.726 to 4.251 GHz (ss), 3.788 to 4.281 GHz (tt), 3.852 to 4.299 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
 | Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.8% (tt), 215.4% (ff) | at least 30% | schematic | vco bench at each corner |
 | Divider pair input span locked, gap-free from 4.0 GHz | 3.73 to at least 4.30 GHz (ss), 3.70 to 4.30 (tt), 3.85 to 4.30 (ff) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
+| Bandwidth, open-loop unity gain | 1.90 MHz (tt), 1.57 MHz (ss), 1.58 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
+| Phase margin | 59.7 deg (tt), 60.3 deg (ss), 57.6 deg (ff) | at least 55 deg | model | model bench at each corner |
+| Reset to lock with every trim done | 22.7 us at each corner | at most 25 us (stretch) | model | model bench at each corner |
+| Settling run from a lagging reference, peak to peak over the last 8 cycles | 1.9 ps (tt), 4.5 ps (ss), no figure at ff | at most 10 ps | schematic, behavioural oscillator | loop bench at each corner |
+| Ten cycles on transistors, VCO cycles per reference cycle | 31.98 (tt), 32.23 (ss, missed), no figure at ff | 31.9 to 32.1 | schematic | loop bench at each corner |
+| Model against the settling run | 14.8% (tt), 11.8% (ss) | at most 20% | model and schematic | loop bench at each corner |
+| Control logic, cases and failed checks | 35 cases, 0 failures, 0 unknown outputs after reset | at least 6 cases, 0, 0 | model | logic bench |
 
-The whole transistor loop holds 563 MOSFETs. Its run at tt takes 20 minutes of CPU for 323 ns of simulated time in 65,066 time points (trap integration, 5 ps maximum step), including three short runs that find the lock point and the first feedback edge. doc/plots/lock_tt.png shows the transient. No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
+The whole transistor loop holds 568 MOSFETs. Its run at tt takes 323 ns of simulated time in 65,066 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
 
-The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list.
+The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench at ss and ff (a divider that stops in the whole top at ss, and an operating point that loses the start kick at ff), the model's agreement with the whole transistor loop, and the failures found at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Sign-off
 
@@ -40,19 +47,21 @@ Two commands do all the set-up on a fresh machine with signoff, ngspice and the 
 
 | Command | What it does |
 |---|---|
-| `make lock` | the typical-corner lock of the whole transistor loop (bench lock, about 20 minutes of CPU), and its plot in doc/plots/lock_tt.png |
+| `make lock` | the typical-corner lock of the whole transistor loop (bench lock, 20 to 60 minutes of CPU), and its plot in doc/plots/lock_tt.png |
 | `make test` | the measurement tests, then `signoff run` on the whole configuration; `.ci/run` calls this |
 
-`make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing. `make setup` installs the Python packages of requirements.txt (pytest and matplotlib), and both commands above run it first.
+`make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing, and `make crossings` runs each block's bench at the four crossings of the specification's ranges, outside CI (doc/crossings.md). The logic bench and the models need Icarus Verilog 13 (iverilog and vvp), which `.ci/run` installs from Debian's packages where the machine lacks it. `make setup` installs the Python packages of requirements.txt (pytest and matplotlib), and both commands above run it first.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, the coil pi models (Q of 10) and the top netlist nqc_top |
-| benches/ | ngspice decks for each block, and the lock bench (benches/lock.py) |
-| model/ | the behavioural oscillator and dividers used by the loop's settling run |
-| scripts/ | the loop deck builder and edge measurements used by the lock bench, and the lock plot |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| benches/ | ngspice decks for each block, the measurement scripts they share, the model, loop and lock benches, and the logic bench (benches/logic/) |
+| rtl/ | the control logic nqc_control in SystemVerilog |
+| model/ | the real-number SystemVerilog models of the blocks, the Python loop analysis and the model's agreement measure, and the behavioural oscillator and dividers of the loop's settling run |
+| scripts/ | the loop deck builder, edge measurements and block measurements used by the command benches, and the lock plot |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults (tests/faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, control logic rules, block pages, and notes on each design failure (doc/notes/) |
+| crossings/ | the configuration of the crossings of the specification's ranges, run by `make crossings` |
+| doc/ | datasheet, design review table, control logic and models reference, crossings, block pages, and notes on each design failure (doc/notes/) |

@@ -2,7 +2,7 @@
 
 nilquadclock generates four 2.0 GHz clocks (ck_i, ck_q, ck_ib, ck_qb) in SKY130 at 1.8 V for a four-way time-interleaved ADC that samples on their rising edges. A 125 MHz integer-N charge-pump PLL locks a 4.0 GHz LC VCO (N = 32). The VCO's tank nodes drive two superharmonic injection-locked dividers in antiphase, so their 2.0 GHz outputs fall in quadrature. Each divider is a differential cascode Colpitts oscillator injected at the gates of its lower devices. CML-to-CMOS buffers drive the four outputs into 150 fF each.
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. No figure here comes from the model or from an extracted layout, and no random jitter is given, because the noise budget is not built yet.
+No block is drawn yet, so no figure here comes from an extracted layout. Circuit figures come from the schematic, simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. Bandwidth, phase margin and calibration timing come from the model, whose parameters the model bench measures on the schematic at the same corner, and each table says which. No random jitter is given, because the noise budget is not built yet.
 
 ## Operating conditions
 
@@ -46,21 +46,75 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 | Phase error at the start, against the steady edge train | 69.5 ps | at least 50 ps |
 | Phase error at the first edge pair | 143.2 ps | |
 | Reference cycles | 41 | at least 40 |
-| REF-to-FB error, peak to peak over the last 8 cycles | 7.9 ps | at most 10 ps |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 10.0 ps | at most 50 ps |
-| Supply power over the last 8 cycles | 25.7 mW | at most 40 mW |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.40 ps | at most 10 ps |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 6.9 ps | at most 50 ps |
+| Supply power over the last 8 cycles | 25.9 mW | at most 40 mW |
 
 | Run record | Value |
 |---|---|
-| MOSFETs | 563 |
+| MOSFETs | 568 |
 | Simulated time, loop run | 323 ns, plus 2 x 48 ns open-loop and 34 ns start runs |
 | Integration | trap, 5 ps maximum step |
 | Time points, loop run | 65,066 |
-| CPU time, all four runs | 1,200 s |
+| CPU time, all four runs | 1,200 s before the pump repair, about 3,600 s after it on a machine loaded with eight other runs |
 
-The phase error settles within about 60 ns and then rings at about 6 MHz, decaying by about half each period (doc/plots/lock_tt.png). The linear loop from the block figures (Icp = 402 uA, R = 13.2 kOhm, C1 = 27.4 pF, Kvco = 84.7 MHz/V, N = 32) has a damping factor near 1.1 and a unity-gain frequency near 2.2 MHz, so it does not predict this ringing, and its cause is not found yet. vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells. Both are listed in signoff/pending.
+The figures are those of the lock bench's loop run at tt after the charge-pump repair. The bench itself reached its time limit on a loaded machine, so the same loop deck was run again unchanged, reusing the bench's finished frequency and start runs, and its figures were computed as the bench computes them. The phase error decays from 143 to 62 to 6.3 ps in three cycles with no ringing and stays within 0.4 ps over the last eight cycles (doc/plots/lock_tt.png shows the run before the repair). Before the repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
 
-The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice (4.0 GHz at 0.9 V, 80 MHz/V, 38 MHz band step) and keeps every other block on transistors. It finds its lock point at 0.900 V, starts 69.8 ps from the edge train and ends at 5.6 ps peak to peak and 2.1 ps mean over the last 8 cycles, in 540 s of CPU for 322 ns. It rings at the same 6 MHz as the transistor loop, so the ringing does not come from the oscillator or the dividers.
+The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). Because the first feedback edge comes 73.7 ps late while the oscillators start, the model reads 143 ps where the steady edge train is 70 ps off, and the comparison is listed in signoff/pending until the lock bench places its reference as the loop bench does.
+
+The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
+
+## Loop at every corner (bench loop)
+
+The loop bench (benches/loop.py) takes the corner's block figures from the model bench's measurements, then runs two loops. The settling run uses the behavioural VCO and dividers fitted to the measured band curve, with every other block on transistors, and starts with the reference 60 ps behind the feedback edge train. The ten-cycle run is the whole transistor top, started in lock at the band and vctrl that the corner's own VCO measurement gives for 4.0 GHz, with the reference 8 ps behind. hold_correction is 1 where the vctrl steps at the edge pairs follow the pairs' errors with the right sign and a gain (slope times C2) within a factor of two of the measured pump current. The SystemVerilog models, fitted in the same run, start from the settling run's measured state at its first edge pair, and the gap is the largest difference of the two error sequences as a share of the initial error. The figures are from `signoff sim ... loop --corner C`, on the schematic.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band and vctrl for 4.0 GHz | 8, 1.008 V | 6, 0.695 V | 9, 0.921 V | |
+| Settling run, initial error | 60.3 ps | 60.3 ps | 60.3 ps (no row, the bench failed) | at least 50 ps |
+| Settling run, peak to peak over the last 8 cycles | 1.9 ps | 4.5 ps | 0.44 ps (no row) | at most 10 ps |
+| Settling run, mean magnitude over the last 8 cycles | 17.9 ps | 8.5 ps | 28.7 ps (no row) | at most 50 ps |
+| Ten-cycle run, VCO cycles per reference cycle | 31.98 | 32.23 (missed) | not run | 31.9 to 32.1 |
+| Ten-cycle run, correction of the right sign | 1 | 0 (missed) | not run | 1 |
+| Model against the settling run | 14.8% | 11.8% | 33.6% (no row) | at most 20% |
+| CPU time of the bench | 1,535 s | 1,204 s | | |
+
+At ss, divider I does not sustain its oscillation in the whole top at band 6, its output decays after the start kick and ck_i stops after about 36 ns, so the ten-cycle run fails its count and correction rows (doc/notes/loop-ss-feedback-stall.md). At ff the whole top's operating point fails gmin and source stepping, ngspice falls back to its transient operating point, which drops the start kick, and the dividers never start, so the bench exits without its figures (doc/notes/loop-ff-operating-point.md). Both are listed in signoff/pending.
+
+## Loop model (bench model)
+
+The model bench (benches/model.py) measures the blocks at its corner in short runs, writes the models' parameters into its run folder, computes the open-loop gain with the reference's sampling delay (model/nqc_loop.py), and runs nqc_control around the real-number models in Icarus for the calibration time. doc/models.rst gives the models and their equations. No fitted file is kept between runs. Figures from `signoff sim ... model --corner C`: the block figures from the schematic, bandwidth, phase margin and lock time from the model.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Icp, up and down | 401.3 and 402.8 uA | 323.7 and 325.2 uA | 505.0 and 506.2 uA | |
+| R, C1 and C2 seen at vctrl | 13.0 kOhm, 27.9 pF, 1.78 pF | 15.3 kOhm, 31.6 pF, 1.97 pF | 10.8 kOhm, 25.1 pF, 1.71 pF | |
+| Kvco at the lock point | 78.2 MHz/V | 68.7 MHz/V | 59.3 MHz/V | 80 MHz/V +-20% (plan) |
+| Band step | 26.4 MHz | 28.4 MHz | 23.4 MHz | |
+| PFD reset pulse | 197 ps | 252 ps | 156 ps | |
+| Detector gain, averager time constant | 25.8 mV/deg, 17.2 ns | 37.8 mV/deg, 23.2 ns | 25.6 mV/deg, 12.8 ns | |
+| Divider free-running, coarse step, fine step | 2.0065 GHz, 23.2 MHz, 0.43 MHz | 1.9736 GHz, 25.0 MHz, 0.32 MHz | 2.0602 GHz, 20.9 MHz, 0.49 MHz | |
+| Bandwidth (open-loop unity gain), model | 1.90 MHz | 1.57 MHz | 1.58 MHz | 1.4 to 2.6 MHz |
+| Phase margin, model | 59.7 deg | 60.3 deg | 57.6 deg | at least 55 deg |
+| Reset to locked with every trim done, model | 22.7 us | 22.7 us | 22.7 us | at most 25 us (stretch) |
+| CPU time of the bench | 148 s | 213 s | 226 s | |
+
+Kvco at ff is 26% below the plan's 80 MHz/V, which is why ff keeps only 0.18 MHz of bandwidth margin, and it is listed in signoff/pending. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
+
+## Control logic
+
+nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/control.rst gives its ports, registers, sequence and flags. Its self-checking bench (bench logic) closes the loops around the real-number models in Icarus over parameter ranges that cover the three corners, and a reset test counts outputs still unknown after reset.
+
+| Figure (model, `signoff sim ... logic`) | Value | Limit |
+|---|---|---|
+| Cases, every one passing | 35 | at least 6 |
+| Failed checks | 0 | 0 |
+| Outputs unknown after reset | 0 | 0 |
+| Reset to locked, normal calibration | 22.7 us | |
+| Reset to locked with one band step | 25.3 us | |
+| cal_fail with fb4 stuck low, after reset | 457 cycles (5W + 137) | |
+
+The logic also passes `verilator --lint-only -Wall` and yosys's read_slang and generic synthesis (191 flip-flops). The stock OpenROAD flow is not run yet.
 
 ## Blocks
 
@@ -70,7 +124,7 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 |---|---|---|---|
 | nqc_bias | 22 | 1 res_high_po | 40 uA (nine 20 uA outputs) |
 | nqc_pfd | 36 | | 48 uA |
-| nqc_charge_pump | 70 | 5 res_high_po, 3 MIM | 0.71 mA |
+| nqc_charge_pump | 75 | 7 res_high_po, 5 MIM | 0.78 mA |
 | nqc_loop_filter | | 1 res_high_po (13.2 kOhm), 16 MIM (27.4 and 1.40 pF) | |
 | nqc_vctrl_window | 27 | 8 res_high_po | 71 uA |
 | nqc_vco | 19 | 26 varactors, 16 MIM, 18 res_high_po | 4.34 mA |
@@ -137,10 +191,12 @@ With fb at 120 MHz, up is high 50% of the time against 2% for dn at tt.
 | Icp at vctrl 0.9 V | 402 uA | 324 uA | 506 uA |
 | Icp x R | 5.30 V | 5.05 V | 5.57 V |
 | Icp x R / vdd | 2.945 | 2.952 | 2.945 |
-| Up/down mismatch, vctrl 0.4 to 1.4 V | 0.49% | 1.93% | 0.35% |
-| vctrl step from a 200 ps up and down pulse pair | -57 uV | -56 uV | -71 uV |
+| Up/down mismatch, vctrl 0.4 to 1.4 V | 0.36% | 0.57% | 0.32% |
+| vctrl step from a 200 ps up and down pulse pair | -114 uV | -93 uV | -162 uV |
+| Largest idle minus vctrl before a switch-over, phase-step run | 26 mV | 17 mV | 37 mV |
+| Net charge error of the phase-step run | -0.7% | -4.0% | +2.1% |
 
-Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the filter resistor), so it moves with the +-5% supply, and the plan's 5% budget for Icp x R holds only for Icp x R / vdd, which stays within 0.3% over the corners. The mismatch at ss is close to the plan's 2% at vctrl = 1.4 V.
+Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the filter resistor), so it moves with the +-5% supply, and the plan's 5% budget for Icp x R holds only for Icp x R / vdd, which stays within 0.3% over the corners. The up/down matching loop is a slow trim (unity gain 9 to 126 kHz), and the replica buffer holds the idle node within about 40 mV of vctrl before every switch-over in a run of lone up and down pulses, where it drifted by 0.5 to 0.6 V before the repair. The trim resistor from the replica node to vctrl leaks the amplifier's offset into vctrl, a few nA, which doubles the pulse-pair step and is worth about 1 ps of static phase offset in the loop. The remaining net charge error at ss and ff is the pump's own up/down pulse asymmetry.
 
 ### vctrl window (bench window)
 
@@ -179,8 +235,24 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 | Spread of the four buffer outputs | below 0.01% | below 0.01% | below 0.01% |
 | Start-up from 10 us and 100 ns supply ramps | both start | both start | both start |
 
-At the crossings of the specification's ranges the current moves from 13.1 uA (ss, -40 C) to 32.2 uA (ff, 105 C). Those crossings were run outside the sign-off configuration, on the bias bench alone.
+At the crossings of the specification's ranges the current moves from 13.05 uA (ss, 1.71 V, -40 C) to 32.3 uA (ss devices with low R and C). doc/crossings.md gives every block's figures at the four crossings (`make crossings`), with each block biased at that current. The output buffer, the VCO's low end, the dividers' tracking, the pump's mismatch, the bias start-up and the loop bench fail or miss a budget at one or more crossings, and each is listed in signoff/pending.
+
+## Run records
+
+Each bench runs one corner a process, one thread a simulation. CPU time is for one corner.
+
+| Bench | What runs | Simulated time and time points | CPU time |
+|---|---|---|---|
+| vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt |
+| divider | coarse map and lock search at each input | | 977 s at tt |
+| charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt |
+| model | eight block runs and Icarus | 16 to 37 ns each, at most 7,426 points | 148 to 226 s |
+| loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,421 points) and 82 ns (16,623 points) at tt | 1,204 to 1,535 s |
+| lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,066 points | 1,200 s for the four runs before the pump repair, up to 3,600 s on a loaded machine, plus about 150 s of block measurements |
+| logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s |
+
+The loop and lock benches are over their share of the plan's 200 CPU-minute budget (10 and 22 CPU-minutes), and this is listed in signoff/pending.
 
 ## Not yet measured
 
-The quadrature error after trim, the untrimmed duty cycle of the four outputs with the dividers and detector, the reference spur, bandwidth and phase margin, random jitter, lock at the ss and ff corners, the logic, the layout and the four planted faults are not built yet. signoff/pending lists each with its reason.
+The quadrature error after trim, the untrimmed duty cycle of the four outputs with the dividers and detector, the reference spur, random jitter, the stock OpenROAD flow of the logic, the layout and two of the four planted faults are not built yet. signoff/pending lists each with its reason.
