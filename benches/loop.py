@@ -75,14 +75,7 @@ def reference_edges(feedback, lag, cycles):
 def frequency(crossings, after):
     """Mean frequency of crossings after a moment, by a least-squares fit."""
     found = [moment for moment in crossings if moment > after]
-    if len(found) < 3:
-        raise edges.MeasurementError(f"{len(found)} tank crossings after {after:.3e} s")
-    count = len(found)
-    middle = (count - 1) / 2
-    mean = sum(found) / count
-    slope = sum((index - middle) * (moment - mean) for index, moment in enumerate(found))
-    slope /= sum((index - middle) ** 2 for index in range(count))
-    return 1 / slope
+    return edges.train_frequency(found, f"tank crossings after {after:.3e} s")
 
 
 def new_run(folder, name, probes):

@@ -8,6 +8,8 @@ import time as clock
 
 from . import edges, loopdeck
 
+import nqc_loop  # noqa: E402  (model/, on the path through loopdeck)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BENCHES = os.path.join(ROOT, "benches")
 
@@ -170,14 +172,7 @@ def window_frequency(edge_times, start, stop):
     """Frequency of the edges between start and stop, by a least-squares
     fit of edge time against edge number."""
     found = [edge for edge in edge_times if start <= edge <= stop]
-    if len(found) < 3:
-        raise edges.MeasurementError(f"{len(found)} edges between {start:.3e} and {stop:.3e} s, too few")
-    count = len(found)
-    middle = (count - 1) / 2
-    mean_time = sum(found) / count
-    slope = sum((index - middle) * (edge - mean_time) for index, edge in enumerate(found))
-    slope /= sum((index - middle) ** 2 for index in range(count))
-    return 1 / slope
+    return edges.train_frequency(found, f"edges between {start:.3e} and {stop:.3e} s")
 
 
 def circular_mean(fractions):
@@ -636,17 +631,10 @@ def format_plusargs(parameters):
 
 
 def read_plusargs(path):
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            line = line.strip()
-            if not line:
-                continue
-            match = re.fullmatch(r"\+(\w+)=(\S+)", line)
-            if not match:
-                raise edges.MeasurementError(f"{path}:{number}: not a +NAME=value line")
-            values[match.group(1)] = float(match.group(2))
-    return values
+    try:
+        return nqc_loop.read_plusargs(path)
+    except nqc_loop.LoopError as error:
+        raise edges.MeasurementError(str(error)) from error
 
 
 # the whole measurement

@@ -64,6 +64,19 @@ def edge_errors(reference_edges, feedback_edges):
     return errors
 
 
+def train_frequency(found, what="edges"):
+    """Mean frequency of a train of edge times, by a least-squares fit of
+    edge time against edge number."""
+    if len(found) < 3:
+        raise MeasurementError(f"{len(found)} {what}, too few for a frequency")
+    count = len(found)
+    middle = (count - 1) / 2
+    mean_time = sum(found) / count
+    slope = sum((index - middle) * (edge - mean_time) for index, edge in enumerate(found))
+    slope /= sum((index - middle) ** 2 for index in range(count))
+    return 1 / slope
+
+
 def settled_figures(errors, window):
     """Peak-to-peak and mean magnitude of the last `window` errors."""
     if len(errors) < window:

@@ -213,14 +213,7 @@ def feedback_frequency(time, values, threshold, after):
     """Mean frequency of the rising edges after `after`, by a least-squares
     fit of edge time against edge number."""
     found = [edge for edge in edges.rising_edges(time, values, threshold) if edge > after]
-    if len(found) < 3:
-        raise edges.MeasurementError(f"{len(found)} feedback edges after {after:.3e} s, too few for a frequency")
-    count = len(found)
-    mean_index = (count - 1) / 2
-    mean_time = sum(found) / count
-    slope = sum((index - mean_index) * (edge - mean_time) for index, edge in enumerate(found))
-    slope /= sum((index - mean_index) ** 2 for index in range(count))
-    return 1 / slope
+    return edges.train_frequency(found, f"feedback edges after {after:.3e} s")
 
 
 def start_shift(feedback_edges):
