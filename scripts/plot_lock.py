@@ -15,7 +15,7 @@ from nqc import edges  # noqa: E402
 
 
 def main(folder, output, title):
-    time, waves = edges.read_columns(os.path.join(folder, "loop.dat"), ["ref", "fb", "idd", "vctrl"])
+    time, waves = edges.read_columns(os.path.join(folder, "loop.dat"), ["ref", "fb", "idd", "vctrl", "nz"])
     reference, errors = [], []
     with open(os.path.join(folder, "errors.csv")) as handle:
         next(handle)

@@ -58,7 +58,7 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 | Time points, loop run | 65,066 |
 | CPU time, all four runs | 1,200 s before the pump repair, about 3,600 s after it on a machine loaded with eight other runs |
 
-The figures are those of the lock bench's loop run at tt after the charge-pump repair. The bench itself reached its time limit on a loaded machine, so the same loop deck was run again unchanged, reusing the bench's finished frequency and start runs, and its figures were computed as the bench computes them. The phase error decays from 143 to 62 to 6.3 ps in three cycles with no ringing and stays within 0.4 ps over the last eight cycles (doc/plots/lock_tt.png shows the run before the repair). Before the repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
+The figures are those of the lock bench's loop run at tt after the charge-pump repair. The bench itself reached its time limit on a loaded machine, so the same loop deck was run again unchanged, reusing the bench's finished frequency and start runs, and its figures were computed as the bench computes them. The phase error falls from 143 to 62 ps at the second edge pair, then decays with no ringing to within 10 ps after about 130 ns, and lies between 6.7 and 7.1 ps over the last eight cycles (doc/plots/lock_tt.png). Before the repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
 
 The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). Because the first feedback edge comes 73.7 ps late while the oscillators start, the model reads 143 ps where the steady edge train is 70 ps off, and the comparison is listed in signoff/pending until the lock bench places its reference as the loop bench does.
 
