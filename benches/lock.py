@@ -29,26 +29,9 @@ VCTRL_HIGH = 1.05
 
 def preset(vdd, vctrl, behavioural=False):
     """Lock point and start-up state at the typical corner, from the block
-    benches. The pfd's dynamic nodes float while armed, so they start high."""
-    # the behavioural oscillator's phase integrator has no dc path, so it starts at zero
-    extra = {"v(xtop.xoscillator.dev)": 0} if behavioural else {}
-    return loopdeck.Preset(
-        band=8,
-        fine_i=32,
-        fine_q=32,
-        vctrl=vctrl,
-        initial={
-            "v(xtop.tank_p)": 0.8,
-            "v(xtop.tank_n)": 0.6,
-            "v(xtop.i_p)": vdd + 0.005,
-            "v(xtop.i_n)": vdd - 0.005,
-            "v(xtop.q_p)": vdd + 0.005,
-            "v(xtop.q_n)": vdd - 0.005,
-            "v(xtop.xpfd.up_dyn)": vdd,
-            "v(xtop.xpfd.dn_dyn)": vdd,
-            **extra,
-        },
-    )
+    benches."""
+    return loopdeck.Preset(band=8, fine_i=32, fine_q=32, vctrl=vctrl,
+                           initial=loopdeck.start_kick(vdd, behavioural))
 
 
 # stand-in for the vco and dividers at the typical corner, from the vco bench

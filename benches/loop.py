@@ -44,24 +44,6 @@ HOLD_PROBES = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"), ("tank_p", "v(xto
 SETTLE_PROBES = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"),)
 
 
-def start_state(vdd, vctrl, behavioural):
-    """Codes and start-up state as the lock bench sets them; the pfd's
-    dynamic nodes start high and the oscillators from a kick."""
-    initial = {
-        "v(xtop.tank_p)": 0.8,
-        "v(xtop.tank_n)": 0.6,
-        "v(xtop.i_p)": vdd + 0.005,
-        "v(xtop.i_n)": vdd - 0.005,
-        "v(xtop.q_p)": vdd + 0.005,
-        "v(xtop.q_n)": vdd - 0.005,
-        "v(xtop.xpfd.up_dyn)": vdd,
-        "v(xtop.xpfd.dn_dyn)": vdd,
-    }
-    if behavioural:
-        initial["v(xtop.xoscillator.dev)"] = 0
-    return initial
-
-
 def reference_edges(feedback, lag, cycles):
     """Reference edges `lag` after the first three feedback edges of a
     pre-run and then at the reference period, so that the pfd sees the same
@@ -142,8 +124,8 @@ def main():
     behavioural_netlists = [netlist, os.path.join(ROOT, "model", "nqc_oscillator_bhv.spice"), top_path]
     # the behavioural loop starts at its own lock point, where fb runs at exactly the reference period
     settle_vctrl = v0 + (TARGET - f_band8 + (band - 8) * step) / kvco
-    settle_preset = loopdeck.Preset(band=band, vctrl=settle_vctrl, initial=start_state(supply, settle_vctrl, True))
-    hold_preset = loopdeck.Preset(band=band, vctrl=vctrl_lock, initial=start_state(supply, vctrl_lock, False))
+    settle_preset = loopdeck.Preset(band=band, vctrl=settle_vctrl, initial=loopdeck.start_kick(supply, True))
+    hold_preset = loopdeck.Preset(band=band, vctrl=vctrl_lock, initial=loopdeck.start_kick(supply))
 
     # pre-runs side by side, vctrl held at the lock point
     settle_pre = new_run(folder, "settle_pre", SETTLE_PROBES)

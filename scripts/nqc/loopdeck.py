@@ -65,6 +65,26 @@ TOP_PORTS = (
 )
 
 
+def start_kick(vdd, behavioural=False):
+    """Start-up state of the loop decks. The pfd's dynamic nodes float while
+    armed, so they start high, and the oscillators start from a kick. The
+    behavioural oscillator's phase integrator has no dc path, so it starts
+    at zero."""
+    initial = {
+        "v(xtop.tank_p)": 0.8,
+        "v(xtop.tank_n)": 0.6,
+        "v(xtop.i_p)": vdd + 0.005,
+        "v(xtop.i_n)": vdd - 0.005,
+        "v(xtop.q_p)": vdd + 0.005,
+        "v(xtop.q_n)": vdd - 0.005,
+        "v(xtop.xpfd.up_dyn)": vdd,
+        "v(xtop.xpfd.dn_dyn)": vdd,
+    }
+    if behavioural:
+        initial["v(xtop.xoscillator.dev)"] = 0
+    return initial
+
+
 def behavioural_top(text, parameters):
     """nqc_top with the vco, dividers and their coils replaced by the
     behavioural oscillator, as subcircuit nqc_top_bhv."""
