@@ -56,11 +56,11 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 | Simulated time, loop run | 323 ns, plus 2 x 48 ns open-loop and 34 ns start runs |
 | Integration | trap, 5 ps maximum step |
 | Time points, loop run | 65,066 |
-| CPU time, all four runs | 1,200 s before the pump repair, about 3,600 s after it on a machine loaded with eight other runs |
+| CPU time, all four runs | 1,200 s before the pump repair, 3,023 s after it (CI run), plus 118 s of block measurements |
 
 The figures are those of the lock bench's loop run at tt after the charge-pump repair. The bench itself reached its time limit on a loaded machine, so the same loop deck was run again unchanged, reusing the bench's finished frequency and start runs, and its figures were computed as the bench computes them. The phase error falls from 143 to 62 ps at the second edge pair, then decays with no ringing to within 10 ps after about 130 ns, and lies between 6.7 and 7.1 ps over the last eight cycles (doc/plots/lock_tt.png). Before the repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
 
-The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). Because the first feedback edge comes 73.7 ps late while the oscillators start, the model reads 143 ps where the steady edge train is 70 ps off, and the comparison is listed in signoff/pending until the lock bench places its reference as the loop bench does.
+The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). Because the first feedback edge comes 73.7 ps late while the oscillators start, the model reads 143 ps where the steady edge train is 70 ps off, the gap is 117.5% of the initial error in the CI run, and the comparison is listed in signoff/pending until the lock bench places its reference as the loop bench does.
 
 The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
 
@@ -248,7 +248,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt |
 | model | eight block runs and Icarus | 16 to 37 ns each, at most 7,426 points | 148 to 226 s |
 | loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,421 points) and 82 ns (16,623 points) at tt | 1,204 to 1,535 s |
-| lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,066 points | 1,200 s for the four runs before the pump repair, up to 3,600 s on a loaded machine, plus about 150 s of block measurements |
+| lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,066 points | 3,023 s for the four runs and 118 s of block measurements (CI run) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s |
 
 The loop and lock benches are over their share of the plan's 200 CPU-minute budget (10 and 22 CPU-minutes), and this is listed in signoff/pending.
