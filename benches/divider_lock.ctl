@@ -59,14 +59,37 @@ if ok = 1
   end
 end
 
-* swing, where a dead output reads 0 and only a failed meas keeps the negative preset
+* swing of both outputs in two late windows, where a dead output reads 0 and only a failed
+* meas keeps the negative preset
 let vpp = -1
+let vppq = -1
+let early = -1
+let earlyq = -1
+meas tran early pp vdi from=74n to=82n
 meas tran vpp pp vdi from=82n to=90n
-if vpp < 0
-  echo "Error: divider lock: no peak-to-peak of v(i_p) - v(i_n) over 82 to 90 ns"
+meas tran earlyq pp vdq from=74n to=82n
+meas tran vppq pp vdq from=82n to=90n
+let measured = 0
+let measured = (early ge 0) * (vpp ge 0) * (earlyq ge 0) * (vppq ge 0)
+if measured = 0
+  echo "Error: divider lock: no peak-to-peak of v(i_p) - v(i_n) or v(q_p) - v(q_n) over 74 to 90 ns"
   quit 1
 end
 if vpp < 0.1
+  let ok = 0
+end
+if vppq < 0.1
+  let ok = 0
+end
+
+* a divider held at a phase where the injection cannot cover the tank's loss stays phase
+* locked while its swing decays, so a fall of more than 2% from one window to the next fails
+let fall = 100*(early - vpp)/(early + (early eq 0))
+let fallq = 100*(earlyq - vppq)/(earlyq + (earlyq eq 0))
+if fall > 2
+  let ok = 0
+end
+if fallq > 2
   let ok = 0
 end
 

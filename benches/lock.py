@@ -16,8 +16,9 @@ from nqc import blocks, edges, loopdeck  # noqa: E402
 
 CYCLES = 40
 SETTLED_WINDOW = 8
-# ref edge placed this far ahead of the steady feedback edge train; the first
-# feedback edge comes late while the oscillators start, so it is not the reference
+# the first three ref edges lead the pre-run's feedback edges by INITIAL_LEAD,
+# because the first feedback edge comes late while the oscillators start and
+# a reference on the steady train would see that shift as phase error
 INITIAL_LEAD = 70e-12
 PRE_RUN = 34e-9
 # open-loop runs that find the lock point, as the band search and acquire would
@@ -99,15 +100,13 @@ def main():
         raise edges.MeasurementError(f"{len(first)} feedback edges in the pre-run, expected 4")
     start_shift = loopdeck.start_shift(first)
 
-    # reference edge ahead of it, then the loop's run
-    ref_first = first[0] - start_shift - INITIAL_LEAD - loopdeck.REF_EDGE / 2
-    if ref_first <= 0:
-        raise edges.MeasurementError(f"first feedback edge at {first[0]:.3e} s leaves no room for the reference")
-    stop = ref_first + CYCLES * loopdeck.REF_PERIOD + 1e-9
+    # reference ahead of the pre-run's edges, then the loop's run
+    ref_edges = loopdeck.reference_edges(first, -INITIAL_LEAD, CYCLES + 1)
+    stop = ref_edges[-1] + 1e-9
     probes = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"),)
     run = loopdeck.Run(folder, "loop", probes)
     time, waves = run.simulate(
-        loopdeck.deck(header, netlists, top, vdd, start, ref_first, stop, run.data_path,
+        loopdeck.deck(header, netlists, top, vdd, start, ref_edges, stop, run.data_path,
                       f"nilquadclock loop {corner}", probes=probes),
         stop,
     )
@@ -120,9 +119,7 @@ def main():
     power = -current * float(vdd)
 
     devices = loopdeck.count_devices(netlists, top)
-    # error against the steady edge train, the start-up shift taken out
-    print(f"initial_error_ps = {abs(errors[0] - start_shift) * 1e12:.2f}")
-    print(f"first_edge_error_ps = {abs(errors[0]) * 1e12:.2f}")
+    print(f"initial_error_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"start_shift_ps = {start_shift * 1e12:.2f}")
     print(f"ref_cycles = {len(errors)}")
     print(f"phase_wander_ps = {wander * 1e12:.3f}")
@@ -154,8 +151,7 @@ def main():
     begin = loopdeck.first_pair_state(time, waves, reference, feedback)
     simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"))
     print(f"model_initial_error_ps = {begin['error'] * 1e12:.2f}")
-    # share of the error against the steady edge train, as initial_error_ps
-    print(f"model_error_pct = {loopdeck.model_gap(simulated, errors, errors[0] - start_shift):.2f}")
+    print(f"model_error_pct = {loopdeck.model_gap(simulated, errors, begin['error']):.2f}")
     with open(os.path.join(folder, "model_errors.csv"), "w") as handle:
         handle.write("pair,error_s\n")
         for index, error in enumerate(simulated):

@@ -44,16 +44,6 @@ HOLD_PROBES = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"), ("tank_p", "v(xto
 SETTLE_PROBES = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"),)
 
 
-def reference_edges(feedback, lag, cycles):
-    """Reference edges `lag` after the first three feedback edges of a
-    pre-run and then at the reference period, so that the pfd sees the same
-    error at every pair while the oscillators settle."""
-    if len(feedback) < 3:
-        raise edges.MeasurementError(f"{len(feedback)} feedback edges in the pre-run, expected 3")
-    first = [edge + lag for edge in feedback[:3]]
-    return first + [first[2] + count * loopdeck.REF_PERIOD for count in range(1, cycles - 2)]
-
-
 def frequency(crossings, after):
     """Mean frequency of crossings after a moment, by a least-squares fit."""
     found = [moment for moment in crossings if moment > after]
@@ -137,7 +127,7 @@ def main():
                                  hold_pre.data_path, f"nilquadclock transistor pre-run {corner}",
                                  force_vctrl=vctrl_lock, probes=HOLD_PROBES), PRE_RUN)
     time, waves = settle_pre.finish()
-    settle_reference = reference_edges(edges.rising_edges(time, waves["fb"], threshold), SETTLE_LAG, SETTLE_CYCLES)
+    settle_reference = loopdeck.reference_edges(edges.rising_edges(time, waves["fb"], threshold), SETTLE_LAG, SETTLE_CYCLES)
     settle = new_run(folder, "settle", SETTLE_PROBES)
     settle_stop = settle_reference[-1] + 1e-9
     settle.start(loopdeck.deck(header, behavioural_netlists, "nqc_top_bhv", vdd, settle_preset, settle_reference,
@@ -148,7 +138,7 @@ def main():
     hold = None
     try:
         time, waves = hold_pre.finish()
-        hold_reference = reference_edges(edges.rising_edges(time, waves["fb"], threshold), HOLD_LAG, HOLD_CYCLES + 1)
+        hold_reference = loopdeck.reference_edges(edges.rising_edges(time, waves["fb"], threshold), HOLD_LAG, HOLD_CYCLES + 1)
         vco_offset = frequency(loopdeck.tank_crossings(time, waves), PRE_RUN / 2) - TARGET
         hold = new_run(folder, "hold", HOLD_PROBES)
         hold_stop = hold_reference[-1] + 0.5e-9

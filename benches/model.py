@@ -85,6 +85,9 @@ def main():
     print(f"kvco_mhz_per_v = {parameters['kvco'] / 1e6:.2f}")
     print(f"band_step_mhz = {parameters['vco_band_step'] / 1e6:.2f}")
     print(f"pfd_reset_ps = {parameters['pfd_reset'] * 1e12:.1f}")
+    print(f"pump_offset_charge_fc = {parameters['pump_offset_charge'] * 1e15:.3f}")
+    # the static error that cancels it, feedback lagging where positive
+    print(f"static_error_ps = {-parameters['pump_offset_charge'] / parameters['icp_up'] * 1e12:.2f}")
     print(f"det_gain_mv_per_deg = {parameters['det_gain'] * 1e3:.2f}")
     print(f"det_null_deg = {parameters['det_null_deg']:.3f}")
     print(f"iq_spacing_deg = {parameters['iq_spacing']:.2f}")

@@ -35,6 +35,6 @@ Xfilter vctrl 0 nqc_loop_filter
 run
 rusage tranpoints
 set wr_singlescale
-wrdata model_pfd.dat v(up) v(dn) v(vctrl)
+wrdata model_pfd.dat v(up) v(dn) v(vctrl) v(xfilter.nz)
 .endc
 .end

@@ -32,13 +32,19 @@ module nqc_model_step_tb;
     if (cycles < 1 || init_error <= -0.5 * ref_period || init_error >= 0.5 * ref_period)
       $fatal(1, "model_step: cycles %0d or init_error %g s out of range", cycles, init_error);
 
+    // loaded at the start as well, so that the oscillators run at the measured
+    // state's frequency before the first pair. The divider's locked phase
+    // follows the VCO frequency, and a start at vdd/2 would shift ck_i.
+    #0.001;
+    model.pump.preset(init_vctrl, init_vc1);
+
     // first edge pair, 10 ns in
     first_ref = 10e-9 + (init_error < 0.0 ? -init_error : 0.0);
     first_fb = first_ref + init_error;
     model.feedback_divider.first_edge(first_fb);
 
     // the measured state applies at the earlier edge of the pair
-    #((first_ref < first_fb ? first_ref : first_fb) * 1e9);
+    #(((first_ref < first_fb ? first_ref : first_fb) - $realtime * 1e-9) * 1e9);
     model.pump.preset(init_vctrl, init_vc1);
     #((first_ref - $realtime * 1e-9) * 1e9);
 

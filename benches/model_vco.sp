@@ -73,11 +73,16 @@ Cw_i_p i_p 0 5f
 Cw_i_n i_n 0 5f
 Cw_q_p q_p 0 5f
 Cw_q_n q_n 0 5f
-* output buffer gates
-XCb_ip i_p 0 sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
-XCb_in i_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
-XCb_qp q_p 0 sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
-XCb_qn q_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
+
+* output buffers as in nqc_top, into the sampler load and wire
+Xbuffer_i vdd 0 ib_buf0 i_p i_n 0 ck_i nqc_output_buffer
+Xbuffer_ib vdd 0 ib_buf1 i_n i_p 0 ck_ib nqc_output_buffer
+Xbuffer_q vdd 0 ib_buf2 q_p q_n 0 ck_q nqc_output_buffer
+Xbuffer_qb vdd 0 ib_buf3 q_n q_p 0 ck_qb nqc_output_buffer
+Cload_i ck_i 0 160f
+Cload_ib ck_ib 0 160f
+Cload_q ck_q 0 160f
+Cload_qb ck_qb 0 160f
 
 * tank kick centred on its common mode, small divider kicks
 .ic v(tank_p)=0.8 v(tank_n)=0.6 v(i_p)={vdd+0.005} v(i_n)={vdd-0.005} v(q_p)={vdd+0.005} v(q_n)={vdd-0.005}

@@ -257,7 +257,7 @@ Each calibration that must succeed is checked for: locked within 1200 cycles, no
 Parameter ranges
 ~~~~~~~~~~~~~~~~
 
-The ranges take the block figures of the datasheet at tt, ss and ff and widen them. The dividers' free-running frequency is set as an offset from half the VCO's band-8 frequency, and their coarse step as a share of half the band step, because the two banks track.
+The tt, ss and ff sets take the figures that the model bench fits at each corner (`signoff sim signoff/nilquadclock.toml model --corner C` on the schematic, and the loop bench's block measurements at ss), and the ranges widen them. The dividers' free-running frequency is set as an offset from half the VCO's band-8 frequency, and their coarse step as a share of half the band step, since the two banks share one code.
 
 .. list-table::
    :header-rows: 1
@@ -273,69 +273,74 @@ The ranges take the block figures of the datasheet at tt, ss and ff and widen th
      - 1.89 V
      - 1.71 to 1.89 V
    * - icp_up
-     - 402 uA
+     - 401 uA
      - 324 uA
-     - 506 uA
+     - 505 uA
      - 300 to 550 uA
    * - icp_dn against icp_up
-     - 0
-     - +1.9%
      - +0.4%
+     - +0.5%
+     - +0.2%
      - -2 to +2%
    * - r_filter
-     - 13.2 kohm
-     - 15.6 kohm
-     - 11.0 kohm
+     - 13.0 kohm
+     - 15.3 kohm
+     - 10.8 kohm
      - 10.5 to 16.5 kohm
    * - c1, c2
-     - 27.4, 1.40 pF
-     - 30.7, 1.57 pF
-     - 24.1, 1.23 pF
-     - 24 to 31 pF, 1.2 to 1.6 pF
+     - 27.9, 1.78 pF
+     - 31.6, 1.97 pF
+     - 25.1, 1.71 pF
+     - 24 to 32 pF, 1.2 to 2.1 pF
    * - pfd_reset
-     - 193 ps
-     - 247 ps
-     - 152 ps
+     - 197 ps
+     - 252 ps
+     - 156 ps
      - 120 to 300 ps
+   * - pump_offset_charge
+     - -5.2 fC
+     - -5.3 fC
+     - -7.3 fC
+     - -10 to 0 fC
    * - kvco
-     - 81.7 MHz/V
-     - 78.2 MHz/V
-     - 74.1 MHz/V
-     - 60 to 100 MHz/V
+     - 77.7 MHz/V
+     - 69.7 MHz/V
+     - 59.1 MHz/V
+     - 55 to 100 MHz/V
    * - vco_f_band8 at 0.9 V
-     - 3.998 GHz
-     - 3.955 GHz
-     - 4.044 GHz
+     - 3.992 GHz
+     - 3.958 GHz
+     - 4.022 GHz
      - 3.90 to 4.10 GHz
    * - vco_band_step
-     - 32.3 MHz
-     - 36.5 MHz
-     - 28.1 MHz
-     - 25 to 40 MHz
+     - 26.4 MHz
+     - 28.4 MHz
+     - 23.4 MHz
+     - 20 to 40 MHz
    * - div_f_free against vco_f_band8 / 2
-     - +0.7%
-     - +0.2%
-     - +2.2%
+     - -0.2%
+     - -0.9%
+     - +1.7%
      - -1 to +3%
    * - div_coarse_step against vco_band_step / 2
-     - 1.0
-     - 1.0
-     - 1.0
-     - 0.9 to 1.1
+     - 1.72
+     - 1.72
+     - 1.75
+     - 0.9 to 1.9
    * - div_fine_step
-     - 0.333 MHz
-     - 0.333 MHz
-     - 0.333 MHz
-     - 0.25 to 0.45 MHz
+     - 0.416 MHz
+     - 0.315 MHz
+     - 0.475 MHz
+     - 0.25 to 0.5 MHz
    * - div_lock_range
-     - 90 MHz
-     - 90 MHz
-     - 90 MHz
-     - 70 to 120 MHz
+     - 119 MHz
+     - 86 MHz
+     - 103 MHz
+     - 70 to 140 MHz
    * - fb_delay
-     - 465 ps
-     - 642 ps
-     - 351 ps
+     - 459 ps
+     - 634 ps
+     - 345 ps
      - 300 to 750 ps
    * - window thresholds
      - 0.503, 0.537, 1.305, 1.270 V, wide 0.420, 0.451, 1.399, 1.364 V
@@ -343,17 +348,17 @@ The ranges take the block figures of the datasheet at tt, ss and ff and widen th
      - tt x 1.05
      - tt scaled with vdd, then moved together by -40 to +40 mV
    * - det_gain
-     - 26.4 mV/deg
-     - 44.1 mV/deg
-     - 25.2 mV/deg
+     - 25.8 mV/deg
+     - 37.8 mV/deg
+     - 25.6 mV/deg
      - 20 to 50 mV/deg
    * - det_tau
-     - 10 ns
-     - 10 ns
-     - 10 ns
-     - 5 to 20 ns
+     - 17.2 ns
+     - 23.2 ns
+     - 12.8 ns
+     - 5 to 25 ns
 
-The low set takes the lower end of every range (tracking -1%, window -40 mV), except the band step, which takes its largest value, and the high set the upper end, with the smallest band step. The four random sets draw each parameter uniformly from its range with a fixed seed. The datasheet gives no ss or ff window thresholds, fine step or locking range, so those columns repeat the model's defaults or scale tt. The fitted values that the model bench makes at each corner must lie inside these ranges.
+The low set takes the lower end of every range (tracking -1%, window -40 mV), except the band step, which takes its largest value, and the high set the upper end, with the smallest band step. The four random sets draw each parameter uniformly from its range with a fixed seed. The window thresholds at ss and ff scale tt. The fitted values that the model bench makes at each corner must lie inside these ranges. The divider's coarse step is about 1.7 times the VCO's relative band step (doc/notes/loop-ss-feedback-stall.md), so the range of that ratio reaches 1.9.
 
 Cases
 ~~~~~

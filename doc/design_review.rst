@@ -122,8 +122,8 @@ The first landing was read again after the whole transistor loop had locked at t
    * - L3
      - The divider pair's low end at ff is 3.85 GHz against 3.86 GHz with one 30 MHz sweep step of margin, and ff tracks 2.2% above the VCO's half frequency against the 2% budget.
      - major
-     - Tracking within 2% at every corner before the pair is drawn.
-     - The divider bench's track_err_pct at every corner. It is still 2.2% at ff and stays in ``signoff/pending`` (divider_tracking).
+     - Tracking within 2% at every corner before the pair is drawn. The pair had been centred on a 30 fF stand-in for the buffer load that the top does not have, so each divider node now carries a 30 fF MIM inside nqc_divider_pair, and the benches load the pair with the real buffers (doc/notes/nqc_divider_pair-buffer-load.md).
+     - The divider bench's track_err_pct at the VCO's band code for 4.0 GHz: -0.28% (tt), +0.25% (ss) and +1.25% (ff), and the span reaches at least 3.85 and 4.15 GHz at every corner. The loop bench's ten-cycle run at ss, which stalled before, counts 32.00 VCO cycles a reference cycle. The crossings were not run again, and the divider's coarse step is about 1.7 times the VCO's relative step, so divider_tracking stays in ``signoff/pending``.
    * - P1
      - The benches planned for the following landings add up to about 394 CPU-minutes, 49 minutes on 8 cores against the 30-minute aim.
      - major
@@ -137,8 +137,8 @@ The first landing was read again after the whole transistor loop had locked at t
    * - P3
      - The first feedback edge comes 73.7 ps late while the oscillators start, so comparing error sequences from the first edge pair with a model started from the nominal error gives a gap of 106%.
      - major
-     - The model starts from the measured state at the first edge pair (edge error, vctrl and the C1 node), and the gap is the largest difference of the two error sequences from there, as a share of the initial error.
-     - Rows lock_model and loop_model, and the known-answer tests of the gap measure.
+     - The model starts from the measured state at the first edge pair (edge error, vctrl and the C1 node), and the gap is the largest difference of the two error sequences from there, as a share of the initial error. The lock bench places its first three reference edges on the pre-run's feedback edges, as the loop bench does, and the model's pump carries the net charge that the PFD and pump deliver with aligned inputs (doc/notes/lock-model-start-and-static-offset.md).
+     - Rows lock_model and loop_model, and the known-answer tests of the gap measure and of the offset charge.
    * - P4
      - Every block bench is fed an ideal 20 uA, while nqc_bias gives 13.1 uA at ss and -40 C and 32.2 uA at ff and 105 C, so no crossing run on stand-ins would see the VCO's tail move.
      - major

@@ -89,7 +89,7 @@ PFD
    up is set by the rising edge of ref and dn by the rising edge of fb, and both are cleared pfd_reset after both are high. With en low both stay low.
 
 Charge pump and filter
-   The current into vctrl is icp_up while up is high, minus icp_dn while dn is high. With C2 from vctrl to vss and R in series with C1, the mean voltage :math:`v_m = (C_1 v_1 + C_2 v_2)/(C_1 + C_2)` rises at :math:`I/(C_1 + C_2)`, and the difference :math:`d = v_2 - v_1` relaxes towards :math:`I R C_1/(C_1 + C_2)` with :math:`\tau = R C_1 C_2/(C_1 + C_2)`. vctrl is :math:`v_2 = v_m + d\,C_1/(C_1+C_2)` and the C1 node is :math:`v_1 = v_m - d\,C_2/(C_1+C_2)`. hold sets both nodes to vdd/2 at once and turns the pump off, and en low turns the pump off. vctrl stops at 0 and vdd while the current pushes it outwards, and C1 then charges towards the rail with :math:`R C_1`. The task ``preset(vctrl, vc1)`` loads both nodes.
+   The current into vctrl is icp_up while up is high, minus icp_dn while dn is high. With C2 from vctrl to vss and R in series with C1, the mean voltage :math:`v_m = (C_1 v_1 + C_2 v_2)/(C_1 + C_2)` rises at :math:`I/(C_1 + C_2)`, and the difference :math:`d = v_2 - v_1` relaxes towards :math:`I R C_1/(C_1 + C_2)` with :math:`\tau = R C_1 C_2/(C_1 + C_2)`. vctrl is :math:`v_2 = v_m + d\,C_1/(C_1+C_2)` and the C1 node is :math:`v_1 = v_m - d\,C_2/(C_1+C_2)`. hold sets both nodes to vdd/2 at once and turns the pump off, and en low turns the pump off. vctrl stops at 0 and vdd while the current pushes it outwards, and C1 then charges towards the rail with :math:`R C_1`. The task ``preset(vctrl, vc1)`` loads both nodes. The switches also inject a net charge at every comparison, which the PFD deck measures with ref and fb aligned (pump_offset_charge, negative for a net down charge). It is added onto C2 as both pulses end, so the loop settles where the pump's own charge cancels it, at a static error of :math:`-q/I_{cp}` (feedback lagging for a negative charge).
 
 VCO
    :math:`f = f_{band8} - \Delta f_{band} (band - 8) + K_{vco} (v_{ctrl} - v_0)`, in Hz. The phase in VCO cycles is the integral of f. With en low or fb_dead set the phase stops.
@@ -146,6 +146,11 @@ Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the 
      - 200e-12
      - width of the PFD's reset pulse
      - model_pfd
+   * - pump_offset_charge
+     - C
+     - 0
+     - net charge a comparison with ref and fb aligned, mean of the second to fourth
+     - model_pfd (C1 v(nz) plus C2 v(vctrl))
    * - kvco
      - Hz/V
      - 80e6
@@ -269,6 +274,6 @@ Limits of the models
 
 - The dividers follow Adler's static relation and have no phase dynamics of their own. A code step moves their phase at once.
 - The averager has one pole, while the circuit has two (near 4 and 12 ns). det_tau is fitted as the delay of the averaged signal.
-- Kvco is constant over vctrl, the pump currents do not depend on vctrl, and vctrl stops exactly at the rails.
+- Kvco is constant over vctrl, the pump currents and the offset charge do not depend on vctrl, and vctrl stops exactly at the rails.
 - hold presets both filter nodes at once, while the circuit's preset charges C1 through R.
 - Nothing in the models is noisy, so no jitter is ever taken from them.

@@ -9,6 +9,7 @@ module nqc_charge_pump_model (
   input  real    vdd,
   input  real    icp_up,
   input  real    icp_dn,
+  input  real    pump_offset_charge,
   input  real    r_filter,
   input  real    c1,
   input  real    c2,
@@ -33,6 +34,7 @@ module nqc_charge_pump_model (
   real rail_time = -1.0;
   integer railed = 0;
   logic recheck = 1'b0;
+  logic paired = 1'b0;
   logic ready = 1'b0;
   logic tick = 1'b0;
   event replan;
@@ -139,7 +141,7 @@ module nqc_charge_pump_model (
   // pump and hold
   always @(up, dn, en, hold) if (ready) begin
     real next;
-    logic preset_now;
+    logic preset_now, reset_done;
     preset_now = hold === 1'b1 && (state_vctrl != 0.5 * vdd || state_vc1 != 0.5 * vdd);
     next = 0.0;
     if (hold !== 1'b1 && en === 1'b1) begin
@@ -149,10 +151,20 @@ module nqc_charge_pump_model (
         next = next - icp_dn;
     end
 
+    // the switches' net charge, measured with ref and fb aligned, lands as
+    // both pulses end
+    if (up === 1'b1 && dn === 1'b1)
+      paired = 1'b1;
+    reset_done = paired && up !== 1'b1 && dn !== 1'b1;
+    if (reset_done)
+      paired = 1'b0;
+
     // unchanged current keeps the segment
-    if (next != current || preset_now) begin
+    if (next != current || preset_now || (reset_done && pump_offset_charge != 0.0)) begin
       advance();
       current = next;
+      if (reset_done && hold !== 1'b1 && en === 1'b1 && railed == 0)
+        state_vctrl = state_vctrl + pump_offset_charge / c2;
       if (preset_now) begin
         state_vctrl = 0.5 * vdd;
         state_vc1 = 0.5 * vdd;

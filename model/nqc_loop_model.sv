@@ -34,6 +34,7 @@ module nqc_loop_model (
   real vdd = argument("vdd", 1.8);
   real icp_up = argument("icp_up", 400e-6);
   real icp_dn = argument("icp_dn", 400e-6);
+  real pump_offset_charge = argument("pump_offset_charge", 0.0);
   real r_filter = argument("r_filter", 13.2e3);
   real c1 = argument("c1", 27.6e-12);
   real c2 = argument("c2", 1.38e-12);
@@ -95,7 +96,8 @@ module nqc_loop_model (
 
   nqc_charge_pump_model pump (
     .up(up), .dn(dn), .en(en), .hold(hold),
-    .vdd(vdd), .icp_up(icp_up), .icp_dn(icp_dn), .r_filter(r_filter), .c1(c1), .c2(c2),
+    .vdd(vdd), .icp_up(icp_up), .icp_dn(icp_dn),
+    .pump_offset_charge(pump_offset_charge), .r_filter(r_filter), .c1(c1), .c2(c2),
     .vctrl(vctrl), .vc1(vc1),
     .seg_t0(vseg_t0), .seg_y0(vseg_y0), .seg_a1(vseg_a1), .seg_a3(vseg_a3),
     .seg_tau(vseg_tau), .seg_count(vseg_count)

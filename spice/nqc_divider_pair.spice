@@ -42,6 +42,11 @@ XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=4 ad=7.395 as=7.
 Cwp out_p vss 10f
 Cwn out_n vss 10f
 
+* output load trim, about 30 fF. The pair is centred on this plus the two buffer inputs (about
+* 11 fF) and the top's 5 fF wire. MIM so that it moves with the vco's band bank over corners.
+XCl_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
+XCl_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
+
 * coarse trim, differential mim pairs with one switch each
 XC9p out_p a9 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58
 XC9n out_n b9 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58

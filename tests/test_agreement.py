@@ -163,6 +163,17 @@ def test_step_bench_sees_a_doubled_pump_current(step_bench):
     assert agreement.gap_pct(model, linear_errors(70e-12, 60, icp=800e-6), 70e-12) < 5.0
 
 
+@pytest.mark.parametrize("charge", [-5.6e-15, 5.6e-15])
+def test_step_bench_pump_offset_charge_sets_the_static_error(step_bench, charge):
+    # a net charge q per comparison settles where the pump's own charge, icp
+    # times the error, cancels it, so the error goes to -q / icp
+    result = run_step(step_bench, "+init_error=0", "+init_vctrl=0.9", "+init_vc1=0.9", "+cycles=400",
+                      f"+pump_offset_charge={charge}")
+    assert result.returncode == 0
+    model = agreement.read_errors(result.stdout)
+    assert model[-1] == pytest.approx(-charge / 400e-6, abs=1e-12)
+
+
 def test_step_bench_without_its_start_fails(step_bench):
     result = run_step(step_bench, "+init_error=70e-12", "+init_vctrl=0.9", "+cycles=10")
     assert result.returncode != 0

@@ -452,6 +452,40 @@ def test_reset_pulse_without_overlap_fails():
         blocks.reset_pulse(time, up, down, 0.9, 9e-9)
 
 
+def filter_charge(per_cycle, c1=28e-12, c2=1.8e-12, stop=34e-9):
+    """C1 and C2 nodes that gain per_cycle of charge in each 8 ns comparison
+    at 2 ns plus k periods, shared out after a jump on C2."""
+    steps = lambda t: max(0, math.floor((t - 2.05e-9) / 8e-9) + 1)  # noqa: E731
+    time, node = sampled(lambda t: 0.9 + steps(t) * per_cycle / (c1 + c2), stop)
+    _, vctrl = sampled(lambda t: 0.9 + steps(t) * per_cycle / (c1 + c2) + 1e-5 * math.sin(7e8 * t), stop)
+    return time, vctrl, node
+
+
+MOMENTS = [2e-9 + cycle * 8e-9 - 0.1e-9 for cycle in range(1, 5)]
+
+
+@pytest.mark.parametrize("per_cycle", [-5.6e-15, 2.0e-15])
+def test_offset_charge_known_answer(per_cycle):
+    time, vctrl, node = filter_charge(per_cycle)
+    found = blocks.offset_charge(time, vctrl, node, 28e-12, 1.8e-12, MOMENTS)
+    assert found == pytest.approx(per_cycle, abs=0.02e-15)
+
+
+def test_offset_charge_catches_a_missing_c1():
+    time, vctrl, node = filter_charge(-5.6e-15)
+    assert abs(blocks.offset_charge(time, vctrl, node, 0.0, 1.8e-12, MOMENTS)) < 1e-15
+
+
+def test_offset_charge_bad_moments_fail():
+    time, vctrl, node = filter_charge(-5.6e-15)
+    with pytest.raises(edges.MeasurementError):
+        blocks.offset_charge(time, vctrl, node, 28e-12, 1.8e-12, MOMENTS[:1])
+    with pytest.raises(edges.MeasurementError):
+        blocks.offset_charge(time, vctrl, node, 28e-12, 1.8e-12, list(reversed(MOMENTS)))
+    with pytest.raises(edges.MeasurementError):
+        blocks.offset_charge(time, vctrl, node, 28e-12, 1.8e-12, MOMENTS + [40e-9])
+
+
 # feedback divider
 
 def ripple(stage_delay, output_delay, stop=20e-9):

@@ -11,8 +11,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TANK = {"stop": "20n", "cm": 0.75, "freq": "4g", "phase": 0,
         "first_p": 0.3, "first_n": 0.3, "second_p": 0.3, "second_n": 0.3}
 OUTPUTS = {"stop": "90n", "fin": "4g", "cm": 1.8, "freq_i": "2g", "freq_q": "2g", "phase_i": 0, "phase_q": -90,
-           "amp_i": 0.4, "amp_q": 0.4, "jump_i": 0, "jump_q": 0, "jump_at": "70n"}
-FREE = {"stop": "36n", "cm": 1.8, "amp": 0.4, "freq": "2.01324g", "phase": 0}
+           "amp_i": 0.4, "amp_q": 0.4, "jump_i": 0, "jump_q": 0, "jump_at": "70n", "tau_i": 1, "tau_q": 1}
+FREE = {"stop": "36n", "cm": 1.8, "amp": 0.4, "freq": "2.01324g", "phase": 0, "amp_q": 0.4, "freq_q": "1.98711g"}
 SWEEP = {"low": 3.82e9, "high": 4.12e9, "broken": -1, "gap": 0}
 STEP = {"fstep": 30e6, "nmax": 10, "lo": 4e9, "hi": 4.12e9, "done": 0}
 
@@ -206,15 +206,24 @@ def test_vco_missing_curve_fails(tmp_path):
 def test_divider_free_running_known_answer(tmp_path, hertz):
     run = simulate(tmp_path, "divider_free_running.cir", FREE | {"freq": hertz, "phase": 33})
     assert run["free_running"] == pytest.approx(hertz, rel=1e-4)
+    assert run["free_running_q"] == pytest.approx(1.98711e9, rel=1e-4)
 
 
-def test_divider_free_running_too_slow_fails(tmp_path):
-    run = simulate(tmp_path, "divider_free_running.cir", FREE | {"freq": "1.5g"})
+def test_divider_free_running_q_on_its_own_code(tmp_path):
+    run = simulate(tmp_path, "divider_free_running.cir", FREE | {"freq_q": "2.2g"})
+    assert run["free_running"] == pytest.approx(2.01324e9, rel=1e-4)
+    assert run["free_running_q"] == pytest.approx(2.2e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("output", ["freq", "freq_q"])
+def test_divider_free_running_too_slow_fails(tmp_path, output):
+    run = simulate(tmp_path, "divider_free_running.cir", FREE | {output: "1.5g"})
     assert run.failed("divider frequency")
 
 
-def test_divider_dead_output_fails(tmp_path):
-    run = simulate(tmp_path, "divider_free_running.cir", FREE | {"amp": 0})
+@pytest.mark.parametrize("output", ["amp", "amp_q"])
+def test_divider_dead_output_fails(tmp_path, output):
+    run = simulate(tmp_path, "divider_free_running.cir", FREE | {output: 0})
     assert run.failed("divider frequency")
 
 
@@ -263,16 +272,36 @@ def test_divider_phase_step_early_and_late(tmp_path, output, jump_at, jump, lock
     assert run["locked"] == locked
 
 
+@pytest.mark.parametrize("output", ["i", "q"])
 @pytest.mark.parametrize("amplitude, locked", [(0.02, 0), (0.03, 1)])
-def test_divider_small_swing(tmp_path, amplitude, locked):
-    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"amp_i": amplitude})
-    assert run["peak_to_peak"] == pytest.approx(4 * amplitude, rel=3e-3)
+def test_divider_small_swing(tmp_path, output, amplitude, locked):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {f"amp_{output}": amplitude})
+    name = "peak_to_peak" if output == "i" else "peak_to_peak_q"
+    assert run[name] == pytest.approx(4 * amplitude, rel=3e-3)
     assert run["locked"] == locked
 
 
-def test_divider_dead_q_is_not_locked(tmp_path):
-    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"amp_q": 0})
+@pytest.mark.parametrize("amplitude", [0, 0.002])
+def test_divider_dead_q_is_not_locked(tmp_path, amplitude):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"amp_q": amplitude})
     assert run["locked"] == 0
+
+
+# the swing falls by 1 - exp(-8 ns/tau) between the windows, whose phase still holds
+@pytest.mark.parametrize("output", ["i", "q"])
+@pytest.mark.parametrize("tau, fall, locked", [
+    ("100n", 7.69, 0), ("270n", 2.92, 0), ("530n", 1.50, 1), ("2u", 0.40, 1)])
+def test_divider_decaying_swing(tmp_path, output, tau, fall, locked):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {f"tau_{output}": tau})
+    assert run[f"fall_{output}"] == pytest.approx(fall, abs=0.05)
+    assert run[f"drift_{output}_late"] == pytest.approx(0, abs=1e-4)
+    assert run["locked"] == locked
+
+
+def test_divider_growing_swing_is_locked(tmp_path):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"tau_i": "-300n", "amp_i": 0.3})
+    assert run["fall_i"] < -2
+    assert run["locked"] == 1
 
 
 def test_divider_lock_short_run_fails(tmp_path):

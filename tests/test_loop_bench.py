@@ -95,7 +95,7 @@ def test_model_gap_known_answer_and_bad_input():
 
 def test_reference_edges_follow_the_pre_run():
     feedback = [2.0e-9, 9.9245e-9, 17.9188e-9, 25.9e-9]
-    found = loop.reference_edges(feedback, 8e-12, 11)
+    found = loopdeck.reference_edges(feedback, 8e-12, 11)
     assert len(found) == 11
     assert found[:3] == pytest.approx([edge + 8e-12 for edge in feedback[:3]], abs=1e-18)
     assert found[3] == pytest.approx(feedback[2] + 8e-12 + 8e-9, abs=1e-18)
@@ -104,7 +104,7 @@ def test_reference_edges_follow_the_pre_run():
 
 def test_reference_edges_need_three_feedback_edges():
     with pytest.raises(edges.MeasurementError):
-        loop.reference_edges([2e-9, 10e-9], 8e-12, 11)
+        loopdeck.reference_edges([2e-9, 10e-9], 8e-12, 11)
 
 
 def test_reference_points_cross_mid_swing():

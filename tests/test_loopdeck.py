@@ -95,3 +95,71 @@ def test_count_devices_missing_top_fails(tmp_path):
     path.write_text(".subckt inv a y\n.ends inv\n")
     with pytest.raises(edges.MeasurementError):
         loopdeck.count_devices([str(path)])
+
+
+def kicked_deck(force_vctrl=None):
+    preset = loopdeck.Preset(band=9, vctrl=0.92, initial=loopdeck.start_kick(1.89))
+    return loopdeck.deck("h.spice", ["c.spice"], "nqc_top", "1.89", preset, 2e-9, 20e-9, "x.dat", "t",
+                         force_vctrl=force_vctrl)
+
+
+def test_start_state_pinned_not_by_ic():
+    text = kicked_deck()
+    assert ".ic" not in text
+    assert "Vstart start 0 pwl(0 1 1p 0)" in text
+    lines = text.splitlines()
+    pins = {}
+    for line in lines:
+        if line.startswith("Sstart"):
+            node, source = line.split()[1:3]
+            level = next(other.split()[3] for other in lines if other.startswith(f"V{source} "))
+            pins[node] = float(level)
+    assert pins["xtop.tank_p"] - pins["xtop.tank_n"] == pytest.approx(0.2)
+    assert pins["xtop.i_p"] - pins["xtop.i_n"] == pytest.approx(0.01)
+    assert pins["xtop.q_p"] - pins["xtop.q_n"] == pytest.approx(0.01)
+    assert pins["vctrl"] == pytest.approx(0.92)
+    assert pins["xtop.xfilter.nz"] == pytest.approx(0.92)
+    assert len(pins) == 10
+
+
+def test_start_state_checked_at_first_point():
+    text = kicked_deck(force_vctrl=0.95)
+    assert "let start_error[2] = abs(v(xtop.tank_p)[0] - 0.8)" in text
+    assert "let start_error[0] = abs(v(vctrl)[0] - 0.95)" in text
+    assert text.index('echo "start state held"') < text.index("wrdata")
+
+
+def test_forced_and_free_decks_share_their_operating_point():
+    forced = kicked_deck(force_vctrl=0.92).splitlines()
+    free = kicked_deck().splitlines()
+    assert len(forced) == len(free)
+    differ = [(one, other) for one, other in zip(forced, free) if one != other]
+    assert differ == [("Vforce_on force_on 0 1", "Vforce_on force_on 0 pwl(0 1 1p 0)")]
+    assert "Bforce vctrl_force vctrl I = v(vctrl_force, vctrl) * v(force_on)" in free
+    assert "Vforce vctrl_force 0 0.92" in free
+
+
+def test_forced_deck_holds_its_own_level():
+    text = kicked_deck(force_vctrl=0.95)
+    assert "Vforce vctrl_force 0 0.95" in text
+    assert "Vforce_on force_on 0 1" in text
+
+
+def test_start_pins_reject_a_non_voltage():
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.start_pins({"i(vdd)": 0.0})
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.start_pins({"v(a,b)": 0.1})
+
+
+TRANSIENT_OP = "Note: Transient op started\nNote: Transient op finished successfully\nInitial Transient Solution\n"
+
+
+def test_transient_op_passes_with_the_start_state_held():
+    assert loopdeck.log_problem(TRANSIENT_OP + "start state held\nTransient timepoints = 9\n") is None
+
+
+def test_transient_op_fails_without_the_start_state():
+    assert loopdeck.log_problem(TRANSIENT_OP + "Transient timepoints = 9\n") == "Transient op started"
+    assert loopdeck.log_problem(TRANSIENT_OP + "start state lost\n") == "start state lost"
+    assert loopdeck.log_problem("Initial Transient Solution\nstart state lost\n") == "start state lost"

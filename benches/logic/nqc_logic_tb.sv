@@ -234,7 +234,7 @@ module nqc_logic_tb;
   endtask
 
   task automatic set_loop(input real vdd, input real icp, input real mismatch, input real r_filter,
-                          input real c1, input real c2, input real pfd_reset);
+                          input real c1, input real c2, input real pfd_reset, input real offset_charge);
     model.vdd = vdd;
     model.icp_up = icp;
     model.icp_dn = icp * (1.0 + mismatch);
@@ -242,6 +242,7 @@ module nqc_logic_tb;
     model.c1 = c1;
     model.c2 = c2;
     model.pfd_reset = pfd_reset;
+    model.pump_offset_charge = offset_charge;
   endtask
 
   task automatic set_oscillators(input real kvco, input real f_band8, input real band_step,
@@ -269,46 +270,48 @@ module nqc_logic_tb;
   endfunction
 
   // ranges: vdd 1.71-1.89 V, icp 300-550 uA with 2% up/down mismatch, R 10.5-16.5 kohm,
-  // C1 24-31 pF, C2 1.2-1.6 pF, PFD reset 120-300 ps, kvco 60-100 MHz/V, band 8 at 0.9 V
-  // 3.90-4.10 GHz, band step 25-40 MHz, divider tracking -1 to +3%, coarse step 0.9-1.1 of half
-  // the band step, fine step 0.25-0.45 MHz, locking range 70-120 MHz, fb delay 300-750 ps,
-  // window thresholds scaled with vdd and moved by up to 40 mV, detector 20-50 mV/deg, 5-20 ns
+  // C1 24-32 pF, C2 1.2-2.1 pF, PFD reset 120-300 ps, pump offset charge -10 to 0 fC,
+  // kvco 55-100 MHz/V, band 8 at 0.9 V 3.90-4.10 GHz, band step 20-40 MHz, divider tracking
+  // -1 to +3%, coarse step 0.9-1.9 of half the band step, fine step 0.25-0.5 MHz, locking
+  // range 70-140 MHz, fb delay 300-750 ps,
+  // window thresholds scaled with vdd and moved by up to 40 mV, detector 20-50 mV/deg, 5-25 ns
   task automatic apply_set(input string name);
     if (name == "tt") begin
-      set_loop(1.80, 402e-6, 0.0, 13.2e3, 27.4e-12, 1.40e-12, 193e-12);
-      set_oscillators(81.7e6, 3.998e9, 32.3e6, 0.007, 1.0, 0.333e6, 90e6, 465e-12);
+      set_loop(1.80, 401e-6, 0.004, 13.0e3, 27.9e-12, 1.78e-12, 197e-12, -5.2e-15);
+      set_oscillators(77.7e6, 3.992e9, 26.4e6, -0.002, 1.72, 0.416e6, 119e6, 459e-12);
       set_window(0.0, 1.0);
-      set_detector(26.4e-3, 10e-9);
+      set_detector(25.8e-3, 17.2e-9);
     end else if (name == "ss") begin
-      set_loop(1.71, 324e-6, 0.019, 15.6e3, 30.7e-12, 1.57e-12, 247e-12);
-      set_oscillators(78.2e6, 3.955e9, 36.5e6, 0.002, 1.0, 0.333e6, 90e6, 642e-12);
+      set_loop(1.71, 324e-6, 0.005, 15.3e3, 31.6e-12, 1.97e-12, 252e-12, -4.0e-15);
+      set_oscillators(69.7e6, 3.958e9, 28.4e6, -0.009, 1.72, 0.315e6, 86e6, 634e-12);
       set_window(0.0, 0.95);
-      set_detector(44.1e-3, 10e-9);
+      set_detector(37.8e-3, 23.2e-9);
     end else if (name == "ff") begin
-      set_loop(1.89, 506e-6, 0.004, 11.0e3, 24.1e-12, 1.23e-12, 152e-12);
-      set_oscillators(74.1e6, 4.044e9, 28.1e6, 0.022, 1.0, 0.333e6, 90e6, 351e-12);
+      set_loop(1.89, 505e-6, 0.002, 10.8e3, 25.1e-12, 1.71e-12, 156e-12, -7.3e-15);
+      set_oscillators(59.1e6, 4.022e9, 23.4e6, 0.017, 1.75, 0.475e6, 103e6, 345e-12);
       set_window(0.0, 1.05);
-      set_detector(25.2e-3, 10e-9);
+      set_detector(25.6e-3, 12.8e-9);
     end else if (name == "low") begin
-      set_loop(1.71, 300e-6, -0.02, 10.5e3, 24.0e-12, 1.2e-12, 120e-12);
-      set_oscillators(60e6, 3.90e9, 40e6, -0.01, 0.9, 0.25e6, 70e6, 750e-12);
+      set_loop(1.71, 300e-6, -0.02, 10.5e3, 24.0e-12, 1.2e-12, 120e-12, -10e-15);
+      set_oscillators(55e6, 3.90e9, 40e6, -0.01, 0.9, 0.25e6, 70e6, 750e-12);
       set_window(-0.04, 0.95);
-      set_detector(20e-3, 20e-9);
+      set_detector(20e-3, 25e-9);
     end else if (name == "high") begin
-      set_loop(1.89, 550e-6, 0.02, 16.5e3, 31.0e-12, 1.6e-12, 300e-12);
-      set_oscillators(100e6, 4.10e9, 25e6, 0.03, 1.1, 0.45e6, 120e6, 300e-12);
+      set_loop(1.89, 550e-6, 0.02, 16.5e3, 32.0e-12, 2.1e-12, 300e-12, 0.0);
+      set_oscillators(100e6, 4.10e9, 20e6, 0.03, 1.9, 0.5e6, 140e6, 300e-12);
       set_window(0.04, 1.05);
       set_detector(50e-3, 5e-9);
     end else if (name == "random") begin
       real vdd;
       vdd = uniform(1.71, 1.89);
       set_loop(vdd, uniform(300e-6, 550e-6), uniform(-0.02, 0.02), uniform(10.5e3, 16.5e3),
-               uniform(24e-12, 31e-12), uniform(1.2e-12, 1.6e-12), uniform(120e-12, 300e-12));
-      set_oscillators(uniform(60e6, 100e6), uniform(3.90e9, 4.10e9), uniform(25e6, 40e6),
-                      uniform(-0.01, 0.03), uniform(0.9, 1.1), uniform(0.25e6, 0.45e6),
-                      uniform(70e6, 120e6), uniform(300e-12, 750e-12));
+               uniform(24e-12, 32e-12), uniform(1.2e-12, 2.1e-12), uniform(120e-12, 300e-12),
+               uniform(-10e-15, 0.0));
+      set_oscillators(uniform(55e6, 100e6), uniform(3.90e9, 4.10e9), uniform(20e6, 40e6),
+                      uniform(-0.01, 0.03), uniform(0.9, 1.9), uniform(0.25e6, 0.5e6),
+                      uniform(70e6, 140e6), uniform(300e-12, 750e-12));
       set_window(uniform(-0.04, 0.04), vdd / 1.8);
-      set_detector(uniform(20e-3, 50e-3), uniform(5e-9, 20e-9));
+      set_detector(uniform(20e-3, 50e-3), uniform(5e-9, 25e-9));
     end else $fatal(1, "unknown parameter set %s", name);
     $display("note: set %s: vdd %.3f V, icp %.0f/%.0f uA, R %.2f kohm, C1 %.2f pF, C2 %.3f pF, reset %.0f ps",
              name, model.vdd, model.icp_up * 1e6, model.icp_dn * 1e6, model.r_filter * 1e-3,

@@ -20,6 +20,10 @@ VCTRL_SPAN = 0.1
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
 EDGE_WINDOW = 4e-9
 LOCK_TOLERANCE = 1e-3
+# model_pfd.sp: aligned ref and fb edges from PFD_START, one a period
+PFD_START = 2e-9
+PFD_PERIOD = 8e-9
+PFD_CYCLES = 4
 
 PARAMETERS = (
     "vdd", "icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset",
@@ -28,7 +32,7 @@ PARAMETERS = (
     "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
     "det_gain", "det_offset", "det_tau",
     "div_f_free", "div_coarse_step", "div_fine_step", "div_lock_range",
-    "fb_delay", "q_leads", "fb_dead",
+    "fb_delay", "q_leads", "fb_dead", "pump_offset_charge",
 )
 
 
@@ -508,6 +512,17 @@ def reset_pulse(time, up, down, threshold, after):
     return width
 
 
+def offset_charge(time, vctrl, node, c1, c2, moments):
+    """Net pump charge per comparison with ref and fb aligned, positive up:
+    the change of C1 v(nz) + C2 v(vctrl) from the first moment to the last,
+    over the comparisons between them."""
+    if len(moments) < 2 or any(later <= earlier for earlier, later in zip(moments, moments[1:])):
+        raise edges.MeasurementError("offset charge needs at least two moments in order")
+    charge = [c1 * edges.value_at(time, node, moment) + c2 * edges.value_at(time, vctrl, moment)
+              for moment in (moments[0], moments[-1])]
+    return (charge[1] - charge[0]) / (len(moments) - 1)
+
+
 def feedback_delay(time, clock, stages, output, threshold):
     """ck_i to fb delay, traced back from the last fb rising edge through the
     rising edge of each ripple stage (last stage first) to its ck_i edge."""
@@ -679,8 +694,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                        "fine_q_b": 63, "first": "12n", "segment": "6n"},
                       ["i_p", "i_n", "q_p", "q_n"], 18e-9)
         window = run("window", "model_window.sp", {}, ["vctrl", "vc_low", "vc_high", "wide"], 8e-6)
-        pfd = run("pfd", "model_pfd.sp", {"vlock": f"{middle:.4f}", "cycles": 2},
-                  ["up", "dn", "vctrl"], 18e-9)
+        pfd = run("pfd", "model_pfd.sp", {"vlock": f"{middle:.4f}", "cycles": PFD_CYCLES},
+                  ["up", "dn", "vctrl", "nz"], PFD_START + PFD_CYCLES * PFD_PERIOD)
         tspc = run("tspc", "model_tspc.sp", {"stop": "14n"}, ["ck_i", "q1", "q2", "q3", "fb"], 14e-9)
 
         frequencies = {}
@@ -742,7 +757,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                                           threshold)
 
         time, waves = pool.wait(pfd).waves()
-        reset = reset_pulse(time, waves["up"], waves["dn"], threshold, 2e-9 + 8e-9 - 1e-9)
+        reset = reset_pulse(time, waves["up"], waves["dn"], threshold, PFD_START + PFD_PERIOD - 1e-9)
+        pfd_time, pfd_waves = time, waves
 
         time, waves = pool.wait(tspc).waves()
         delay = feedback_delay(time, waves["ck_i"], [waves["q3"], waves["q2"], waves["q1"]], waves["fb"], threshold)
@@ -750,6 +766,9 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         pool.wait(pump)
         icp_up, icp_dn = pump_currents(pump.log_text)
         resistance, c1, c2, shunt = fit_filter(*read_admittance(os.path.join(pump.folder, "model_pump_ac.dat")))
+        # the first comparison holds the pump's own start, so it is left out
+        moments = [PFD_START + cycle * PFD_PERIOD - 0.1e-9 for cycle in range(1, PFD_CYCLES + 1)]
+        pump_charge = offset_charge(pfd_time, pfd_waves["vctrl"], pfd_waves["nz"], c1, c2, moments)
     finally:
         pool.close()
 
@@ -777,6 +796,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         "fb_delay": delay,
         "q_leads": vco["q_leads"],
         "fb_dead": 0,
+        "pump_offset_charge": pump_charge,
         "lock_band": band,
         "lock_vctrl": vctrl_lock,
         "det_null_deg": null,

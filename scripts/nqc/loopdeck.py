@@ -121,6 +121,23 @@ def reference_points(rising, supply):
     return " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
 
 
+START_RELEASE = "1p"
+START_RON = "1m"
+START_ROFF = "1e15"
+START_TOLERANCE = 1e-3
+
+
+def start_pins(initial):
+    """(node, volts) of a start state given as {"v(node)": volts}."""
+    pins = []
+    for probe, value in initial.items():
+        match = re.fullmatch(r"v\(([^()\s,]+)\)", probe.strip())
+        if not match:
+            raise edges.MeasurementError(f"start state entry {probe!r} is not a node voltage")
+        pins.append((match.group(1), float(value)))
+    return pins
+
+
 def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None,
          probes=PROBES, max_step=MAX_STEP):
     supply = float(vdd)
@@ -142,18 +159,38 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
     lines.append(f"Xtop {TOP_PORTS} {top}")
     for output in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
         lines.append(f"Cload_{output} {output} 0 {OUTPUT_LOAD}")
-    if force_vctrl is not None:
-        # open-loop frequency run: vctrl held by the bench
-        lines.append(f"Vforce vctrl_force 0 {force_vctrl}")
-        lines.append("Rforce vctrl_force vctrl 1")
+    # vctrl through 1 ohm, for the whole of a forced run and for the start of a
+    # free one. Both then solve one circuit at the operating point, so that a free
+    # run starts its feedback divider at the count its forced pre-run found.
     vctrl = preset.vctrl if force_vctrl is None else force_vctrl
+    release = "1" if force_vctrl is not None else f"pwl(0 1 {START_RELEASE} 0)"
+    # a switch here stalls ngspice's transient op at ff, so the path is a current
+    # source scaled by the release level
+    lines.append(f"Vforce vctrl_force 0 {vctrl}")
+    lines.append(f"Vforce_on force_on 0 {release}")
+    lines.append("Bforce vctrl_force vctrl I = v(vctrl_force, vctrl) * v(force_on)")
     initial = {"v(vctrl)": vctrl, "v(xtop.xfilter.nz)": vctrl}
     initial.update(preset.initial)
-    lines.append(".ic " + " ".join(f"{node}={value}" for node, value in initial.items()))
+    pins = start_pins(initial)
+    # start state held by switches that open within the first picosecond. Unlike
+    # .ic they stay in the circuit when ngspice falls back to its transient op.
+    lines.append(f"Vstart start 0 pwl(0 1 {START_RELEASE} 0)")
+    lines.append(f".model start_pin sw vt=0.5 vh=0 ron={START_RON} roff={START_ROFF}")
+    for index, (node, value) in enumerate(pins):
+        lines.append(f"Vstart{index} start{index} 0 {value:.6g}")
+        lines.append(f"Sstart{index} {node} start{index} start 0 start_pin")
     lines.append(".options method=trap")
     lines.append(f".tran 1p {stop:.6e} 0 {max_step}")
     lines.append(".control")
     lines.append("run")
+    lines.append(f"let start_error = vector({len(pins)})")
+    for index, (node, value) in enumerate(pins):
+        lines.append(f"let start_error[{index}] = abs(v({node})[0] - {value:.6g})")
+    lines.append(f"if vecmax(start_error) < {START_TOLERANCE}")
+    lines.append("  echo \"start state held\"")
+    lines.append("else")
+    lines.append("  echo \"start state lost\"")
+    lines.append("end")
     lines.append("rusage tranpoints traniter")
     lines.append("set wr_singlescale")
     lines.append(f"wrdata {data_path} " + " ".join(vector for _, vector in probes))
@@ -166,11 +203,14 @@ def log_problem(text):
     """The first fatal message of an ngspice log, or None. The kit's varactor
     model can print a range error from cosh at the operating point and still
     solve, and a singular matrix inside a homotopy step counts only if the
-    step fails for good. When every homotopy fails, ngspice finds the point by
-    its transient op, which drops the .ic start state, so that fails too."""
-    for marker in ("fatal", "Timestep too small", "aborted", "Transient op started"):
+    step fails for good. Where every homotopy fails, ngspice finds the point by
+    its transient op, which passes only where the deck's own check shows the
+    start state held at the first time point."""
+    for marker in ("fatal", "Timestep too small", "aborted", "start state lost"):
         if marker in text:
             return marker
+    if "Transient op started" in text and "start state held" not in text:
+        return "Transient op started"
     solved = text.find("Initial Transient Solution")
     if "singular matrix" in (text[solved:] if solved >= 0 else text):
         return "singular matrix"
@@ -360,3 +400,14 @@ def first_pair_state(time, waves, reference, feedback):
         "vctrl": edges.mean_between(time, waves["vctrl"], begin, moment),
         "vc1": edges.mean_between(time, waves["nz"], begin, moment),
     }
+
+
+def reference_edges(feedback, lag, cycles):
+    """Reference edges `lag` after the first three feedback edges of a
+    pre-run and then at the reference period, so that the pfd sees the same
+    error at every pair while the oscillators settle. A negative lag places
+    the reference ahead."""
+    if len(feedback) < 3:
+        raise edges.MeasurementError(f"{len(feedback)} feedback edges in the pre-run, expected 3")
+    first = [edge + lag for edge in feedback[:3]]
+    return first + [first[2] + count * REF_PERIOD for count in range(1, cycles - 2)]

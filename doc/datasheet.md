@@ -128,7 +128,7 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 | nqc_loop_filter | | 1 res_high_po (13.2 kOhm), 16 MIM (27.4 and 1.40 pF) | |
 | nqc_vctrl_window | 27 | 8 res_high_po | 71 uA |
 | nqc_vco | 19 | 26 varactors, 16 MIM, 18 res_high_po | 4.34 mA |
-| nqc_divider_pair | 37, twelve of them MOS capacitors | 24 varactors, 22 MIM, 9 res_high_po | 2.99 mA |
+| nqc_divider_pair | 37, twelve of them MOS capacitors | 24 varactors, 26 MIM, 9 res_high_po | 2.99 mA |
 | nqc_output_buffer (each of four) | 20 | 3 res_high_po, 1 MIM | 1.23 mA with its 160 fF load |
 | nqc_feedback_divider | 38 | | 43 uA |
 | nqc_divider_dummy (three) | 13 | | 27 uA each |
@@ -153,14 +153,16 @@ The bench loads each tank node with 40 fF as an estimate of the divider's inject
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest input locked with some trim code, gap-free from 4.0 GHz | 3.70 GHz | 3.73 GHz | 3.85 GHz | at most 3.86 GHz |
-| Highest input locked | at least 4.30 GHz | at least 4.30 GHz | at least 4.30 GHz | at least 4.14 GHz |
-| Free-running at coarse 8, fine 32 | 2.0132 GHz | 1.9812 GHz | 2.0655 GHz | |
-| Offset from the VCO's half frequency at band 8, vctrl 0.9 V | +0.7% | +0.2% | +2.2% | 2% coarse tracking (plan) |
-| I-to-Q phase at 4.0 GHz, equal codes | 269.9 deg | 269.9 deg | 270.0 deg | |
-| Differential output swing, peak | 0.88 V | 0.62 V | 0.87 V | |
+| Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.86 GHz |
+| Highest input locked | at least 4.15 GHz | at least 4.15 GHz | at least 4.15 GHz | at least 4.14 GHz |
+| Free-running at coarse 8, fine 32 | 1.9943 GHz | 1.9620 GHz | 2.0435 GHz | |
+| Free-running at the VCO's band code for 4.0 GHz (8, 6, 9), against 2.000 GHz | -0.28% | +0.25% | +1.25% | 2% coarse tracking (plan) |
+| I-to-Q phase at 4.0 GHz, equal codes | 269.98 deg | 269.95 deg | 269.99 deg | |
+| Differential output swing, peak | 0.91 V | 0.67 V | 0.92 V | |
+| Supply current of the pair | 2.99 mA | 2.73 mA | 3.03 mA | |
+| CPU time of the bench | 568 s | 541 s | 651 s | 180 s (plan) |
 
-The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads each output with 30 fF as the buffer's input. The sweep stops at 4.30 GHz, so the high end may be higher. The Colpitts and fixed tank capacitors are MOS gate capacitors, so the dividers move with the VCO over corners. ff still sits 2.2% above the VCO's half frequency, just outside the 2% tracking budget, and the outputs bench that will judge that at the chip's own codes is not built yet.
+The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider node. Each divider node carries a 30 fF MIM inside nqc_divider_pair, on which the pair is centred (doc/notes/nqc_divider_pair-buffer-load.md). The sweep runs in 30 MHz steps and stops one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error. The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is about 1.7 times the VCO's relative band step, so the tracking error grows by about 0.4% a code away from band 8. Figures from `signoff sim signoff/nilquadclock.toml divider --corner C`, schematic, with the lock runs at a 10 ps step.
 
 ### Output buffer (bench buffer)
 
@@ -244,7 +246,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt |
-| divider | coarse map and lock search at each input | | 977 s at tt |
+| divider | nine free-running runs for the coarse map, lock search at each input | 36 ns runs, lock runs at a 10 ps step | 541 to 651 s |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt |
 | model | eight block runs and Icarus | 16 to 37 ns each, at most 7,426 points | 148 to 226 s |
 | loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,421 points) and 82 ns (16,623 points) at tt | 1,204 to 1,535 s |

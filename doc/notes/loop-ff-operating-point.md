@@ -1,36 +1,52 @@
 # Loop bench: at ff the operating point lost the start-up kick and the dividers never started
 
-At ff (band 9, vctrl 0.921 V from the corner's own VCO measurement) the whole transistor top's operating point failed gmin stepping and source stepping, the latter with a singular matrix inside a varactor of divider I (xtop.xdividers.xi.xv3n.p2), and ngspice then found it with its transient op. That method drops the .ic start state, so the run began with tank_p and tank_n both at 0.743 V and i_p and i_n both at 1.883 V. The VCO started on its own, but the divider pair is symmetric, so without the kick its differential output stayed below 0.5 mV for the whole 24 ns while its common mode followed the 4 GHz injection. ck_i never switched and the pre-run saw no feedback edge. The bench first stopped on the singular matrix message and, once that was accepted, on the missing edges. The run's log check now fails with its own message when ngspice falls back to the transient op, and a singular matrix counts only where no homotopy step solves the point. Why the homotopy fails at ff is not found yet.
+The loop decks (scripts/nqc/loopdeck.py) start the whole transistor top from a fixed state: vctrl and the filter's C1 node at the lock point, a 0.2 V differential kick on the VCO tank, 5 mV a side on each divider, and the pfd's dynamic nodes high. This state used to be set by .ic. At ff (1.89 V, -40 C) the whole top's operating point fails gmin and source stepping, and ngspice then finds the point by its transient op, which drops every .ic entry. The run began with tank_p and tank_n both at 0.743 V and i_p and i_n both at 1.883 V, the symmetric divider pair never started, ck_i never switched and the pre-run saw no feedback edge.
 
-## Cause narrowed to the cold corner
+## Cause
 
-The hold_pre deck of the failed ff run was solved again with ngspice 45 in batch mode, stopped after the first time point so that only the operating point with the .ic constraints was computed. Every variant below was run at ff (1.89 V, band 9, vctrl 0.921 V) and each took 75 to 90 s of CPU, nearly all of it in the failing homotopies.
+The cause is numerical and lies in the kit's nfet_01v8 model at low temperature, not in the VCO circuit. A single nfet_01v8 (w=1, l=0.15) with its gate at 1.89 V and its drain returned to either rail through 20 kOhm, so that it conducts with Vds near zero, needs gmin stepping at -30 and -40 C with both the ff and the tt models, and its plain Newton iteration solves at -20 C and above. Raising itl1 to 1000 or relaxing abstol, reltol, vntol or gmin does not change this, and a .nodeset of the drain does.
 
-| Variant | Result |
+In nqc_vco the conducting band switches are exactly this case twice over. The switch (XMS) conducts with both plates at 0 V through their 20 kOhm returns, and the return node band_b is pulled low by the band inverter's nfet, also at Vds near zero. The VCO block bench's deck was reduced to one operating point at ff, band 9 and vctrl 0.921 V, and run with ngspice 45 (build/ff_op/op, about 1 s of CPU each).
+
+| Variant of the VCO deck at ff | Operating point |
 |---|---|
-| deck as built | gmin and source stepping fail, transient op |
-| gminsteps=50, srcsteps=50, itl1=400, itl6=400 | spice3 gmin and source stepping fail |
-| gmin=1e-10 | fails, singular matrix in a varactor of divider Q |
-| gminfactor=3, itl1=300 | fails |
-| abstol=1e-10, vntol=1e-5 | fails |
-| pivtol=1e-18, pivrel=1e-5 | fails, singular matrix in a VCO varactor |
-| klu solver | fails, singular matrix in a VCO varactor |
-| rshunt=1e12 | no singular matrix, source stepping still fails |
-| rshunt=1e12, gminsteps=100, srcsteps=100, itl1=300 | fails |
-| i_p and q_p started 5 mV below vdd, i_n and q_n 15 mV below | fails |
-| no tank_p and tank_n entries in the .ic | fails |
-| no .ic at all | fails, singular matrix in a VCO varactor |
-| .nodeset of the divider bias, gate, tail and source nodes | fails, cosh range error in the varactor model |
-| .nodeset of every node at its transient-op value | fails |
-| .temp 0 | fails |
-| .temp 27 | dynamic gmin stepping completes, 22 s of CPU |
-| tt deck with .temp -40 | fails |
+| band pins driven directly | dynamic and true gmin stepping fail, source stepping solves |
+| same at 27 C | dynamic gmin stepping solves |
+| band pins through 1 kOhm | dynamic gmin stepping solves |
+| all 26 varactors replaced by linear 10 fF capacitors | gmin stepping fails, source stepping solves |
+| no varactors | gmin stepping fails, source stepping solves |
+| the two conducting switches (XMS3, XMS0) removed | solves with no homotopy |
+| XMS3 removed | dynamic gmin stepping solves |
+| the plates' 20 kOhm returns removed | solves with no homotopy |
+| one switch, its inverter and its two returns alone | gmin stepping fails, source stepping solves |
 
-The failure therefore depends on the temperature and not on the ff process corner, the start state or the .ic set. The tt and ss decks (27 C and 105 C) complete dynamic gmin stepping as they are. The varactor named in the singular matrix message changes from run to run between divider I, divider Q and the VCO, and it appears only during source stepping, where the supplies are near zero and the varactor's internal node p2 is tied to the circuit only through the voltage-dependent gate resistor. It is a symptom of the failed homotopy and not its cause.
+In the whole top, source stepping fails as well, and the transient op is the only method that solves. The singular matrices at a varactor's internal node p2 and the cosh range errors are symptoms of the failed homotopy. The varactor subcircuit (sky130_fd_pr__cap_var_lvt) has a single temperature term, a gate resistance factor of 1 + 3e-3 per degree from 30 C, which is 0.79 at -40 C. Its log(cosh()) charge terms overflow only beyond about 155 V across the varactor, a voltage that only failed Newton iterates reach (a transient op of the VCO deck with the .ic kick printed a cosh argument of -900 with vctrl at -16 V). The node p2 is tied to the well only through that gate resistance, so it is the first pivot to vanish when the iterate runs away.
 
-To find the block, the top was copied into scratch netlists with blocks removed and their open outputs returned to vss through 1 kOhm. The operating point at -40 C still failed without the dividers, without the feedback divider, dummies, prescalers and detector, and without the pfd, pump and vctrl window.
-It also failed with only the bias, VCO, tank coil and phase loop left (dividers, output buffers and all logic removed). With the VCO removed as well (tank_p returned to vss through 1 kOhm) dynamic gmin stepping completed, and the bias alone solved without any homotopy. The fault therefore lies in the VCO as it is biased inside the top at -40 C. The VCO block bench at ff (build/model/ff/spec/model/ff/vco_band9), which also includes the bias and also runs at -40 C, completes dynamic gmin stepping, so the difference between that deck and the top has still to be found. The 1 kOhm ties of the scratch netlists are SPICE resistors used for this diagnosis only and are not part of any project deck.
+Every node of nqc_vco has a DC path at -40 C: the switch plates through 20 kOhm to the band inverter's output, the varactor wells on vctrl, the varactor gates through 15 kOhm to their taps, and the band switch gates on the band pins. The largest voltage on any device is the 1.89 V supply, so nothing in nqc_vco was changed and the VCO bench was rerun only as the reference (build/ff_op/vco_ff_before, vco_fmin 3.852 GHz, vco_fmax 4.299 GHz, vco_overlap 215.4% at ff, model schematic).
 
-The VCO block bench drives en and the band pins through 1 kOhm. When that deck was run at vctrl 0.921 V with the band pins driven through 1 mOhm instead, dynamic gmin stepping failed at -40 C, while en alone through 1 mOhm still solved. The whole top with its band pins driven through 1 kOhm still failed, so the band pin drive is one trigger and not the whole cause.
+## Fix
 
-No setting of the loop deck was changed, because none of the simulator options, nodesets or .ic sets above gives an operating point at -40 C. The loop bench was not run again at ff, and the tt and ss decks were not run with any of the options because none was adopted.
+The start state is now held by switches instead of .ic. For each entry the deck places a voltage source at the entry's value and an ngspice switch (ron 1 mOhm, roff 1e15 Ohm) to the node, controlled by a source that falls from 1 V to 0 V over the first picosecond. The switches are part of the circuit during every operating point method, including the transient op, and open within the first time step as .ic would release. After the run, the deck compares every held node at the first time point with its value and prints "start state held" only where all lie within 1 mV, and "start state lost" otherwise. The log check (log_problem) fails a run that printed "start state lost", and still fails a run that fell back to the transient op without printing "start state held".
+
+## Open problem at ff
+
+The transient op solves the top from a ramp of the supplies, so the feedback divider's four stages end at a count that depends on the deck. In the loop bench run with the held kick (build/ff_op/loop_ff), the pre-run and the ten-cycle run came up at different counts. The first feedback edge fell at 7.743 ns in the pre-run and at 3.309 ns in the ten-cycle run, so the first edge error was 3567 ps, the loop ran 31.62 VCO cycles per reference cycle and hold_correction was 0. Holding the stage outputs (q1 to q4) at high, low, low and high as part of the start state was tried and withdrawn. It moved the first feedback edge to 0.30 ns at tt and 0.85 ns at ff, and the loop bench at ff (build/ff_op/loop_ff2) then stopped because the first reference edge left too little time before it for the vctrl step measurement. A held count has to match the count that the operating point gives at tt, with every dynamic node of the divider held consistently, before the ten-cycle run at ff can pass its count and correction rows.
+
+## Runs
+
+The pre-run decks are the loop bench's hold_pre deck at the lock point, written with loopdeck.deck() by build/ff_op/predeck.py with ref held low for 24 ns, on the schematic.
+
+| Pre-run | Operating point | Start state at the first point | First three fb edges (ns) | ck_i rising edges | VCO offset | CPU |
+|---|---|---|---|---|---|---|
+| ff, band 9, 0.921 V, .ic (pre_ff_before) | transient op | lost (tank and dividers symmetric) | stopped once the op was seen | | | |
+| ff, held kick (pre_ff_pinned2) | transient op | held, tank 0.200 V, dividers 10.0 mV | 7.743, 15.729, 23.725 | 48 | +2.39 MHz | 212 s |
+| tt, band 8, 1.008 V, .ic (pre_tt_before) | dynamic gmin stepping | set by .ic | 2.034, 9.972, 17.956 | 47 | +3.52 MHz | 162 s |
+| tt, held kick (pre_tt_pinned) | dynamic gmin stepping | held, read from the data | 2.035, 9.972, 17.956 | 47 | +3.51 MHz | |
+
+With the kick held, tt starts as with .ic, within 0.4 ps at each feedback edge. The tt run with the held kick was made before the deck's check used vecmax (the kit defines its own two-argument max), so its log printed "start state lost" and its start state was read from its data instead.
+
+The loop bench at ff (`signoff sim signoff/nilquadclock.toml loop --corner ff`, schematic) with the held kick (build/ff_op/loop_ff, 1507 s of CPU) completed every run and printed its figures, with hold_cycles_per_ref 31.62 and hold_correction 0 because of the count mismatch above. The settling run gave a wander of 0.395 ps and an offset of 28.7 ps, and model_error_pct was 33.45%. The divider pair's netlist gained a 30 fF MIM load on each output while these runs were made, and the runs were not repeated with it.
+
+## Count shared by the pre-run and the free run
+
+The pre-run holds vctrl at the lock point through 1 ohm, and the ten-cycle run did not, so the two decks were different circuits at the operating point and the transient op left the feedback divider at different counts. Both decks now carry the same force path, a current source of v(vctrl_force, vctrl) times a control level (1 ohm while the level is 1), with the control held at 1 in a forced run and falling to 0 within the first picosecond in a free one. At the operating point the two decks are then the same circuit. At ff both solved by the transient op to the same first data row, to every printed digit (build/attempt3/ffop, bforce and bfree). An ngspice switch in that path (ron 1 ohm) made the ff transient op run for over eight CPU-minutes without finishing, and with KLU the transient op failed, so neither is used.

@@ -57,3 +57,7 @@ The whole loop bench was not rerun, and neither was the divider bench. No corner
 | Run | A | B | C | D | E | F | G | H | I | J | K | L | M | N | O | P | Q | R |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CPU (s) | not timed | not timed | 106 | 121 | 74 | 124 | 17 | 16 | 8 | 8 | 48 | 45 | 95 | 16 | 13 | 18 | 12 | 12 |
+
+## Resolution
+
+The proposed fix was made. Each divider node carries the 30 fF MIM inside nqc_divider_pair, and the divider and model benches load the pair with the four buffers (doc/notes/nqc_divider_pair-buffer-load.md). The loop bench at ss (`signoff sim signoff/nilquadclock.toml loop --corner ss`, schematic) then ran its ten-cycle transistor run without a stall. It counted 31.998 VCO cycles a reference cycle, and the VCO sat 0.28 MHz from 4.0 GHz at the lock point. Its correction row is taken up in doc/notes/loop-ss-correction-first-pair.md.
