@@ -119,7 +119,9 @@ def test_start_state_pinned_not_by_ic():
     assert pins["xtop.q_p"] - pins["xtop.q_n"] == pytest.approx(0.01)
     assert pins["vctrl"] == pytest.approx(0.92)
     assert pins["xtop.xfilter.nz"] == pytest.approx(0.92)
-    assert len(pins) == 10
+    assert pins["xtop.xpfd.arm_fb"] == 0 and pins["xtop.xpfd.arm_ref"] == 0
+    assert pins["xtop.xpfd.dn_dyn"] == pytest.approx(1.89)
+    assert len(pins) == 12
 
 
 def test_start_state_checked_at_first_point():

@@ -68,8 +68,10 @@ TOP_PORTS = (
 def start_kick(vdd, behavioural=False):
     """Start-up state of the loop decks. The pfd's dynamic nodes float while
     armed, so they start high, and the oscillators start from a kick. The
-    behavioural oscillator's phase integrator has no dc path, so it starts
-    at zero."""
+    arm nodes start low, the state after a reset, because an arm node left
+    high with its clock input high fires the flop at once. Where that input
+    is low, the arm node charges back within picoseconds. The behavioural
+    oscillator's phase integrator has no dc path, so it starts at zero."""
     initial = {
         "v(xtop.tank_p)": 0.8,
         "v(xtop.tank_n)": 0.6,
@@ -79,6 +81,8 @@ def start_kick(vdd, behavioural=False):
         "v(xtop.q_n)": vdd - 0.005,
         "v(xtop.xpfd.up_dyn)": vdd,
         "v(xtop.xpfd.dn_dyn)": vdd,
+        "v(xtop.xpfd.arm_ref)": 0,
+        "v(xtop.xpfd.arm_fb)": 0,
     }
     if behavioural:
         initial["v(xtop.xoscillator.dev)"] = 0

@@ -92,6 +92,7 @@ The model bench (benches/model.py) measures the blocks at its corner in short ru
 | Kvco at the lock point | 78.2 MHz/V | 68.7 MHz/V | 59.3 MHz/V | 80 MHz/V +-20% (plan) |
 | Band step | 26.4 MHz | 28.4 MHz | 23.4 MHz | |
 | PFD reset pulse | 197 ps | 252 ps | 156 ps | |
+| Net pump charge a comparison, ref and fb aligned | -5.18 fC | -5.27 fC | -7.35 fC | |
 | Detector gain, averager time constant | 25.8 mV/deg, 17.2 ns | 37.8 mV/deg, 23.2 ns | 25.6 mV/deg, 12.8 ns | |
 | Divider free-running, coarse step, fine step | 2.0065 GHz, 23.2 MHz, 0.43 MHz | 1.9736 GHz, 25.0 MHz, 0.32 MHz | 2.0602 GHz, 20.9 MHz, 0.49 MHz | |
 | Bandwidth (open-loop unity gain), model | 1.90 MHz | 1.57 MHz | 1.58 MHz | 1.4 to 2.6 MHz |
@@ -99,7 +100,7 @@ The model bench (benches/model.py) measures the blocks at its corner in short ru
 | Reset to locked with every trim done, model | 22.7 us | 22.7 us | 22.7 us | at most 25 us (stretch) |
 | CPU time of the bench | 148 s | 213 s | 226 s | |
 
-Kvco at ff is 26% below the plan's 80 MHz/V, which is why ff keeps only 0.18 MHz of bandwidth margin, and it is listed in signoff/pending. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
+The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles about 13 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 26% below the plan's 80 MHz/V, which is why ff keeps only 0.18 MHz of bandwidth margin, and it is listed in signoff/pending. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
 
 ## Control logic
 

@@ -50,3 +50,7 @@ The loop bench at ff (`signoff sim signoff/nilquadclock.toml loop --corner ff`, 
 ## Count shared by the pre-run and the free run
 
 The pre-run holds vctrl at the lock point through 1 ohm, and the ten-cycle run did not, so the two decks were different circuits at the operating point and the transient op left the feedback divider at different counts. Both decks now carry the same force path, a current source of v(vctrl_force, vctrl) times a control level (1 ohm while the level is 1), with the control held at 1 in a forced run and falling to 0 within the first picosecond in a free one. At the operating point the two decks are then the same circuit. At ff both solved by the transient op to the same first data row, to every printed digit (build/attempt3/ffop, bforce and bfree). An ngspice switch in that path (ron 1 ohm) made the ff transient op run for over eight CPU-minutes without finishing, and with KLU the transient op failed, so neither is used.
+
+## The pfd's arm nodes
+
+With the count shared, the ff ten-cycle run still started 41 ps late at its first pair and then ran away (build/attempt3/loop_ff2, errors from +33 to +261 ps, hold_correction 0). Released at 1 ps, vctrl fell from 0.918 to 0.03 V within 7 ns while the C1 node stayed near 0.9 V, a steady down current. The transient op had left the pfd's fb flop with fb high and its arm node high, the state of a flop whose clock has just risen, so dn fired as soon as the held dynamic node was let go. The pre-run did not show it, because the forced vctrl took the current. The start state now also holds both arm nodes low, the state after a reset. Where a flop's clock input is low at the start, its arm node charges back within picoseconds. In 3 ns free runs from the start state (build/attempt3/arm_test) vctrl then stayed within 4 mV of the lock point at ff and tt until the first feedback edge.
