@@ -34,8 +34,9 @@ RIPPLE = 1 / (2 * TARGET)
 STEP_WINDOW = 12 * RIPPLE
 LEAST_SPREAD = 2e-12
 
-# pre-runs with the reference held low give the first three feedback edges
-PRE_RUN = 24e-9
+# pre-runs with the reference held low give the first three feedback edges,
+# wherever the feedback divider's count starts
+PRE_RUN = 32e-9
 HELD_LOW = 1.0
 
 HOLD_PROBES = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"), ("tank_p", "v(xtop.tank_p)"),

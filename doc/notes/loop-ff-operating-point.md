@@ -54,3 +54,5 @@ The pre-run holds vctrl at the lock point through 1 ohm, and the ten-cycle run d
 ## The pfd's arm nodes
 
 With the count shared, the ff ten-cycle run still started 41 ps late at its first pair and then ran away (build/attempt3/loop_ff2, errors from +33 to +261 ps, hold_correction 0). Released at 1 ps, vctrl fell from 0.918 to 0.03 V within 7 ns while the C1 node stayed near 0.9 V, a steady down current. The transient op had left the pfd's fb flop with fb high and its arm node high, the state of a flop whose clock has just risen, so dn fired as soon as the held dynamic node was let go. The pre-run did not show it, because the forced vctrl took the current. The start state now also holds both arm nodes low, the state after a reset. Where a flop's clock input is low at the start, its arm node charges back within picoseconds. In 3 ns free runs from the start state (build/attempt3/arm_test) vctrl then stayed within 4 mV of the lock point at ff and tt until the first feedback edge.
+
+With the arm nodes held, the ff settling run moved to an offset of 20.7 ps and a model gap of 8.99% (build/attempt3/loop_ff3), and the transistor pre-run found only two feedback edges in its 24 ns, because the count that the transient op leaves puts the first edge near 8 ns. The pre-runs now last 32 ns, which holds three edges wherever the count starts.
