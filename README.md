@@ -13,29 +13,32 @@ nilquadclock is a 2.0 GHz quadrature clock generator IP in SKY130 at 1.8 V. It i
 
 ## Results
 
-No block is drawn yet, so no figure comes from an extracted layout. Circuit figures come from the schematic, simulated in ngspice 45 with the kit's models. Bandwidth, phase margin and calibration time come from the model, fitted to the schematic at the same corner. The run that made each figure is named beside it, and doc/datasheet.md has the block figures at every corner.
+No block is drawn yet, so no figure comes from an extracted layout. Circuit figures come from the schematic, simulated in ngspice 45 with the kit's models. Bandwidth, phase margin and calibration time come from the model, fitted to the schematic at the same corner. The run that made each figure is named beside it, and the figures are from the CI run of this landing. doc/datasheet.md has the block figures at every corner.
 
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
-| Phase error at the start, against the steady feedback edge train | 69.5 ps | at least 50 ps | schematic | lock bench at tt |
+| Phase error at the first edge pair | 69.6 ps | at least 50 ps | schematic | lock bench at tt |
 | Reference cycles simulated, whole transistor loop | 41 | at least 40 | schematic | lock bench at tt |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.40 ps | at most 10 ps | schematic | lock bench's loop run at tt |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 6.9 ps | at most 50 ps | schematic | lock bench's loop run at tt |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.21 ps | at most 10 ps | schematic | lock bench's loop run at tt |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 8.6 ps | at most 50 ps | schematic | lock bench's loop run at tt |
+| Model against the whole transistor loop on the phase step | 5.9% | at most 20% | model and schematic | lock bench at tt |
 | Supply power in lock | 25.9 mW | at most 40 mW | schematic | lock bench's loop run at tt |
 | VCO range, lowest and highest over all bands | 3.726 to 4.251 GHz (ss), 3.788 to 4.281 GHz (tt), 3.852 to 4.299 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
 | Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.8% (tt), 215.4% (ff) | at least 30% | schematic | vco bench at each corner |
-| Divider pair input span locked, gap-free from 4.0 GHz | 3.73 to at least 4.30 GHz (ss), 3.70 to 4.30 (tt), 3.85 to 4.30 (ff) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
-| Bandwidth, open-loop unity gain | 1.90 MHz (tt), 1.57 MHz (ss), 1.58 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
-| Phase margin | 59.7 deg (tt), 60.3 deg (ss), 57.6 deg (ff) | at least 55 deg | model | model bench at each corner |
+| Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
+| Divider free-running at the VCO's band code, against 2.000 GHz | -0.28% (tt), +0.25% (ss), +1.25% (ff) | 2% (plan) | schematic | divider bench at each corner |
+| Bandwidth, open-loop unity gain | 1.89 MHz (tt), 1.59 MHz (ss), 1.58 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
+| Phase margin | 59.7 deg (tt), 60.2 deg (ss), 57.6 deg (ff) | at least 55 deg | model | model bench at each corner |
 | Reset to lock with every trim done | 22.7 us at each corner | at most 25 us (stretch) | model | model bench at each corner |
-| Settling run from a lagging reference, peak to peak over the last 8 cycles | 1.9 ps (tt), 4.5 ps (ss), no figure at ff | at most 10 ps | schematic, behavioural oscillator | loop bench at each corner |
-| Ten cycles on transistors, VCO cycles per reference cycle | 31.98 (tt), 32.23 (ss, missed), no figure at ff | 31.9 to 32.1 | schematic | loop bench at each corner |
-| Model against the settling run | 14.8% (tt), 11.8% (ss) | at most 20% | model and schematic | loop bench at each corner |
+| Settling run from a lagging reference, peak to peak over the last 8 cycles | 1.93 ps (tt), 4.36 ps (ss), 6.00 ps (ff) | at most 10 ps | schematic, behavioural oscillator | loop bench at each corner |
+| Ten cycles on transistors, VCO cycles per reference cycle | 31.983 (tt), 31.998 (ss), 31.993 (ff) | 31.9 to 32.1 | schematic | loop bench at each corner |
+| Ten cycles on transistors, correction of the right sign | 1 (tt), 0 (ss, missed), 1 (ff) | 1 | schematic | loop bench at each corner |
+| Model against the settling run | 12.3% (tt), 29.2% (ss, missed), 9.0% (ff) | at most 20% | model and schematic | loop bench at each corner |
 | Control logic, cases and failed checks | 35 cases, 0 failures, 0 unknown outputs after reset | at least 6 cases, 0, 0 | model | logic bench |
 
-The whole transistor loop holds 568 MOSFETs. Its run at tt takes 323 ns of simulated time in 65,066 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
+The whole transistor loop holds 568 MOSFETs. Its run at tt takes 323 ns of simulated time in 65,080 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
 
-The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench at ss and ff (a divider that stops in the whole top at ss, and an operating point that loses the start kick at ff), the model's agreement with the whole transistor loop, and the failures found at the crossings of the specification's ranges (doc/crossings.md).
+The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench's correction and model rows at ss, after three recorded attempts, and the failures found at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Sign-off
 

@@ -36,31 +36,31 @@ No block is drawn yet, so no figure here comes from an extracted layout. Circuit
 
 ## Whole loop at tt
 
-The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `make lock`), with the codes that a calibration would load given as DC levels: band 8, coarse trims 8, fine trims 32, iq_swap 0 and wide 1. The bench first finds the lock point as the band search and acquire would. Two open-loop runs hold vctrl at 0.85 and 1.05 V and measure the feedback frequency, and vctrl and the filter's C1 start at the interpolated voltage for exactly 125 MHz. A third run at that voltage gives the feedback edges with the reference held low. The first feedback edge comes late while the oscillators start, so the reference's first edge is placed 70 ps ahead of the steady edge train that the later edges give. The reference enters through 50 ohm with 50 ps edges, and each output drives 150 fF.
+The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `make lock`), with the codes that a calibration would load given as DC levels: band 8, coarse trims 8, fine trims 32, iq_swap 0 and wide 1. The bench first finds the lock point as the band search and acquire would. Two open-loop runs hold vctrl at 0.85 and 1.05 V and measure the feedback frequency, and vctrl and the filter's C1 start at the interpolated voltage for exactly 125 MHz. A third run at that voltage gives the feedback edges with the reference held low. The first feedback edge comes late while the oscillators start, so the reference's first three edges are placed 70 ps ahead of the pre-run's first three feedback edges, and the rest follow at the reference period. The reference enters through 50 ohm with 50 ps edges, and each output drives 150 fF.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Lock point found (vctrl) | 0.980 V | 0.4 to 1.4 V |
-| Kvco from the two open-loop runs | 84.7 MHz/V | |
-| Start-up shift of the first feedback edge | 73.7 ps | |
-| Phase error at the start, against the steady edge train | 69.5 ps | at least 50 ps |
-| Phase error at the first edge pair | 143.2 ps | |
+| Lock point found (vctrl) | 0.975 V | 0.4 to 1.4 V |
+| Kvco from the two open-loop runs | 85.6 MHz/V | |
+| Start-up shift of the first feedback edge | 54.6 ps | |
+| Phase error at the first edge pair | 69.6 ps | at least 50 ps |
 | Reference cycles | 41 | at least 40 |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.40 ps | at most 10 ps |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 6.9 ps | at most 50 ps |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.21 ps | at most 10 ps |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 8.6 ps | at most 50 ps |
 | Supply power over the last 8 cycles | 25.9 mW | at most 40 mW |
+| Model against the loop on the phase step, largest gap | 5.9% of the initial error | at most 20% |
 
 | Run record | Value |
 |---|---|
 | MOSFETs | 568 |
 | Simulated time, loop run | 323 ns, plus 2 x 48 ns open-loop and 34 ns start runs |
 | Integration | trap, 5 ps maximum step |
-| Time points, loop run | 65,066 |
-| CPU time, all four runs | 1,200 s before the pump repair, 3,023 s after it (CI run), plus 118 s of block measurements |
+| Time points, loop run | 65,080 |
+| CPU time, all four runs | 3,134 s, plus 208 s of block measurements (CI run, eight benches side by side) |
 
-The figures are those of the lock bench's loop run at tt after the charge-pump repair. The bench itself reached its time limit on a loaded machine, so the same loop deck was run again unchanged, reusing the bench's finished frequency and start runs, and its figures were computed as the bench computes them. The phase error falls from 143 to 62 ps at the second edge pair, then decays with no ringing to within 10 ps after about 130 ns, and lies between 6.7 and 7.1 ps over the last eight cycles (doc/plots/lock_tt.png). Before the repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 50 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
+The figures are from the lock bench in the CI run of this landing, on the schematic. The phase error falls from 69.6 ps with no ringing, lies within 10 ps after about 180 ns, and ends between 8.5 and 8.7 ps over the last eight cycles (doc/plots/lock_tt.png). The loop settles with the feedback edge lagging, because the PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which a static error of about 13 ps cancels. Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
 
-The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). Because the first feedback edge comes 73.7 ps late while the oscillators start, the model reads 143 ps where the steady edge train is 70 ps off, the gap is 117.5% of the initial error in the CI run, and the comparison is listed in signoff/pending until the lock bench places its reference as the loop bench does.
+The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 5.9% with the pump's measured net charge in the model (doc/notes/lock-model-start-and-static-offset.md).
 
 The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
 
@@ -70,37 +70,40 @@ The loop bench (benches/loop.py) takes the corner's block figures from the model
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band and vctrl for 4.0 GHz | 8, 1.008 V | 6, 0.695 V | 9, 0.921 V | |
-| Settling run, initial error | 60.3 ps | 60.3 ps | 60.3 ps (no row, the bench failed) | at least 50 ps |
-| Settling run, peak to peak over the last 8 cycles | 1.9 ps | 4.5 ps | 0.44 ps (no row) | at most 10 ps |
-| Settling run, mean magnitude over the last 8 cycles | 17.9 ps | 8.5 ps | 28.7 ps (no row) | at most 50 ps |
-| Ten-cycle run, VCO cycles per reference cycle | 31.98 | 32.23 (missed) | not run | 31.9 to 32.1 |
-| Ten-cycle run, correction of the right sign | 1 | 0 (missed) | not run | 1 |
-| Model against the settling run | 14.8% | 11.8% | 33.6% (no row) | at most 20% |
-| CPU time of the bench | 1,535 s | 1,204 s | | |
+| Band and vctrl for 4.0 GHz | 8, 1.005 V | 6, 0.692 V | 9, 0.918 V | |
+| Settling run, initial error | 60.3 ps | 60.2 ps | 60.3 ps | at least 50 ps |
+| Settling run, peak to peak over the last 8 cycles | 1.93 ps | 4.36 ps | 6.00 ps | at most 10 ps |
+| Settling run, mean magnitude over the last 8 cycles | 17.9 ps | 8.7 ps | 20.7 ps | at most 50 ps |
+| Ten-cycle run, VCO cycles per reference cycle | 31.983 | 31.998 | 31.993 | 31.9 to 32.1 |
+| Ten-cycle run, fitted pump gain against the measured Icp | 441 against 402 uA | 133 against 324 uA | 501 against 506 uA | within a factor of 2 |
+| Ten-cycle run, correction of the right sign | 1 | 0 (missed) | 1 | 1 |
+| Model against the settling run | 12.3% | 29.2% (missed) | 9.0% | at most 20% |
+| Simulated time and time points, settling and ten-cycle runs | 250 ns, 25,425; 82.5 ns, 16,635 | 251 ns, 25,449; 84.7 ns, 17,087 | 256 ns, 26,725; 88.7 ns, 17,888 | |
+| CPU time of the bench | 1,962 s | 1,983 s | 2,428 s | 600 s (plan) |
 
-At ss, divider I does not sustain its oscillation in the whole top at band 6, its output decays after the start kick and ck_i stops after about 36 ns, so the ten-cycle run fails its count and correction rows (doc/notes/loop-ss-feedback-stall.md). At ff the whole top's operating point fails gmin and source stepping, ngspice falls back to its transient operating point, which drops the start kick, and the dividers never start, so the bench exits without its figures (doc/notes/loop-ff-operating-point.md). Both are listed in signoff/pending.
+The figures are from the loop bench in the CI run of this landing, on the schematic (the settling run with the behavioural oscillator and dividers). The divider pair now holds its swing in the whole top at ss, and the ten-cycle run counts 32.00 cycles there (doc/notes/loop-ss-feedback-stall.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). At ss the correction fit is pulled by the first pair, whose vctrl step lies 0.7 mV off the line of the other eight, over an error span of only 4.3 ps (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, which the lock bench at tt follows, but the settling run at ss does not settle towards the static error it gives (doc/notes/lock-model-start-and-static-offset.md). Both misses are listed in signoff/pending. The CPU times were taken with eight benches side by side on 8 cores, and the bench is over its share of the plan's CPU table.
 
 ## Loop model (bench model)
 
-The model bench (benches/model.py) measures the blocks at its corner in short runs, writes the models' parameters into its run folder, computes the open-loop gain with the reference's sampling delay (model/nqc_loop.py), and runs nqc_control around the real-number models in Icarus for the calibration time. doc/models.rst gives the models and their equations. No fitted file is kept between runs. Figures from `signoff sim ... model --corner C`: the block figures from the schematic, bandwidth, phase margin and lock time from the model.
+The model bench (benches/model.py) measures the blocks at its corner in short runs, writes the models' parameters into its run folder, computes the open-loop gain with the reference's sampling delay (model/nqc_loop.py), and runs nqc_control around the real-number models in Icarus for the calibration time. doc/models.rst gives the models and their equations. No fitted file is kept between runs. Figures from the model bench in the CI run of this landing (`signoff run`, the same bench as `signoff sim ... model --corner C`): the block figures from the schematic, bandwidth, phase margin and lock time from the model.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Icp, up and down | 401.3 and 402.8 uA | 323.7 and 325.2 uA | 505.0 and 506.2 uA | |
 | R, C1 and C2 seen at vctrl | 13.0 kOhm, 27.9 pF, 1.78 pF | 15.3 kOhm, 31.6 pF, 1.97 pF | 10.8 kOhm, 25.1 pF, 1.71 pF | |
-| Kvco at the lock point | 78.2 MHz/V | 68.7 MHz/V | 59.3 MHz/V | 80 MHz/V +-20% (plan) |
+| Kvco at the lock point | 77.7 MHz/V | 69.7 MHz/V | 59.1 MHz/V | 80 MHz/V +-20% (plan) |
 | Band step | 26.4 MHz | 28.4 MHz | 23.4 MHz | |
 | PFD reset pulse | 197 ps | 252 ps | 156 ps | |
-| Net pump charge a comparison, ref and fb aligned | -5.18 fC | -5.27 fC | -7.35 fC | |
+| Net pump charge a comparison, ref and fb aligned, and the static error it gives | -5.18 fC, 12.9 ps | -5.27 fC, 16.3 ps | -7.35 fC, 14.5 ps | |
 | Detector gain, averager time constant | 25.8 mV/deg, 17.2 ns | 37.8 mV/deg, 23.2 ns | 25.6 mV/deg, 12.8 ns | |
-| Divider free-running, coarse step, fine step | 2.0065 GHz, 23.2 MHz, 0.43 MHz | 1.9736 GHz, 25.0 MHz, 0.32 MHz | 2.0602 GHz, 20.9 MHz, 0.49 MHz | |
-| Bandwidth (open-loop unity gain), model | 1.90 MHz | 1.57 MHz | 1.58 MHz | 1.4 to 2.6 MHz |
-| Phase margin, model | 59.7 deg | 60.3 deg | 57.6 deg | at least 55 deg |
+| Divider free-running at coarse 8, coarse step, fine step | 1.9922 GHz, 22.7 MHz, 0.42 MHz | 1.9603 GHz, 24.5 MHz, 0.32 MHz | 2.0450 GHz, 20.5 MHz, 0.47 MHz | |
+| Divider locking range (model's Adler fit) | 119.3 MHz | 86.3 MHz | 102.8 MHz | |
+| Bandwidth (open-loop unity gain), model | 1.89 MHz | 1.59 MHz | 1.58 MHz | 1.4 to 2.6 MHz |
+| Phase margin, model | 59.7 deg | 60.2 deg | 57.6 deg | at least 55 deg |
 | Reset to locked with every trim done, model | 22.7 us | 22.7 us | 22.7 us | at most 25 us (stretch) |
-| CPU time of the bench | 148 s | 213 s | 226 s | |
+| CPU time of the bench | 254 s | 360 s | 414 s | |
 
-The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles about 13 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 26% below the plan's 80 MHz/V, which is why ff keeps only 0.18 MHz of bandwidth margin, and it is listed in signoff/pending. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
+The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 26% below the plan's 80 MHz/V, which is why ff keeps only 0.18 MHz of bandwidth margin, and it is listed in signoff/pending. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
 
 ## Control logic
 
@@ -249,12 +252,12 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt |
 | divider | nine free-running runs for the coarse map, lock search at each input | 36 ns runs, lock runs at a 10 ps step | 541 to 651 s |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt |
-| model | eight block runs and Icarus | 16 to 37 ns each, at most 7,426 points | 148 to 226 s |
-| loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,421 points) and 82 ns (16,623 points) at tt | 1,204 to 1,535 s |
-| lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,066 points | 3,023 s for the four runs and 118 s of block measurements (CI run) |
+| model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 254 to 414 s |
+| loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,425 points) and 82.5 ns (16,635 points) at tt | 1,962 to 2,428 s |
+| lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,080 points | 3,134 s for the four runs and 208 s of block measurements (CI run) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s |
 
-The loop and lock benches are over their share of the plan's 200 CPU-minute budget (10 and 22 CPU-minutes), and this is listed in signoff/pending.
+In the CI run of this landing (about 70 minutes on 8 cores) the divider bench at ff ran past signoff's default 30-minute time-out with eight benches side by side, so divider_low and divider_high were not judged at ff there; the bench finishes alone in 651 s of CPU with both rows met (3.85 and 4.15 GHz), and it now has 60 minutes. The divider, loop and lock benches are over their share of the plan's 200 CPU-minute budget (3, 10 and 22 CPU-minutes), and this is listed in signoff/pending. The CPU times of the model and loop benches are from the CI run, with eight benches side by side on 8 cores, which takes more CPU time than a run alone (the loop bench took 1,070 s alone at tt against 1,962 s in CI).
 
 ## Not yet measured
 
