@@ -25,7 +25,7 @@ No block is drawn yet, so no figure comes from an extracted layout. Circuit figu
 | Supply power in lock | 25.9 mW | at most 40 mW | schematic | lock bench's loop run at tt |
 | VCO range, lowest and highest over all bands | 3.726 to 4.251 GHz (ss), 3.788 to 4.281 GHz (tt), 3.852 to 4.299 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
 | Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.8% (tt), 215.4% (ff) | at least 30% | schematic | vco bench at each corner |
-| Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
+| Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit; ff from the bench run alone, because it passed its time-out in CI) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
 | Divider free-running at the VCO's band code, against 2.000 GHz | -0.28% (tt), +0.25% (ss), +1.25% (ff) | 2% (plan) | schematic | divider bench at each corner |
 | Bandwidth, open-loop unity gain | 1.89 MHz (tt), 1.59 MHz (ss), 1.58 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
 | Phase margin | 59.7 deg (tt), 60.2 deg (ss), 57.6 deg (ff) | at least 55 deg | model | model bench at each corner |
