@@ -47,7 +47,7 @@ def test_every_model_deck_takes_its_values():
         ("model_divider.sp", ["coarse_i", "coarse_q", "fine_i_a", "fine_i_b", "fine_q_a", "fine_q_b",
                               "first", "segment"]),
         ("model_detector.sp", ["stop"]),
-        ("model_pfd.sp", ["vlock", "cycles"]),
+        ("model_pfd.sp", ["vlock", "cycles", "start", "period"]),
         ("model_tspc.sp", ["stop"]),
         ("model_pump.sp", ["vlock", "band"]),
     ):

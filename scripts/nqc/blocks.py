@@ -20,7 +20,7 @@ VCTRL_SPAN = 0.1
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
 EDGE_WINDOW = 4e-9
 LOCK_TOLERANCE = 1e-3
-# model_pfd.sp: aligned ref and fb edges from PFD_START, one a period
+# model_pfd.sp's aligned ref and fb edges, from PFD_START, one a period
 PFD_START = 2e-9
 PFD_PERIOD = 8e-9
 PFD_CYCLES = 4
@@ -694,7 +694,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                        "fine_q_b": 63, "first": "12n", "segment": "6n"},
                       ["i_p", "i_n", "q_p", "q_n"], 18e-9)
         window = run("window", "model_window.sp", {}, ["vctrl", "vc_low", "vc_high", "wide"], 8e-6)
-        pfd = run("pfd", "model_pfd.sp", {"vlock": f"{middle:.4f}", "cycles": PFD_CYCLES},
+        pfd = run("pfd", "model_pfd.sp", {"vlock": f"{middle:.4f}", "cycles": PFD_CYCLES,
+                                          "start": f"{PFD_START:.6g}", "period": f"{PFD_PERIOD:.6g}"},
                   ["up", "dn", "vctrl", "nz"], PFD_START + PFD_CYCLES * PFD_PERIOD)
         tspc = run("tspc", "model_tspc.sp", {"stop": "14n"}, ["ck_i", "q1", "q2", "q3", "fb"], 14e-9)
 
