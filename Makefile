@@ -1,10 +1,13 @@
 CONFIG := signoff/nilquadclock.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 BENCH ?= lock
 LOCK_RUN := build/signoff/nilquadclock.sim.lock/spec/lock/tt
 
-.PHONY: setup lock sim test clean
+LAYOUT_CONFIG := signoff/nqc_divider_pair.toml
+
+.PHONY: setup lock sim layout layout-plot test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,10 +21,23 @@ lock: setup
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# measurement tests, then the whole sign-off
-test: setup
+# divider pair gds from the kit's device generators; magic exits 0 on a script error, so the gds decides
+layout:
+	rm -f build/gds/nqc_divider_pair.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nqc_divider_pair.tcl < /dev/null
+	test -s build/gds/nqc_divider_pair.gds
+
+# the committed picture of the pair, from klayout's python module
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/nqc_divider_pair.gds doc/plots/nqc_divider_pair_layout.png
+
+# measurement tests, then the drawn pair and the whole sign-off side by side; the pair's log
+# follows the models run, and either failing fails the target
+test: setup layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG) > build/signoff_pair.log 2>&1 & pair_job=$$!; \
+	signoff run $(CONFIG); models=$$?; wait $$pair_job; pair=$$?; \
+	cat build/signoff_pair.log; test $$models -eq 0 && test $$pair -eq 0
 
 clean:
 	rm -rf build

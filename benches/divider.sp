@@ -71,6 +71,13 @@ Cw_ck_qb ck_qb 0 10f
 .csparam vco_band={vco_band}
 Btemp tsense 0 V=temper
 
+* the sweep stops span_steps steps from 4.0 GHz; a larger value looks for the ends outside ci.
+* lock_check 1 runs every sweep point short and full and counts the decisions that differ.
+.param span_steps=5
+.csparam span_steps={span_steps}
+.param lock_check=0
+.csparam lock_check={lock_check}
+
 * a small differential kick starts both dividers; the injection then pulls each into
 * its own lock point, where a large kick can leave one divider near an unstable point
 .ic v(i_p)={vdd+0.005} v(i_n)={vdd-0.005} v(q_p)={vdd+0.005} v(q_n)={vdd-0.005}
@@ -78,6 +85,10 @@ Btemp tsense 0 V=temper
 
 .control
 save v(i_p) v(i_n) v(q_p) v(q_n) i(vdd) v(tsense)
+save v(xpair.xi.a9) v(xpair.xi.b9) v(xpair.xi.a8) v(xpair.xi.b8)
+save v(xpair.xi.a7) v(xpair.xi.b7) v(xpair.xi.a6) v(xpair.xi.b6)
+save v(xpair.xq.a9) v(xpair.xq.b9) v(xpair.xq.a8) v(xpair.xq.b8)
+save v(xpair.xq.a7) v(xpair.xq.b7) v(xpair.xq.a6) v(xpair.xq.b6)
 setplot const
 let celsius = -273
 tran 1p 2p
@@ -86,17 +97,33 @@ setplot const
 let vhi = @vdd[dc]
 let fmap = vector(16)*0
 let fstep = 30e6
-let nmax = 5
+let nmax = span_steps
+let xlow = 4e9 - nmax*fstep
+let xhigh = 4e9 + nmax*fstep
+let tshort = 55n
+let disagree = 0
+let quick = 0
 let free = 0
 let iq = 0
 let swing = 0
 let idd = 0
 let lo = 4e9
 let hi = 4e9
+let unlocked_low = 0
+let unlocked_high = 0
 let coarse = 0
 let coarse_q = 0
 let amp = 0
 let fin = 4e9
+let plate_off_min = 0
+let plate_off_max = 0
+let plate_on_min = 0
+let plate_on_max = 0
+let bank_off_loss = 0
+let bank_off_swing = 0
+let runs = 0
+let simulated = 0
+let points = 0
 
 * band code of this corner
 let band = vco_band
@@ -113,45 +140,36 @@ if band < 0
 end
 let track_i = 0
 let track_q = 0
+let below = track - 1
+let above = track + 1
 
-* the other fifteen codes, two to a run
-let order = vector(16)*0
-let count = 0
-let c = 0
-while c < 16
-  if c ne track
-    let order[count] = c
-    let count = count + 1
-  end
-  let c = c + 1
-end
-let order[15] = order[14]
-
-* jobs: nine free-running runs for the coarse map, the first with both dividers on the
-* band code at 5 ps for the tracking error, then the sweep up and the sweep down from
-* 4.0 GHz (divider_span.ctl)
+* jobs: free-running runs for the coarse map, the first with both dividers on the band code
+* at 5 ps for the tracking error, the second with I's bank off and Q's bank on for the plates,
+* then pairs outward from the band code (divider_map.ctl); then the sweep up and the sweep
+* down from 4.0 GHz (divider_span.ctl)
 let job = 0
+let mapping = 1
+let coarse = track
+let coarse_q = track
 let dir = 0
 let n = 0
 let attempt = 0
 let tried = -1
 let done = 0
+let tlock = 90n
 while done = 0
   setplot const
   if const.dir = 0
-    if const.job = 0
-      let const.coarse = const.track
-      let const.coarse_q = const.track
-    else
-      let const.coarse = const.order[2*const.job - 2]
-      let const.coarse_q = const.order[2*const.job - 1]
-    end
     let const.amp = 0
     let const.fin = 4e9
   else
     let const.amp = 0.5
     .include divider_coarse.ctl
     let const.coarse_q = const.coarse
+    let const.tlock = const.tshort
+    if const.n = 0
+      let const.tlock = 90n
+    end
   end
   let code = const.coarse*64 + 32
   let code_q = const.coarse_q*64 + 32
@@ -175,6 +193,9 @@ while done = 0
     else
       tran 10p 36n 0 10p
     end
+    let const.runs = const.runs + 1
+    let const.simulated = const.simulated + 36n
+    let const.points = const.points + length(time)
     .include divider_frequency.ctl
     let const.fmap[const.coarse] = fr
     let const.fmap[const.coarse_q] = frq
@@ -182,18 +203,59 @@ while done = 0
     if const.job = 0
       let const.track_i = fr
       let const.track_q = frq
+      let const.coarse = 0
+      let const.coarse_q = 15
+    else
+      if const.job = 1
+        .include divider_plates.ctl
+        let const.plate_off_min = off_min
+        let const.plate_off_max = off_max
+        let const.plate_on_min = on_min
+        let const.plate_on_max = on_max
+        let const.bank_off_loss = loss
+        meas tran bank_vpp pp vdi from=$&t1 to=$&t2
+        let const.bank_off_swing = bank_vpp/2
+      end
+      .include divider_map.ctl
     end
     let const.job = const.job + 1
-    if const.job = 9
+    if const.mapping = 0
       let const.dir = 1
       let const.n = 0
     end
   else
-    * 10 ps gives the same decisions and codes as 5 ps at tt, ss and ff, in two thirds of the time
-    tran 10p 90n 0 10p
+    * the 4.0 GHz point runs 90 ns at 10 ps, so its figures keep their windows. other points
+    * run 55 ns at 20 ps first, and one that is not locked there runs 90 ns at 10 ps, so a point
+    * only fails on the same run as before. lock_check runs both at every point.
+    if const.n = 0
+      tran 10p 90n 0 10p
+      let const.simulated = const.simulated + 90n
+    else
+      tran 20p $&const.tshort 0 20p
+      let const.simulated = const.simulated + const.tshort
+    end
+    let const.runs = const.runs + 1
+    let const.points = const.points + length(time)
     let half = const.fin/2
+    let tlock = const.tlock
     .include divider_lock.ctl
-    echo "input $&const.fin Hz coarse $&const.coarse locked $&ok drift $&drift swing $&vpp $&vppq fall $&fall $&fallq"
+    let const.quick = ok
+    let full = ((ok eq 0) + (const.lock_check eq 1)) gt 0
+    if tlock > 89n
+      let full = 0
+    end
+    if full = 1
+      echo "input $&const.fin Hz coarse $&const.coarse locked $&ok by $&tlock s, run to 90 ns at 10 ps"
+      tran 10p 90n 0 10p
+      let const.runs = const.runs + 1
+      let const.simulated = const.simulated + 90n
+      let const.points = const.points + length(time)
+      let half = const.fin/2
+      let tlock = 90n
+      .include divider_lock.ctl
+      let const.disagree = const.disagree + (ok ne const.quick)
+    end
+    echo "input $&const.fin Hz coarse $&const.coarse locked $&ok at $&tlock s drift $&drift swing $&vpp $&vppq fall $&fall $&fallq"
 
     if const.n = 0
       if ok = 1
@@ -214,6 +276,14 @@ let lock_high = hi/1e9
 let free_ghz = fmap[8]/1e9
 echo "lock_low_ghz = $&lock_low"
 echo "lock_high_ghz = $&lock_high"
+if unlocked_low > 0
+  let unlocked_low_ghz = unlocked_low/1e9
+  echo "unlocked_low_ghz = $&unlocked_low_ghz"
+end
+if unlocked_high > 0
+  let unlocked_high_ghz = unlocked_high/1e9
+  echo "unlocked_high_ghz = $&unlocked_high_ghz"
+end
 echo "free_ghz = $&free_ghz"
 if band ge 0
   let track_i_ghz = track_i/1e9
@@ -229,5 +299,19 @@ end
 echo "iq_deg = $&iq"
 echo "swing_v = $&swing"
 echo "idd_ma = $&idd"
+let loss_us = 1e6*bank_off_loss
+echo "plate_off_dc_min_v = $&plate_off_min"
+echo "plate_off_dc_max_v = $&plate_off_max"
+echo "plate_on_dc_min_v = $&plate_on_min"
+echo "plate_on_dc_max_v = $&plate_on_max"
+echo "bank_off_loss_us = $&loss_us"
+echo "bank_off_swing_v = $&bank_off_swing"
+let simulated_ns = 1e9*simulated
+echo "transient_runs = $&runs"
+echo "simulated_ns = $&simulated_ns"
+echo "time_points = $&points"
+if lock_check = 1
+  echo "lock_disagreements = $&disagree"
+end
 .endc
 .end

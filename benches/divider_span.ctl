@@ -1,4 +1,5 @@
-* lock span, gap-free from 4.0 GHz in steps of fstep, and the next input
+* lock span, gap-free from 4.0 GHz in steps of fstep, the first input that fails after its
+* retry at each end (unlocked_low, unlocked_high), and the next input
 
 * input check
 let decided = 0
@@ -28,6 +29,11 @@ else
       let const.done = 1
     end
   else
+    if const.dir > 0
+      let const.unlocked_high = const.fin
+    else
+      let const.unlocked_low = const.fin
+    end
     let const.n = const.nmax + 1
   end
 end

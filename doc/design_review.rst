@@ -117,13 +117,13 @@ The first landing was read again after the whole transistor loop had locked at t
    * - L2
      - The divider's coarse-trim plates have no DC path with their switch off, so an off plate self-biases through its drain junctions and turns the switch partly on.
      - major
-     - Every plate returns to vdd through res_high_po when off, as in the VCO bank.
-     - Not repaired yet. It is listed in ``signoff/pending`` (divider_plates) until the divider bench prints the off plates' DC level and the tank's loss.
+     - Every plate returns through a res_high_po (w 0.35, l 21.54) to its bit's inverse, as in the VCO bank, so an off plate sits at vdd and an on plate at vss. The resistor is 22.4 kOhm at tt rather than the 120 kOhm the schematic intends, so the off bank loads the tank (doc/notes/nqc_divider_pair-plate-resistor-value.md).
+     - The divider bench's plate run (``signoff sim signoff/nilquadclock.toml divider --corner tt``, folder build/divider_cost/new_tt, schematic) with I's bank off and Q's bank on: off plates at 1.7999 to 1.8001 V, on plates at -0.02 to 0.00 mV, and 77.9 uS across i_p, i_n from the off bank. The committed pair before the repair, in the same deck (build/divider_cost/scratch, tt), had its off plates at -4.9 to -3.1 mV with troughs at -0.43 V and 3.7 uS. With the resistors, divider I's swing at code 0 is 1.557 V peak to peak against 1.872 V before. The resistor value is still open (see the note), and the ss and ff figures are in doc/datasheet.md.
    * - L3
      - The divider pair's low end at ff is 3.85 GHz against 3.86 GHz with one 30 MHz sweep step of margin, and ff tracks 2.2% above the VCO's half frequency against the 2% budget.
      - major
      - Tracking within 2% at every corner before the pair is drawn. The pair had been centred on a 30 fF stand-in for the buffer load that the top does not have, so each divider node now carries a 30 fF MIM inside nqc_divider_pair, and the benches load the pair with the real buffers (doc/notes/nqc_divider_pair-buffer-load.md).
-     - The divider bench's track_err_pct at the VCO's band code for 4.0 GHz: -0.28% (tt), +0.25% (ss) and +1.25% (ff), and the span reaches at least 3.85 and 4.15 GHz at every corner. The loop bench's ten-cycle run at ss, which stalled before, counts 32.00 VCO cycles a reference cycle. The crossings were not run again, and the divider's coarse step is about 1.7 times the VCO's relative step, so divider_tracking stays in ``signoff/pending``.
+     - The divider bench's track_err_pct at the VCO's band code for 4.0 GHz: -0.22% (tt), +0.58% (ss) and +1.30% (ff) with the plate resistors of L2 (-0.28%, +0.25% and +1.25% before them), and the span reaches at least 3.85 and 4.15 GHz at every corner. Longer sweeps lock from 3.70 GHz at tt, 3.82 GHz at ss (3.79 GHz fails while divider Q is still starting) and 3.79 GHz at ff (3.76 GHz fails where the coarse bank ends), and up to 4.30 GHz at every corner (doc/datasheet.md). The loop bench's ten-cycle run at ss, which stalled before, counts 32.00 VCO cycles a reference cycle. The crossings were not run again, and the divider's coarse step is about 1.7 times the VCO's relative step, so divider_tracking stays in ``signoff/pending``.
    * - P1
      - The benches planned for the following landings add up to about 394 CPU-minutes, 49 minutes on 8 cores against the 30-minute aim.
      - major

@@ -4,8 +4,6 @@
 * injection coupling and gate bias
 XCc inj g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRb vbc g vss sky130_fd_pr__res_high_po w=0.35 l=21
-* wire estimate
-Cwg g vss 5f
 
 * lower devices take the 2f injection
 XM1p s_p g t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -38,28 +36,50 @@ XRw1 vdd wb vss sky130_fd_pr__res_high_po w=0.35 l=81
 XRw2 wb vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=4 ad=7.395 as=7.395 pd=52.74 ps=52.74
 XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=4 ad=7.395 as=7.395 pd=52.74 ps=52.74
-* wire estimate
-Cwp out_p vss 10f
-Cwn out_n vss 10f
 
-* output load trim, about 30 fF. The pair is centred on this plus the two buffer inputs (about
-* 11 fF) and the top's 5 fF wire. MIM so that it moves with the vco's band bank over corners.
+* output load trim, about 30 fF. The schematic pair is centred on this plus the two buffer
+* inputs (about 11 fF); the drawn pair's wells and tracks add about 110 fF a tank node, which
+* shrinking this to the kit's smallest mim does not take back. MIM so that it moves with the
+* vco's band bank over corners.
 XCl_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
 XCl_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
 
-* coarse trim, differential mim pairs with one switch each
+* coarse trim, differential mim pairs with one switch each. Every plate returns through
+* res_xhigh_po to its bit's inverse: at vdd when off, so the off switch sits at vgs = -vdd
+* and its drain junctions stay reversed on the tank's negative peaks; at vss when on.
+* xhigh because res_high_po of this length is only about 22 kOhm and cost 17% of the swing.
 XC9p out_p a9 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58
 XC9n out_n b9 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58
 XS9 a9 t9 b9 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bit 9's inverse, sized as the vco's band inverters: it drives only the two plate resistors
+XI9p tb9 t9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI9n tb9 t9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRa9 a9 tb9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
+XRb9 b9 tb9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
 XC8p out_p a8 sky130_fd_pr__cap_mim_m3_1 w=6.07 l=6.07
 XC8n out_n b8 sky130_fd_pr__cap_mim_m3_1 w=6.07 l=6.07
 XS8 a8 t8 b8 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bit 8's inverse, sized as the vco's band inverters: it drives only the two plate resistors
+XI8p tb8 t8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI8n tb8 t8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRa8 a8 tb8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
+XRb8 b8 tb8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
 XC7p out_p a7 sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
 XC7n out_n b7 sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
 XS7 a7 t7 b7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bit 7's inverse, sized as the vco's band inverters: it drives only the two plate resistors
+XI7p tb7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI7n tb7 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRa7 a7 tb7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
+XRb7 b7 tb7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
 XC6p out_p a6 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
 XC6n out_n b6 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
 XS6 a6 t6 b6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 6's inverse, sized as the vco's band inverters: it drives only the two plate resistors
+XI6p tb6 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI6n tb6 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRa6 a6 tb6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
+XRb6 b6 tb6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
 
 * fine trim, varactors on the source nodes
 * the source node reflects about a fifth of its capacitance to the drain, which allows
@@ -91,8 +111,6 @@ XMps vbc en_b pm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XRc vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=13.5
 XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* wire estimate
-Cwb vbn vss 20f
 
 * dividers
 Xi vdd vss vbn vbc inj_i i_p i_n trim_i9 trim_i8 trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 nqc_ilfd

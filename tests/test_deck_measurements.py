@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -11,9 +12,14 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TANK = {"stop": "20n", "cm": 0.75, "freq": "4g", "phase": 0,
         "first_p": 0.3, "first_n": 0.3, "second_p": 0.3, "second_n": 0.3}
 OUTPUTS = {"stop": "90n", "fin": "4g", "cm": 1.8, "freq_i": "2g", "freq_q": "2g", "phase_i": 0, "phase_q": -90,
-           "amp_i": 0.4, "amp_q": 0.4, "jump_i": 0, "jump_q": 0, "jump_at": "70n", "tau_i": 1, "tau_q": 1}
+           "amp_i": 0.4, "amp_q": 0.4, "jump_i": 0, "jump_q": 0, "jump_at": "70n", "tau_i": 1, "tau_q": 1,
+           "decide": "90n"}
 FREE = {"stop": "36n", "cm": 1.8, "amp": 0.4, "freq": "2.01324g", "phase": 0, "amp_q": 0.4, "freq_q": "1.98711g"}
 SWEEP = {"low": 3.82e9, "high": 4.12e9, "broken": -1, "gap": 0}
+MAP = {"track": 8, "steps": 5, "start": 2.18e9, "step": 23e6, "bump": 0, "bump_hz": 0}
+PLATES = {"stop": "36n", "swap": 0, "amp": 0.4, "amp_plate": 0.36, "lead": 0.1,
+          "cap9": "150f", "cap8": "75f", "cap7": "37f", "cap6": "18f",
+          "off_base": 1.8, "off_slope": 0.01, "on_base": 0.05, "on_slope": -0.005}
 STEP = {"fstep": 30e6, "nmax": 10, "lo": 4e9, "hi": 4.12e9, "done": 0}
 
 
@@ -304,6 +310,33 @@ def test_divider_growing_swing_is_locked(tmp_path):
     assert run["locked"] == 1
 
 
+@pytest.mark.parametrize("output", ["i", "q"])
+@pytest.mark.parametrize("jump_at, jump, locked", [("30n", 0.02, 1), ("40n", 0.02, 0), ("30n", 0.1, 0)])
+def test_divider_lock_windows_follow_decision_time(tmp_path, output, jump_at, jump, locked):
+    params = OUTPUTS | {"stop": "50n", "decide": "50n", "jump_at": jump_at, f"jump_{output}": jump}
+    run = simulate(tmp_path, "divider_outputs.cir", params)
+    late = jump_at == "40n"
+    assert run[f"drift_{output}_early"] == pytest.approx(0 if late else jump, abs=1e-3)
+    assert run[f"drift_{output}_late"] == pytest.approx(jump if late else 0, abs=1e-3)
+    assert run["locked"] == locked
+
+
+def test_divider_lock_early_decision_sees_decay(tmp_path):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"decide": "50n", "tau_i": "270n"})
+    assert run["fall_i"] == pytest.approx(2.92, abs=0.05)
+    assert run["locked"] == 0
+
+
+def test_divider_lock_decision_after_run_end_fails(tmp_path):
+    run = simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"stop": "50n", "decide": "60n"})
+    assert run.failed("divider lock")
+
+
+@pytest.mark.parametrize("decide", [0, "20n"])
+def test_divider_lock_without_decision_time_fails(tmp_path, decide):
+    assert simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"decide": decide}).failed("divider lock")
+
+
 def test_divider_lock_short_run_fails(tmp_path):
     assert simulate(tmp_path, "divider_outputs.cir", OUTPUTS | {"stop": "80n"}).failed("divider lock")
 
@@ -387,3 +420,80 @@ def test_divider_span_without_decision_fails(tmp_path, decision):
     if decision is not None:
         state["ok"] = decision
     assert simulate(tmp_path, "divider_span_step.cir", vectors=STEP | state).failed("divider span")
+
+
+def test_divider_span_records_first_failures(tmp_path):
+    run = simulate(tmp_path, "divider_sweep.cir", SWEEP)
+    assert run["unlocked_low"] == pytest.approx(3.79e9)
+    assert run["unlocked_high"] == pytest.approx(4.15e9)
+
+
+def test_divider_span_at_sweep_ends_has_no_failure(tmp_path):
+    run = simulate(tmp_path, "divider_sweep.cir", SWEEP | {"low": 3e9, "high": 5e9})
+    assert (run["unlocked_low"], run["unlocked_high"]) == (0, 0)
+
+
+# divider coarse map
+
+# a map with the band code at 2.000 GHz, so the mapped codes move with it and meet both bank ends
+@pytest.mark.parametrize("track, runs, low_code, high_code", [(8, 7, 3, 13), (4, 6, 1, 9), (11, 6, 6, 14)])
+def test_divider_map_reaches_past_both_ends(tmp_path, track, runs, low_code, high_code):
+    run = simulate(tmp_path, "divider_map.cir", MAP | {"track": track, "start": 2.0e9 + 23e6 * track})
+    assert run["same"] == 1
+    assert run["repeats"] == 0
+    assert (run["low_code"], run["high_code"]) == (low_code, high_code)
+    assert run["runs"] == runs
+
+
+@pytest.mark.parametrize("steps", [5, 12])
+@pytest.mark.parametrize("start, step", [(2.18e9, 23e6), (2.10e9, 15e6), (2.30e9, 35e6)])
+def test_divider_map_keeps_every_choice(tmp_path, steps, start, step):
+    run = simulate(tmp_path, "divider_map.cir", MAP | {"steps": steps, "start": start, "step": step})
+    assert run["same"] == 1
+    assert run["repeats"] == 0
+
+
+def test_divider_map_needs_falling_codes(tmp_path):
+    run = simulate(tmp_path, "divider_map.cir", MAP | {"bump": 6, "bump_hz": 30e6})
+    assert run.failed("divider map")
+
+
+def test_divider_map_without_band_code_fails(tmp_path):
+    assert simulate(tmp_path, "divider_map.cir", MAP | {"track": -1}).failed("divider map")
+
+
+# coarse-trim plates
+
+def plate_loss(params):
+    caps = sum(float(params[name][:-1]) * 1e-15 for name in ("cap9", "cap8", "cap7", "cap6"))
+    omega = 2 * math.pi * 2e9
+    return params["amp_plate"] * omega * math.sin(params["lead"]) * caps / (2 * params["amp"])
+
+
+@pytest.mark.parametrize("off_slope, on_slope", [(0.01, -0.005), (-0.01, 0.005)])
+def test_divider_plates_levels(tmp_path, off_slope, on_slope):
+    run = simulate(tmp_path, "divider_plates.cir", PLATES | {"off_slope": off_slope, "on_slope": on_slope})
+    assert run["off_min"] == pytest.approx(1.8 + min(0, 7 * off_slope), abs=2e-4)
+    assert run["off_max"] == pytest.approx(1.8 + max(0, 7 * off_slope), abs=2e-4)
+    assert run["on_min"] == pytest.approx(0.05 + min(0, 7 * on_slope), abs=2e-4)
+    assert run["on_max"] == pytest.approx(0.05 + max(0, 7 * on_slope), abs=2e-4)
+
+
+@pytest.mark.parametrize("lead", [0.1, -0.05, 0.3])
+def test_divider_plates_loss_known_answer(tmp_path, lead):
+    params = PLATES | {"lead": lead}
+    run = simulate(tmp_path, "divider_plates.cir", params)
+    assert run["loss"] == pytest.approx(plate_loss(params), rel=0.03)
+
+
+def test_divider_plates_without_loss(tmp_path):
+    run = simulate(tmp_path, "divider_plates.cir", PLATES | {"lead": 0})
+    assert abs(run["loss"]) < 0.01 * plate_loss(PLATES)
+
+
+def test_divider_plates_missing_capacitance_fails(tmp_path):
+    assert simulate(tmp_path, "divider_plates.cir", PLATES | {"cap6": "0f"}).failed("divider plates")
+
+
+def test_divider_plates_garbled_periods_fail(tmp_path):
+    assert simulate(tmp_path, "divider_plates.cir", PLATES | {"swap": 1}).failed("divider plates")

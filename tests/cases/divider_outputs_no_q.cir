@@ -5,6 +5,7 @@ Vin i_n 0 sin(1.8 0.4 2g 0 0 180)
 .control
 tran 5p 90n 0 5p
 let half = 2e9
+let tlock = 90n
 .include ../../benches/divider_lock.ctl
 echo "locked = $&ok"
 .endc

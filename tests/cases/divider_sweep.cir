@@ -13,6 +13,8 @@ let fstep = 30e6
 let nmax = 10
 let lo = 4e9
 let hi = 4e9
+let unlocked_low = 0
+let unlocked_high = 0
 let fin = 4e9
 let coarse = 0
 let dir = 1
@@ -36,5 +38,7 @@ end
 echo "lock_low = $&lo"
 echo "lock_high = $&hi"
 echo "points = $&points"
+echo "unlocked_low = $&unlocked_low"
+echo "unlocked_high = $&unlocked_high"
 quit 0
 .endc

@@ -159,14 +159,51 @@ The bench loads each tank node with 40 fF as an estimate of the divider's inject
 |---|---|---|---|---|
 | Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.86 GHz |
 | Highest input locked | at least 4.15 GHz | at least 4.15 GHz | at least 4.15 GHz | at least 4.14 GHz |
-| Free-running at coarse 8, fine 32 | 1.9943 GHz | 1.9620 GHz | 2.0435 GHz | |
-| Free-running at the VCO's band code for 4.0 GHz (8, 6, 9), against 2.000 GHz | -0.28% | +0.25% | +1.25% | 2% coarse tracking (plan) |
+| Free-running at coarse 8, fine 32 | 1.9957 GHz | 1.9662 GHz | 2.0432 GHz | |
+| Free-running at the VCO's band code for 4.0 GHz (8, 6, 9), against 2.000 GHz | -0.22% | +0.58% | +1.30% | 2% coarse tracking (plan) |
 | I-to-Q phase at 4.0 GHz, equal codes | 269.98 deg | 269.95 deg | 269.99 deg | |
-| Differential output swing, peak | 0.91 V | 0.67 V | 0.92 V | |
-| Supply current of the pair | 2.99 mA | 2.73 mA | 3.03 mA | |
-| CPU time of the bench | 568 s | 541 s | 651 s | 180 s (plan) |
+| Differential output swing at 4.0 GHz, peak | 0.80 V | 0.58 V | 0.86 V | |
+| Supply current of the pair | 2.99 mA | 2.72 mA | 3.03 mA | |
+| Off plates (I at code 0), mean level | 1.7999 to 1.8001 V | 1.7099 to 1.7101 V | 1.8900 to 1.8900 V | |
+| On plates (Q at code 15), mean level | -0.02 to 0.00 mV | -0.05 to 0.01 mV | 0.01 to 0.02 mV | |
+| Conductance of the off bank across i_p, i_n | 77.9 uS | 68.2 uS | 90.3 uS | |
+| Differential swing of divider I at code 0, peak | 0.78 V | 0.68 V | 0.71 V | |
+| CPU time of the bench | 326 s | 323 s | 418 s | 180 s (plan) |
 
-The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider node. Each divider node carries a 30 fF MIM inside nqc_divider_pair, on which the pair is centred (doc/notes/nqc_divider_pair-buffer-load.md). The sweep runs in 30 MHz steps and stops one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error. The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is about 1.7 times the VCO's relative band step, so the tracking error grows by about 0.4% a code away from band 8. Figures from `signoff sim signoff/nilquadclock.toml divider --corner C`, schematic, with the lock runs at a 10 ps step.
+The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider node. Each divider node carries a 30 fF MIM inside nqc_divider_pair, on which the pair is centred (doc/notes/nqc_divider_pair-buffer-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is about 1.7 times the VCO's relative band step, so the tracking error grows by about 0.4% a code away from band 8. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
+
+The coarse map is taken from free-running runs of 36 ns at fine 32, two codes a run. The first run has both dividers at the band code with a 5 ps step. The second runs divider I with its bank off (code 0) and divider Q with its bank on (code 15), and gives the plate rows (benches/divider_plates.ctl). The rest map codes outward from the band code until code 8 and two codes beyond each end of the sweep are mapped (benches/divider_map.ctl). Because the map falls with the code, every input then gets the same nearest code and the same retry code as with all sixteen codes mapped, and the bench fails if a mapped code does not fall. This takes 7 runs at every corner, against 9 before.
+
+The sweep runs in 30 MHz steps from 4.0 GHz and stops five steps out (span_steps), one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Each input gets the coarse code nearest half its frequency, and one retry with the next nearest code. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows, over the 24 ns before the decision time (benches/divider_lock.ctl). The 4.0 GHz point runs 90 ns at a 10 ps step and gives the phase, swing and current rows. Every other point first runs 55 ns at a 20 ps step. A point that is not locked there runs again for 90 ns at 10 ps, as every point did before, so a point only fails on the full run. With `--at lock_check=1` every point runs both ways and the bench counts the decisions that differ.
+
+The plate rows are the mean of each plate over the whole periods that the frequency count uses. The conductance is the power that flows from i_p and i_n into I's eight off plates (the MIM current times the plate voltage), over the mean square of v(i_p) - v(i_n). The plate resistors are 22.4 kOhm at tt rather than the 120 kOhm intended, so the off bank loads the tank and divider I's swing at code 0 is 17% lower than before the repair (doc/notes/nqc_divider_pair-plate-resistor-value.md).
+
+### Divider runs
+
+Figures are from the schematic, with ideal 20 uA bias sinks. CPU is user plus system time of the whole `signoff sim` command, on a shared machine with two of these runs side by side and other work running, so it is only good to about 20%. Each run is `signoff sim signoff/nilquadclock.toml divider --corner C --out build/divider_cost/NAME -j 1`, with the options given. The "before" runs are the deck as it stood with the repaired pair (build/divider_cost/old, run as its own bench).
+
+| Run (folder) | Corner | Deck | Transient runs | Simulated time | Time points | CPU |
+|---|---|---|---|---|---|---|
+| base_tt | tt | before | 20 | 1,314 ns | not counted | 789 s |
+| base_ss | ss | before | 20 | 1,314 ns | not counted | 723 s |
+| base_ff | ff | before | 20 | 1,314 ns | not counted | 662 s |
+| new_tt | tt | this one | 18 | 892 ns | 68,948 | 326 s |
+| new_ss | ss | this one | 21 | 1,127 ns | 86,727 | 323 s |
+| new_ff | ff | this one | 18 | 892 ns | 77,083 | 418 s |
+| check_ff, `--at span_steps=10 --at lock_check=1` | ff | this one | 47 | 3,133 ns | 289,069 | 1,422 s |
+| check_ss, `--at span_steps=7 --at lock_check=1` | ss | this one | 39 (8 map runs) | 2,553 ns | 218,566 | 1,247 s |
+
+At tt and ff the new deck chose the same coarse code at every input, reached the same decision at every point, and gave the same span, free-running and tracking figures as the old one. The phase, swing and current rows agree to within 0.02%, which is the spread of the operating point that each transient starts from. At ss the figures are the same too, and so is every code and decision except at 3.85 GHz. There, code 10 failed because divider Q had reached only 0.019 V peak to peak by 90 ns, and the retry on code 9 locked, so lock_low_ghz stays at 3.85. The old deck had passed code 10 with Q at 0.40 V and still growing 3% in 8 ns, and two scratch runs of the same 90 ns point gave 0.11 and 0.21 V. Divider Q starts slowly at that point, and its swing at 90 ns follows the numerical noise it starts from (doc/notes/nqc_divider_pair-slow-start-ss.md). In check_ff every one of the 19 points that ran both ways (55 ns at 20 ps and 90 ns at 10 ps) gave the same decision, including both codes at 3.76 GHz, which fail. check_ff was run before the count of differing decisions worked, so its count reads as an error in its log, and the comparison above is taken from the decisions it printed. In check_ss 4 of the 15 points that ran both ways differ, and each of them failed the short run and locked on the full one (4.15 and 4.21 GHz, 3.85 GHz on code 10 and 3.82 GHz), which the full rerun covers. No point locked on the short run and failed on the full one at either corner. In check_ss, 3.85 GHz on code 10 locked on the full run, as in the old deck, which again shows that the decision there follows the start.
+
+The runs with `--at span_steps=10` sweep to 3.70 and 4.30 GHz and show how far the span really reaches. Every corner locks up to 4.30 GHz, the sweep's end.
+
+| Run (folder) | Corner | Last input locked, low end | First input that fails, low end | CPU |
+|---|---|---|---|---|
+| span_tt (31 runs, 1,604 ns, 116,354 points) | tt | 3.70 GHz, the sweep's end | none | 662 s |
+| span_ss (36 runs, 2,089 ns, 161,439 points) | ss | 3.82 GHz (code 10) | 3.79 GHz (codes 11 and 12) | 835 s |
+| check_ff | ff | 3.79 GHz (code 15) | 3.76 GHz (codes 15 and 14) | 1,422 s |
+
+The low end is therefore 40 MHz below the limit at ss and 70 MHz at ff, so ss rather than ff is the tighter corner. At ff the end of the coarse bank sets it, since 3.85 GHz already needs code 14. At ss the start of divider Q sets it. At 3.79 GHz on code 11, Q has reached only 0.062 V peak to peak by 90 ns and is still growing 45% in 8 ns, and on code 12 neither divider oscillates. Near this end the lock test passes dividers that are still growing (Q at 0.13 V and growing 63% in 8 ns at 3.82 GHz), so the ss low end depends on the run length (doc/notes/nqc_divider_pair-slow-start-ss.md).
 
 ### Output buffer (bench buffer)
 
@@ -250,14 +287,14 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt |
-| divider | nine free-running runs for the coarse map, lock search at each input | 36 ns runs, lock runs at a 10 ps step | 541 to 651 s |
+| divider | seven free-running runs for the coarse map, lock search at each input | 892 to 1,127 ns in 18 to 21 runs (69,000 to 87,000 points), lock runs of 55 ns at 20 ps | 323 to 418 s |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt |
 | model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 254 to 414 s |
 | loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,425 points) and 82.5 ns (16,635 points) at tt | 1,962 to 2,428 s |
 | lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,080 points | 3,134 s for the four runs and 208 s of block measurements (CI run) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s |
 
-In the CI run of this landing (about 70 minutes on 8 cores) the divider bench at ff ran past signoff's default 30-minute time-out with eight benches side by side, so divider_low and divider_high were not judged at ff there; the bench finishes alone in 651 s of CPU with both rows met (3.85 and 4.15 GHz), and it now has 60 minutes. The divider, loop and lock benches are over their share of the plan's 200 CPU-minute budget (3, 10 and 22 CPU-minutes), and this is listed in signoff/pending. The CPU times of the model and loop benches are from the CI run, with eight benches side by side on 8 cores, which takes more CPU time than a run alone (the loop bench took 1,070 s alone at tt against 1,962 s in CI).
+In the CI run of this landing (about 70 minutes on 8 cores) the divider bench at ff ran past signoff's default 30-minute time-out with eight benches side by side, so divider_low and divider_high were not judged at ff there; the bench finishes alone in 651 s of CPU with both rows met (3.85 and 4.15 GHz), and it now has 60 minutes. The divider bench now takes 323 to 418 s of CPU a corner (see Divider runs), still over its 180 s. The divider, loop and lock benches are over their share of the plan's 200 CPU-minute budget (3, 10 and 22 CPU-minutes), and this is listed in signoff/pending. The CPU times of the model and loop benches are from the CI run, with eight benches side by side on 8 cores, which takes more CPU time than a run alone (the loop bench took 1,070 s alone at tt against 1,962 s in CI).
 
 ## Not yet measured
 
