@@ -81,7 +81,10 @@ Btemp tsense 0 V=temper
 * a small differential kick starts both dividers; the injection then pulls each into
 * its own lock point, where a large kick can leave one divider near an unstable point
 .ic v(i_p)={vdd+0.005} v(i_n)={vdd-0.005} v(q_p)={vdd+0.005} v(q_n)={vdd-0.005}
-.options method=trap
+* gmin stepping from the start: on the extracted pair the first newton step of the operating
+* point hands the kit's cap_var_lvt an argument out of range for cosh, an error line that voids
+* the run, while gmin stepping reaches the same point without it
+.options method=trap noopiter
 
 .control
 save v(i_p) v(i_n) v(q_p) v(q_n) i(vdd) v(tsense)

@@ -471,7 +471,7 @@ varactors p {0 1 2 3 4 5}
 # the halves mirror about the tail, p left and n right, in place of a common-centroid interleave:
 # out_p and out_n then never share a stretch of track and each runs half the row, which took
 # about 60 fF off every tank node; the colpitts pfets keep an n-well each on their tank node
-mos $nfet_lvt 8.5 0.5 4 {wb out_p wb}
+mos $nfet_lvt 2 0.5 4 {wb out_p wb}
 mos $pfet_lvt 21 0.5 10 {out_p s_p out_p} out_p
 mos $nfet_lvt 21 0.5 10 {sc s_p sc}
 mos $nfet 5 0.15 8 {out_p vdd s_p}
@@ -481,7 +481,7 @@ mos $nfet_lvt 4 0.15 4 {s_n g t}
 mos $nfet 5 0.15 8 {out_n vdd s_n}
 mos $nfet_lvt 21 0.5 10 {sc s_n sc}
 mos $pfet_lvt 21 0.5 10 {out_n s_n out_n} out_n
-mos $nfet_lvt 8.5 0.5 4 {wb out_n wb}
+mos $nfet_lvt 2 0.5 4 {wb out_n wb}
 
 varactors n {5 4 3 2 1 0}
 bank 7

@@ -30,17 +30,18 @@ XMs_p sc s_p sc vss sky130_fd_pr__nfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36
 XMs_n sc s_n sc vss sky130_fd_pr__nfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36.54 pd=255.48 ps=255.48
 XRs sc vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 
-* fixed tank capacitance
-* channels at vdd/4 keep the oxide below 1.8 V at full swing
+* fixed tank capacitance, about 35 fF a node
+* channels at vdd/4 keep the oxide below 1.8 V at full swing. 8 um rather than the schematic
+* pair's 34 um: the drawn pair's wells, fringe and tracks add about 110 fF a tank node, and at
+* 8 um its extracted netlist free-runs about 1% below the vco's half frequency at tt, about 0%
+* at ss and 1% above at ff at the vco's band codes, centred on the corners rather than on tt
 XRw1 vdd wb vss sky130_fd_pr__res_high_po w=0.35 l=81
 XRw2 wb vss vss sky130_fd_pr__res_high_po w=0.35 l=27
-XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=4 ad=7.395 as=7.395 pd=52.74 ps=52.74
-XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=4 ad=7.395 as=7.395 pd=52.74 ps=52.74
+XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
-* output load trim, about 30 fF. The schematic pair is centred on this plus the two buffer
-* inputs (about 11 fF); the drawn pair's wells and tracks add about 110 fF a tank node, which
-* shrinking this to the kit's smallest mim does not take back. MIM so that it moves with the
-* vco's band bank over corners.
+* output load trim, about 30 fF, with the two buffer inputs (about 11 fF) outside the pair.
+* MIM so that it moves with the vco's band bank over corners.
 XCl_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
 XCl_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=3.873 l=3.873
 

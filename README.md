@@ -13,7 +13,7 @@ nilquadclock is a 2.0 GHz quadrature clock generator IP in SKY130 at 1.8 V. It i
 
 ## Results
 
-No block is drawn yet, so no figure comes from an extracted layout. Circuit figures come from the schematic, simulated in ngspice 45 with the kit's models. Bandwidth, phase margin and calibration time come from the model, fitted to the schematic at the same corner. The run that made each figure is named beside it, and the figures are from the CI run of this landing. doc/datasheet.md has the block figures at every corner.
+The divider pair is drawn (layout/nqc_divider_pair.tcl) and judged on its extracted netlist in its own configuration, signoff/nqc_divider_pair.toml. Its extracted tank runs about 6% slow, so the models configuration still simulates the pair's schematic, and every other circuit figure comes from the schematic, simulated in ngspice 45 with the kit's models. Bandwidth, phase margin and calibration time come from the model, fitted to the schematic at the same corner. The run that made each figure is named beside it, and the figures are from the CI run of this landing. doc/datasheet.md has the block figures at every corner.
 
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
@@ -25,8 +25,8 @@ No block is drawn yet, so no figure comes from an extracted layout. Circuit figu
 | Supply power in lock | 25.9 mW | at most 40 mW | schematic | lock bench's loop run at tt |
 | VCO range, lowest and highest over all bands | 3.726 to 4.251 GHz (ss), 3.788 to 4.281 GHz (tt), 3.852 to 4.299 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
 | Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.8% (tt), 215.4% (ff) | at least 30% | schematic | vco bench at each corner |
-| Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit; ff from the bench run alone, because it passed its time-out in CI) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
-| Divider free-running at the VCO's band code, against 2.000 GHz | -0.28% (tt), +0.25% (ss), +1.25% (ff) | 2% (plan) | schematic | divider bench at each corner |
+| Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit) | 3.86 to 4.14 GHz | schematic | divider bench at each corner |
+| Divider free-running at the VCO's band code, against 2.000 GHz | +0.49% (tt), +1.18% (ss), +2.01% (ff) | 2% (plan) | schematic | divider bench at each corner |
 | Bandwidth, open-loop unity gain | 1.89 MHz (tt), 1.59 MHz (ss), 1.58 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
 | Phase margin | 59.7 deg (tt), 60.2 deg (ss), 57.6 deg (ff) | at least 55 deg | model | model bench at each corner |
 | Reset to lock with every trim done | 22.7 us at each corner | at most 25 us (stretch) | model | model bench at each corner |
@@ -34,6 +34,8 @@ No block is drawn yet, so no figure comes from an extracted layout. Circuit figu
 | Ten cycles on transistors, VCO cycles per reference cycle | 31.983 (tt), 31.998 (ss), 31.993 (ff) | 31.9 to 32.1 | schematic | loop bench at each corner |
 | Ten cycles on transistors, correction of the right sign | 1 (tt), 0 (ss, missed), 1 (ff) | 1 | schematic | loop bench at each corner |
 | Model against the settling run | 12.3% (tt), 29.2% (ss, missed), 9.0% (ff) | at most 20% | model and schematic | loop bench at each corner |
+| Quadrature error after trim, worst of I to Q and Ibar to Qbar | 0.39 deg (tt), 0.57 deg (ss), 2.09 deg (ff, missed) without mismatch; up to 17.6 deg over the tt samples (missed) | at most 1.5 deg | schematic pair | outputs bench, each corner and 5 mismatch samples |
+| Duty cycle into 150 fF, untrimmed, lowest and highest of the four | 48.9% (tt), 50.4% (ss), 49.6 to 49.8% (ff) without mismatch; 44.3 to 52.0% over the tt samples (missed) | 48 to 52% | schematic pair | outputs bench, each corner and 5 mismatch samples |
 | Control logic, cases and failed checks | 35 cases, 0 failures, 0 unknown outputs after reset | at least 6 cases, 0, 0 | model | logic bench |
 
 The whole transistor loop holds 568 MOSFETs. Its run at tt takes 323 ns of simulated time in 65,080 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
@@ -42,7 +44,7 @@ The rows still open, with their reasons and best figures, are listed in signoff/
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits in signoff/nilquadclock.limits.toml, which signoff/nilquadclock.toml includes. Only a last line of SIGNOFF PASS is signed off. At present the whole run ends SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built yet.
+The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. At present both runs end SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
 
 ## Use
 
@@ -51,14 +53,15 @@ Two commands do all the set-up on a fresh machine with signoff, ngspice and the 
 | Command | What it does |
 |---|---|
 | `make lock` | the typical-corner lock of the whole transistor loop (bench lock, 20 to 60 minutes of CPU), and its plot in doc/plots/lock_tt.png |
-| `make test` | the measurement tests, then `signoff run` on the whole configuration; `.ci/run` calls this |
+| `make test` | the measurement tests, the divider pair's GDS, then `signoff run` on both configurations side by side; `.ci/run` calls this |
 
-`make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing, and `make crossings` runs each block's bench at the four crossings of the specification's ranges, outside CI (doc/crossings.md). The logic bench and the models need Icarus Verilog 13 (iverilog and vvp), which `.ci/run` installs from Debian's packages where the machine lacks it. `make setup` installs the Python packages of requirements.txt (pytest and matplotlib), and both commands above run it first.
+`make layout` writes the divider pair's GDS under build/gds from layout/nqc_divider_pair.tcl (Magic in batch), and `make layout-plot` draws doc/plots/nqc_divider_pair_layout.png from it. `make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing, and `make crossings` runs each block's bench at the four crossings of the specification's ranges, outside CI (doc/crossings.md). The logic bench and the models need Icarus Verilog 13 (iverilog and vvp), which `.ci/run` installs from Debian's packages where the machine lacks it. `make setup` installs the Python packages of requirements.txt (pytest and matplotlib), and both commands above run it first.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
+| layout/ | the Magic Tcl script that draws nqc_divider_pair from the kit's device generators |
 | spice/ | one hand-written subcircuit per block, the coil pi models (Q of 10) and the top netlist nqc_top |
 | benches/ | ngspice decks for each block, the measurement scripts they share, the model, loop and lock benches, and the logic bench (benches/logic/) |
 | rtl/ | the control logic nqc_control in SystemVerilog |

@@ -2,7 +2,7 @@
 
 nilquadclock generates four 2.0 GHz clocks (ck_i, ck_q, ck_ib, ck_qb) in SKY130 at 1.8 V for a four-way time-interleaved ADC that samples on their rising edges. A 125 MHz integer-N charge-pump PLL locks a 4.0 GHz LC VCO (N = 32). The VCO's tank nodes drive two superharmonic injection-locked dividers in antiphase, so their 2.0 GHz outputs fall in quadrature. Each divider is a differential cascode Colpitts oscillator injected at the gates of its lower devices. CML-to-CMOS buffers drive the four outputs into 150 fF each.
 
-No block is drawn yet, so no figure here comes from an extracted layout. Circuit figures come from the schematic, simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. Bandwidth, phase margin and calibration timing come from the model, whose parameters the model bench measures on the schematic at the same corner, and each table says which. No random jitter is given, because the noise budget is not built yet.
+The divider pair is drawn, and its own section gives its figures on the extracted netlist. Every other circuit figure comes from the schematic, simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. Bandwidth, phase margin and calibration timing come from the model, whose parameters the model bench measures on the schematic at the same corner, and each table says which. No random jitter is given, because the noise budget is not built yet.
 
 ## Operating conditions
 
@@ -155,32 +155,36 @@ The bench loads each tank node with 40 fF as an estimate of the divider's inject
 
 ### Divider pair (bench divider)
 
+Figures from the CI run of the divider bench in the models configuration, on the schematic pair with res_xhigh_po plate returns and no wire estimates inside the pair (they left it when the pair was drawn, because LVS takes no ideal elements).
+
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.86 GHz |
 | Highest input locked | at least 4.15 GHz | at least 4.15 GHz | at least 4.15 GHz | at least 4.14 GHz |
-| Free-running at coarse 8, fine 32 | 1.9957 GHz | 1.9662 GHz | 2.0432 GHz | |
-| Free-running at the VCO's band code for 4.0 GHz (8, 6, 9), against 2.000 GHz | -0.22% | +0.58% | +1.30% | 2% coarse tracking (plan) |
-| I-to-Q phase at 4.0 GHz, equal codes | 269.98 deg | 269.95 deg | 269.99 deg | |
-| Differential output swing at 4.0 GHz, peak | 0.80 V | 0.58 V | 0.86 V | |
-| Supply current of the pair | 2.99 mA | 2.72 mA | 3.03 mA | |
-| Off plates (I at code 0), mean level | 1.7999 to 1.8001 V | 1.7099 to 1.7101 V | 1.8900 to 1.8900 V | |
-| On plates (Q at code 15), mean level | -0.02 to 0.00 mV | -0.05 to 0.01 mV | 0.01 to 0.02 mV | |
-| Conductance of the off bank across i_p, i_n | 77.9 uS | 68.2 uS | 90.3 uS | |
-| Differential swing of divider I at code 0, peak | 0.78 V | 0.68 V | 0.71 V | |
-| CPU time of the bench | 326 s | 323 s | 418 s | 180 s (plan) |
+| Free-running at coarse 8, fine 32 | 2.0099 GHz | 1.9778 GHz | 2.0592 GHz | |
+| Free-running at the VCO's band code for 4.0 GHz (8, 6, 9), against 2.000 GHz | +0.49% | +1.18% | +2.01% | 2% coarse tracking (plan) |
+| I-to-Q phase at 4.0 GHz, equal codes | 269.99 deg | 269.72 deg | 269.99 deg | |
+| Differential output swing at 4.0 GHz, peak | 0.86 V | 0.61 V | 0.92 V | |
+| Supply current of the pair | 2.99 mA | 2.73 mA | 3.03 mA | |
+| Off plates (I at code 0), mean level | 1.7963 to 1.8000 V | 1.7055 to 1.7100 V | 1.8875 to 1.8901 V | |
+| On plates (Q at code 15), mean level | -2.2 to 0.0 mV | -2.6 to 0.0 mV | -1.6 to 0.0 mV | |
+| Conductance of the off bank across i_p, i_n | 11.3 uS | 10.0 uS | 13.4 uS | |
+| Differential swing of divider I at code 0, peak | 0.92 V | 0.84 V | 0.82 V | |
+| Transient runs, simulated time, time points | 18, 892 ns, 69,013 | 21, 1,162 ns, 93,049 | 17, 856 ns, 73,154 | |
 
-The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider node. Each divider node carries a 30 fF MIM inside nqc_divider_pair, on which the pair is centred (doc/notes/nqc_divider_pair-buffer-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is about 1.7 times the VCO's relative band step, so the tracking error grows by about 0.4% a code away from band 8. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
+The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). The removed wire estimates (10 fF a tank node) move the schematic pair about 0.6% up, so ff now tracks 2.01% above the VCO's half frequency, just outside the plan's 2%, and this is listed in signoff/pending (divider_tracking).
+
+The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider output outside the pair. Each divider node carries a 30 fF MIM inside nqc_divider_pair, on which the pair is centred (doc/notes/nqc_divider_pair-buffer-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is about 1.7 times the VCO's relative band step, so the tracking error grows by about 0.4% a code away from band 8. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
 
 The coarse map is taken from free-running runs of 36 ns at fine 32, two codes a run. The first run has both dividers at the band code with a 5 ps step. The second runs divider I with its bank off (code 0) and divider Q with its bank on (code 15), and gives the plate rows (benches/divider_plates.ctl). The rest map codes outward from the band code until code 8 and two codes beyond each end of the sweep are mapped (benches/divider_map.ctl). Because the map falls with the code, every input then gets the same nearest code and the same retry code as with all sixteen codes mapped, and the bench fails if a mapped code does not fall. This takes 7 runs at every corner, against 9 before.
 
 The sweep runs in 30 MHz steps from 4.0 GHz and stops five steps out (span_steps), one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Each input gets the coarse code nearest half its frequency, and one retry with the next nearest code. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows, over the 24 ns before the decision time (benches/divider_lock.ctl). The 4.0 GHz point runs 90 ns at a 10 ps step and gives the phase, swing and current rows. Every other point first runs 55 ns at a 20 ps step. A point that is not locked there runs again for 90 ns at 10 ps, as every point did before, so a point only fails on the full run. With `--at lock_check=1` every point runs both ways and the bench counts the decisions that differ.
 
-The plate rows are the mean of each plate over the whole periods that the frequency count uses. The conductance is the power that flows from i_p and i_n into I's eight off plates (the MIM current times the plate voltage), over the mean square of v(i_p) - v(i_n). The plate resistors are 22.4 kOhm at tt rather than the 120 kOhm intended, so the off bank loads the tank and divider I's swing at code 0 is 17% lower than before the repair (doc/notes/nqc_divider_pair-plate-resistor-value.md).
+The plate rows are the mean of each plate over the whole periods that the frequency count uses. The conductance is the power that flows from i_p and i_n into I's eight off plates (the MIM current times the plate voltage), over the mean square of v(i_p) - v(i_n). With res_high_po plate returns (22.4 kOhm at tt) the off bank loaded the tank and divider I's swing at code 0 was 17% lower than before the repair, so the returns are now res_xhigh_po (doc/notes/nqc_divider_pair-plate-resistor-value.md).
 
 ### Divider runs
 
-Figures are from the schematic, with ideal 20 uA bias sinks. CPU is user plus system time of the whole `signoff sim` command, on a shared machine with two of these runs side by side and other work running, so it is only good to about 20%. Each run is `signoff sim signoff/nilquadclock.toml divider --corner C --out build/divider_cost/NAME -j 1`, with the options given. The "before" runs are the deck as it stood with the repaired pair (build/divider_cost/old, run as its own bench).
+These runs cut the bench's cost, on the schematic pair with res_high_po plate returns and the 10 fF wire estimates, with ideal 20 uA bias sinks. CPU is user plus system time of the whole `signoff sim` command, on a shared machine with two of these runs side by side and other work running, so it is only good to about 20%. Each run is `signoff sim signoff/nilquadclock.toml divider --corner C --out build/divider_cost/NAME -j 1`, with the options given. The "before" runs are the deck as it stood with the repaired pair (build/divider_cost/old, run as its own bench).
 
 | Run (folder) | Corner | Deck | Transient runs | Simulated time | Time points | CPU |
 |---|---|---|---|---|---|---|
@@ -298,4 +302,4 @@ In the CI run of this landing (about 70 minutes on 8 cores) the divider bench at
 
 ## Not yet measured
 
-The quadrature error after trim, the untrimmed duty cycle of the four outputs with the dividers and detector, the reference spur, random jitter, the stock OpenROAD flow of the logic, the layout and two of the four planted faults are not built yet. signoff/pending lists each with its reason.
+The reference spur, random jitter, the stock OpenROAD flow of the logic and the pump's planted fault are not built yet. The lock, loop, model and outputs figures are on the schematic pair, because the drawn pair runs about 6% slow on its extracted netlist. signoff/pending lists each open item with its reason.

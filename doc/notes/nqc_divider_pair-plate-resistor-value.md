@@ -1,6 +1,6 @@
 # Coarse-trim plate resistors load the divider tank
 
-Every coarse-trim plate of nqc_ilfd (a6..a9, b6..b9) now returns through a res_high_po of w 0.35 and l 21.54 to its bit's inverse (tb6..tb9), so an off plate sits at vdd and its switch's drain junctions stay reversed. The schematic's comment gives the resistor as about 120 kOhm. In the kit it is 22.4 kOhm at tt (an operating point of the resistor alone at 1 V), because res_high_po has a sheet resistance near 320 ohm per square, not the 2 kOhm of res_xhigh_po. The plates' own reactance at 2 GHz is 0.5 to 2 kOhm, so the resistors are only 10 to 40 times larger and load the tank.
+Every coarse-trim plate of nqc_ilfd (a6..a9, b6..b9) now returns through a res_high_po of w 0.35 and l 21.54 to its bit's inverse (tb6..tb9), so an off plate sits at vdd and its switch's drain junctions stay reversed. The schematic's comment first gave the resistor as about 120 kOhm. In the kit it is 22.4 kOhm at tt (an operating point of the resistor alone at 1 V), because res_high_po has a sheet resistance near 320 ohm per square, not the 2 kOhm of res_xhigh_po. The plates' own reactance at 2 GHz is 0.5 to 2 kOhm, so the resistors are only 10 to 40 times larger and load the tank.
 
 ## Measured
 
@@ -19,4 +19,4 @@ Before the repair an off plate floated near 0 V and swung to -0.43 V, so its dra
 
 ## Fix
 
-The plate resistors need roughly 120 kOhm or more, as the comment intends. A res_xhigh_po of the same footprint, or a longer res_high_po, would do it. The drawn pair follows this schematic, so the change must reach both. The VCO's band bank uses the same resistor, and its loss has not been checked against this value. The lock span still reaches 3.85 and 4.15 GHz at every corner with the 22.4 kOhm parts.
+The plate resistors are now res_xhigh_po of the same w and l, about 2 kOhm per square, in the schematic and in layout/nqc_divider_pair.tcl, and LVS matches. The figures above were taken with res_high_po. The CI run of the divider bench prints the plate levels and the off bank's loss again with the xhigh parts (doc/datasheet.md). The VCO's band bank uses a res_high_po of the same length, and its loss has not been checked against this value.
