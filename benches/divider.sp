@@ -41,6 +41,13 @@ Vtq0 tq0 0 0
 
 Xpair vdd 0 en ib inj_i inj_q ti9 ti8 ti7 ti6 ti5 ti4 ti3 ti2 ti1 ti0
 + tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0 i_p i_n q_p q_n nqc_divider_pair
+* the coarse bank's mims alone, for their capacitance at this corner in divider_plates.ctl;
+* the sizes are those of nqc_ilfd's xc9p to xc6p
+XCref9 0 0 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58
+XCref8 0 0 sky130_fd_pr__cap_mim_m3_1 w=6.07 l=6.07
+XCref7 0 0 sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+XCref6 0 0 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+
 Xcoil_i i_p i_n vdd nqc_coil_ct l=16n k=0.5 q=10 f=2g
 Xcoil_q q_p q_n vdd nqc_coil_ct l=16n k=0.5 q=10 f=2g
 * wire estimate
@@ -81,10 +88,10 @@ Btemp tsense 0 V=temper
 * a small differential kick starts both dividers; the injection then pulls each into
 * its own lock point, where a large kick can leave one divider near an unstable point
 .ic v(i_p)={vdd+0.005} v(i_n)={vdd-0.005} v(q_p)={vdd+0.005} v(q_n)={vdd-0.005}
-* gmin stepping from the start: on the extracted pair the first newton step of the operating
-* point hands the kit's cap_var_lvt an argument out of range for cosh, an error line that voids
-* the run, while gmin stepping reaches the same point without it
-.options method=trap noopiter
+* source stepping from the start: on the extracted pair a newton step of the operating point,
+* direct or inside gmin stepping, can hand the kit's cap_var_lvt an argument out of range for
+* cosh, an error line that voids the run
+.options method=trap noopiter gminsteps=0
 
 .control
 save v(i_p) v(i_n) v(q_p) v(q_n) i(vdd) v(tsense)

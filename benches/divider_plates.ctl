@@ -54,15 +54,17 @@ if measured = 0
 end
 
 * power into each off plate: the mim current c d(v(out) - v(plate))/dt times the plate
-* voltage, over whole periods, so the capacitor's own stored energy cancels out
+* voltage, over whole periods, so the capacitor's own stored energy cancels out. c comes from
+* the deck's own copies of the bank's mims (xcref9 to xcref6), because an extracted pair's
+* devices are renumbered
 let caps = vector(4)*0
-let caps[0] = @c.xpair.xi.xc9p.c1[capacitance]
-let caps[1] = @c.xpair.xi.xc8p.c1[capacitance]
-let caps[2] = @c.xpair.xi.xc7p.c1[capacitance]
-let caps[3] = @c.xpair.xi.xc6p.c1[capacitance]
+let caps[0] = @c.xcref9.c1[capacitance]
+let caps[1] = @c.xcref8.c1[capacitance]
+let caps[2] = @c.xcref7.c1[capacitance]
+let caps[3] = @c.xcref6.c1[capacitance]
 let given = vecmin(caps) gt 0
 if given = 0
-  echo "Error: divider plates: no capacitance of xpair.xi.xc9p, xc8p, xc7p or xc6p"
+  echo "Error: divider plates: no capacitance of the reference mims xcref9, xcref8, xcref7 or xcref6"
   quit 1
 end
 let power = 0

@@ -1,6 +1,7 @@
 * divider outputs and coarse-trim plates stand-in: I's plates at off_base + off_slope*k and Q's at
 * on_base + on_slope*k (k = 0 to 7 in the order a9 b9 a8 b8 a7 b7 a6 b6), each carrying amp_plate of
-* the 2 GHz swing at phase lead lead (rad) behind a mim of cap9 to cap6
+* the 2 GHz swing at phase lead lead (rad) behind a mim of cap9 to cap6; XCref9 to XCref6 are the
+* deck's reference copies of the four mims
 .csparam stop={stop}
 .csparam swap={swap}
 
@@ -37,6 +38,10 @@ Vin i_n 0 sin(1.8 {amp} 2g 0 0 180)
 Vqp q_p 0 sin(1.8 {amp} 2g 0 0 90)
 Vqn q_n 0 sin(1.8 {amp} 2g 0 0 270)
 Xpair i_p i_n q_p q_n pair
+XCref9 0 0 mim c={cap9}
+XCref8 0 0 mim c={cap8}
+XCref7 0 0 mim c={cap7}
+XCref6 0 0 mim c={cap6}
 
 .control
 tran 2p $&stop 0 2p

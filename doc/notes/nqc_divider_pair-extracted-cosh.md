@@ -8,4 +8,6 @@ The first Newton step of the operating point, from all nodes at zero, passes a l
 
 ## Fix
 
-signoff/nqc_divider_pair.toml sets `options = "noopiter"`, which starts the operating point with gmin stepping. A bare operating-point deck built from the failing run printed the message once without the option and not at all with it, and the tt and ss runs of `signoff run signoff/nqc_divider_pair.toml` printed none. The ff run still printed it once ("2899.33 out of range for cosh") and was voided, so this is not mended at ff. signoff/nilquadclock.toml has no such option, and its divider bench at tt on the extracted pair prints the message as well.
+signoff/nqc_divider_pair.toml first set `options = "noopiter"`, which starts the operating point with gmin stepping. A bare operating-point deck built from the failing run printed the message once without the option and not at all with it, and the tt and ss runs of `signoff run signoff/nqc_divider_pair.toml` printed none, but the ff run still printed it once ("2899.33 out of range for cosh") and was voided.
+
+With the pair recentred (Mo_p and Mo_n at 8 um) the divider bench at ff printed it again with the option in the deck, this time inside dynamic gmin stepping at the third transient ("719.424 out of range for cosh", build/runs/pair_divider_ff). The deck now sets `noopiter gminsteps=0`, so every operating point starts with source stepping, where the node voltages grow from zero with the supplies. A copy of that ff run with this option alone changed ran every transient's operating point by source stepping and printed no cosh message. The option sits in benches/divider.sp, so it holds in both configurations. The lock, loop, model and outputs benches check their own logs and pass over this one message, as the operating point still solves.

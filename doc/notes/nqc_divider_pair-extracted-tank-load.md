@@ -26,4 +26,20 @@ Free-running frequency at band 8 and tt, divider bench, fine code 32:
 | extracted, mirrored | 3.873 um | 1.85209 GHz | -7.40% |
 | extracted, mirrored | 2 um | 1.87511 GHz | -6.24% |
 
-The schematic row is `signoff sim signoff/nqc_divider_pair.toml divider --corner tt --schematic`, the first two extracted rows are the same command without `--schematic` on each layout, and the last is the tt run of `signoff run signoff/nqc_divider_pair.toml`. The trim cannot take back the rest, which is about 16% of a node's capacitance. Recentring needs less fixed tank capacitance (Mo_p and Mo_n) or smaller Colpitts devices, which changes how the divider follows the VCO over corners, so it is left open.
+The schematic row is `signoff sim signoff/nqc_divider_pair.toml divider --corner tt --schematic`, the first two extracted rows are the same command without `--schematic` on each layout, and the last is the tt run of `signoff run signoff/nqc_divider_pair.toml`. The trim cannot take back the rest, which is about 16% of a node's capacitance.
+
+## Recentring
+
+The output MIM went back to 3.873 um, and the fixed tank capacitors Mo_p and Mo_n shrank instead. Their 34 um of gate (about 140 fF a node) was the one part of the tank that the drawn pair's wiring could replace. The MIM bank and the wiring move with the corners while the gate capacitance hardly does, so the width was chosen from the spread over the corners rather than from tt alone.
+
+Free-running frequency of divider I on the extracted netlist at the VCO's band code for 4.0 GHz (8, 6 and 9) and fine code 32, from a short deck of the pair with its coils and four buffers into 160 fF and no wire estimates outside the pair (36 ns at 5 ps, 20 periods counted from 24 ns). Mo's width in the first rows was changed in the extracted netlist of the 34 um layout, and the last row is the redrawn pair.
+
+| Mo_p, Mo_n | tt | ss | ff |
+|---|---|---|---|
+| 34 um (layout as drawn) | 1.8565 GHz | 1.8799 GHz | 1.8911 GHz |
+| 6 um | 1.9874 GHz | 2.0119 GHz | 2.0310 GHz |
+| 8 um | 1.9770 GHz | 2.0014 GHz | 2.0198 GHz |
+| 0 | 2.0179 GHz | 2.0428 GHz | 2.0635 GHz |
+| 8 um, redrawn | 1.9781 GHz | 2.0026 GHz | 2.0210 GHz |
+
+At 8 um the pair sits 1.1% below the VCO's half frequency at tt, 0.1% above at ss and 1.1% above at ff, against the plan's 2% for coarse tracking. Without Mo the spread over the corners grows from 1.5% (schematic) to 2.3%, because a larger share of the tank is then MIM and wiring. The schematic alone now free-runs at 2.1731 GHz at tt in the same deck, about 9% fast, and both configurations simulate the extracted pair.
