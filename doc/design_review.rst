@@ -143,7 +143,7 @@ The first landing was read again after the whole transistor loop had locked at t
      - Every block bench is fed an ideal 20 uA, while nqc_bias gives 13.1 uA at ss and -40 C and 32.2 uA at ff and 105 C, so no crossing run on stand-ins would see the VCO's tail move.
      - major
      - The crossings run before the corners count as closed, with each block's bias at the current nqc_bias gives there, and the ten-cycle transistor loop at both temperature crossings.
-     - doc/crossings.md, from ``make crossings``, with each block's bias at nqc_bias's current there. The buffer, VCO, divider tracking, pump mismatch, bias start-up and the loop bench fail or miss a budget at one or more crossings. Each is kept as a row of crossings/nilquadclock_crossings.toml or listed in ``signoff/pending``.
+     - doc/crossings.md, from ``make crossings``, with each block's bias at nqc_bias's current there. The VCO, divider tracking, pump mismatch, bias start-up and the loop bench fail or miss a budget at one or more crossings, and the output buffer met its rows after it was rebuilt for matching. Each is kept as a row of crossings/nilquadclock_crossings.toml or listed in ``signoff/pending``.
    * - P5
      - With 32.3 MHz band steps, a start 0.9 of a step above a band centre no longer rails vctrl at every corner, so the logic's band-stepping path is not exercised.
      - moderate

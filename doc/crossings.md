@@ -22,7 +22,7 @@ Every figure below comes from the schematic, simulated in ngspice 45 with the ki
 | nqc_bias | bias | Starts and runs at all four. At ss_cold it settles 1.027 us after the end of the 10 us supply ramp, against the bench's 1 us (fails). |
 | nqc_pfd | pfd | Works at all four. |
 | nqc_vctrl_window | window | Works at all four. The thresholds follow vdd as at the locked corners. |
-| nqc_output_buffer | buffer | Fails. No output at ss_cold. Duty 52.37% at ff_hot, above 52%. |
+| nqc_output_buffer | buffer | Works at all four. Duty 48.87 to 50.80%. |
 | nqc_quadrature_detector | detector | Works at all four. |
 | nqc_feedback_divider, nqc_divider_dummy, nqc_prescaler | tspc | Work at all four. |
 | nqc_vco | vco | Misses vco_fmin at ss_rc_low (3.965 GHz against at most 3.90 GHz), and Kvco there is 96.4 MHz/V, just above the plan's 80 MHz/V + 20%. |
@@ -30,7 +30,7 @@ Every figure below comes from the schematic, simulated in ngspice 45 with the ki
 | nqc_charge_pump | charge_pump | Works at all four. Up/down mismatch is 3.99% at ss_rc_low, against the plan's 2%. Icp x R is 4.97 to 5.03 V at 1.71 V and 5.59 V at ff_rc_high, outside 5.3 V +-5%, while Icp x R / vdd stays within 1.3% of tt. |
 | whole loop | loop | Runs at ss_cold and ff_hot only. Stops at ss_cold in its block measurements (divider I not locked at band 12). Misses loop_initial_error, loop_wander, loop_count, loop_correction and loop_model at ff_hot. |
 
-The failures are kept as rows of crossings/nilquadclock_crossings.toml (crossing_bias_start_slow, crossing_buffer_duty_sel0, crossing_buffer_duty_sel1, crossing_vco_kvco, crossing_pump_mismatch), besides the locked rows that every corner of that configuration inherits (vco_fmin at ss_rc_low, the loop rows at ss_cold). Their causes are in doc/notes/nqc_bias-slow-ramp-cold.md, doc/notes/nqc_output_buffer-cold-crossing.md, doc/notes/nqc_vco-range-at-low-cap.md, doc/notes/nqc_divider_pair-coarse-slope-crossings.md and doc/notes/nqc_charge_pump-mismatch-ss-rc-low.md. No row holds the divider's offset at ss_rc_low, because no bench prints the offset at the code that the loop needs, and the loop bench was not run there.
+The failures are kept as rows of crossings/nilquadclock_crossings.toml (crossing_bias_start_slow, crossing_vco_kvco, crossing_pump_mismatch), besides the locked rows that every corner of that configuration inherits (vco_fmin at ss_rc_low, the loop rows at ss_cold). Their causes are in doc/notes/nqc_bias-slow-ramp-cold.md, doc/notes/nqc_vco-range-at-low-cap.md, doc/notes/nqc_divider_pair-coarse-slope-crossings.md and doc/notes/nqc_charge_pump-mismatch-ss-rc-low.md. No row holds the divider's offset at ss_rc_low, because no bench prints the offset at the code that the loop needs, and the loop bench was not run there.
 
 ## Bias (bench bias)
 
@@ -72,14 +72,14 @@ The thresholds come from a vdd divider, so they scale with the supply. The same 
 
 | Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | Limit |
 |---|---|---|---|---|---|
-| Duty cycle, sel 0 | no output (fails) | 52.37% (fails) | 51.62% | 49.58% | 48 to 52% |
-| Duty cycle, sel 1 | no output (fails) | 52.38% (fails) | 51.60% | 49.70% | 48 to 52% |
-| Duty cycle at 0.25 V peak input | no output | 52.54% | 52.15% | 49.96% | |
-| Input crossing to output, sel 0 | | 248 ps | 332 ps | 239 ps | |
-| Output rise and fall, 10 to 90% | | 92 and 85 ps | 110 and 92 ps | 78 and 54 ps | |
-| Supply current with its 160 fF load | | 1.33 mA | 1.30 mA | 1.19 mA | |
+| Duty cycle, sel 0 | 48.87% | 50.12% | 50.51% | 49.52% | 48 to 52% |
+| Duty cycle, sel 1 | 49.39% | 50.38% | 50.80% | 49.90% | 48 to 52% |
+| Duty cycle at 0.25 V peak input | 48.91% | 50.34% | 50.46% | 49.74% | |
+| Input crossing to output, sel 0 | 281 ps | 191 ps | 241 ps | 167 ps | |
+| Output rise and fall, 10 to 90% | 115 and 71 ps | 88 and 81 ps | 105 and 87 ps | 76 and 50 ps | |
+| Supply current with its 160 fF load | 1.53 mA | 2.02 mA | 1.86 mA | 1.72 mA | |
 
-The specification's duty row is judged on the outputs bench, which is not built yet. The buffer bench drives the buffer as the divider does and loads it as the outputs are loaded, so it is the nearest figure here. With the tail fed a fixed 20 uA instead (`--at ibias=20e-6`), the same bench gives 43.2% at ss_cold and 51.9% at ff_hot, so the failure lies in the inverter chain as well as in the bias.
+The specification's duty row is judged on the outputs bench. The buffer bench drives the buffer as the divider does and loads it as the outputs are loaded, so it is the nearest figure here. With the tail fed a fixed 20 uA instead (`--at ibias=20e-6`), the same bench gives 49.45% at ss_cold and 50.18% at ff_hot. The buffer failed at ss_cold and ff_hot before its first inverter and tail were enlarged for matching (doc/notes/nqc_output_buffer-mismatch.md), and the rows crossing_buffer_duty_sel0 and crossing_buffer_duty_sel1 stay as a check.
 
 ## Quadrature detector (bench detector)
 

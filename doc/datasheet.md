@@ -133,7 +133,7 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 | nqc_vctrl_window | 27 | 8 res_high_po | 71 uA |
 | nqc_vco | 19 | 26 varactors, 16 MIM, 18 res_high_po | 4.34 mA |
 | nqc_divider_pair | 37, twelve of them MOS capacitors | 24 varactors, 26 MIM, 9 res_high_po | 2.99 mA |
-| nqc_output_buffer (each of four) | 20 | 3 res_high_po, 1 MIM | 1.23 mA with its 160 fF load |
+| nqc_output_buffer (each of four) | 20 | 3 res_high_po, 1 MIM | 1.85 mA with its 160 fF load |
 | nqc_feedback_divider | 38 | | 43 uA |
 | nqc_divider_dummy (three) | 13 | | 27 uA each |
 | nqc_prescaler (two) | 22 | | 3.3 uA each |
@@ -213,13 +213,21 @@ The low end is therefore 40 MHz below the limit at ss and 70 MHz at ff, so ss ra
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty cycle, sel 0 | 49.76% | 50.76% | 50.09% |
-| Duty cycle, sel 1 | 49.80% | 50.84% | 50.14% |
-| Duty cycle at 0.25 V peak input | 50.28% | 51.39% | 50.45% |
-| Input crossing to output, sel 0 | 290 ps | 349 ps | 225 ps |
-| Output rise and fall, 10 to 90% | 94 and 72 ps | 111 and 92 ps | 79 and 54 ps |
+| Duty cycle, sel 0 | 50.07% | 50.19% | 50.02% |
+| Duty cycle, sel 1 | 50.45% | 50.62% | 50.28% |
+| Duty cycle at 0.25 V peak input | 50.39% | 50.44% | 50.25% |
+| Input crossing to output, sel 0 | 204 ps | 249 ps | 156 ps |
+| Output rise and fall, 10 to 90% | 90 and 67 ps | 105 and 87 ps | 76 and 50 ps |
 
-Each input's gate sits on a divider tank node whose common mode is vdd, so it sees up to about vdd + 0.6 V. No mismatch sample has been run on the buffer.
+Each input's gate sits on a divider tank node whose common mode is vdd, so it sees up to about vdd + 0.6 V. The two buffer inputs on a tank node load it with 12.3 fF at 2 GHz.
+
+| Mismatch at tt, 40 samples | Sigma | Range |
+|---|---|---|
+| Duty cycle, sel 0 | 0.16% | 49.75 to 50.39% |
+| Input crossing to rising output, sel 0 | 0.75 ps | 201.9 to 205.5 ps |
+| Input crossing to falling output, sel 1 | 0.60 ps | 203.8 to 206.3 ps |
+
+The first inverter sets most of the spread (doc/notes/nqc_output_buffer-mismatch.md).
 
 ### PFD (bench pfd)
 
