@@ -53,6 +53,15 @@ After the change the rise contributors are M1n (0.53 ps), M2p (0.24 ps), M3n (0.
 
 With independent buffers, half the difference of the I/Ibar and Q/Qbar complement skews has the sigma of one buffer's delay, 0.75 ps or 0.54 degrees at 2 GHz (6.5 degrees before), against the architecture's 0.5 degrees. The duty sigma of 0.16% gives 0.48% at three sigma, within the 0.8% allowed for mismatch.
 
+The same bench with 20 samples at ss and ff gives the following.
+
+| Sigma, 20 samples | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| Rising-edge delay, sel 0 | 9.67 ps | 0.82 ps | 6.56 ps | 0.55 ps |
+| Duty, sel 0 | 2.34% | 0.21% | 1.16% | 0.15% |
+
+Without mismatch the bench gives these figures.
+
 | Figure, nominal | tt | ss | ff |
 |---|---|---|---|
 | Duty, sel 0 and sel 1 | 50.07, 50.45% | 50.19, 50.62% | 50.02, 50.28% |
@@ -67,6 +76,6 @@ With 0.1 V of 4 GHz common mode added to the testbench drive, the sel 0 duty at 
 
 ## Not run
 
-The outputs bench was not run with the new buffer. At tt without mismatch it stops before the buffers matter, with the old cell as well. On the extracted divider pair the VCO at band 8 needs 1.879 V for 4.0 GHz, and with `--schematic` the I-to-Q spacing reads 31 degrees. The lock bench was not rerun, so its supply power does not yet include the 2.5 mA that the four buffers add (about 4.5 mW). No mismatch run was made at ss or ff, or with the divider's own waveform in place of the sine and its added common mode.
+The outputs bench was not run with the new buffer. At tt without mismatch it stops before the buffers matter, with the old cell as well. On the extracted divider pair the VCO at band 8 needs 1.879 V for 4.0 GHz, and with `--schematic` the I-to-Q spacing reads 31 degrees. The lock bench was not rerun, so its supply power does not yet include the 2.5 mA that the four buffers add (about 4.5 mW). No mismatch run was made with the divider's own waveform in place of the sine and its added common mode.
 
 The offset sweep and common-mode runs are scratch runs under build/runs/ (about 30 CPU-minutes in all, one ngspice thread a run, at most three at once).
