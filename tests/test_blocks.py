@@ -231,6 +231,18 @@ def test_divider_steps_known_answer():
     assert fine == pytest.approx(0.4e6)
 
 
+def test_divider_steps_codes_around_the_centre():
+    # 2.04 GHz at code 6 and 1.96 GHz at code 10: 20 MHz a code, 2.00 GHz at code 8
+    free, coarse, fine = blocks.divider_steps(2.04e9, 1.96e9, 2.04e9 + 32 * 0.4e6, 1.96e9 - 31 * 0.4e6, (6, 10, 0, 63))
+    assert free == pytest.approx(2.0e9)
+    assert coarse == pytest.approx(20e6)
+    assert fine == pytest.approx(0.4e6)
+    # both codes above the centre: code 8 lies above both frequencies
+    free, coarse, _ = blocks.divider_steps(1.96e9, 1.90e9, 1.96e9 + 12.8e6, 1.90e9 - 12.4e6, (10, 13, 0, 63))
+    assert coarse == pytest.approx(20e6)
+    assert free == pytest.approx(2.0e9)
+
+
 def test_divider_steps_wrong_sign_fails():
     with pytest.raises(edges.MeasurementError):
         blocks.divider_steps(1.98e9, 2.0e9, 1.98e9, 2.0e9, (8, 9, 0, 63))
@@ -330,6 +342,28 @@ def test_oscillator_points_q_leading():
 def test_oscillator_points_unlocked_fails():
     with pytest.raises(edges.MeasurementError):
         blocks.oscillator_points(oscillator_run(last_locked=False))
+
+
+def test_oscillator_points_vco_alone_where_dividers_unlocked():
+    points = blocks.oscillator_points(oscillator_run(last_locked=False), need_dividers=False)
+    assert points["locked"] is False
+    assert points["vco"] == pytest.approx([4.000e9, 4.008e9, 4.000e9, 3.992e9], rel=1e-6)
+    assert points["vctrl"] == pytest.approx([0.9, 1.0, 0.9, 0.8], abs=1e-6)
+    assert "spacing" not in points
+
+
+def test_oscillator_points_locked_run_unchanged_without_divider_need():
+    points = blocks.oscillator_points(oscillator_run(), need_dividers=False)
+    assert points["locked"] is True
+    assert points["spacing"] == pytest.approx(90, abs=0.01)
+
+
+def test_oscillator_points_silent_divider():
+    run = oscillator_run()
+    run.waves_by_name["i_p"] = [0.0] * len(run.time)
+    assert blocks.oscillator_points(run, need_dividers=False)["locked"] is False
+    with pytest.raises(edges.MeasurementError):
+        blocks.oscillator_points(run)
 
 
 def test_settled_value_extrapolates():

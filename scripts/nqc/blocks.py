@@ -16,6 +16,7 @@ BENCHES = os.path.join(ROOT, "benches")
 TARGET = 4.0e9
 BAND_CENTRE = 8
 FINE_CENTRE = 32
+DIVIDER_CODES = (6, 10)
 VCTRL_SPAN = 0.1
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
 EDGE_WINDOW = 4e-9
@@ -361,15 +362,17 @@ def vco_lock(levels, frequencies, moments, target=TARGET, reach=VCTRL_SPAN):
 # divider
 
 def divider_steps(f_i_first, f_q_first, f_i_second, f_q_second, codes):
-    """Free-running frequency, coarse and fine steps from the divider run:
-    first segment i at (8, 32) and q at (9, 32), second i at (8, fine_i) and
-    q at (9, fine_q). Higher codes are lower frequencies."""
+    """Free-running frequency at coarse 8 and fine 32, coarse and fine steps
+    from the divider run: first segment i at (coarse_i, 32) and q at
+    (coarse_q, 32), second i at (coarse_i, fine_i) and q at (coarse_q, fine_q).
+    Higher codes are lower frequencies. The coarse step is the mean over the
+    codes between the two, and coarse 8 lies on that line."""
     coarse_i, coarse_q, fine_i, fine_q = codes
     coarse = (f_i_first - f_q_first) / (coarse_q - coarse_i)
     fine = 0.5 * ((f_i_second - f_i_first) / (FINE_CENTRE - fine_i) + (f_q_first - f_q_second) / (fine_q - FINE_CENTRE))
     if coarse <= 0 or fine <= 0:
         raise edges.MeasurementError(f"divider steps {coarse:.4g} and {fine:.4g} Hz are not both positive")
-    return f_i_first, coarse, fine
+    return f_i_first - coarse * (BAND_CENTRE - coarse_i), coarse, fine
 
 
 def lock_range(output_frequencies, phases, free_frequency):
@@ -689,8 +692,10 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                        ["xor_iq_below", "xor_iqb_below", "avg_iq_below", "avg_iqb_below",
                         "xor_iq_above", "xor_iqb_above", "avg_iq_above", "avg_iqb_above",
                         "qerr_below", "qerr_above"], 30e-9)
+        # coarse 6 and 10 rather than 8 and 9: the drawn bank's plate wiring shrinks its small
+        # bits' steps, so the mean step over the codes around the band differs from the lsb's
         divider = run("divider", "model_divider.sp",
-                      {"coarse_i": 8, "coarse_q": 9, "fine_i_a": 32, "fine_i_b": 0, "fine_q_a": 32,
+                      {"coarse_i": DIVIDER_CODES[0], "coarse_q": DIVIDER_CODES[1], "fine_i_a": 32, "fine_i_b": 0, "fine_q_a": 32,
                        "fine_q_b": 63, "first": "12n", "segment": "6n"},
                       ["i_p", "i_n", "q_p", "q_n"], 18e-9)
         window = run("window", "model_window.sp", {}, ["vctrl", "vc_low", "vc_high", "wide"], 8e-6)
@@ -706,13 +711,17 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
             frequencies[band] = window_frequency(tank, time[-1] - EDGE_WINDOW, time[-1])
         step = band_step(frequencies[BAND_CENTRE - 1], frequencies[BAND_CENTRE + 1], BAND_CENTRE - 1, BAND_CENTRE + 1)
 
-        vco = oscillator_points(pool.wait(job))
+        # band 8's run gives the vco curve; its dividers count only where band 8 is chosen,
+        # since at another band they sit up to two coarse codes from the vco
+        vco = oscillator_points(pool.wait(job), need_dividers=False)
         value, slope = vco_curve(vco["vctrl"], vco["vco"], vco["moments"])
         band = choose_band(value(middle), step)
-        try:
-            kvco, vctrl_lock = vco_lock(vco["vctrl"], vco["vco"], vco["moments"], reach=VCTRL_SPAN / 2)
-        except edges.MeasurementError:
-            vctrl_lock = None
+        vctrl_lock = None
+        if vco["locked"]:
+            try:
+                kvco, vctrl_lock = vco_lock(vco["vctrl"], vco["vco"], vco["moments"], reach=VCTRL_SPAN / 2)
+            except edges.MeasurementError:
+                vctrl_lock = None
         if band != BAND_CENTRE or vctrl_lock is None:
             # again at the chosen band, centred where band 8's curve puts its lock point
             centre = middle + (TARGET + step * (band - BAND_CENTRE) - value(middle)) / slope(middle)
@@ -735,7 +744,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
             window_frequency(q_edges, segment_end - EDGE_WINDOW, segment_end),
             window_frequency(i_edges, time[-1] - EDGE_WINDOW, time[-1]),
             window_frequency(q_edges, time[-1] - EDGE_WINDOW, time[-1]),
-            (8, 9, 0, 63),
+            (*DIVIDER_CODES, 0, 63),
         )
         free_at_band = free - coarse_step * (band - BAND_CENTRE)
         lock_half_width = lock_range(vco["locked_output"], vco["locked_phase"], free_at_band)
@@ -808,27 +817,32 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
     return parameters
 
 
-def oscillator_points(job, first=16e-9, segment=7e-9, window=3e-9):
+def oscillator_points(job, first=16e-9, segment=7e-9, window=3e-9, need_dividers=True):
     """VCO frequency and vctrl at the end of each of the four segments of a
     model_vco run; divider I's settled lag after each vctrl step, where it is
     locked; and the I-to-Q spacing at the end. Divider I and Q must be locked
     in the last segment. The first segment holds the pull-in from the start,
-    so it gives no lag."""
+    so it gives no lag. With need_dividers false, a run whose divider I is not
+    locked at the end gives the VCO's points alone, with locked False."""
     time, waves = job.waves()
     ends = [first + index * segment for index in range(4)]
     tank = difference(waves["tank_p"], waves["tank_n"])
     tank_rise = edges.rising_edges(time, tank, 0.0)
     i_edges = edges.rising_edges(time, difference(waves["i_p"], waves["i_n"]), 0.0)
     q_edges = edges.rising_edges(time, difference(waves["q_p"], waves["q_n"]), 0.0)
-    result = {"vco": [], "vctrl": [], "moments": [], "locked_output": [], "locked_phase": []}
+    result = {"vco": [], "vctrl": [], "moments": [], "locked_output": [], "locked_phase": [], "locked": True}
     for index, end in enumerate(ends):
         start = end - window
         f_vco = window_frequency(tank_rise, start, end)
         result["vco"].append(f_vco)
         result["vctrl"].append(edges.mean_between(time, waves["vctrl"], start, end))
         result["moments"].append(end - window / 2)
-        locked = abs(2 * window_frequency(i_edges, start, end) / f_vco - 1) <= LOCK_TOLERANCE
+        locked = len([edge for edge in i_edges if start <= edge <= end]) >= 2 and abs(
+            2 * window_frequency(i_edges, start, end) / f_vco - 1) <= LOCK_TOLERANCE
         if not locked and end == ends[-1]:
+            if not need_dividers:
+                result["locked"] = False
+                return result
             raise edges.MeasurementError(f"divider I is not locked to the VCO at {end * 1e9:.0f} ns")
         if index == 0 or not locked:
             continue
