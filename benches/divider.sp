@@ -72,7 +72,7 @@ Cw_ck_q ck_q 0 10f
 Cw_ck_qb ck_qb 0 10f
 
 * the vco's band for 4.0 GHz (lock_band of the model bench, with the pair on the tank) is
-* 8 at tt, 6 at ss and 9 at ff. The control section tells the corners apart by supply and
+* 8 at tt, 7 at ss and 9 at ff. The control section tells the corners apart by supply and
 * temperature, and vco_band sets the code anywhere else.
 .param vco_band=-1
 .csparam vco_band={vco_band}
@@ -141,7 +141,7 @@ if band < 0
   let tt = (abs(vhi - 1.8) lt 1e-3) * (abs(celsius - 27) lt 0.5)
   let ss = (abs(vhi - 1.71) lt 1e-3) * (abs(celsius - 105) lt 0.5)
   let ff = (abs(vhi - 1.89) lt 1e-3) * (abs(celsius + 40) lt 0.5)
-  let band = 9*tt + 7*ss + 10*ff - 1
+  let band = 9*tt + 8*ss + 10*ff - 1
 end
 let track = band
 if band < 0

@@ -21,8 +21,9 @@ DETUNING_LIMIT = 2.0
 FINE_CENTRE = 32
 CODE_STEP = 16
 
-# the model bench's lock band and vctrl at each process corner, and its Kvco there
-LOCK_GUESS = {"tt": (8, 1.0, 77.7e6), "ss": (6, 0.9, 69.7e6), "ff": (9, 0.92, 59.1e6)}
+# the model bench's lock band and vctrl at each process corner, and its Kvco there; mismatch
+# moves the vco by more than a band between samples (doc/notes/outputs-band-per-sample.md)
+LOCK_GUESS = {"tt": (8, 0.92, 70.8e6), "ss": (7, 0.95, 68.3e6), "ff": (9, 0.94, 61.2e6)}
 VCTRL_MIN, VCTRL_MAX = 0.5, 1.3
 
 # free-running dividers, vco off

@@ -476,7 +476,7 @@ mos $pfet_lvt 21 0.5 10 {out_p s_p out_p} out_p
 mos $nfet_lvt 21 0.5 10 {sc s_p sc}
 mos $nfet 5 0.15 8 {out_p vdd s_p}
 mos $nfet_lvt 4 0.15 4 {s_p g t}
-mos $nfet 7.5 0.5 10 {t vbn vss}
+mos $nfet 9 0.5 10 {t vbn vss}
 mos $nfet_lvt 4 0.15 4 {s_n g t}
 mos $nfet 5 0.15 8 {out_n vdd s_n}
 mos $nfet_lvt 21 0.5 10 {sc s_n sc}

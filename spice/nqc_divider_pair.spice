@@ -9,8 +9,10 @@ XRb vbc g vss sky130_fd_pr__res_high_po w=0.35 l=21
 XM1p s_p g t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1n s_n g t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail, bypassed at 4 GHz so the injection cannot pump up the supply current
-XMt t vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
+* tail, bypassed at 4 GHz so the injection cannot pump up the supply current. 90 um rather
+* than 75: on the drawn pair at ss the vco's injection quenched divider i's oscillation with
+* 75 um, and a sixth more current sustained it
+XMt t vbn vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XCt1 t vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCt2 t vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

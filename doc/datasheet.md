@@ -292,6 +292,26 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 
 At the crossings of the specification's ranges the current moves from 13.05 uA (ss, 1.71 V, -40 C) to 32.3 uA (ss devices with low R and C). doc/crossings.md gives every block's figures at the four crossings (`make crossings`), with each block biased at that current. The output buffer, the VCO's low end, the dividers' tracking, the pump's mismatch, the bias start-up and the loop bench fail or miss a budget at one or more crossings, and each is listed in signoff/pending.
 
+## Divider pair, drawn
+
+layout/nqc_divider_pair.tcl draws nqc_divider_pair in Magic from the kit's device generators (`make layout`). The two dividers are mirrored about the shared bias, and within each divider the p and n halves mirror about its tail, so out_p and out_n never share a stretch of track. Each Colpitts pfet keeps an n-well of its own on its tank node, the trim banks and tails sit inside the divider's row, and every divider has its own guard ring. The coils stay outside as pi models.
+
+![Divider pair layout](plots/nqc_divider_pair_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 64,151 um2 | `signoff run signoff/nqc_divider_pair.toml` (lvs) |
+| Extracted capacitance, whole pair | 2,821 fF | the same run (pex, capacitance only) |
+| Each tank node (i_p, i_n, q_p, q_n) | 108 to 110 fF | summed from the extracted netlist |
+| Each Colpitts source node (s_p, s_n) | 108 fF | summed from the extracted netlist |
+| Coarse-bank plate nodes (a9 to a6, b9 to b6) | 27 to 54 fF | summed from the extracted netlist |
+| Injection gate node g, injection port inj | 71 and 35 fF | summed from the extracted netlist |
+| Injection input at 4 GHz, small signal at the operating point | 96 fF extracted, 32 fF schematic | AC run of the pair alone at tt |
+| DRC | KLayout's deck clean; Magic reports licon.16 on each of the 24 varactors (doc/notes/nqc_divider_pair-layout-varactor-drc.md) | the same run (drc) |
+| LVS | match, 128 devices | the same run (lvs) |
+
+The pair was centred on its extracted netlist by shrinking the fixed gate capacitors Mo_p and Mo_n from 34 to 8 um (doc/notes/nqc_divider_pair-extracted-tank-load.md), so the schematic alone now free-runs about 9% fast and every bench that lists the pair simulates the extracted netlist. The drawn pair's injection input loads each VCO tank node with about 64 fF more than the schematic's, and the VCO's fixed MIM was cut from 15.5 to 14.43 um square to take it back. The plate wiring of the coarse bank shrinks the steps of its small bits, because an off plate still couples through its parasitic capacitance. The LSB moves the divider by about 8.6 MHz at tt against 22.7 MHz on the schematic, so the bank is no longer binary, and the model bench fits the coarse step over codes 6 to 10.
+
 ## Run records
 
 Each bench runs one corner a process, one thread a simulation. CPU time is for one corner.
