@@ -2,26 +2,30 @@ quadrature detector decisions, null and order
 .param period=500p
 .param edge=30p
 .param high={period/2-edge}
+.param running=1
+* the comparator sweep stops the other clocks by delaying them past its end, because a pulse
+* of zero amplitude still sets a breakpoint at every edge and cost ten times the time points
+.param stopped={1-running}
 
 * supplies, the 90 degree detector on its own for idd
 Vdd vdd 0 {vdd}
 Vdd90 vdd90 0 {vdd}
 
 * 2 ghz clocks, q delayed by the i-to-q spacing in degrees
-Vi si 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
-Vib sib 0 pulse(0 {vdd} {period/2} {edge} {edge} {high} {period})
-Vi51 si51 0 pulse(0 {vdd} 0 {edge} {edge} {high+0.01*period} {period})
-Vq88 sq88 0 pulse(0 {vdd} {88/360*period} {edge} {edge} {high} {period})
-Vqb88 sqb88 0 pulse(0 {vdd} {88/360*period+period/2} {edge} {edge} {high} {period})
-Vq92 sq92 0 pulse(0 {vdd} {92/360*period} {edge} {edge} {high} {period})
-Vqb92 sqb92 0 pulse(0 {vdd} {92/360*period+period/2} {edge} {edge} {high} {period})
-Vq90 sq90 0 pulse(0 {vdd} {90/360*period} {edge} {edge} {high} {period})
-Vqb90 sqb90 0 pulse(0 {vdd} {90/360*period+period/2} {edge} {edge} {high} {period})
-Vqlead sqlead 0 pulse(0 {vdd} {270/360*period} {edge} {edge} {high} {period})
-Vqblead sqblead 0 pulse(0 {vdd} {270/360*period-period/2} {edge} {edge} {high} {period})
+Vi si 0 pulse(0 {vdd} {stopped} {edge} {edge} {high} {period})
+Vib sib 0 pulse(0 {vdd} {period/2+stopped} {edge} {edge} {high} {period})
+Vi51 si51 0 pulse(0 {vdd} {stopped} {edge} {edge} {high+0.01*period} {period})
+Vq88 sq88 0 pulse(0 {vdd} {88/360*period+stopped} {edge} {edge} {high} {period})
+Vqb88 sqb88 0 pulse(0 {vdd} {88/360*period+period/2+stopped} {edge} {edge} {high} {period})
+Vq92 sq92 0 pulse(0 {vdd} {92/360*period+stopped} {edge} {edge} {high} {period})
+Vqb92 sqb92 0 pulse(0 {vdd} {92/360*period+period/2+stopped} {edge} {edge} {high} {period})
+Vq90 sq90 0 pulse(0 {vdd} {90/360*period+stopped} {edge} {edge} {high} {period})
+Vqb90 sqb90 0 pulse(0 {vdd} {90/360*period+period/2+stopped} {edge} {edge} {high} {period})
+Vqlead sqlead 0 pulse(0 {vdd} {270/360*period+stopped} {edge} {edge} {high} {period})
+Vqblead sqblead 0 pulse(0 {vdd} {270/360*period-period/2+stopped} {edge} {edge} {high} {period})
 
 * 125 mhz reference, rising at 4 ns + k x 8 ns
-Vclk sclk 0 pulse(0 {vdd} 4n {edge} {edge} {4n-edge} 8n)
+Vclk sclk 0 pulse(0 {vdd} {4n+stopped} {edge} {edge} {4n-edge} 8n)
 
 * chop set after the decision at 132 ns
 Vchop chop 0 pwl(0 0 138n 0 {138n+edge} {vdd})
@@ -84,6 +88,38 @@ Xlead vdd 0 iblead clklead 0 ilead iblead_ qlead qblead qerrlead orderlead nqc_q
 Cqerrlead qerrlead 0 5f
 Corderlead orderlead 0 5f
 
+* comparator sweep, clocks stopped and the averaged nodes held through 1 S at vdd/2 plus and
+* minus half the difference. The difference rises from -30 to +30 mV in 4 mV steps and falls
+* back, one clk cycle a level, first with chop low and then with chop high.
+Vclksweep sclksweep 0 pulse(0 {vdd} {4n+running} {edge} {edge} {4n-edge} 8n)
+Vchopsweep chopsweep 0 pwl(0 0 257n 0 {257n+edge} {vdd}) td={running}
+Vhalf half 0 pwl(
++ 1n -0.015 8.9n -0.015 9n -0.013 16.9n -0.013 17n -0.011 24.9n -0.011 25n -0.009 32.9n -0.009
++ 33n -0.007 40.9n -0.007 41n -0.005 48.9n -0.005 49n -0.003 56.9n -0.003 57n -0.001 64.9n -0.001
++ 65n +0.001 72.9n +0.001 73n +0.003 80.9n +0.003 81n +0.005 88.9n +0.005 89n +0.007 96.9n +0.007
++ 97n +0.009 104.9n +0.009 105n +0.011 112.9n +0.011 113n +0.013 120.9n +0.013 121n +0.015 128.9n +0.015
++ 129n +0.015 136.9n +0.015 137n +0.013 144.9n +0.013 145n +0.011 152.9n +0.011 153n +0.009 160.9n +0.009
++ 161n +0.007 168.9n +0.007 169n +0.005 176.9n +0.005 177n +0.003 184.9n +0.003 185n +0.001 192.9n +0.001
++ 193n -0.001 200.9n -0.001 201n -0.003 208.9n -0.003 209n -0.005 216.9n -0.005 217n -0.007 224.9n -0.007
++ 225n -0.009 232.9n -0.009 233n -0.011 240.9n -0.011 241n -0.013 248.9n -0.013 249n -0.015 256.9n -0.015
++ 257n -0.015 264.9n -0.015 265n -0.013 272.9n -0.013 273n -0.011 280.9n -0.011 281n -0.009 288.9n -0.009
++ 289n -0.007 296.9n -0.007 297n -0.005 304.9n -0.005 305n -0.003 312.9n -0.003 313n -0.001 320.9n -0.001
++ 321n +0.001 328.9n +0.001 329n +0.003 336.9n +0.003 337n +0.005 344.9n +0.005 345n +0.007 352.9n +0.007
++ 353n +0.009 360.9n +0.009 361n +0.011 368.9n +0.011 369n +0.013 376.9n +0.013 377n +0.015 384.9n +0.015
++ 385n +0.015 392.9n +0.015 393n +0.013 400.9n +0.013 401n +0.011 408.9n +0.011 409n +0.009 416.9n +0.009
++ 417n +0.007 424.9n +0.007 425n +0.005 432.9n +0.005 433n +0.003 440.9n +0.003 441n +0.001 448.9n +0.001
++ 449n -0.001 456.9n -0.001 457n -0.003 464.9n -0.003 465n -0.005 472.9n -0.005 473n -0.007 480.9n -0.007
++ 481n -0.009 488.9n -0.009 489n -0.011 496.9n -0.011 497n -0.013 504.9n -0.013 505n -0.015
++ ) td={running}
+Bforcep forcep 0 v=v(vdd)/2+v(half)
+Bforcen forcen 0 v=v(vdd)/2-v(half)
+Gforcep 0 xsweep.avg_iq forcep xsweep.avg_iq 1
+Gforcen 0 xsweep.avg_iqb forcen xsweep.avg_iqb 1
+Isweep ibsweep 0 {ibias}
+Xsweep vdd 0 ibsweep sclksweep chopsweep 0 vdd 0 vdd qerrsweep ordersweep nqc_quadrature_detector
+Cqerrsweep qerrsweep 0 5f
+Cordersweep ordersweep 0 5f
+
 .options method=trap
 .tran 10p 148n 0 10p
 
@@ -145,5 +181,59 @@ echo "null_shift_deg = $&null_shift_deg"
 echo "order_lag = $&order_lag"
 echo "order_lead = $&order_lead"
 echo "idd_ma = $&idd_ma"
+
+* comparator sweep with every other clock stopped
+alterparam running=0
+reset
+tran 50p 512n 0 50p
+let levels = vector(64)
+let decisions = vector(64)
+let cycle = 0
+while cycle < 64
+  let at = cycle*8n + 7.5n
+  meas tran level find v(half) at=$&at > /dev/null
+  meas tran decision find v(qerrsweep) at=$&at > /dev/null
+  meas tran supply find v(vdd) at=$&at > /dev/null
+  let levels[cycle] = 2000*level
+  let decisions[cycle] = decision gt supply/2
+  let cycle = cycle + 1
+end
+
+* each chop state in turn
+let crossings_chop = vector(2)
+let threshold_chop = vector(2)
+let hysteresis_chop = vector(2)
+let chop = 0
+while chop < 2
+  let sweep_level = vector(32)
+  let sweep_decision = vector(32)
+  let index = 0
+  while index < 32
+    let sweep_level[index] = levels[32*chop + index]
+    let sweep_decision[index] = decisions[32*chop + index]
+    let index = index + 1
+  end
+  .include comparator_sweep.ctl
+  let crossings_chop[chop] = crossings
+  let threshold_chop[chop] = threshold
+  let hysteresis_chop[chop] = hysteresis
+  let chop = chop + 1
+end
+
+* offset after the switches, which chopping reverses
+let offset = (threshold_chop[0] - threshold_chop[1])/2
+let crossings0 = crossings_chop[0]
+let crossings1 = crossings_chop[1]
+let threshold0 = threshold_chop[0]
+let threshold1 = threshold_chop[1]
+let hysteresis0 = hysteresis_chop[0]
+let hysteresis1 = hysteresis_chop[1]
+echo "comparator_crossings_chop0 = $&crossings0"
+echo "comparator_crossings_chop1 = $&crossings1"
+echo "comparator_threshold_chop0_mv = $&threshold0"
+echo "comparator_threshold_chop1_mv = $&threshold1"
+echo "comparator_hysteresis_chop0_mv = $&hysteresis0"
+echo "comparator_hysteresis_chop1_mv = $&hysteresis1"
+echo "comparator_offset_mv = $&offset"
 .endc
 .end

@@ -42,7 +42,8 @@ class Run:
 
 
 def simulate(folder, case, params=None, vectors=None):
-    """Run tests/cases/CASE under ngspice, with PARAMS as .param lines and VECTORS composed ahead of its control section."""
+    """Run tests/cases/CASE under ngspice, with PARAMS as .param lines and VECTORS composed ahead of its control section.
+    Each value is composed in parentheses, because compose reads "-6 -2" as one difference."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RuntimeError("ngspice is not on the path")
@@ -53,7 +54,7 @@ def simulate(folder, case, params=None, vectors=None):
         lines.append(".control")
         for name, values in vectors.items():
             values = values if isinstance(values, (list, tuple)) else [values]
-            lines.append(f"compose {name} values " + " ".join(repr(float(value)) for value in values))
+            lines.append(f"compose {name} values " + " ".join(f"({float(value)!r})" for value in values))
         lines.append(".endc")
     lines += [f".include {os.path.join(CASES, case)}", ".end"]
     deck = folder / "run.sp"
@@ -497,3 +498,84 @@ def test_divider_plates_missing_capacitance_fails(tmp_path):
 
 def test_divider_plates_garbled_periods_fail(tmp_path):
     assert simulate(tmp_path, "divider_plates.cir", PLATES | {"swap": 1}).failed("divider plates")
+
+
+# comparator sweep
+
+RISING = list(range(-30, 31, 4))
+FALLING = RISING[::-1]
+
+
+def sweep(folder, up, down, levels=None):
+    levels = levels if levels is not None else RISING + FALLING
+    return simulate(folder, "comparator_sweep.cir", vectors={"sweep_level": levels, "sweep_decision": up + down})
+
+
+def decide(levels, rule):
+    return [int(rule(level)) for level in levels]
+
+
+def test_comparator_sweep_known_answer(tmp_path):
+    run = sweep(tmp_path, decide(RISING, lambda level: level > 4), decide(FALLING, lambda level: level > 4))
+    assert run["crossings"] == 1
+    assert run["threshold"] == pytest.approx(4)
+    assert run["hysteresis"] == pytest.approx(0)
+
+
+def test_comparator_sweep_inverted_decision(tmp_path):
+    run = sweep(tmp_path, decide(RISING, lambda level: level < -4), decide(FALLING, lambda level: level < -4))
+    assert run["crossings"] == 1
+    assert run["threshold"] == pytest.approx(-4)
+
+
+def test_comparator_sweep_hysteresis(tmp_path):
+    run = sweep(tmp_path, decide(RISING, lambda level: level > 16), decide(FALLING, lambda level: level > -16))
+    assert run["crossings"] == 1
+    assert run["threshold"] == pytest.approx(0)
+    assert run["hysteresis"] == pytest.approx(32)
+
+
+@pytest.mark.parametrize("many_first", [True, False])
+def test_comparator_sweep_worst_pass(tmp_path, many_first):
+    many = decide(RISING, lambda level: level > 4 or -14 < level < -6)
+    one = decide(FALLING, lambda level: level > 4)
+    if not many_first:
+        many, one = decide(RISING, lambda level: level > 4), decide(FALLING, lambda level: level > 4 or -14 < level < -6)
+    run = sweep(tmp_path, many, one)
+    assert run["crossings"] == 3
+    assert run["threshold"] == pytest.approx(4)
+
+
+def test_comparator_sweep_threshold_nearest_zero(tmp_path):
+    rule = lambda level: level > 4 or -14 < level < -6
+    run = sweep(tmp_path, decide(RISING, rule), decide(FALLING, rule))
+    assert run["crossings"] == 3
+    assert run["threshold"] == pytest.approx(4)
+
+
+def test_comparator_sweep_no_change_fails(tmp_path):
+    assert sweep(tmp_path, [1] * len(RISING), [1] * len(FALLING)).failed("comparator sweep")
+
+
+def test_comparator_sweep_missing_decision_fails(tmp_path):
+    up, down = decide(RISING, lambda level: level > 4), decide(FALLING, lambda level: level > 4)
+    assert sweep(tmp_path, up, down[:-1]).failed("comparator sweep")
+
+
+def test_comparator_sweep_garbled_decision_fails(tmp_path):
+    up, down = decide(RISING, lambda level: level > 4), decide(FALLING, lambda level: level > 4)
+    up[3] = 0.5
+    assert sweep(tmp_path, up, down).failed("comparator sweep")
+
+
+def test_comparator_sweep_unordered_levels_fail(tmp_path):
+    levels = RISING + FALLING
+    levels[20], levels[21] = levels[21], levels[20]
+    up, down = decide(RISING, lambda level: level > 4), decide(FALLING, lambda level: level > 4)
+    assert sweep(tmp_path, up, down, levels).failed("comparator sweep")
+
+
+def test_comparator_sweep_missing_levels_fail(tmp_path):
+    up, down = decide(RISING, lambda level: level > 4), decide(FALLING, lambda level: level > 4)
+    run = simulate(tmp_path, "comparator_sweep.cir", vectors={"sweep_decision": up + down})
+    assert run.failed("comparator sweep")

@@ -137,7 +137,7 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 | nqc_feedback_divider | 38 | | 43 uA |
 | nqc_divider_dummy (three) | 13 | | 27 uA each |
 | nqc_prescaler (two) | 22 | | 3.3 uA each |
-| nqc_quadrature_detector | 151 | 4 res_high_po, 4 MIM | 0.94 mA |
+| nqc_quadrature_detector | 155 | 4 res_high_po, 6 MIM | 0.94 mA |
 
 ### VCO (bench vco)
 
@@ -273,6 +273,8 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 | Averaged difference per degree | 26.4 mV | 44.1 mV | 25.2 mV |
 | Null shift with ck_i at 51% duty | 0.13 deg | 0.16 deg | -0.07 deg |
 | order with Q lagging and leading | 0, 1 | 0, 1 | 0, 1 |
+| Comparator, changes of decision in a 4 mV sweep, each chop state | 1, 1 | 1, 1 | not run |
+| Comparator threshold and hysteresis, each chop state | 0 mV, 0 mV | 0 mV, 0 mV | not run |
 
 ### Bias (bench bias)
 
@@ -297,6 +299,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,425 points) and 82.5 ns (16,635 points) at tt | 1,962 to 2,428 s |
 | lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,080 points | 3,134 s for the four runs and 208 s of block measurements (CI run) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s |
+| detector | main run, then the comparator sweep with the other clocks stopped | 148 ns (36,709 points) and 512 ns (11,657 points) at tt | 622 s at tt, 574 s at ss, on a loaded machine (the deck without the sweep took 291 s at tt) |
 
 In the CI run of this landing (about 70 minutes on 8 cores) the divider bench at ff ran past signoff's default 30-minute time-out with eight benches side by side, so divider_low and divider_high were not judged at ff there; the bench finishes alone in 651 s of CPU with both rows met (3.85 and 4.15 GHz), and it now has 60 minutes. The divider bench now takes 323 to 418 s of CPU a corner (see Divider runs), still over its 180 s. The divider, loop and lock benches are over their share of the plan's 200 CPU-minute budget (3, 10 and 22 CPU-minutes), and this is listed in signoff/pending. The CPU times of the model and loop benches are from the CI run, with eight benches side by side on 8 cores, which takes more CPU time than a run alone (the loop bench took 1,070 s alone at tt against 1,962 s in CI).
 
