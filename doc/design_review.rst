@@ -18,7 +18,7 @@ The last column names the test or run that covers each finding. Where that part 
      - With ck_i at 50.8% duty and ck_q, ck_qb at 50%, a plain XOR detector balances where the I-to-Q rising-edge spacing is 1.44 degrees off, so the trim settles on a point the quadrature row measures as wrong.
      - blocking
      - nqc_quadrature_detector regenerates I and Q with latches set and reset by rising edges only (I by ck_i and ck_ib, Q by ck_q and ck_qb) before the XOR comparison. All four outputs load it equally.
-     - Detector block bench (``signoff sim ... detector``) with ck_i at 51% duty. The outputs bench (schematic pair, CI run) pushes ck_i towards 51% duty at the trimmed code and prints r1_error_deg, the rising-edge error there (1.98 degrees at tt without mismatch). In the runs that built the bench, the push moved the mean rising-edge error at the detector's null by at most 0.33 degrees (doc/datasheet.md, Outputs).
+     - Detector block bench (``signoff sim ... detector``) with ck_i at 51% duty. The outputs bench (schematic pair, CI run) pushes ck_i towards 51% duty at the trimmed code and prints r1_error_deg, the rising-edge error there (1.98 degrees at tt without mismatch in the CI run of the previous landing; 0.39 to 11.1 degrees over the samples on the drawn pair in the CI run of this landing). In the runs that built the bench, the push moved the mean rising-edge error at the detector's null by at most 0.33 degrees (doc/datasheet.md, Outputs).
    * - R2
      - Bands 51 MHz apart and one count of 31 MHz: with 4.0 GHz 46 MHz above the chosen band's centre, vctrl rails, most windows still read exactly 64, lock is declared one band short, and lol with endless restarts follows.
      - blocking
@@ -58,7 +58,7 @@ The last column names the test or run that covers each finding. Where that part 
      - One ib_buf output for four buffers would share 5 uA each on one bias node.
      - minor
      - nqc_bias has one output per buffer, placed symmetrically.
-     - The bias block bench prints the four buffer currents and their spread. The outputs bench feeds the buffers from nqc_bias and prints each buffer's tail current: 184.9 to 185.5 uA at tt, 179.7 to 184.0 uA at ss and 185.3 to 188.4 uA at ff without mismatch, 170.5 to 200.1 uA over the tt samples (CI run).
+     - The bias block bench prints the four buffer currents and their spread. The outputs bench feeds the buffers from nqc_bias and prints each buffer's tail current: 533 to 592 uA at tt, 471 to 528 uA at ss and 531 to 600 uA at ff over the mismatch samples that ran, with the rebuilt 600 uA buffers (CI run of this landing).
    * - R10
      - Start, four band steps, two lock windows, order and trim add to 26.9 us against the 25 us stretch row.
      - minor
@@ -73,12 +73,12 @@ The last column names the test or run that covers each finding. Where that part 
      - At the slow corner the band search corrects the VCO's MIM shift (about 2.0%) but the dividers, whose tanks hold more MIM, stay about 3.2% low. The divider rows accept any trim code and pass, while the chip runs at phi near 45 degrees with little locking margin.
      - major
      - The outputs bench runs at the band code the VCO needs for 4.0 GHz at that corner, and fails where either divider's detuning there exceeds 2%. The divider bench showed the case was worse than read: with MIM tank capacitors the dividers moved +7.1% at ff and -5.8% at ss against about +-1.1% for the VCO, and ff missed its lock span. The Colpitts and fixed tank capacitors are now MOS gate capacitors, which leaves +0.7%, +0.2% and +2.2% against the VCO's half frequency at tt, ss and ff.
-     - The divider bench prints track_err_pct at every corner (+0.49%, +1.18% and +2.01% at tt, ss and ff in the CI run, on the schematic pair, so ff is just outside the 2% budget and stays open in ``signoff/pending`` as divider_tracking). The outputs bench measures each divider's free-running detuning at the corner's band code and exits with an error above 2%. The drawn pair runs about 6% slow on its extracted netlist, so the outputs bench still runs on the schematic pair (divider_layout in ``signoff/pending``).
+     - The divider bench prints track_err_pct at the VCO's band code for 4.0 GHz at every corner: -0.84%, -0.22% and +1.15% at tt, ss and ff on the drawn pair's extracted netlist (CI run, analog configuration, bands 8, 7 and 9), inside the 2% budget. The outputs bench measures each divider's free-running detuning at the band it runs on and exits with an error above 2%. Mismatch moves the VCO by up to 1.2% between samples, so a table of one band a corner does not suit every sample, and the bench's band choice is open in ``signoff/pending`` (outputs).
    * - C3
      - Two chopped 6-bit searches take about 1.7 us of transistor time, far more than an outputs run can afford, and choosing the code from the output edges leaves out the detector's own errors.
      - major
      - The outputs bench averages the XOR outputs over whole periods at three codes, interpolates the detector's null, adds the same seed's comparator offset from a short run, applies the logic's rounding, then measures the outputs at that code.
-     - Outputs bench (``benches/outputs.py``): one ngspice process a corner and sample, a free-running run for the detuning, a comparator run that tries 23 differences in each chop state for the sample's offset, and a main run that steps the fine code with the VCO and dividers running. Its quadrature figures follow the comparator's real decisions, which do not follow the sign of its input near zero (doc/notes/nqc_quadrature_detector-comparator-decision.md). The rows quadrature, duty_low and duty_high are missed in the mismatch samples, from the output buffers' mismatch, and are open in ``signoff/pending``.
+     - Outputs bench (``benches/outputs.py``): one ngspice process a corner and sample, a free-running run for the detuning, a comparator run that tries 23 differences in each chop state for the sample's offset, and a main run that steps the fine code with the VCO and dividers running. Its quadrature figures follow the comparator's real decisions. The comparator repeated its last decision for inputs up to about 15 mV until its decision latch was moved behind equal inverters, and it now changes its decision once, at 0 mV, in each chop state at tt, ss and ff (detector bench, doc/notes/nqc_quadrature_detector-comparator-decision.md). On the drawn pair with the rebuilt buffers, the rows quadrature, duty_low and duty_high are still open in ``signoff/pending``: the detector's null moves with the mismatch of its latches and XORs, and several samples stop before they are judged.
    * - C4
      - A final half-LSB decision taken in one chop state brings the comparator offset back. With the null at 20.1 and an offset of 1.3 steps, it moves the code to 19 or 21, 0.54 to 0.66 degrees off against a 0.3 degree budget.
      - major
@@ -118,12 +118,12 @@ The first landing was read again after the whole transistor loop had locked at t
      - The divider's coarse-trim plates have no DC path with their switch off, so an off plate self-biases through its drain junctions and turns the switch partly on.
      - major
      - Every plate returns through a res_xhigh_po (w 0.35, l 21.54) to its bit's inverse, as in the VCO bank, so an off plate sits at vdd and an on plate at vss. A res_high_po of that size was tried first and is only 22.4 kOhm at tt, which loaded the tank (doc/notes/nqc_divider_pair-plate-resistor-value.md).
-     - The divider bench's plate run (``signoff sim signoff/nilquadclock.toml divider --corner tt``, folder build/divider_cost/new_tt, schematic) with I's bank off and Q's bank on: off plates at 1.7999 to 1.8001 V, on plates at -0.02 to 0.00 mV, and 77.9 uS across i_p, i_n from the off bank. The committed pair before the repair, in the same deck (build/divider_cost/scratch, tt), had its off plates at -4.9 to -3.1 mV with troughs at -0.43 V and 3.7 uS. With the resistors, divider I's swing at code 0 is 1.557 V peak to peak against 1.872 V before. With res_xhigh_po (divider bench, CI run, schematic) the off plates sit at 1.7963 to 1.8000 V at tt, the off bank draws 11.3 uS, and divider I swings 0.92 V peak at code 0; ss and ff are in doc/datasheet.md. The drawn pair carries the same parts, and LVS matches.
+     - The divider bench's plate run (``signoff sim signoff/nilquadclock.toml divider --corner tt``, folder build/divider_cost/new_tt, schematic) with I's bank off and Q's bank on: off plates at 1.7999 to 1.8001 V, on plates at -0.02 to 0.00 mV, and 77.9 uS across i_p, i_n from the off bank. The committed pair before the repair, in the same deck (build/divider_cost/scratch, tt), had its off plates at -4.9 to -3.1 mV with troughs at -0.43 V and 3.7 uS. With the resistors, divider I's swing at code 0 is 1.557 V peak to peak against 1.872 V before. With res_xhigh_po (divider bench, CI run, schematic) the off plates sit at 1.7963 to 1.8000 V at tt, the off bank draws 11.3 uS, and divider I swings 0.92 V peak at code 0; ss and ff are in doc/datasheet.md. On the drawn pair's extracted netlist (divider bench, CI run of this landing) the off plates sit at 1.7955 to 1.7998 V at tt, the off bank draws 7.7, 4.7 and 16.6 uS at tt, ss and ff, and divider I swings 1.22 V peak at code 0 at tt; LVS matches.
    * - L3
      - The divider pair's low end at ff is 3.85 GHz against 3.86 GHz with one 30 MHz sweep step of margin, and ff tracks 2.2% above the VCO's half frequency against the 2% budget.
      - major
      - Tracking within 2% at every corner before the pair is drawn. The pair had been centred on a 30 fF stand-in for the buffer load that the top does not have, so each divider node now carries a 30 fF MIM inside nqc_divider_pair, and the benches load the pair with the real buffers (doc/notes/nqc_divider_pair-buffer-load.md).
-     - The divider bench's track_err_pct at the VCO's band code for 4.0 GHz: -0.22% (tt), +0.58% (ss) and +1.30% (ff) with res_high_po plate returns and the pair's 10 fF wire estimates (-0.28%, +0.25% and +1.25% before the returns), and +0.49%, +1.18% and +2.01% in the CI run with res_xhigh_po returns and no wire estimates inside the pair, which left it for LVS; the drawn pair runs about 6% slow on its extracted netlist (doc/notes/nqc_divider_pair-extracted-tank-load.md). and the span reaches at least 3.85 and 4.15 GHz at every corner. Longer sweeps lock from 3.70 GHz at tt, 3.82 GHz at ss (3.79 GHz fails while divider Q is still starting) and 3.79 GHz at ff (3.76 GHz fails where the coarse bank ends), and up to 4.30 GHz at every corner (doc/datasheet.md). The loop bench's ten-cycle run at ss, which stalled before, counts 32.00 VCO cycles a reference cycle. The crossings were not run again, and the divider's coarse step is about 1.7 times the VCO's relative step, so divider_tracking stays in ``signoff/pending``.
+     - The divider bench's track_err_pct at the VCO's band code for 4.0 GHz: -0.22% (tt), +0.58% (ss) and +1.30% (ff) on the schematic with res_high_po returns and 10 fF wire estimates, +0.49%, +1.18% and +2.01% in the CI run of the previous landing with no wire estimates, and -0.84%, -0.22% and +1.15% on the drawn pair's extracted netlist in the CI run of this landing, after Mo_p and Mo_n were cut from 34 to 8 um for its wiring (doc/notes/nqc_divider_pair-extracted-tank-load.md). The span reaches at least 3.85 and 4.15 GHz at every corner in both configurations. The drawn coarse bank is uneven and its step is still larger than the VCO's relative band step (divider_coarse_bank in ``signoff/pending``), and the crossings were not run again on the drawn pair.
    * - P1
      - The benches planned for the following landings add up to about 394 CPU-minutes, 49 minutes on 8 cores against the 30-minute aim.
      - major

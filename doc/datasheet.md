@@ -2,7 +2,7 @@
 
 nilquadclock generates four 2.0 GHz clocks (ck_i, ck_q, ck_ib, ck_qb) in SKY130 at 1.8 V for a four-way time-interleaved ADC that samples on their rising edges. A 125 MHz integer-N charge-pump PLL locks a 4.0 GHz LC VCO (N = 32). The VCO's tank nodes drive two superharmonic injection-locked dividers in antiphase, so their 2.0 GHz outputs fall in quadrature. Each divider is a differential cascode Colpitts oscillator injected at the gates of its lower devices. CML-to-CMOS buffers drive the four outputs into 150 fF each.
 
-The divider pair is drawn, and its own section gives its figures on the extracted netlist. Every other circuit figure comes from the schematic, simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. Bandwidth, phase margin and calibration timing come from the model, whose parameters the model bench measures on the schematic at the same corner, and each table says which. No random jitter is given, because the noise budget is not built yet.
+The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that holds it simulates its extracted netlist (Magic, capacitance only). Every other block comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. Bandwidth, phase margin and calibration timing come from the model, whose parameters the model bench measures at the same corner, and each table says which. Unless a table names another run, its figures are from the CI run of this landing. No random jitter is given, because the noise budget is not built yet.
 
 ## Operating conditions
 
@@ -40,27 +40,27 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 
 | Figure | Value | Limit |
 |---|---|---|
-| Lock point found (vctrl) | 0.975 V | 0.4 to 1.4 V |
-| Kvco from the two open-loop runs | 85.6 MHz/V | |
-| Start-up shift of the first feedback edge | 54.6 ps | |
-| Phase error at the first edge pair | 69.6 ps | at least 50 ps |
+| Lock point found (vctrl) | 0.900 V | 0.4 to 1.4 V |
+| Kvco from the two open-loop runs | 85.0 MHz/V | |
+| Start-up shift of the first feedback edge | 37.9 ps | |
+| Phase error at the first edge pair | 68.7 ps | at least 50 ps |
 | Reference cycles | 41 | at least 40 |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.21 ps | at most 10 ps |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 8.6 ps | at most 50 ps |
-| Supply power over the last 8 cycles | 25.9 mW | at most 40 mW |
-| Model against the loop on the phase step, largest gap | 5.9% of the initial error | at most 20% |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.33 ps | at most 10 ps |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 3.3 ps | at most 50 ps |
+| Supply power over the last 8 cycles | 31.3 mW | at most 40 mW |
+| Model against the loop on the phase step, largest gap | 3.0% of the initial error | at most 20% |
 
 | Run record | Value |
 |---|---|
-| MOSFETs | 568 |
-| Simulated time, loop run | 323 ns, plus 2 x 48 ns open-loop and 34 ns start runs |
+| Devices in the netlist, MOSFETs and others | 738 |
+| Simulated time, loop run | 328 ns, plus 2 x 48 ns open-loop and 34 ns start runs |
 | Integration | trap, 5 ps maximum step |
-| Time points, loop run | 65,080 |
-| CPU time, all four runs | 3,134 s, plus 208 s of block measurements (CI run, eight benches side by side) |
+| Time points, loop run | 66,069 |
+| CPU time, all four runs | 2,125 s, plus 113 s of block measurements (CI run, benches side by side) |
 
-The figures are from the lock bench in the CI run of this landing, on the schematic. The phase error falls from 69.6 ps with no ringing, lies within 10 ps after about 180 ns, and ends between 8.5 and 8.7 ps over the last eight cycles (doc/plots/lock_tt.png). The loop settles with the feedback edge lagging, because the PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which a static error of about 13 ps cancels. Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
+The figures are from the lock bench in the CI run of this landing, on the schematic blocks with the extracted divider pair. The phase error falls from 68.7 ps with no ringing and ends at a mean of 3.3 ps over the last eight cycles. The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The loop settles with the feedback edge lagging, because the PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which a static error of about 13 ps cancels. Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
 
-The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 5.9% with the pump's measured net charge in the model (doc/notes/lock-model-start-and-static-offset.md).
+The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 3.0% with the pump's measured net charge in the model on the extracted pair (5.9% on the schematic pair in the CI run of the previous landing; doc/notes/lock-model-start-and-static-offset.md).
 
 The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
 
@@ -70,40 +70,41 @@ The loop bench (benches/loop.py) takes the corner's block figures from the model
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band and vctrl for 4.0 GHz | 8, 1.005 V | 6, 0.692 V | 9, 0.918 V | |
-| Settling run, initial error | 60.3 ps | 60.2 ps | 60.3 ps | at least 50 ps |
-| Settling run, peak to peak over the last 8 cycles | 1.93 ps | 4.36 ps | 6.00 ps | at most 10 ps |
-| Settling run, mean magnitude over the last 8 cycles | 17.9 ps | 8.7 ps | 20.7 ps | at most 50 ps |
-| Ten-cycle run, VCO cycles per reference cycle | 31.983 | 31.998 | 31.993 | 31.9 to 32.1 |
-| Ten-cycle run, fitted pump gain against the measured Icp | 441 against 402 uA | 133 against 324 uA | 501 against 506 uA | within a factor of 2 |
-| Ten-cycle run, correction of the right sign | 1 | 0 (missed) | 1 | 1 |
-| Model against the settling run | 12.3% | 29.2% (missed) | 9.0% | at most 20% |
-| Simulated time and time points, settling and ten-cycle runs | 250 ns, 25,425; 82.5 ns, 16,635 | 251 ns, 25,449; 84.7 ns, 17,087 | 256 ns, 26,725; 88.7 ns, 17,888 | |
-| CPU time of the bench | 1,962 s | 1,983 s | 2,428 s | 600 s (plan) |
+| Band and vctrl for 4.0 GHz | 8, 0.922 V | 7, 0.954 V | 9, 0.967 V | |
+| Settling run, initial error | 60.3 ps | 60.3 ps | 60.3 ps | at least 50 ps |
+| Settling run, peak to peak over the last 8 cycles | 3.08 ps | 4.42 ps | 5.39 ps | at most 10 ps |
+| Settling run, mean magnitude over the last 8 cycles | 15.7 ps | 11.5 ps | 21.3 ps | at most 50 ps |
+| Ten-cycle run, VCO cycles per reference cycle | 31.988 | 31.987 | 31.994 | 31.9 to 32.1 |
+| Ten-cycle run, fitted pump gain against the measured Icp | 385 against 402 uA | 334 against 324 uA | 524 against 506 uA | within a factor of 2 |
+| Ten-cycle run, correction of the right sign | 1 | 1 | 1 | 1 |
+| Model against the settling run | 14.6% | 24.6% (missed) | 9.0% | at most 20% |
+| Simulated time and time points, settling and ten-cycle runs | 256 ns, 26,668; 87.4 ns, 17,622 | 256 ns, 26,044; 87.7 ns, 17,679 | 256 ns, 30,990; 87.7 ns, 17,680 | |
+| CPU time of the bench | 1,165 s | 1,081 s | 1,405 s | 600 s (plan) |
 
-The figures are from the loop bench in the CI run of this landing, on the schematic (the settling run with the behavioural oscillator and dividers). The divider pair now holds its swing in the whole top at ss, and the ten-cycle run counts 32.00 cycles there (doc/notes/loop-ss-feedback-stall.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). At ss the correction fit is pulled by the first pair, whose vctrl step lies 0.7 mV off the line of the other eight, over an error span of only 4.3 ps (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, which the lock bench at tt follows, but the settling run at ss does not settle towards the static error it gives (doc/notes/lock-model-start-and-static-offset.md). Both misses are listed in signoff/pending. The CPU times were taken with eight benches side by side on 8 cores, and the bench is over its share of the plan's CPU table.
+The figures are from the loop bench in the CI run of this landing, on the schematic blocks and the extracted divider pair (the settling run with the behavioural oscillator and dividers). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss and the run counted 32.129 cycles a reference cycle; the 90 um tail holds it (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction is now met at every corner; at ss on the schematic pair it had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, which the lock bench at tt follows, but the settling run at ss does not settle towards the static error it gives (doc/notes/lock-model-start-and-static-offset.md), and that miss is listed in signoff/pending. The CPU times were taken with the benches side by side on 8 cores, and the bench is over its share of the plan's CPU table.
 
 ## Loop model (bench model)
 
-The model bench (benches/model.py) measures the blocks at its corner in short runs, writes the models' parameters into its run folder, computes the open-loop gain with the reference's sampling delay (model/nqc_loop.py), and runs nqc_control around the real-number models in Icarus for the calibration time. doc/models.rst gives the models and their equations. No fitted file is kept between runs. Figures from the model bench in the CI run of this landing (`signoff run`, the same bench as `signoff sim ... model --corner C`): the block figures from the schematic, bandwidth, phase margin and lock time from the model.
+The model bench (benches/model.py) measures the blocks at its corner in short runs, writes the models' parameters into its run folder, computes the open-loop gain with the reference's sampling delay (model/nqc_loop.py), and runs nqc_control around the real-number models in Icarus for the calibration time. doc/models.rst gives the models and their equations. No fitted file is kept between runs. Figures from the model bench in the CI run of this landing: the block figures from the schematic blocks and the extracted divider pair, bandwidth, phase margin and lock time from the model.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Icp, up and down | 401.3 and 402.8 uA | 323.7 and 325.2 uA | 505.0 and 506.2 uA | |
-| R, C1 and C2 seen at vctrl | 13.0 kOhm, 27.9 pF, 1.78 pF | 15.3 kOhm, 31.6 pF, 1.97 pF | 10.8 kOhm, 25.1 pF, 1.71 pF | |
-| Kvco at the lock point | 77.7 MHz/V | 69.7 MHz/V | 59.1 MHz/V | 80 MHz/V +-20% (plan) |
-| Band step | 26.4 MHz | 28.4 MHz | 23.4 MHz | |
+| Lock band and vctrl, with the pair on the tank | 8, 0.922 V | 7, 0.954 V | 9, 0.967 V | 0.4 to 1.4 V |
+| Icp, up and down | 401.6 and 403.0 uA | 323.1 and 324.9 uA | 504.9 and 506.2 uA | |
+| R, C1 and C2 seen at vctrl | 13.0 kOhm, 27.9 pF, 1.79 pF | 15.4 kOhm, 31.1 pF, 1.92 pF | 10.8 kOhm, 24.9 pF, 1.69 pF | |
+| Kvco at the lock point | 71.5 MHz/V | 67.0 MHz/V | 61.0 MHz/V | 80 MHz/V +-20% (plan) |
+| Band step | 26.4 MHz | 28.4 MHz | 23.5 MHz | |
 | PFD reset pulse | 197 ps | 252 ps | 156 ps | |
-| Net pump charge a comparison, ref and fb aligned, and the static error it gives | -5.18 fC, 12.9 ps | -5.27 fC, 16.3 ps | -7.35 fC, 14.5 ps | |
-| Detector gain, averager time constant | 25.8 mV/deg, 17.2 ns | 37.8 mV/deg, 23.2 ns | 25.6 mV/deg, 12.8 ns | |
-| Divider free-running at coarse 8, coarse step, fine step | 1.9922 GHz, 22.7 MHz, 0.42 MHz | 1.9603 GHz, 24.5 MHz, 0.32 MHz | 2.0450 GHz, 20.5 MHz, 0.47 MHz | |
-| Divider locking range (model's Adler fit) | 119.3 MHz | 86.3 MHz | 102.8 MHz | |
-| Bandwidth (open-loop unity gain), model | 1.89 MHz | 1.59 MHz | 1.58 MHz | 1.4 to 2.6 MHz |
-| Phase margin, model | 59.7 deg | 60.2 deg | 57.6 deg | at least 55 deg |
+| Net pump charge a comparison, ref and fb aligned, and the static error it gives | -5.19 fC, 12.9 ps | -5.17 fC, 16.0 ps | -7.28 fC, 14.4 ps | |
+| Detector gain, averager time constant | 25.6 mV/deg, 21.1 ns | 37.4 mV/deg, 28.3 ns | 25.5 mV/deg, 15.9 ns | |
+| Divider free-running at coarse 8 on the line through coarse 6 and 10, coarse step, fine step | 2.0006 GHz, 22.3 MHz, 0.43 MHz | 1.9581 GHz, 22.4 MHz, 0.34 MHz | 2.0496 GHz, 20.0 MHz, 0.46 MHz | |
+| Divider locking range (model's Adler fit) | 114.5 MHz | 56.0 MHz | 105.9 MHz | |
+| Bandwidth (open-loop unity gain), model | 1.75 MHz | 1.55 MHz | 1.63 MHz | 1.4 to 2.6 MHz |
+| Phase margin, model | 59.9 deg | 60.5 deg | 57.8 deg | at least 55 deg |
 | Reset to locked with every trim done, model | 22.7 us | 22.7 us | 22.7 us | at most 25 us (stretch) |
-| CPU time of the bench | 254 s | 360 s | 414 s | |
+| CPU time of the bench | 168 s | 295 s | 335 s | |
 
-The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 26% below the plan's 80 MHz/V, which is why ff keeps only 0.18 MHz of bandwidth margin, and it is listed in signoff/pending. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
+The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 24% below the plan's 80 MHz/V, and it is listed in signoff/pending. The divider's coarse step is fitted over codes 6 to 10, because the drawn bank's plate wiring makes its small bits' steps smaller than their MIMs (doc/notes/nqc_divider_pair-coarse-bank-plate-wiring.md), and the locking range at ss is narrower than on the schematic (86.3 MHz in the CI run of the previous landing), because the drawn pair's gate wiring takes part of the injection. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
 
 ## Control logic
 
@@ -155,26 +156,26 @@ The bench loads each tank node with 40 fF as an estimate of the divider's inject
 
 ### Divider pair (bench divider)
 
-Figures from the CI run of the divider bench in the models configuration, on the schematic pair with res_xhigh_po plate returns and no wire estimates inside the pair (they left it when the pair was drawn, because LVS takes no ideal elements).
+Figures from the CI run of the divider bench in the models configuration, on the drawn pair's extracted netlist (Mo_p and Mo_n 8 um, tail 90 um, res_xhigh_po plate returns). The analog configuration runs the same deck on the same netlist.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.86 GHz |
 | Highest input locked | at least 4.15 GHz | at least 4.15 GHz | at least 4.15 GHz | at least 4.14 GHz |
-| Free-running at coarse 8, fine 32 | 2.0099 GHz | 1.9778 GHz | 2.0592 GHz | |
-| Free-running at the VCO's band code for 4.0 GHz (8, 6, 9), against 2.000 GHz | +0.49% | +1.18% | +2.01% | 2% coarse tracking (plan) |
-| I-to-Q phase at 4.0 GHz, equal codes | 269.99 deg | 269.72 deg | 269.99 deg | |
-| Differential output swing at 4.0 GHz, peak | 0.86 V | 0.61 V | 0.92 V | |
-| Supply current of the pair | 2.99 mA | 2.73 mA | 3.03 mA | |
-| Off plates (I at code 0), mean level | 1.7963 to 1.8000 V | 1.7055 to 1.7100 V | 1.8875 to 1.8901 V | |
-| On plates (Q at code 15), mean level | -2.2 to 0.0 mV | -2.6 to 0.0 mV | -1.6 to 0.0 mV | |
-| Conductance of the off bank across i_p, i_n | 11.3 uS | 10.0 uS | 13.4 uS | |
-| Differential swing of divider I at code 0, peak | 0.92 V | 0.84 V | 0.82 V | |
-| Transient runs, simulated time, time points | 18, 892 ns, 69,013 | 21, 1,162 ns, 93,049 | 17, 856 ns, 73,154 | |
+| Free-running at coarse 8, fine 32 | 1.9831 GHz | 1.9392 GHz | 2.0283 GHz | |
+| Free-running at the VCO's band code for 4.0 GHz (8, 7, 9), against 2.000 GHz | -0.84% | -0.22% | +1.15% | 2% coarse tracking (plan) |
+| I-to-Q phase at 4.0 GHz, equal codes | 269.87 deg | 269.61 deg | 269.91 deg | |
+| Differential output swing at 4.0 GHz, peak | 1.22 V | 0.87 V | 1.18 V | |
+| Supply current of the pair | 3.50 mA | 3.16 mA | 3.56 mA | |
+| Off plates (I at code 0), mean level | 1.7955 to 1.7998 V | 1.7049 to 1.7099 V | 1.8865 to 1.8898 V | |
+| On plates (Q at code 15), mean level | -2.8 to -0.1 mV | -3.0 to -0.2 mV | -2.1 to 0.0 mV | |
+| Conductance of the off bank across i_p, i_n | 7.7 uS | 4.7 uS | 16.6 uS | |
+| Differential swing of divider I at code 0, peak | 1.22 V | 1.11 V | 1.00 V | |
+| Transient runs, simulated time, time points | 18, 892 ns, 73,222 | 26, 1,577 ns, 132,666 | 17, 856 ns, 82,302 | |
 
-The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). The removed wire estimates (10 fF a tank node) move the schematic pair about 0.6% up, so ff now tracks 2.01% above the VCO's half frequency, just outside the plan's 2%, and this is listed in signoff/pending (divider_tracking).
+The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). Every operating point starts with source stepping (`noopiter gminsteps=0`), because on the extracted pair a Newton step can hand the kit's varactor an argument out of range for cosh, which voids a run (doc/notes/nqc_divider_pair-extracted-cosh.md). The bank's capacitance for the plate rows comes from the deck's own copies of its four MIMs, since the extracted pair's devices are renumbered (doc/notes/nqc_divider_pair-extracted-plate-probe.md).
 
-The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider output outside the pair. Each divider node carries a 30 fF MIM inside nqc_divider_pair, on which the pair is centred (doc/notes/nqc_divider_pair-buffer-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is about 1.7 times the VCO's relative band step, so the tracking error grows by about 0.4% a code away from band 8. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
+The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider output outside the pair. Each divider node carries a 30 fF MIM inside nqc_divider_pair (doc/notes/nqc_divider_pair-buffer-load.md), and the drawn pair's wiring adds about 108 fF to each tank node, on which the pair is centred (doc/notes/nqc_divider_pair-extracted-tank-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is larger than the VCO's relative band step, and the drawn bank's steps are uneven, so the tracking error grows away from the band code. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
 
 The coarse map is taken from free-running runs of 36 ns at fine 32, two codes a run. The first run has both dividers at the band code with a 5 ps step. The second runs divider I with its bank off (code 0) and divider Q with its bank on (code 15), and gives the plate rows (benches/divider_plates.ctl). The rest map codes outward from the band code until code 8 and two codes beyond each end of the sweep are mapped (benches/divider_map.ctl). Because the map falls with the code, every input then gets the same nearest code and the same retry code as with all sixteen codes mapped, and the bench fails if a mapped code does not fall. This takes 7 runs at every corner, against 9 before.
 
@@ -314,23 +315,46 @@ layout/nqc_divider_pair.tcl draws nqc_divider_pair in Magic from the kit's devic
 
 The pair was centred on its extracted netlist by shrinking the fixed gate capacitors Mo_p and Mo_n from 34 to 8 um (doc/notes/nqc_divider_pair-extracted-tank-load.md), so the schematic alone now free-runs about 9% fast and every bench that lists the pair simulates the extracted netlist. The drawn pair's injection input loads each VCO tank node with about 64 fF more than the schematic's, and the VCO's fixed MIM was cut from 15.5 to 14.43 um square to take it back. The plate wiring of the coarse bank shrinks the steps of its small bits, because an off plate still couples through its parasitic capacitance. The LSB moves the divider by about 8.6 MHz at tt against 22.7 MHz on the schematic, so the bank is no longer binary, and the model bench fits the coarse step over codes 6 to 10.
 
+## Outputs (bench outputs)
+
+The outputs bench (benches/outputs.py with benches/outputs.sp) drives the extracted divider pair from nqc_vco's tank, with the four output buffers into 150 fF, the feedback divider and its dummies, the detector and nqc_bias, one ngspice process a corner and mismatch sample. A free-running run gives each divider's detuning at the band code, a comparator run gives the sample's comparator offset, and the main run steps divider I's fine code as the logic does, interpolates the detector's null, applies the offset and the logic's rounding, and measures the four rising edges at that code. Untrimmed is the error at fine code 32. Figures from the CI run of this landing.
+
+| Corner, sample | Band, vctrl | Detuning I, Q | Untrimmed error | Error after trim | Duty, lowest to highest | Spacing error | R1 case error | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt 1 | 8, 0.558 V | -1.10, -1.07% | 0.79 deg | 6.38 deg | 49.74 to 50.49% | 6.38 deg | 6.23 deg | 311 s |
+| tt 2 | 8, 0.782 V | -1.58, -1.59% | 2.19 deg | 2.48 deg | 50.14 to 50.58% | 2.61 deg | 2.01 deg | 317 s |
+| tt 3 | 8, 1.015 V | -1.24, -1.26% | 2.04 deg | 0.69 deg | 49.67 to 50.63% | 0.91 deg | 0.55 deg | 303 s |
+| tt 4 | 8, 0.927 V | -1.56, -1.55% | 1.89 deg | 1.87 deg | 50.07 to 50.50% | 1.87 deg | 1.32 deg | 302 s |
+| tt 5 | 8, 0.904 V | -1.42, -1.40% | 0.31 deg | 0.31 deg | 50.03 to 50.38% | 0.63 deg | 0.58 deg | 303 s |
+| ss 1 | 7, 0.807 V | -0.35, -0.38% | 8.23 deg | 17.32 deg | 48.98 to 50.40% | 17.32 deg | 9.81 deg | 278 s |
+| ss 2, 3, 4 | 7 | | stopped: I-to-Q spacing 138 to 140 deg, divider Q quenched | | | | | |
+| ss 5 | 7, 0.929 V | -0.60, -0.62% | 17.13 deg | 0.84 deg | 50.14 to 50.89% | 1.21 deg | 11.09 deg | 332 s |
+| ff 1 | 9 | | stopped: 4.0469 GHz at 0.94 V needs 0.17 V | | | | | |
+| ff 2 | 9, 0.632 V | 0.63, 0.61% | 0.35 deg | 0.69 deg | 49.83 to 50.22% | 0.92 deg | 0.70 deg | 551 s |
+| ff 3 | 9 | | stopped: 3.9692 GHz at 0.94 V needs 1.44 V | | | | | |
+| ff 4 | 9, 1.067 V | 0.58, 0.59% | 1.36 deg | 1.48 deg | 49.81 to 49.98% | 1.48 deg | 0.92 deg | 546 s |
+| ff 5 | 9, 1.056 V | 0.75, 0.76% | 0.95 deg | 0.35 deg | 49.83 to 50.03% | 0.98 deg | 0.39 deg | 554 s |
+
+The buffers' tail currents from nqc_bias are 533 to 592 uA at tt, 471 to 528 uA at ss and 531 to 600 uA at ff over the samples that ran. The untrimmed duty is within 48.98 to 50.89% in every run that measured it. Quadrature after trim is missed in tt samples 1, 2 and 4 and ss sample 1. In tt sample 1 the detector's null lay about 4 deg from the outputs' (mismatch of its latches and XORs), and in ss samples 1 and 5 the untrimmed error is 8 to 17 deg. Five runs stopped before they were judged: mismatch moves the VCO by up to 1.2% between samples, more than the band step, so one band a corner does not suit every sample (doc/notes/outputs-band-per-sample.md), and at ss divider Q quenched in three samples (doc/notes/nqc_divider_pair-ss-quench.md). All of this is listed in signoff/pending.
+
 ## Run records
 
 Each bench runs one corner a process, one thread a simulation. CPU time is for one corner.
 
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
-| vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt |
-| divider | seven free-running runs for the coarse map, lock search at each input | 892 to 1,127 ns in 18 to 21 runs (69,000 to 87,000 points), lock runs of 55 ns at 20 ps | 323 to 418 s |
-| charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt |
-| model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 254 to 414 s |
-| loop | measurements, pre-runs, settling run, ten-cycle run | 250 ns (25,425 points) and 82.5 ns (16,635 points) at tt | 1,962 to 2,428 s |
-| lock | two open-loop runs, start run, loop run, measurements | 323 ns, 65,080 points | 3,134 s for the four runs and 208 s of block measurements (CI run) |
-| logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s |
-| detector | main run, then the comparator sweep with the other clocks stopped | 148 ns (36,709 points) and 512 ns (11,657 points) at tt | 622 s at tt, 574 s at ss, on a loaded machine (the deck without the sweep took 291 s at tt) |
+| vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt (earlier run) |
+| divider | free-running runs for the coarse map, lock search at each input, extracted pair | 856 to 1,577 ns in 17 to 26 runs (73,222 to 132,666 points) | 577 s (tt), 824 s (ss) and 697 s (ff), analog configuration alone (build/runs/pair_divider_*) |
+| charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
+| model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 168 to 335 s (CI run) |
+| loop | measurements, pre-runs, settling run, ten-cycle run | 256 ns (26,668 points) and 87.4 ns (17,622 points) at tt | 1,081 to 1,405 s (CI run) |
+| lock | two open-loop runs, start run, loop run, measurements | 328 ns, 66,069 points | 2,125 s for the four runs and 113 s of block measurements (CI run) |
+| outputs | free-running, comparator and main runs, one process a sample | 10 ns, 376 ns and 57 ns | 278 to 554 s a sample (CI run) |
+| logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
+| detector | main run, then the comparator sweep with the other clocks stopped | 148 ns (36,709 points) and 512 ns (11,657 points) at tt | 622 s at tt, 574 s at ss, on a loaded machine, 587 s at ff (the deck without the sweep took 291 s at tt) |
 
-In the CI run of this landing (about 70 minutes on 8 cores) the divider bench at ff ran past signoff's default 30-minute time-out with eight benches side by side, so divider_low and divider_high were not judged at ff there; the bench finishes alone in 651 s of CPU with both rows met (3.85 and 4.15 GHz), and it now has 60 minutes. The divider bench now takes 323 to 418 s of CPU a corner (see Divider runs), still over its 180 s. The divider, loop and lock benches are over their share of the plan's 200 CPU-minute budget (3, 10 and 22 CPU-minutes), and this is listed in signoff/pending. The CPU times of the model and loop benches are from the CI run, with eight benches side by side on 8 cores, which takes more CPU time than a run alone (the loop bench took 1,070 s alone at tt against 1,962 s in CI).
+The CI run of this landing took 58 minutes and 314 CPU-minutes on 8 cores, both configurations side by side. The divider, detector, outputs, loop and lock benches are over their share of the plan's 200 CPU-minute budget, and a 2-core machine would pass CI's 120-minute limit, which is listed in signoff/pending (cpu_budget).
 
 ## Not yet measured
 
-The reference spur, random jitter, the stock OpenROAD flow of the logic and the pump's planted fault are not built yet. The lock, loop, model and outputs figures are on the schematic pair, because the drawn pair runs about 6% slow on its extracted netlist. signoff/pending lists each open item with its reason.
+The reference spur, random jitter, the stock OpenROAD flow of the logic and the pump's planted fault are not built yet. The VCO, charge-pump and logic CPU times above are from earlier runs, and the crossings in doc/crossings.md were not run again on the drawn pair. signoff/pending lists each open item with its reason.

@@ -17,3 +17,7 @@ Scratch copies of the pre-run deck, run for 60 ns from the same start:
 | coupling MIM 7 um square in place of 10 | 0.127, 0.051 and 0.012 V |
 
 A weaker injection does not help, and a sixth more tail current does. The tail Mt is now 90 um in the schematic and the layout (10 fingers of 9 um).
+
+## Status
+
+With the 90 um tail the loop bench's ten-cycle run at ss holds (31.987 cycles a reference cycle, build/runs/loop_ss). The margin is still thin: in the CI run of the outputs bench, divider Q's swing fell from 1.0 V to about 0.1 V within 5 ns in ss samples 2, 3 and 4, while divider I held 0.8 V, and those runs stopped on an I-to-Q spacing near 138 degrees. The quench is open in signoff/pending (divider_quench).
