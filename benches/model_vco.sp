@@ -85,8 +85,7 @@ Cload_q ck_q 0 160f
 Cload_qb ck_qb 0 160f
 
 * tank kick centred on its common mode, 0.1 V a side on each divider: from 5 mV the drawn
-* pair's divider q was still growing in the first segment at tt, which disturbed the lag
-* readings, and at ss neither divider had started by the end of the run
+* pair's divider q was still growing in the first segment at tt, which disturbed the lag readings
 .ic v(tank_p)=0.8 v(tank_n)=0.6 v(i_p)={vdd+0.1} v(i_n)={vdd-0.1} v(q_p)={vdd+0.1} v(q_n)={vdd-0.1}
 .options method=trap
 .tran 5p {first+3*segment} 0 5p

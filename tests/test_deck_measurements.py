@@ -579,3 +579,14 @@ def test_comparator_sweep_missing_levels_fail(tmp_path):
     up, down = decide(RISING, lambda level: level > 4), decide(FALLING, lambda level: level > 4)
     run = simulate(tmp_path, "comparator_sweep.cir", vectors={"sweep_decision": up + down})
     assert run.failed("comparator sweep")
+
+
+def test_divider_deck_reference_mims_match_the_bank():
+    """The divider deck's reference MIMs stand in for nqc_ilfd's coarse bank, so their sizes must agree."""
+    root = os.path.join(os.path.dirname(__file__), "..")
+    with open(os.path.join(root, "spice", "nqc_divider_pair.spice")) as handle:
+        bank = dict(re.findall(r"^XC(\d)p out_p a\d sky130_fd_pr__cap_mim_m3_1 (w=\S+ l=\S+)$", handle.read(), re.M))
+    with open(os.path.join(root, "benches", "divider.sp")) as handle:
+        copies = dict(re.findall(r"^XCref(\d) 0 0 sky130_fd_pr__cap_mim_m3_1 (w=\S+ l=\S+)$", handle.read(), re.M))
+    assert set(bank) == {"9", "8", "7", "6"}
+    assert copies == bank

@@ -721,7 +721,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
             try:
                 kvco, vctrl_lock = vco_lock(vco["vctrl"], vco["vco"], vco["moments"], reach=VCTRL_SPAN / 2)
             except edges.MeasurementError:
-                vctrl_lock = None
+                pass
         if band != BAND_CENTRE or vctrl_lock is None:
             # again at the chosen band, centred where band 8's curve puts its lock point
             centre = middle + (TARGET + step * (band - BAND_CENTRE) - value(middle)) / slope(middle)
