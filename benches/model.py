@@ -84,6 +84,8 @@ def main():
     print(f"vctrl_shunt_us = {parameters['vctrl_shunt'] * 1e6:.4f}")
     print(f"kvco_mhz_per_v = {parameters['kvco'] / 1e6:.2f}")
     print(f"band_step_mhz = {parameters['vco_band_step'] / 1e6:.2f}")
+    for name, side in (("low", "vco_tune_low"), ("high", "vco_tune_high")):
+        print(f"vco_saturation_{name}_v = {parameters['vco_v0'] + parameters[side] / parameters['kvco']:.4f}")
     print(f"pfd_reset_ps = {parameters['pfd_reset'] * 1e12:.1f}")
     print(f"pump_offset_charge_fc = {parameters['pump_offset_charge'] * 1e15:.3f}")
     # the static error that cancels it, feedback lagging where positive
@@ -95,6 +97,10 @@ def main():
     print(f"div_free_ghz = {parameters['div_f_free'] / 1e9:.4f}")
     print(f"div_lock_range_mhz = {parameters['div_lock_range'] / 1e6:.1f}")
     print(f"fb_delay_ps = {parameters['fb_delay'] * 1e12:.1f}")
+
+    # the logic bench must cover this corner
+    blocks.check_ranges(blocks.coverage(parameters), blocks.read_ranges())
+    print("fit inside the logic bench's ranges")
 
     # loop figures from the same parameters
     loop = nqc_loop.Loop.from_mapping(parameters)

@@ -329,10 +329,11 @@ def test_oscillator_points_known_answer():
     assert points["vctrl"] == pytest.approx([0.9, 1.0, 0.9, 0.8], abs=1e-6)
     assert points["q_leads"] == 0
     assert points["spacing"] == pytest.approx(90, abs=0.01)
-    # output lag in radians of the output, 0.02 cycles per 8 MHz of VCO, from the second segment on
+    # 0.02 output cycles per 8 MHz of VCO, from the second segment on, is 0.04 of the
+    # injection's cycle
     assert points["locked_output"] == pytest.approx([2.004e9, 2.000e9, 1.996e9], rel=1e-6)
     steps = [b - a for a, b in zip(points["locked_phase"], points["locked_phase"][1:])]
-    assert steps == pytest.approx([-2 * math.pi * 0.02] * 2, rel=1e-3)
+    assert steps == pytest.approx([-2 * math.pi * 0.04] * 2, rel=1e-3)
 
 
 def test_oscillator_points_q_leading():
@@ -685,3 +686,99 @@ def test_plusargs_missing_or_nan_fails():
 def test_plusargs_garbled_fails():
     with pytest.raises(edges.MeasurementError):
         blocks.read_plusargs(case("blocks_params_garbled.txt"))
+
+
+# the logic bench's ranges
+
+def fitted():
+    """A corner's fit: band 8 at 4.0 GHz at 0.95 V with 60 MHz/V, so 3.997 GHz at 0.9 V."""
+    return {
+        "vdd": 1.8, "icp_up": 400e-6, "icp_dn": 404e-6, "r_filter": 13e3, "c1": 28e-12, "c2": 1.8e-12,
+        "pfd_reset": 200e-12, "pump_offset_charge": -5e-15,
+        "kvco": 60e6, "vco_v0": 0.95, "vco_f_band8": 4.0e9, "vco_band_step": 26e6,
+        "vco_tune_low": -50e6, "vco_tune_high": 60e6,
+        "div_f_free": 1.9785e9, "div_coarse_step": 20.8e6, "div_fine_step": 0.4e6, "div_lock_range": 50e6,
+        "fb_delay": 450e-12,
+        "vc_low_set": 0.5, "vc_low_clear": 0.535, "vc_high_set": 1.3, "vc_high_clear": 1.265,
+        "vc_low_set_wide": 0.4, "vc_low_clear_wide": 0.435, "vc_high_set_wide": 1.4, "vc_high_clear_wide": 1.365,
+        "det_gain": 25e-3, "det_tau": 20e-9,
+    }
+
+
+def test_coverage_known_answer():
+    values = blocks.coverage(fitted())
+    assert values["icp_r"] == pytest.approx(5.2, rel=1e-9)
+    assert values["icp_mismatch"] == pytest.approx(0.01, rel=1e-9)
+    assert values["vco_f_band8"] == pytest.approx(3.997e9, rel=1e-12)
+    # the tuning ends keep their frequencies, so seen from 0.9 V they lie 3 MHz further up
+    assert values["vco_tune_low"] == pytest.approx(-47e6, rel=1e-9)
+    assert values["vco_tune_high"] == pytest.approx(63e6, rel=1e-9)
+    assert values["div_tracking"] == pytest.approx(1.9785 / 1.9985 - 1, rel=1e-9)
+    assert values["div_coarse_ratio"] == pytest.approx(1.6, rel=1e-9)
+    assert values["det_tau"] == 20e-9
+
+
+def test_the_ranges_cover_a_fit():
+    blocks.check_ranges(blocks.coverage(fitted()), blocks.read_ranges())
+
+
+@pytest.mark.parametrize("name, value", [("det_tau", 41e-9), ("det_tau", 4e-9), ("div_lock_range", 19e6),
+                                         ("div_lock_range", 121e6)])
+def test_a_fit_outside_a_range_fails_named(name, value):
+    values = blocks.coverage(fitted())
+    values[name] = value
+    with pytest.raises(edges.MeasurementError, match=name):
+        blocks.check_ranges(values, blocks.read_ranges())
+
+
+def test_tracking_outside_each_way_fails():
+    ranges = blocks.read_ranges()
+    for free, sign in ((1.9985e9 * 0.965, "-"), (1.9985e9 * 1.035, "")):
+        parameters = fitted()
+        parameters["div_f_free"] = free
+        with pytest.raises(edges.MeasurementError, match=f"div_tracking = {sign}0.035"):
+            blocks.check_ranges(blocks.coverage(parameters), ranges)
+
+
+def test_every_range_outside_is_listed():
+    values = blocks.coverage(fitted())
+    values["kvco"] = 120e6
+    values["c2"] = 1e-12
+    with pytest.raises(edges.MeasurementError) as raised:
+        blocks.check_ranges(values, blocks.read_ranges())
+    assert "kvco" in str(raised.value) and "c2" in str(raised.value)
+
+
+def test_a_missing_fit_fails():
+    values = blocks.coverage(fitted())
+    del values["fb_delay"]
+    with pytest.raises(edges.MeasurementError, match="fb_delay"):
+        blocks.check_ranges(values, blocks.read_ranges())
+
+
+def test_the_range_table_reads():
+    ranges = blocks.read_ranges()
+    assert set(ranges) == set(blocks.RANGE_NAMES)
+    assert ranges["det_tau"] == (5e-9, 40e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ranges_missing.txt", "no range for"),
+    ("ranges_garbled.txt", "2 fields"),
+    ("ranges_reversed.txt", "det_tau has no range"),
+    ("no_such_ranges.txt", "cannot read"),
+])
+def test_a_bad_range_table_fails(name, message):
+    with pytest.raises(edges.MeasurementError, match=message):
+        blocks.read_ranges(case(name))
+
+
+def test_tuning_ends_known_answer():
+    # 3.95, 4.00 and 4.06 GHz at 0, 0.9 and 1.8 V; the line through 0.95 V at 60 MHz/V
+    low, high = blocks.tuning_ends(3.95e9, 4.00e9, 4.06e9, 60e6, 0.95, 0.9)
+    assert (low, high) == (pytest.approx(-53e6), pytest.approx(57e6))
+
+
+def test_tuning_ends_need_a_rising_curve():
+    with pytest.raises(edges.MeasurementError):
+        blocks.tuning_ends(4.06e9, 4.00e9, 3.95e9, 60e6, 0.95, 0.9)

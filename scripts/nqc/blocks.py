@@ -28,7 +28,7 @@ PFD_CYCLES = 4
 
 PARAMETERS = (
     "vdd", "icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset",
-    "kvco", "vco_v0", "vco_f_band8", "vco_band_step",
+    "kvco", "vco_v0", "vco_f_band8", "vco_band_step", "vco_tune_low", "vco_tune_high",
     "vc_low_set", "vc_low_clear", "vc_high_set", "vc_high_clear",
     "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
     "det_gain", "det_offset", "det_tau",
@@ -296,6 +296,20 @@ def band_step(f_low_code, f_high_code, low_code, high_code):
     return step
 
 
+def tuning_ends(f_floor, f_middle, f_ceiling, kvco, v0, middle):
+    """The VCO's frequency at vctrl 0 and vdd against its linear line through the
+    lock point, as offsets from the frequency at v0. The line leaves the tuning
+    curve at v0 + offset / kvco, where the varactor saturates."""
+    if not f_floor < f_middle < f_ceiling:
+        raise edges.MeasurementError(
+            f"the vco does not rise with vctrl: {f_floor:.6g}, {f_middle:.6g} and {f_ceiling:.6g} Hz at 0, mid-supply and vdd"
+        )
+    if kvco <= 0:
+        raise edges.MeasurementError(f"Kvco {kvco:.4g} Hz/V is not positive")
+    shift = kvco * (v0 - middle)
+    return f_floor - f_middle - shift, f_ceiling - f_middle - shift
+
+
 def choose_band(f_centre, step, target=TARGET):
     """The band whose frequency at the centre vctrl lies nearest the target,
     from band 8's frequency there."""
@@ -377,8 +391,10 @@ def divider_steps(f_i_first, f_q_first, f_i_second, f_q_second, codes):
 
 def lock_range(output_frequencies, phases, free_frequency):
     """Adler's sin(theta) = (f_inj/2 - f_free) / f_lock fitted to the output
-    lag theta (radians of the output) at several injection frequencies. The
-    slope gives f_lock cos(theta), and the mean detuning gives theta."""
+    lag theta at several injection frequencies. For a divide-by-2 theta is the
+    lag of the output's second harmonic against the injection, in radians of
+    the injection. The slope gives f_lock cos(theta), and the mean detuning
+    gives theta."""
     slope = line_slope(output_frequencies, phases)
     if slope <= 0:
         raise edges.MeasurementError(
@@ -633,6 +649,91 @@ def parse_lock_time(text):
     return value
 
 
+# the logic bench's parameter ranges, which every corner's fit must lie in
+
+RANGES = os.path.join(BENCHES, "logic", "ranges.txt")
+# the logic bench sets band 8 at this vctrl, and the fit at its own lock point
+RANGE_V0 = 0.9
+RANGE_NAMES = (
+    "vdd", "icp_r", "icp_mismatch", "r_filter", "c1", "c2", "pfd_reset", "pump_offset_charge",
+    "kvco", "vco_f_band8", "vco_band_step", "vco_tune_low", "vco_tune_high",
+    "div_tracking", "div_coarse_ratio", "div_fine_step", "div_lock_range", "fb_delay",
+    "vc_low_set", "vc_low_clear", "vc_high_set", "vc_high_clear",
+    "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
+    "det_gain", "det_tau",
+)
+
+
+def read_ranges(path=RANGES):
+    """The table of ranges, NAME LOW HIGH a line, with every name of RANGE_NAMES
+    exactly once and nothing else."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise edges.MeasurementError(f"cannot read the range table: {error}") from error
+    ranges = {}
+    with handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != 3:
+                raise edges.MeasurementError(f"{path}:{number}: {len(fields)} fields, expected NAME LOW HIGH")
+            name = fields[0]
+            try:
+                low, high = float(fields[1]), float(fields[2])
+            except ValueError as error:
+                raise edges.MeasurementError(f"{path}:{number}: {error}") from error
+            if name not in RANGE_NAMES:
+                raise edges.MeasurementError(f"{path}:{number}: unknown parameter {name}")
+            if name in ranges:
+                raise edges.MeasurementError(f"{path}:{number}: {name} given twice")
+            if not (math.isfinite(low) and math.isfinite(high) and low < high):
+                raise edges.MeasurementError(f"{path}:{number}: {name} has no range from {low} to {high}")
+            ranges[name] = (low, high)
+    missing = [name for name in RANGE_NAMES if name not in ranges]
+    if missing:
+        raise edges.MeasurementError(f"{path}: no range for {', '.join(missing)}")
+    return ranges
+
+
+def coverage(parameters):
+    """The fitted parameters as the logic bench sets them: the pump current
+    times the filter resistor, the pump's mismatch, band 8 and the tuning ends
+    at RANGE_V0, and the divider's tracking and coarse step against half the
+    VCO's band 8 frequency and band step."""
+    kvco = parameters["kvco"]
+    shift = kvco * (RANGE_V0 - parameters["vco_v0"])
+    f_band8 = parameters["vco_f_band8"] + shift
+    values = {name: parameters[name] for name in RANGE_NAMES if name in parameters}
+    values.update({
+        "icp_r": parameters["icp_up"] * parameters["r_filter"],
+        "icp_mismatch": parameters["icp_dn"] / parameters["icp_up"] - 1,
+        "vco_f_band8": f_band8,
+        "vco_tune_low": parameters["vco_tune_low"] - shift,
+        "vco_tune_high": parameters["vco_tune_high"] - shift,
+        "div_tracking": parameters["div_f_free"] / (0.5 * f_band8) - 1,
+        "div_coarse_ratio": parameters["div_coarse_step"] / (0.5 * parameters["vco_band_step"]),
+    })
+    return values
+
+
+def check_ranges(values, ranges):
+    """Every value inside its range; each one outside is named."""
+    missing = [name for name in RANGE_NAMES if name not in values]
+    if missing:
+        raise edges.MeasurementError(f"no fitted value for {', '.join(missing)}")
+    outside = []
+    for name in RANGE_NAMES:
+        value = values[name]
+        low, high = ranges[name]
+        if not (math.isfinite(value) and low <= value <= high):
+            outside.append(f"{name} = {value:.6g} outside {low:.6g} to {high:.6g}")
+    if outside:
+        raise edges.MeasurementError(f"fit outside the logic bench's ranges: {'; '.join(outside)}")
+
+
 # plusargs
 
 def format_plusargs(parameters):
@@ -664,7 +765,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
     supply = float(vdd)
     middle = supply / 2
     threshold = supply / 2
-    pool = Pool(2)
+    pool = Pool(int(os.environ.get("NQC_SPICE_SLOTS", "2")))
     made = [] if runs is None else runs
 
     def run(name, deck, values, columns, stop, urgent=False):
@@ -688,6 +789,12 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                       ["tank_p", "tank_n"], 16e-9)
             for band in (BAND_CENTRE - 1, BAND_CENTRE + 1)
         }
+        # band 8 alone at both rails, where the varactor has saturated, and at mid-supply
+        rail_runs = {
+            name: run(f"vco_band{BAND_CENTRE}_{name}", "model_vco_band.sp",
+                      {"band": BAND_CENTRE, "vc": f"{level:.4f}", "stop": "16n"}, ["tank_p", "tank_n"], 16e-9)
+            for name, level in (("floor", 0.0), ("middle", middle), ("ceiling", supply))
+        }
         detector = run("detector", "model_detector.sp", {"stop": "30n"},
                        ["xor_iq_below", "xor_iqb_below", "avg_iq_below", "avg_iqb_below",
                         "xor_iq_above", "xor_iqb_above", "avg_iq_above", "avg_iqb_above",
@@ -710,6 +817,10 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
             tank = edges.rising_edges(time, difference(waves["tank_p"], waves["tank_n"]), 0.0)
             frequencies[band] = window_frequency(tank, time[-1] - EDGE_WINDOW, time[-1])
         step = band_step(frequencies[BAND_CENTRE - 1], frequencies[BAND_CENTRE + 1], BAND_CENTRE - 1, BAND_CENTRE + 1)
+        for name, rail_job in rail_runs.items():
+            time, waves = pool.wait(rail_job).waves()
+            tank = edges.rising_edges(time, difference(waves["tank_p"], waves["tank_n"]), 0.0)
+            frequencies[name] = window_frequency(tank, time[-1] - EDGE_WINDOW, time[-1])
 
         # band 8's run gives the vco curve; its dividers count only where band 8 is chosen,
         # since at another band they sit up to two coarse codes from the vco
@@ -733,6 +844,9 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
 
         # pump and filter at the lock point
         pump = run("pump", "model_pump.sp", {"vlock": f"{vctrl_lock:.4f}", "band": band}, [], 0, urgent=True)
+
+        tune_low, tune_high = tuning_ends(frequencies["floor"], frequencies["middle"], frequencies["ceiling"],
+                                          kvco, vctrl_lock, middle)
 
         # divider steps, then its locking range from the locked phases
         time, waves = pool.wait(divider).waves()
@@ -794,6 +908,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         "vco_v0": vctrl_lock,
         "vco_f_band8": TARGET + step * (band - BAND_CENTRE),
         "vco_band_step": step,
+        "vco_tune_low": tune_low,
+        "vco_tune_high": tune_high,
         **window_levels,
         "det_gain": gain,
         # a nominal run has no mismatch, and the comparator is symmetric
@@ -856,8 +972,9 @@ def oscillator_points(job, first=16e-9, segment=7e-9, window=3e-9, need_dividers
     if abs(2 * window_frequency(q_edges, start, ends[-1]) / result["vco"][-1] - 1) > LOCK_TOLERANCE:
         raise edges.MeasurementError("divider Q is not locked to the VCO at the end of the run")
     phases = result["locked_phase"]
-    # a vco cycle is half an output cycle, pi radians of the output
-    result["locked_phase"] = [math.pi * (phases[0] + wrap_half(value - phases[0])) for value in phases]
+    # lags in radians of the injection, a vco cycle each; radians of the output would
+    # double the fitted locking range
+    result["locked_phase"] = [2 * math.pi * (phases[0] + wrap_half(value - phases[0])) for value in phases]
     result["spacing"] = iq_spacing(i_edges, q_edges, result["vco"][-1] / 2, start, ends[-1])
     result["q_leads"] = q_leads(result["spacing"])
     inside = [index for index, moment in enumerate(time) if moment >= start]
