@@ -16,7 +16,7 @@ module nqc_model_step_tb;
   real fb_edges[$];
 
   nqc_loop_model model (
-    .\ref (ref_clock), .en(1'b1), .hold(1'b0), .chop(1'b0), .iq_swap(1'b0), .wide(1'b1),
+    .\ref (ref_clock), .en(1'b1), .hold(1'b0), .fb_rst(1'b0), .chop(1'b0), .iq_swap(1'b0), .wide(1'b1),
     .band(4'd8), .trim_i(TRIM_CENTRE), .trim_q(TRIM_CENTRE),
     .fb(fb), .fb4(fb4), .clk(clk), .vc_low(vc_low), .vc_high(vc_high),
     .qerr(qerr), .order(order), .vctrl(vctrl)

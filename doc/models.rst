@@ -9,7 +9,7 @@ The real-number SystemVerilog models in ``model/`` stand in for the analog part 
 
 where :math:`s` is the time since the segment started. vctrl, the VCO phase and the ck_i phase are all of this form, so the feedback edges, the window crossings and the rail hits are solved from it (Newton steps inside a bisection bracket) and not found by time stepping. The feedback edges are exact to about 1 fs, and a 30 us calibration with nqc_control takes about 2 s of CPU in Icarus 13. The functions on segments are in ``nqc_segment.sv``.
 
-Every block checks itself with immediate assertions: codes and controls known, vctrl inside the rails, the VCO frequency within half and one and a half times vco_f_band8, each divider inside its locking range, and no unknown output. An assertion reports through ``$error``, so a bench that treats any ``ERROR`` line as a failure catches it.
+Every block checks itself with immediate assertions: codes and controls known, vctrl inside the VCO's tuning range while the VCO runs, vctrl never at a rail while the pump runs with a live feedback clock, each divider inside its locking range, and no unknown output. An assertion reports through ``$error``, once for each excursion, so a bench that treats any ``ERROR`` line as a failure catches it.
 
 Files
 -----
@@ -63,6 +63,9 @@ The ports of ``nqc_loop_model`` are those of nqc_top (doc/datasheet.md, "Pins of
    * - en, hold, chop, iq_swap, wide
      - input
      - as on nqc_top
+   * - fb_rst
+     - input
+     - holds the feedback divider in reset, active high
    * - band[3:0]
      - input
      - VCO band, a higher code is lower in frequency
@@ -85,32 +88,34 @@ The ports of ``nqc_loop_model`` are those of nqc_top (doc/datasheet.md, "Pins of
 Blocks
 ------
 
+hold and fb_rst reach the pump and the feedback divider on the rising edge of ref after they change, as the analog path retimes them. Until the first edge of ref they pass straight through, so that a bench's preset at time 0 stands.
+
 PFD
    up is set by the rising edge of ref and dn by the rising edge of fb, and both are cleared pfd_reset after both are high. With en low both stay low.
 
 Charge pump and filter
-   The current into vctrl is icp_up while up is high, minus icp_dn while dn is high. With C2 from vctrl to vss and R in series with C1, the mean voltage :math:`v_m = (C_1 v_1 + C_2 v_2)/(C_1 + C_2)` rises at :math:`I/(C_1 + C_2)`, and the difference :math:`d = v_2 - v_1` relaxes towards :math:`I R C_1/(C_1 + C_2)` with :math:`\tau = R C_1 C_2/(C_1 + C_2)`. vctrl is :math:`v_2 = v_m + d\,C_1/(C_1+C_2)` and the C1 node is :math:`v_1 = v_m - d\,C_2/(C_1+C_2)`. hold sets both nodes to vdd/2 at once and turns the pump off, and en low turns the pump off. vctrl stops at 0 and vdd while the current pushes it outwards, and C1 then charges towards the rail with :math:`R C_1`. The task ``preset(vctrl, vc1)`` loads both nodes. The switches also inject a net charge at every comparison, which the PFD deck measures with ref and fb aligned (pump_offset_charge, negative for a net down charge). It is added onto C2 as both pulses end, so the loop settles where the pump's own charge cancels it, at a static error of :math:`-q/I_{cp}` (feedback lagging for a negative charge).
+   The current into vctrl is icp_up while up is high, minus icp_dn while dn is high. With C2 from vctrl to vss and R in series with C1, the mean voltage :math:`v_m = (C_1 v_1 + C_2 v_2)/(C_1 + C_2)` rises at :math:`I/(C_1 + C_2)`, and the difference :math:`d = v_2 - v_1` relaxes towards :math:`I R C_1/(C_1 + C_2)` with :math:`\tau = R C_1 C_2/(C_1 + C_2)`. vctrl is :math:`v_2 = v_m + d\,C_1/(C_1+C_2)` and the C1 node is :math:`v_1 = v_m - d\,C_2/(C_1+C_2)`. hold sets both nodes to vdd/2 at once and turns the pump off, and en low turns the pump off. vctrl stops at 0 and vdd while the current pushes it outwards, and C1 then charges towards the rail with :math:`R C_1`. Reaching a rail while the pump runs and the VCO runs is an assertion error, since a closed loop never takes vctrl there. The highest and lowest vctrl since the task ``watch()`` are kept in ``vctrl_highest`` and ``vctrl_lowest``, including the turning points inside each segment. The task ``preset(vctrl, vc1)`` loads both nodes. The switches also inject a net charge at every comparison, which the PFD deck measures with ref and fb aligned (pump_offset_charge, negative for a net down charge). It is added onto C2 as both pulses end, so the loop settles where the pump's own charge cancels it, at a static error of :math:`-q/I_{cp}` (feedback lagging for a negative charge).
 
 VCO
-   :math:`f = f_{band8} - \Delta f_{band} (band - 8) + K_{vco} (v_{ctrl} - v_0)`, in Hz. The phase in VCO cycles is the integral of f. With en low or fb_dead set the phase stops.
+   :math:`f = f_{band8} - \Delta f_{band} (band - 8) + \min(\max(K_{vco} (v_{ctrl} - v_0), f_{low}), f_{high})`, in Hz, where :math:`f_{low}` and :math:`f_{high}` (vco_tune_low and vco_tune_high) are the frequencies of the varactor's two ends against the frequency at :math:`v_0`. The gain term stops where the line reaches them, at :math:`v_0 + f_{low}/K_{vco}` and :math:`v_0 + f_{high}/K_{vco}`, and those crossings are solved inside each vctrl segment. vctrl beyond either point while the VCO runs is an assertion error. The phase in VCO cycles is the integral of f. With en low or fb_dead set the phase stops.
 
 Divider pair
-   Each divider's free-running frequency is :math:`f_{free} = f_{div} - \Delta f_{coarse} (trim[9:6] - 8) - \Delta f_{fine} (trim[5:0] - 32)`. Each follows Adler's relation for the superharmonic divider (Rategh and Lee, "Superharmonic Injection Locked Oscillators as Low Power Frequency Dividers", section III, equation 17), :math:`\sin\theta = (f_{inj}/2 - f_{free}) / f_{lock}`, where :math:`\theta` is the output's lag against the injection, and the output phase in its own cycles is half the VCO phase minus :math:`\theta/2\pi`. The relation is static, so the dividers follow the VCO with no lag of their own. Divider Q, injected from the other tank node, sits a quarter of its cycle after divider I, and half a cycle further when q_leads is 1, so the I-to-Q rising-edge spacing is
+   Each divider's free-running frequency is :math:`f_{free} = f_{div} - \Delta f_{coarse} (trim[9:6] - 8) - \Delta f_{fine} (trim[5:0] - 32)`. Each follows Adler's relation for the superharmonic divider (Rategh and Lee, "Superharmonic Injection Locked Oscillators as Low Power Frequency Dividers", section III, equation 17), :math:`\sin\theta = (f_{inj}/2 - f_{free}) / f_{lock}`, where :math:`\theta` is the lag of the output's second harmonic against the injection, in radians of the injection. The output phase in its own cycles is half the VCO phase minus :math:`\theta/4\pi`. The relation is static, so the dividers follow the VCO with no lag of their own. Divider Q, injected from the other tank node, sits a quarter of its cycle after divider I, and half a cycle further when q_leads is 1, so the I-to-Q rising-edge spacing is
 
    .. math::
 
-      \phi_{IQ} = 90^\circ + 180^\circ q_{leads} + (\theta_Q - \theta_I)\,180/\pi.
+      \phi_{IQ} = 90^\circ + 180^\circ q_{leads} + (\theta_Q - \theta_I)\,90/\pi.
 
    A higher trim_i fine code lowers :math:`f_{free}`, raises :math:`\theta_I`, makes ck_i later and the spacing smaller. A divider outside its locking range runs free at :math:`f_{free}`, and an assertion reports the loss. On lock it takes the half cycle nearest its free-running phase. Changing q_leads while the loop runs moves divider Q by half a cycle, which stands for a divider that restarts in its other state.
 
 Feedback divider and prescalers
-   fb toggles each time the ck_i phase passes the next multiple of 8 cycles and appears fb_delay later. The task ``first_edge(t)`` places the next rising edge of fb at time t and counts on from there. The prescalers toggle on every second rising input edge with a fixed 0.2 ns delay, which sets no loop figure.
+   fb toggles each time the ck_i phase passes the next multiple of 8 cycles and appears fb_delay later. fb_rst holds fb low. On its release the first toggle, a rising edge of fb, comes with the next rising edge of ck_i, so fb rises between fb_delay and fb_delay plus half a ck_i cycle after the ref edge that releases it. The task ``first_edge(t)`` places the next rising edge of fb at time t and counts on from there. The prescalers toggle on every second rising input edge with a fixed 0.2 ns delay, which sets no loop figure.
 
 vctrl window
    vc_low is set when vctrl falls to vc_low_set and cleared when it rises to vc_low_clear. vc_high is set at vc_high_set and cleared at vc_high_clear. With wide high the ``_wide`` thresholds apply. Crossings are solved inside each vctrl segment.
 
 Quadrature detector
-   The comparator input is :math:`A = g\,e(\phi)` averaged with one pole of det_tau, where g is det_gain and :math:`e(\phi)` is :math:`\phi - 90^\circ` for :math:`\phi` below 180 degrees and :math:`270^\circ - \phi` above, because the XOR averages also balance at 270 degrees with the opposite slope. On each rising edge of ref, 0.3 ns later, qerr becomes :math:`A + V_{os} > 0` with chop low and :math:`-A + V_{os} > 0` with chop high, :math:`V_{os}` being det_offset at the comparator after the chop switch. order is high while the spacing lies between 180 and 360 degrees (Q leads I), as ck_q sampled by ck_i reads. iq_swap adds 180 degrees to the spacing, as the output buffers invert the Q pair. The divider pair passes on a spacing change only once it exceeds 1e-4 degree, to save events.
+   Chop rotates the four clocks a quarter turn ahead of the latches (ck_q, ck_qb, ck_ib and ck_i into the I, Ibar, Q and Qbar positions), which inverts the sign of the quadrature error in chop 1 against every offset after the rotation. det_offset (:math:`V_{os}`) stands for the latches', XORs', averagers' and comparator's offsets together, referred to the comparator's input. The comparator input is :math:`A = \pm g\,e(\phi) + V_{os}`, with the sign negative in chop 1, averaged with one pole of det_tau, so a change of chop settles like a change of spacing. g is det_gain and :math:`e(\phi)` is :math:`\phi - 90^\circ` for :math:`\phi` below 180 degrees and :math:`270^\circ - \phi` above, because the XOR averages also balance at 270 degrees with the opposite slope. On each rising edge of ref, 0.3 ns later, qerr becomes :math:`A > 0`. The logic takes qerr XOR chop, so the offset moves the null of the two SAR passes in opposite directions. order is high while the spacing lies between 180 and 360 degrees (Q leads I), as ck_q sampled by ck_i reads. iq_swap adds 180 degrees to the spacing, as the output buffers invert the Q pair. The divider pair passes on a spacing change only once it exceeds 1e-4 degree, to save events.
 
 Parameters
 ----------
@@ -171,6 +176,11 @@ Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the 
      - 32e6
      - frequency a band code, positive, a higher code is lower
      - model_vco_band
+   * - vco_tune_low, vco_tune_high
+     - Hz
+     - -48e6, 48e6
+     - frequency at the varactor's two ends (vctrl at 0 and vdd) against the frequency at vco_v0
+     - model_vco_band at band 8, vctrl 0, vdd/2 and vdd
    * - vc_low_set, vc_low_clear, vc_high_set, vc_high_clear
      - V
      - 0.50, 0.535, 1.30, 1.265
@@ -189,7 +199,7 @@ Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the 
    * - det_offset
      - V
      - 0
-     - comparator offset after the chop switch
+     - offset of the latches, XORs, averagers and comparator together, at the comparator's input
      - set by the bench (a nominal run has none)
    * - det_tau
      - s
@@ -208,9 +218,9 @@ Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the 
      - model_divider
    * - div_lock_range
      - Hz
-     - 90e6
+     - 45e6
      - half-width of the locking range at the output, at the VCO's injection swing
-     - model_vco (locked phase against detuning)
+     - model_vco (lag in radians of the injection against detuning)
    * - fb_delay
      - s
      - 465e-12
@@ -274,6 +284,6 @@ Limits of the models
 
 - The dividers follow Adler's static relation and have no phase dynamics of their own. A code step moves their phase at once.
 - The averager has one pole, while the circuit has two (near 4 and 12 ns). det_tau is fitted as the delay of the averaged signal.
-- Kvco is constant over vctrl, the pump currents and the offset charge do not depend on vctrl, and vctrl stops exactly at the rails.
+- Kvco is constant over vctrl up to the varactor's ends, where it falls to zero at once. The pump currents and the offset charge do not depend on vctrl, and vctrl stops exactly at the rails.
 - hold presets both filter nodes at once, while the circuit's preset charges C1 through R.
 - Nothing in the models is noisy, so no jitter is ever taken from them.

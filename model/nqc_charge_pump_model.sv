@@ -13,6 +13,7 @@ module nqc_charge_pump_model (
   input  real    r_filter,
   input  real    c1,
   input  real    c2,
+  input  logic   closed,
   output real    vctrl,
   output real    vc1,
   output real    seg_t0,
@@ -37,7 +38,13 @@ module nqc_charge_pump_model (
   logic paired = 1'b0;
   logic ready = 1'b0;
   logic tick = 1'b0;
+  logic running = 1'b0;
+  logic reported = 1'b0;
   event replan;
+
+  // extremes of vctrl since watch() was last called, found inside every segment
+  real vctrl_highest = 0.0;
+  real vctrl_lowest = 0.0;
 
   function automatic real now();
     now = $realtime * 1e-9;
@@ -67,12 +74,50 @@ module nqc_charge_pump_model (
     end
   endtask
 
+  task automatic track(input real span);
+    real v_out, v1_out, a1, a3, tau, ratio, turn;
+    evaluate(span, v_out, v1_out);
+    if (v_out > vctrl_highest) vctrl_highest = v_out;
+    if (v_out < vctrl_lowest) vctrl_lowest = v_out;
+    if (railed == 0) begin
+      a1 = current / total_c();
+      a3 = c1 / total_c() * (current * r_filter * c1 / total_c() - (state_vctrl - state_vc1));
+      tau = filter_tau();
+      ratio = a3 != 0.0 ? -a1 * tau / a3 : -1.0;
+      if (ratio > 0.0 && ratio < 1.0) begin
+        turn = -tau * $ln(ratio);
+        if (turn < span) begin
+          evaluate(turn, v_out, v1_out);
+          if (v_out > vctrl_highest) vctrl_highest = v_out;
+          if (v_out < vctrl_lowest) vctrl_lowest = v_out;
+        end
+      end
+    end
+  endtask
+
+  task automatic watch();
+    real v_out, v1_out;
+    evaluate(now() - state_time, v_out, v1_out);
+    vctrl_highest = v_out;
+    vctrl_lowest = v_out;
+  endtask
+
   task automatic advance();
     real v_out, v1_out;
+    track(now() - state_time);
     evaluate(now() - state_time, v_out, v1_out);
     state_vctrl = v_out;
     state_vc1 = v1_out;
     state_time = now();
+  endtask
+
+  // once for each run of the pump, since a closed loop never takes vctrl to a rail
+  task automatic hit_rail(input integer side);
+    state_vctrl = side > 0 ? vdd : 0.0;
+    railed = side;
+    if (running && closed === 1'b1 && !reported)
+      $error("pump: vctrl reached the rail at %g V with the loop closed", state_vctrl);
+    reported = reported || running;
   endtask
 
   // a railed output stays there while the net current still pushes it outwards
@@ -159,12 +204,22 @@ module nqc_charge_pump_model (
     if (reset_done)
       paired = 1'b0;
 
+    running = hold !== 1'b1 && en === 1'b1;
+    if (!running)
+      reported = 1'b0;
+
     // unchanged current keeps the segment
     if (next != current || preset_now || (reset_done && pump_offset_charge != 0.0)) begin
       advance();
       current = next;
-      if (reset_done && hold !== 1'b1 && en === 1'b1 && railed == 0)
+      // the offset charge can itself take vctrl to a rail
+      if (reset_done && running && railed == 0) begin
         state_vctrl = state_vctrl + pump_offset_charge / c2;
+        if (state_vctrl <= 0.0)
+          hit_rail(-1);
+        else if (state_vctrl >= vdd)
+          hit_rail(1);
+      end
       if (preset_now) begin
         state_vctrl = 0.5 * vdd;
         state_vc1 = 0.5 * vdd;
@@ -182,8 +237,7 @@ module nqc_charge_pump_model (
         #((rail_time > now() ? rail_time - now() : 0.0) * 1e9) begin
           advance();
           if (!recheck) begin
-            state_vctrl = state_vctrl > 0.5 * vdd ? vdd : 0.0;
-            railed = state_vctrl > 0.0 ? 1 : -1;
+            hit_rail(state_vctrl > 0.5 * vdd ? 1 : -1);
             check_rail();
           end
           publish();
@@ -203,8 +257,7 @@ module nqc_charge_pump_model (
     evaluate(now() - state_time, v_out, v1_out);
     vctrl = v_out;
     vc1 = v1_out;
-    assert (vctrl >= -1e-6 && vctrl <= vdd + 1e-6)
-      else $error("pump: vctrl %g V outside the rails", vctrl);
+    track(now() - state_time);
     assert (^{en, hold} !== 1'bx && (hold === 1'b1 || en === 1'b0 || ^{up, dn} !== 1'bx))
       else $error("pump: unknown control input");
     assert (icp_up > 0.0 && icp_dn > 0.0 && r_filter > 0.0 && c1 > 0.0 && c2 > 0.0)

@@ -1,7 +1,8 @@
 `timescale 1ns/1fs
 
 // injection-locked divider pair, sin(theta) = (f_inj/2 - f_free) / div_lock_range
-// with theta the output's lag against the injection
+// with theta the lag of the output's second harmonic against the injection, in
+// radians of the injection, so the output lags by theta / 2 of its own radians
 module nqc_divider_pair_model (
   input  logic       enable,
   input  logic [9:0] trim_i,
@@ -111,14 +112,14 @@ module nqc_divider_pair_model (
     if (locked_i) begin
       theta_i = $asin(detune_i);
       gain_i = 1.0 / (2.0 * div_lock_range * $sqrt(cosine_squared(detune_i)));
-      locked_phase = 0.5 * vco_phase - theta_i / (2.0 * PI);
+      locked_phase = 0.5 * vco_phase - theta_i / (4.0 * PI);
       // on acquiring lock the half cycle nearest the free-running phase is taken
       if (!was_locked_i)
         i_shift = $floor(2.0 * (phase_i - locked_phase) + 0.5) / 2.0;
       seg_y0 = locked_phase + i_shift;
-      seg_a1 = 0.5 * vco_a1 - gain_i * vseg_a2 / PI;
+      seg_a1 = 0.5 * vco_a1 - gain_i * vseg_a2 / (2.0 * PI);
       seg_a2 = 0.5 * vseg_a2;
-      seg_a3 = vseg_tau > 0.0 ? 0.5 * vco_a3 + gain_i * vco_a3 / (2.0 * PI * vseg_tau) : 0.0;
+      seg_a3 = vseg_tau > 0.0 ? 0.5 * vco_a3 + gain_i * vco_a3 / (4.0 * PI * vseg_tau) : 0.0;
     end else begin
       theta_i = 0.0;
       seg_y0 = phase_i;
@@ -131,10 +132,10 @@ module nqc_divider_pair_model (
     if (locked_q) begin
       theta_q = $asin(detune_q);
       gain_q = 1.0 / (2.0 * div_lock_range * $sqrt(cosine_squared(detune_q)));
-      q_y0 = 0.5 * vco_phase - theta_q / (2.0 * PI) - 0.25 - 0.5 * (q_leads > 0.5 ? 1.0 : 0.0);
-      q_a1 = 0.5 * vco_a1 - gain_q * vseg_a2 / PI;
+      q_y0 = 0.5 * vco_phase - theta_q / (4.0 * PI) - 0.25 - 0.5 * (q_leads > 0.5 ? 1.0 : 0.0);
+      q_a1 = 0.5 * vco_a1 - gain_q * vseg_a2 / (2.0 * PI);
       q_a2 = 0.5 * vseg_a2;
-      q_a3 = vseg_tau > 0.0 ? 0.5 * vco_a3 + gain_q * vco_a3 / (2.0 * PI * vseg_tau) : 0.0;
+      q_a3 = vseg_tau > 0.0 ? 0.5 * vco_a3 + gain_q * vco_a3 / (4.0 * PI * vseg_tau) : 0.0;
     end else begin
       theta_q = 0.0;
       q_y0 = phase_q;

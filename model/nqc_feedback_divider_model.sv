@@ -2,6 +2,7 @@
 
 // divide-by-16 from ck_i, one toggle every 8 cycles of its phase
 module nqc_feedback_divider_model (
+  input  logic   rst,
   input  real    fb_delay,
   input  real    seg_t0,
   input  real    seg_y0,
@@ -18,6 +19,7 @@ module nqc_feedback_divider_model (
   real target = 0.0;
   real pinned = -1.0;
   logic started = 1'b0;
+  logic held = 1'b0;
   logic level = 1'b0;
   event replan;
 
@@ -49,6 +51,26 @@ module nqc_feedback_divider_model (
     -> replan;
   endtask
 
+  // Reset holds fb low. On release the first toggle, a rising fb edge, comes with the
+  // next rising edge of ck_i, so fb follows a release on ref by the feedback path's delay.
+  always @(rst) begin
+    if (rst === 1'b1 && !held) begin
+      held = 1'b1;
+      level = 1'b0;
+      pinned = -1.0;
+      fb <= #(fb_delay * 1e9) 1'b0;
+      -> replan;
+    end else if (rst !== 1'b1 && held) begin
+      held = 1'b0;
+      if (seg_count > 0) begin
+        target = $floor(phase_now()) + 1.0;
+        started = 1'b1;
+      end else
+        started = 1'b0;
+      -> replan;
+    end
+  end
+
   task automatic toggle();
     level = ~level;
     fb <= #(fb_delay * 1e9) level;
@@ -61,11 +83,11 @@ module nqc_feedback_divider_model (
 
   initial forever begin
     real wake;
-    if (!started && seg_count > 0 && seg_a1 > 0.0) begin
+    if (!started && !held && seg_count > 0 && seg_a1 > 0.0) begin
       target = phase_now() + 8.0;
       started = 1'b1;
     end
-    wake = started ? next_toggle() : -1.0;
+    wake = started && !held ? next_toggle() : -1.0;
     if (wake >= 0.0) begin
       fork
         #((wake > now() ? wake - now() : 0.0) * 1e9) toggle();

@@ -4,6 +4,7 @@ module nqc_loop_model (
   input  logic       \ref ,
   input  logic       en,
   input  logic       hold,
+  input  logic       fb_rst,
   input  logic       chop,
   input  logic       iq_swap,
   input  logic       wide,
@@ -45,6 +46,8 @@ module nqc_loop_model (
   real vco_v0 = argument("vco_v0", 0.9);
   real vco_f_band8 = argument("vco_f_band8", 4.0e9);
   real vco_band_step = argument("vco_band_step", 32e6);
+  real vco_tune_low = argument("vco_tune_low", -48e6);
+  real vco_tune_high = argument("vco_tune_high", 48e6);
 
   // vctrl window
   real vc_low_set = argument("vc_low_set", 0.50);
@@ -65,7 +68,7 @@ module nqc_loop_model (
   real div_f_free = argument("div_f_free", 2.0e9);
   real div_coarse_step = argument("div_coarse_step", 16e6);
   real div_fine_step = argument("div_fine_step", 0.333e6);
-  real div_lock_range = argument("div_lock_range", 90e6);
+  real div_lock_range = argument("div_lock_range", 45e6);
   real q_leads = argument("q_leads", 0.0);
 
   // feedback path
@@ -73,6 +76,7 @@ module nqc_loop_model (
   real fb_dead = argument("fb_dead", 0.0);
 
   logic up, dn, alive, fb_count;
+  logic hold_ref, fb_rst_ref, retimed;
   real vc1, f_vco, theta_i, theta_q, spacing, pin_spacing, averaged;
   logic locked_i, locked_q;
 
@@ -90,14 +94,24 @@ module nqc_loop_model (
 
   nqc_prescaler_model reference_prescaler (.in(\ref ), .out(clk));
 
+  // hold and fb_rst reach the pump and the feedback divider on a ref edge. Until the
+  // first ref edge they pass straight through, so that a bench's preset at time 0 stays.
+  initial retimed = 1'b0;
+
+  always @(posedge \ref ) begin
+    hold_ref <= hold;
+    fb_rst_ref <= fb_rst;
+    retimed <= 1'b1;
+  end
+
   nqc_pfd_model pfd (
     .\ref (\ref ), .fb(fb), .en(en), .pfd_reset(pfd_reset), .up(up), .dn(dn)
   );
 
   nqc_charge_pump_model pump (
-    .up(up), .dn(dn), .en(en), .hold(hold),
+    .up(up), .dn(dn), .en(en), .hold(retimed ? hold_ref : hold),
     .vdd(vdd), .icp_up(icp_up), .icp_dn(icp_dn),
-    .pump_offset_charge(pump_offset_charge), .r_filter(r_filter), .c1(c1), .c2(c2),
+    .pump_offset_charge(pump_offset_charge), .r_filter(r_filter), .c1(c1), .c2(c2), .closed(alive),
     .vctrl(vctrl), .vc1(vc1),
     .seg_t0(vseg_t0), .seg_y0(vseg_y0), .seg_a1(vseg_a1), .seg_a3(vseg_a3),
     .seg_tau(vseg_tau), .seg_count(vseg_count)
@@ -106,6 +120,7 @@ module nqc_loop_model (
   nqc_vco_model vco (
     .enable(alive), .band(band),
     .kvco(kvco), .vco_v0(vco_v0), .vco_f_band8(vco_f_band8), .vco_band_step(vco_band_step),
+    .vco_tune_low(vco_tune_low), .vco_tune_high(vco_tune_high),
     .vseg_t0(vseg_t0), .vseg_y0(vseg_y0), .vseg_a1(vseg_a1), .vseg_a3(vseg_a3),
     .vseg_tau(vseg_tau), .vseg_count(vseg_count),
     .seg_t0(pseg_t0), .seg_y0(pseg_y0), .seg_a1(pseg_a1), .seg_a2(pseg_a2), .seg_a3(pseg_a3),
@@ -125,7 +140,7 @@ module nqc_loop_model (
   );
 
   nqc_feedback_divider_model feedback_divider (
-    .fb_delay(fb_delay),
+    .rst(retimed ? fb_rst_ref : fb_rst), .fb_delay(fb_delay),
     .seg_t0(iseg_t0), .seg_y0(iseg_y0), .seg_a1(iseg_a1), .seg_a2(iseg_a2), .seg_a3(iseg_a3),
     .seg_tau(iseg_tau), .seg_count(iseg_count), .fb(fb_count)
   );
@@ -154,7 +169,7 @@ module nqc_loop_model (
 
   // input codes
   always @(posedge \ref ) begin
-    assert (^{en, hold, chop, iq_swap, wide} !== 1'bx)
+    assert (^{en, hold, fb_rst, chop, iq_swap, wide} !== 1'bx)
       else $error("loop model: unknown control input");
     assert (en !== 1'b1 || ^{band, trim_i, trim_q} !== 1'bx)
       else $error("loop model: unknown band or trim code");

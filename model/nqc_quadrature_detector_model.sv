@@ -1,6 +1,9 @@
 `timescale 1ns/1fs
 
-// spacing error averaged by one pole, comparator clocked by ref, order from the spacing
+// spacing error averaged by one pole, comparator clocked by ref, order from the spacing.
+// Chop rotates the four clocks a quarter turn ahead of the latches, which inverts the
+// error's sign in chop 1 against every offset after the rotation. det_offset stands for
+// the latches', XORs', averagers' and comparator's offsets together.
 module nqc_quadrature_detector_model #(
   parameter real DELAY_NS = 0.3
 ) (
@@ -38,21 +41,18 @@ module nqc_quadrature_detector_model #(
     state_time = now;
   endtask
 
-  always @(spacing) begin
+  // order is taken at the latch taps, which read the same in both chop states
+  always @(spacing, chop, det_gain, det_offset) begin
     real folded;
     settle();
-    target = det_gain * error_degrees(spacing);
+    target = (chop === 1'b1 ? -det_gain : det_gain) * error_degrees(spacing) + det_offset;
     folded = spacing - 360.0 * $floor(spacing / 360.0);
     order = folded >= 180.0;
   end
 
-  // det_offset sits after the chop switch, so chop reverses it against the signal
   always @(posedge \ref ) begin
     settle();
-    if (chop === 1'b1)
-      qerr <= #(DELAY_NS) (-averaged + det_offset > 0.0);
-    else
-      qerr <= #(DELAY_NS) (averaged + det_offset > 0.0);
+    qerr <= #(DELAY_NS) (averaged > 0.0);
     assert (chop !== 1'bx) else $error("detector: chop unknown");
     assert (det_tau > 0.0 && det_gain > 0.0) else $error("detector: det_tau and det_gain must be positive");
     assert (^{qerr, order} !== 1'bx) else $error("detector: output unknown");

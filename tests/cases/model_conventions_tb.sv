@@ -6,6 +6,7 @@ module nqc_model_conventions_tb;
   logic ref_clock = 1'b0;
   logic en = 1'b1;
   logic hold = 1'b1;
+  logic fb_rst = 1'b1;
   logic chop = 1'b0;
   logic iq_swap = 1'b0;
   logic wide = 1'b0;
@@ -16,7 +17,7 @@ module nqc_model_conventions_tb;
   integer fb_edges = 0;
 
   nqc_loop_model model (
-    .\ref (ref_clock), .en(en), .hold(hold), .chop(chop), .iq_swap(iq_swap), .wide(wide),
+    .\ref (ref_clock), .en(en), .hold(hold), .fb_rst(fb_rst), .chop(chop), .iq_swap(iq_swap), .wide(wide),
     .band(band), .trim_i({band, fine_i}), .trim_q({band, 6'd32}),
     .fb(fb), .fb4(fb4), .clk(clk), .vc_low(vc_low), .vc_high(vc_high),
     .qerr(qerr), .order(order), .vctrl(vctrl)
@@ -35,7 +36,9 @@ module nqc_model_conventions_tb;
     band = 4'd8;
 
     // locked loop, divider trim and detector
-    #100 hold = 1'b0;
+    #100;
+    hold = 1'b0;
+    fb_rst = 1'b0;
     #3000;
     $display("locked_vctrl = %.6f", vctrl);
     $display("spacing_fine32 = %.6f", model.pin_spacing);
