@@ -8,7 +8,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-JOBS = 2
+RANGES = os.path.join(ROOT, "benches", "logic", "ranges.txt")
+# vvp processes at once; NQC_JOBS lowers it on a shared machine
+JOBS = int(os.environ.get("NQC_JOBS", "2"))
 NORMAL_CASE = "normal_tt"
 RETRY_CASE = "rail_high_step"
 
@@ -161,6 +163,12 @@ def summarize(results, unknown_outputs, reset_value_errors):
         if name not in by_name or key not in by_name[name].figures:
             raise BenchError(f"{name} printed no {key}")
         lines.append(f"{figure} = {by_name[name].figures[key]:.3f}")
+    # widest vctrl excursion after hold's release, over every case that watched it
+    for key, pick in (("vctrl_release_high_v", max), ("vctrl_release_low_v", min)):
+        values = [result.figures[key] for result in results if key in result.figures]
+        if not values:
+            raise BenchError(f"no case printed {key}")
+        lines.append(f"{key} = {pick(values):.4f}")
     lines.append(f"cases = {len(results)}")
     lines.append(f"failures = {failures}")
     lines.append(f"unknown_outputs = {unknown_outputs}")
@@ -192,7 +200,8 @@ def compile_bench(work, top, sources, name):
 
 
 def run_case(work, image, name):
-    completed = run(["vvp", "-n", image, f"+case={name}"], os.path.join(work, f"case_{name}.log"))
+    completed = run(["vvp", "-n", image, f"+case={name}", f"+ranges={RANGES}"],
+                    os.path.join(work, f"case_{name}.log"))
     result = parse_case(name, completed.stdout + completed.stderr)
     if completed.returncode != 0:
         raise BenchError(f"{name}: vvp exited with {completed.returncode}")

@@ -13,6 +13,7 @@ module nqc_control (
   output logic [15:0] bus_rdata,
   output logic        en,
   output logic        hold,
+  output logic        fb_rst,
   output logic        chop,
   output logic        iq_swap,
   output logic        wide,
@@ -38,7 +39,8 @@ module nqc_control (
     TRIM_DECIDE = 4'd8,
     LOCKED      = 4'd9,
     HALT        = 4'd10,
-    FAIL        = 4'd11
+    FAIL        = 4'd11,
+    ALIGN       = 4'd12
   } state_t;
 
   typedef enum logic [1:0] {PASS_CHOP0, PASS_CHOP1, FINAL_CHOP0, FINAL_CHOP1} trim_phase_t;
@@ -53,6 +55,7 @@ module nqc_control (
   localparam logic [3:0] MAJORITY = 4'd5;
   localparam logic [3:0] MINORITY = 4'd3;
   localparam logic [1:0] STEP_LIMIT = 2'd2;
+  localparam logic [9:0] ALIGN_CYCLES = 10'd1;
 
   // qerr passes its own synchroniser, so waiting 6 cycles gives the averager the 4 cycles it needs
   localparam logic [9:0] TRIM_WAIT_CYCLES = 10'd6;
@@ -254,7 +257,7 @@ module nqc_control (
               if (band_bit == 2'd0) begin
                 band <= band_kept;
                 if (band_kept == 4'd0 || band_kept == 4'd15) trim_sat <= 1'b1;
-                state <= ACQUIRE;
+                state <= ALIGN;
               end else begin
                 band <= band_kept | (4'd1 << (band_bit - 2'd1));
                 band_bit <= band_bit - 2'd1;
@@ -298,8 +301,9 @@ module nqc_control (
             end
           end
 
-          STEP: begin
-            if (timer == SETTLE_CYCLES - 10'd1) begin
+          // the feedback divider is held in reset for the last cycles before acquire
+          ALIGN, STEP: begin
+            if (timer == (state == ALIGN ? ALIGN_CYCLES : SETTLE_CYCLES) - 10'd1) begin
               state <= ACQUIRE;
               timer <= '0;
             end
@@ -396,11 +400,13 @@ module nqc_control (
     if (!rst_n_clk) begin
       en <= 1'b0;
       hold <= 1'b1;
+      fb_rst <= 1'b0;
       wide <= 1'b0;
       locked <= 1'b0;
     end else begin
       en <= (state != IDLE);
       hold <= !(monitoring || state == HALT);
+      fb_rst <= (state == ALIGN) || (state == STEP && timer >= SETTLE_CYCLES - ALIGN_CYCLES);
       wide <= (state == ORDER) || (state == TRIM_WAIT) || (state == TRIM_DECIDE) || (state == LOCKED);
       locked <= (state == LOCKED);
     end

@@ -1,5 +1,7 @@
+import glob
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 
@@ -110,7 +112,8 @@ def figures(lines):
 @pytest.mark.parametrize("reverse", [False, True])
 def test_summary_in_both_orders(reverse):
     cases = [
-        result("normal_tt", 11, 0, {"lock_time_us": 22.5}),
+        result("normal_tt", 11, 0, {"lock_time_us": 22.5, "vctrl_release_high_v": 1.2,
+                                    "vctrl_release_low_v": 0.8}),
         result("rail_high_step", 12, 2, {"lock_time_retry_us": 25.5}),
         result("fb_dead", 5, 0, errors=1),
     ]
@@ -136,3 +139,66 @@ def test_missing_simulator_fails(tmp_path):
     completed = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
     assert completed.returncode != 0
     assert "missing tool" in completed.stdout
+
+
+def test_summary_prints_the_widest_release_excursion():
+    figures_by_case = [{"vctrl_release_high_v": 1.21, "vctrl_release_low_v": 0.71},
+                       {"vctrl_release_high_v": 1.33, "vctrl_release_low_v": 0.62}]
+    for order in (figures_by_case, figures_by_case[::-1]):
+        cases = [result("normal_tt", 11, 0, {"lock_time_us": 22.7, **order[0]}),
+                 result("rail_high_step", 12, 0, {"lock_time_retry_us": 25.3}),
+                 result("normal_ss", 11, 0, order[1])]
+        found = figures(logic.summarize(cases, 0, 0))
+        assert found["vctrl_release_high_v"] == pytest.approx(1.33)
+        assert found["vctrl_release_low_v"] == pytest.approx(0.62)
+
+
+def test_summary_needs_a_release_excursion():
+    cases = [result("normal_tt", 11, 0, {"lock_time_us": 22.7}),
+             result("rail_high_step", 12, 0, {"lock_time_retry_us": 25.3})]
+    with pytest.raises(logic.BenchError):
+        logic.summarize(cases, 0, 0)
+
+
+# the slip of the final trim move, planted in a copy
+
+SLIP = os.path.join(HERE, "faults", "final_move_one_chop_state.patch")
+OFFSET_CASES = ["offset_steps_plus", "offset_steps_minus", "offset_12mv_plus", "offset_12mv_minus"]
+
+
+def run_offset_cases(root, work):
+    spec = importlib.util.spec_from_file_location("logic_copy", os.path.join(root, "benches", "logic.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    sources = sorted(glob.glob(os.path.join(root, "model", "*.sv"))) + sorted(
+        glob.glob(os.path.join(root, "rtl", "*.sv"))) + [os.path.join(root, "benches", "logic", "nqc_logic_tb.sv")]
+    image = bench.compile_bench(str(work), "nqc_logic_tb", sources, "logic")
+    return {name: bench.run_case(str(work), image, name) for name in OFFSET_CASES}
+
+
+def copy_tree(destination):
+    for folder in ("rtl", "model", "benches"):
+        shutil.copytree(os.path.join(HERE, "..", folder), os.path.join(destination, folder))
+
+
+def test_offset_cases_pass_without_the_slip(tmp_path):
+    copy_tree(tmp_path / "tree")
+    results = run_offset_cases(str(tmp_path / "tree"), tmp_path)
+    assert all(result.passed for result in results.values())
+
+
+def test_offset_cases_catch_the_final_move_slip(tmp_path):
+    tree = tmp_path / "tree"
+    copy_tree(tree)
+    with open(SLIP) as handle:
+        first = handle.readline()
+    assert first.startswith("Deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "-i", SLIP], cwd=tree, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    results = run_offset_cases(str(tree), tmp_path)
+    failed = {name for name, result in results.items() if not result.passed}
+    # the chop 1 decision carries the offset's sign, so one sign of each offset is caught
+    assert failed & {"offset_steps_plus", "offset_steps_minus"}
+    assert failed & {"offset_12mv_plus", "offset_12mv_minus"}
+    for name in failed:
+        assert any("within one step of the null" in failure for failure in results[name].failures)

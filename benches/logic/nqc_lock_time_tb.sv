@@ -9,7 +9,7 @@ module nqc_lock_time_tb;
   logic rst_n;
   logic clk, fb, fb4, vc_low, vc_high, qerr, order;
   real  vctrl;
-  logic        en, hold, chop, iq_swap, wide;
+  logic        en, hold, fb_rst, chop, iq_swap, wide;
   logic [3:0]  band;
   logic [9:0]  trim_i, trim_q;
   logic        trim_sat, cal_fail, no_fb, lol, locked;
@@ -18,7 +18,7 @@ module nqc_lock_time_tb;
   int   cycles;
 
   nqc_loop_model model (
-    .\ref (ref_clock), .en(en), .hold(hold), .chop(chop), .iq_swap(iq_swap), .wide(wide),
+    .\ref (ref_clock), .en(en), .hold(hold), .fb_rst(fb_rst), .chop(chop), .iq_swap(iq_swap), .wide(wide),
     .band(band), .trim_i(trim_i), .trim_q(trim_q),
     .fb(fb), .fb4(fb4), .clk(clk), .vc_low(vc_low), .vc_high(vc_high),
     .qerr(qerr), .order(order), .vctrl(vctrl)
@@ -28,7 +28,7 @@ module nqc_lock_time_tb;
     .clk(clk), .rst_n(rst_n), .fb4(fb4), .qerr(qerr), .order(order),
     .vc_low(vc_low), .vc_high(vc_high),
     .bus_en(1'b0), .bus_write(1'b0), .bus_addr(3'd0), .bus_wdata(16'd0), .bus_rdata(bus_rdata),
-    .en(en), .hold(hold), .chop(chop), .iq_swap(iq_swap), .wide(wide), .band(band),
+    .en(en), .hold(hold), .fb_rst(fb_rst), .chop(chop), .iq_swap(iq_swap), .wide(wide), .band(band),
     .trim_i(trim_i), .trim_q(trim_q), .trim_sat(trim_sat), .cal_fail(cal_fail),
     .no_fb(no_fb), .lol(lol), .locked(locked)
   );

@@ -31,7 +31,7 @@ module nqc_logic_tb;
   wire  vc_high_logic = vc_high;
   real  fb4_shift_ns = 0.0;
 
-  logic        en, hold, chop, iq_swap, wide;
+  logic        en, hold, fb_rst, chop, iq_swap, wide;
   logic [3:0]  band;
   logic [9:0]  trim_i, trim_q;
   logic        trim_sat, cal_fail, no_fb, lol, locked;
@@ -51,7 +51,7 @@ module nqc_logic_tb;
   logic unknown_seen = 1'b0;
 
   nqc_loop_model model (
-    .\ref (ref_clock), .en(en), .hold(hold), .chop(chop), .iq_swap(iq_swap), .wide(wide),
+    .\ref (ref_clock), .en(en), .hold(hold), .fb_rst(fb_rst), .chop(chop), .iq_swap(iq_swap), .wide(wide),
     .band(band), .trim_i(trim_i), .trim_q(trim_q),
     .fb(fb), .fb4(fb4), .clk(clk), .vc_low(vc_low), .vc_high(vc_high),
     .qerr(qerr), .order(order), .vctrl(vctrl)
@@ -62,7 +62,7 @@ module nqc_logic_tb;
     .vc_low(vc_low), .vc_high(vc_high_logic),
     .bus_en(bus_en), .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
     .bus_rdata(bus_rdata),
-    .en(en), .hold(hold), .chop(chop), .iq_swap(iq_swap), .wide(wide), .band(band),
+    .en(en), .hold(hold), .fb_rst(fb_rst), .chop(chop), .iq_swap(iq_swap), .wide(wide), .band(band),
     .trim_i(trim_i), .trim_q(trim_q), .trim_sat(trim_sat), .cal_fail(cal_fail),
     .no_fb(no_fb), .lol(lol), .locked(locked)
   );
@@ -84,11 +84,11 @@ module nqc_logic_tb;
 
   // unknown outputs; Icarus 13 misreads $isunknown on a concatenation over 32 bits
   always @(posedge clk)
-    if (watch_unknown && ^{bus_rdata, en, hold, chop, iq_swap, wide, band, trim_i, trim_q,
+    if (watch_unknown && ^{bus_rdata, en, hold, fb_rst, chop, iq_swap, wide, band, trim_i, trim_q,
                            trim_sat, cal_fail, no_fb, lol, locked} === 1'bx) begin
       if (!unknown_seen)
-        $display("note: unknown output at %.3f us: rdata %h en %b hold %b chop %b iq_swap %b wide %b band %b trim_i %b trim_q %b flags %b%b%b%b locked %b",
-                 $realtime * 1e-3, bus_rdata, en, hold, chop, iq_swap, wide, band, trim_i, trim_q,
+        $display("note: unknown output at %.3f us: rdata %h en %b hold %b fb_rst %b chop %b iq_swap %b wide %b band %b trim_i %b trim_q %b flags %b%b%b%b locked %b",
+                 $realtime * 1e-3, bus_rdata, en, hold, fb_rst, chop, iq_swap, wide, band, trim_i, trim_q,
                  trim_sat, cal_fail, no_fb, lol, locked);
       unknown_seen = 1'b1;
     end
@@ -221,16 +221,54 @@ module nqc_logic_tb;
     data = bus_rdata;
   endtask
 
-  // parameter sets: tt, ss and ff from the block benches, and the widened box around them
-  task automatic set_window(input real shift, input real scale);
-    model.vc_low_set = 0.503 * scale + shift;
-    model.vc_low_clear = 0.537 * scale + shift;
-    model.vc_high_set = 1.305 * scale + shift;
-    model.vc_high_clear = 1.270 * scale + shift;
-    model.vc_low_set_wide = 0.420 * scale + shift;
-    model.vc_low_clear_wide = 0.451 * scale + shift;
-    model.vc_high_set_wide = 1.399 * scale + shift;
-    model.vc_high_clear_wide = 1.364 * scale + shift;
+  // parameter ranges, NAME LOW HIGH a line, shared with the model bench's range check
+  string range_names [$];
+  real   range_lows [$];
+  real   range_highs [$];
+
+  task automatic read_ranges();
+    string path, line, name;
+    integer file, fields;
+    real low, high;
+    if (!$value$plusargs("ranges=%s", path))
+      $fatal(1, "logic bench: +ranges=PATH is required");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "logic bench: cannot open the range table %s", path);
+    while ($fgets(line, file)) begin
+      fields = $sscanf(line, "%s %f %f", name, low, high);
+      if (fields <= 0 || name.substr(0, 0) == "#")
+        continue;
+      if (fields != 3 || !(low < high))
+        $fatal(1, "logic bench: bad line in the range table: %s", line);
+      range_names.push_back(name);
+      range_lows.push_back(low);
+      range_highs.push_back(high);
+    end
+    $fclose(file);
+  endtask
+
+  // a point of a range, 0 at its low end and 1 at its high end
+  function automatic real ranged(input string name, input real position);
+    foreach (range_names[i])
+      if (range_names[i] == name)
+        return range_lows[i] + position * (range_highs[i] - range_lows[i]);
+    $fatal(1, "logic bench: no range for %s", name);
+  endfunction
+
+  function automatic real uniform(input real low, input real high);
+    uniform = low + (high - low) * ($unsigned($random(seed)) % 1000001) / 1.0e6;
+  endfunction
+
+  task automatic set_window(input real position);
+    model.vc_low_set = ranged("vc_low_set", position);
+    model.vc_low_clear = ranged("vc_low_clear", position);
+    model.vc_high_set = ranged("vc_high_set", position);
+    model.vc_high_clear = ranged("vc_high_clear", position);
+    model.vc_low_set_wide = ranged("vc_low_set_wide", position);
+    model.vc_low_clear_wide = ranged("vc_low_clear_wide", position);
+    model.vc_high_set_wide = ranged("vc_high_set_wide", position);
+    model.vc_high_clear_wide = ranged("vc_high_clear_wide", position);
   endtask
 
   task automatic set_loop(input real vdd, input real icp, input real mismatch, input real r_filter,
@@ -245,19 +283,52 @@ module nqc_logic_tb;
     model.pump_offset_charge = offset_charge;
   endtask
 
+  // band 8 at 0.9 V; the divider's detuning at the band nearest 4.0 GHz is given as a
+  // share of its locking range, and its tracking follows
   task automatic set_oscillators(input real kvco, input real f_band8, input real band_step,
-                                 input real tracking, input real coarse_ratio, input real fine_step,
-                                 input real lock_range, input real fb_delay);
+                                 input real tune_low, input real tune_high, input real coarse_ratio,
+                                 input real fine_step, input real lock_range, input real detuning,
+                                 input real fb_delay);
+    real lock_band, coarse_step;
+    lock_band = 8.0 + $floor((f_band8 - TARGET_HZ) / band_step + 0.5);
+    coarse_step = 0.5 * band_step * coarse_ratio;
     model.kvco = kvco;
     model.vco_v0 = 0.9;
     model.vco_f_band8 = f_band8;
     model.vco_band_step = band_step;
-    model.div_f_free = 0.5 * f_band8 * (1.0 + tracking);
-    model.div_coarse_step = 0.5 * band_step * coarse_ratio;
+    model.vco_tune_low = tune_low;
+    model.vco_tune_high = tune_high;
+    model.div_f_free = 0.5 * TARGET_HZ - detuning * lock_range + coarse_step * (lock_band - 8.0);
+    model.div_coarse_step = coarse_step;
     model.div_fine_step = fine_step;
     model.div_lock_range = lock_range;
     model.fb_delay = fb_delay;
   endtask
+
+  // The logic needs dividers that stay locked through the trim's span and the vctrl
+  // excursion after release (0.6 V, doc/notes/nqc_control-acquire-release.md), so a drawn
+  // locking range is raised to that where it falls short. The corner sets take the fits as
+  // they are.
+  function automatic real needed_range(input real drawn, input real fine_step, input real kvco,
+                                       input real detuning);
+    real needed;
+    needed = (32.0 * fine_step + 0.3 * kvco) / (0.9 - (detuning < 0.0 ? -detuning : detuning));
+    needed_range = drawn > needed ? drawn : needed;
+    if (needed_range > ranged("div_lock_range", 1.0))
+      needed_range = ranged("div_lock_range", 1.0);
+  endfunction
+
+  // adjacent bands must overlap inside the narrow window, as the vco bench requires of the
+  // circuit, so a drawn band step is cut to 85% of the window's tuning where it exceeds that
+  function automatic real usable_step(input real drawn, input real kvco);
+    real usable;
+    usable = 0.85 * kvco * (model.vc_high_set - model.vc_low_set);
+    usable_step = drawn < usable ? drawn : usable;
+  endfunction
+
+  function automatic real tracking();
+    tracking = model.div_f_free / (0.5 * (model.vco_f_band8 + model.kvco * (0.9 - model.vco_v0))) - 1.0;
+  endfunction
 
   task automatic set_detector(input real gain, input real tau);
     model.det_gain = gain;
@@ -265,67 +336,134 @@ module nqc_logic_tb;
     model.det_offset = 0.0;
   endtask
 
-  function automatic real uniform(input real low, input real high);
-    uniform = low + (high - low) * ($unsigned($random(seed)) % 1000001) / 1.0e6;
-  endfunction
+  // the model bench's fits, build/runs/model_CORNER (schematic blocks, extracted divider pair)
+  task automatic set_fit(input string corner);
+    if (corner == "tt") begin
+      set_loop(1.80, 401.6e-6, 0.0036, 13.01e3, 27.89e-12, 1.792e-12, 197.3e-12, -5.19e-15);
+      model.kvco = 71.54e6;
+      model.vco_v0 = 0.9220;
+      model.vco_f_band8 = 4.0e9;
+      model.vco_band_step = 26.36e6;
+      model.vco_tune_low = -58.58e6;
+      model.vco_tune_high = 56.64e6;
+      model.div_f_free = 2.00059e9;
+      model.div_coarse_step = 22.32e6;
+      model.div_fine_step = 0.432e6;
+      model.div_lock_range = 57.27e6;
+      model.fb_delay = 458.5e-12;
+      model.vc_low_set = 0.5028;
+      model.vc_low_clear = 0.5369;
+      model.vc_high_set = 1.3050;
+      model.vc_high_clear = 1.2696;
+      model.vc_low_set_wide = 0.4091;
+      model.vc_low_clear_wide = 0.4387;
+      model.vc_high_set_wide = 1.3997;
+      model.vc_high_clear_wide = 1.3656;
+      set_detector(25.64e-3, 21.11e-9);
+    end else if (corner == "ss") begin
+      set_loop(1.71, 323.1e-6, 0.0057, 15.43e3, 31.15e-12, 1.920e-12, 251.8e-12, -5.17e-15);
+      model.kvco = 67.03e6;
+      model.vco_v0 = 0.9542;
+      model.vco_f_band8 = 3.97159e9;
+      model.vco_band_step = 28.41e6;
+      model.vco_tune_low = -63.48e6;
+      model.vco_tune_high = 36.00e6;
+      model.div_f_free = 1.95807e9;
+      model.div_coarse_step = 22.40e6;
+      model.div_fine_step = 0.340e6;
+      model.div_lock_range = 32.67e6;
+      model.fb_delay = 633.9e-12;
+      model.vc_low_set = 0.4777;
+      model.vc_low_clear = 0.5107;
+      model.vc_high_set = 1.2402;
+      model.vc_high_clear = 1.2060;
+      model.vc_low_set_wide = 0.3910;
+      model.vc_low_clear_wide = 0.4198;
+      model.vc_high_set_wide = 1.3271;
+      model.vc_high_clear_wide = 1.2960;
+      set_detector(37.41e-3, 28.29e-9);
+    end else if (corner == "ff") begin
+      set_loop(1.89, 504.9e-6, 0.0026, 10.81e3, 24.91e-12, 1.693e-12, 155.7e-12, -7.28e-15);
+      model.kvco = 61.00e6;
+      model.vco_v0 = 0.9666;
+      model.vco_f_band8 = 4.02346e9;
+      model.vco_band_step = 23.46e6;
+      model.vco_tune_low = -57.37e6;
+      model.vco_tune_high = 67.59e6;
+      model.div_f_free = 2.04962e9;
+      model.div_coarse_step = 19.97e6;
+      model.div_fine_step = 0.464e6;
+      model.div_lock_range = 58.76e6;
+      model.fb_delay = 344.8e-12;
+      model.vc_low_set = 0.5281;
+      model.vc_low_clear = 0.5624;
+      model.vc_high_set = 1.3687;
+      model.vc_high_clear = 1.3320;
+      model.vc_low_set_wide = 0.4284;
+      model.vc_low_clear_wide = 0.4578;
+      model.vc_high_set_wide = 1.4724;
+      model.vc_high_clear_wide = 1.4352;
+      set_detector(25.48e-3, 15.85e-9);
+    end else $fatal(1, "unknown corner %s", corner);
+  endtask
 
-  // ranges: vdd 1.71-1.89 V, icp 300-550 uA with 2% up/down mismatch, R 10.5-16.5 kohm,
-  // C1 24-32 pF, C2 1.2-2.1 pF, PFD reset 120-300 ps, pump offset charge -10 to 0 fC,
-  // kvco 55-100 MHz/V, band 8 at 0.9 V 3.90-4.10 GHz, band step 20-40 MHz, divider tracking
-  // -1 to +3%, coarse step 0.9-1.9 of half the band step, fine step 0.25-0.5 MHz, locking
-  // range 70-140 MHz, fb delay 300-750 ps,
-  // window thresholds scaled with vdd and moved by up to 40 mV, detector 20-50 mV/deg, 5-25 ns
+  // the ends of every range, the band step at the other end; the random sets draw each
+  // parameter from its range, and the divider's detuning within what its trim leaves free
   task automatic apply_set(input string name);
-    if (name == "tt") begin
-      set_loop(1.80, 401e-6, 0.004, 13.0e3, 27.9e-12, 1.78e-12, 197e-12, -5.2e-15);
-      set_oscillators(77.7e6, 3.992e9, 26.4e6, -0.002, 1.72, 0.416e6, 119e6, 459e-12);
-      set_window(0.0, 1.0);
-      set_detector(25.8e-3, 17.2e-9);
-    end else if (name == "ss") begin
-      set_loop(1.71, 324e-6, 0.005, 15.3e3, 31.6e-12, 1.97e-12, 252e-12, -4.0e-15);
-      set_oscillators(69.7e6, 3.958e9, 28.4e6, -0.009, 1.72, 0.315e6, 86e6, 634e-12);
-      set_window(0.0, 0.95);
-      set_detector(37.8e-3, 23.2e-9);
-    end else if (name == "ff") begin
-      set_loop(1.89, 505e-6, 0.002, 10.8e3, 25.1e-12, 1.71e-12, 156e-12, -7.3e-15);
-      set_oscillators(59.1e6, 4.022e9, 23.4e6, 0.017, 1.75, 0.475e6, 103e6, 345e-12);
-      set_window(0.0, 1.05);
-      set_detector(25.6e-3, 12.8e-9);
-    end else if (name == "low") begin
-      set_loop(1.71, 300e-6, -0.02, 10.5e3, 24.0e-12, 1.2e-12, 120e-12, -10e-15);
-      set_oscillators(55e6, 3.90e9, 40e6, -0.01, 0.9, 0.25e6, 70e6, 750e-12);
-      set_window(-0.04, 0.95);
-      set_detector(20e-3, 25e-9);
-    end else if (name == "high") begin
-      set_loop(1.89, 550e-6, 0.02, 16.5e3, 32.0e-12, 2.1e-12, 300e-12, 0.0);
-      set_oscillators(100e6, 4.10e9, 20e6, 0.03, 1.9, 0.5e6, 140e6, 300e-12);
-      set_window(0.04, 1.05);
-      set_detector(50e-3, 5e-9);
+    if (name == "tt" || name == "ss" || name == "ff") begin
+      set_fit(name);
+    end else if (name == "low" || name == "high") begin
+      real end_point;
+      end_point = name == "high" ? 1.0 : 0.0;
+      set_loop(ranged("vdd", end_point), ranged("icp_r", end_point) / ranged("r_filter", end_point),
+               ranged("icp_mismatch", end_point), ranged("r_filter", end_point), ranged("c1", end_point),
+               ranged("c2", end_point), ranged("pfd_reset", end_point), ranged("pump_offset_charge", end_point));
+      set_window(end_point);
+      set_oscillators(ranged("kvco", end_point), ranged("vco_f_band8", end_point),
+                      usable_step(ranged("vco_band_step", 1.0 - end_point), ranged("kvco", end_point)),
+                      ranged("vco_tune_low", end_point),
+                      ranged("vco_tune_high", end_point), ranged("div_coarse_ratio", end_point),
+                      ranged("div_fine_step", end_point),
+                      needed_range(ranged("div_lock_range", end_point), ranged("div_fine_step", end_point),
+                                   ranged("kvco", end_point), 0.2),
+                      name == "high" ? 0.2 : -0.2, ranged("fb_delay", end_point));
+      set_detector(ranged("det_gain", end_point), ranged("det_tau", end_point));
     end else if (name == "random") begin
-      real vdd;
-      vdd = uniform(1.71, 1.89);
-      set_loop(vdd, uniform(300e-6, 550e-6), uniform(-0.02, 0.02), uniform(10.5e3, 16.5e3),
-               uniform(24e-12, 32e-12), uniform(1.2e-12, 2.1e-12), uniform(120e-12, 300e-12),
-               uniform(-10e-15, 0.0));
-      set_oscillators(uniform(55e6, 100e6), uniform(3.90e9, 4.10e9), uniform(20e6, 40e6),
-                      uniform(-0.01, 0.03), uniform(0.9, 1.9), uniform(0.25e6, 0.5e6),
-                      uniform(70e6, 140e6), uniform(300e-12, 750e-12));
-      set_window(uniform(-0.04, 0.04), vdd / 1.8);
-      set_detector(uniform(20e-3, 50e-3), uniform(5e-9, 25e-9));
+      real r_filter, kvco, fine_step, detuning;
+      r_filter = ranged("r_filter", uniform(0, 1));
+      set_loop(ranged("vdd", uniform(0, 1)), ranged("icp_r", uniform(0, 1)) / r_filter,
+               ranged("icp_mismatch", uniform(0, 1)), r_filter,
+               ranged("c1", uniform(0, 1)), ranged("c2", uniform(0, 1)),
+               ranged("pfd_reset", uniform(0, 1)), ranged("pump_offset_charge", uniform(0, 1)));
+      kvco = ranged("kvco", uniform(0, 1));
+      fine_step = ranged("div_fine_step", uniform(0, 1));
+      detuning = uniform(-0.3, 0.3);
+      set_window(uniform(0, 1));
+      set_oscillators(kvco, ranged("vco_f_band8", uniform(0, 1)),
+                      usable_step(ranged("vco_band_step", uniform(0, 1)), kvco),
+                      ranged("vco_tune_low", uniform(0, 1)),
+                      ranged("vco_tune_high", uniform(0, 1)), ranged("div_coarse_ratio", uniform(0, 1)),
+                      fine_step,
+                      needed_range(ranged("div_lock_range", uniform(0, 1)), fine_step, kvco, detuning),
+                      detuning, ranged("fb_delay", uniform(0, 1)));
+      set_detector(ranged("det_gain", uniform(0, 1)), ranged("det_tau", uniform(0, 1)));
     end else $fatal(1, "unknown parameter set %s", name);
     $display("note: set %s: vdd %.3f V, icp %.0f/%.0f uA, R %.2f kohm, C1 %.2f pF, C2 %.3f pF, reset %.0f ps",
              name, model.vdd, model.icp_up * 1e6, model.icp_dn * 1e6, model.r_filter * 1e-3,
              model.c1 * 1e12, model.c2 * 1e12, model.pfd_reset * 1e12);
-    $display("note: set %s: kvco %.1f MHz/V, band 8 %.4f GHz, step %.1f MHz, divider %.4f GHz, coarse %.2f MHz, fine %.3f MHz, range %.1f MHz, fb delay %.0f ps",
-             name, model.kvco * 1e-6, model.vco_f_band8 * 1e-9, model.vco_band_step * 1e-6,
-             model.div_f_free * 1e-9, model.div_coarse_step * 1e-6, model.div_fine_step * 1e-6,
-             model.div_lock_range * 1e-6, model.fb_delay * 1e12);
+    $display("note: set %s: kvco %.1f MHz/V at %.3f V, band 8 %.4f GHz, step %.1f MHz, tuning %.1f to %.1f MHz",
+             name, model.kvco * 1e-6, model.vco_v0, model.vco_f_band8 * 1e-9, model.vco_band_step * 1e-6,
+             model.vco_tune_low * 1e-6, model.vco_tune_high * 1e-6);
+    $display("note: set %s: divider %.4f GHz (tracking %.2f%%), coarse %.2f MHz, fine %.3f MHz, range %.1f MHz, fb delay %.0f ps",
+             name, model.div_f_free * 1e-9, 100.0 * tracking(), model.div_coarse_step * 1e-6,
+             model.div_fine_step * 1e-6, model.div_lock_range * 1e-6, model.fb_delay * 1e12);
     $display("note: set %s: window %.3f to %.3f V (wide %.3f to %.3f V), detector %.1f mV/deg, %.1f ns",
              name, model.vc_low_set, model.vc_high_set, model.vc_low_set_wide, model.vc_high_set_wide,
              model.det_gain * 1e3, model.det_tau * 1e9);
   endtask
 
-  // the divider model's phase against injection, for a fine code at the present band
+  // the divider model's phase against injection, in radians of the injection, for a fine
+  // code at the present band
   function automatic real divider_theta(input real fine_code);
     real free, detune;
     free = model.div_f_free - model.div_coarse_step * ($itor(band) - 8.0)
@@ -336,13 +474,13 @@ module nqc_logic_tb;
 
   // degrees of I-to-Q spacing per fine code at the null
   function automatic real lsb_degrees();
-    lsb_degrees = (divider_theta(null_code + 0.5) - divider_theta(null_code - 0.5)) * 180.0 / PI;
+    lsb_degrees = (divider_theta(null_code + 0.5) - divider_theta(null_code - 0.5)) * 90.0 / PI;
   endfunction
 
   // the skew is fixed once acquire declares lock, which places the null at null_code
   always @(posedge wide)
     if (place_null)
-      skew_deg = (divider_theta(null_code) - divider_theta(32.0)) * 180.0 / PI;
+      skew_deg = (divider_theta(null_code) - divider_theta(32.0)) * 90.0 / PI;
 
   // Icarus evaluates a forced expression once, so the force is renewed on every change
   real pin_spacing_forced;
@@ -422,6 +560,22 @@ module nqc_logic_tb;
              label, band, trim_i[5:0], null_code, vctrl, error_deg);
   endtask
 
+  // vctrl from the first release of hold to the outcome, extremes solved inside the
+  // pump model's segments
+  task automatic watch_release(input string set, input int limit_cycles, output int cycles);
+    @(negedge hold);
+    model.pump.watch();
+    wait_outcome(limit_cycles, cycles);
+    $display("vctrl_release_high_v = %.4f", model.pump.vctrl_highest);
+    $display("vctrl_release_low_v = %.4f", model.pump.vctrl_lowest);
+    if (set == "tt" || set == "ss" || set == "ff")
+      check(model.pump.vctrl_highest < model.vc_high_set_wide
+            && model.pump.vctrl_lowest > model.vc_low_set_wide,
+            $sformatf("vctrl %.3f to %.3f V after release, inside the wide window %.3f to %.3f V",
+                      model.pump.vctrl_lowest, model.pump.vctrl_highest, model.vc_low_set_wide,
+                      model.vc_high_set_wide));
+  endtask
+
   task automatic normal_calibration(input string set, input real phase_ns, input string label,
                                     output real lock_us);
     int cycles;
@@ -429,7 +583,7 @@ module nqc_logic_tb;
     null_code = uniform(8.0, 56.0);
     place_null = 1'b1;
     release_reset(phase_ns);
-    wait_outcome(1200, cycles);
+    watch_release(set, 1200, cycles);
     lock_us = since_release_us();
     check(locked === 1'b1, $sformatf("%s: locked within 1200 cycles", label));
     if (locked === 1'b1) begin
@@ -449,7 +603,7 @@ module nqc_logic_tb;
     int cycles, expected;
     apply_set("tt");
     model.fb_dead = 1.0;
-    expected = 5 * 64 + 137;
+    expected = 5 * 64 + 138;
     release_reset(3.0);
     cycles = 0;
     while (cal_fail !== 1'b1 && cycles < 2000) begin
@@ -476,7 +630,7 @@ module nqc_logic_tb;
 
   task automatic case_offset(input real offset_steps, input real offset_volts, input real null_at);
     int cycles, free_code, offset_code;
-    real offset;
+    real offset, error_deg;
     logic [15:0] ends;
     apply_set("tt");
     null_code = null_at;
@@ -493,11 +647,15 @@ module nqc_logic_tb;
     check(locked === 1'b1, "locked with the offset");
     offset_code = trim_i[5:0];
     bus_read_word(ADDR_TRIM_RESULT, ends);
-    $display("note: offset %.2f mV (%.2f steps): end codes %0d and %0d, loaded %0d, offset-free %0d",
+    error_deg = quadrature_error();
+    $display("note: offset %.2f mV (%.2f steps): end codes %0d and %0d, loaded %0d, offset-free %0d, null %.2f, error %.3f deg",
              offset * 1e3, offset / (lsb_degrees() * model.det_gain), ends[5:0], ends[13:8],
-             offset_code, free_code);
-    check(offset_code - free_code <= 1 && free_code - offset_code <= 1,
-          $sformatf("code %0d within one step of the offset-free %0d", offset_code, free_code));
+             offset_code, free_code, null_code, error_deg);
+    check(offset_code - null_code <= 1.0 && null_code - offset_code <= 1.0,
+          $sformatf("code %0d within one step of the null at %.2f", offset_code, null_code));
+    check(error_deg > -lsb_degrees() - 1e-3 && error_deg < lsb_degrees() + 1e-3,
+          $sformatf("quadrature error %.3f deg at the pins within one step of %.3f deg", error_deg,
+                    lsb_degrees()));
     check(ends[13:8] != ends[5:0], "the two chopped passes see the offset");
   endtask
 
@@ -692,12 +850,16 @@ module nqc_logic_tb;
     bus_write_word(ADDR_STATUS, 16'h0002);
     bus_read_word(ADDR_STATUS, value);
     check(value[3:0] === 4'b0101 && cal_fail === 1'b0, "cal_fail clears on writing one");
-    model.fb_dead = 0.0;
     bus_write_word(ADDR_WINDOW, 16'd64);
     bus_write_word(ADDR_CONTROL, 16'h0003);
     repeat (2) @(posedge clk);
     #1;
     check(trim_sat === 1'b0 && no_fb === 1'b0 && en === 1'b0, "a written restart clears the flags");
+
+    // the vco returns once the restart has reloaded band 8, since at band 0 the dividers
+    // lie outside their locking range
+    @(posedge en);
+    model.fb_dead = 0.0;
     bus_read_word(ADDR_CONTROL, value);
     check(value === 16'h0001, "restart bit reads 0");
     place_null = 1'b1;
@@ -778,6 +940,7 @@ module nqc_logic_tb;
     if (found < 0)
       $fatal(1, "logic bench: unknown case %s", case_name);
     $display("case %s begin", case_name);
+    read_ranges();
     reseed(1000 + found);
     run_case(found, 1'b1, name);
     finish_case();

@@ -14,31 +14,32 @@ module nqc_reset_tb;
   logic [2:0]  bus_addr = 'x;
   logic [15:0] bus_wdata = 'x;
   logic [15:0] bus_rdata;
-  logic        en, hold, chop, iq_swap, wide;
+  logic        en, hold, fb_rst, chop, iq_swap, wide;
   logic [3:0]  band;
   logic [9:0]  trim_i, trim_q;
   logic        trim_sat, cal_fail, no_fb, lol, locked;
 
   logic        clocks_on = 1'b0;
-  logic [49:0] outputs;
-  logic [49:0] ever_unknown = '0;
+  logic [50:0] outputs;
+  logic [50:0] ever_unknown = '0;
   int          value_errors = 0;
   int          unknown_count;
-  string       names [50];
+  string       names [51];
 
   nqc_control dut (.*);
 
   always #16 if (clocks_on) clk = ~clk;
   always #16.0137 if (clocks_on) fb4 = ~fb4;
 
-  assign outputs = {bus_rdata, en, hold, chop, iq_swap, wide, band, trim_i, trim_q,
+  assign outputs = {bus_rdata, en, hold, fb_rst, chop, iq_swap, wide, band, trim_i, trim_q,
                     trim_sat, cal_fail, no_fb, lol, locked};
 
   task automatic name_bits();
-    int position = 49;
+    int position = 50;
     for (int i = 15; i >= 0; i--) names[position--] = $sformatf("bus_rdata[%0d]", i);
     names[position--] = "en";
     names[position--] = "hold";
+    names[position--] = "fb_rst";
     names[position--] = "chop";
     names[position--] = "iq_swap";
     names[position--] = "wide";
@@ -53,12 +54,12 @@ module nqc_reset_tb;
   endtask
 
   task automatic check_outputs();
-    for (int i = 0; i < 50; i++)
+    for (int i = 0; i < 51; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) ever_unknown[i] = 1'b1;
   endtask
 
   task automatic check_reset_values();
-    if ({en, hold, chop, iq_swap, wide} !== 5'b01000) value_errors++;
+    if ({en, hold, fb_rst, chop, iq_swap, wide} !== 6'b010000) value_errors++;
     if (band !== 4'd8 || trim_i !== {4'd8, 6'd32} || trim_q !== {4'd8, 6'd32}) value_errors++;
     if ({trim_sat, cal_fail, no_fb, lol, locked} !== 5'b0) value_errors++;
     if (bus_rdata !== 16'd0) value_errors++;
@@ -95,7 +96,7 @@ module nqc_reset_tb;
 
     name_bits();
     unknown_count = 0;
-    for (int i = 49; i >= 0; i--)
+    for (int i = 50; i >= 0; i--)
       if (ever_unknown[i]) begin
         unknown_count++;
         $display("unknown output: %s", names[i]);
