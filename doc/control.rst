@@ -55,9 +55,12 @@ Ports
    * - hold
      - output
      - presets vctrl to mid-supply and stops the pump
+   * - fb_rst
+     - output
+     - holds the feedback divider in reset, active high, for the last cycle before acquire
    * - chop
      - output
-     - swaps the quadrature comparator's inputs
+     - rotates the quadrature detector's four clock inputs a quarter turn ahead of its latches
    * - iq_swap
      - output
      - inverts the Q pair in its output buffers
@@ -80,7 +83,7 @@ Ports
 Clocks and reset
 ----------------
 
-rst_n clears every flop at once. The clk domain leaves reset on the second rising edge of clk after rst_n rises, through nqc_reset_sync. Each of the two fb4 counters has its own reset synchroniser on its own edge, so it stays in reset while fb4 is stopped. qerr, order, vc_low and vc_high pass two-flop synchronisers and reach the sequencer 2 cycles late. en, hold, wide and locked are decoded from the state and registered, so they follow a state change by one cycle.
+rst_n clears every flop at once. The clk domain leaves reset on the second rising edge of clk after rst_n rises, through nqc_reset_sync. Each of the two fb4 counters has its own reset synchroniser on its own edge, so it stays in reset while fb4 is stopped. qerr, order, vc_low and vc_high pass two-flop synchronisers and reach the sequencer 2 cycles late. en, hold, fb_rst, wide and locked are decoded from the state and registered, so they follow a state change by one cycle.
 
 Frequency count
 ---------------
@@ -111,15 +114,19 @@ The sequencer starts on its own when reset is released.
      - 16
    * - band
      - 1, 1, 0
-     - 4-bit binary search from code 8. Each bit waits 8 cycles, then counts one window. A trial bit is kept when the count is at least 2W, since the VCO then runs at or above 4.0 GHz less half a count and a higher code is wanted.
+     - 4-bit binary search from code 8. Each bit waits 8 cycles, then counts one window. A trial bit is kept when the count is at least 2W, and a higher code (lower frequency) is then wanted.
      - 4 x (8 + W + 7) = 316
+   * - align
+     - 1, 1, 0
+     - fb_rst is high and the feedback divider is held in reset
+     - 1
    * - acquire
      - 1, 0, 0
      - counts back to back until two counts in a row lie within 2W +- 2 and vctrl lies inside the narrow window at the second
      - 2 x (W + 8) = 144
    * - step
      - 1, 1, 0
-     - after a band step, vctrl is preset for 8 cycles
+     - after a band step, vctrl is preset for 8 cycles, with fb_rst high in the last
      - 8 on each step
    * - order
      - 1, 0, 1
@@ -142,7 +149,35 @@ The sequencer starts on its own when reset is released.
      - after cal_fail, codes held, until a written restart
      -
 
-Reset to locked takes about 6W + 324 cycles (22.7 us at W = 64) when acquire needs no band step. Each band step adds about W + 16 cycles.
+Reset to locked takes about 6W + 325 cycles (22.72 us at W = 64) when acquire needs no band step. Each band step adds about W + 16 cycles.
+
+The count's dependence on the phase of fb4 against the window spans a whole count, 31.25 MHz of VCO frequency at W = 64, which is wider than the band step that the model bench fits at every corner (23.5 to 28.4 MHz). The search can therefore end one band from the band nearest 4.0 GHz, and acquire's band step corrects it where vctrl then leaves the narrow window.
+
+Release of hold
+~~~~~~~~~~~~~~~
+
+vctrl slews at Icp / C2, about 0.3 V a ns, so neither the window comparators nor the logic can limit what the pump does in the first cycles after hold falls. The band search counts fb4 with hold high, so the feedback divider runs until the last count has ended. The sequencer then spends one cycle in align, or the last cycle of step, with fb_rst high, and hold and fb_rst fall on the same clk edge. The analog path retimes both on the next rising edge of ref, where the pump starts with up already set and the feedback divider leaves reset. The first fb edge comes with the next rising edge of ck_i plus the feedback path's delay, which is the first comparison's error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - fb_rst
+     - hold
+   * - clk edge k (state becomes align)
+     - 0
+     - 1
+   * - clk edge k + 1 (state becomes acquire)
+     - 1
+     - 1
+   * - clk edge k + 2
+     - 0
+     - 0
+   * - next rising edge of ref (analog path)
+     - divider released
+     - pump on
+
+The first comparison's error is not cancelled by that comparison. fb lags ref by about the same time at every following edge until the loop has moved the VCO's phase, so vctrl follows the loop's phase-step response and rises by about Icp R times the error over the reference period. In the model this takes vctrl to 1.17 to 1.49 V at tt and 1.42 V at ff, and at ss the dividers leave their locking range, as doc/notes/nqc_control-acquire-release.md describes.
 
 Acquire and band steps
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -154,7 +189,7 @@ Quadrature trim
 
 Each decision loads a code, waits 6 cycles (4 for the detector's averager and 2 for the qerr synchroniser) and then takes 8 samples of qerr XOR chop. The decision is raise when 5 or more samples are 1, which means the I-to-Q spacing is above 90 degrees and a higher code (ck_i later) is wanted, and lower when 3 or fewer are. A SAR pass runs bits 5 to 0 from code 32 and keeps a trial bit on raise, so it ends on the highest code below its null.
 
-The first pass runs with chop 0 and ends at code c0, the second with chop 1 and ends at c1. The comparator offset moves the two nulls in opposite directions, and (c0 + c1 + 1) / 2, rounded down, is loaded. One decision is then taken at that code in each chop state. The code moves up one where both say raise, down one where both say lower, and stays otherwise, so a decision taken in one chop state alone never brings the offset back. chop returns to 0. Without offset both passes end on the code below the null and the final decision moves up one, so the trim ends on the first code above the null. trim_sat is set when c0, c1 or the final code is 0 or 63. c0 and c1 can be read in the trim result register.
+The first pass runs with chop 0 and ends at code c0, the second with chop 1 and ends at c1. Chop rotates the detector's four clock inputs a quarter turn ahead of its latches, which inverts the quadrature error's sign in chop 1 against the offsets of the latches, XORs, averagers and comparator after it, so qerr XOR chop keeps its meaning and the offset moves the two nulls in opposite directions. (c0 + c1 + 1) / 2, rounded down, is loaded. One decision is then taken at that code in each chop state. The code moves up one where both say raise, down one where both say lower, and stays otherwise, so a decision taken in one chop state alone never brings the offset back. chop returns to 0. Without offset both passes end on the code below the null and the final decision moves up one, so the trim ends on the first code above the null. trim_sat is set when c0, c1 or the final code is 0 or 63. c0 and c1 can be read in the trim result register.
 
 Lock monitor and restart
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -234,17 +269,17 @@ The bus is synchronous to clk. bus_en, bus_write, bus_addr and bus_wdata are sam
      - read
      - 0x0000
 
-The state field reads 0 idle, 1 start, 2 and 3 band, 4 acquire, 5 step, 6 order, 7 and 8 trim, 9 locked, 10 halt and 11 fail. A window below 32 leaves the band search coarser than a band step, and one above 128 only slows the calibration.
+The state field reads 0 idle, 1 start, 2 and 3 band, 4 acquire, 5 step, 6 order, 7 and 8 trim, 9 locked, 10 halt, 11 fail and 12 align. A window below 32 leaves the band search coarser than a band step, and one above 128 only slows the calibration.
 
 Implementation
 --------------
 
-``verilator --lint-only -Wall rtl/*.sv`` reports nothing. ``yosys -p "read_slang rtl/*.sv; synth -top nqc_control"`` maps the design to 191 flip-flops and 1291 cells of yosys's generic library. Of the flip-flops, 14 are clocked on the falling edge of fb4 and 14 on its rising edge. The stock OpenROAD flow is run by the flow script, which is not part of this page.
+``verilator --lint-only -Wall rtl/*.sv`` reports nothing. ``yosys -p "read_slang rtl/*.sv; synth -top nqc_control"`` maps the design to 192 flip-flops and 1324 cells of yosys's generic library. Of the flip-flops, 14 are clocked on the falling edge of fb4 and 14 on its rising edge. The stock OpenROAD flow is run by the flow script, which is not part of this page.
 
 Logic bench
 -----------
 
-The logic bench closes the loops of nqc_control around nqc_loop_model, the real-number models of the analog blocks, in Icarus 13. It is run by ``signoff sim signoff/nilquadclock.toml logic --out build/logic/run`` or by ``python3 benches/logic.py`` from the project's root. The script compiles benches/logic/nqc_logic_tb.sv with the models and the RTL, and benches/logic/nqc_reset_tb.sv with the RTL, in $SIGNOFF_DIR (build/logic/bench when it is not set). It runs the reset test, then every case of the bench in its own vvp process, two at a time. It prints ``cases``, ``failures`` (failed checks, model assertion errors and reset values missed), ``unknown_outputs``, ``lock_time_normal_us`` and ``lock_time_retry_us``, and a line ``listed miss: CASE: first failure`` for every case that fails. It exits non-zero when iverilog or vvp is missing, a compile or a run fails, or a case's output lacks a line or holds one that it cannot parse. Each case ends with a check failure if it has not finished within 200 us of simulated time.
+The logic bench closes the loops of nqc_control around nqc_loop_model, the real-number models of the analog blocks, in Icarus 13. It is run by ``signoff sim signoff/nilquadclock.toml logic --out build/logic/run`` or by ``python3 benches/logic.py`` from the project's root. The script compiles benches/logic/nqc_logic_tb.sv with the models and the RTL, and benches/logic/nqc_reset_tb.sv with the RTL, in $SIGNOFF_DIR (build/logic/bench when it is not set). It runs the reset test, then every case of the bench in its own vvp process, two at a time (the environment variable NQC_JOBS sets another number). It prints ``cases``, ``failures`` (failed checks, model assertion errors and reset values missed), ``unknown_outputs``, ``lock_time_normal_us``, ``lock_time_retry_us``, the highest and lowest vctrl after hold's release over every case that watches it (``vctrl_release_high_v``, ``vctrl_release_low_v``), and a line ``listed miss: CASE: first failure`` for every case that fails. It exits non-zero when iverilog or vvp is missing, the range table cannot be read, a compile or a run fails, or a case's output lacks a line or holds one that it cannot parse. Each case ends with a check failure if it has not finished within 200 us of simulated time.
 
 Every case sets the model's parameters hierarchically before it releases reset. Three additions of the bench stand in for what the model does not have:
 
@@ -252,12 +287,14 @@ Every case sets the model's parameters hierarchically before it releases reset. 
 - The first flop of every synchroniser that crosses between clk and fb4 is forced to a seeded random value whenever its data changes within 0.25 ns of its clock edge.
 - The model's two dividers share one free-running frequency, so its quadrature null sits at fine code 32 exactly. The bench adds a fixed skew to the I-to-Q spacing that the detector model sees, chosen at the lock decision to place the null at a stated fractional code (drawn from 8 to 56 where the case does not state it).
 
-Each calibration that must succeed is checked for: locked within 1200 cycles, no flag, en high and hold, chop low, wide high, coarse trims equal to band and trim_q[5:0] at 32, vctrl inside the narrow window, ck_q lagging ck_i at the pins, the quadrature error at the pins within one trim step, the status register reading locked, and lock held for three more windows. Every case also fails on any unknown output after reset and on any assertion error of the model.
+Each calibration that must succeed is checked for: locked within 1200 cycles, no flag, en high and hold, chop low, wide high, coarse trims equal to band and trim_q[5:0] at 32, vctrl inside the narrow window, ck_q lagging ck_i at the pins, the quadrature error at the pins within one trim step, the status register reading locked, and lock held for three more windows. A normal calibration also prints the highest and lowest vctrl from the first release of hold to the outcome, solved inside the pump model's segments, and with a corner's fitted set it must stay inside the wide window. Every case also fails on any unknown output after reset and on any assertion error of the model.
 
 Parameter ranges
 ~~~~~~~~~~~~~~~~
 
-The tt, ss and ff sets take the figures that the model bench fits at each corner (`signoff sim signoff/nilquadclock.toml model --corner C` on the schematic, and the loop bench's block measurements at ss), and the ranges widen them. The dividers' free-running frequency is set as an offset from half the VCO's band-8 frequency, and their coarse step as a share of half the band step, since the two banks share one code.
+benches/logic/ranges.txt holds one range a parameter (name, low end, high end). The logic bench reads it through ``+ranges=PATH``, and the model bench checks every corner's fit against it and fails, naming each parameter outside its range. The ranges are the bench's own coverage, not limits of the specification, and they leave room for the divider pair's fits, whose sizes are still changing. The pump current is given as its product with the filter resistor, which the pump keeps within 5%. Band 8 and the VCO's tuning ends are taken at vctrl 0.9 V. The divider's tracking and coarse step are given against half the VCO's band 8 frequency and band step, since the two banks share one code.
+
+The tt, ss and ff sets are the model bench's fits as they stand (schematic blocks with the extracted divider pair, build/runs/model_tt, model_ss and model_fit_ff, `signoff sim signoff/nilquadclock.toml model --corner C`):
 
 .. list-table::
    :header-rows: 1
@@ -272,93 +309,109 @@ The tt, ss and ff sets take the figures that the model bench fits at each corner
      - 1.71 V
      - 1.89 V
      - 1.71 to 1.89 V
-   * - icp_up
-     - 401 uA
-     - 324 uA
-     - 505 uA
-     - 300 to 550 uA
+   * - icp_up times r_filter
+     - 5.23 V
+     - 4.98 V
+     - 5.46 V
+     - 4.5 to 6.0 V
    * - icp_dn against icp_up
-     - +0.4%
-     - +0.5%
-     - +0.2%
-     - -2 to +2%
+     - +0.36%
+     - +0.57%
+     - +0.26%
+     - -3 to +3%
    * - r_filter
-     - 13.0 kohm
-     - 15.3 kohm
-     - 10.8 kohm
-     - 10.5 to 16.5 kohm
+     - 13.01 kohm
+     - 15.43 kohm
+     - 10.81 kohm
+     - 10 to 18.5 kohm
    * - c1, c2
-     - 27.9, 1.78 pF
-     - 31.6, 1.97 pF
-     - 25.1, 1.71 pF
-     - 24 to 32 pF, 1.2 to 2.1 pF
+     - 27.89, 1.79 pF
+     - 31.15, 1.92 pF
+     - 24.91, 1.69 pF
+     - 22 to 35 pF, 1.2 to 2.4 pF
    * - pfd_reset
      - 197 ps
      - 252 ps
      - 156 ps
-     - 120 to 300 ps
+     - 100 to 330 ps
    * - pump_offset_charge
-     - -5.2 fC
-     - -5.3 fC
-     - -7.3 fC
-     - -10 to 0 fC
+     - -5.19 fC
+     - -5.17 fC
+     - -7.28 fC
+     - -12 to +2 fC
    * - kvco
-     - 77.7 MHz/V
-     - 69.7 MHz/V
-     - 59.1 MHz/V
+     - 71.5 MHz/V
+     - 67.0 MHz/V
+     - 61.0 MHz/V
      - 55 to 100 MHz/V
    * - vco_f_band8 at 0.9 V
-     - 3.992 GHz
-     - 3.958 GHz
-     - 4.022 GHz
+     - 3.998 GHz
+     - 3.968 GHz
+     - 4.019 GHz
      - 3.90 to 4.10 GHz
    * - vco_band_step
      - 26.4 MHz
      - 28.4 MHz
-     - 23.4 MHz
-     - 20 to 40 MHz
+     - 23.5 MHz
+     - 18 to 38 MHz
+   * - vco_tune_low, vco_tune_high at 0.9 V
+     - -57.0, +58.2 MHz
+     - -59.8, +39.6 MHz
+     - -53.3, +71.7 MHz
+     - -90 to -25 MHz, +25 to +90 MHz
    * - div_f_free against vco_f_band8 / 2
-     - -0.2%
-     - -0.9%
-     - +1.7%
-     - -1 to +3%
+     - +0.07%
+     - -1.31%
+     - +1.99%
+     - -3 to +3%
    * - div_coarse_step against vco_band_step / 2
-     - 1.72
-     - 1.72
-     - 1.75
-     - 0.9 to 1.9
+     - 1.69
+     - 1.58
+     - 1.70
+     - 0.9 to 2.1
    * - div_fine_step
-     - 0.416 MHz
-     - 0.315 MHz
-     - 0.475 MHz
-     - 0.25 to 0.5 MHz
+     - 0.432 MHz
+     - 0.340 MHz
+     - 0.464 MHz
+     - 0.2 to 0.6 MHz
    * - div_lock_range
-     - 119 MHz
-     - 86 MHz
-     - 103 MHz
-     - 70 to 140 MHz
+     - 57.3 MHz
+     - 32.7 MHz
+     - 58.8 MHz
+     - 20 to 120 MHz
    * - fb_delay
      - 459 ps
      - 634 ps
      - 345 ps
-     - 300 to 750 ps
-   * - window thresholds
-     - 0.503, 0.537, 1.305, 1.270 V, wide 0.420, 0.451, 1.399, 1.364 V
-     - tt x 0.95
-     - tt x 1.05
-     - tt scaled with vdd, then moved together by -40 to +40 mV
+     - 250 to 800 ps
+   * - vc_low_set, vc_low_clear, vc_high_set, vc_high_clear
+     - 0.503, 0.537, 1.305, 1.270 V
+     - 0.478, 0.511, 1.240, 1.206 V
+     - 0.528, 0.562, 1.369, 1.332 V
+     - 0.44 to 0.56, 0.47 to 0.60, 1.17 to 1.43, 1.14 to 1.39 V
+   * - the same with ``_wide``
+     - 0.409, 0.439, 1.400, 1.366 V
+     - 0.391, 0.420, 1.327, 1.296 V
+     - 0.428, 0.458, 1.472, 1.435 V
+     - 0.36 to 0.46, 0.38 to 0.50, 1.26 to 1.54, 1.23 to 1.50 V
    * - det_gain
-     - 25.8 mV/deg
-     - 37.8 mV/deg
      - 25.6 mV/deg
-     - 20 to 50 mV/deg
+     - 37.4 mV/deg
+     - 25.5 mV/deg
+     - 18 to 55 mV/deg
    * - det_tau
-     - 17.2 ns
-     - 23.2 ns
-     - 12.8 ns
-     - 5 to 25 ns
+     - 21.1 ns
+     - 28.3 ns
+     - 15.9 ns
+     - 5 to 40 ns
 
-The low set takes the lower end of every range (tracking -1%, window -40 mV), except the band step, which takes its largest value, and the high set the upper end, with the smallest band step. The four random sets draw each parameter uniformly from its range with a fixed seed. The window thresholds at ss and ff scale tt. The fitted values that the model bench makes at each corner must lie inside these ranges. The divider's coarse step is about 1.7 times the VCO's relative band step (doc/notes/loop-ss-feedback-stall.md), so the range of that ratio reaches 1.9.
+The low set takes the low end of every range and the high set the high end, except the band step, which takes the other end. The four random sets draw each parameter uniformly from its range with a fixed seed, and the eight window thresholds move together between their ends. Three couplings keep a drawn set one that the loop can lock:
+
+- The band step is cut to 85% of Kvco times the narrow window's width, so that adjacent bands overlap inside the window, as the vco bench requires of the circuit.
+- The divider's detuning at the band nearest 4.0 GHz is 20% of its locking range below (low set) or above (high set) half the VCO's frequency, and drawn within 30% for the random sets. Its tracking follows from that.
+- The divider's locking range is raised where it falls short of the fine trim's span plus 0.3 times Kvco (a 0.6 V excursion of vctrl) over what the detuning leaves, up to the high end.
+
+The corner sets take the fits as they are, so normal_ss shows the ss fit's own margin.
 
 Cases
 ~~~~~
@@ -370,23 +423,23 @@ Cases
      - Finding
      - What is run and checked
    * - normal_tt, normal_ss, normal_ff, normal_low, normal_high, normal_random_1 to _4
-     - R10
-     - a normal calibration with each parameter set. normal_tt prints the reset-to-locked time.
+     - R10, Q2, D4
+     - a normal calibration with each parameter set, printing the vctrl excursion after release. normal_tt prints the reset-to-locked time.
    * - fb_dead
      - R8
-     - fb4 stuck low from reset (fb_dead). cal_fail must rise exactly 5W + 137 cycles after rst_n rises (457 at W = 64), with no_fb, band 0, trim_sat and hold, and stay there.
+     - fb4 stuck low from reset (fb_dead). cal_fail must rise exactly 5W + 138 cycles after rst_n rises (458 at W = 64), with no_fb, band 0, trim_sat and hold, and stay there.
    * - registers
      -
      - reset values, window clamping, a timed-out count, status, clearing a flag by writing 1, a written restart that clears the flags, then a calibration
    * - fb4_phase_00ns to fb4_phase_28ns
      - C1
-     - fb4 delayed by 0 to 28 ns in 4 ns steps against clk, with random capture. A whole calibration, then eight more windows in lock.
+     - fb4 delayed by 0 to 28 ns in 4 ns steps against clk, with random capture. A whole calibration at the tt fit, then eight more windows in lock.
    * - offset_steps_plus, offset_steps_minus
-     - C4
-     - null at 20.1, comparator offset of +-1.3 trim steps. The end code must lie within one step of the offset-free code of the same run.
+     - C4, Q11
+     - null at 20.1, an offset of +-1.3 trim steps in the detector model. The loaded code must lie within one step of the null, and the quadrature error at the pins within one step.
    * - offset_12mv_plus, offset_12mv_minus
-     - R5
-     - null at 37.6, comparator offset of +-12 mV, same check
+     - R5, Q11
+     - null at 37.6, an offset of +-12 mV, same checks
    * - drift_low, drift_high
      - C5
      - after the band search the VCO is moved so that lock falls 45 mV inside a narrow threshold. After lock it drifts until vctrl lies halfway between the narrow and the wide threshold, with no lol.
@@ -412,7 +465,7 @@ Cases
 Results
 ~~~~~~~
 
-The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``signoff sim signoff/nilquadclock.toml logic --out build/logic/run``. The run took 102 s of CPU and 53 s of wall time on 2 cores.
+The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``NQC_JOBS=1 signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_final``.
 
 .. list-table::
    :header-rows: 1
@@ -424,34 +477,40 @@ The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), 
      - 35
      - at least 6
    * - failures
-     - 0
+     - 12, in normal_ss and fb4_phase_28ns (missed)
      - at most 0
    * - unknown_outputs (reset test)
      - 0
      - at most 0
    * - lock_time_normal_us (normal_tt)
-     - 22.685 us
+     - 22.717 us
      -
    * - lock_time_retry_us (rail_high_step, one band step)
-     - 25.277 us
+     - 25.309 us
      -
-   * - cal_fail with fb4 stuck low
-     - 457 cycles, 14.62 us
-     - 457 cycles computed
+   * - vctrl after release, highest and lowest over every normal calibration
+     - 1.710 V (normal_ss, the rail) and 0.431 V (normal_ss)
+     -
+   * - vctrl after release at the tt, ss and ff fits
+     - 0.900 to 1.175 V, 0.431 to 1.710 V, 0.931 to 1.417 V
+     - inside the wide window
+   * - cal_fail with fb4 stuck low, after reset
+     - 458 cycles, 14.65 us
+     - 458 cycles computed
    * - reset to locked, W = 32 and W = 128
-     - 16.57 and 35.04 us
+     - 16.64 and 35.04 us
      -
-   * - quadrature error at the pins, every calibration of the run
-     - -0.210 to -0.031 degrees
-     - one trim step (about 0.21 degrees at tt)
+   * - quadrature error at the pins, every calibration that locked
+     - -0.252 to -0.022 degrees
+     - one trim step (about 0.22 degrees at tt)
    * - end codes with +-1.3 steps of offset (null at 20.1)
-     - 21 and 18, loaded 20, offset-free 21
-     - within one step
+     - 21 and 18, loaded 20, error at the pins +0.024 degrees
+     - within one step of the null
    * - end codes with +-12 mV of offset (null at 37.6)
-     - 39 and 35, loaded 37, offset-free 38
-     - within one step
+     - 39 and 35, loaded 37, error at the pins +0.130 degrees
+     - within one step of the null
 
-No case is listed as a miss. The reset-to-locked time with one band step is over 25 us, the specification's stretch figure, which applies to a normal calibration. In the count-phase cases the random capture acted about 100 times at 0 and 16 ns, where fb4's edges fall on those of clk in lock, and at most once at the other phases.
+normal_ss and fb4_phase_28ns are listed misses, for the excursion after the release of hold that doc/notes/nqc_control-acquire-release.md describes. At the ss fit the dividers leave their locking range and the pump and VCO assertions then report vctrl at the rail and beyond the varactor's range. The reset-to-locked time with one band step is over 25 us, the specification's stretch figure, which applies to a normal calibration. In the count-phase cases the random capture acted 53 times at 0 and 16 ns, where fb4's edges fall on those of clk in lock, and at most once at the other phases.
 
 Reset test
 ----------
@@ -461,9 +520,11 @@ benches/logic/nqc_reset_tb.sv checks every output bit of nqc_control for x or z:
 Lock-time bench
 ---------------
 
-benches/logic/nqc_lock_time_tb.sv runs one normal calibration from reset around nqc_loop_model, whose parameters come from plusargs, and prints ``lock_time_us``, the time from rst_n rising to locked. It stops with ``$fatal`` when the loop has not locked within 1500 cycles (48 us). The model bench runs it with its fitted parameters at each corner. With the model's defaults it prints 22.685 us.
+benches/logic/nqc_lock_time_tb.sv runs one normal calibration from reset around nqc_loop_model, whose parameters come from plusargs, and prints ``lock_time_us``, the time from rst_n rising to locked. It stops with ``$fatal`` when the loop has not locked within 1500 cycles (48 us). The model bench runs it with its fitted parameters at each corner. With the model's defaults it prints 22.717 us.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-tests/faults/restart_keeps_iq_swap.patch removes iq_swap from the values that idle reloads, the slip of finding R7. With the patch, restart_q_leading finds iq_swap still set after the first restart, and the order step then reads the outputs through it, so that restart ends with ck_q leading ck_i. The logic bench prints failures = 8, which fails logic_failures, and passes without the patch. The signoff configuration lists the patch as a fault of that row.
+tests/faults/restart_keeps_iq_swap.patch removes iq_swap from the values that idle reloads, the slip of finding R7. With the patch, restart_q_leading finds iq_swap still set after the first restart, and the order step then reads the outputs through it, so that restart ends with ck_q leading ck_i. That case then fails 8 checks, which fails logic_failures. The signoff configuration lists the patch as a fault of that row.
+
+tests/faults/final_move_one_chop_state.patch takes the final half-LSB move from the decision made with chop 1 alone, the slip of finding C4. That decision carries the offset with its sign, so the move follows the offset. tests/test_logic_bench.py applies the patch to a copy of rtl/, model/ and benches/, runs the four offset cases there and expects at least one of each pair to miss the null by more than a step. With the patch offset_steps_plus loads 19 against the null at 20.1 and offset_12mv_plus loads 36 against 37.6, and the same cases pass without it.

@@ -9,7 +9,7 @@ The real-number SystemVerilog models in ``model/`` stand in for the analog part 
 
 where :math:`s` is the time since the segment started. vctrl, the VCO phase and the ck_i phase are all of this form, so the feedback edges, the window crossings and the rail hits are solved from it (Newton steps inside a bisection bracket) and not found by time stepping. The feedback edges are exact to about 1 fs, and a 30 us calibration with nqc_control takes about 2 s of CPU in Icarus 13. The functions on segments are in ``nqc_segment.sv``.
 
-Every block checks itself with immediate assertions: codes and controls known, vctrl inside the VCO's tuning range while the VCO runs, vctrl never at a rail while the pump runs with a live feedback clock, each divider inside its locking range, and no unknown output. An assertion reports through ``$error``, once for each excursion, so a bench that treats any ``ERROR`` line as a failure catches it.
+Every block checks itself with immediate assertions: codes and controls known, vctrl inside the VCO's tuning range while the VCO runs, vctrl never at a rail while the pump runs with a live feedback clock, each divider inside its locking range, and no unknown output. An assertion reports through ``$error``, once for each excursion (the pump's once for each run of the pump), so a bench that treats any ``ERROR`` line as a failure catches it.
 
 Files
 -----
@@ -21,7 +21,7 @@ Files
    * - File
      - Contents
    * - ``nqc_loop_model.sv``
-     - ``nqc_loop_model``, the blocks connected as in nqc_top, with the parameters below
+     - ``nqc_loop_model``, the blocks connected as in nqc_top, with the parameters below and hold and fb_rst retimed on ref
    * - ``nqc_pfd_model.sv``
      - tri-state PFD with its reset pulse
    * - ``nqc_charge_pump_model.sv``
@@ -120,7 +120,7 @@ Quadrature detector
 Parameters
 ----------
 
-Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the plusarg ``+NAME=value`` where one is given and otherwise from the default below. The defaults are the plan's nominal values, and the datasheet's typical figures where the plan gives none. A bench may overwrite a parameter hierarchically (``model.kvco = 75e6``) after time 0 and before it releases reset. Parameters are read at every event, so a change later in a run takes effect at the next event. The model bench measures every parameter at its corner in its own runs (``benches/model.py``, decks ``benches/model_*.sp``) and passes them as plusargs. No fitted file is committed.
+Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the plusarg ``+NAME=value`` where one is given and otherwise from the default below. The defaults are the plan's nominal values, and the datasheet's typical figures where the plan gives none. A bench may overwrite a parameter hierarchically (``model.kvco = 75e6``) after time 0 and before it releases reset. Parameters are read at every event, so a change later in a run takes effect at the next event. The model bench measures every parameter at its corner in its own runs (``benches/model.py``, decks ``benches/model_*.sp``) and passes them as plusargs. It then checks every fit against the logic bench's ranges in ``benches/logic/ranges.txt`` and fails, naming each parameter that lies outside its range. No fitted file is committed.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ prints ``model_error_pct``. The specification's limit is 20%.
 Verification
 ------------
 
-``tests/test_loop_analysis.py`` checks the loop analysis against a textbook type-II third-order loop with its zero at fc/4.5 and its pole at 4.5 fc, which has :math:`\arctan 4.5 - \arctan(1/4.5) = 64.94` degrees of phase margin, less 2.88 degrees with the sampling delay at 2 MHz, and checks the phase-step response against a direct integration of the loop's equations. ``tests/test_agreement.py`` checks the reader and the gap, runs the step bench in Icarus against the linear loop (2.6% of the step apart with the plan's values, 40% with the pump current doubled), and runs ``tests/cases/model_conventions_tb.sv``, which checks each sign above: the band curve, the trim's direction, qerr against chop, order against q_leads and iq_swap, the window's hysteresis, and a dead VCO.
+``tests/test_loop_analysis.py`` checks the loop analysis against a textbook type-II third-order loop with its zero at fc/4.5 and its pole at 4.5 fc, which has :math:`\arctan 4.5 - \arctan(1/4.5) = 64.94` degrees of phase margin, less 2.88 degrees with the sampling delay at 2 MHz, and checks the phase-step response against a direct integration of the loop's equations. ``tests/test_agreement.py`` checks the reader and the gap, runs the step bench in Icarus against the linear loop (2.6% of the step apart with the plan's values, 40% with the pump current doubled), and runs ``tests/cases/model_conventions_tb.sv``, which checks each sign above: the band curve, the trim's direction, qerr against chop, order against q_leads and iq_swap, the window's hysteresis, and a dead VCO. ``tests/test_models.py`` runs three short benches in ``tests/cases``: the VCO on a vctrl ramp that passes its tuning end at a known time (one assertion error there and the saturated frequency, none with a wider range), the pump held up until vctrl reaches the rail (one assertion error with the loop closed, none with it open), and the feedback divider released from reset (the first fb edge at the next ck_i edge plus fb_delay).
 
 Limits of the models
 --------------------
