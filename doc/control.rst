@@ -294,7 +294,7 @@ Parameter ranges
 
 benches/logic/ranges.txt holds one range a parameter (name, low end, high end). The logic bench reads it through ``+ranges=PATH``, and the model bench checks every corner's fit against it and fails, naming each parameter outside its range. The ranges are the bench's own coverage, not limits of the specification, and they leave room for the divider pair's fits, whose sizes are still changing. The pump current is given as its product with the filter resistor, which the pump keeps within 5%. Band 8 and the VCO's tuning ends are taken at vctrl 0.9 V. The divider's tracking and coarse step are given against half the VCO's band 8 frequency and band step, since the two banks share one code.
 
-The tt, ss and ff sets are the model bench's fits as they stand (schematic blocks with the extracted divider pair, build/runs/model_tt, model_ss and model_fit_ff, `signoff sim signoff/nilquadclock.toml model --corner C`):
+The tt, ss and ff sets are the model bench's fits as they stand (schematic blocks with the extracted divider pair, ``NQC_SPICE_SLOTS=1 signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/model_final_C``):
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,7 @@ Cases
 Results
 ~~~~~~~
 
-The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``NQC_JOBS=1 signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_final``.
+The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``NQC_JOBS=1 signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_final``, which took 67 s of CPU and 69 s of wall time on one core.
 
 .. list-table::
    :header-rows: 1

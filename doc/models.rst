@@ -120,7 +120,41 @@ Quadrature detector
 Parameters
 ----------
 
-Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the plusarg ``+NAME=value`` where one is given and otherwise from the default below. The defaults are the plan's nominal values, and the datasheet's typical figures where the plan gives none. A bench may overwrite a parameter hierarchically (``model.kvco = 75e6``) after time 0 and before it releases reset. Parameters are read at every event, so a change later in a run takes effect at the next event. The model bench measures every parameter at its corner in its own runs (``benches/model.py``, decks ``benches/model_*.sp``) and passes them as plusargs. It then checks every fit against the logic bench's ranges in ``benches/logic/ranges.txt`` and fails, naming each parameter that lies outside its range. No fitted file is committed.
+Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the plusarg ``+NAME=value`` where one is given and otherwise from the default below. The defaults are the plan's nominal values, and the datasheet's typical figures where the plan gives none. A bench may overwrite a parameter hierarchically (``model.kvco = 75e6``) after time 0 and before it releases reset. Parameters are read at every event, so a change later in a run takes effect at the next event. The model bench measures every parameter at its corner in its own runs (``benches/model.py``, decks ``benches/model_*.sp``) and passes them as plusargs. It then checks every fit against the logic bench's ranges in ``benches/logic/ranges.txt`` and fails, naming each parameter that lies outside its range. No fitted file is committed. The bench runs two ngspice processes at once, and the environment variable NQC_SPICE_SLOTS sets another number.
+
+The fits that the divider's injection radians and the VCO's rail runs give, with the loop figures of the same runs (``NQC_SPICE_SLOTS=1 signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/model_final_C``, schematic blocks with the extracted divider pair, figures from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - div_lock_range
+     - 57.3 MHz
+     - 32.7 MHz
+     - 58.8 MHz
+   * - vctrl where the VCO saturates, low and high
+     - 0.103, 1.714 V
+     - 0.007, 1.491 V
+     - 0.026, 2.075 V (beyond the rail)
+   * - bandwidth_mhz
+     - 1.754
+     - 1.549
+     - 1.627
+   * - phase_margin_deg
+     - 59.86
+     - 60.51
+     - 57.76
+   * - lock_time_us
+     - 22.717
+     - 22.717
+     - 22.717
+   * - CPU of the run
+     - 141 s
+     - 222 s
+     - 263 s
 
 .. list-table::
    :header-rows: 1

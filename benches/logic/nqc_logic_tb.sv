@@ -336,7 +336,8 @@ module nqc_logic_tb;
     model.det_offset = 0.0;
   endtask
 
-  // the model bench's fits, build/runs/model_CORNER (schematic blocks, extracted divider pair)
+  // the model bench's fits at each corner (signoff sim ... model --corner C), schematic blocks
+  // with the extracted divider pair
   task automatic set_fit(input string corner);
     if (corner == "tt") begin
       set_loop(1.80, 401.6e-6, 0.0036, 13.01e3, 27.89e-12, 1.792e-12, 197.3e-12, -5.19e-15);

@@ -765,6 +765,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
     supply = float(vdd)
     middle = supply / 2
     threshold = supply / 2
+    # ngspice processes at once; NQC_SPICE_SLOTS lowers it on a shared machine
     pool = Pool(int(os.environ.get("NQC_SPICE_SLOTS", "2")))
     made = [] if runs is None else runs
 
