@@ -306,9 +306,8 @@ module nqc_logic_tb;
   endtask
 
   // The logic needs dividers that stay locked through the trim's span and the vctrl
-  // excursion after release (0.6 V, doc/notes/nqc_control-acquire-release.md), so a drawn
-  // locking range is raised to that where it falls short. The corner sets take the fits as
-  // they are.
+  // excursion after release (up to 0.6 V), so a drawn locking range is raised to that where
+  // it falls short. The corner sets take the fits as they are.
   function automatic real needed_range(input real drawn, input real fine_step, input real kvco,
                                        input real detuning);
     real needed;
