@@ -15,6 +15,6 @@ This removes the long first pulse but not the excursion. fb lags ref by about th
 
 At ss both dividers leave their 32.7 MHz locking range 25 ns after release, with vctrl near 1.2 V and the VCO 28 MHz above its frequency in hold, since the ss fit already sits 19.5 MHz from the dividers' centre at band 7. The VCO saturates at 1.49 V and vctrl stays at the rail, so the calibration fails. In fb4_phase_28ns the band search ended on a band 28 MHz below 4.0 GHz in hold, as the count's dependence on fb4's phase allows, so the lock point lies near 1.29 V and the excursion adds to it.
 
-A copy of the feedback divider model whose first fb edge came exactly fb_delay after release, with no wait for ck_i, gave 1.168 V at tt, 1.220 V at ss with both dividers locked, 1.179 V at ff and 1.430 V in fb4_phase_28ns. It stands for no circuit, because fb's later edges stay on ck_i's grid, but it shows that about half of the excursion at ss comes from that wait.
+A copy of the feedback divider model whose first fb edge came exactly fb_delay after release, with no wait for ck_i, gave 1.168 V at tt, 1.220 V at ss with both dividers locked, 1.179 V at ff and 1.430 V in fb4_phase_28ns. It stands for no circuit, because fb's later edges stay on ck_i's grid, but it shows that at the ss fit the wait is what takes the dividers out of their range.
 
 The logic cannot make the error smaller, because it sees nothing finer than a clk cycle. An fb edge that came ahead of ref would wrap into a pulse of nearly a whole period, so a reset state that anticipates the feedback delay can take off at most its smallest value over the corners. What remains open lies in the analog blocks: a first comparison with less error (a reset state released on ck_i against a copy of the feedback delay), a smaller proportional kick while acquire starts, and the divider's sustained range of finding D3. The case is kept in the logic bench as a listed miss, and signoff/pending carries it.
