@@ -7,7 +7,7 @@ LOCK_RUN := build/signoff/nilquadclock.sim.lock/spec/lock/tt
 
 LAYOUT_CONFIG := signoff/nqc_divider_pair.toml
 
-.PHONY: setup lock sim layout layout-plot test clean
+.PHONY: setup lock sim layout layout-plot layout-checks layout-caps antenna varactor-taps varactor-alone test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,10 +31,36 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/nqc_divider_pair.gds doc/plots/nqc_divider_pair_layout.png
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-checks: layout-caps antenna varactor-taps varactor-alone
+
+# wiring capacitance of the balanced nets in signoff's extraction, p and n within 2 fF
+layout-caps: layout
+	signoff extract $(LAYOUT_CONFIG) nqc_divider_pair
+	$(PYTHON) scripts/layout_caps.py build/extracted/nqc_divider_pair.spice
+
+# magic's antenna check on the drawn pair, which signoff does not run
+antenna: layout
+	$(MAGIC) layout/antenna.tcl < /dev/null > build/antenna.log 2>&1
+	$(PYTHON) scripts/antenna_check.py build/antenna.log
+
+# stands in for magic's licon.16, which flags every varactor: each varactor's well taps carry licon
+varactor-taps: layout
+	$(PYTHON_EXE) scripts/varactor_taps.py build/gds/nqc_divider_pair.gds 24
+
+# the kit's varactor alone in an empty cell, on which magic reports licon.16 as on the pair
+varactor-alone:
+	@mkdir -p build
+	$(MAGIC) layout/varactor_alone.tcl < /dev/null > build/varactor_alone.log 2>&1
+	grep "^drc: " build/varactor_alone.log
+	grep -q "^drc: All taps must be contacted (licon.16)" build/varactor_alone.log
+
 # measurement tests, then the drawn pair and the whole sign-off side by side; the pair's log
 # follows the models run, and either failing fails the target
 test: setup layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) layout-checks
 	signoff run $(LAYOUT_CONFIG) > build/signoff_pair.log 2>&1 & pair_job=$$!; \
 	signoff run $(CONFIG); models=$$?; wait $$pair_job; pair=$$?; \
 	cat build/signoff_pair.log; test $$models -eq 0 && test $$pair -eq 0
