@@ -25,7 +25,7 @@ set size(well_bias) 27
 set size(plate_return) 21.54
 set size(inverter) {1 0.5 0.15}
 set size(diode) {0.45 0.45}
-# coarse bits: mim side, then width, length and fingers of each plate's switch to vss
+# coarse bits: mim side, then width, length and fingers of each half of the bit's switch
 set size(coarse) {9 {8.58 32 0.15 8} 8 {6.07 16 0.15 4} 7 {4.29 8 0.15 2} 6 {3.03 4 0.15 1}}
 # fine bits: varactor width and length
 set size(fine) {5 {8 1} 4 {4 1} 3 {2 1} 2 {1 1} 1 {1 0.5} 0 {1 0.25}}
@@ -565,15 +565,16 @@ set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 
-# one coarse plate: its own switch to vss and its return to the bit's inverse, with its mim
-# centred over them so that the plate runs straight up to its capacitor
+# one coarse plate: its half of the bit's switch, whose source is the midpoint m, and its
+# return to the bit's inverse, with its mim centred over them so that the plate runs
+# straight up to its capacitor
 proc coarse_plate {bit own} {
     global nfet size cursor direction gap geometry
     lassign [dict get $size(coarse) $bit] side w l nf
     set plate [expr {$own eq "p" ? "a$bit" : "b$bit"}]
     set start $cursor
     set x_resistor [resistor $size(plate_return) [list $plate tb$bit] xhigh]
-    mos $nfet [finger $w $nf] $l $nf [list $plate t$bit vss]
+    mos $nfet [finger $w $nf] $l $nf [list $plate t$bit m$bit]
     set cell [mim_cell $side]
     lassign $geometry($cell,extent) x1 y1 x2 y2
     set block [expr {max(abs($cursor - $start), $x2 - $x1 + 2 * $gap)}]
@@ -690,7 +691,7 @@ set a_drops $drops
 # tank nets lowest, so that their drops end first, with a spare micron over them and the
 # supplies further up; then the gate node and the plates
 set order {{s_p s_n} {out_p out_n} s_p.link s_n.link - - g {a6 b6} {a7 b7} {a8 b8} {a9 b9} vss vdd t - t0 t1 t2 t3 t4 t5
-    t6 t7 t8 t9 tb9 tb8 tb7 tb6 wr1 wr2 wb sc vbn vbc}
+    t6 t7 t8 t9 tb9 tb8 tb7 tb6 m9 m8 m7 m6 wr1 wr2 wb sc vbn vbc}
 set widths [dict create vdd 300 vss 300 t 200]
 set channel_top [tracks [expr {$rowtop + [um 1]}] $order $widths]
 
