@@ -9,3 +9,5 @@ Each switched plate of the coarse bank (a9 to a6, b9 to b6) carries 27 to 54 fF 
 ## Fix
 
 The model bench now fits the coarse step from coarse 6 and coarse 10, the mean over the codes around the band, and places coarse 8 on that line (build/runs/model_ss: the calibration at ss completes, lock time 22.7 us). The bank itself is unchanged. A layout that keeps each plate next to its switch and its MIM, or plates with switches of their own to ground, would make it binary again; until then the divider's code map is uneven, as the divider bench's map shows.
+
+The layout has since been redrawn with each plate beside its own half of the bit's switch (doc/notes/nqc_divider_pair-layout-balance.md). The plates now carry 18 to 31 fF, and the least significant bit moves the divider 20.1 MHz at tt.
