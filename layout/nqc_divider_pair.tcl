@@ -9,7 +9,8 @@ file mkdir build/layout build/gds
 cd build/layout
 
 # device sizes, as in spice/nqc_divider_pair.spice: total width, length and fingers.
-# The pairs below are drawn as two halves each, so their finger counts must be even.
+# The lower devices and the tail are drawn as two halves each, so their finger counts must
+# be even.
 set size(lower) {16 0.15 4}
 set size(cascode) {40 0.15 8}
 set size(colpitts) {210 0.5 10}
@@ -23,10 +24,11 @@ set size(gate_bias) 21
 set size(source_bias) 27
 set size(well_bias) 27
 set size(plate_return) 21.54
+# each coarse bit's inverse: pfet and nfet width, length; its antenna diode: width, length
 set size(inverter) {1 0.5 0.15}
 set size(diode) {0.45 0.45}
-# coarse bits: mim side, then width, length and fingers of each half of the bit's switch
-set size(coarse) {9 {8.58 32 0.15 8} 8 {6.07 16 0.15 4} 7 {4.29 8 0.15 2} 6 {3.03 4 0.15 1}}
+# coarse bits: mim side, then width, length and fingers of the bit's switch
+set size(coarse) {9 {8.58 16 0.15 4} 8 {6.07 8 0.15 2} 7 {4.29 4 0.15 1} 6 {3.03 2 0.15 1}}
 # fine bits: varactor width and length
 set size(fine) {5 {8 1} 4 {4 1} 3 {2 1} 2 {1 1} 1 {1 0.5} 0 {1 0.25}}
 # enable and bias mirror: width, length
@@ -135,8 +137,10 @@ proc stack {x y from to} {
 # are flipped (flip -1), so that the two sides are drawn as exact mirror images.
 
 proc row_start {} {
-    global cursor drops rowtop contacts direction row_left row_right flip
+    global cursor drops rowtop contacts direction row_left row_right flip column_y column_drops
     set cursor 0
+    set column_y ""
+    set column_drops ""
     set direction 1
     set flip 1
     set drops {}
@@ -154,9 +158,13 @@ proc side_start {dir} {
 }
 
 proc place {cell width_needed} {
-    global cursor gap geometry direction row_left row_right flip
+    global cursor gap geometry direction row_left row_right flip column_y
     lassign $geometry($cell,extent) x1 y1 x2 y2
     lassign $geometry($cell,bbox) bx1 by1 bx2 by2
+    if {$column_y ne ""} {
+        getcell $cell child 0 0 parent 0 [expr {$column_y - $by1}]
+        return [list 0 [expr {$column_y - $by1}]]
+    }
     set half [expr {max(($x2 - $x1) / 2, $width_needed / 2)}]
     set centre [expr {$cursor + $direction * $half}]
     if {$flip < 0} {
@@ -168,15 +176,6 @@ proc place {cell width_needed} {
     set row_left [expr {min($row_left, $centre - $half)}]
     set row_right [expr {max($row_right, $centre + $half)}]
     return [list $centre [expr {-$by1}]]
-}
-
-# the one device on the axis, the gate-bias resistor
-proc place_axis {cell width_needed} {
-    global cursor geometry axis_half
-    lassign $geometry($cell,extent) x1 y1 x2 y2
-    set axis_half [expr {max(($x2 - $x1) / 2, $width_needed / 2)}]
-    set cursor [expr {-$axis_half}]
-    return [place $cell $width_needed]
 }
 
 proc drop {net x y} {
@@ -209,8 +208,8 @@ proc at {ox x} {
 }
 
 # transistor with every finger w wide, as the generator counts it
-proc mos {type w l nf nets {body rail} {axis 0}} {
-    global pitch geometry
+proc mos {type w l nf nets {body rail}} {
+    global pitch geometry column_drops
     lassign $nets drain gate source
     set params [list w $w l $l nf $nf botc 0]
     set cell [device [string map {sky130_fd_pr__ "" . p} nqc_dev_${type}_w${w}_l${l}_nf$nf] $type $params]
@@ -236,14 +235,11 @@ proc mos {type w l nf nets {body rail} {axis 0}} {
     set slots [expr {$single ? 2 : 3}]
     if {$body ne "rail"} { incr slots }
     set width [expr {($slots + 1) * $pitch}]
-    if {$axis} {
-        lassign [place_axis $cell $width] ox oy
-    } else {
-        lassign [place $cell $width] ox oy
-    }
+    lassign [place $cell $width] ox oy
     raise_top $cell $ox $oy
 
     # drop positions, in the cell's own x
+    set x_g 0
     if {$single} {
         set x_sd [expr {-$pitch}]
         set x_b $pitch
@@ -252,6 +248,7 @@ proc mos {type w l nf nets {body rail} {axis 0}} {
         set x_d $pitch
         set x_b [expr {2 * $pitch}]
     }
+    if {$column_drops ne ""} { lassign $column_drops x_s x_d x_g }
 
     # source and drain
     set ylo [expr {$oy + [lindex $strips 0 1]}]
@@ -294,8 +291,8 @@ proc mos {type w l nf nets {body rail} {axis 0}} {
 
     # gate bars, the bottom one joined on the left when the generator alternates contacts
     set bar_top [expr {$oy + [lindex $top 0 1]}]
-    set xmin -50
-    set xmax 50
+    set xmin [expr {$x_g - 50}]
+    set xmax [expr {$x_g + 50}]
     foreach p $top {
         set xmin [expr {min($xmin, [lindex $p 0] - 29)}]
         set xmax [expr {max($xmax, [lindex $p 0] + 29)}]
@@ -312,14 +309,14 @@ proc mos {type w l nf nets {body rail} {axis 0}} {
     }
     rect metal1 [at $ox $xmin] [expr {$bar_top-23}] [at $ox $xmax] [expr {$bar_top+23}]
     set y_g [expr {$bar_top + 70}]
-    stack $ox $y_g 1 3
-    drop $gate $ox $y_g
+    stack [at $ox $x_g] $y_g 1 3
+    drop $gate [at $ox $x_g] $y_g
 
     # body
     lassign $geometry($cell,bbox) bx1 by1 bx2 by2
     if {$body eq "rail"} {
         ring_to_rail $cell $ox
-    } else {
+    } elseif {$body ne "ring"} {
         set y_ring [expr {$oy + $by2}]
         if {$x_b > $bx2 - 60} {
             rect locali [at $ox [expr {$bx2-17}]] [expr {$y_ring-17}] [at $ox [expr {$x_b+25}]] [expr {$y_ring+17}]
@@ -328,6 +325,7 @@ proc mos {type w l nf nets {body rail} {axis 0}} {
         stack [at $ox $x_b] $y_ring 0 3
         drop $body [at $ox $x_b] $y_ring
     }
+    return $cell
 }
 
 # one device of a pair drawn as two halves: width, length and fingers of the whole device
@@ -337,15 +335,11 @@ proc half_mos {type dims nets {body rail}} {
 }
 
 # resistor, upright; the lower terminal turns outwards on metal2 to clear the upper drop
-proc resistor {l ends {kind high} {axis 0}} {
+proc resistor {l ends {kind high}} {
     global pitch
     lassign $ends upper lower
     set cell [device nqc_dev_res_${kind}_po_l[string map {. p} $l] sky130_fd_pr__res_${kind}_po_0p35 [list w 0.35 l $l]]
-    if {$axis} {
-        lassign [place_axis $cell [expr {3 * $pitch}]] ox oy
-    } else {
-        lassign [place $cell [expr {3 * $pitch}]] ox oy
-    }
+    lassign [place $cell [expr {3 * $pitch}]] ox oy
     raise_top $cell $ox $oy
     set contacts_y {}
     foreach r [layer_rects $cell viali] {
@@ -565,21 +559,51 @@ set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 
-# one coarse plate: its half of the bit's switch, whose source is the midpoint m, and its
-# return to the bit's inverse, with its mim centred over them so that the plate runs
-# straight up to its capacitor
+# one coarse plate: its return to the bit's inverse, with its mim centred over it
 proc coarse_plate {bit own} {
-    global nfet size cursor direction gap geometry
+    global size cursor direction gap geometry
     lassign [dict get $size(coarse) $bit] side w l nf
     set plate [expr {$own eq "p" ? "a$bit" : "b$bit"}]
     set start $cursor
     set x_resistor [resistor $size(plate_return) [list $plate tb$bit] xhigh]
-    mos $nfet [finger $w $nf] $l $nf [list $plate t$bit m$bit]
     set cell [mim_cell $side]
     lassign $geometry($cell,extent) x1 y1 x2 y2
     set block [expr {max(abs($cursor - $start), $x2 - $x1 + 2 * $gap)}]
     set cursor [expr {$start + $direction * $block}]
     mim $side [expr {$start + $direction * $block / 2}] [list out_$own $plate] $direction $x_resistor
+}
+
+# the coarse switches stacked on the axis, bit 9 lowest, each with its plates leaving to the
+# left (a) and right (b) at mirror places, so that a bit's two plates are drawn alike; the
+# lower a switch, the further out its drops, so that they rise clear of the switches above.
+# Their guard rings are joined in the gaps on both sides.
+proc switch_column {} {
+    global size nfet pitch pad geometry column_y column_drops axis_half gap
+    set gates [list [expr {5 * $pitch}] [expr {-5 * $pitch}] [expr {6 * $pitch}] [expr {-6 * $pitch}]]
+    set y 0
+    set below ""
+    set index 0
+    foreach bit {9 8 7 6} {
+        lassign [dict get $size(coarse) $bit] side w l nf
+        set reach [expr {(4 - $index) * $pitch}]
+        set column_y $y
+        set column_drops [list [expr {-$reach}] $reach [lindex $gates $index]]
+        set cell [mos $nfet [finger $w $nf] $l $nf [list b$bit t$bit a$bit] [expr {$index == 0 ? "rail" : "ring"}]]
+        lassign $geometry($cell,bbox) bx1 by1 bx2 by2
+        if {$below ne ""} {
+            lassign $below top half
+            set x [expr {min($half, $bx2)}]
+            foreach side_x [list [expr {-$x}] $x] {
+                rect locali [expr {$side_x-17}] [expr {$top-17}] [expr {$side_x+17}] [expr {$y+17}]
+            }
+        }
+        set below [list [expr {$y + $by2 - $by1}] $bx2]
+        set y [expr {$y + $by2 - $by1 + [um 1.2]}]
+        incr index
+    }
+    set column_y ""
+    set column_drops ""
+    set axis_half [expr {6 * $pitch + $pad}]
 }
 
 # the bit's inverse drives only the two plate returns. The diode and both gates are joined on
@@ -606,7 +630,8 @@ proc inverse {bit} {
 }
 
 # one side of a divider from the axis out. The lower devices are interdigitated across the
-# axis (p n, tail, gate bias, tail, p n), so each side holds half of both. The half across
+# axis (p n, tail, gate bias, switches, source bias, tail, p n), so each side holds half of
+# both. The half across
 # the axis reaches its source node through a link track (s_p.link, s_n.link), which keeps
 # s_p and s_n on one shared track as the mirror needs. The cascodes and colpitts pfets mirror
 # beside them: interdigitated too, they ran each tank node across the other half and added
@@ -614,6 +639,11 @@ proc inverse {bit} {
 proc side {own} {
     global nfet nfet_lvt pfet_lvt size centre_half gap cursor direction drops link_x
     set other [expr {$own eq "p" ? "n" : "p"}]
+    if {$own eq "p"} {
+        resistor $size(gate_bias) {g vbc}
+    } else {
+        resistor $size(source_bias) {sc vss}
+    }
     half_mos $nfet $size(tail) {t vbn vss}
     half_mos $nfet_lvt $size(lower) [list s_$other.link g t]
     set first [llength $drops]
@@ -646,7 +676,6 @@ proc side {own} {
     } else {
         resistor $size(well_bias) {wr2 wb}
         resistor $size(well_bias) {wb vss}
-        resistor $size(source_bias) {sc vss}
     }
     rail_tap
 }
@@ -678,7 +707,7 @@ row_start
 set mims {}
 set port_up {}
 centre_mims
-resistor $size(gate_bias) {g vbc} high 1
+switch_column
 side_start -1
 side p
 side_start 1
@@ -688,10 +717,10 @@ set row_right [expr {$row_right + [um 1]}]
 rect metal1 $row_left -69 $row_right 29
 set a_drops $drops
 
-# tank nets lowest, so that their drops end first, with a spare micron over them and the
-# supplies further up; then the gate node and the plates
+# tank nets lowest, so that their drops end first, then two spare microns, the gate node and
+# the plates, with the supplies further up
 set order {{s_p s_n} {out_p out_n} s_p.link s_n.link - - g {a6 b6} {a7 b7} {a8 b8} {a9 b9} vss vdd t - t0 t1 t2 t3 t4 t5
-    t6 t7 t8 t9 tb9 tb8 tb7 tb6 m9 m8 m7 m6 wr1 wr2 wb sc vbn vbc}
+    t6 t7 t8 t9 tb9 tb8 tb7 tb6 wr1 wr2 wb sc vbn vbc}
 set widths [dict create vdd 300 vss 300 t 200]
 set channel_top [tracks [expr {$rowtop + [um 1]}] $order $widths]
 
