@@ -161,6 +161,7 @@ proc place {cell width_needed} {
     global cursor gap geometry direction row_left row_right flip column_y
     lassign $geometry($cell,extent) x1 y1 x2 y2
     lassign $geometry($cell,bbox) bx1 by1 bx2 by2
+    # a cell of the switch column sits on the axis at column_y
     if {$column_y ne ""} {
         getcell $cell child 0 0 parent 0 [expr {$column_y - $by1}]
         return [list 0 [expr {$column_y - $by1}]]

@@ -10,4 +10,4 @@ Each switched plate of the coarse bank (a9 to a6, b9 to b6) carries 27 to 54 fF 
 
 The model bench now fits the coarse step from coarse 6 and coarse 10, the mean over the codes around the band, and places coarse 8 on that line (build/runs/model_ss: the calibration at ss completes, lock time 22.7 us). The bank itself is unchanged. A layout that keeps each plate next to its switch and its MIM, or plates with switches of their own to ground, would make it binary again; until then the divider's code map is uneven, as the divider bench's map shows.
 
-The layout has since been redrawn with each plate beside its own half of the bit's switch (doc/notes/nqc_divider_pair-layout-balance.md). The plates now carry 18 to 31 fF, and the least significant bit moves the divider 20.1 MHz at tt.
+The layout has since been redrawn with the coarse switches on the tank's axis and the two halves mirrored (doc/notes/nqc_divider_pair-layout-balance.md). The plates of a bit now agree within 1.6 fF at 25 to 49 fF, and the step from code 8 to 9 moves the divider 25.8 MHz at tt. Switches to vss under each plate, suggested above, put the on bank on the tank's common mode and quenched both dividers.
