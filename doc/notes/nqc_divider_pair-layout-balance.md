@@ -63,4 +63,12 @@ Coarse map at fine 32, divider I and Q at two codes a run, from the same run:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | GHz | 2.1100 | 2.0773 | 2.0547 | 2.0367 | 2.0157 | 1.9900 | 1.9624 | 1.9485 | 1.9313 | 1.9124 | 1.8978 | 1.8861 |
 
-From code 8 to 9, the step that the model bench takes as the least significant bit, the divider moves 25.8 MHz (8.6 MHz before, 22.7 MHz on the schematic). The mean step over codes 6 to 10, which the model now fits, is 23.1 MHz. Single steps still range from 11.8 to 32.7 MHz over codes 4 to 15, because each off plate keeps 25 to 49 fF of wiring and its switch's junction, which takes a larger share of a small bit's MIM than of a large one's. The pair runs 1.6% faster at its band code than before, still inside the plan's 1.5% of coarse tracking at tt. The fixed tank capacitors Mo_p and Mo_n (8 um) were sized against the earlier wiring and keep their size here, so the other corners must be read again on this layout.
+From code 8 to 9, the step that the model bench takes as the least significant bit, the divider moves 25.8 MHz (8.6 MHz before, 22.7 MHz on the schematic). The mean step over codes 6 to 10, which the model now fits, is 23.1 MHz. Single steps still range from 11.8 to 32.7 MHz over codes 4 to 15, because each off plate keeps 25 to 49 fF of wiring and its switch's junction, which takes a larger share of a small bit's MIM than of a large one's. The pair runs 1.6% faster at its band code than before at tt, still inside the plan's 1.5% of coarse tracking there. The fixed tank capacitors Mo_p and Mo_n (8 um) were sized against the earlier wiring and keep their size here.
+
+The same bench at ss (`--corner ss --out build/runs/pair_divider_ss3`) also locks 3.85 to 4.15 GHz. At the band code 7 the pair runs -0.36% from 2.000 GHz (-0.22% before), I to Q is 269.79 deg, the swing is 0.83 V peak (0.87 V before) and the pair draws 3.16 mA, in 23 transient runs, 1,342 ns and 111,743 time points, for 640 CPU-s. At 4.12 and 4.15 GHz, with coarse 4, the dividers locked with only 0.29 and 0.15 V and 0.38 and 0.25 V peak to peak (I and Q), still growing at the decision, so the high end at ss has little to spare.
+
+At ff (`--corner ff --out build/runs/pair_divider_ff3`) it locks 3.85 to 4.15 GHz as well, and at the band code 9 it runs +1.99% from 2.000 GHz (+1.15% before), beyond the plan's 1.5% of coarse tracking and just inside the outputs bench's 2%. I to Q is 269.96 deg, the swing 1.16 V peak (1.18 V before), the pair draws 3.56 mA and the off bank 13.9 uS, in 17 transient runs, 856 ns and 82,368 time points, for 608 CPU-s. The spread of the tracking error over the corners has grown from 2.0% to 2.4%, and recentring the pair for it (Mo) is left to the sizing of the tank.
+
+## Injection input
+
+A scratch AC deck of the pair alone at tt, with its coils, coarse 8 and fine 32 at the operating point, gives the injection input's capacitance at 4 GHz as 68.9 fF on the pair as now drawn and 95.3 fF on the pair before this change (95.7 fF in doc/notes/nqc_divider_pair-extracted-injection-load.md, 32.3 fF on the schematic). The rest of the difference to the schematic is the gate node's wiring behind the coupling MIM and the MIM's own edge. The VCO bench's stand-in for this load (a 7.13 um MIM, about 106 fF, in doc/notes/nqc_divider_pair-extracted-injection-load.md) was not changed here.
