@@ -84,6 +84,12 @@ XI6n tb6 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XRa6 a6 tb6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
 XRb6 b6 tb6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.54
 
+* antenna diodes: the coarse trim tracks reach only small gates, with no diffusion on the net
+Dt9 vss t9 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 pj=1.8
+Dt8 vss t8 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 pj=1.8
+Dt7 vss t7 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 pj=1.8
+Dt6 vss t6 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 pj=1.8
+
 * fine trim, varactors on the source nodes
 * the source node reflects about a fifth of its capacitance to the drain, which allows
 * fine steps well below the smallest drawable capacitor on the tank
