@@ -13,7 +13,8 @@ Vdd vdd 0 {vdd}
 Vck ck_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 Rck ck_src ck_i 50
 
-Xfeedback vdd 0 ck_i fb nqc_feedback_divider
+* reset held low, as in lock
+Xfeedback vdd 0 0 ck_i fb nqc_feedback_divider
 
 * fb drives the pfd and the prescaler, ref held low
 Vref ref 0 0

@@ -133,7 +133,7 @@ Cw_ck_qb ck_qb 0 10f
 Ipull vdd ck_i {pull}
 
 * feedback divider and its dummies
-Xfeedback vdd 0 ck_i fb nqc_feedback_divider
+Xfeedback vdd 0 0 ck_i fb nqc_feedback_divider
 Xdummy_ib vdd 0 ck_ib nqc_divider_dummy
 Xdummy_q vdd 0 ck_q nqc_divider_dummy
 Xdummy_qb vdd 0 ck_qb nqc_divider_dummy

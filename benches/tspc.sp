@@ -11,8 +11,13 @@ Vckd ckd_src 0 pulse(0 {vdd} 0 35p 35p 215p 500p)
 Rckd ckd_src ckd_drv 50
 Vsense_dummy ckd_drv ck_ib 0
 
+* reset as the logic's retimed output drives it, 100 ps edges through 1 kohm,
+* low until the release runs below move its pulse in
+Vrst rst_src 0 pulse(0 {vdd} 1 100p 100p 1n 2)
+Rrst rst_src rst 1k
+
 * feedback divider and the dummy on the twin driver
-Xfb vdd 0 ck_i fb nqc_feedback_divider
+Xfb vdd 0 rst ck_i fb nqc_feedback_divider
 Xdummy vdd 0 ck_ib nqc_divider_dummy
 
 * fb load: pfd input, wire and the prescaler
@@ -87,10 +92,61 @@ meas tran idd avg i(vdd) from=$&tfb2 to=$&tfb6 > /dev/null
 let idd_ma = -idd/1m
 echo "idd_ma = $&idd_ma"
 
+* release from reset at five phases of ck_i, a fifth of its period apart
+* rst rises at 2 ns and falls at 10 ns plus the phase. The first fb edge must
+* follow the first rising edge of ck_i after release, and the next one 16
+* cycles later. A failed meas leaves its preset, which the checks turn into
+* a first edge of 1 s or a ratio of 0. The worst cases are kept in variables,
+* because each tran starts a new plot.
+set vsupv = "$&vsup"
+set first_max = 0
+set first_min = 1
+set ratio_worst = 16
+set fb_reset = 0
+foreach phase 0 100e-12 200e-12 300e-12 400e-12
+  let width = 10e-9 + $phase - 2e-9 - 100e-12
+  alter @vrst[pulse] = [ 0 $vsupv 2n 100p 100p $&width 1 ]
+  tran 10p 30n
+  let trelease = 0
+  let tr1 = 0
+  let tr2 = 0
+  let fbreset = $vsupv
+  meas tran trelease when v(rst)=$vth fall=1 > /dev/null
+  meas tran tr1 when v(fb)=$vth rise=1 from=$&trelease > /dev/null
+  meas tran tr2 when v(fb)=$vth rise=2 from=$&trelease > /dev/null
+  meas tran fbreset max v(fb) from=5n to=$&trelease > /dev/null
+  let first = tr1 - trelease
+  if (trelease lt 9e-9) or (tr1 le trelease)
+    let first = 1
+  end
+  let ratio = (tr2 - tr1)/500p
+  if tr2 le tr1
+    let ratio = 0
+  end
+  if first gt $first_max
+    set first_max = "$&first"
+  end
+  if first lt $first_min
+    set first_min = "$&first"
+  end
+  if abs(ratio - 16) gt abs($ratio_worst - 16)
+    set ratio_worst = "$&ratio"
+  end
+  if fbreset gt $fb_reset
+    set fb_reset = "$&fbreset"
+  end
+end
+let release_first_edge_ns = $first_max/1n
+let release_first_edge_min_ns = $first_min/1n
+echo "release_first_edge_ns = $&release_first_edge_ns"
+echo "release_first_edge_min_ns = $&release_first_edge_min_ns"
+echo "release_ratio_fb = $ratio_worst"
+echo "release_fb_in_reset_v = $fb_reset"
+alter @vrst[pulse] = [ 0 $vsupv 1 100p 100p 1n 2 ]
+
 * maximum input frequency, stepped up until the ratio breaks
 * fb edges are counted from the samples over 64 input cycles, so a stage that
 * stops toggling gives a wrong ratio instead of a failed measurement
-set vsupv = "$&vsup"
 set fmax = 0
 foreach fin 2.0e9 2.5e9 3.0e9 3.5e9 4.0e9 4.5e9 5.0e9 5.5e9 6.0e9 6.5e9 7.0e9
   let period = 1/$fin
