@@ -1,4 +1,4 @@
-.subckt nqc_top vdd vss ref en hold chop iq_swap wide band3 band2 band1 band0
+.subckt nqc_top vdd vss ref en hold fb_rst chop iq_swap wide band3 band2 band1 band0
 + trim_i9 trim_i8 trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
 + trim_q9 trim_q8 trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
 + ck_i ck_ib ck_q ck_qb fb fb4 clk vctrl vc_low vc_high qerr order
@@ -38,7 +38,8 @@ Xbuffer_q vdd vss ib_buf2 q_p q_n iq_swap ck_q nqc_output_buffer
 Xbuffer_qb vdd vss ib_buf3 q_n q_p iq_swap ck_qb nqc_output_buffer
 
 * feedback divider with equal dummies on the other outputs
-Xfeedback vdd vss ck_i fb nqc_feedback_divider
+* fb_rst comes from the logic retimed on a reference edge and falls with hold
+Xfeedback vdd vss fb_rst ck_i fb nqc_feedback_divider
 Xdummy_ib vdd vss ck_ib nqc_divider_dummy
 Xdummy_q vdd vss ck_q nqc_divider_dummy
 Xdummy_qb vdd vss ck_qb nqc_divider_dummy

@@ -47,7 +47,7 @@ class Preset:
         self.initial = dict(initial or {})
 
     def pins(self):
-        levels = {"en": 1, "hold": 0, "chop": 0, "iq_swap": self.iq_swap, "wide": 1}
+        levels = {"en": 1, "hold": 0, "fb_rst": 0, "chop": 0, "iq_swap": self.iq_swap, "wide": 1}
         for index, bit in enumerate(code_bits(self.band, 4)):
             levels[f"band{3 - index}"] = bit
         for name, fine in (("i", self.fine_i), ("q", self.fine_q)):
@@ -58,7 +58,7 @@ class Preset:
 
 
 TOP_PORTS = (
-    "vdd 0 ref en hold chop iq_swap wide band3 band2 band1 band0 "
+    "vdd 0 ref en hold fb_rst chop iq_swap wide band3 band2 band1 band0 "
     "trim_i9 trim_i8 trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
     "trim_q9 trim_q8 trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 "
     "ck_i ck_ib ck_q ck_qb fb fb4 clk vctrl vc_low vc_high qerr order"
