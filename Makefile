@@ -7,7 +7,7 @@ LOCK_RUN := build/signoff/nilquadclock.sim.lock/spec/lock/tt
 
 LAYOUT_CONFIG := signoff/nqc_divider_pair.toml
 
-.PHONY: setup lock sim layout layout-plot test clean
+.PHONY: setup lock acquire sim layout layout-plot test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,6 +16,10 @@ setup:
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/plots/lock_tt.png "Lock at tt, whole loop on transistors (schematic, lock bench)"
+
+# hold and fb_rst released on a reference edge, whole top on transistors at tt, outside ci
+acquire: layout
+	signoff sim $(CONFIG) acquire --corner tt --out build/runs/acquire_tt
 
 # one bench at one corner, while designing
 sim:

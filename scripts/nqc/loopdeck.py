@@ -16,6 +16,10 @@ import agreement  # noqa: E402
 REF_PERIOD = 8e-9
 REF_EDGE = 50e-12
 REF_RESISTANCE = 50
+# the logic's retimed outputs (hold, fb_rst) where a deck drives them: about a
+# drive-4 flop's output, with 100 ps edges
+LOGIC_RESISTANCE = 1000
+LOGIC_EDGE = 100e-12
 OUTPUT_LOAD = "150f"
 MAX_STEP = "5p"
 
@@ -142,9 +146,22 @@ def start_pins(initial):
     return pins
 
 
+def falling_points(moment, supply):
+    """PWL points of a logic output that is high from the start and falls
+    through mid-swing at `moment`."""
+    half = LOGIC_EDGE / 2
+    if moment <= half:
+        raise edges.MeasurementError(f"a release at {moment:.4e} s leaves no room for its edge")
+    return f"0 {supply:g} {moment - half:.6e} {supply:g} {moment + half:.6e} 0"
+
+
 def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None,
-         probes=PROBES, max_step=MAX_STEP):
+         probes=PROBES, max_step=MAX_STEP, drives=None):
     supply = float(vdd)
+    drives = dict(drives or {})
+    unknown = sorted(set(drives) - set(preset.pins()))
+    if unknown:
+        raise edges.MeasurementError(f"no top pin {', '.join(unknown)} to drive")
     lines = [title]
     lines.append(f".include {header}")
     for netlist in netlists:
@@ -159,7 +176,11 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
         )
     lines.append(f"Rref ref_source ref {REF_RESISTANCE}")
     for pin, level in preset.pins().items():
-        lines.append(f"V{pin} {pin} 0 {supply * level}")
+        if pin in drives:
+            lines.append(f"V{pin} {pin}_source 0 pwl({drives[pin]})")
+            lines.append(f"R{pin} {pin}_source {pin} {LOGIC_RESISTANCE}")
+        else:
+            lines.append(f"V{pin} {pin} 0 {supply * level}")
     lines.append(f"Xtop {TOP_PORTS} {top}")
     for output in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
         lines.append(f"Cload_{output} {output} 0 {OUTPUT_LOAD}")

@@ -22,6 +22,7 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 | ref | input | 125 MHz reference |
 | en | input | enables bias, pump, VCO and dividers |
 | hold | input | presets vctrl to mid-supply and stops the pump |
+| fb_rst | input | holds the feedback divider with fb low, active high; falls with hold on one reference edge, and fb then rises on the first rising edge of ck_i |
 | chop | input | swaps the quadrature comparator's inputs |
 | iq_swap | input | inverts the Q pair in its output buffers |
 | wide | input | moves the vctrl window from 0.5 and 1.3 V to 0.4 and 1.4 V (set in lock) |
@@ -135,8 +136,8 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 | nqc_vco | 19 | 26 varactors, 16 MIM, 18 res_high_po | 4.34 mA |
 | nqc_divider_pair | 37, twelve of them MOS capacitors | 24 varactors, 26 MIM, 9 res_high_po | 2.99 mA |
 | nqc_output_buffer (each of four) | 20 | 3 res_high_po, 1 MIM | 1.85 mA with its 160 fF load |
-| nqc_feedback_divider | 38 | | 43 uA |
-| nqc_divider_dummy (three) | 13 | | 27 uA each |
+| nqc_feedback_divider | 44 | | 43 uA (before the reset devices) |
+| nqc_divider_dummy (three) | 14 | | 27 uA each (before the reset devices) |
 | nqc_prescaler (two) | 22 | | 3.3 uA each |
 | nqc_quadrature_detector | 155 | 4 res_high_po, 6 MIM | 0.94 mA |
 
@@ -269,9 +270,13 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 |---|---|---|---|
 | Feedback divider ratio at 2.0 GHz | 16 | 16 | 16 |
 | Prescaler ratio at 125 MHz | 4 | 4 | 4 |
-| Input load, divider and dummy | 4.26 and 4.27 fF | 4.24 and 4.24 fF | 4.32 and 4.31 fF |
-| ck_i to fb delay | 465 ps | 642 ps | 351 ps |
-| Highest input frequency found | 6.5 GHz | 5.0 GHz | at least 7.0 GHz |
+| Input load, divider and dummy | 4.26 and 4.26 fF | 4.23 and 4.24 fF | 4.31 and 4.31 fF |
+| ck_i to fb delay | 480 ps | 666 ps | 361 ps |
+| fb_rst fall to the first fb rise, five phases of ck_i | 0.55 to 0.95 ns | 0.74 to 1.14 ns | 0.43 to 0.83 ns |
+| First fb period after release, worst phase | 15.99 input periods | 15.97 input periods | 16.00 input periods |
+| Highest input frequency found | 6.5 GHz | 4.5 GHz | at least 7.0 GHz |
+
+These figures are from `signoff sim signoff/nilquadclock.toml tspc --corner C --out build/runs/tspc_C` after the reset was added, on the schematic (47, 41 and 49 CPU-s). doc/blocks/nqc_tspc.md gives the reset's timing.
 
 ### Quadrature detector (bench detector)
 
