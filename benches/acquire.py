@@ -13,8 +13,12 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from nqc import acquire, edges, loopdeck  # noqa: E402
 
-# band 8 is where the lock bench starts at tt, band 9 sits one band step low
-CASES = {"band8": 8, "band9": 9}
+# name: band, fb_rst's fall after hold's. Band 8 is where the lock bench starts at
+# tt, and band 9 sits one band step low. In band8_late fb_rst falls 7.5 ns after
+# hold, so fb first rises one reference period after hold, as a reset state that
+# counted 16 input cycles would make it.
+CASES = {"band8": (8, 0.0), "band9": (9, 0.0), "band8_late": (8, 7.5e-9)}
+DEFAULT_CASES = ("band8", "band9", "band8_late")
 
 TARGET = 4.0e9
 REF_FIRST = 2e-9
@@ -37,18 +41,19 @@ def reference_mid(edge):
     return REF_FIRST + edge * loopdeck.REF_PERIOD + loopdeck.REF_EDGE / 2
 
 
-def run_case(name, band, header, netlists, vdd, folder, corner):
+def run_case(name, band, reset_delay, header, netlists, vdd, folder, corner):
     supply = float(vdd)
     threshold = supply / 2
     release = reference_mid(RELEASE_EDGE) + RETIME
     stop = reference_mid(RELEASE_EDGE + CYCLES_AFTER) + 1e-9
     preset = loopdeck.Preset(band=band, vctrl=supply / 2, initial=loopdeck.start_kick(supply))
-    falling = loopdeck.falling_points(release, supply)
+    drives = {"hold": loopdeck.falling_points(release, supply),
+              "fb_rst": loopdeck.falling_points(release + reset_delay, supply)}
     run = loopdeck.Run(os.path.join(folder, name), name, PROBES)
     time, waves = run.simulate(
         loopdeck.deck(header, netlists, "nqc_top", vdd, preset, REF_FIRST, stop, run.data_path,
                       f"nilquadclock acquire {name} {corner}", probes=PROBES,
-                      drives={"hold": falling, "fb_rst": falling}),
+                      drives=drives),
         stop,
     )
 
@@ -92,7 +97,7 @@ def run_case(name, band, header, netlists, vdd, folder, corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cases", nargs="+", choices=sorted(CASES), default=sorted(CASES))
+    parser.add_argument("--cases", nargs="+", choices=sorted(CASES), default=list(DEFAULT_CASES))
     arguments = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]
@@ -104,7 +109,8 @@ def main():
 
     cpu = 0.0
     for name in arguments.cases:
-        cpu += run_case(name, CASES[name], header, netlists, vdd, folder, corner)
+        band, reset_delay = CASES[name]
+        cpu += run_case(name, band, reset_delay, header, netlists, vdd, folder, corner)
     print(f"devices = {loopdeck.count_devices(netlists)}")
     print(f"cpu_s = {cpu:.0f}")
 
