@@ -45,7 +45,8 @@ def run_case(name, band, reset_delay, header, netlists, vdd, folder, corner):
     supply = float(vdd)
     threshold = supply / 2
     release = reference_mid(RELEASE_EDGE) + RETIME
-    stop = reference_mid(RELEASE_EDGE + CYCLES_AFTER) + 1e-9
+    # room after the last reference edge for an fb edge that lags it by up to 2 ns
+    stop = reference_mid(RELEASE_EDGE + CYCLES_AFTER) + 2e-9
     preset = loopdeck.Preset(band=band, vctrl=supply / 2, initial=loopdeck.start_kick(supply))
     drives = {"hold": loopdeck.falling_points(release, supply),
               "fb_rst": loopdeck.falling_points(release + reset_delay, supply)}

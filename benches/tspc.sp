@@ -93,14 +93,15 @@ let idd_ma = -idd/1m
 echo "idd_ma = $&idd_ma"
 
 * release from reset at five phases of ck_i, a fifth of its period apart
-* rst rises at 2 ns and falls at 10 ns plus the phase. The first fb edge must
-* follow the first rising edge of ck_i after release, and the next one 16
-* cycles later. A failed meas leaves its preset, which the checks turn into
-* a first edge of 1 s or a ratio of 0. The worst cases are kept in variables,
+* rst rises at 2 ns and falls at 10 ns plus the phase. fb must rise at the
+* release itself, again 15 input cycles later from the count, and 16 cycles
+* after that. A failed meas leaves its preset, which the checks turn into an
+* edge 1 s late or a ratio of 0. The worst cases are kept in variables,
 * because each tran starts a new plot.
 set vsupv = "$&vsup"
 set first_max = 0
-set first_min = 1
+set count_max = 0
+set count_min = 1
 set ratio_worst = 16
 set fb_reset = 0
 foreach phase 0 100e-12 200e-12 300e-12 400e-12
@@ -110,24 +111,33 @@ foreach phase 0 100e-12 200e-12 300e-12 400e-12
   let trelease = 0
   let tr1 = 0
   let tr2 = 0
+  let tr3 = 0
   let fbreset = $vsupv
   meas tran trelease when v(rst)=$vth fall=1 > /dev/null
   meas tran tr1 when v(fb)=$vth rise=1 from=$&trelease > /dev/null
   meas tran tr2 when v(fb)=$vth rise=2 from=$&trelease > /dev/null
+  meas tran tr3 when v(fb)=$vth rise=3 from=$&trelease > /dev/null
   meas tran fbreset max v(fb) from=5n to=$&trelease > /dev/null
   let first = tr1 - trelease
+  let count = tr2 - trelease
   if (trelease lt 9e-9) or (tr1 le trelease)
     let first = 1
   end
-  let ratio = (tr2 - tr1)/500p
   if tr2 le tr1
+    let count = 1
+  end
+  let ratio = (tr3 - tr2)/500p
+  if tr3 le tr2
     let ratio = 0
   end
   if first gt $first_max
     set first_max = "$&first"
   end
-  if first lt $first_min
-    set first_min = "$&first"
+  if count gt $count_max
+    set count_max = "$&count"
+  end
+  if count lt $count_min
+    set count_min = "$&count"
   end
   if abs(ratio - 16) gt abs($ratio_worst - 16)
     set ratio_worst = "$&ratio"
@@ -137,9 +147,11 @@ foreach phase 0 100e-12 200e-12 300e-12 400e-12
   end
 end
 let release_first_edge_ns = $first_max/1n
-let release_first_edge_min_ns = $first_min/1n
+let release_count_edge_ns = $count_max/1n
+let release_count_edge_min_ns = $count_min/1n
 echo "release_first_edge_ns = $&release_first_edge_ns"
-echo "release_first_edge_min_ns = $&release_first_edge_min_ns"
+echo "release_count_edge_ns = $&release_count_edge_ns"
+echo "release_count_edge_min_ns = $&release_count_edge_min_ns"
 echo "release_ratio_fb = $ratio_worst"
 echo "release_fb_in_reset_v = $fb_reset"
 alter @vrst[pulse] = [ 0 $vsupv 1 100p 100p 1n 2 ]
