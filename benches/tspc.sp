@@ -95,10 +95,10 @@ echo "idd_ma = $&idd_ma"
 * release from reset at five phases of ck_i, a fifth of its period apart
 * rst rises at 2 ns and falls at 10 ns plus the phase. fb must rise at the
 * release itself, again 15 input cycles later from the count, and 16 cycles
-* after that. A failed meas leaves its preset, which the checks turn into an
-* edge 1 s late or a ratio of 0. The worst cases are kept in variables,
-* because each tran starts a new plot.
+* after that. The worst cases are kept in variables, because each tran starts
+* a new plot.
 set vsupv = "$&vsup"
+set inperiod = 500e-12
 set first_max = 0
 set count_max = 0
 set count_min = 1
@@ -108,43 +108,7 @@ foreach phase 0 100e-12 200e-12 300e-12 400e-12
   let width = 10e-9 + $phase - 2e-9 - 100e-12
   alter @vrst[pulse] = [ 0 $vsupv 2n 100p 100p $&width 1 ]
   tran 10p 30n
-  let trelease = 0
-  let tr1 = 0
-  let tr2 = 0
-  let tr3 = 0
-  let fbreset = $vsupv
-  meas tran trelease when v(rst)=$vth fall=1 > /dev/null
-  meas tran tr1 when v(fb)=$vth rise=1 from=$&trelease > /dev/null
-  meas tran tr2 when v(fb)=$vth rise=2 from=$&trelease > /dev/null
-  meas tran tr3 when v(fb)=$vth rise=3 from=$&trelease > /dev/null
-  meas tran fbreset max v(fb) from=5n to=$&trelease > /dev/null
-  let first = tr1 - trelease
-  let count = tr2 - trelease
-  if (trelease lt 9e-9) or (tr1 le trelease)
-    let first = 1
-  end
-  if tr2 le tr1
-    let count = 1
-  end
-  let ratio = (tr3 - tr2)/500p
-  if tr3 le tr2
-    let ratio = 0
-  end
-  if first gt $first_max
-    set first_max = "$&first"
-  end
-  if count gt $count_max
-    set count_max = "$&count"
-  end
-  if count lt $count_min
-    set count_min = "$&count"
-  end
-  if abs(ratio - 16) gt abs($ratio_worst - 16)
-    set ratio_worst = "$&ratio"
-  end
-  if fbreset gt $fb_reset
-    set fb_reset = "$&fbreset"
-  end
+  .include tspc_release.ctl
 end
 let release_first_edge_ns = $first_max/1n
 let release_count_edge_ns = $count_max/1n

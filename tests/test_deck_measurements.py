@@ -590,3 +590,46 @@ def test_divider_deck_reference_mims_match_the_bank():
         copies = dict(re.findall(r"^XCref(\d) 0 0 sky130_fd_pr__cap_mim_m3_1 (w=\S+ l=\S+)$", handle.read(), re.M))
     assert set(bank) == {"9", "8", "7", "6"}
     assert copies == bank
+
+
+# feedback divider release from reset
+
+RELEASE = {"stop": "40n", "held": 0, "first": "0.085n", "count": "7.54n", "third": "8n",
+           "first2": 0.085e-9, "count2": 7.54e-9, "third2": 8e-9}
+
+
+def test_tspc_release_known_answer(tmp_path):
+    run = simulate(tmp_path, "tspc_release.cir", RELEASE)
+    assert run["first_ns"] == pytest.approx(0.085, abs=1e-3)
+    assert run["count_ns"] == pytest.approx(7.54, abs=1e-3)
+    assert run["ratio"] == pytest.approx(16, abs=1e-3)
+    assert run["held"] == pytest.approx(0, abs=1e-6)
+
+
+def test_tspc_release_catches_half_rate(tmp_path):
+    run = simulate(tmp_path, "tspc_release.cir", dict(RELEASE, third="16n", third2=16e-9, stop="48n"))
+    assert run["ratio"] == pytest.approx(32, abs=1e-3)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_tspc_release_worst_of_two_in_both_orders(tmp_path, late):
+    early = {"first": 0.06e-9, "count": 7.5e-9, "third": 8.0e-9}
+    later = {"first": 0.1e-9, "count": 8.1e-9, "third": 7.9e-9}
+    one, two = (early, later) if late else (later, early)
+    params = dict(RELEASE, first=one["first"], count=one["count"], third=one["third"],
+                  first2=two["first"], count2=two["count"], third2=two["third"])
+    run = simulate(tmp_path, "tspc_release.cir", params)
+    assert run["first_ns"] == pytest.approx(0.1, abs=1e-3)
+    assert run["count_ns"] == pytest.approx(8.1, abs=1e-3)
+    assert run["count_min_ns"] == pytest.approx(7.5, abs=1e-3)
+    assert run["ratio"] == pytest.approx(15.8, abs=1e-3)
+
+
+def test_tspc_release_fb_high_in_reset_fails(tmp_path):
+    run = simulate(tmp_path, "tspc_release.cir", dict(RELEASE, held=1.8))
+    assert run.failed("tspc release: fb rises while rst is high")
+
+
+def test_tspc_release_missing_third_edge_fails(tmp_path):
+    run = simulate(tmp_path, "tspc_release.cir", dict(RELEASE, third="40n"))
+    assert run.failed("tspc release: rst does not fall")
