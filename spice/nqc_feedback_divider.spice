@@ -66,14 +66,14 @@ XMR8 rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * output nor
 * q4 is dynamic while q3 is low, so it is buffered before the pfd and prescaler.
-* The reset state (q1 = 0, q2 = q3 = 1, q4 = 0) lies two input cycles past the
-* terminal count, and rst masks fb low. Release therefore raises fb at once, which
-* ends the up pulse that the pfd holds from the reference edges it saw during
-* reset, and the count's own first fb edge follows 15 input cycles later, so the
-* ck_i to fb delay is taken back by about one input period.
-* the rst pfet at 8 um keeps the series stack to about 8 ps of extra delay at tt
+* reset holds the count two input cycles past terminal (q1 = 0, q2 = q3 = 1,
+* q4 = 0) with fb masked low, so release raises fb at once and ends the up pulse
+* that the pfd kept from the reference edges seen during reset; the count's own
+* first edge follows 15 input cycles later, which takes back the ck_i to fb delay
+* rst pfet at 8 um and q4 pfet at 3 um, so fb still rises in about 100 ps into the
+* bench load; at 2 um the stack gave 120 ps and moved the loop's static offset
 XMO1 out_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO2 out q4 out_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO2 out q4 out_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMO3 out q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO4 out rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
