@@ -84,6 +84,8 @@ The loop bench (benches/loop.py) takes the corner's block figures from the model
 
 The figures are from the loop bench in the CI run of this landing, on the schematic blocks and the extracted divider pair (the settling run with the behavioural oscillator and dividers). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss and the run counted 32.129 cycles a reference cycle; the 90 um tail holds it (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction is now met at every corner; at ss on the schematic pair it had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, which the lock bench at tt follows, but the settling run at ss does not settle towards the static error it gives (doc/notes/lock-model-start-and-static-offset.md), and that miss is listed in signoff/pending. The CPU times were taken with the benches side by side on 8 cores, and the bench is over its share of the plan's CPU table.
 
+After the feedback divider's reset was added, the loop bench was run again at tt alone (`signoff sim signoff/nilquadclock.toml loop --corner tt --out build/runs/loop_tt`, 1,099 CPU-s on one core, schematic blocks with the extracted pair, the settling run with the behavioural oscillator and dividers). Every row is still met: initial error 60.26 ps, peak to peak 3.52 ps and mean magnitude 14.8 ps over the last 8 cycles, 31.988 VCO cycles a reference cycle, correction 1 (fitted pump gain 340 against 402 uA) and a model gap of 15.7%. ss and ff were not run again.
+
 ## Acquire at tt (bench acquire)
 
 The acquire bench (benches/acquire.py, `make acquire`, outside CI) starts the whole top on transistors, schematic blocks with the extracted divider pair, with hold and fb_rst high and vctrl at hold's mid-supply preset. Both fall 0.3 ns after the second reference edge, driven as the logic's retimed outputs would be, with 100 ps edges through 1 kohm, and the run goes on for four reference cycles. The first pump pulse is counted from hold's fall, and vctrl's excursion is taken on its mean over one ripple period, from its level at release. Band 8 is where the lock bench starts, and band 9 puts the VCO one band step low. In the third case fb_rst falls 7.5 ns after hold, which times the first fb edge as a reset state counting 16 input cycles would. The figures are from `signoff sim signoff/nilquadclock.toml acquire --corner tt --out build/runs/acquire_tt`, on the schematic blocks with the extracted pair.
@@ -92,13 +94,13 @@ The acquire bench (benches/acquire.py, `make acquire`, outside CI) starts the wh
 |---|---|---|---|
 | VCO against 4.0 GHz before release | +0.16 MHz | -26.7 MHz | +0.16 MHz |
 | up high when hold falls | yes | yes | yes |
-| fb_rst fall to the first fb rise | 0.060 ns | 0.060 ns | 0.060 ns |
-| First pump pulse, up and dn | 380 and 182 ps | 380 and 182 ps | 7,880 and 180 ps |
+| fb_rst fall to the first fb rise | 0.058 ns | 0.058 ns | 0.058 ns |
+| First pump pulse, up and dn | 375 and 182 ps | 375 and 182 ps | 7,875 and 180 ps |
 | vctrl at release | 0.907 V | 0.906 V | 0.907 V |
 | vctrl's largest excursion over four cycles | -0.063 V | +0.066 V | +0.830 V |
-| vctrl, lowest and highest | 0.844 and 0.915 V | 0.906 and 0.972 V | 0.792 and 1.737 V |
-| fb error at the four reference edges after the first | -101 to -92 ps | +12 to +168 ps | -127 to -826 ps |
-| CPU time, 44 ns simulated | 221 s (8,892 points) | 165 s (8,892 points) | 194 s (8,898 points) |
+| vctrl, lowest and highest | 0.844 and 0.914 V | 0.906 and 0.973 V | 0.792 and 1.737 V |
+| fb error at the four reference edges after the first | -98 to -89 ps | +15 to +171 ps | -130 to -823 ps |
+| CPU time, 44 ns simulated | 245 s (8,892 points) | 253 s (8,892 points) | 213 s (8,898 points) |
 
 vctrl stays within 0.07 V of its preset in both bands, well inside the window comparators' 0.5 and 1.3 V. The late case shows the kick that the reset prevents: with up held on from the reference edges seen during reset, the pump runs until fb rises and vctrl reaches 1.74 V. An earlier reset state that released fb on the first rising ck_i edge left the first pulse at 0.9 ns and every later fb edge about 0.9 ns late, and vctrl passed 1.3 V within four cycles (doc/notes/nqc_feedback_divider-acquire-reset.md). Only tt was run. The netlist holds 751 MOSFETs.
 
@@ -289,12 +291,12 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 | Feedback divider ratio at 2.0 GHz | 16 | 16 | 16 |
 | Prescaler ratio at 125 MHz | 4 | 4 | 4 |
 | Input load, divider and dummy | 4.26 and 4.26 fF | 4.23 and 4.24 fF | 4.31 and 4.31 fF |
-| ck_i to fb delay | 488 ps | 676 ps | 367 ps |
-| fb_rst fall to fb rise, worst of five phases of ck_i | 0.085 ns | 0.100 ns | 0.073 ns |
+| ck_i to fb delay | 486 ps | 676 ps | 363 ps |
+| fb_rst fall to fb rise, worst of five phases of ck_i | 0.077 ns | 0.090 ns | 0.065 ns |
 | fb_rst fall to the count's first fb rise, five phases | 7.54 to 7.94 ns | 7.73 to 8.13 ns | 7.42 to 7.82 ns |
 | Highest input frequency found | 6.5 GHz | 4.5 GHz | at least 7.0 GHz |
 
-These figures are from `signoff sim signoff/nilquadclock.toml tspc --corner C --out build/runs/tspc_C` after the reset was added, on the schematic (50, 41 and 55 CPU-s). doc/blocks/nqc_tspc.md gives the reset's timing.
+These figures are from `signoff sim signoff/nilquadclock.toml tspc --corner C --out build/runs/tspc_C` after the reset was added, on the schematic (48, 36 and 44 CPU-s). doc/blocks/nqc_tspc.md gives the reset's timing.
 
 ### Quadrature detector (bench detector)
 
@@ -373,7 +375,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | loop | measurements, pre-runs, settling run, ten-cycle run | 256 ns (26,668 points) and 87.4 ns (17,622 points) at tt | 1,081 to 1,405 s (CI run) |
 | lock | two open-loop runs, start run, loop run, measurements | 328 ns, 66,069 points | 2,125 s for the four runs and 113 s of block measurements (CI run) |
 | outputs | free-running, comparator and main runs, one process a sample | 10 ns, 376 ns and 57 ns | 278 to 554 s a sample (CI run) |
-| acquire | three cases of the whole top from hold release, outside CI | 44 ns each, 8,892 to 8,898 points | 580 s for the three (build/runs/acquire_tt) |
+| acquire | three cases of the whole top from hold release, outside CI | 44 ns each, 8,892 to 8,898 points | 711 s for the three, sharing one core with the loop bench (build/runs/acquire_tt) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
 | detector | main run, then the comparator sweep with the other clocks stopped | 148 ns (36,709 points) and 512 ns (11,657 points) at tt | 622 s at tt, 574 s at ss, on a loaded machine, 587 s at ff (the deck without the sweep took 291 s at tt) |
 

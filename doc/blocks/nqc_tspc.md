@@ -12,7 +12,7 @@ Every state of the ripple is a valid count, so the divider needs no reset to div
 
 rst holds the count two input cycles past the terminal count (q1 = 0, q2 = q3 = 1, q4 = 0) and masks fb low through the output nor. The control logic asserts rst (its output fb_rst, retimed on a reference edge) for the last reference cycles before acquire and releases it on the same reference edge as hold. While fb is held, every reference edge leaves the PFD's up output high, so the pump conducts as soon as hold falls and goes on until the next fb edge. The release unmasks fb, which then rises within about 0.1 ns and ends that pulse. The count's own first fb edge follows 15 rising input edges later, so fb lands about one input period earlier than a plain count of 16 would put it, which takes back most of the ck_i to fb delay and the logic's retiming delay. With the logic's retiming delay taken as 0.3 ns, the error left at the next reference edge lies between -0.16 and +0.24 ns at tt, +0.03 and +0.43 ns at ss and -0.28 and +0.12 ns at ff over the phase of ck_i, from the release figures below (doc/notes/nqc_feedback_divider-acquire-reset.md).
 
-The input keeps running during reset. A 1 um nfet holds a1 low against the sampler's pfet pair, so b1 stays precharged and each rising input edge pulls q1 low. Stage 2, whose clock q1 is then low, is set by a pfet on q2. Stages 3 and 4 see a clock held high, so they stay in their evaluate phase, and their reset acts on the nodes that evaluate: b3 is pulled low so that q3 is held high by its own pull-up, and in stage 4 a4 is cleared, b4 held high and q4 pulled low. Every reset device is of minimum width except the a1 nfet and the nor's 8 um rst pfet, and only a1's nfet fights its own stage. nqc_divider_dummy carries the same 1 um nfet on a1 with its gate on vss, so the dummy's input load still equals the divider's. rst drives 14 um of gate in all, most of it the nor's pfet.
+The input keeps running during reset. A 1 um nfet holds a1 low against the sampler's pfet pair, so b1 stays precharged and each rising input edge pulls q1 low. Stage 2, whose clock q1 is then low, is set by a pfet on q2. Stages 3 and 4 see a clock held high, so they stay in their evaluate phase, and their reset acts on the nodes that evaluate: b3 is pulled low so that q3 is held high by its own pull-up, and in stage 4 a4 is cleared, b4 held high and q4 pulled low. Every reset device is of minimum width except the a1 nfet and the nor's 8 um rst pfet, and only a1's nfet fights its own stage. The nor's q4 pfet is 3 um, so that fb still rises in about 100 ps through the two series pfets (120 ps with 2 um). nqc_divider_dummy carries the same 1 um nfet on a1 with its gate on vss, so the dummy's input load still equals the divider's. rst drives 11.5 um of gate in all, 8 um of it the nor's pfet.
 
 The release is asynchronous to ck_i, so the count's first edge comes 15 input periods after the first rising input edge that follows the release. Where rst falls just before a rising edge of in, a1 may not have charged in time, and q1 then toggles on the following edge, one input period later. The bench's five release phases did not show this.
 
@@ -39,17 +39,17 @@ Bench benches/tspc.sp drives the divider and the dummy from twin 2 GHz pulse sou
 | Divide ratio, prescaler on fb | 4 | 4 | 4 |
 | Input capacitance, divider (fF) | 4.26 | 4.23 | 4.31 |
 | Input capacitance, dummy (fF) | 4.26 | 4.24 | 4.31 |
-| Delay, ck_i rise to fb rise (ps) | 488 | 676 | 367 |
-| rst fall to fb rise, worst of the five phases (ns) | 0.085 | 0.100 | 0.073 |
+| Delay, ck_i rise to fb rise (ps) | 486 | 676 | 363 |
+| rst fall to fb rise, worst of the five phases (ns) | 0.077 | 0.090 | 0.065 |
 | rst fall to the count's first fb rise, over the five phases (ns) | 7.54 to 7.94 | 7.73 to 8.13 | 7.42 to 7.82 |
 | Next fb period, in input periods | 16 | 16 | 16 |
-| Highest fb level while rst is high (mV) | 0.26 | 0.50 | 0.14 |
+| Highest fb level while rst is high (mV) | 0.29 | 0.56 | 0.15 |
 | Highest input frequency that divides by 16 (GHz) | 6.5 | 4.5 | at least 7.0 |
-| Supply current, divider, dummy and prescaler (mA) | 0.077 | 0.077 | 0.078 |
+| Supply current, divider, dummy and prescaler (mA) | 0.078 | 0.077 | 0.078 |
 
-The reset devices and the nor lengthen the ck_i to fb delay by 23 ps at tt, 34 ps at ss and 16 ps at ff, and lower the highest input frequency at ss from 5.0 to 4.5 GHz (runs before the reset: 465, 642 and 351 ps, 6.5, 5.0 and at least 7.0 GHz). The count's first fb edge always followed the first rising input edge after release, within one reference period plus the ck_i to fb delay.
+The reset devices and the nor lengthen the ck_i to fb delay by 21 ps at tt, 34 ps at ss and 12 ps at ff, and lower the highest input frequency at ss from 5.0 to 4.5 GHz (runs before the reset: 465, 642 and 351 ps, 6.5, 5.0 and at least 7.0 GHz). The count's first fb edge always followed the first rising input edge after release, within one reference period plus the ck_i to fb delay.
 
-In the runs before the reset, the divider drew 42 uA at typical, each dummy 27 uA and each prescaler 3 uA, so the full set of one divider, three dummies and two prescalers drew about 0.13 mA (0.24 mW). The reset adds 3 uA to the bench's total at tt.
+In the runs before the reset, the divider drew 42 uA at typical, each dummy 27 uA and each prescaler 3 uA, so the full set of one divider, three dummies and two prescalers drew about 0.13 mA (0.24 mW). The reset adds 4 uA to the bench's total at tt.
 
 ## Use
 

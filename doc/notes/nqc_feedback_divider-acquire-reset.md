@@ -15,13 +15,15 @@ The acquire bench (benches/acquire.py, `make acquire`) runs the whole top on tra
 | 1 | q1 = q2 = q3 = 0, q4 = 1: fb rises on the first rising ck_i edge after release | band 8 | 914 ps, 181 ps | +0.440 V (to 1.347 V, still rising) | +883 to +748 ps |
 | 1 | | band 9 | 980 ps, 181 ps | +0.492 V (to 1.399 V) | +1,002 to +1,023 ps |
 | 1 | fb_rst released 7.5 ns after hold, so fb first rises one reference period after hold | band 8 | 8,363 ps, 181 ps | +0.835 V (to 1.742 V) | +357 to +111 ps |
-| 2 | two input cycles past terminal count (q1 = 0, q2 = q3 = 1, q4 = 0) with fb masked low by rst: fb rises at release, and the count's first edge 15 input cycles later | band 8 | 380 ps, 182 ps | -0.063 V (0.844 to 0.915 V) | -101 to -92 ps |
-| 2 | | band 9 | 380 ps, 182 ps | +0.066 V (0.906 to 0.972 V) | +12 to +168 ps |
-| 2 | fb_rst released 7.5 ns after hold | band 8 | 7,880 ps, 180 ps | +0.830 V (to 1.737 V) | -127 to -826 ps |
+| 2 | two input cycles past terminal count (q1 = 0, q2 = q3 = 1, q4 = 0) with fb masked low by rst: fb rises at release, and the count's first edge 15 input cycles later | band 8 | 375 ps, 182 ps | -0.063 V (0.844 to 0.914 V) | -98 to -89 ps |
+| 2 | | band 9 | 375 ps, 182 ps | +0.066 V (0.906 to 0.973 V) | +15 to +171 ps |
+| 2 | fb_rst released 7.5 ns after hold | band 8 | 7,875 ps, 180 ps | +0.830 V (to 1.737 V) | -130 to -823 ps |
 
 Attempt 1 kept the first pulse to the wait for a ck_i edge plus the ck_i to fb delay (0.48 ns at tt), but every later fb edge then lagged its reference edge by the same 0.8 to 1.3 ns, including the retiming delay. At about a tenth of a reference period that error kept vctrl rising, and in both bands it passed the window comparator's 1.305 V within four cycles. The late release shows what a reset state that puts the first fb edge one reference period after release does with this PFD: up stays on for the whole period and vctrl reaches 1.74 V.
 
 Attempt 2 masks fb low during reset, so the release itself gives the fb edge that ends the held up pulse, about 0.1 ns later. The count then starts two input cycles past its terminal state, so its first edge comes after 15 rising input edges rather than 16, which takes back the ck_i to fb delay and the retiming delay to within a fraction of an input period. vctrl then stays within 0.07 V of its preset over the four cycles in both bands. At band 9 the VCO runs 26.7 MHz below 4.0 GHz, so the error then grows by about 52 ps a cycle, which the loop takes up as a frequency error, as in any acquire from the band search's last count.
+
+The nor that masks fb first had a 2 um q4 pfet in series with the 8 um rst pfet, and fb then rose in 120 ps against 98 ps before. The loop bench at tt still met its rows, but its settling offset fell from 15.5 to 12.8 ps and the model's gap rose from 14.9% to 19.2%, because the model's pump charge comes from a PFD deck with an ideal fb edge. With the q4 pfet at 3 um fb rises in about 100 ps, and the loop bench at tt gives 14.8 ps and 15.7%. The attempt 2 figures above are from that final sizing.
 
 ## Fix
 
@@ -32,4 +34,5 @@ The reset state, the output nor and the devices that set each stage are describe
 | Run | Command | CPU |
 |---|---|---|
 | Attempt 1, three cases | `make acquire`, which runs `signoff sim signoff/nilquadclock.toml acquire --corner tt --out build/runs/acquire_tt` (its log is kept in build/runs/acquire_tt_attempt1) | 648 s |
-| Attempt 2, three cases | the same command (build/runs/acquire_tt) | 580 s |
+| Attempt 2, three cases | the same command (build/runs/acquire_tt) | 711 s |
+| Loop bench after attempt 2 | `signoff sim signoff/nilquadclock.toml loop --corner tt --out build/runs/loop_tt` | 1,099 s |
