@@ -23,7 +23,7 @@ Attempt 1 kept the first pulse to the wait for a ck_i edge plus the ck_i to fb d
 
 Attempt 2 masks fb low during reset, so the release itself gives the fb edge that ends the held up pulse, about 0.1 ns later. The count then starts two input cycles past its terminal state, so its first edge comes after 15 rising input edges rather than 16, which takes back the ck_i to fb delay and the retiming delay to within a fraction of an input period. vctrl then stays within 0.07 V of its preset over the four cycles in both bands. At band 9 the VCO runs 26.7 MHz below 4.0 GHz, so the error then grows by about 52 ps a cycle, which the loop takes up as a frequency error, as in any acquire from the band search's last count.
 
-The nor that masks fb first had a 2 um q4 pfet in series with the 8 um rst pfet, and fb then rose in 120 ps against 98 ps before. The loop bench at tt still met its rows, but its settling offset fell from 15.5 to 12.8 ps and the model's gap rose from 14.9% to 19.2%, because the model's pump charge comes from a PFD deck with an ideal fb edge. With the q4 pfet at 3 um fb rises in about 100 ps, and the loop bench at tt gives 14.8 ps and 15.7%. The attempt 2 figures above are from that final sizing.
+The nor that masks fb first had a 2 um q4 pfet in series with the 8 um rst pfet, and fb then rose in 120 ps against 98 ps before. The loop bench at tt still met its rows, but its settling offset fell from 15.5 to 12.8 ps and the model's gap rose from 14.9% to 19.2%. The model does not see the edge, since its pump charge comes from a PFD deck with an ideal fb edge. With the q4 pfet at 3 um fb rises in about 100 ps, and the loop bench at tt gives 14.8 ps and 15.7%. The attempt 2 figures above are from that final sizing.
 
 ## Fix
 
