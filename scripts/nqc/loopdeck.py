@@ -16,6 +16,10 @@ import agreement  # noqa: E402
 REF_PERIOD = 8e-9
 REF_EDGE = 50e-12
 REF_RESISTANCE = 50
+# the logic's retimed outputs (hold, fb_rst) where a deck drives them: about a
+# drive-4 flop's output, with 100 ps edges
+LOGIC_RESISTANCE = 1000
+LOGIC_EDGE = 100e-12
 OUTPUT_LOAD = "150f"
 MAX_STEP = "5p"
 
@@ -47,7 +51,7 @@ class Preset:
         self.initial = dict(initial or {})
 
     def pins(self):
-        levels = {"en": 1, "hold": 0, "chop": 0, "iq_swap": self.iq_swap, "wide": 1}
+        levels = {"en": 1, "hold": 0, "fb_rst": 0, "chop": 0, "iq_swap": self.iq_swap, "wide": 1}
         for index, bit in enumerate(code_bits(self.band, 4)):
             levels[f"band{3 - index}"] = bit
         for name, fine in (("i", self.fine_i), ("q", self.fine_q)):
@@ -58,7 +62,7 @@ class Preset:
 
 
 TOP_PORTS = (
-    "vdd 0 ref en hold chop iq_swap wide band3 band2 band1 band0 "
+    "vdd 0 ref en hold fb_rst chop iq_swap wide band3 band2 band1 band0 "
     "trim_i9 trim_i8 trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
     "trim_q9 trim_q8 trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 "
     "ck_i ck_ib ck_q ck_qb fb fb4 clk vctrl vc_low vc_high qerr order"
@@ -142,9 +146,22 @@ def start_pins(initial):
     return pins
 
 
+def falling_points(moment, supply):
+    """PWL points of a logic output that is high from the start and falls
+    through mid-swing at `moment`."""
+    half = LOGIC_EDGE / 2
+    if moment <= half:
+        raise edges.MeasurementError(f"a release at {moment:.4e} s leaves no room for its edge")
+    return f"0 {supply:g} {moment - half:.6e} {supply:g} {moment + half:.6e} 0"
+
+
 def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None,
-         probes=PROBES, max_step=MAX_STEP):
+         probes=PROBES, max_step=MAX_STEP, drives=None):
     supply = float(vdd)
+    drives = dict(drives or {})
+    unknown = sorted(set(drives) - set(preset.pins()))
+    if unknown:
+        raise edges.MeasurementError(f"no top pin {', '.join(unknown)} to drive")
     lines = [title]
     lines.append(f".include {header}")
     for netlist in netlists:
@@ -159,7 +176,11 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
         )
     lines.append(f"Rref ref_source ref {REF_RESISTANCE}")
     for pin, level in preset.pins().items():
-        lines.append(f"V{pin} {pin} 0 {supply * level}")
+        if pin in drives:
+            lines.append(f"V{pin} {pin}_source 0 pwl({drives[pin]})")
+            lines.append(f"R{pin} {pin}_source {pin} {LOGIC_RESISTANCE}")
+        else:
+            lines.append(f"V{pin} {pin} 0 {supply * level}")
     lines.append(f"Xtop {TOP_PORTS} {top}")
     for output in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
         lines.append(f"Cload_{output} {output} 0 {OUTPUT_LOAD}")
