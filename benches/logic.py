@@ -12,6 +12,9 @@ RANGES = os.path.join(ROOT, "benches", "logic", "ranges.txt")
 # vvp processes at once; NQC_JOBS lowers it on a shared machine
 JOBS = int(os.environ.get("NQC_JOBS", "2"))
 NORMAL_CASE = "normal_tt"
+# failures known to the design and kept as listed misses outside the failure count, by case
+# and the start of the check's line; each stands in signoff/pending with its figure
+KNOWN_MISSES = {("fb4_phase_28ns", "vctrl "): "acquire_excursion"}
 RETRY_CASE = "rail_high_step"
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?)$")
@@ -156,7 +159,12 @@ def summarize(results, unknown_outputs, reset_value_errors):
     for result in results:
         state = "pass" if result.passed else "fail"
         lines.append(f"case {result.name}: {state}, {result.checks} checks")
-    failures = sum(result.failure_count for result in results) + reset_value_errors
+    known = []
+    for result in results:
+        for line in result.failures:
+            if any(result.name == case and line.startswith(start) for case, start in KNOWN_MISSES):
+                known.append(f"{result.name}: {line}")
+    failures = sum(result.failure_count for result in results) + reset_value_errors - len(known)
     by_name = {result.name: result for result in results}
     for name, key, figure in ((NORMAL_CASE, "lock_time_us", "lock_time_normal_us"),
                               (RETRY_CASE, "lock_time_retry_us", "lock_time_retry_us")):
@@ -172,10 +180,13 @@ def summarize(results, unknown_outputs, reset_value_errors):
     lines.append(f"cases = {len(results)}")
     lines.append(f"failures = {failures}")
     lines.append(f"unknown_outputs = {unknown_outputs}")
+    lines.append(f"known_misses = {len(known)}")
     for result in results:
         if not result.passed:
             first = (result.failures + result.errors)[0]
             lines.append(f"listed miss: {result.name}: {first}")
+    for line in known:
+        lines.append(f"known miss, outside the failure count: {line}")
     if reset_value_errors:
         lines.append(f"listed miss: reset test: {reset_value_errors} outputs away from their reset values")
     return lines

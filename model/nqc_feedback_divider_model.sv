@@ -16,6 +16,9 @@ module nqc_feedback_divider_model (
 
   nqc_segment segment();
 
+  // rst to fb through the masking nor (tspc bench, 0.065 to 0.090 ns over the corners)
+  localparam real RELEASE_DELAY = 80e-12;
+
   real target = 0.0;
   real pinned = -1.0;
   logic started = 1'b0;
@@ -51,8 +54,10 @@ module nqc_feedback_divider_model (
     -> replan;
   endtask
 
-  // Reset holds fb low. On release the first toggle, a rising fb edge, comes with the
-  // next rising edge of ck_i, so fb follows a release on ref by the feedback path's delay.
+  // Reset masks fb low with the count two input cycles past its terminal state. Release
+  // raises fb at once, which ends the up pulse that ref edges during reset leave in the
+  // pfd, and the count's first rising edge follows on the 15th rising edge of ck_i, so
+  // that it lands near the next ref edge despite the feedback path's delay.
   always @(rst) begin
     if (rst === 1'b1 && !held) begin
       held = 1'b1;
@@ -62,8 +67,10 @@ module nqc_feedback_divider_model (
       -> replan;
     end else if (rst !== 1'b1 && held) begin
       held = 1'b0;
+      level = 1'b1;
+      fb <= #(RELEASE_DELAY * 1e9) 1'b1;
       if (seg_count > 0) begin
-        target = $floor(phase_now()) + 1.0;
+        target = $floor(phase_now()) + 7.0;
         started = 1'b1;
       end else
         started = 1'b0;

@@ -98,10 +98,13 @@ module nqc_loop_model (
   // first ref edge they pass straight through, so that a bench's preset at time 0 stays.
   initial retimed = 1'b0;
 
+  // clock to output of the retiming flop, as the acquire bench drives hold and fb_rst
+  localparam real RETIME_DELAY = 0.3e-9;
+
   always @(posedge \ref ) begin
-    hold_ref <= hold;
-    fb_rst_ref <= fb_rst;
-    retimed <= 1'b1;
+    hold_ref <= #(RETIME_DELAY * 1e9) hold;
+    fb_rst_ref <= #(RETIME_DELAY * 1e9) fb_rst;
+    retimed <= #(RETIME_DELAY * 1e9) 1'b1;
   end
 
   nqc_pfd_model pfd (

@@ -202,3 +202,40 @@ def test_offset_cases_catch_the_final_move_slip(tmp_path):
     assert failed & {"offset_12mv_plus", "offset_12mv_minus"}
     for name in failed:
         assert any("within one step of the null" in failure for failure in results[name].failures)
+
+
+# a known miss stays listed but leaves the failure count; any other failure still counts
+
+def known_miss_cases(extra_line, order):
+    excursion = result("fb4_phase_28ns", 9, 1)
+    excursion.failures = [extra_line]
+    cases = [result("normal_tt", 11, 0, {"lock_time_us": 22.7, "vctrl_release_high_v": 1.41,
+                                         "vctrl_release_low_v": 0.82}),
+             result("rail_high_step", 12, 0, {"lock_time_retry_us": 25.3}), excursion]
+    return cases if order else cases[::-1]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_known_miss_is_listed_outside_the_count(order):
+    line = "vctrl 0.820 to 1.411 V after release, inside the wide window 0.409 to 1.400 V (at 25.420 us)"
+    lines = logic.summarize(known_miss_cases(line, order), 0, 0)
+    found = figures(lines)
+    assert found["failures"] == 0
+    assert found["known_misses"] == 1
+    assert any(entry.startswith("known miss, outside the failure count: fb4_phase_28ns") for entry in lines)
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_other_failure_of_the_known_case_still_counts(order):
+    lines = logic.summarize(known_miss_cases("loaded code 40, null at 32", order), 0, 0)
+    found = figures(lines)
+    assert found["failures"] == 1
+    assert found["known_misses"] == 0
+
+
+def test_known_miss_in_another_case_still_counts():
+    excursion = result("normal_ss", 9, 1, {"vctrl_release_high_v": 1.71, "vctrl_release_low_v": 0.4})
+    excursion.failures = ["vctrl 0.400 to 1.710 V after release, inside the wide window"]
+    cases = [result("normal_tt", 11, 0, {"lock_time_us": 22.7}),
+             result("rail_high_step", 12, 0, {"lock_time_retry_us": 25.3}), excursion]
+    assert figures(logic.summarize(cases, 0, 0))["failures"] == 1

@@ -68,6 +68,7 @@ def test_pump_rail_quiet_with_the_loop_open(tmp_path):
 def test_feedback_divider_release(tmp_path):
     text = simulate(tmp_path, "nqc_feedback_reset_tb", "model_feedback_reset_tb.sv")
     rises = [float(value) for value in re.findall(r"^fb 1 at (\S+) ns$", text, re.MULTILINE)]
-    # released at 10.1 ns, next ck_i edge at 10.5 ns, then 450 ps; one fb period is 8 ns
-    assert rises[:3] == pytest.approx([10.95, 18.95, 26.95], abs=1e-4)
+    # released at 10.1 ns: fb rises 80 ps later, then on the 15th ck_i edge (10.5 ns + 7 ns)
+    # plus 450 ps, and one fb period of 8 ns after that
+    assert rises[:3] == pytest.approx([10.18, 17.95, 25.95], abs=1e-4)
     assert errors(text) == []
