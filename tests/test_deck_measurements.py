@@ -581,6 +581,129 @@ def test_comparator_sweep_missing_levels_fail(tmp_path):
     assert run.failed("comparator sweep")
 
 
+# detector null
+
+def detector_null(folder, null, gain, threshold=0.0, step=2.0, **changes):
+    """Readings of a detector whose averaged difference is null + gain x (spacing - 90) in each chop state."""
+    span = step if isinstance(step, (int, float)) and step > 0 else 2.0
+    vectors = {
+        "null_level": null,
+        "below_level": [level - rate * span for level, rate in zip(null, gain)],
+        "above_level": [level + rate * span for level, rate in zip(null, gain)],
+        "step": step,
+        "threshold": threshold,
+    }
+    vectors.update(changes)
+    vectors = {name: value for name, value in vectors.items() if value is not None}
+    return simulate(folder, "detector_null.cir", vectors=vectors)
+
+
+def test_detector_null_offset_after_rotation_cancels(tmp_path):
+    run = detector_null(tmp_path, [-26, -26], [26, -26])
+    assert run["gain0"] == pytest.approx(26)
+    assert run["gain1"] == pytest.approx(-26)
+    assert run["pass_error0"] == pytest.approx(1)
+    assert run["pass_error1"] == pytest.approx(-1)
+    assert run["null_error_deg"] == pytest.approx(0, abs=1e-9)
+    assert run["pass_error_deg"] == pytest.approx(1)
+
+
+def test_detector_null_known_answer(tmp_path):
+    run = detector_null(tmp_path, [10, -16], [20, -20], threshold=2)
+    assert run["pass_error0"] == pytest.approx(-0.4)
+    assert run["pass_error1"] == pytest.approx(-0.9)
+    assert run["null_error"] == pytest.approx(-0.65)
+    assert run["null_error_deg"] == pytest.approx(0.65)
+    assert run["pass_error_deg"] == pytest.approx(0.9)
+
+
+def test_detector_null_threshold_sign(tmp_path):
+    run = detector_null(tmp_path, [0, 0], [30, -30], threshold=6)
+    assert run["pass_error0"] == pytest.approx(0.2)
+    assert run["pass_error1"] == pytest.approx(-0.2)
+    assert run["null_error_deg"] == pytest.approx(0, abs=1e-9)
+
+
+def test_detector_null_gain_from_wider_step(tmp_path):
+    run = detector_null(tmp_path, [-13, -13], [13, -26], step=4)
+    assert run["gain0"] == pytest.approx(13)
+    assert run["gain1"] == pytest.approx(-26)
+    assert run["pass_error0"] == pytest.approx(1)
+    assert run["pass_error1"] == pytest.approx(-0.5)
+    assert run["null_error"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("null, worst", [([-30, 15], 1.0), ([15, -30], 1.0), ([-12, 24], 0.8), ([24, -12], 0.8)])
+def test_detector_null_worse_pass_either_order(tmp_path, null, worst):
+    assert detector_null(tmp_path, null, [30, -30])["pass_error_deg"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("gain", [[30, 30], [-30, 30], [-30, -30], [0, -30]])
+def test_detector_null_gain_without_sign_change_fails(tmp_path, gain):
+    assert detector_null(tmp_path, [0, 0], gain).failed("detector null")
+
+
+@pytest.mark.parametrize("missing", ["null_level", "below_level", "above_level", "step", "threshold"])
+def test_detector_null_missing_reading_fails(tmp_path, missing):
+    assert detector_null(tmp_path, [0, 0], [30, -30], **{missing: None}).failed("detector null")
+
+
+def test_detector_null_one_chop_state_fails(tmp_path):
+    assert detector_null(tmp_path, [0, 0], [30, -30], null_level=[0]).failed("detector null")
+
+
+def test_detector_null_extra_threshold_fails(tmp_path):
+    assert detector_null(tmp_path, [0, 0], [30, -30], threshold=[0, 1]).failed("detector null")
+
+
+def test_detector_null_zero_step_fails(tmp_path):
+    assert detector_null(tmp_path, [0, 0], [30, -30], step=0).failed("detector null")
+
+
+# detector input load
+
+def detector_load(folder, charge, supply=1.8, bench_load=155.0):
+    vectors = {"charge": charge, "supply": supply, "bench_load": bench_load}
+    return simulate(folder, "detector_load.cir", vectors={name: value for name, value in vectors.items() if value is not None})
+
+
+def test_detector_load_known_answer(tmp_path):
+    run = detector_load(tmp_path, [1.8 * (155 + load) for load in (8, 8, 8, 8, 8, 8, 8, 8)])
+    assert run["input_load_ff"] == pytest.approx(8)
+    assert run["input_load_least_ff"] == pytest.approx(8)
+
+
+@pytest.mark.parametrize("loads", [(6, 9, 7, 7), (9, 6, 7, 7), (7, 7, 6, 9), (7, 7, 9, 6)])
+def test_detector_load_largest_and_smallest_either_order(tmp_path, loads):
+    run = detector_load(tmp_path, [1.8 * (155 + load) for load in loads])
+    assert run["input_load_ff"] == pytest.approx(9)
+    assert run["input_load_least_ff"] == pytest.approx(6)
+
+
+def test_detector_load_follows_the_supply(tmp_path):
+    run = detector_load(tmp_path, [0.9 * 165, 0.9 * 165], supply=0.9)
+    assert run["input_load_ff"] == pytest.approx(10)
+
+
+@pytest.mark.parametrize("missing", ["supply", "bench_load"])
+def test_detector_load_missing_reading_fails(tmp_path, missing):
+    arguments = {missing: None}
+    assert detector_load(tmp_path, [300, 300], **arguments).failed("detector load")
+
+
+def test_detector_load_missing_charge_fails(tmp_path):
+    run = simulate(tmp_path, "detector_load.cir", vectors={"supply": 1.8, "bench_load": 155})
+    assert run.failed("detector load")
+
+
+def test_detector_load_one_port_fails(tmp_path):
+    assert detector_load(tmp_path, [300]).failed("detector load")
+
+
+def test_detector_load_below_bench_load_fails(tmp_path):
+    assert detector_load(tmp_path, [300, 270]).failed("detector load")
+
+
 def test_divider_deck_reference_mims_match_the_bank():
     """The divider deck's reference MIMs stand in for nqc_ilfd's coarse bank, so their sizes must agree."""
     root = os.path.join(os.path.dirname(__file__), "..")
