@@ -64,3 +64,25 @@ $(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP): crossing.%:
 	  --corner $(subst .,,$(suffix $*)) --out build/crossings/$* > build/crossings/$*.log 2>&1 \
 	  || { cat build/crossings/$*.log; exit 1; }
 	@cat build/crossings/$*.log build/crossings/$*.cpu
+
+# quadrature detector over fixed mismatch samples, outside ci: 10 at tt, 5 at ss and 5 at ff, two
+# ngspice processes at a time. A corner's run fails on any sample over its row's limit or without
+# a figure; the other corners still run, and the target then fails.
+DETECTOR_MISMATCH := mismatch/nilquadclock_detector.toml
+DETECTOR_SAMPLES_tt := 10
+DETECTOR_SAMPLES_ss := 5
+DETECTOR_SAMPLES_ff := 5
+DETECTOR_CORNERS := $(addprefix detector-mismatch.,tt ss ff)
+
+.PHONY: detector-mismatch $(DETECTOR_CORNERS)
+
+detector-mismatch:
+	$(MAKE) -k -j1 $(DETECTOR_CORNERS)
+
+# cpu time per corner in build/detector_mismatch/CORNER.cpu (user and system seconds, signoff included)
+$(DETECTOR_CORNERS): detector-mismatch.%:
+	@mkdir -p build/detector_mismatch
+	/usr/bin/time -f "%U %S" -o build/detector_mismatch/$*.cpu signoff sim $(DETECTOR_MISMATCH) detector \
+	  --corner $* --samples $(DETECTOR_SAMPLES_$*) -j 2 --out build/detector_mismatch/$* \
+	  > build/detector_mismatch/$*.log 2>&1 || { cat build/detector_mismatch/$*.log; exit 1; }
+	@cat build/detector_mismatch/$*.log build/detector_mismatch/$*.cpu
