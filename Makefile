@@ -65,9 +65,9 @@ $(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP): crossing.%:
 	  || { cat build/crossings/$*.log; exit 1; }
 	@cat build/crossings/$*.log build/crossings/$*.cpu
 
-# quadrature detector over fixed mismatch samples, outside ci: 10 at tt, 5 at ss and 5 at ff, two
-# ngspice processes at a time. A corner's run fails on any sample over its row's limit or without
-# a figure; the other corners still run, and the target then fails.
+# quadrature detector over fixed mismatch samples, outside ci, 10 at tt and 5 each at ss and ff with
+# two ngspice processes at a time. A corner fails on any sample over its row's limit or without a
+# figure, and the other corners still run before the target fails.
 DETECTOR_MISMATCH := mismatch/nilquadclock_detector.toml
 DETECTOR_SAMPLES_tt := 10
 DETECTOR_SAMPLES_ss := 5

@@ -138,7 +138,7 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 | nqc_feedback_divider | 38 | | 43 uA |
 | nqc_divider_dummy (three) | 13 | | 27 uA each |
 | nqc_prescaler (two) | 22 | | 3.3 uA each |
-| nqc_quadrature_detector | 155 | 4 res_high_po, 6 MIM | 0.94 mA |
+| nqc_quadrature_detector | 165 | 4 res_high_po, 6 MIM | 2.94 mA |
 
 ### VCO (bench vco)
 
@@ -275,15 +275,50 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 
 ### Quadrature detector (bench detector)
 
+One detector at exact quadrature, its four clocks from pulse sources with 50 ps edges through 150 ohm into 155 fF each, without mismatch (`signoff sim signoff/nilquadclock.toml detector --corner C`, schematic, runs build/runs/det_g_tt, det_g_ss and det_g_ff). The pass error is where one chopped pass ends, from 90 degrees, and the null error is the mean of the two passes' ends.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | qerr at 88 and 92 degrees, chop 0 | 0, 1 | 0, 1 | 0, 1 |
 | qerr at 88 and 92 degrees, chop 1 | 1, 0 | 1, 0 | 1, 0 |
-| Averaged difference per degree | 26.4 mV | 44.1 mV | 25.2 mV |
-| Null shift with ck_i at 51% duty | 0.13 deg | 0.16 deg | -0.07 deg |
-| order with Q lagging and leading | 0, 1 | 0, 1 | 0, 1 |
-| Comparator, changes of decision in a 4 mV sweep, each chop state | 1, 1 | 1, 1 | not run |
-| Comparator threshold and hysteresis, each chop state | 0 mV, 0 mV | 0 mV, 0 mV | not run |
+| Averaged difference per degree, chop 0 and chop 1 | 20.5, -20.6 mV | 26.3, -26.3 mV | 23.6, -23.6 mV |
+| Averaged difference at 90 degrees, chop 0 and chop 1 | 0.16, 0.24 mV | 0.28, 1.16 mV | 0.15, 0.16 mV |
+| Comparator threshold, hysteresis, changes of decision in a 4 mV sweep | 0 mV, 0 mV, 1 | 0 mV, 0 mV, 1 | 0 mV, 0 mV, 1 |
+| Pass error, worse of the two | 0.012 deg | 0.044 deg | 0.007 deg |
+| Null error after both passes | 0.002 deg | 0.017 deg | under 0.001 deg |
+| Null shift with ck_i at 51% duty | 0.08 deg | 0.30 deg | 0.18 deg |
+| order with Q lagging (chop 0, chop 1) and leading | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 |
+| Input capacitance of each clock port, largest and smallest over both chop states | 38.7, 38.7 fF | 40.4, 40.4 fF | 36.8, 36.8 fF |
+| Supply current | 2.94 mA | 2.77 mA | 3.07 mA |
+
+### Quadrature detector over mismatch samples (make detector-mismatch)
+
+`make detector-mismatch` runs the detector bench above with the kit's mismatch over the tool's fixed samples (seeds 1 to 10 at tt, 1 to 5 at ss and ff), two processes at a time, and fails on any sample whose null error exceeds 0.5 degree or whose pass error exceeds 1.5 degrees, or that gives no figure. The limits are the plan's: 0.5 degree is the quadrature budget's share for the detector, and 1.5 degrees keeps both passes inside the SAR's range. Every sample is listed, on the schematic, from the run of this landing (build/detector_mismatch). Pass nulls are signed, in degrees of I-to-Q spacing.
+
+| Sample | Pass null, chop 0 | Pass null, chop 1 | Comparator threshold | pass_error_deg | null_error_deg | Verdict |
+|---|---|---|---|---|---|---|
+| tt 1 | +0.17 deg | -0.07 deg | -4 mV | 0.17 | 0.05 | met |
+| tt 2 | -1.19 deg | +1.34 deg | 0 mV | 1.34 | 0.08 | met |
+| tt 3 | -0.05 deg | +0.04 deg | 0 mV | 0.05 | 0.00 | met |
+| tt 4 | +0.13 deg | +0.03 deg | 0 mV | 0.13 | 0.08 | met |
+| tt 5 | +0.21 deg | -0.48 deg | 8 mV | 0.48 | 0.14 | met |
+| tt 6 | -0.03 deg | -0.17 deg | -4 mV | 0.17 | 0.10 | met |
+| tt 7 | +1.62 deg | -0.99 deg | 4 mV | 1.62 | 0.31 | missed (pass) |
+| tt 8 | -0.05 deg | +0.25 deg | 4 mV | 0.25 | 0.10 | met |
+| tt 9 | -1.66 deg | +0.94 deg | -4 mV | 1.66 | 0.36 | missed (pass) |
+| tt 10 | -0.04 deg | +0.13 deg | -8 mV | 0.13 | 0.05 | met |
+| ss 1 | +0.46 deg | -0.31 deg | -4 mV | 0.46 | 0.08 | met |
+| ss 2 | -1.41 deg | +1.53 deg | 0 mV | 1.53 | 0.06 | missed (pass) |
+| ss 3 | -0.18 deg | +0.18 deg | 0 mV | 0.18 | 0.00 | met |
+| ss 4 | +0.31 deg | -0.15 deg | 0 mV | 0.31 | 0.08 | met |
+| ss 5 | +0.39 deg | -0.68 deg | 8 mV | 0.68 | 0.14 | met |
+| ff 1 | +0.18 deg | -0.12 deg | -4 mV | 0.18 | 0.03 | met |
+| ff 2 | -0.92 deg | +1.07 deg | 0 mV | 1.07 | 0.07 | met |
+| ff 3 | -0.05 deg | +0.04 deg | 0 mV | 0.05 | 0.00 | met |
+| ff 4 | +0.05 deg | +0.07 deg | 0 mV | 0.07 | 0.06 | met |
+| ff 5 | +0.19 deg | -0.46 deg | 8 mV | 0.46 | 0.14 | met |
+
+The run missed pass_error_deg in three of the twenty samples (1.62 and 1.66 degrees in tt samples 7 and 9, 1.53 degrees in ss sample 2), met it in every ff sample, and met null_error_deg in every sample (worst 0.36 degree). CPU time (user and system, signoff included) was 1,483 s for the ten tt samples, 726 s for the five ss samples and 810 s for the five ff samples, about 151 s a sample. The input capacitance differs between the largest and smallest of the eight port and chop-state readings by at most 0.2 fF in every sample.
 
 ### Bias (bench bias)
 
@@ -351,7 +386,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | lock | two open-loop runs, start run, loop run, measurements | 328 ns, 66,069 points | 2,125 s for the four runs and 113 s of block measurements (CI run) |
 | outputs | free-running, comparator and main runs, one process a sample | 10 ns, 376 ns and 57 ns | 278 to 554 s a sample (CI run) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
-| detector | main run, then the comparator sweep with the other clocks stopped | 148 ns (36,709 points) and 512 ns (11,657 points) at tt | 622 s at tt, 574 s at ss, on a loaded machine, 587 s at ff (the deck without the sweep took 291 s at tt) |
+| detector | runs at 90, 88 and 92 degrees and with ck_i at 51% duty, chop raised at 85 ns, a short order run with Q leading, and the comparator sweep with the 2 GHz clocks stopped | 4 x 184 ns, 12 ns and 417 ns | 152 s (tt), 151 s (ss) and 162 s (ff) (build/runs/det_g_*); 3,019 s for the 20 mismatch samples of make detector-mismatch |
 
 The CI run of this landing took 58 minutes and 314 CPU-minutes on 8 cores, both configurations side by side. The divider, detector, outputs, loop and lock benches are over their share of the plan's 200 CPU-minute budget, and a 2-core machine would pass CI's 120-minute limit, which is listed in signoff/pending (cpu_budget).
 
