@@ -43,4 +43,14 @@ G has a cost. Each clock port now carries 38.7 fF at tt against 3.2 fF before th
 
 The tool draws the same values for the bench's one detector as for the first detector of a scratch deck at the same seed, so the scratch rows above predicted the sweep (tt sample 2 reads 24.55 and 27.89 mV at quadrature in both). The largest pass errors come with the largest difference between the chop states (29.6 against 16.5 mV in tt sample 7), which is also what the two passes leave uncancelled.
 
+The same scratch decks with sizes G, with mismatch on one group at a time, place what is left:
+
+| Mismatch on, sizes G | Averaged difference at quadrature, rms over 8 | Largest half-difference of the two chop states |
+|---|---|---|
+| every device | 13.2 mV | 2.8 mV |
+| latches alone | 12.0 mV | 0.3 mV |
+| XOR gates alone | 5.4 mV | 0.1 mV |
+
+The latches' write paths still set most of each pass's offset, and both groups cancel between the chop states, so the uncancelled part comes from the rotation gates. A next attempt would spend area on the input inverters and stacks, where the slow buffer edges meet the threshold spread, rather than on the XORs.
+
 The miss is recorded in signoff/pending (detector_mismatch), as is the cost of sizes G in input load and supply current (detector_load). The outputs bench, which judges the trimmed quadrature on the extracted pair, was not run with the rotated detector here.
