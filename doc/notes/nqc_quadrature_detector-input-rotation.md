@@ -53,4 +53,4 @@ The same scratch decks with sizes G, with mismatch on one group at a time, place
 
 The latches' write paths still set most of each pass's offset, and both groups cancel between the chop states, so the uncancelled part comes from the rotation gates. A next attempt would spend area on the input inverters and stacks, where the slow buffer edges meet the threshold spread, rather than on the XORs.
 
-The miss is recorded in signoff/pending (detector_mismatch), as is the cost of sizes G in input load and supply current (detector_load). The outputs bench, which judges the trimmed quadrature on the extracted pair, was not run with the rotated detector here.
+The miss is recorded in signoff/pending (detector_mismatch), as is the cost of sizes G in input load and supply current (detector_load). The outputs bench, which judges the trimmed quadrature on the extracted pair, was not run with the rotated detector here. The model bench at tt (`signoff sim signoff/nilquadclock.toml model --corner tt`, build/runs/model_tt_det) fits the resized detector at 23.2 mV/deg with a 20.0 ns averager, against 25.6 mV/deg and 21.1 ns before, and its loop model still reaches lock with every trim done in 22.7 us. The model bench was not run at ss or ff.
