@@ -12,10 +12,32 @@ Ibuf2 ib_buf2 0 {ibias}
 Ibuf3 ib_buf3 0 {ibias}
 
 * vco stand-in: antiphase tank nodes through the tank source impedance
-Vinj_i src_i 0 sin(0 0.5 4g 0 0 0)
-Vinj_q src_q 0 sin(0 0.5 4g 0 0 180)
+Vinj_i src_i stair_i sin(0 0.5 4g 0 0 0)
+Vinj_q src_q stair_q sin(0 0.5 4g 0 0 180)
 Rinj_i src_i inj_i 100
 Rinj_q src_q inj_q 100
+
+* frequency staircase for the sustained range, in series with the sines and off while they
+* run: each divider's input starts at stair_f (Hz) for stair_first, then steps by the share
+* stair_d of it every stair_dwell with its phase kept continuous, as a drifting vco moves.
+* The swing rises over stair_rise, as the vco's does, because a divider kicked by a few mV
+* under the full swing at ss does not start at all.
+.param stair_first=60n
+.param stair_dwell=20n
+.param stair_rise=15n
+.csparam stair_first={stair_first}
+.csparam stair_dwell={stair_dwell}
+Vstair_amp stair_amp 0 0
+Vstair_fi stair_fi 0 4g
+Vstair_di stair_di 0 0
+Vstair_fq stair_fq 0 4g
+Vstair_dq stair_dq 0 0
+Bstair_i stair_i 0 V = v(stair_amp)*min(time/{stair_rise}, 1)*sin(2*pi*v(stair_fi)*(time + v(stair_di)*{stair_dwell}*
++ ((floor(max((time - {stair_first})/{stair_dwell}, 0)) + 1)*max((time - {stair_first})/{stair_dwell}, 0)
++ - floor(max((time - {stair_first})/{stair_dwell}, 0))*(floor(max((time - {stair_first})/{stair_dwell}, 0)) + 1)/2)))
+Bstair_q stair_q 0 V = v(stair_amp)*min(time/{stair_rise}, 1)*sin(2*pi*v(stair_fq)*(time + v(stair_dq)*{stair_dwell}*
++ ((floor(max((time - {stair_first})/{stair_dwell}, 0)) + 1)*max((time - {stair_first})/{stair_dwell}, 0)
++ - floor(max((time - {stair_first})/{stair_dwell}, 0))*(floor(max((time - {stair_first})/{stair_dwell}, 0)) + 1)/2)) + pi)
 
 * trim codes, set from the control section
 Vti9 ti9 0 0
@@ -78,6 +100,17 @@ Cw_ck_qb ck_qb 0 10f
 .csparam vco_band={vco_band}
 Btemp tsense 0 V=temper
 
+* the vco's least and greatest tank swing (V peak a side) at the band code, over vctrl 0.4 to
+* 1.4 V with the extracted pair as its load (bench divider_drive), by corner as vco_band is;
+* -1 takes the corner's values
+.param sustain_low_v=-1
+.param sustain_high_v=-1
+.csparam sustain_low_v={sustain_low_v}
+.csparam sustain_high_v={sustain_high_v}
+* the buffer bench's smallest drive, 0.25 V peak a side, as a differential peak to peak
+.param sustain_vpp=1.0
+.csparam sustain_vpp={sustain_vpp}
+
 * the sweep stops span_steps steps from 4.0 GHz; a larger value looks for the ends outside ci.
 * lock_check 1 runs every sweep point short and full and counts the decisions that differ.
 .param span_steps=5
@@ -94,7 +127,7 @@ Btemp tsense 0 V=temper
 .options method=trap noopiter gminsteps=0
 
 .control
-save v(i_p) v(i_n) v(q_p) v(q_n) i(vdd) v(tsense)
+save v(i_p) v(i_n) v(q_p) v(q_n) i(vdd) v(tsense) v(inj_i) v(inj_q)
 save v(xpair.xi.a9) v(xpair.xi.b9) v(xpair.xi.a8) v(xpair.xi.b8)
 save v(xpair.xi.a7) v(xpair.xi.b7) v(xpair.xi.a6) v(xpair.xi.b6)
 save v(xpair.xq.a9) v(xpair.xq.b9) v(xpair.xq.a8) v(xpair.xq.b8)
@@ -137,10 +170,10 @@ let points = 0
 
 * band code of this corner
 let band = vco_band
+let tt = (abs(vhi - 1.8) lt 1e-3) * (abs(celsius - 27) lt 0.5)
+let ss = (abs(vhi - 1.71) lt 1e-3) * (abs(celsius - 105) lt 0.5)
+let ff = (abs(vhi - 1.89) lt 1e-3) * (abs(celsius + 40) lt 0.5)
 if band < 0
-  let tt = (abs(vhi - 1.8) lt 1e-3) * (abs(celsius - 27) lt 0.5)
-  let ss = (abs(vhi - 1.71) lt 1e-3) * (abs(celsius - 105) lt 0.5)
-  let ff = (abs(vhi - 1.89) lt 1e-3) * (abs(celsius + 40) lt 0.5)
   let band = 9*tt + 8*ss + 10*ff - 1
 end
 let track = band
@@ -177,9 +210,6 @@ while done = 0
     .include divider_coarse.ctl
     let const.coarse_q = const.coarse
     let const.tlock = const.tshort
-    if const.n = 0
-      let const.tlock = 90n
-    end
   end
   let code = const.coarse*64 + 32
   let code_q = const.coarse_q*64 + 32
@@ -201,7 +231,7 @@ while done = 0
     if const.job = 0
       tran 5p 36n 0 5p
     else
-      tran 10p 36n 0 10p
+      tran 20p 36n 0 20p
     end
     let const.runs = const.runs + 1
     let const.simulated = const.simulated + 36n
@@ -234,16 +264,10 @@ while done = 0
       let const.n = 0
     end
   else
-    * the 4.0 GHz point runs 90 ns at 10 ps, so its figures keep their windows. other points
-    * run 55 ns at 20 ps first, and one that is not locked there runs 90 ns at 10 ps, so a point
-    * only fails on the same run as before. lock_check runs both at every point.
-    if const.n = 0
-      tran 10p 90n 0 10p
-      let const.simulated = const.simulated + 90n
-    else
-      tran 20p $&const.tshort 0 20p
-      let const.simulated = const.simulated + const.tshort
-    end
+    * every point runs 55 ns at 20 ps first, and one that is not locked there runs 90 ns at
+    * 10 ps, so a point only fails on the full run. lock_check runs both at every point.
+    tran 20p $&const.tshort 0 20p
+    let const.simulated = const.simulated + const.tshort
     let const.runs = const.runs + 1
     let const.points = const.points + length(time)
     let half = const.fin/2
@@ -269,7 +293,8 @@ while done = 0
 
     if const.n = 0
       if ok = 1
-        meas tran ivdd avg i(vdd) from=80n to=90n
+        let w0 = tlock - 10n
+        meas tran ivdd avg i(vdd) from=$&w0 to=$&tlock
         let const.iq = 360*dq
         let const.swing = vpp/2
         let const.idd = -1000*ivdd
@@ -277,6 +302,109 @@ while done = 0
     end
 
     .include divider_span.ctl
+  end
+end
+
+* sustained range at the band code: both dividers on the band code, each driven from twice its
+* own free-running frequency in steps of stair_step through the tank's source resistance. The
+* first run takes I down and Q up at the vco's least swing, the second I up and Q down at its
+* greatest, so each side sees both dividers and both swings in two runs rather than four; a run
+* stops once neither divider holds. 250 ohm is half the 2 nH coil's parallel resistance at
+* 4 GHz (q of 10). The source is raised by 1.17 against the drop across it into the drawn
+* injection input (about 96 fF), and the swing reached at inj_i is printed.
+setplot const
+let stair_step = 0.005
+let stair_steps = 9
+let drive_low = sustain_low_v
+let drive_high = sustain_high_v
+if drive_low < 0
+  let drive_low = 0.797*tt + 0.739*ss + 0.815*ff
+  let drive_high = 0.820*tt + 0.763*ss + 0.829*ff
+end
+let sustain = (band ge 0) * (drive_low gt 0) * (drive_high ge drive_low)
+let reach = vector(4)*0
+let reached_drive = vector(2)*0
+if sustain = 0
+  echo "no band code or vco swing for this corner, so no sustained range; set vco_band, sustain_low_v and sustain_high_v"
+else
+  let code = track*64 + 32
+  foreach b 0 1 2 3 4 5 6 7 8 9
+    let bit = floor(code/2^$b) - 2*floor(code/2^($b+1))
+    let vb = bit*vhi
+    alter vti$b dc = $&vb
+    alter vtq$b dc = $&vb
+  end
+  alter @vinj_i[sin] = [ 0 0 4e9 0 0 0 ]
+  alter @vinj_q[sin] = [ 0 0 4e9 0 0 180 ]
+  alter rinj_i = 250
+  alter rinj_q = 250
+  let fi = 2*track_i
+  let fq = 2*track_q
+  alter vstair_fi dc = $&fi
+  alter vstair_fq dc = $&fq
+  let tmax = stair_first + stair_steps*stair_dwell + 50p
+
+  * a pause at the end of every step, in a window narrower than two time steps, so that a
+  * resumed run does not stop again at once; the pauses serve every run
+  let step = 0
+  while step le stair_steps
+    let pause_from = stair_first + step*stair_dwell
+    let pause_to = pause_from + 21p
+    stop when time > $&pause_from when time < $&pause_to
+    let step = step + 1
+  end
+
+  let run = 0
+  while run < 2
+    setplot const
+    let level = run
+    let down_i = 1 - run
+    let amp = 1.17*((level eq 0)*drive_low + (level eq 1)*drive_high)
+    let di = stair_step*(1 - 2*down_i)
+    let dq = -di
+    alter vstair_amp dc = $&amp
+    alter vstair_di dc = $&di
+    alter vstair_dq dc = $&dq
+    let live_i = 1
+    let live_q = 1
+    let last_i = -1
+    let last_q = -1
+    let step = 0
+    tran 20p $&tmax 0 20p
+    while const.step le const.stair_steps
+      let tend = const.stair_first + const.step*const.stair_dwell
+      while time[length(time) - 1] lt tend
+        resume
+      end
+      let half_i = const.fi*(1 + const.di*const.step)/2
+      let half_q = const.fq*(1 + const.dq*const.step)/2
+      let limit = const.sustain_vpp
+      let live_i = const.live_i
+      let live_q = const.live_q
+      .include divider_sustain.ctl
+      if const.step = 0
+        let w0 = tend - 8n
+        let inj_pp = -1
+        meas tran inj_pp pp v(inj_i) from=$&w0 to=$&tend > /dev/null
+        let const.reached_drive[const.level] = inj_pp/2
+      end
+      let const.last_i = held_i*const.step + (1 - held_i)*const.last_i
+      let const.last_q = held_q*const.step + (1 - held_q)*const.last_q
+      let const.live_i = held_i
+      let const.live_q = held_q
+      echo "sustain run $&const.run step $&const.step: I at $&half_i Hz held $&held_i swing $&late_i drop $&drop_i slip $&slip_i, Q at $&half_q Hz held $&held_q swing $&late_q drop $&drop_q slip $&slip_q"
+      let const.step = const.step + 1
+      if held_i + held_q = 0
+        let const.step = const.stair_steps + 1
+      end
+    end
+    let const.runs = const.runs + 1
+    let const.simulated = const.simulated + time[length(time) - 1]
+    let const.points = const.points + length(time)
+    setplot const
+    let reach[2*(1 - down_i)] = last_i
+    let reach[2*down_i + 1] = last_q
+    let run = run + 1
   end
 end
 
@@ -316,6 +444,21 @@ echo "plate_on_dc_min_v = $&plate_on_min"
 echo "plate_on_dc_max_v = $&plate_on_max"
 echo "bank_off_loss_us = $&loss_us"
 echo "bank_off_swing_v = $&bank_off_swing"
+if sustain = 1
+  .include divider_reach.ctl
+  if unheld = 1
+    echo "a divider did not hold at its own free-running frequency in a sustained-range run"
+  end
+  echo "sustained steps, low side I at the least swing and Q at the greatest, high side I at the greatest and Q at the least: $&reach"
+  echo "sustain_drive_low_v = $&drive_low"
+  echo "sustain_drive_high_v = $&drive_high"
+  let inj_low = reached_drive[0]
+  let inj_high = reached_drive[1]
+  echo "sustain_inj_low_v = $&inj_low"
+  echo "sustain_inj_high_v = $&inj_high"
+  echo "sustained_low_pct = $&sustained_low"
+  echo "sustained_high_pct = $&sustained_high"
+end
 let simulated_ns = 1e9*simulated
 echo "transient_runs = $&runs"
 echo "simulated_ns = $&simulated_ns"

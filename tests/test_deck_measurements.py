@@ -590,3 +590,113 @@ def test_divider_deck_reference_mims_match_the_bank():
         copies = dict(re.findall(r"^XCref(\d) 0 0 sky130_fd_pr__cap_mim_m3_1 (w=\S+ l=\S+)$", handle.read(), re.M))
     assert set(bank) == {"9", "8", "7", "6"}
     assert copies == bank
+
+
+# divider sustained lock at the end of a staircase step
+
+SUSTAIN = {"stop": "60n", "tend": "60n", "cm": 1.8, "half_i": 2e9, "half_q": 2e9, "swing_limit": 1.0,
+           "live_i": 1, "live_q": 1, "freq_i": 2e9, "freq_q": 2e9, "amp_i": 0.4, "amp_q": 0.4,
+           "tau_i": 1, "tau_q": 1}
+
+
+def test_divider_sustain_known_answer(tmp_path):
+    run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN)
+    assert run["held_i"] == 1
+    assert run["held_q"] == 1
+    assert run["late_i"] == pytest.approx(1.6, rel=3e-3)
+    assert run["late_q"] == pytest.approx(1.6, rel=3e-3)
+    assert run["drop_i"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("output", ["i", "q"])
+@pytest.mark.parametrize("amplitude, held", [(0.24, 0), (0.26, 1)])
+def test_divider_sustain_swing_limit(tmp_path, output, amplitude, held):
+    run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN | {f"amp_{output}": amplitude})
+    other = "q" if output == "i" else "i"
+    assert run[f"late_{output}"] == pytest.approx(4 * amplitude, rel=3e-3)
+    assert run[f"held_{output}"] == held
+    assert run[f"held_{other}"] == 1
+
+
+def test_divider_sustain_limit_is_peak_to_peak(tmp_path):
+    run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN | {"swing_limit": 1.7})
+    assert run["held_i"] == 0
+    assert run["held_q"] == 0
+
+
+@pytest.mark.parametrize("output", ["i", "q"])
+@pytest.mark.parametrize("offset, held", [(0.5e6, 1), (-0.5e6, 1), (2e6, 0), (-2e6, 0)])
+def test_divider_sustain_slip(tmp_path, output, offset, held):
+    run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN | {f"freq_{output}": 2e9 + offset})
+    assert run[f"slip_{output}_late"] == pytest.approx(8e-9 * abs(offset), rel=0.05)
+    assert run[f"held_{output}"] == held
+
+
+@pytest.mark.parametrize("output", ["i", "q"])
+@pytest.mark.parametrize("expected, held", [(1.96e9, 1), (2.04e9, 0)])
+def test_divider_sustain_detuned_step(tmp_path, output, expected, held):
+    run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN | {f"freq_{output}": 1.96e9, f"half_{output}": expected})
+    assert run[f"held_{output}"] == held
+
+
+# the swing falls by 1 - exp(-8 ns/tau) between the windows
+@pytest.mark.parametrize("output", ["i", "q"])
+@pytest.mark.parametrize("tau, drop, held", [("200n", 3.92, 0), ("800n", 0.995, 1)])
+def test_divider_sustain_falling_swing(tmp_path, output, tau, drop, held):
+    run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN | {f"amp_{output}": 0.6, f"tau_{output}": tau})
+    assert run[f"drop_{output}"] == pytest.approx(drop, abs=0.05)
+    assert run[f"held_{output}"] == held
+
+
+@pytest.mark.parametrize("output", ["i", "q"])
+def test_divider_sustain_lost_divider_stays_lost(tmp_path, output):
+    run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN | {f"live_{output}": 0})
+    other = "q" if output == "i" else "i"
+    assert run[f"held_{output}"] == 0
+    assert run[f"held_{other}"] == 1
+
+
+@pytest.mark.parametrize("change", [{"half_i": 0}, {"swing_limit": 0}, {"tend": "15n", "stop": "15n"},
+                                    {"stop": "50n"}])
+def test_divider_sustain_bad_input_fails(tmp_path, change):
+    assert simulate(tmp_path, "divider_sustain.cir", SUSTAIN | change).failed("divider sustain")
+
+
+def test_divider_sustain_missing_q_fails(tmp_path):
+    assert simulate(tmp_path, "divider_sustain_no_q.cir").failed("divider sustain")
+
+
+# sustained range from the last steps held: low side I, Q, then high side I, Q
+
+@pytest.mark.parametrize("reach", [[4, 3, 6, 7], [3, 4, 7, 6]])
+def test_divider_reach_worst_of_both(tmp_path, reach):
+    run = simulate(tmp_path, "divider_reach.cir", vectors={"reach": reach, "stair_step": 0.005})
+    assert run["sustained_low"] == pytest.approx(1.5, abs=1e-9)
+    assert run["sustained_high"] == pytest.approx(3.0, abs=1e-9)
+    assert run["unheld"] == 0
+
+
+@pytest.mark.parametrize("reach, low, high", [([9, 9, 2, 9], 4.5, 1.0), ([2, 9, 9, 9], 1.0, 4.5)])
+def test_divider_reach_sides_apart(tmp_path, reach, low, high):
+    run = simulate(tmp_path, "divider_reach.cir", vectors={"reach": reach, "stair_step": 0.005})
+    assert run["sustained_low"] == pytest.approx(low, abs=1e-9)
+    assert run["sustained_high"] == pytest.approx(high, abs=1e-9)
+
+
+def test_divider_reach_not_held_at_centre(tmp_path):
+    run = simulate(tmp_path, "divider_reach.cir", vectors={"reach": [6, -1, 6, 6], "stair_step": 0.005})
+    assert run["sustained_low"] == 0
+    assert run["sustained_high"] == pytest.approx(3.0, abs=1e-9)
+    assert run["unheld"] == 1
+
+
+@pytest.mark.parametrize("vectors", [{"reach": [4, 5, 6], "stair_step": 0.005},
+                                     {"reach": [4, 5, 6, 7], "stair_step": 0},
+                                     {"reach": [4, 5, 6.5, 7], "stair_step": 0.005},
+                                     {"reach": [4, 5, 6, -2], "stair_step": 0.005}])
+def test_divider_reach_garbled_fails(tmp_path, vectors):
+    assert simulate(tmp_path, "divider_reach.cir", vectors=vectors).failed("divider reach")
+
+
+def test_divider_reach_missing_fails(tmp_path):
+    assert simulate(tmp_path, "divider_reach.cir", vectors={"stair_step": 0.005}).failed("divider reach")
