@@ -310,7 +310,7 @@ end
 * first run takes I down and Q up at the vco's least swing, the second I up and Q down at its
 * greatest, so each side sees both dividers and both swings in two runs rather than four; a run
 * stops once neither divider holds. 250 ohm is half the 2 nH coil's parallel resistance at
-* 4 GHz (q of 10). The source is raised by 1.17 against the drop across it into the drawn
+* 4 GHz (q of 10). The source is raised by 1.155 against the drop across it into the drawn
 * injection input (about 96 fF), and the swing reached at inj_i is printed.
 setplot const
 let stair_step = 0.005
@@ -359,7 +359,7 @@ else
     setplot const
     let level = run
     let down_i = 1 - run
-    let amp = 1.17*((level eq 0)*drive_low + (level eq 1)*drive_high)
+    let amp = 1.155*((level eq 0)*drive_low + (level eq 1)*drive_high)
     let di = stair_step*(1 - 2*down_i)
     let dq = -di
     alter vstair_amp dc = $&amp

@@ -537,7 +537,7 @@ mos $pfet 0.84 0.15 1 {en_b en vdd} vdd
 mos $pfet 4 0.5 1 {ib ib vdd} vdd
 mos $pfet 8 0.5 1 {pm ib vdd} vdd
 mos $pfet 2 0.15 1 {vbc en_b pm} vdd
-resistor 13.5 {vbc vbn}
+resistor 4 {vbc vbn}
 mos $nfet 2 0.5 1 {vbn vbn vss}
 mos $nfet 0.42 0.15 1 {vbn en_b vss}
 rail_tap

@@ -111,7 +111,10 @@ XMpe en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpm pm ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMps vbc en_b pm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRc vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=13.5
+* lower gates about 0.18 V above the tail diode, not 0.5 V: with the vco's own swing at the
+* gates, the lower devices dropped into triode at each crossing of their source node's trough,
+* which quenched the divider at ss; the tail keeps about 0.2 V
+XRc vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=4
 XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
