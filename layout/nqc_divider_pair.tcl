@@ -476,7 +476,7 @@ mos $pfet_lvt 21 0.5 10 {out_p s_p out_p} out_p
 mos $nfet_lvt 21 0.5 10 {sc s_p sc}
 mos $nfet 5 0.15 8 {out_p vdd s_p}
 mos $nfet_lvt 4 0.15 4 {s_p g t}
-mos $nfet 9 0.5 10 {t vbn vss}
+mos $nfet 11 0.5 10 {t vbn vss}
 mos $nfet_lvt 4 0.15 4 {s_n g t}
 mos $nfet 5 0.15 8 {out_n vdd s_n}
 mos $nfet_lvt 21 0.5 10 {sc s_n sc}
@@ -537,7 +537,7 @@ mos $pfet 0.84 0.15 1 {en_b en vdd} vdd
 mos $pfet 4 0.5 1 {ib ib vdd} vdd
 mos $pfet 8 0.5 1 {pm ib vdd} vdd
 mos $pfet 2 0.15 1 {vbc en_b pm} vdd
-resistor 4 {vbc vbn}
+resistor 2 {vbc vbn}
 mos $nfet 2 0.5 1 {vbn vbn vss}
 mos $nfet 0.42 0.15 1 {vbn en_b vss}
 rail_tap

@@ -9,10 +9,9 @@ XRb vbc g vss sky130_fd_pr__res_high_po w=0.35 l=21
 XM1p s_p g t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1n s_n g t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail, bypassed at 4 GHz so the injection cannot pump up the supply current. 90 um rather
-* than 75: on the drawn pair at ss the vco's injection quenched divider i's oscillation with
-* 75 um, and a sixth more current sustained it
-XMt t vbn vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* tail, bypassed at 4 GHz so the injection cannot pump up the supply current. 110 um because
+* the low gate bias leaves it about 0.17 V, where 90 um gave 15% less current at ss
+XMt t vbn vss vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
 XCt1 t vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCt2 t vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -111,10 +110,10 @@ XMpe en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpm pm ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMps vbc en_b pm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lower gates about 0.18 V above the tail diode, not 0.5 V: with the vco's own swing at the
-* gates, the lower devices dropped into triode at each crossing of their source node's trough,
-* which quenched the divider at ss; the tail keeps about 0.2 V
-XRc vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=4
+* lower gates about 0.1 V above the tail diode, not 0.5 V: with the vco's own swing at the
+* gates, the lower devices dropped into triode at each trough of their drain node, which
+* quenched the divider at ss
+XRc vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=2
 XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
