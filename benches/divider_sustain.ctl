@@ -74,7 +74,8 @@ let drop_i = 100*(early_i - late_i)/(early_i + (early_i eq 0))
 let drop_q = 100*(early_q - late_q)/(early_q + (early_q eq 0))
 
 * held: phase within 0.03 cycle over the first window, which still holds the step's own
-* transient, and 0.005 over the last; swing above the limit and not falling by more than 2%
-* from one window to the next
-let held_i = live_i * seen_i * (slip_i[0] le 0.03) * (slip_i[1] le 0.005) * (late_i ge limit) * (drop_i le 2)
-let held_q = live_q * seen_q * (slip_q[0] le 0.03) * (slip_q[1] le 0.005) * (late_q ge limit) * (drop_q le 2)
+* transient, and 0.01 over the last; swing above the limit and not falling by more than 2%
+* from one window to the next. Just past the edge a divider slips tenths of a cycle in 8 ns,
+* while one still settling near it moved up to 0.006 cycle at ff.
+let held_i = live_i * seen_i * (slip_i[0] le 0.03) * (slip_i[1] le 0.01) * (late_i ge limit) * (drop_i le 2)
+let held_q = live_q * seen_q * (slip_q[0] le 0.03) * (slip_q[1] le 0.01) * (late_q ge limit) * (drop_q le 2)

@@ -625,7 +625,7 @@ def test_divider_sustain_limit_is_peak_to_peak(tmp_path):
 
 
 @pytest.mark.parametrize("output", ["i", "q"])
-@pytest.mark.parametrize("offset, held", [(0.5e6, 1), (-0.5e6, 1), (2e6, 0), (-2e6, 0)])
+@pytest.mark.parametrize("offset, held", [(0.5e6, 1), (-1e6, 1), (1.5e6, 0), (-2e6, 0)])
 def test_divider_sustain_slip(tmp_path, output, offset, held):
     run = simulate(tmp_path, "divider_sustain.cir", SUSTAIN | {f"freq_{output}": 2e9 + offset})
     assert run[f"slip_{output}_late"] == pytest.approx(8e-9 * abs(offset), rel=0.05)

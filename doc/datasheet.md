@@ -156,30 +156,36 @@ The bench loads each tank node with 40 fF as an estimate of the divider's inject
 
 ### Divider pair (bench divider)
 
-Figures from the CI run of the divider bench in the models configuration, on the drawn pair's extracted netlist (Mo_p and Mo_n 8 um, tail 90 um, res_xhigh_po plate returns). The analog configuration runs the same deck on the same netlist.
+Figures from the divider bench on the drawn pair's extracted netlist with Rc 2 um and the 110 um tail, in the analog configuration (`signoff run signoff/nqc_divider_pair.toml -j 1 --out build/runs/j_pair_signoff`). The models configuration's runs of the same deck (`signoff sim signoff/nilquadclock.toml divider --corner C --out build/runs/j_divider_C`) gave the same figures at every corner. These are not the CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.86 GHz |
-| Highest input locked | at least 4.15 GHz | at least 4.15 GHz | at least 4.15 GHz | at least 4.14 GHz |
-| Free-running at coarse 8, fine 32 | 1.9831 GHz | 1.9392 GHz | 2.0283 GHz | |
-| Free-running at the VCO's band code for 4.0 GHz (8, 7, 9), against 2.000 GHz | -0.84% | -0.22% | +1.15% | 2% coarse tracking (plan) |
-| I-to-Q phase at 4.0 GHz, equal codes | 269.87 deg | 269.61 deg | 269.91 deg | |
-| Differential output swing at 4.0 GHz, peak | 1.22 V | 0.87 V | 1.18 V | |
-| Supply current of the pair | 3.50 mA | 3.16 mA | 3.56 mA | |
-| Off plates (I at code 0), mean level | 1.7955 to 1.7998 V | 1.7049 to 1.7099 V | 1.8865 to 1.8898 V | |
-| On plates (Q at code 15), mean level | -2.8 to -0.1 mV | -3.0 to -0.2 mV | -2.1 to 0.0 mV | |
-| Conductance of the off bank across i_p, i_n | 7.7 uS | 4.7 uS | 16.6 uS | |
-| Differential swing of divider I at code 0, peak | 1.22 V | 1.11 V | 1.00 V | |
-| Transient runs, simulated time, time points | 18, 892 ns, 73,222 | 26, 1,577 ns, 132,666 | 17, 856 ns, 82,302 | |
+| Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | FF_LOW | at most 3.86 GHz |
+| Highest input locked | at least 4.15 GHz | at least 4.15 GHz | FF_HIGH | at least 4.14 GHz |
+| Free-running at coarse 8, fine 32 | 1.9837 GHz | 1.9354 GHz | FF_FREE | |
+| Free-running at the VCO's band code for 4.0 GHz (8, 7, 9), against 2.000 GHz | -0.82% | -0.08% | FF_TRACK | 1.5% coarse tracking (plan) |
+| Sustained range at the band code, below and above the free-running frequency | 3.0%, 2.5% | 3.5%, 1.0% | FF_SUST | at least 4.2% each side (plan, missed) |
+| VCO half swing driven and reached at inj_i, least and greatest | 0.797 and 0.820 V, reached 0.804 and 0.823 V | 0.739 and 0.763 V, reached 0.739 and 0.763 V | FF_DRIVE | |
+| I-to-Q phase at 4.0 GHz, equal codes | 269.92 deg | 269.81 deg | FF_IQ | |
+| Differential output swing at 4.0 GHz, peak | 1.38 V | 1.27 V | FF_SWING | |
+| Supply current of the pair at 4.0 GHz | 3.85 mA | 3.52 mA | FF_IDD | |
+| Off plates (I at code 0), mean level | 1.7953 to 1.7997 V | 1.7049 to 1.7098 V | FF_OFF | |
+| On plates (Q at code 15), mean level | -2.8 to 0.0 mV | -3.0 to -0.1 mV | FF_ON | |
+| Conductance of the off bank across i_p, i_n | 8.3 uS | 5.0 uS | FF_LOSS | |
+| Differential swing of divider I at code 0, peak | 1.32 V | 1.29 V | FF_BANK | |
+| Transient runs, simulated time, time points | 20, 1,257 ns, 85,959 | 20, 1,297 ns, 75,723 | FF_RUNS | |
+
+The pair draws 3.85 mA at tt with 0.5 V of injection through 100 ohm (6.9 mW), against the plan's 6 mW, and 3.44 mA at rest. With Rc cut to 2 um the tail sits near 0.17 V, close to the edge of saturation, so it no longer holds the current against the injection as well as it did (3.50 mA at tt with Rc 13.5 um and the 90 um tail). The sustained range misses the plan's 4.2% at every corner, and the high side at ss is the narrowest (doc/notes/nqc_divider_pair-locking-margin.md).
 
 The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). Every operating point starts with source stepping (`noopiter gminsteps=0`), because on the extracted pair a Newton step can hand the kit's varactor an argument out of range for cosh, which voids a run (doc/notes/nqc_divider_pair-extracted-cosh.md). The bank's capacitance for the plate rows comes from the deck's own copies of its four MIMs, since the extracted pair's devices are renumbered (doc/notes/nqc_divider_pair-extracted-plate-probe.md).
 
 The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider output outside the pair. Each divider node carries a 30 fF MIM inside nqc_divider_pair (doc/notes/nqc_divider_pair-buffer-load.md), and the drawn pair's wiring adds about 108 fF to each tank node, on which the pair is centred (doc/notes/nqc_divider_pair-extracted-tank-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is larger than the VCO's relative band step, and the drawn bank's steps are uneven, so the tracking error grows away from the band code. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
 
-The coarse map is taken from free-running runs of 36 ns at fine 32, two codes a run. The first run has both dividers at the band code with a 5 ps step. The second runs divider I with its bank off (code 0) and divider Q with its bank on (code 15), and gives the plate rows (benches/divider_plates.ctl). The rest map codes outward from the band code until code 8 and two codes beyond each end of the sweep are mapped (benches/divider_map.ctl). Because the map falls with the code, every input then gets the same nearest code and the same retry code as with all sixteen codes mapped, and the bench fails if a mapped code does not fall. This takes 7 runs at every corner, against 9 before.
+The coarse map is taken from free-running runs of 36 ns at fine 32, two codes a run. The first run has both dividers at the band code with a 5 ps step, and the others run at 20 ps. The second runs divider I with its bank off (code 0) and divider Q with its bank on (code 15), and gives the plate rows (benches/divider_plates.ctl). The rest map codes outward from the band code until code 8 and two codes beyond each end of the sweep are mapped (benches/divider_map.ctl). Because the map falls with the code, every input then gets the same nearest code and the same retry code as with all sixteen codes mapped, and the bench fails if a mapped code does not fall. This takes 7 runs at every corner, against 9 before.
 
-The sweep runs in 30 MHz steps from 4.0 GHz and stops five steps out (span_steps), one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Each input gets the coarse code nearest half its frequency, and one retry with the next nearest code. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows, over the 24 ns before the decision time (benches/divider_lock.ctl). The 4.0 GHz point runs 90 ns at a 10 ps step and gives the phase, swing and current rows. Every other point first runs 55 ns at a 20 ps step. A point that is not locked there runs again for 90 ns at 10 ps, as every point did before, so a point only fails on the full run. With `--at lock_check=1` every point runs both ways and the bench counts the decisions that differ.
+The sweep runs in 30 MHz steps from 4.0 GHz and stops five steps out (span_steps), one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Each input gets the coarse code nearest half its frequency, and one retry with the next nearest code. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows, over the 24 ns before the decision time (benches/divider_lock.ctl). Every point, 4.0 GHz included, first runs 55 ns at a 20 ps step, and the 4.0 GHz point gives the phase, swing and current rows over its last windows. A point that is not locked there runs again for 90 ns at 10 ps, so a point only fails on the full run. With `--at lock_check=1` every point runs both ways and the bench counts the decisions that differ.
+
+The sustained range (sustained_low_pct, sustained_high_pct) is the plan's Divider lock per code. Both dividers sit on the band code at fine 32, and each injection port is driven through 250 ohm, half the parallel resistance of the VCO's coil at 4 GHz, at the VCO's least and greatest tank swing at that code over vctrl 0.4 to 1.4 V with the pair as its load (bench divider_drive). The source is raised 1.155 times against the drop into the injection input, and the bench prints the swing reached at inj_i. The input starts at twice each divider's own free-running frequency for 60 ns, with its swing rising over the first 15 ns, and then steps by 0.5% every 20 ns with its phase kept continuous, up to 4.5%. A step is held when the phase against the step's frequency moves by at most 0.03 cycle over the first 8 ns window and 0.01 cycle over the second, the differential swing is at least 1.0 V peak to peak (0.25 V peak a side, the buffer bench's smallest drive) and it falls by at most 2% between the windows (benches/divider_sustain.ctl). One run takes I down and Q up at the least swing and the other I up and Q down at the greatest, and each figure is the last step held from the centre, the worst of I and Q, as a share of the divider's own free-running frequency (benches/divider_reach.ctl).
 
 The plate rows are the mean of each plate over the whole periods that the frequency count uses. The conductance is the power that flows from i_p and i_n into I's eight off plates (the MIM current times the plate voltage), over the mean square of v(i_p) - v(i_n). With res_high_po plate returns (22.4 kOhm at tt) the off bank loaded the tank and divider I's swing at code 0 was 17% lower than before the repair, so the returns are now res_xhigh_po (doc/notes/nqc_divider_pair-plate-resistor-value.md).
 
