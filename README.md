@@ -26,7 +26,8 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 | VCO range, lowest and highest over all bands | 3.726 to 4.251 GHz (ss), 3.788 to 4.281 GHz (tt), 3.852 to 4.299 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
 | Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.8% (tt), 215.4% (ff) | at least 30% | schematic | vco bench at each corner |
 | Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit) | 3.86 to 4.14 GHz | extracted | divider bench at each corner, both configurations |
-| Divider free-running at the VCO's band code, against 2.000 GHz | -0.84% (tt), -0.22% (ss), +1.15% (ff) | 2% (plan) | extracted | divider bench at each corner |
+| Divider free-running at the VCO's band code, against 2.000 GHz | -0.82% (tt), -0.08% (ss), +1.30% (ff) | 1.5% (plan) | extracted | divider bench at each corner (build/runs/final_divider_*, not CI) |
+| Divider sustained range at the band code at the VCO's own swing, below and above its free-running frequency | 3.0% and 2.5% (tt), 4.0% and 1.0% (ss), 3.0% and at least 4.5% (ff) (missed) | at least 4.2% each side (plan) | extracted | divider bench at each corner (build/runs/final_divider_*, not CI) |
 | Bandwidth, open-loop unity gain | 1.75 MHz (tt), 1.55 MHz (ss), 1.63 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
 | Phase margin | 59.9 deg (tt), 60.5 deg (ss), 57.8 deg (ff) | at least 55 deg | model | model bench at each corner |
 | Reset to lock with every trim done | 22.7 us at each corner | at most 25 us (stretch) | model | model bench at each corner |

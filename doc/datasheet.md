@@ -156,24 +156,24 @@ The bench loads each tank node with 40 fF as an estimate of the divider's inject
 
 ### Divider pair (bench divider)
 
-Figures from the divider bench on the drawn pair's extracted netlist with Rc 2 um and the 110 um tail, in the analog configuration (`signoff run signoff/nqc_divider_pair.toml -j 1 --out build/runs/j_pair_signoff`). The models configuration's runs of the same deck (`signoff sim signoff/nilquadclock.toml divider --corner C --out build/runs/j_divider_C`) gave the same figures at every corner. These are not the CI run.
+Figures from the divider bench on the drawn pair's extracted netlist with Rc 2 um and the 110 um tail, in the analog configuration (`signoff run signoff/nqc_divider_pair.toml -j 1 --out build/runs/j_pair_signoff`). The models configuration's runs of the same deck (`signoff sim signoff/nilquadclock.toml divider --corner C --out build/runs/j_divider_C`) gave the same figures at every corner, and the sustained range is from their rerun with the late-window phase limit at 0.01 cycle (build/runs/final_divider_C), since the analog run used 0.005 and stopped ff's low side at 0.5% on a phase that was still settling. These are not the CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | FF_LOW | at most 3.86 GHz |
-| Highest input locked | at least 4.15 GHz | at least 4.15 GHz | FF_HIGH | at least 4.14 GHz |
-| Free-running at coarse 8, fine 32 | 1.9837 GHz | 1.9354 GHz | FF_FREE | |
-| Free-running at the VCO's band code for 4.0 GHz (8, 7, 9), against 2.000 GHz | -0.82% | -0.08% | FF_TRACK | 1.5% coarse tracking (plan) |
-| Sustained range at the band code, below and above the free-running frequency | 3.0%, 2.5% | 3.5%, 1.0% | FF_SUST | at least 4.2% each side (plan, missed) |
-| VCO half swing driven and reached at inj_i, least and greatest | 0.797 and 0.820 V, reached 0.804 and 0.823 V | 0.739 and 0.763 V, reached 0.739 and 0.763 V | FF_DRIVE | |
-| I-to-Q phase at 4.0 GHz, equal codes | 269.92 deg | 269.81 deg | FF_IQ | |
-| Differential output swing at 4.0 GHz, peak | 1.38 V | 1.27 V | FF_SWING | |
-| Supply current of the pair at 4.0 GHz | 3.85 mA | 3.52 mA | FF_IDD | |
-| Off plates (I at code 0), mean level | 1.7953 to 1.7997 V | 1.7049 to 1.7098 V | FF_OFF | |
-| On plates (Q at code 15), mean level | -2.8 to 0.0 mV | -3.0 to -0.1 mV | FF_ON | |
-| Conductance of the off bank across i_p, i_n | 8.3 uS | 5.0 uS | FF_LOSS | |
-| Differential swing of divider I at code 0, peak | 1.32 V | 1.29 V | FF_BANK | |
-| Transient runs, simulated time, time points | 20, 1,257 ns, 85,959 | 20, 1,297 ns, 75,723 | FF_RUNS | |
+| Lowest input locked with some trim code, gap-free from 4.0 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.85 GHz | at most 3.86 GHz |
+| Highest input locked | at least 4.15 GHz | at least 4.15 GHz | at least 4.15 GHz | at least 4.14 GHz |
+| Free-running at coarse 8, fine 32 | 1.9837 GHz | 1.9354 GHz | 2.0276 GHz | |
+| Free-running at the VCO's band code for 4.0 GHz (8, 7, 9), against 2.000 GHz | -0.82% | -0.08% | +1.30% | 1.5% coarse tracking (plan) |
+| Sustained range at the band code, below and above the free-running frequency | 3.0%, 2.5% | 4.0%, 1.0% | 3.0%, at least 4.5% (the staircase's end) | at least 4.2% each side (plan, missed) |
+| VCO half swing driven and reached at inj_i, least and greatest | 0.797 and 0.820 V, reached 0.804 and 0.823 V | 0.739 and 0.763 V, reached 0.739 and 0.763 V | 0.815 and 0.829 V, reached 0.823 and 0.837 V | |
+| I-to-Q phase at 4.0 GHz, equal codes | 269.92 deg | 269.81 deg | 269.89 deg | |
+| Differential output swing at 4.0 GHz, peak | 1.38 V | 1.27 V | 1.30 V | |
+| Supply current of the pair at 4.0 GHz | 3.85 mA | 3.52 mA | 4.02 mA | |
+| Off plates (I at code 0), mean level | 1.7953 to 1.7997 V | 1.7049 to 1.7098 V | 1.8863 to 1.8898 V | |
+| On plates (Q at code 15), mean level | -2.8 to 0.0 mV | -3.0 to -0.1 mV | -2.2 to 0.0 mV | |
+| Conductance of the off bank across i_p, i_n | 8.3 uS | 5.0 uS | 29.3 uS | |
+| Differential swing of divider I at code 0, peak | 1.32 V | 1.29 V | 1.16 V | |
+| Transient runs, simulated time, time points | 20, 1,257 ns, 85,959 | 20, 1,297 ns, 75,723 | 19, 1,301 ns, 111,311 | |
 
 The pair draws 3.85 mA at tt with 0.5 V of injection through 100 ohm (6.9 mW), against the plan's 6 mW, and 3.44 mA at rest. With Rc cut to 2 um the tail sits near 0.17 V, close to the edge of saturation, so it no longer holds the current against the injection as well as it did (3.50 mA at tt with Rc 13.5 um and the 90 um tail). The sustained range misses the plan's 4.2% at every corner, and the high side at ss is the narrowest (doc/notes/nqc_divider_pair-locking-margin.md).
 
@@ -350,7 +350,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt (earlier run) |
-| divider | free-running runs for the coarse map, lock search at each input, extracted pair | 856 to 1,577 ns in 17 to 26 runs (73,222 to 132,666 points) | 577 s (tt), 824 s (ss) and 697 s (ff), analog configuration alone (build/runs/pair_divider_*) |
+| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases, extracted pair | 1,257 to 1,301 ns in 19 or 20 runs (75,723 to 111,311 points) | 634 s (tt), 525 s (ss) and 926 s (ff), models configuration (build/runs/final_divider_*); 2,064 s for the three corners and the checks in the analog configuration (build/runs/j_pair_signoff) |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
 | model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 168 to 335 s (CI run) |
 | loop | measurements, pre-runs, settling run, ten-cycle run | 256 ns (26,668 points) and 87.4 ns (17,622 points) at tt | 1,081 to 1,405 s (CI run) |

@@ -48,7 +48,13 @@ The span rows held at 3.85 to 4.15 GHz at every corner, and the analog configura
 
 Attempt 4 went on to Rc 2 um, with the tail widened from 90 to 110 um to hold the current, since at about 0.17 V the tail runs near the edge of saturation. The pair then draws 3.44, 3.07 and 3.79 mA at tt, ss and ff at rest (operating points of the extracted pair), 6.2 mW at tt. The figures of the divider bench on the drawn pair are in the table below.
 
-RESULTS_J
+| Corner | Sustained low | Sustained high | Tracking at the band code | Pair current at 4.0 GHz | CPU |
+|---|---|---|---|---|---|
+| tt | 3.0% | 2.5% | -0.82% | 3.85 mA | 634 s |
+| ss | 4.0% | 1.0% | -0.08% | 3.52 mA | 525 s |
+| ff | 3.0% | at least 4.5% | +1.30% | 4.02 mA | 926 s |
+
+These are `signoff sim signoff/nilquadclock.toml divider --corner C --out build/runs/final_divider_C`, with the late-window phase limit at 0.01 cycle. The analog configuration's run (`signoff run signoff/nqc_divider_pair.toml -j 1 --out build/runs/j_pair_signoff`, 2,064 CPU-seconds) still had a limit of 0.005 cycle, and gave the same span, tracking and current figures, 3.5% in place of 4.0% low at ss, and 0.5% low at ff, where divider Q's phase moved 0.0056 cycle in the last window at -1.0% while its swing held at 2.7 V, and 0.0016 cycle at the next step. Just past the range's edge a divider slips tenths of a cycle in 8 ns, so the limit is now 0.01 cycle. The span rows hold at 3.85 to 4.15 GHz at every corner in both configurations, and LVS matches. The pair's current with 0.5 V of injection rose from 3.50 to 3.85 mA at tt, 6.9 mW against the plan's 6 mW, because the tail near 0.17 V holds the current against the injection less well.
 
 ## Why 4.2% is out of reach
 
