@@ -12,7 +12,7 @@ The VCO's tank swing at the band code, with the extracted pair as its load, come
 | ss, 7 | 0.739 V (3.961 GHz) | 0.763 V (4.025 GHz) | scratch copy of the drive deck, build/scratch/vs_ss |
 | ff, 9 | 0.815 V | 0.829 V | `signoff sim signoff/nqc_divider_pair.toml divider_drive --corner ff`, build/runs/drive_ff |
 
-The tt and ss swings come from a copy of the drive deck with the same circuit, run with plain ngspice before the deck was added to the configuration. These figures are for the pair before the change below, whose injection input moved by less than 1 fF.
+The tt and ss swings come from a copy of the drive deck with the same circuit, run with plain ngspice before the deck was added to the configuration. These figures are for the pair before the change below. With Rc at 4 um the drive bench gave 0.738 and 0.764 V at ss (build/runs/drive_ss), and an AC run of the extracted pair's injection input at 4 GHz gave 96.4 fF against 96.8 fF at tt (98.9 against 99.4 fF at ss, 93.6 against 93.9 fF at ff), so the VCO's fixed MIM and the 7.13 um stand-ins in benches/vco.sp and benches/model_vco_band.sp were left as they are. Neither was run again for Rc at 2 um with the 110 um tail.
 
 Both dividers sit on the band code with fine code 32. Each injection port is driven through 250 ohm, half the parallel resistance of the VCO's 2 nH coil at 4 GHz with a Q of 10, by a source raised 1.17 times against the drop into the drawn injection input (about 96 fF). The bench prints the swing reached at inj_i (sustain_inj_low_v, sustain_inj_high_v). The source's frequency starts at twice each divider's own free-running frequency for 60 ns, while its amplitude rises over the first 15 ns, and then steps by 0.5% of it every 20 ns with its phase kept continuous, up to 4.5%. A step is held when the output's phase against the step's expected frequency moves by at most 0.03 cycle over the first 8 ns window and 0.01 cycle over the second, the differential swing in the last window is at least 1.0 V peak to peak (0.25 V peak a side, the smallest drive of the buffer bench), and it falls by at most 2% from one window to the next. The first run takes divider I down and Q up at the least swing, the second I up and Q down at the greatest, and each figure is the worst of I and Q on that side, as a share of the divider's own free-running frequency at the band code. A run stops once neither divider holds.
 
