@@ -15,7 +15,7 @@ set size(lower) {16 0.15 4}
 set size(cascode) {40 0.15 8}
 set size(colpitts) {210 0.5 10}
 set size(source_cap) {210 0.5 10}
-set size(tail) {90 0.5 10}
+set size(tail) {110 0.5 10}
 set size(fixed_cap) {8 0.5 4}
 set size(coupling) 10
 set size(tail_cap) 22
@@ -39,7 +39,7 @@ set size(mirror_out) {8 0.5}
 set size(mirror_switch) {2 0.15}
 set size(mirror_diode) {2 0.5}
 set size(mirror_off) {0.42 0.15}
-set size(mirror_resistor) 13.5
+set size(mirror_resistor) 2
 
 set pitch 180
 set gap 280
