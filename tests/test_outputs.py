@@ -312,3 +312,165 @@ def test_third_code_at_the_estimated_null():
     assert quadrature.third_code([32, 48], [(33 - 32) * 9e-3, (33 - 48) * 9e-3]) == 40
     with pytest.raises(edges.MeasurementError):
         quadrature.third_code([32, 48], [0.01, 0.02])
+
+
+# band steps where vctrl would rail
+
+def test_rail_step_direction():
+    assert quadrature.rail_step(1.44, 0.5, 1.3) == -1
+    assert quadrature.rail_step(0.17, 0.5, 1.3) == 1
+    assert quadrature.rail_step(0.9, 0.5, 1.3) == 0
+    with pytest.raises(edges.MeasurementError):
+        quadrature.rail_step(float("nan"), 0.5, 1.3)
+
+
+def test_next_band_steps_towards_the_window():
+    # ff sample 3 of the earlier run: 3.9692 GHz at band 9 needs 1.44 V, so a faster band
+    assert quadrature.next_band(9, 1.44, 0.5, 1.3) == 8
+    # ff sample 1: 4.0469 GHz needs 0.17 V, so a slower band
+    assert quadrature.next_band(9, 0.17, 0.5, 1.3) == 10
+    assert quadrature.next_band(9, 1.0, 0.5, 1.3) == 9
+
+
+def test_next_band_clamped_fails():
+    with pytest.raises(edges.MeasurementError):
+        quadrature.next_band(0, 1.5, 0.5, 1.3)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.next_band(15, 0.3, 0.5, 1.3)
+    assert quadrature.next_band(0, 0.3, 0.5, 1.3) == 1
+    assert quadrature.next_band(15, 1.5, 0.5, 1.3) == 14
+
+
+# r1 push on the secant
+
+def test_next_pull_on_the_secant():
+    # duty rises 10 points a mA from 49.6%
+    def duty(pull):
+        return 49.6 + 10e3 * pull
+    pulls = [0.0, 0.3e-3]
+    duties = [duty(value) for value in pulls]
+    assert quadrature.next_pull(pulls, duties, 51.0) == pytest.approx(0.14e-3)
+    assert quadrature.next_pull(list(reversed(pulls)), list(reversed(duties)), 51.0) == pytest.approx(0.14e-3)
+    # a duty that falls with the pull gives a negative step from 51.5%
+    assert quadrature.next_pull([0.0, 0.1e-3], [51.5, 51.0], 51.0) == pytest.approx(0.1e-3)
+    assert quadrature.next_pull([0.0, 0.1e-3], [50.0, 51.5], 51.0) == pytest.approx(0.1e-3 * 2 / 3)
+
+
+def test_next_pull_needs_a_moving_duty():
+    with pytest.raises(edges.MeasurementError):
+        quadrature.next_pull([0.0, 0.1e-3], [50.0, 50.0], 51.0)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.next_pull([0.1e-3], [50.0], 51.0)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.next_pull([0.0, 0.1e-3], [50.0, float("nan")], 51.0)
+
+
+# chop states and each pass's null
+
+def rotated_comparator(offset):
+    """Records of a comparator with an input offset whose inputs chop does not swap."""
+    records = []
+    for level in (0.0, 2.5e-3, -2.5e-3, 5e-3, -5e-3, 10e-3, -10e-3, 20e-3, -20e-3):
+        records.append((level, 0, int(level > offset)))
+        records.append((level, 1, int(level > offset)))
+    return records
+
+
+def test_comparator_sense_in_both_detectors():
+    assert quadrature.comparator_sense(sound_comparator(3e-3), 0) == 1
+    assert quadrature.comparator_sense(sound_comparator(3e-3), 1) == 1
+    assert quadrature.comparator_sense(rotated_comparator(3e-3), 0) == 1
+    assert quadrature.comparator_sense(rotated_comparator(3e-3), 1) == -1
+    stuck = [(level, chop, 1) for level in (-0.01, 0.0, 0.01) for chop in (0, 1)]
+    with pytest.raises(edges.MeasurementError):
+        quadrature.comparator_sense(stuck, 0)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.comparator_sense([], 1)
+
+
+def test_pass_nulls_of_the_rotated_detector():
+    # 9 mV a code, true null 33.4, a 4 mV offset after the rotation and a 3 mV comparator offset:
+    # chop 0 reads (null - code) slope + 4 mV and chop 1 the negative plus the same 4 mV
+    codes = [24, 32, 40]
+    chop0 = [(33.4 - code) * 9e-3 + 4e-3 for code in codes]
+    chop1 = [-(33.4 - code) * 9e-3 + 4e-3 for code in codes]
+    records = rotated_comparator(3e-3)
+    thresholds = [min(quadrature.comparator_crossings(records, chop), key=abs) for chop in (0, 1)]
+    senses = [quadrature.comparator_sense(records, chop) for chop in (0, 1)]
+    null0 = quadrature.pass_null(codes, chop0, thresholds[0], senses[0])
+    null1 = quadrature.pass_null(codes, chop1, thresholds[1], senses[1])
+    assert null0 == pytest.approx(33.4 + (4e-3 - 3.75e-3) / 9e-3)
+    assert null1 == pytest.approx(33.4 - (4e-3 - 3.75e-3) / 9e-3)
+    assert 0.5 * (null0 + null1) == pytest.approx(33.4)
+    # a larger offset moves the two passes apart by twice its own share and the mean stays
+    chop0 = [value + 27e-3 for value in chop0]
+    chop1 = [value + 27e-3 for value in chop1]
+    null0 = quadrature.pass_null(codes, chop0, thresholds[0], senses[0])
+    null1 = quadrature.pass_null(codes, chop1, thresholds[1], senses[1])
+    assert null0 - null1 == pytest.approx(2 * (31e-3 - 3.75e-3) / 9e-3)
+    assert 0.5 * (null0 + null1) == pytest.approx(33.4)
+
+
+def test_pass_null_wrong_sense_fails():
+    codes = [24, 32, 40]
+    chop1 = [-(33.4 - code) * 9e-3 for code in codes]
+    with pytest.raises(edges.MeasurementError):
+        quadrature.pass_null(codes, chop1, 0.0, 1)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.pass_null(codes, chop1, 0.0, 0)
+
+
+def test_trim_with_rotated_readings_cancels_the_offset():
+    # each pass alone ends about 3 codes off, the loaded mean within one code of the null
+    codes = [24, 32, 40]
+    chop0 = [(33.4 - code) * 9e-3 + 30e-3 for code in codes]
+    chop1 = [-(33.4 - code) * 9e-3 + 30e-3 for code in codes]
+    records = rotated_comparator(3e-3)
+    readings = [chop0, chop1]
+
+    def deciding(chop):
+        return lambda code: quadrature.comparator_decision(
+            records, chop, quadrature.reading_at(codes, readings[chop], code))
+
+    end0, end1, code = quadrature.trim_with(deciding(0), deciding(1))
+    assert end0 == 36 and end1 == 30
+    assert abs(code - 33.4) <= 1
+
+
+def test_edge_errors_signed():
+    assert quadrature.edge_errors_deg([91.0, 89.0, 88.5, 91.5]) == pytest.approx((1.0, -1.5))
+    assert quadrature.edge_errors_deg([88.5, 91.5, 91.0, 89.0]) == pytest.approx((-1.5, 1.0))
+    with pytest.raises(edges.MeasurementError):
+        quadrature.edge_errors_deg([90.0, 90.0])
+
+
+def chopped_case(reading0, reading1, half=2e-9, stop=12e-9, step=5e-12):
+    """A 2 GHz clock, a chop that toggles every `half` from `half` on, and a
+    signal equal to reading0 or reading1 with its chop state and a spike of
+    1 V in the 0.2 ns after each toggle."""
+    time = [k * step for k in range(int(stop / step) + 1)]
+    clock = [1.8 if (moment % 0.5e-9) < 0.25e-9 else 0.0 for moment in time]
+    chop = [1.8 if moment >= half and int(moment / half) % 2 == 1 else 0.0 for moment in time]
+    signal = []
+    for moment, level in zip(time, chop):
+        since = moment % half if moment >= half else 1.0
+        spike = 1.0 if since < 0.2e-9 else 0.0
+        signal.append((reading1 if level > 0.9 else reading0) + spike)
+    return time, clock, chop, signal
+
+
+def test_chopped_period_means_sorts_and_guards():
+    time, clock, chop, signal = chopped_case(0.02, -0.03)
+    clock_edges = edges.rising_edges(time, clock, 0.9)
+    records = quadrature.chopped_period_means(time, signal, clock_edges, chop, 0.9, 0.2e-9, 11.9e-9, 0.4e-9)
+    assert len(records[0][1]) == 9 and len(records[1][1]) == 9
+    assert records[0][1] == pytest.approx([0.02] * len(records[0][1]), abs=1e-3)
+    assert records[1][1] == pytest.approx([-0.03] * len(records[1][1]), abs=1e-3)
+    assert all(int(moment / 2e-9) % 2 == 1 for moment in records[1][0])
+
+
+def test_chopped_period_means_without_a_state_fails():
+    time, clock, chop, signal = chopped_case(0.02, -0.03, half=20e-9)
+    clock_edges = edges.rising_edges(time, clock, 0.9)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.chopped_period_means(time, signal, clock_edges, chop, 0.9, 0.2e-9, 11.9e-9, 0.4e-9)

@@ -99,6 +99,15 @@ def mean_over_periods(time, values, clock_edges, start, stop):
     return edges.mean_between(time, values, found[0], found[-1])
 
 
+def pass_null(codes, readings, threshold, sense):
+    """Fine code at which one chop state's decision changes: the reading
+    less the comparator's threshold, signed by the decision's sense, must
+    fall as the code rises."""
+    if sense not in (1, -1):
+        raise edges.MeasurementError(f"a decision's sense is +1 or -1, not {sense}")
+    return null_code(codes, [sense * (value - threshold) for value in readings])
+
+
 def null_code(codes, readings, level=0.0):
     """Fine code at which the detector's reading equals `level`, piecewise
     linear through the readings, extended along the outer segments. The
@@ -185,6 +194,17 @@ def comparator_decision(decisions, chop, level):
     if not tried:
         raise edges.MeasurementError(f"no comparator decision with chop {chop}")
     return bool(min(tried)[1])
+
+
+def comparator_sense(decisions, chop):
+    """+1 where the raise decision with `chop` is taken above the crossing
+    (it follows the difference), -1 where it is taken below it."""
+    found = sorted((difference, qerr ^ chop) for difference, state, qerr in decisions if state == chop)
+    if len(found) < 2:
+        raise edges.MeasurementError(f"fewer than two comparator decisions with chop {chop}")
+    if found[0][1] == found[-1][1]:
+        raise edges.MeasurementError(f"the comparator decided the same at both ends of the levels with chop {chop}")
+    return 1 if found[-1][1] else -1
 
 
 def comparator_crossings(decisions, chop):
@@ -300,3 +320,85 @@ def third_code(codes, readings, least_gap=3):
     if min(abs(code - value) for value in codes) < least_gap:
         code = (codes[0] + codes[1]) // 2
     return code
+
+
+def toggles(time, values, threshold):
+    """Moments at which a logic signal crosses threshold either way."""
+    return sorted(edges.rising_edges(time, values, threshold) + falling_edges(time, values, threshold))
+
+
+def chopped_period_means(time, values, clock_edges, chop, threshold, start, stop, guard):
+    """Means of a signal over whole clock periods between start and stop,
+    sorted by the chop state that each lay in, as {state: (moments, means)}.
+    The periods are laid back to back from `guard` after each toggle of chop,
+    since the latches take up to half a period to follow the rotated inputs,
+    and none holds a toggle."""
+    found = window_edges(clock_edges, start, stop)
+    if len(found) < 3:
+        raise edges.MeasurementError(f"fewer than two whole periods between {start:.4e} and {stop:.4e} s")
+    period = 1 / edges.train_frequency(found)
+    flips = toggles(time, chop, threshold)
+    bounds = [start] + [moment for moment in flips if start < moment < stop] + [stop]
+    records = {0: ([], []), 1: ([], [])}
+    for early, late in zip(bounds, bounds[1:]):
+        recent = [moment for moment in flips if moment <= early]
+        if recent:
+            early = max(early, recent[-1] + guard)
+        count = int((late - early) / period + 1e-9)
+        if count < 1:
+            continue
+        state = int(edges.value_at(time, chop, 0.5 * (early + late)) > threshold)
+        for index in range(count):
+            first = early + index * period
+            records[state][0].append(first + 0.5 * period)
+            records[state][1].append(edges.mean_between(time, values, first, first + period))
+    for state, (_, means) in records.items():
+        if len(means) < 2:
+            raise edges.MeasurementError(
+                f"{len(means)} whole periods with chop {state} between {start:.4e} and {stop:.4e} s")
+    return records
+
+
+def rail_step(needed, low, high):
+    """The logic's band step where vctrl would rail: -1 (a lower code, a
+    faster VCO) where the vctrl needed lies above the window, +1 below it and
+    0 inside it."""
+    if not math.isfinite(needed):
+        raise edges.MeasurementError("the vctrl needed is not a finite number")
+    if needed > high:
+        return -1
+    if needed < low:
+        return 1
+    return 0
+
+
+def next_band(band, needed, low, high, bands=16):
+    """The band after one rail step, clamped at 0 and bands - 1; a step that
+    the clamp stops fails, since the loop cannot reach the target there."""
+    step = rail_step(needed, low, high)
+    if step == 0:
+        return band
+    moved = min(max(band + step, 0), bands - 1)
+    if moved == band:
+        raise edges.MeasurementError(f"band {band} is at its limit and needs vctrl {needed:.3f} V")
+    return moved
+
+
+def next_pull(pulls, duties, target):
+    """The next current pushed into ck_i for `target` duty, on the secant
+    through the last two (pull, duty) points."""
+    if len(pulls) != len(duties) or len(pulls) < 2:
+        raise edges.MeasurementError("the pull needs two or more (pull, duty) points")
+    if any(not math.isfinite(value) for value in list(pulls[-2:]) + list(duties[-2:]) + [target]):
+        raise edges.MeasurementError("a pull or duty is not a finite number")
+    (first_pull, first_duty), (last_pull, last_duty) = zip(pulls[-2:], duties[-2:])
+    if last_duty == first_duty or last_pull == first_pull:
+        raise edges.MeasurementError("the duty did not move with the pull")
+    return last_pull + (target - last_duty) * (last_pull - first_pull) / (last_duty - first_duty)
+
+
+def edge_errors_deg(spacing_list):
+    """Signed I-to-Q and Ibar-to-Qbar rising-edge errors against 90 degrees."""
+    if len(spacing_list) != 4:
+        raise edges.MeasurementError(f"{len(spacing_list)} spacings, expected 4")
+    return spacing_list[0] - 90.0, spacing_list[2] - 90.0
