@@ -308,8 +308,14 @@ def test_third_code_at_the_estimated_null():
     assert quadrature.third_code([32, 16], [(20.6 - 32) * 9e-3, (20.6 - 16) * 9e-3]) == 21
     # a null beyond the range is held at its end
     assert quadrature.third_code([32, 48], [(70 - 32) * 9e-3, (70 - 48) * 9e-3]) == 63
-    # too near a code already taken: the midpoint
-    assert quadrature.third_code([32, 48], [(33 - 32) * 9e-3, (33 - 48) * 9e-3]) == 40
+    # too near a code already taken: past it on the null's side, so the three bracket the null
+    assert quadrature.third_code([32, 48], [(33 - 32) * 9e-3, (33 - 48) * 9e-3]) == 35
+    assert quadrature.third_code([32, 48], [(49.2 - 32) * 9e-3, (49.2 - 48) * 9e-3]) == 51
+    assert quadrature.third_code([32, 48], [(46.6 - 32) * 9e-3, (46.6 - 48) * 9e-3]) == 45
+    assert quadrature.third_code([32, 16], [(31.5 - 32) * 9e-3, (31.5 - 16) * 9e-3]) == 29
+    assert quadrature.third_code([32, 62], [(61.5 - 32) * 9e-3, (61.5 - 62) * 9e-3]) == 59
+    # no room past the nearer code: the midpoint
+    assert quadrature.third_code([32, 62], [(62.8 - 32) * 9e-3, (62.8 - 62) * 9e-3]) == 47
     with pytest.raises(edges.MeasurementError):
         quadrature.third_code([32, 48], [0.01, 0.02])
 
@@ -474,3 +480,57 @@ def test_chopped_period_means_without_a_state_fails():
     clock_edges = edges.rising_edges(time, clock, 0.9)
     with pytest.raises(edges.MeasurementError):
         quadrature.chopped_period_means(time, signal, clock_edges, chop, 0.9, 0.2e-9, 11.9e-9, 0.4e-9)
+
+
+def square(high_times, period=0.5e-9, step=5e-12):
+    """A clock of one period whose cycles stay high for the given times, with 20 ps ramps."""
+    time, values = [], []
+    ramp = 20e-12
+    for cycle, high in enumerate(high_times):
+        for k in range(int(round(period / step))):
+            moment = cycle * period + k * step
+            local = k * step
+            if local < ramp:
+                level = 1.8 * local / ramp
+            elif local < high:
+                level = 1.8
+            elif local < high + ramp:
+                level = 1.8 * (1 - (local - high) / ramp)
+            else:
+                level = 0.0
+            time.append(moment)
+            values.append(level)
+    return time, values
+
+
+def test_duty_leaves_out_the_kept_out_cycle():
+    # 50% except the fourth cycle at 60%; its falling edge near 1.8 ns is kept out
+    highs = [0.25e-9] * 3 + [0.3e-9] + [0.25e-9] * 4
+    time, values = square(highs)
+    whole = quadrature.duty(time, values, 0.9, 0.0, time[-1])
+    kept = quadrature.duty(time, values, 0.9, 0.0, time[-1], [(1.75e-9, 1.85e-9)])
+    assert whole > 50.5
+    assert kept == pytest.approx(50.0, abs=0.05)
+    # keeping out every cycle leaves nothing to measure
+    with pytest.raises(edges.MeasurementError):
+        quadrature.duty(time, values, 0.9, 0.0, time[-1], [(0.0, time[-1])])
+
+
+def test_outside_drops_edges_in_the_intervals():
+    assert quadrature.outside([1.0, 2.0, 3.0, 4.0], [(1.5, 2.5), (3.9, 4.1)]) == [1.0, 3.0]
+    assert quadrature.outside([1.0, 2.0], []) == [1.0, 2.0]
+
+
+def test_spacings_leave_out_kicked_edges(clocks):
+    time, waves = clocks
+    found = rising(time, waves)
+    # one ck_q edge moved 10 ps late, as a kick would
+    moved = sorted(found["ck_q"])
+    index = len(moved) // 2
+    moved[index] += 10e-12
+    kicked = dict(found, ck_q=moved)
+    interval = [(moved[index] - 20e-12, moved[index] + 20e-12)]
+    assert quadrature.spacings(kicked, 0.2e-9, 3.9e-9)[0] > 91.2
+    assert quadrature.spacings(kicked, 0.2e-9, 3.9e-9, interval) == pytest.approx([91.0, 89.0, 91.5, 88.5], abs=0.02)
+    moments, values = quadrature.cycle_spacings(kicked["ck_i"], kicked["ck_q"], 0.2e-9, 3.9e-9, interval)
+    assert values == pytest.approx([91.0] * len(values), abs=0.05)

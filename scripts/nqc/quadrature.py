@@ -16,28 +16,38 @@ def window_edges(found, start, stop):
     return [edge for edge in found if start <= edge <= stop]
 
 
-def duty(time, values, threshold, start, stop):
+def outside(found, keep_out):
+    """The edges that lie in none of the (start, stop) intervals of keep_out."""
+    return [edge for edge in found if not any(start <= edge <= stop for start, stop in keep_out)]
+
+
+def duty(time, values, threshold, start, stop, keep_out=()):
     """High time over period between start and stop, in percent: each rising
-    edge paired with the next falling edge, over whole periods."""
+    edge paired with the next falling edge, over whole periods. A cycle whose
+    rising or falling edge lies in one of the keep_out intervals is left out."""
     rising = window_edges(edges.rising_edges(time, values, threshold), start, stop)
     falling = window_edges(falling_edges(time, values, threshold), start, stop)
+    if len(rising) < 3:
+        raise edges.MeasurementError(f"too few edges between {start:.4e} and {stop:.4e} s for a duty cycle")
+    period = 1 / edges.train_frequency(rising)
+    kept = set(outside(rising + falling, keep_out))
     highs = []
     for edge in rising[:-1]:
         later = [fall for fall in falling if fall > edge]
-        if later:
+        if later and later[0] - edge < period and edge in kept and later[0] in kept:
             highs.append(later[0] - edge)
-    if len(rising) < 3 or len(highs) < 2:
+    if len(highs) < 2:
         raise edges.MeasurementError(f"too few edges between {start:.4e} and {stop:.4e} s for a duty cycle")
-    period = 1 / edges.train_frequency(rising)
     value = 100 * sum(highs) / len(highs) / period
     if not 0 < value < 100:
         raise edges.MeasurementError(f"duty cycle {value:.2f}% is not a clock's")
     return value
 
 
-def spacing_deg(reference, later, start, stop):
+def spacing_deg(reference, later, start, stop, keep_out=()):
     """Mean delay from each rising edge of `reference` to the next one of
-    `later`, in degrees of the reference's own period."""
+    `later`, in degrees of the reference's own period. A pair with an edge in
+    one of the keep_out intervals is left out."""
     found = window_edges(reference, start, stop)
     if len(found) < 3:
         raise edges.MeasurementError(f"{len(found)} reference edges between {start:.4e} and {stop:.4e} s")
@@ -45,7 +55,7 @@ def spacing_deg(reference, later, start, stop):
     delays = []
     for edge in found:
         after = [moment for moment in later if moment > edge]
-        if after and after[0] - edge < period:
+        if after and after[0] - edge < period and len(outside([edge, after[0]], keep_out)) == 2:
             delays.append((after[0] - edge) / period)
     if len(delays) < 2:
         raise edges.MeasurementError("too few edge pairs for a spacing")
@@ -55,14 +65,15 @@ def spacing_deg(reference, later, start, stop):
     return (360 * sum(unwrapped) / len(unwrapped)) % 360
 
 
-def spacings(rising, start, stop):
+def spacings(rising, start, stop, keep_out=()):
     """The four rising-edge spacings in order I to Q, Q to Ibar, Ibar to Qbar
     and Qbar to I, from the rising edges of each output."""
     missing = [name for name in OUTPUTS if name not in rising]
     if missing:
         raise edges.MeasurementError(f"no edges for {', '.join(missing)}")
     chain = ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_i")
-    return [spacing_deg(rising[first], rising[second], start, stop) for first, second in zip(chain, chain[1:])]
+    return [spacing_deg(rising[first], rising[second], start, stop, keep_out)
+            for first, second in zip(chain, chain[1:])]
 
 
 def largest_error(values, target=90.0):
@@ -120,7 +131,8 @@ def null_code(codes, readings, level=0.0):
     if any(later[0] == earlier[0] for earlier, later in zip(pairs, pairs[1:])):
         raise edges.MeasurementError("two readings at one code")
     if any(later[1] >= earlier[1] for earlier, later in zip(pairs, pairs[1:])):
-        raise edges.MeasurementError("the detector's reading does not fall as the code rises")
+        listed = ", ".join(f"{code}: {value * 1e3:.2f} mV" for code, value in pairs)
+        raise edges.MeasurementError(f"the detector's reading does not fall as the code rises ({listed})")
     segments = list(zip(pairs, pairs[1:]))
     chosen = segments[0] if level > pairs[0][1] else segments[-1]
     for (low_code, low_value), (high_code, high_value) in segments:
@@ -233,10 +245,11 @@ def period_means(time, values, clock_edges, start, stop):
     return moments, means
 
 
-def cycle_spacings(reference, later, start, stop):
+def cycle_spacings(reference, later, start, stop, keep_out=()):
     """Delay from each rising edge of `reference` in the window to the next
     one of `later`, in degrees of the window's mean period, with the
-    reference edge's time."""
+    reference edge's time. A pair with an edge in one of the keep_out
+    intervals is left out."""
     found = window_edges(reference, start, stop)
     if len(found) < 3:
         raise edges.MeasurementError(f"{len(found)} reference edges between {start:.4e} and {stop:.4e} s")
@@ -244,7 +257,7 @@ def cycle_spacings(reference, later, start, stop):
     moments, values = [], []
     for edge in found:
         after = [moment for moment in later if moment > edge]
-        if after and after[0] - edge < period:
+        if after and after[0] - edge < period and len(outside([edge, after[0]], keep_out)) == 2:
             moments.append(edge)
             values.append(360 * (after[0] - edge) / period)
     if len(values) < 3:
@@ -308,8 +321,10 @@ def second_code(centre, reading, step=16):
 
 def third_code(codes, readings, least_gap=3):
     """The third code, at the null that the first two readings give, held
-    inside the code range and at least `least_gap` codes from both; the
-    midpoint of the two where that is not possible."""
+    inside the code range and at least `least_gap` codes from both. A null
+    near one of the two codes moves `least_gap` past it on the null's side,
+    so that the three codes still bracket it; the midpoint of the two where
+    that is not possible."""
     if len(codes) != 2 or len(readings) != 2 or codes[0] == codes[1]:
         raise edges.MeasurementError("the third code needs two codes with readings")
     slope = (readings[1] - readings[0]) / (codes[1] - codes[0])
@@ -317,9 +332,13 @@ def third_code(codes, readings, least_gap=3):
         raise edges.MeasurementError("the detector's reading does not fall as the code rises")
     estimate = codes[0] - readings[0] / slope
     code = min(max(int(round(estimate)), 0), CODES - 1)
-    if min(abs(code - value) for value in codes) < least_gap:
-        code = (codes[0] + codes[1]) // 2
-    return code
+    if min(abs(code - value) for value in codes) >= least_gap:
+        return code
+    nearest = min(codes, key=lambda value: abs(estimate - value))
+    code = nearest + least_gap if estimate >= nearest else nearest - least_gap
+    if 0 <= code < CODES and min(abs(code - value) for value in codes) >= least_gap:
+        return code
+    return (codes[0] + codes[1]) // 2
 
 
 def toggles(time, values, threshold):
