@@ -20,9 +20,12 @@ TARGET = 4.0e9
 DETUNING_LIMIT = 2.0
 FINE_CENTRE = 32
 CODE_STEP = 16
+# the third code stays 6 codes from the first two (about 30 mV at tt), well clear of the readings' spread
+CODE_GAP = 6
 
-# the model bench's lock band and vctrl at each process corner, and its Kvco there; mismatch
-# moves the vco by more than a band between samples (doc/notes/outputs-band-per-sample.md)
+# the model bench's lock band and vctrl at each process corner, and its Kvco there. The band
+# is only the start: mismatch moves the vco by more than a band between samples, so the bench
+# steps it as the logic does where vctrl would rail.
 LOCK_GUESS = {"tt": (8, 0.92, 70.8e6), "ss": (7, 0.95, 68.3e6), "ff": (9, 0.94, 61.2e6)}
 VCTRL_MIN, VCTRL_MAX = 0.5, 1.3
 
@@ -34,30 +37,44 @@ FREE_STEP = "10p"
 # comparator alone, clocks stopped: clk rises at 4 ns + k x 8 ns and chop toggles every cycle.
 # Each level is tried once in each chop state. The trim's decisions take the decision at the
 # nearest level, so a comparator whose decision does not follow its input is seen as it is.
-COMPARE_LEVELS = [0.0] + [sign * level for level in (2.5e-3, 5e-3, 7.5e-3, 10e-3, 15e-3, 20e-3, 30e-3, 40e-3,
-                                                     60e-3, 80e-3, 120e-3)
+COMPARE_LEVELS = [0.0] + [sign * level for level in (2.5e-3, 5e-3, 7.5e-3, 10e-3, 15e-3, 20e-3, 40e-3, 120e-3)
                           for sign in (1, -1)]
 CLOCK_PERIOD = 8e-9
 COMPARE_STEP = "200p"
 
-# main run, one start and then codes moved between stops. After a code step the dividers'
-# phase settles in 1 to 2 ns, so each code's spacings and reading are the final values of
-# an exponential fitted cycle by cycle. After the start the buffers' ac coupling (130 fF into
-# 40 kOhm) settles in about 5 ns, so code 32 waits longest.
-START = 12e-9
+# main run, a start at each band tried and then codes moved between stops. After a code step
+# the dividers' phase settles in 1 to 2 ns, so each code's spacings and readings are the final
+# values of an exponential fitted cycle by cycle. After the start the buffers' ac coupling
+# settles for tens of ns, so code 32 waits longest.
+START = 7.5e-9
 MEASURE = 4e-9
 CENTRE_FIT_FROM = 20e-9
-CENTRE_STOP = 32e-9
-CODE_SPAN = 7e-9
-TRIM_SPAN = 8e-9
+CENTRE_STOP = 32.5e-9
+CODE_SPAN = 7.5e-9
+TRIM_SPAN = 7.5e-9
 FIT_DELAY = 0.5e-9
-PULL_SETTLE = 1e-9
-PULL_MEASURE = 2e-9
-MAIN_STEP = "5p"
+MAIN_STOP = 100e-9
+# 6 ps against 5 ps moved the trimmed error by 0.004 deg, the untrimmed by 0.012 deg and each duty by
+# 0.004 point in tt sample 2 (build/runs/rot5c_tt and rot6_tt), for a third less CPU
+MAIN_STEP = "6p"
 
-# pushed into ck_i for about 51% duty, from a tt run (2.51 mA moved the duty by 25.7 points)
-PULL_PER_POINT = 0.098e-3
+# chop toggles every 2.5 ns through the main run, so every window reads both rotations, and
+# every code step and push falls on a toggle. The xor outputs take 0.8 ns to recover from a
+# toggle, and the rotation's gates kick the edges of the four clocks that come within 0.3 ns
+# of one, so those periods and edges are left out.
+CHOP_HALF = 2.5e-9
+CHOP_GUARD = 0.8e-9
+EDGE_KEEP_OUT = (0.05e-9, 0.3e-9)
+
+# r1 case: ck_i pushed to 51% duty by a current into the output, the first push from the two
+# tt samples of build/runs/new_tt (0.14 to 0.145 mA a point) and the next ones on the secant
+PULL_PER_POINT = 0.14e-3
 PULL_TARGET = 51.0
+PULL_AIM = 0.1
+PULL_TOLERANCE = 0.2
+PULL_TRIES = 4
+PULL_SETTLE = 0.5e-9
+PULL_SPAN = 2 * CHOP_HALF
 
 COLUMNS = ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "ck_i", "ck_ib", "ck_q", "ck_qb",
            "xor_iq", "xor_iqb", "qerr", "chop", "force_p", "force_n", "vctrl",
@@ -76,6 +93,8 @@ PROBLEMS = ("fatal", "singular matrix", "Timestep too small", "aborted", "Error 
 HARMLESS = ("out of range for cosh", "warning: singular matrix")
 KICK_TANK = 0.2
 KICK_DIVIDER = 0.2
+# a divider whose differential swing falls below the divider bench's lock limit has quenched
+SWING_MIN = 0.1
 
 
 def bits(value, width=6):
@@ -136,6 +155,14 @@ class Session:
         self.send("rusage tranpoints", "set wr_singlescale", f"wrdata {name} {VECTORS}")
         return edges.read_columns(path, COLUMNS)
 
+    def trace(self, name, vectors, columns):
+        """A few vectors of the current run, for a quick look between stops."""
+        path = os.path.join(self.folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+        self.send("set wr_singlescale", f"wrdata {name} {' '.join(vectors)}")
+        return edges.read_columns(path, columns)
+
     def cpu_seconds(self):
         with open(f"/proc/{self.process.pid}/stat") as handle:
             fields = handle.read().rsplit(")", 1)[1].split()
@@ -165,33 +192,55 @@ def rising(time, waves, threshold):
     return {name: edges.rising_edges(time, waves[name], threshold) for name in quadrature.OUTPUTS}
 
 
+def keep_out(time, waves, threshold):
+    """Intervals about each toggle of chop in which the clocks' edges are not used."""
+    before, after = EDGE_KEEP_OUT
+    return [(moment - before, moment + after) for moment in quadrature.toggles(time, waves["chop"], threshold)]
+
+
 def differential_edges(time, waves, positive, negative):
     return edges.rising_edges(time, blocks.difference(waves[positive], waves[negative]), 0.0)
 
 
 def segment(time, waves, threshold, start, stop, changed=None):
-    """Spacings, XOR reading and VCO frequency over one window. Where the
-    code changed at `changed`, the spacings and the reading are the final
-    values of an exponential fitted to them cycle by cycle from there on."""
+    """Spacings, the XOR reading in each chop state and the VCO frequency over
+    one window. Where the code changed at `changed`, the spacings and the
+    readings are the final values of an exponential fitted to them cycle by
+    cycle from there on."""
     found = rising(time, waves, threshold)
+    kicks = keep_out(time, waves, threshold)
     difference = blocks.difference(waves["xor_iq"], waves["xor_iqb"])
     tank = differential_edges(time, waves, "tank_p", "tank_n")
+    by_chop = quadrature.chopped_period_means(time, difference, found["ck_i"], waves["chop"], threshold,
+                                              start, stop, CHOP_GUARD)
     result = {"vco": blocks.window_frequency(tank, start, stop)}
     if changed is None:
-        result["reading"] = quadrature.mean_over_periods(time, difference, found["ck_i"], start, stop)
-        result["spacings"] = quadrature.spacings(found, start, stop)
+        result["readings"] = [sum(by_chop[state][1]) / len(by_chop[state][1]) for state in (0, 1)]
+        result["spacings"] = quadrature.spacings(found, start, stop, kicks)
         return result
-    series = [quadrature.period_means(time, difference, found["ck_i"], start, stop)]
+    series = [by_chop[0], by_chop[1]]
     chain = ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_i")
     for first, second in zip(chain, chain[1:]):
-        series.append(quadrature.cycle_spacings(found[first], found[second], start, stop))
+        series.append(quadrature.cycle_spacings(found[first], found[second], start, stop, kicks))
     finals, tau, remaining = quadrature.settled_together(series, changed)
-    result["reading"] = finals[0]
-    result["spacings"] = [value % 360 for value in finals[1:]]
+    result["readings"] = finals[:2]
+    result["spacings"] = [value % 360 for value in finals[2:]]
     result["tau"] = tau
-    result["remaining_deg"] = max(remaining[1:])
-    result["last_spacings"] = quadrature.spacings(found, stop - MEASURE / 2, stop)
+    result["remaining_deg"] = max(remaining[2:])
+    result["last_spacings"] = quadrature.spacings(found, stop - MEASURE / 2, stop, kicks)
     return result
+
+
+def swings(time, waves, start, stop):
+    """Both dividers' differential peak-to-peak; a quenched divider stops the run."""
+    found = {name: quadrature.differential_swing(time, waves[f"{name}_p"], waves[f"{name}_n"], start, stop)
+             for name in ("i", "q")}
+    for name, value in found.items():
+        if value < SWING_MIN:
+            raise edges.MeasurementError(
+                f"divider {name.upper()} quenched: {value:.3f} V peak to peak between {start * 1e9:.1f} and "
+                f"{stop * 1e9:.1f} ns, below {SWING_MIN} V")
+    return found
 
 
 def alter_code(supply, code):
@@ -208,6 +257,13 @@ def advance(session, moment, first=False, stop=None, step=MAIN_STEP):
     return session.send(*commands)
 
 
+def free_running(time, waves):
+    """Both dividers' free-running frequencies at the end of a vco-off run."""
+    start = time[-1] - FREE_WINDOW
+    return (blocks.window_frequency(differential_edges(time, waves, "i_p", "i_n"), start, time[-1]),
+            blocks.window_frequency(differential_edges(time, waves, "q_p", "q_n"), start, time[-1]))
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -218,7 +274,7 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     supply = float(vdd)
     threshold = supply / 2
-    band, vctrl, kvco = LOCK_GUESS.get(process, LOCK_GUESS["tt"])
+    first_band, start_vctrl, kvco = LOCK_GUESS.get(process, LOCK_GUESS["tt"])
 
     for link, target in (("header.spice", header), ("cells.spice", netlist)):
         path = os.path.join(folder, link)
@@ -230,24 +286,23 @@ def main():
         os.symlink(os.path.abspath(target), path)
     with open(DECK) as handle:
         deck_text = blocks.fill_deck(handle.read(), {
-            "band": band, "vctrl": f"{vctrl:.4f}", "fine_i": FINE_CENTRE, "vco_on": 0, "divider_on": 1,
-            "stop": f"{FREE_STOP:.4e}", "max_step": FREE_STEP, "force_cm": f"{threshold:.4f}",
+            "band": first_band, "vctrl": f"{start_vctrl:.4f}", "fine_i": FINE_CENTRE, "vco_on": 0,
+            "divider_on": 1, "stop": f"{FREE_STOP:.4e}", "max_step": FREE_STEP, "force_cm": f"{threshold:.4f}",
         })
 
     session = Session(folder, deck_text)
     stages = {}
     try:
-        # free-running dividers at the band code, vco off
-        time, waves = edges.read_columns(os.path.join(folder, "outputs.dat"), COLUMNS)
+        # free-running dividers at the first band, vco off
+        free = {first_band: free_running(*edges.read_columns(os.path.join(folder, "outputs.dat"), COLUMNS))}
         stages["free"] = (session.cpu_seconds(), FREE_STOP, session.points[-1])
-        start = time[-1] - FREE_WINDOW
-        free_i = blocks.window_frequency(differential_edges(time, waves, "i_p", "i_n"), start, time[-1])
-        free_q = blocks.window_frequency(differential_edges(time, waves, "q_p", "q_n"), start, time[-1])
 
         # comparator alone, each level in both chop states, one cycle each
         cpu = session.cpu_seconds()
         session.send("alterparam vco_on=0", "alterparam divider_on=0", "alterparam force=1",
-                     "alterparam chopping=1", f"alterparam force_difference={COMPARE_LEVELS[0]}", "reset")
+                     "alterparam chopping=1", f"alterparam chop_delay={CLOCK_PERIOD:.4e}",
+                     f"alterparam chop_half={CLOCK_PERIOD:.4e}",
+                     f"alterparam force_difference={COMPARE_LEVELS[0]}", "reset")
         decisions = []
         cycles = [(level, chop) for level in COMPARE_LEVELS for chop in (0, 1)]
         compare_stop = CLOCK_PERIOD * (len(cycles) + 1)
@@ -274,30 +329,42 @@ def main():
         crossings = [quadrature.comparator_crossings(decisions, chop) for chop in (0, 1)]
         if not crossings[0] or not crossings[1]:
             raise edges.MeasurementError("the comparator never changed its decision over the levels tried")
-        # the crossing nearest zero in each chop state
-        threshold_chop0 = min(crossings[0], key=abs)
-        threshold_chop1 = min(crossings[1], key=abs)
-        offset = 0.5 * (threshold_chop0 - threshold_chop1)
+        # the crossing nearest zero in each chop state, and the side on which each decides raise
+        thresholds = [min(crossings[chop], key=abs) for chop in (0, 1)]
+        senses = [quadrature.comparator_sense(decisions, chop) for chop in (0, 1)]
 
-        # main run: start at the guessed lock point, then correct vctrl
+        # band search: a start at each band, one step towards the window while vctrl would rail
         cpu = session.cpu_seconds()
-        main_stop = 80e-9
-        session.send("alterparam vco_on=1", "alterparam divider_on=1", "alterparam force=0",
-                     "alterparam chopping=0", f"alterparam vctrl={vctrl:.4f}", "reset")
-        advance(session, START, first=True, stop=main_stop)
-        time, waves = session.waves("start.dat")
-        held = (abs(waves["tank_p"][0] - waves["tank_n"][0] - KICK_TANK) < 1e-3
-                and abs(waves["i_p"][0] - waves["i_n"][0] - KICK_DIVIDER) < 1e-3
-                and abs(waves["q_p"][0] - waves["q_n"][0] - KICK_DIVIDER) < 1e-3)
-        if not held:
-            raise edges.MeasurementError("the main run lost its start kick")
-        tank = differential_edges(time, waves, "tank_p", "tank_n")
-        first_vco = blocks.window_frequency(tank, START - MEASURE, START)
-        lock_vctrl = vctrl + (TARGET - first_vco) / kvco
-        if not VCTRL_MIN <= lock_vctrl <= VCTRL_MAX:
-            raise edges.MeasurementError(
-                f"band {band} needs vctrl {lock_vctrl:.3f} V for {TARGET / 1e9:.1f} GHz, outside "
-                f"{VCTRL_MIN} to {VCTRL_MAX} V ({first_vco / 1e9:.4f} GHz at {vctrl:.3f} V)")
+        band = first_band
+        trials = []
+        while True:
+            session.send("alterparam vco_on=1", "alterparam divider_on=1", "alterparam force=0",
+                         "alterparam chopping=1", f"alterparam chop_delay={CHOP_HALF:.4e}",
+                         f"alterparam chop_half={CHOP_HALF:.4e}", f"alterparam band={band}",
+                         f"alterparam vctrl={start_vctrl:.4f}", "reset")
+            advance(session, START, first=True, stop=MAIN_STOP)
+            time, waves = session.waves("start.dat")
+            held = (abs(waves["tank_p"][0] - waves["tank_n"][0] - KICK_TANK) < 1e-3
+                    and abs(waves["i_p"][0] - waves["i_n"][0] - KICK_DIVIDER) < 1e-3
+                    and abs(waves["q_p"][0] - waves["q_n"][0] - KICK_DIVIDER) < 1e-3)
+            if not held:
+                raise edges.MeasurementError("the main run lost its start kick")
+            tank = differential_edges(time, waves, "tank_p", "tank_n")
+            first_vco = blocks.window_frequency(tank, START - MEASURE, START)
+            lock_vctrl = start_vctrl + (TARGET - first_vco) / kvco
+            trials.append((band, first_vco, lock_vctrl))
+            moved = quadrature.next_band(band, lock_vctrl, VCTRL_MIN, VCTRL_MAX)
+            if moved == band:
+                break
+            if any(moved == tried for tried, _, _ in trials):
+                raise edges.MeasurementError(
+                    f"bands {band} and {moved} both leave vctrl outside {VCTRL_MIN} to {VCTRL_MAX} V")
+            band = moved
+        stages["band"] = (session.cpu_seconds() - cpu, START * len(trials), session.points[-1])
+
+        # main run from the last start, vctrl moved to 4.0 GHz
+        cpu = session.cpu_seconds()
+        swing_start = swings(time, waves, START - MEASURE, START)
         start_spacings = quadrature.spacings(rising(time, waves, threshold), START - MEASURE, START)
         iq_swap = quadrature.order(start_spacings)
         commands = [f"alter vc dc={lock_vctrl:.5f}"]
@@ -305,6 +372,9 @@ def main():
             # q leads, so the order step would set iq_swap
             commands.append(f"alter iiq_swap dc={supply / 1e3:.6e}")
         session.send(*commands)
+
+        def signals(entry):
+            return [senses[chop] * (entry["readings"][chop] - thresholds[chop]) for chop in (0, 1)]
 
         moment = CENTRE_STOP
         advance(session, moment)
@@ -316,9 +386,10 @@ def main():
             code_, changed, start, stop = windows[-1]
             measured[code_] = segment(time, waves, threshold, start, stop, changed)
             if index == 0:
-                code = quadrature.second_code(FINE_CENTRE, measured[FINE_CENTRE]["reading"], CODE_STEP)
+                code = quadrature.second_code(FINE_CENTRE, sum(signals(measured[FINE_CENTRE])), CODE_STEP)
             else:
-                code = quadrature.third_code(list(measured), [entry["reading"] for entry in measured.values()])
+                code = quadrature.third_code(list(measured), [sum(signals(entry)) for entry in measured.values()],
+                                             CODE_GAP)
             session.send(*alter_code(supply, code))
             changed = moment
             moment += CODE_SPAN
@@ -328,44 +399,79 @@ def main():
         code_, changed, start, stop = windows[-1]
         measured[code_] = segment(time, waves, threshold, start, stop, changed)
         untrimmed_window = (CENTRE_STOP - MEASURE, CENTRE_STOP)
+        swing_untrimmed = swings(time, waves, *untrimmed_window)
         untrimmed = measured[FINE_CENTRE]
-        duties = {name: quadrature.duty(time, waves[name], threshold, *untrimmed_window) for name in quadrature.OUTPUTS}
+        kicks = keep_out(time, waves, threshold)
+        duties = {name: quadrature.duty(time, waves[name], threshold, *untrimmed_window, kicks)
+                  for name in quadrature.OUTPUTS}
         index = [k for k, moment_ in enumerate(time) if untrimmed_window[0] <= moment_ <= untrimmed_window[1]]
         tails = {name: sum(waves[f"tail_{name}"][k] for k in index) / len(index) for name, _ in BUFFERS}
         biases = {name: -sum(waves[f"ib_{name}"][k] for k in index) / len(index) for name, _ in BUFFERS}
         vco_frequency = untrimmed["vco"]
 
-        # null, comparator offset and the logic's rounding
+        # each chop state's null with the comparator's threshold, then the logic's two passes. The
+        # two states' half-difference still drifts with the start for tens of ns, while their mean
+        # settles with the dividers, so each code keeps its own mean and every code takes the
+        # half-difference of the last window.
         codes = sorted(measured)
-        readings = [measured[code]["reading"] for code in codes]
-        null = quadrature.null_code(codes, readings)
-        null_chop0 = quadrature.null_code(codes, readings, threshold_chop0)
-        null_chop1 = quadrature.null_code(codes, readings, threshold_chop1)
+        means = [0.5 * sum(signals(measured[code])) for code in codes]
+        last = signals(measured[windows[-1][0]])
+        half_difference = 0.5 * (last[0] - last[1])
+        rebuilt = quadrature.rebuilt_signals(means, half_difference)
+        readings = [[thresholds[chop] + senses[chop] * value for value in rebuilt[chop]] for chop in (0, 1)]
+        nulls = [quadrature.pass_null(codes, readings[chop], thresholds[chop], senses[chop]) for chop in (0, 1)]
+        slopes = [quadrature.local_slope(codes, rebuilt[chop], nulls[chop]) for chop in (0, 1)]
 
         def deciding(chop):
             return lambda value: quadrature.comparator_decision(
-                decisions, chop, quadrature.reading_at(codes, readings, value))
+                decisions, chop, quadrature.reading_at(codes, readings[chop], value))
 
         end0, end1, code = quadrature.trim_with(deciding(0), deciding(1))
-        reading_slope = quadrature.local_slope(codes, readings, null)
 
-        # trimmed code, then ck_i pushed towards 51% duty
+        # trimmed code
         session.send(*alter_code(supply, code))
         trim_changed = moment
         moment += TRIM_SPAN
         advance(session, moment)
         trimmed_window = (trim_changed + FIT_DELAY, moment)
-        pull = max(PULL_TARGET - duties["ck_i"], 0.0) * PULL_PER_POINT
-        session.send(f"alter ipull dc={pull:.6e}")
-        moment += PULL_SETTLE + PULL_MEASURE
-        advance(session, moment)
-        pulled_window = (moment - PULL_MEASURE, moment)
+        before_window = (moment - PULL_SPAN, moment)
+        trace_time, trace = session.trace("pull.dat", ("v(ck_i)", "v(chop)"), ("ck_i", "chop"))
+        pulls = [0.0]
+        pull_duties = [quadrature.duty(trace_time, trace["ck_i"], threshold, *before_window,
+                                       keep_out(trace_time, trace, threshold))]
+
+        # r1 case: ck_i pushed to 51% duty, each push held for a whole chop cycle
+        for attempt in range(PULL_TRIES):
+            if attempt == 0:
+                pull = (PULL_TARGET - pull_duties[0]) * PULL_PER_POINT
+            else:
+                pull = quadrature.next_pull(pulls, pull_duties, PULL_TARGET)
+            session.send(f"alter ipull dc={pull:.6e}")
+            pulled_window = (moment, moment + PULL_SPAN)
+            moment += PULL_SPAN
+            advance(session, moment)
+            trace_time, trace = session.trace("pull.dat", ("v(ck_i)", "v(chop)"), ("ck_i", "chop"))
+            pulls.append(pull)
+            pull_duties.append(quadrature.duty(trace_time, trace["ck_i"], threshold,
+                                               pulled_window[0] + PULL_SETTLE, pulled_window[1],
+                                               keep_out(trace_time, trace, threshold)))
+            if abs(pull_duties[-1] - PULL_TARGET) <= PULL_AIM:
+                break
         time, waves = session.waves("outputs_main.dat")
-        stages["main"] = (session.cpu_seconds() - cpu, moment, session.points[-1])
+        stages["main"] = (session.cpu_seconds() - cpu, moment - START, session.points[-1])
+        swing_end = swings(time, waves, moment - MEASURE, moment)
         trimmed = segment(time, waves, threshold, *trimmed_window, trim_changed)
-        before_pull = segment(time, waves, threshold, trimmed_window[1] - PULL_MEASURE, trimmed_window[1])
+        before_pull = segment(time, waves, threshold, *before_window)
         pulled = segment(time, waves, threshold, *pulled_window)
-        pulled_duty = quadrature.duty(time, waves["ck_i"], threshold, *pulled_window)
+
+        # free-running dividers again where the band moved, with the codes put back
+        if band not in free:
+            cpu = session.cpu_seconds()
+            session.send(*alter_code(supply, FINE_CENTRE), "alter ipull dc=0", "alter iiq_swap dc=0",
+                         "alterparam vco_on=0", "alterparam chopping=0", "reset", "delete all",
+                         f"tran 1p {FREE_STOP:.4e} 0 {FREE_STEP}")
+            free[band] = free_running(*session.waves("free.dat"))
+            stages["free_final"] = (session.cpu_seconds() - cpu, FREE_STOP, session.points[-1])
         log_text = open(session.log_path).read()
     finally:
         session.close()
@@ -373,37 +479,55 @@ def main():
 
     # the bias line currents at each run's operating point show whether reset kept the mismatch
     currents = operating_currents(log_text)
-    if len(currents) < 3:
-        raise edges.MeasurementError(f"{len(currents)} operating points in the log, expected 3")
+    expected_runs = 2 + len(trials) + (len(free) - 1)
+    if len(currents) < expected_runs:
+        raise edges.MeasurementError(f"{len(currents)} operating points in the log, expected {expected_runs}")
     kept = max(currents) - min(currents) <= 1e-4 * abs(currents[0])
 
-    # r1: the change that the push on ck_i makes, added to the settled values at the
-    # trimmed code, and each null placed by the reading's slope
+    # detector's null at the trimmed code, and with ck_i pushed (r1), each chop state placed by
+    # its own slope and the null taken as their mean
+    def null_at(entry):
+        return sum(code - signals(entry)[chop] / slopes[chop] for chop in (0, 1)) / 2
+
     spacing_slopes = [quadrature.local_slope(codes, [measured[c]["spacings"][k] for c in codes], code)
                       for k in range(4)]
-    trimmed_null = code - trimmed["reading"] / reading_slope
-    normal_at_null = [value + slope * (trimmed_null - code)
-                      for value, slope in zip(trimmed["spacings"], spacing_slopes)]
-    pulled_reading = trimmed["reading"] + pulled["reading"] - before_pull["reading"]
-    pulled_spacings = [value + after - before for value, after, before in
-                       zip(trimmed["spacings"], pulled["spacings"], before_pull["spacings"])]
-    pulled_null = code - pulled_reading / reading_slope
-    at_pulled_null = [value + slope * (pulled_null - code) for value, slope in zip(pulled_spacings, spacing_slopes)]
 
+    def at_code(spacing_list, target):
+        return [value + slope * (target - code) for value, slope in zip(spacing_list, spacing_slopes)]
+
+    trimmed_null = null_at(trimmed)
+    normal_at_null = at_code(trimmed["spacings"], trimmed_null)
+    pushed = {"readings": [value + after - before for value, after, before in
+                           zip(trimmed["readings"], pulled["readings"], before_pull["readings"])]}
+    pushed_spacings = [value + after - before for value, after, before in
+                       zip(trimmed["spacings"], pulled["spacings"], before_pull["spacings"])]
+    pulled_null = null_at(pushed)
+    at_pulled_null = at_code(pushed_spacings, pulled_null)
+
+    free_i, free_q = free[band]
     detuning = {name: quadrature.detuning_pct(frequency, vco_frequency) for name, frequency in (("i", free_i),
                                                                                                   ("q", free_q))}
+    untrimmed_errors = quadrature.edge_errors_deg(untrimmed["spacings"])
+    trimmed_errors = quadrature.edge_errors_deg(trimmed["spacings"])
+    r1_errors = quadrature.edge_errors_deg(at_pulled_null)
 
     if seed:
         print(f"sample_seed = {int(seed)}")
+    for tried, frequency, needed in trials:
+        print(f"band trial {tried}: vco {frequency / 1e9:.5f} GHz at {start_vctrl:.3f} V, needs {needed:.3f} V")
+    print(f"band_first = {first_band}")
+    print(f"band_steps = {len(trials) - 1}")
     print(f"band = {band}")
     print(f"vctrl_v = {lock_vctrl:.4f}")
-    print(f"vco_first_ghz = {first_vco / 1e9:.5f}")
+    print(f"vco_first_ghz = {trials[-1][1] / 1e9:.5f}")
     print(f"vco_ghz = {vco_frequency / 1e9:.5f}")
     print(f"divider_free_i_ghz = {free_i / 1e9:.5f}")
     print(f"divider_free_q_ghz = {free_q / 1e9:.5f}")
     print(f"detuning_i_pct = {detuning['i']:.3f}")
     print(f"detuning_q_pct = {detuning['q']:.3f}")
     print(f"iq_swap = {iq_swap}")
+    for name in ("i", "q"):
+        print(f"divider_swing_{name}_v = {swing_start[name]:.3f} {swing_untrimmed[name]:.3f} {swing_end[name]:.3f}")
     for name, _ in BUFFERS:
         print(f"buffer_tail_ua_{name} = {tails[name] * 1e6:.2f}")
         print(f"buffer_bias_ua_{name} = {biases[name] * 1e6:.3f}")
@@ -411,27 +535,37 @@ def main():
     print(f"bias_line_ua_by_run = {' '.join(f'{-value * 1e6:.4f}' for value in currents)}")
     for value, _, _, _ in windows:
         entry = measured[value]
-        print(f"code {value}: reading {entry['reading'] * 1e3:.3f} mV, spacings "
-              f"{' '.join(f'{s:.3f}' for s in entry['spacings'])} deg, vco {entry['vco'] / 1e9:.5f} GHz, "
+        state = signals(entry)
+        print(f"code {value}: readings {entry['readings'][0] * 1e3:.3f} and {entry['readings'][1] * 1e3:.3f} mV, "
+              f"signal mean {0.5 * (state[0] + state[1]) * 1e3:.3f} mV and half-difference "
+              f"{0.5 * (state[0] - state[1]) * 1e3:.3f} mV, "
+              f"spacings {' '.join(f'{s:.3f}' for s in entry['spacings'])} deg, vco {entry['vco'] / 1e9:.5f} GHz, "
               f"settling {entry['tau'] * 1e9:.2f} ns with {entry['remaining_deg']:.3f} deg to come")
-    print(f"comparator_threshold_chop0_mv = {threshold_chop0 * 1e3:.3f}")
-    print(f"comparator_threshold_chop1_mv = {threshold_chop1 * 1e3:.3f}")
-    print(f"comparator_offset_mv = {offset * 1e3:.3f}")
+    print(f"half_difference_mv = {half_difference * 1e3:.3f}")
+    trimmed_state = signals(trimmed)
+    print(f"half_difference_trimmed_mv = {0.5 * (trimmed_state[0] - trimmed_state[1]) * 1e3:.3f}")
     for chop in (0, 1):
+        print(f"comparator_threshold_chop{chop}_mv = {thresholds[chop] * 1e3:.3f}")
+        print(f"comparator_sense_chop{chop} = {senses[chop]:+d}")
         print(f"comparator_crossings_chop{chop} = {len(crossings[chop])}")
         print(f"comparator chop {chop}: " + " ".join(
             f"{level * 1e3:+.1f}:{'R' if qerr ^ chop else 'L'}" for level, state, qerr in sorted(decisions)
             if state == chop))
-    print(f"reading_slope_mv_per_code = {reading_slope * 1e3:.3f}")
-    print(f"null_code = {null:.3f}")
-    print(f"null_chop0_code = {null_chop0:.3f}")
-    print(f"null_chop1_code = {null_chop1:.3f}")
+    for chop in (0, 1):
+        print(f"signal_slope_chop{chop}_mv_per_code = {slopes[chop] * 1e3:.3f}")
+        print(f"null_chop{chop}_code = {nulls[chop]:.3f}")
+    print(f"null_code = {0.5 * (nulls[0] + nulls[1]):.3f}")
     print(f"sar_end_chop0 = {end0}")
     print(f"sar_end_chop1 = {end1}")
+    print(f"sar_end_mean = {0.5 * (end0 + end1):.1f}")
     print(f"trim_code = {code}")
+    print(f"untrimmed_error_i_to_q_deg = {untrimmed_errors[0]:.3f}")
+    print(f"untrimmed_error_ib_to_qb_deg = {untrimmed_errors[1]:.3f}")
     print(f"untrimmed_error_deg = {quadrature.quadrature_error(untrimmed['spacings']):.3f}")
     for name, value in zip(("i_to_q", "q_to_ib", "ib_to_qb", "qb_to_i"), trimmed["spacings"]):
         print(f"spacing_{name}_deg = {value:.3f}")
+    print(f"error_i_to_q_deg = {trimmed_errors[0]:.3f}")
+    print(f"error_ib_to_qb_deg = {trimmed_errors[1]:.3f}")
     print(f"error_deg = {quadrature.quadrature_error(trimmed['spacings']):.3f}")
     print(f"trim_settling_ns = {trimmed['tau'] * 1e9:.2f}")
     print(f"trim_settling_remaining_deg = {trimmed['remaining_deg']:.3f}")
@@ -443,10 +577,14 @@ def main():
     print(f"duty_max_pct = {max(duties.values()):.3f}")
     print(f"trimmed_null_code = {trimmed_null:.3f}")
     print(f"mean_error_at_null_deg = {0.5 * (normal_at_null[0] + normal_at_null[2]) - 90:.3f}")
-    print(f"r1_pull_ma = {pull * 1e3:.3f}")
-    print(f"r1_duty_i_pct = {pulled_duty:.3f}")
+    print("r1 pushes: " + " ".join(f"{value * 1e3:.4f} mA:{duty:.3f}%" for value, duty in zip(pulls, pull_duties)))
+    print(f"r1_pull_ma = {pulls[-1] * 1e3:.4f}")
+    print(f"r1_duty_i_pct = {pull_duties[-1]:.3f}")
     print(f"r1_null_code = {pulled_null:.3f}")
-    print(f"r1_mean_error_deg = {0.5 * (at_pulled_null[0] + at_pulled_null[2]) - 90:.3f}")
+    print(f"r1_null_shift_code = {pulled_null - trimmed_null:.3f}")
+    print(f"r1_error_i_to_q_deg = {r1_errors[0]:.3f}")
+    print(f"r1_error_ib_to_qb_deg = {r1_errors[1]:.3f}")
+    print(f"r1_mean_error_deg = {0.5 * (r1_errors[0] + r1_errors[1]):.3f}")
     print(f"r1_error_deg = {quadrature.quadrature_error(at_pulled_null):.3f}")
     for name, (cpu, simulated, points) in stages.items():
         print(f"run {name}: {cpu:.1f} s CPU, {simulated * 1e9:.1f} ns, {points} time points")
@@ -454,6 +592,9 @@ def main():
 
     if not kept:
         raise edges.MeasurementError("the bias line current changed between runs, so reset drew new mismatch")
+    if abs(pull_duties[-1] - PULL_TARGET) > PULL_TOLERANCE:
+        raise edges.MeasurementError(
+            f"the r1 case reached {pull_duties[-1]:.2f}% duty on ck_i, not {PULL_TARGET} +- {PULL_TOLERANCE}%")
     worst = max(abs(value) for value in detuning.values())
     if worst > DETUNING_LIMIT:
         raise edges.MeasurementError(

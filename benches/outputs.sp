@@ -17,6 +17,8 @@ nilquadclock outputs bench, the four clocks with the vco, divider pair, buffers 
 .param force_cm=0.9
 .param force_difference=0
 .param chopping=0
+.param chop_delay=8n
+.param chop_half=8n
 .param stop=24n
 .param max_step=5p
 
@@ -141,8 +143,8 @@ Xdummy_qb vdd 0 ck_qb nqc_divider_dummy
 * comparator clock at the reference rate, rising at 4 ns + k x 8 ns
 Vclk clk_src 0 pulse(0 {vdd} 4n 50p 50p 3.95n 8n)
 Rclk clk_src clk 50
-* chop toggles at each falling half of clk when chopping
-Vchop chop_src 0 pulse(0 {vdd*chopping} 8n 50p 50p 7.95n 16n)
+* chop toggles every chop_half when chopping, at each falling half of clk by default
+Vchop chop_src 0 pulse(0 {vdd*chopping} {chop_delay} 50p 50p {chop_half-50p} {2*chop_half})
 Rchop chop_src chop 50
 
 Xdetector vdd 0 ib_det clk chop ck_i ck_ib ck_q ck_qb qerr order nqc_quadrature_detector

@@ -534,3 +534,33 @@ def test_spacings_leave_out_kicked_edges(clocks):
     assert quadrature.spacings(kicked, 0.2e-9, 3.9e-9, interval) == pytest.approx([91.0, 89.0, 91.5, 88.5], abs=0.02)
     moments, values = quadrature.cycle_spacings(kicked["ck_i"], kicked["ck_q"], 0.2e-9, 3.9e-9, interval)
     assert values == pytest.approx([91.0] * len(values), abs=0.05)
+
+
+def test_rebuilt_signals_keep_the_mean_null():
+    # chop 0 and chop 1 drift apart by 12 mV between the windows; the mean crosses zero at 33.4
+    codes = [16, 26, 32]
+    means = [(33.4 - code) * 5e-3 for code in codes]
+    drift = [20e-3, 8e-3, 2e-3]
+    chop0 = [value + offset for value, offset in zip(means, drift)]
+    chop1 = [value - offset for value, offset in zip(means, drift)]
+    rebuilt = quadrature.rebuilt_signals([0.5 * (a + b) for a, b in zip(chop0, chop1)], 0.5 * (chop0[-1] - chop1[-1]))
+    null0 = quadrature.null_code(codes, rebuilt[0])
+    null1 = quadrature.null_code(codes, rebuilt[1])
+    assert null0 == pytest.approx(33.4 + 2e-3 / 5e-3)
+    assert null1 == pytest.approx(33.4 - 2e-3 / 5e-3)
+    assert rebuilt[0][0] - rebuilt[1][0] == pytest.approx(4e-3)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.rebuilt_signals([], 0.0)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.rebuilt_signals([0.01, float("nan")], 0.0)
+
+
+def test_differential_swing_known():
+    import math
+    time = [k * 5e-12 for k in range(400)]
+    positive = [1.8 + 0.3 * math.sin(2 * math.pi * 2e9 * moment) for moment in time]
+    negative = [1.8 - 0.3 * math.sin(2 * math.pi * 2e9 * moment) for moment in time]
+    assert quadrature.differential_swing(time, positive, negative, 0.0, time[-1]) == pytest.approx(1.2, abs=1e-3)
+    assert quadrature.differential_swing(time, negative, positive, 0.0, time[-1]) == pytest.approx(1.2, abs=1e-3)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.differential_swing(time, positive, negative, 5e-9, 6e-9)

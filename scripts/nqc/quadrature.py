@@ -119,6 +119,16 @@ def pass_null(codes, readings, threshold, sense):
     return null_code(codes, [sense * (value - threshold) for value in readings])
 
 
+def rebuilt_signals(means, half_difference):
+    """Each chop state's signal at each code, as the two states' mean at that
+    code plus (chop 0) or minus (chop 1) one half-difference. The mean holds
+    the error, and the half-difference the offsets that the rotation turns
+    against it."""
+    if not means or any(not math.isfinite(value) for value in list(means) + [half_difference]):
+        raise edges.MeasurementError("a chop state's signal is missing or not a finite number")
+    return [[value + half_difference for value in means], [value - half_difference for value in means]]
+
+
 def null_code(codes, readings, level=0.0):
     """Fine code at which the detector's reading equals `level`, piecewise
     linear through the readings, extended along the outer segments. The
@@ -421,3 +431,11 @@ def edge_errors_deg(spacing_list):
     if len(spacing_list) != 4:
         raise edges.MeasurementError(f"{len(spacing_list)} spacings, expected 4")
     return spacing_list[0] - 90.0, spacing_list[2] - 90.0
+
+
+def differential_swing(time, positive, negative, start, stop):
+    """Peak-to-peak of positive minus negative between start and stop."""
+    inside = [a - b for moment, a, b in zip(time, positive, negative) if start <= moment <= stop]
+    if len(inside) < 2:
+        raise edges.MeasurementError(f"no samples between {start:.4e} and {stop:.4e} s for a swing")
+    return max(inside) - min(inside)

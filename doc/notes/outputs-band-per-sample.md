@@ -8,4 +8,4 @@ On the extracted pair (`signoff run signoff/nilquadclock.toml` in the working tr
 
 ## Status
 
-Open. The bench should step the band as the control logic does, towards the rail that vctrl reaches, and measure the dividers' detuning at the band it ends on. The table was brought up to date with the model bench's bands (8, 7 and 9), which serves the nominal runs only.
+Closed. The bench now steps the band per sample as the control logic does, and measures the detuning at the band it ends on (doc/notes/outputs-band-search.md).
