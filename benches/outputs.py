@@ -93,7 +93,8 @@ PROBLEMS = ("fatal", "singular matrix", "Timestep too small", "aborted", "Error 
 HARMLESS = ("out of range for cosh", "warning: singular matrix")
 KICK_TANK = 0.2
 KICK_DIVIDER = 0.2
-# a divider whose differential swing falls below the divider bench's lock limit has quenched
+# a divider whose differential swing falls below the divider bench's lock limit, or whose buffers
+# stop toggling, has quenched
 SWING_MIN = 0.1
 
 
@@ -207,6 +208,7 @@ def segment(time, waves, threshold, start, stop, changed=None):
     one window. Where the code changed at `changed`, the spacings and the
     readings are the final values of an exponential fitted to them cycle by
     cycle from there on."""
+    swings(time, waves, threshold, start, stop)
     found = rising(time, waves, threshold)
     kicks = keep_out(time, waves, threshold)
     difference = blocks.difference(waves["xor_iq"], waves["xor_iqb"])
@@ -231,15 +233,21 @@ def segment(time, waves, threshold, start, stop, changed=None):
     return result
 
 
-def swings(time, waves, start, stop):
-    """Both dividers' differential peak-to-peak; a quenched divider stops the run."""
+def swings(time, waves, threshold, start, stop):
+    """Both dividers' differential peak-to-peak. A divider whose swing has
+    fallen below the limit, or whose two buffers no longer toggle, has
+    quenched and stops the run."""
     found = {name: quadrature.differential_swing(time, waves[f"{name}_p"], waves[f"{name}_n"], start, stop)
              for name in ("i", "q")}
-    for name, value in found.items():
-        if value < SWING_MIN:
+    expected = int((stop - start) * TARGET / 2) - 1
+    for name, outputs in (("i", ("ck_i", "ck_ib")), ("q", ("ck_q", "ck_qb"))):
+        counts = [len(quadrature.window_edges(edges.rising_edges(time, waves[output], threshold), start, stop))
+                  for output in outputs]
+        if found[name] < SWING_MIN or min(counts) < expected:
             raise edges.MeasurementError(
-                f"divider {name.upper()} quenched: {value:.3f} V peak to peak between {start * 1e9:.1f} and "
-                f"{stop * 1e9:.1f} ns, below {SWING_MIN} V")
+                f"divider {name.upper()} quenched: {found[name]:.3f} V peak to peak between {start * 1e9:.1f} and "
+                f"{stop * 1e9:.1f} ns, and {outputs[0]} and {outputs[1]} rose {counts[0]} and {counts[1]} times "
+                f"against {expected} or more")
     return found
 
 
@@ -364,7 +372,7 @@ def main():
 
         # main run from the last start, vctrl moved to 4.0 GHz
         cpu = session.cpu_seconds()
-        swing_start = swings(time, waves, START - MEASURE, START)
+        swing_start = swings(time, waves, threshold, START - MEASURE, START)
         start_spacings = quadrature.spacings(rising(time, waves, threshold), START - MEASURE, START)
         iq_swap = quadrature.order(start_spacings)
         commands = [f"alter vc dc={lock_vctrl:.5f}"]
@@ -399,7 +407,7 @@ def main():
         code_, changed, start, stop = windows[-1]
         measured[code_] = segment(time, waves, threshold, start, stop, changed)
         untrimmed_window = (CENTRE_STOP - MEASURE, CENTRE_STOP)
-        swing_untrimmed = swings(time, waves, *untrimmed_window)
+        swing_untrimmed = swings(time, waves, threshold, *untrimmed_window)
         untrimmed = measured[FINE_CENTRE]
         kicks = keep_out(time, waves, threshold)
         duties = {name: quadrature.duty(time, waves[name], threshold, *untrimmed_window, kicks)
@@ -459,7 +467,7 @@ def main():
                 break
         time, waves = session.waves("outputs_main.dat")
         stages["main"] = (session.cpu_seconds() - cpu, moment - START, session.points[-1])
-        swing_end = swings(time, waves, moment - MEASURE, moment)
+        swing_end = swings(time, waves, threshold, moment - MEASURE, moment)
         trimmed = segment(time, waves, threshold, *trimmed_window, trim_changed)
         before_pull = segment(time, waves, threshold, *before_window)
         pulled = segment(time, waves, threshold, *pulled_window)
