@@ -361,6 +361,8 @@ def main():
             first_vco = blocks.window_frequency(tank, START - MEASURE, START)
             lock_vctrl = start_vctrl + (TARGET - first_vco) / kvco
             trials.append((band, first_vco, lock_vctrl))
+            print(f"band trial {band}: vco {first_vco / 1e9:.5f} GHz at {start_vctrl:.3f} V, needs {lock_vctrl:.3f} V",
+                  flush=True)
             moved = quadrature.next_band(band, lock_vctrl, VCTRL_MIN, VCTRL_MAX)
             if moved == band:
                 break
@@ -521,8 +523,6 @@ def main():
 
     if seed:
         print(f"sample_seed = {int(seed)}")
-    for tried, frequency, needed in trials:
-        print(f"band trial {tried}: vco {frequency / 1e9:.5f} GHz at {start_vctrl:.3f} V, needs {needed:.3f} V")
     print(f"band_first = {first_band}")
     print(f"band_steps = {len(trials) - 1}")
     print(f"band = {band}")
