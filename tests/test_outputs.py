@@ -564,3 +564,31 @@ def test_differential_swing_known():
     assert quadrature.differential_swing(time, negative, positive, 0.0, time[-1]) == pytest.approx(1.2, abs=1e-3)
     with pytest.raises(edges.MeasurementError):
         quadrature.differential_swing(time, positive, negative, 5e-9, 6e-9)
+
+
+def divider_waves(q_amplitude, q_clocks=True):
+    """Tank and clock waves of both dividers at 2 GHz over 4 ns, divider Q at the given amplitude."""
+    import math
+    time = [k * 5e-12 for k in range(801)]
+    waves = {}
+    for name, amplitude in (("i", 0.6), ("q", q_amplitude)):
+        waves[f"{name}_p"] = [1.8 + amplitude * math.sin(2 * math.pi * 2e9 * moment) for moment in time]
+        waves[f"{name}_n"] = [1.8 - amplitude * math.sin(2 * math.pi * 2e9 * moment) for moment in time]
+    running = [1.8 if (moment % 0.5e-9) < 0.25e-9 else 0.0 for moment in time]
+    for output in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
+        waves[output] = running if q_clocks or output in ("ck_i", "ck_ib") else [0.0] * len(time)
+    return time, waves
+
+
+def test_quenched_divider_stops_the_run():
+    import outputs
+    time, waves = divider_waves(0.6)
+    found = outputs.swings(time, waves, 0.9, 0.0, 4e-9)
+    assert found["i"] == pytest.approx(2.4, abs=1e-3) and found["q"] == pytest.approx(2.4, abs=1e-3)
+    time, waves = divider_waves(0.03)
+    with pytest.raises(edges.MeasurementError, match="divider Q quenched"):
+        outputs.swings(time, waves, 0.9, 0.0, 4e-9)
+    # a swing above the limit whose buffers have stopped is a quench too
+    time, waves = divider_waves(0.15, q_clocks=False)
+    with pytest.raises(edges.MeasurementError, match="divider Q quenched"):
+        outputs.swings(time, waves, 0.9, 0.0, 4e-9)
