@@ -585,10 +585,10 @@ def test_quenched_divider_stops_the_run():
     time, waves = divider_waves(0.6)
     found = outputs.swings(time, waves, 0.9, 0.0, 4e-9)
     assert found["i"] == pytest.approx(2.4, abs=1e-3) and found["q"] == pytest.approx(2.4, abs=1e-3)
-    time, waves = divider_waves(0.03)
+    time, waves = divider_waves(0.02)
     with pytest.raises(edges.MeasurementError, match="divider Q quenched"):
         outputs.swings(time, waves, 0.9, 0.0, 4e-9)
     # a swing above the limit whose buffers have stopped is a quench too
-    time, waves = divider_waves(0.15, q_clocks=False)
+    time, waves = divider_waves(0.1, q_clocks=False)
     with pytest.raises(edges.MeasurementError, match="divider Q quenched"):
         outputs.swings(time, waves, 0.9, 0.0, 4e-9)
