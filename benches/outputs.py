@@ -48,6 +48,8 @@ COMPARE_STEP = "200p"
 # settles for tens of ns, so code 32 waits longest.
 START = 7.5e-9
 MEASURE = 4e-9
+# at ff a divider can still be pulling in a few ns after the kick, so the order is read later
+ORDER_AT = 12.5e-9
 CENTRE_FIT_FROM = 20e-9
 CENTRE_STOP = 32.5e-9
 CODE_SPAN = 7.5e-9
@@ -375,13 +377,14 @@ def main():
         # main run from the last start, vctrl moved to 4.0 GHz
         cpu = session.cpu_seconds()
         swing_start = swings(time, waves, threshold, START - MEASURE, START)
-        start_spacings = quadrature.spacings(rising(time, waves, threshold), START - MEASURE, START)
-        iq_swap = quadrature.order(start_spacings)
-        commands = [f"alter vc dc={lock_vctrl:.5f}"]
+        session.send(f"alter vc dc={lock_vctrl:.5f}")
+        advance(session, ORDER_AT)
+        time, waves = session.waves("order.dat")
+        swings(time, waves, threshold, ORDER_AT - MEASURE, ORDER_AT)
+        iq_swap = quadrature.order(quadrature.spacings(rising(time, waves, threshold), ORDER_AT - MEASURE, ORDER_AT))
         if iq_swap:
             # q leads, so the order step would set iq_swap
-            commands.append(f"alter iiq_swap dc={supply / 1e3:.6e}")
-        session.send(*commands)
+            session.send(f"alter iiq_swap dc={supply / 1e3:.6e}")
 
         def signals(entry):
             return [senses[chop] * (entry["readings"][chop] - thresholds[chop]) for chop in (0, 1)]
