@@ -50,23 +50,23 @@ START = 7.5e-9
 MEASURE = 4e-9
 # at ff a divider can still be pulling in a few ns after the kick, so the order is read later
 ORDER_AT = 12.5e-9
-CENTRE_FIT_FROM = 20e-9
-CENTRE_STOP = 32.5e-9
-CODE_SPAN = 7.5e-9
-TRIM_SPAN = 7.5e-9
+CENTRE_FIT_FROM = 21e-9
+CENTRE_STOP = 33e-9
+CODE_SPAN = 6e-9
+TRIM_SPAN = 9e-9
 FIT_DELAY = 0.5e-9
 MAIN_STOP = 100e-9
 # 6 ps against 5 ps moved the trimmed error by 0.004 deg, the untrimmed by 0.012 deg and each duty by
 # 0.004 point in tt sample 2 (build/runs/rot5c_tt and rot6_tt), for a third less CPU
 MAIN_STEP = "6p"
 
-# chop toggles every 2.5 ns through the main run, so every window reads both rotations, and
-# every code step and push falls on a toggle. The xor outputs take 0.8 ns to recover from a
-# toggle, and the rotation's gates kick the edges of the four clocks that come within 0.3 ns
-# of one, so those periods and edges are left out.
-CHOP_HALF = 2.5e-9
-CHOP_GUARD = 0.8e-9
-EDGE_KEEP_OUT = (0.05e-9, 0.3e-9)
+# chop toggles every 3 ns through the main run, so every window reads both rotations, and
+# every code step and push falls on a toggle. The xor outputs take 1.2 ns to recover from a
+# toggle, and the rotation's gates kick the edges of the four clocks that come from 0.1 ns
+# before to 0.75 ns after one, so those periods and edges are left out.
+CHOP_HALF = 3e-9
+CHOP_GUARD = 1.2e-9
+EDGE_KEEP_OUT = (0.1e-9, 0.75e-9)
 
 # r1 case: ck_i pushed to 51% duty by a current into the output, the first push from the two
 # tt samples of build/runs/new_tt (0.14 to 0.145 mA a point) and the next ones on the secant

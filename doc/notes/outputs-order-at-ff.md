@@ -8,4 +8,4 @@ After the start kick divider Q was still pulling in. Its rising edges moved abou
 
 ## Fix
 
-The band is still chosen from the 3.5 to 7.5 ns window. vctrl is then moved, and the order is read from 8.5 to 12.5 ns, where iq_swap is set if Q leads. The code 32 window is fitted from 20 ns on, as before, so iq_swap has 7.5 ns to settle.
+The band is still chosen from the 3.5 to 7.5 ns window. vctrl is then moved, and the order is read from 8.5 to 12.5 ns, where iq_swap is set if Q leads. The code 32 window is fitted from 21 ns on, so iq_swap has 8.5 ns to settle.

@@ -8,4 +8,4 @@ The push was one step, sized from a tt run in which 2.51 mA moved the duty by 25
 
 ## Fix
 
-The first push is sized at 0.14 mA a point, and each later push lies on the secant through the last two pushes and their duties, until the duty is within 0.1 point of 51% (at most four pushes). Each push is held for 0.5 ns and then measured for 4 ns, so that both chop states are read at the pushed duty. The bench prints every push with its duty, and fails after printing its figures where the last push is more than 0.2 point from 51%.
+The first push is sized at 0.14 mA a point, and each later push lies on the secant through the last two pushes and their duties, until the duty is within 0.1 point of 51% (at most four pushes). Each push is held for a whole chop cycle (6 ns), and the duty is measured over its last 5.5 ns, so that both chop states are read at the pushed duty. The bench prints every push with its duty, and fails after printing its figures where the last push is more than 0.2 point from 51%.
