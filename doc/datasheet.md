@@ -317,25 +317,59 @@ The pair was centred on its extracted netlist by shrinking the fixed gate capaci
 
 ## Outputs (bench outputs)
 
-The outputs bench (benches/outputs.py with benches/outputs.sp) drives the extracted divider pair from nqc_vco's tank, with the four output buffers into 150 fF, the feedback divider and its dummies, the detector and nqc_bias, one ngspice process a corner and mismatch sample. A free-running run gives each divider's detuning at the band code, a comparator run gives the sample's comparator offset, and the main run steps divider I's fine code as the logic does, interpolates the detector's null, applies the offset and the logic's rounding, and measures the four rising edges at that code. Untrimmed is the error at fine code 32. Figures from the CI run of this landing.
+The outputs bench (benches/outputs.py with benches/outputs.sp) drives the extracted divider pair from nqc_vco's tank, with the four output buffers into 150 fF, the feedback divider and its dummies, the detector and nqc_bias, one ngspice process a corner and mismatch sample. The runs of each process are:
 
-| Corner, sample | Band, vctrl | Detuning I, Q | Untrimmed error | Error after trim | Duty, lowest to highest | Spacing error | R1 case error | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt 1 | 8, 0.558 V | -1.10, -1.07% | 0.79 deg | 6.38 deg | 49.74 to 50.49% | 6.38 deg | 6.23 deg | 311 s |
-| tt 2 | 8, 0.782 V | -1.58, -1.59% | 2.19 deg | 2.48 deg | 50.14 to 50.58% | 2.61 deg | 2.01 deg | 317 s |
-| tt 3 | 8, 1.015 V | -1.24, -1.26% | 2.04 deg | 0.69 deg | 49.67 to 50.63% | 0.91 deg | 0.55 deg | 303 s |
-| tt 4 | 8, 0.927 V | -1.56, -1.55% | 1.89 deg | 1.87 deg | 50.07 to 50.50% | 1.87 deg | 1.32 deg | 302 s |
-| tt 5 | 8, 0.904 V | -1.42, -1.40% | 0.31 deg | 0.31 deg | 50.03 to 50.38% | 0.63 deg | 0.58 deg | 303 s |
-| ss 1 | 7, 0.807 V | -0.35, -0.38% | 8.23 deg | 17.32 deg | 48.98 to 50.40% | 17.32 deg | 9.81 deg | 278 s |
-| ss 2, 3, 4 | 7 | | stopped: I-to-Q spacing 138 to 140 deg, divider Q quenched | | | | | |
-| ss 5 | 7, 0.929 V | -0.60, -0.62% | 17.13 deg | 0.84 deg | 50.14 to 50.89% | 1.21 deg | 11.09 deg | 332 s |
-| ff 1 | 9 | | stopped: 4.0469 GHz at 0.94 V needs 0.17 V | | | | | |
-| ff 2 | 9, 0.632 V | 0.63, 0.61% | 0.35 deg | 0.69 deg | 49.83 to 50.22% | 0.92 deg | 0.70 deg | 551 s |
-| ff 3 | 9 | | stopped: 3.9692 GHz at 0.94 V needs 1.44 V | | | | | |
-| ff 4 | 9, 1.067 V | 0.58, 0.59% | 1.36 deg | 1.48 deg | 49.81 to 49.98% | 1.48 deg | 0.92 deg | 546 s |
-| ff 5 | 9, 1.056 V | 0.75, 0.76% | 0.95 deg | 0.35 deg | 49.83 to 50.03% | 0.98 deg | 0.39 deg | 554 s |
+| Run | What it does |
+|---|---|
+| free | dividers free-running with the VCO off, at the corner's first band, 10 ns at 10 ps |
+| comparator | the detector's comparator with its averaged inputs forced to 17 levels from -120 to +120 mV, once in each chop state |
+| band | a start at each band tried, the VCO measured from 3.5 to 7.5 ns, and one band step towards the window while the vctrl needed for 4.0 GHz lies outside 0.5 to 1.3 V |
+| main | the last start carried on at the vctrl for 4.0 GHz, the I/Q order read from 8.5 to 12.5 ns, divider I's fine code stepped to 32, 16 codes towards the null and then near it, the trimmed code loaded, and ck_i pushed to 51% duty (the R1 case), with chop toggling every 3 ns, 6 ps steps |
+| free again | the dividers free-running at the band that the sample ends on, where the band moved |
 
-The buffers' tail currents from nqc_bias are 533 to 592 uA at tt, 471 to 528 uA at ss and 531 to 600 uA at ff over the samples that ran. The untrimmed duty is within 48.98 to 50.89% in every run that measured it. Quadrature after trim is missed in tt samples 1, 2 and 4 and ss sample 1. In tt sample 1 the detector's null lay about 4 deg from the outputs' (mismatch of its latches and XORs), and in ss samples 1 and 5 the untrimmed error is 8 to 17 deg. Five runs stopped before they were judged: mismatch moves the VCO by up to 1.2% between samples, more than the band step, so one band a corner does not suit every sample (doc/notes/outputs-band-per-sample.md), and at ss divider Q quenched in three samples (doc/notes/nqc_divider_pair-ss-quench.md). All of this is listed in signoff/pending.
+The first band of each corner is the model bench's lock band (8, 7 and 9 at tt, ss and ff). Each chop state's SAR pass runs on that state's readings against the comparator's decisions in that state. The rounded mean of the two end codes is loaded, and the final half-LSB move is taken where both states agree, as in nqc_control. The error after trim is the larger of the I-to-Q and Ibar-to-Qbar rising-edge errors at that code, each the settled value of an exponential fitted cycle by cycle. Before trim is fine code 32. The detector's null is the mean of the two passes' nulls, interpolated through the three codes read. Each divider's detuning is its free-running frequency against half the VCO's, at the band that the sample ends on. A run stops where a divider's differential swing falls below 0.1 V peak to peak (a quench), and where the R1 push ends more than 0.2 point from 51%. The notes outputs-band-search.md, outputs-chop-toggle.md, outputs-order-at-ff.md and outputs-r1-push.md in doc/notes/ give the reasons for these steps.
+
+The figures below are from the extracted pair, run at each corner with `signoff sim signoff/nilquadclock.toml outputs --corner C --samples 5 -j 2 --out build/runs/outputs_C`, which also runs the corner without mismatch (nominal). Errors are in degrees, positive where Q or Qbar comes late, and the null is in fine codes.
+
+| Corner, sample | Band (steps) | Detuning I, Q (%) | Before trim, I to Q and Ibar to Qbar | Trim code | After trim, I to Q and Ibar to Qbar | Detector's null, pass 0, pass 1 and mean | R1 case: ck_i duty, null shift, mean error at the null before and after the push |
+|---|---|---|---|---|---|---|---|
+| tt nominal | 8 (0) | -1.30, -1.29 | +0.60, +0.59 | 33 | +0.31, +0.32 | 35.5, 31.1, 33.3 | 51.01%, +2.4, +0.12 to +0.45 |
+| tt 1 | 8 (0) | -1.07, -1.04 | +0.58, -0.77 | 31 | +0.15, -1.25 | 35.7, 26.8, 31.2 | 51.00%, +6.6, +0.15 to -0.39 |
+| tt 2 | 8 (0) | -1.55, -1.57 | +0.53, +2.29 | 34 | -0.11, +1.62 | 36.5, 32.7, 34.6 | 51.02%, +1.9, +0.31 to +0.62 |
+| tt 3 | 8 (0) | -1.24, -1.26 | +0.93, +2.00 | 36 | -0.21, +0.87 | 40.7, 32.1, 36.4 | 51.01%, +11.0, -1.79 to -3.37 |
+| tt 4 | 8 (0) | -1.55, -1.54 | +0.05, +1.85 | 34 | -0.75, +1.06 | 36.8, 31.9, 34.3 | 51.02%, +2.4, -0.10 to -0.36 |
+| tt 5 | 8 (0) | -1.41, -1.39 | -0.16, +0.31 | 33 | -0.36, +0.14 | 35.7, 30.1, 32.9 | 51.02%, +2.4, -0.27 to -0.10 |
+| ff 1 | 10 (1) | +0.66, +0.66 | -0.56, -1.22 | 28 | -0.49, -1.15 | 27.0, 28.2, 27.6 | 50.98%, +8.6, +0.18 to -0.45 |
+| ff 2 | 9 (0) | +0.65, +0.63 | -0.37, +0.29 | 32 | -0.56, +0.06 | 30.4, 33.1, 31.7 | 50.98%, +4.7, +0.05 to -0.51 |
+| ff 3 | 8 (1) | +1.44, +1.41 | -0.10, +0.68 | 34 | -0.92, -0.13 | 33.0, 34.8, 33.9 | 50.99%, +7.9, -0.14 to -1.05 |
+| ff 5 | 9 (0) | +0.81, +0.83 | -0.91, -0.96 | 29 | -0.72, -0.74 | 32.3, 25.3, 28.8 | 50.99%, +7.7, -0.54 to -0.72 |
+
+| Corner, sample | Duty ck_i (%) | ck_q | ck_ib | ck_qb | Divider swing I and Q at the end (V) | CPU |
+|---|---|---|---|---|---|---|
+| tt nominal | 49.65 | 49.69 | 50.10 | 50.06 | 2.362, 2.339 | 205 s |
+| tt 1 | 49.45 | 49.62 | 50.16 | 50.02 | 2.531, 2.465 | 197 s |
+| tt 2 | 49.89 | 50.22 | 50.26 | 49.80 | 2.245, 2.233 | 219 s |
+| tt 3 | 49.56 | 49.41 | 50.30 | 49.91 | 2.363, 2.324 | 218 s |
+| tt 4 | 49.89 | 49.80 | 50.18 | 49.97 | 2.202, 2.184 | 225 s |
+| tt 5 | 49.76 | 49.88 | 50.05 | 49.88 | 2.304, 2.277 | 199 s |
+| ff 1 | 49.40 | 49.58 | 49.63 | 49.69 | 2.403, 2.335 | 407 s |
+| ff 2 | 49.54 | 49.88 | 49.59 | 49.45 | 2.083, 2.098 | 424 s |
+| ff 3 | 49.48 | 49.51 | 49.80 | 49.60 | 2.116, 2.075 | 375 s |
+| ff 5 | 49.56 | 49.67 | 49.47 | 49.46 | 2.158, 2.146 | 298 s |
+
+At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg over the samples, missed in sample 2, where the I-to-Q and Ibar-to-Qbar errors differ by 1.7 deg before trim and the trim can only move both together. At ff it is 0.56 to 1.15 deg in the samples that had finished when this table was written (1 to 3), met in each. The untrimmed duty lies within 49.41 to 50.30% at tt and 49.40 to 49.88% at ff, inside the 48 to 52% limit in every run that measured it. No run stopped on its band: every tt sample stayed on band 8, and at ff sample 1 moved from band 9 to 10 and sample 3 from 9 to 8, the two runs that had stopped on the band table in the CI run. The two passes' nulls lie 3.8 to 8.9 codes apart at tt (about 0.33 deg a code, so up to 1.5 deg each side of their mean), against the 1.5 deg a pass that finding D1 allows. The R1 push reached 50.99 to 51.02% on ck_i in every run that got that far. It moved the detector's null by 1.9 to 11 codes, while the mean of the two rising-edge errors at the null moved by 0.17 to 0.91 deg, except in tt sample 3 (1.58 deg), so the null mostly follows the rising edges rather than ck_i's duty. The readings still drift with the start, so the null that the trimmed code's own reading gives can lie a few codes from the one interpolated through the three codes (doc/notes/outputs-chop-toggle.md).
+
+At ss every run stopped at its first start on a quenched divider Q, at band 7 with no band step, so ss gives no quadrature or duty figure (build/runs/outputs_ss, run before the detector's sizing was merged and with chop every 2.5 ns; neither touches the dividers). In sample 1 (build/runs/outputs_ss_first, the same start) divider Q's differential swing fell from about 3.4 V in the first nanosecond to 0.19 V at 5 ns, and was growing again by about 10% a nanosecond at 7.5 ns, while divider I held about 2 V. Its buffers stopped toggling. This is the quench of doc/notes/nqc_divider_pair-ss-quench.md, and it is reported as such rather than measured. In the CI run of the drawn pair it was seen in samples 2 to 4 only, while samples 1 and 5 ran on with untrimmed errors of 8 and 17 deg. The start differs from that run in its length (7.5 against 12 ns) and in chop toggling from the start with the rotated detector, neither of which loads the dividers, and the difference was not run down.
+
+| ss run | VCO at 0.95 V, band 7 | vctrl needed | Divider Q, 3.5 to 7.5 ns |
+|---|---|---|---|
+| ss nominal | 4.0006 GHz | 0.941 V | 0.334 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
+| ss 1 | 4.0087 GHz | 0.823 V | 0.323 V peak to peak, ck_q and ck_qb rose 1 and 0 times |
+| ss 2 | 4.0016 GHz | 0.926 V | 0.348 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
+| ss 3 | 3.9983 GHz | 0.975 V | 0.318 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
+| ss 4 | 3.9992 GHz | 0.962 V | 0.340 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
+| ss 5 | 4.0001 GHz | 0.948 V | 0.323 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
+
 
 ## Run records
 
@@ -349,7 +383,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 168 to 335 s (CI run) |
 | loop | measurements, pre-runs, settling run, ten-cycle run | 256 ns (26,668 points) and 87.4 ns (17,622 points) at tt | 1,081 to 1,405 s (CI run) |
 | lock | two open-loop runs, start run, loop run, measurements | 328 ns, 66,069 points | 2,125 s for the four runs and 113 s of block measurements (CI run) |
-| outputs | free-running, comparator and main runs, one process a sample | 10 ns, 376 ns and 57 ns | 278 to 554 s a sample (CI run) |
+| outputs | free-running, comparator, band and main runs, one process a sample | 10 ns, 280 ns, 7.5 ns a band tried, then 58.5 to 64.5 ns at 6 ps | 197 to 225 s a sample at tt and 375 to 424 s at ff (build/runs/outputs_tt and outputs_ff, on a machine shared with other runs) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
 | detector | main run, then the comparator sweep with the other clocks stopped | 148 ns (36,709 points) and 512 ns (11,657 points) at tt | 622 s at tt, 574 s at ss, on a loaded machine, 587 s at ff (the deck without the sweep took 291 s at tt) |
 
