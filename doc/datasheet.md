@@ -357,7 +357,7 @@ The figures below are from the extracted pair, run at each corner with `signoff 
 | ff 3 | 49.48 | 49.51 | 49.80 | 49.60 | 2.116, 2.075 | 375 s |
 | ff 5 | 49.56 | 49.67 | 49.47 | 49.46 | 2.158, 2.146 | 298 s |
 
-At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg over the samples, missed in sample 2, where the I-to-Q and Ibar-to-Qbar errors differ by 1.7 deg before trim and the trim can only move both together. At ff it is 0.56 to 1.15 deg in the samples that had finished when this table was written (1 to 3), met in each. The untrimmed duty lies within 49.41 to 50.30% at tt and 49.40 to 49.88% at ff, inside the 48 to 52% limit in every run that measured it. No run stopped on its band: every tt sample stayed on band 8, and at ff sample 1 moved from band 9 to 10 and sample 3 from 9 to 8, the two runs that had stopped on the band table in the CI run. The two passes' nulls lie 3.8 to 8.9 codes apart at tt (about 0.33 deg a code, so up to 1.5 deg each side of their mean), against the 1.5 deg a pass that finding D1 allows. The R1 push reached 50.99 to 51.02% on ck_i in every run that got that far. It moved the detector's null by 1.9 to 11 codes, while the mean of the two rising-edge errors at the null moved by 0.17 to 0.91 deg, except in tt sample 3 (1.58 deg), so the null mostly follows the rising edges rather than ck_i's duty. The readings still drift with the start, so the null that the trimmed code's own reading gives can lie a few codes from the one interpolated through the three codes (doc/notes/outputs-chop-toggle.md).
+At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg over the samples, missed in sample 2, where the I-to-Q and Ibar-to-Qbar errors differ by 1.7 deg before trim and the trim can only move both together. At ff it is 0.56 to 1.15 deg in samples 1, 2, 3 and 5, met in each. Sample 4 and the ff run without mismatch had not finished when this table was written. The untrimmed duty lies within 49.41 to 50.30% at tt and 49.40 to 49.88% at ff, inside the 48 to 52% limit in every run that measured it. No run stopped on its band: every tt sample stayed on band 8, and at ff sample 1 moved from band 9 to 10 and sample 3 from 9 to 8, the two runs that had stopped on the band table in the CI run. The two passes' nulls lie 3.8 to 8.9 codes apart at tt (about 0.33 deg a code, so up to 1.5 deg each side of their mean), against the 1.5 deg a pass that finding D1 allows. The R1 push reached 50.99 to 51.02% on ck_i in every run that got that far. It moved the detector's null by 1.9 to 11 codes, while the mean of the two rising-edge errors at the null moved by 0.17 to 0.91 deg, except in tt sample 3 (1.58 deg), so the null mostly follows the rising edges rather than ck_i's duty. The readings still drift with the start, so the null that the trimmed code's own reading gives can lie a few codes from the one interpolated through the three codes (doc/notes/outputs-chop-toggle.md).
 
 At ss every run stopped at its first start on a quenched divider Q, at band 7 with no band step, so ss gives no quadrature or duty figure (build/runs/outputs_ss, run before the detector's sizing was merged and with chop every 2.5 ns; neither touches the dividers). In sample 1 (build/runs/outputs_ss_first, the same start) divider Q's differential swing fell from about 3.4 V in the first nanosecond to 0.19 V at 5 ns, and was growing again by about 10% a nanosecond at 7.5 ns, while divider I held about 2 V. Its buffers stopped toggling. This is the quench of doc/notes/nqc_divider_pair-ss-quench.md, and it is reported as such rather than measured. In the CI run of the drawn pair it was seen in samples 2 to 4 only, while samples 1 and 5 ran on with untrimmed errors of 8 and 17 deg. The start differs from that run in its length (7.5 against 12 ns) and in chop toggling from the start with the rotated detector, neither of which loads the dividers, and the difference was not run down.
 
