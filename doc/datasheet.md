@@ -339,6 +339,7 @@ The figures below are from the extracted pair, run at each corner with `signoff 
 | tt 3 | 8 (0) | -1.24, -1.26 | +0.93, +2.00 | 36 | -0.21, +0.87 | 40.7, 32.1, 36.4 | 51.01%, +11.0, -1.79 to -3.37 |
 | tt 4 | 8 (0) | -1.55, -1.54 | +0.05, +1.85 | 34 | -0.75, +1.06 | 36.8, 31.9, 34.3 | 51.02%, +2.4, -0.10 to -0.36 |
 | tt 5 | 8 (0) | -1.41, -1.39 | -0.16, +0.31 | 33 | -0.36, +0.14 | 35.7, 30.1, 32.9 | 51.02%, +2.4, -0.27 to -0.10 |
+| ff nominal | 9 (0) | +0.95, +0.94 | -0.73, -0.83 | 28 | -0.10, -0.17 | 26.5, 30.8, 28.7 | 50.99%, +8.0, +0.06 to -0.55 |
 | ff 1 | 10 (1) | +0.66, +0.66 | -0.56, -1.22 | 28 | -0.49, -1.15 | 27.0, 28.2, 27.6 | 50.98%, +8.6, +0.18 to -0.45 |
 | ff 2 | 9 (0) | +0.65, +0.63 | -0.37, +0.29 | 32 | -0.56, +0.06 | 30.4, 33.1, 31.7 | 50.98%, +4.7, +0.05 to -0.51 |
 | ff 3 | 8 (1) | +1.44, +1.41 | -0.10, +0.68 | 34 | -0.92, -0.13 | 33.0, 34.8, 33.9 | 50.99%, +7.9, -0.14 to -1.05 |
@@ -352,12 +353,13 @@ The figures below are from the extracted pair, run at each corner with `signoff 
 | tt 3 | 49.56 | 49.41 | 50.30 | 49.91 | 2.363, 2.324 | 218 s |
 | tt 4 | 49.89 | 49.80 | 50.18 | 49.97 | 2.202, 2.184 | 225 s |
 | tt 5 | 49.76 | 49.88 | 50.05 | 49.88 | 2.304, 2.277 | 199 s |
+| ff nominal | 49.50 | 49.67 | 49.60 | 49.69 | 2.148, 2.144 | 294 s |
 | ff 1 | 49.40 | 49.58 | 49.63 | 49.69 | 2.403, 2.335 | 407 s |
 | ff 2 | 49.54 | 49.88 | 49.59 | 49.45 | 2.083, 2.098 | 424 s |
 | ff 3 | 49.48 | 49.51 | 49.80 | 49.60 | 2.116, 2.075 | 375 s |
 | ff 5 | 49.56 | 49.67 | 49.47 | 49.46 | 2.158, 2.146 | 298 s |
 
-At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg over the samples, missed in sample 2, where the I-to-Q and Ibar-to-Qbar errors differ by 1.7 deg before trim and the trim can only move both together. At ff it is 0.56 to 1.15 deg in samples 1, 2, 3 and 5, met in each. Sample 4 and the ff run without mismatch had not finished when this table was written. The untrimmed duty lies within 49.41 to 50.30% at tt and 49.40 to 49.88% at ff, inside the 48 to 52% limit in every run that measured it. No run stopped on its band: every tt sample stayed on band 8, and at ff sample 1 moved from band 9 to 10 and sample 3 from 9 to 8, the two runs that had stopped on the band table in the CI run. The two passes' nulls lie 3.8 to 8.9 codes apart at tt (about 0.33 deg a code, so up to 1.5 deg each side of their mean), against the 1.5 deg a pass that finding D1 allows. The R1 push reached 50.99 to 51.02% on ck_i in every run that got that far. It moved the detector's null by 1.9 to 11 codes, while the mean of the two rising-edge errors at the null moved by 0.17 to 0.91 deg, except in tt sample 3 (1.58 deg), so the null mostly follows the rising edges rather than ck_i's duty. The readings still drift with the start, so the null that the trimmed code's own reading gives can lie a few codes from the one interpolated through the three codes (doc/notes/outputs-chop-toggle.md).
+At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg over the samples, missed in sample 2, where the I-to-Q and Ibar-to-Qbar errors differ by 1.7 deg before trim and the trim can only move both together. At ff it is 0.17 deg without mismatch and 0.56 to 1.15 deg in samples 1, 2, 3 and 5, met in each. Sample 4 had not finished when this table was written. The untrimmed duty lies within 49.41 to 50.30% at tt and 49.40 to 49.88% at ff, inside the 48 to 52% limit in every run that measured it. No run stopped on its band: every tt sample stayed on band 8, and at ff sample 1 moved from band 9 to 10 and sample 3 from 9 to 8, the two runs that had stopped on the band table in the CI run. The two passes' nulls lie 3.8 to 8.9 codes apart at tt (about 0.33 deg a code, so up to 1.5 deg each side of their mean), against the 1.5 deg a pass that finding D1 allows. The R1 push reached 50.99 to 51.02% on ck_i in every run that got that far. It moved the detector's null by 1.9 to 11 codes, while the mean of the two rising-edge errors at the null moved by 0.17 to 0.91 deg (0.61 deg in the ff run without mismatch), except in tt sample 3 (1.58 deg), so the null mostly follows the rising edges rather than ck_i's duty. The readings still drift with the start, so the null that the trimmed code's own reading gives can lie a few codes from the one interpolated through the three codes (doc/notes/outputs-chop-toggle.md).
 
 At ss every run stopped at its first start on a quenched divider Q, at band 7 with no band step, so ss gives no quadrature or duty figure (build/runs/outputs_ss, run before the detector's sizing was merged and with chop every 2.5 ns; neither touches the dividers). In sample 1 (build/runs/outputs_ss_first, the same start) divider Q's differential swing fell from about 3.4 V in the first nanosecond to 0.19 V at 5 ns, and was growing again by about 10% a nanosecond at 7.5 ns, while divider I held about 2 V. Its buffers stopped toggling. This is the quench of doc/notes/nqc_divider_pair-ss-quench.md, and it is reported as such rather than measured. In the CI run of the drawn pair it was seen in samples 2 to 4 only, while samples 1 and 5 ran on with untrimmed errors of 8 and 17 deg. The start differs from that run in its length (7.5 against 12 ns) and in chop toggling from the start with the rotated detector, neither of which loads the dividers, and the difference was not run down.
 
