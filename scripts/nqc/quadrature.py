@@ -16,28 +16,38 @@ def window_edges(found, start, stop):
     return [edge for edge in found if start <= edge <= stop]
 
 
-def duty(time, values, threshold, start, stop):
+def outside(found, keep_out):
+    """The edges that lie in none of the (start, stop) intervals of keep_out."""
+    return [edge for edge in found if not any(start <= edge <= stop for start, stop in keep_out)]
+
+
+def duty(time, values, threshold, start, stop, keep_out=()):
     """High time over period between start and stop, in percent: each rising
-    edge paired with the next falling edge, over whole periods."""
+    edge paired with the next falling edge, over whole periods. A cycle whose
+    rising or falling edge lies in one of the keep_out intervals is left out."""
     rising = window_edges(edges.rising_edges(time, values, threshold), start, stop)
     falling = window_edges(falling_edges(time, values, threshold), start, stop)
+    if len(rising) < 3:
+        raise edges.MeasurementError(f"too few edges between {start:.4e} and {stop:.4e} s for a duty cycle")
+    period = 1 / edges.train_frequency(rising)
+    kept = set(outside(rising + falling, keep_out))
     highs = []
     for edge in rising[:-1]:
         later = [fall for fall in falling if fall > edge]
-        if later:
+        if later and later[0] - edge < period and edge in kept and later[0] in kept:
             highs.append(later[0] - edge)
-    if len(rising) < 3 or len(highs) < 2:
+    if len(highs) < 2:
         raise edges.MeasurementError(f"too few edges between {start:.4e} and {stop:.4e} s for a duty cycle")
-    period = 1 / edges.train_frequency(rising)
     value = 100 * sum(highs) / len(highs) / period
     if not 0 < value < 100:
         raise edges.MeasurementError(f"duty cycle {value:.2f}% is not a clock's")
     return value
 
 
-def spacing_deg(reference, later, start, stop):
+def spacing_deg(reference, later, start, stop, keep_out=()):
     """Mean delay from each rising edge of `reference` to the next one of
-    `later`, in degrees of the reference's own period."""
+    `later`, in degrees of the reference's own period. A pair with an edge in
+    one of the keep_out intervals is left out."""
     found = window_edges(reference, start, stop)
     if len(found) < 3:
         raise edges.MeasurementError(f"{len(found)} reference edges between {start:.4e} and {stop:.4e} s")
@@ -45,7 +55,7 @@ def spacing_deg(reference, later, start, stop):
     delays = []
     for edge in found:
         after = [moment for moment in later if moment > edge]
-        if after and after[0] - edge < period:
+        if after and after[0] - edge < period and len(outside([edge, after[0]], keep_out)) == 2:
             delays.append((after[0] - edge) / period)
     if len(delays) < 2:
         raise edges.MeasurementError("too few edge pairs for a spacing")
@@ -55,14 +65,15 @@ def spacing_deg(reference, later, start, stop):
     return (360 * sum(unwrapped) / len(unwrapped)) % 360
 
 
-def spacings(rising, start, stop):
+def spacings(rising, start, stop, keep_out=()):
     """The four rising-edge spacings in order I to Q, Q to Ibar, Ibar to Qbar
     and Qbar to I, from the rising edges of each output."""
     missing = [name for name in OUTPUTS if name not in rising]
     if missing:
         raise edges.MeasurementError(f"no edges for {', '.join(missing)}")
     chain = ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_i")
-    return [spacing_deg(rising[first], rising[second], start, stop) for first, second in zip(chain, chain[1:])]
+    return [spacing_deg(rising[first], rising[second], start, stop, keep_out)
+            for first, second in zip(chain, chain[1:])]
 
 
 def largest_error(values, target=90.0):
@@ -99,6 +110,25 @@ def mean_over_periods(time, values, clock_edges, start, stop):
     return edges.mean_between(time, values, found[0], found[-1])
 
 
+def pass_null(codes, readings, threshold, sense):
+    """Fine code at which one chop state's decision changes: the reading
+    less the comparator's threshold, signed by the decision's sense, must
+    fall as the code rises."""
+    if sense not in (1, -1):
+        raise edges.MeasurementError(f"a decision's sense is +1 or -1, not {sense}")
+    return null_code(codes, [sense * (value - threshold) for value in readings])
+
+
+def rebuilt_signals(means, half_difference):
+    """Each chop state's signal at each code, as the two states' mean at that
+    code plus (chop 0) or minus (chop 1) one half-difference. The mean holds
+    the error, and the half-difference the offsets that the rotation turns
+    against it."""
+    if not means or any(not math.isfinite(value) for value in list(means) + [half_difference]):
+        raise edges.MeasurementError("a chop state's signal is missing or not a finite number")
+    return [[value + half_difference for value in means], [value - half_difference for value in means]]
+
+
 def null_code(codes, readings, level=0.0):
     """Fine code at which the detector's reading equals `level`, piecewise
     linear through the readings, extended along the outer segments. The
@@ -111,7 +141,8 @@ def null_code(codes, readings, level=0.0):
     if any(later[0] == earlier[0] for earlier, later in zip(pairs, pairs[1:])):
         raise edges.MeasurementError("two readings at one code")
     if any(later[1] >= earlier[1] for earlier, later in zip(pairs, pairs[1:])):
-        raise edges.MeasurementError("the detector's reading does not fall as the code rises")
+        listed = ", ".join(f"{code}: {value * 1e3:.2f} mV" for code, value in pairs)
+        raise edges.MeasurementError(f"the detector's reading does not fall as the code rises ({listed})")
     segments = list(zip(pairs, pairs[1:]))
     chosen = segments[0] if level > pairs[0][1] else segments[-1]
     for (low_code, low_value), (high_code, high_value) in segments:
@@ -187,6 +218,17 @@ def comparator_decision(decisions, chop, level):
     return bool(min(tried)[1])
 
 
+def comparator_sense(decisions, chop):
+    """+1 where the raise decision with `chop` is taken above the crossing
+    (it follows the difference), -1 where it is taken below it."""
+    found = sorted((difference, qerr ^ chop) for difference, state, qerr in decisions if state == chop)
+    if len(found) < 2:
+        raise edges.MeasurementError(f"fewer than two comparator decisions with chop {chop}")
+    if found[0][1] == found[-1][1]:
+        raise edges.MeasurementError(f"the comparator decided the same at both ends of the levels with chop {chop}")
+    return 1 if found[-1][1] else -1
+
+
 def comparator_crossings(decisions, chop):
     """Levels, halfway between tried levels, where the raise decision with
     `chop` changes as the difference rises. A sound comparator has exactly one."""
@@ -213,10 +255,11 @@ def period_means(time, values, clock_edges, start, stop):
     return moments, means
 
 
-def cycle_spacings(reference, later, start, stop):
+def cycle_spacings(reference, later, start, stop, keep_out=()):
     """Delay from each rising edge of `reference` in the window to the next
     one of `later`, in degrees of the window's mean period, with the
-    reference edge's time."""
+    reference edge's time. A pair with an edge in one of the keep_out
+    intervals is left out."""
     found = window_edges(reference, start, stop)
     if len(found) < 3:
         raise edges.MeasurementError(f"{len(found)} reference edges between {start:.4e} and {stop:.4e} s")
@@ -224,7 +267,7 @@ def cycle_spacings(reference, later, start, stop):
     moments, values = [], []
     for edge in found:
         after = [moment for moment in later if moment > edge]
-        if after and after[0] - edge < period:
+        if after and after[0] - edge < period and len(outside([edge, after[0]], keep_out)) == 2:
             moments.append(edge)
             values.append(360 * (after[0] - edge) / period)
     if len(values) < 3:
@@ -288,8 +331,10 @@ def second_code(centre, reading, step=16):
 
 def third_code(codes, readings, least_gap=3):
     """The third code, at the null that the first two readings give, held
-    inside the code range and at least `least_gap` codes from both; the
-    midpoint of the two where that is not possible."""
+    inside the code range and at least `least_gap` codes from both. A null
+    near one of the two codes moves `least_gap` past it on the null's side,
+    so that the three codes still bracket it; the midpoint of the two where
+    that is not possible."""
     if len(codes) != 2 or len(readings) != 2 or codes[0] == codes[1]:
         raise edges.MeasurementError("the third code needs two codes with readings")
     slope = (readings[1] - readings[0]) / (codes[1] - codes[0])
@@ -297,6 +342,100 @@ def third_code(codes, readings, least_gap=3):
         raise edges.MeasurementError("the detector's reading does not fall as the code rises")
     estimate = codes[0] - readings[0] / slope
     code = min(max(int(round(estimate)), 0), CODES - 1)
-    if min(abs(code - value) for value in codes) < least_gap:
-        code = (codes[0] + codes[1]) // 2
-    return code
+    if min(abs(code - value) for value in codes) >= least_gap:
+        return code
+    nearest = min(codes, key=lambda value: abs(estimate - value))
+    code = nearest + least_gap if estimate >= nearest else nearest - least_gap
+    if 0 <= code < CODES and min(abs(code - value) for value in codes) >= least_gap:
+        return code
+    return (codes[0] + codes[1]) // 2
+
+
+def toggles(time, values, threshold):
+    """Moments at which a logic signal crosses threshold either way."""
+    return sorted(edges.rising_edges(time, values, threshold) + falling_edges(time, values, threshold))
+
+
+def chopped_period_means(time, values, clock_edges, chop, threshold, start, stop, guard):
+    """Means of a signal over whole clock periods between start and stop,
+    sorted by the chop state that each lay in, as {state: (moments, means)}.
+    The periods are laid back to back from `guard` after each toggle of chop,
+    since the latches take up to half a period to follow the rotated inputs,
+    and none holds a toggle."""
+    found = window_edges(clock_edges, start, stop)
+    if len(found) < 3:
+        raise edges.MeasurementError(f"fewer than two whole periods between {start:.4e} and {stop:.4e} s")
+    period = 1 / edges.train_frequency(found)
+    flips = toggles(time, chop, threshold)
+    bounds = [start] + [moment for moment in flips if start < moment < stop] + [stop]
+    records = {0: ([], []), 1: ([], [])}
+    for early, late in zip(bounds, bounds[1:]):
+        recent = [moment for moment in flips if moment <= early]
+        if recent:
+            early = max(early, recent[-1] + guard)
+        count = int((late - early) / period + 1e-9)
+        if count < 1:
+            continue
+        state = int(edges.value_at(time, chop, 0.5 * (early + late)) > threshold)
+        for index in range(count):
+            first = early + index * period
+            records[state][0].append(first + 0.5 * period)
+            records[state][1].append(edges.mean_between(time, values, first, first + period))
+    for state, (_, means) in records.items():
+        if len(means) < 2:
+            raise edges.MeasurementError(
+                f"{len(means)} whole periods with chop {state} between {start:.4e} and {stop:.4e} s")
+    return records
+
+
+def rail_step(needed, low, high):
+    """The logic's band step where vctrl would rail: -1 (a lower code, a
+    faster VCO) where the vctrl needed lies above the window, +1 below it and
+    0 inside it."""
+    if not math.isfinite(needed):
+        raise edges.MeasurementError("the vctrl needed is not a finite number")
+    if needed > high:
+        return -1
+    if needed < low:
+        return 1
+    return 0
+
+
+def next_band(band, needed, low, high, bands=16):
+    """The band after one rail step, clamped at 0 and bands - 1; a step that
+    the clamp stops fails, since the loop cannot reach the target there."""
+    step = rail_step(needed, low, high)
+    if step == 0:
+        return band
+    moved = min(max(band + step, 0), bands - 1)
+    if moved == band:
+        raise edges.MeasurementError(f"band {band} is at its limit and needs vctrl {needed:.3f} V")
+    return moved
+
+
+def next_pull(pulls, duties, target):
+    """The next current pushed into ck_i for `target` duty, on the secant
+    through the last two (pull, duty) points."""
+    if len(pulls) != len(duties) or len(pulls) < 2:
+        raise edges.MeasurementError("the pull needs two or more (pull, duty) points")
+    if any(not math.isfinite(value) for value in list(pulls[-2:]) + list(duties[-2:]) + [target]):
+        raise edges.MeasurementError("a pull or duty is not a finite number")
+    (first_pull, first_duty), (last_pull, last_duty) = zip(pulls[-2:], duties[-2:])
+    if last_duty == first_duty or last_pull == first_pull:
+        raise edges.MeasurementError("the duty did not move with the pull")
+    return last_pull + (target - last_duty) * (last_pull - first_pull) / (last_duty - first_duty)
+
+
+def edge_errors_deg(spacing_list):
+    """Signed I-to-Q and Ibar-to-Qbar rising-edge errors against 90 degrees."""
+    if len(spacing_list) != 4:
+        raise edges.MeasurementError(f"{len(spacing_list)} spacings, expected 4")
+    return spacing_list[0] - 90.0, spacing_list[2] - 90.0
+
+
+def differential_swing(time, positive, negative, start, stop):
+    """Peak-to-peak of positive minus negative between start and stop."""
+    inside = [a - b for moment, a, b in zip(time, positive, negative) if start <= moment <= stop]
+    if len(inside) < 2:
+        raise edges.MeasurementError(f"no samples between {start:.4e} and {stop:.4e} s for a swing")
+    return max(inside) - min(inside)
