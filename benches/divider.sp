@@ -65,10 +65,10 @@ Xpair vdd 0 en ib inj_i inj_q ti9 ti8 ti7 ti6 ti5 ti4 ti3 ti2 ti1 ti0
 + tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0 i_p i_n q_p q_n nqc_divider_pair
 * the coarse bank's mims alone, for their capacitance at this corner in divider_plates.ctl;
 * the sizes are those of nqc_ilfd's xc9p to xc6p
-XCref9 0 0 sky130_fd_pr__cap_mim_m3_1 w=8.58 l=8.58
-XCref8 0 0 sky130_fd_pr__cap_mim_m3_1 w=6.07 l=6.07
-XCref7 0 0 sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
-XCref6 0 0 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XCref9 0 0 sky130_fd_pr__cap_mim_m3_1 w=7.18 l=7.18
+XCref8 0 0 sky130_fd_pr__cap_mim_m3_1 w=5.08 l=5.08
+XCref7 0 0 sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
+XCref6 0 0 sky130_fd_pr__cap_mim_m3_1 w=2.54 l=2.54
 
 Xcoil_i i_p i_n vdd nqc_coil_ct l=16n k=0.5 q=10 f=2g
 Xcoil_q q_p q_n vdd nqc_coil_ct l=16n k=0.5 q=10 f=2g

@@ -36,9 +36,9 @@ Xcoil_vco tank_p tank_n nqc_coil l=2n q=10 f=4g
 * wire estimate
 Cw_tank_p tank_p 0 8f
 Cw_tank_n tank_n 0 8f
-* divider injection inputs, about 106 fF each as the drawn pair's in oscillation at 4 GHz
-XLI tank_p 0 sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
-XLQ tank_n 0 sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
+* divider injection inputs, about 85 fF each as the drawn pair's in oscillation at 4 GHz
+XLI tank_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
+XLQ tank_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
 
 .ic v(tank_p)=0.8 v(tank_n)=0.6
 .options method=trap

@@ -27,9 +27,9 @@ XC2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26.5
 XV vdd 0 en ib vctrl band3 band2 band1 band0 tank_p tank_n nqc_vco
 Xcoil tank_p tank_n nqc_coil l=2n q=10 f=4g
 
-* divider injection inputs, about 106 fF each as the drawn pair's in oscillation at 4 GHz
-XLI tank_p 0 sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
-XLQ tank_n 0 sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
+* divider injection inputs, about 85 fF each as the drawn pair's in oscillation at 4 GHz
+XLI tank_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
+XLQ tank_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
 
 * a 0.2 V differential kick around the tank common mode (about 0.75 V) starts each run
 .ic v(tank_p)=0.8 v(tank_n)=0.6

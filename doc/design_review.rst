@@ -149,3 +149,113 @@ The first landing was read again after the whole transistor loop had locked at t
      - moderate
      - The logic bench forces a railed vctrl through the models' parameters, with the target 1.3 window half-widths from the band centre, and a case at 0.7 must not step.
      - Logic-bench cases rail_high_step, rail_low_step, rail_high_step_phase_1 and _2 (1.3 half-widths, locked one band over), and rail_high_hold and rail_low_hold (0.7 half-widths, no step).
+
+Review of the drawn pair
+------------------------
+
+The drawn divider pair, the detector, the logic and the models were read again with the per-sample results of the outputs bench, which missed quadrature in four samples and stopped in five. Findings Q1 to Q14 are faults of the circuits, the layout, the benches and CI, and D1 to D5 are faults found in the fixes planned for them. Q12 to Q14 belong to the closing of the corners and CI's CPU budget and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Chop swapped only the comparator's inputs, so the latches', XORs' and averagers' mismatch stayed in the null. In tt sample 1 the trim took the error from 0.79 to 6.38 degrees.
+     - blocking
+     - Chop rotates the four inputs a quarter turn ahead of the latches through transmission gates, and the comparator's own swap is gone (doc/notes/nqc_quadrature_detector-input-rotation.md).
+     - ``make detector-mismatch`` (detector bench, schematic, 10 fixed mismatch samples at tt and 5 at ss and ff): the null after the two rotated passes lies within 0.36 degrees in all 20 samples. The outputs bench in CI judges the trimmed error.
+   * - Q2
+     - The divider quenched at ss under the VCO's own swing, its model's locking range was twice the circuit's, and the kick at hold release railed vctrl.
+     - blocking
+     - The model is fitted in radians of the injection, the VCO model saturates where the varactor does, the lower gates are biased about 0.1 V above the tail diode (Rc 13.5 to 2 um) with a 110 um tail, and the feedback divider gets a reset (see D3 to D5).
+     - Divider bench at the VCO's own swing (sustained range and quench), the logic bench's normal_tt, normal_ss and normal_ff cases at each corner's fits, and the outputs bench at ss.
+   * - Q3
+     - Each coarse bit's switch sat on one side, so plates carried 27 to 54 fF with p and n 8 to 20 fF apart, and the LSB moved the divider 8.6 MHz.
+     - major
+     - The halves are drawn as mirror images about the tank's axis with the coarse switches stacked on the axis. Switches to vss beside each plate, and split switches through a midpoint, were tried and quenched the dividers (doc/notes/nqc_divider_pair-layout-balance.md).
+     - ``make layout-caps``: every p and n net within 1.6 fF. The code 8 to 9 step is 25.8 MHz at tt on the extracted pair. The bank is still not binary (divider_coarse_bank in ``signoff/pending``).
+   * - Q4
+     - inj ran 194 um and the gate node carried 71.4 fF against a 5 fF estimate.
+     - major
+     - The gate-bias resistor sits beside the tail, the coupling MIM on the axis with g dropped straight to the lower gates, and inj leaves from the top edge.
+     - ``make layout-caps``: g 64.3 fF and the inj track 11.6 fF. The injection input is 68.9 fF at 4 GHz against 95.3 fF before (AC run at tt, not committed). g stays above the 53.8 fF that moving the resistor alone gave, because the interdigitated lower devices add fringe.
+   * - Q5
+     - Magic's antennacheck reported 8 violations on the coarse bits' inverter and switch gates.
+     - major
+     - The kit's diodes sit on the four trim inputs, in the schematic too (doc/notes/nqc_divider_pair-layout-antenna.md).
+     - ``make antenna``, run by ``make test``: 0 violations. It fails on a violation or an unreadable report.
+   * - Q6
+     - I and Q faced each other across 3.5 um of substrate with no tap, and the paired devices were neither interdigitated nor common-centroid.
+     - moderate
+     - A contacted substrate strip runs between I and Q, and the lower devices are interdigitated (centroids 5 um apart). Interleaving the Colpitts devices added 39 fF to each tank node, so they stay mirrored 66 um apart.
+     - The layout and its extracted netlist (LVS in the analog configuration).
+   * - Q7
+     - The 'tool:' licon.16 row named KLayout's deck as its stand-in, which has no such rule.
+     - moderate
+     - The row rests on the kit's varactor alone, and an own check stands in.
+     - ``make varactor-alone`` shows Magic's licon.16 report on the kit's lone cap_var_lvt, and ``make varactor-taps`` finds 24 varactors with all 48 well taps contacted.
+   * - Q8
+     - The outputs bench took one band a corner, so 5 of 15 runs stopped.
+     - major
+     - The bench steps the band as the logic does while vctrl would leave 0.5 to 1.3 V, and measures the detuning at the band it ends on (doc/notes/outputs-band-search.md).
+     - The outputs bench at every corner and sample. In the runs that built it, ff samples 1 and 3 stepped a band and every run that was not stopped by a quench gave figures.
+   * - Q9
+     - The logic bench's parameter ranges left out values that the model bench fits.
+     - major
+     - One range table, benches/logic/ranges.txt, is read by both benches, and the model bench fails naming any fitted parameter outside it.
+     - The model bench at every corner, and the range tests in tests/test_blocks.py.
+   * - Q10
+     - The pump model clamped vctrl before checking it, and the VCO model accepted any frequency within 50%.
+     - minor
+     - The VCO saturates at its fitted tuning ends and reports vctrl beyond them, and the pump reports a rail while the VCO runs.
+     - tests/test_models.py, in which each assertion fires.
+   * - Q11
+     - With the final move taken in one chop state, the minus offset cases still passed.
+     - minor
+     - Each offset case ends within one step of the null and checks the error at the pins. doc/control.rst states that the count's dependence on fb4's phase spans 31.25 MHz at W = 64.
+     - tests/faults/final_move_one_chop_state.patch, applied to a copy by tests/test_logic_bench.py, which expects the logic bench to fail.
+   * - Q12
+     - The settling figures pass while the error still drifts.
+     - major
+     - Not built yet.
+     - None yet.
+   * - Q13
+     - The process skew corners are not among the crossings.
+     - moderate
+     - Not built yet.
+     - None yet (crossing rows in ``signoff/pending``).
+   * - Q14
+     - CI costs more than 200 CPU-minutes.
+     - major
+     - Not built yet.
+     - None yet (cpu_budget in ``signoff/pending``).
+   * - D1
+     - With the rotation the two passes end twice each pass's own offset apart, and at 6.4 degrees one pass saturates.
+     - major
+     - The latch write paths, rotation gates and XORs were widened and the keepers lengthened. The detector now loads each clock with 38.7 fF and draws 2.94 mA at tt.
+     - ``make detector-mismatch``: each pass's own null within 1.5 degrees in 17 of 20 samples, 1.66, 1.62 and 1.53 degrees in tt samples 9 and 7 and ss sample 2 (detector_mismatch in ``signoff/pending``).
+   * - D2
+     - Sampling ck_i and ck_q directly for order would load two buffer outputs more than the others.
+     - minor
+     - order stays on the latch taps, and each clock input drives one passing gate in each chop state.
+     - The detector bench prints the charge each input takes: equal within 0.2 fF over ports and chop states in every mismatch sample.
+   * - D3
+     - With 2% coarse tracking the divider margin cannot be met.
+     - major
+     - Tracking at most 1.5% at the loop's code, and a sustained range of at least 4.2% each side.
+     - The divider bench prints track_err_pct and the sustained range each side. Tracking holds within 1.5% at every corner. The sustained range is short of 4.2% on the high side at tt and ss and the low side at tt and ff (divider_quench in ``signoff/pending``, doc/notes/nqc_divider_pair-locking-margin.md).
+   * - D4
+     - vctrl slews at about 0.3 V a ns, so the logic cannot limit the kick at hold release.
+     - major
+     - nqc_feedback_divider has a reset that the logic (fb_rst) releases with hold on one reference edge. fb rises at release, which ends the up pulse the PFD holds, and the count's first edge comes on the 15th ck_i edge, which takes back the feedback path's delay. A reset state whose first edge came one reference period after release left up on for the whole period (doc/notes/nqc_feedback_divider-acquire-reset.md).
+     - ``make acquire`` (whole top at tt, extracted pair): vctrl within 0.07 V of its preset at bands 8 and 9. The logic bench at the corner fits: 0.74 to 1.00 V after release, and 1.411 V in fb4_phase_28ns, a known miss (acquire_excursion in ``signoff/pending``).
+   * - D5
+     - A divider can stay phase locked while its swing decays.
+     - major
+     - The sustained range counts a divider held only while its swing stays above the buffer's input limit and does not fall over two windows.
+     - The divider bench's sustained-range runs and their tests in tests/test_deck_measurements.py.

@@ -19,7 +19,7 @@ set size(tail) {110 0.5 10}
 set size(fixed_cap) {8 0.5 4}
 set size(coupling) 10
 set size(tail_cap) 22
-set size(load_cap) 3.873
+set size(load_cap) 6.5
 set size(gate_bias) 21
 set size(source_bias) 27
 set size(well_bias) 27
@@ -28,7 +28,7 @@ set size(plate_return) 21.54
 set size(inverter) {1 0.5 0.15}
 set size(diode) {0.45 0.45}
 # coarse bits: mim side, then width, length and fingers of the bit's switch
-set size(coarse) {9 {8.58 16 0.15 4} 8 {6.07 8 0.15 2} 7 {4.29 4 0.15 1} 6 {3.03 2 0.15 1}}
+set size(coarse) {9 {7.18 16 0.15 4} 8 {5.08 8 0.15 2} 7 {3.59 4 0.15 1} 6 {2.54 2 0.15 1}}
 # fine bits: varactor width and length
 set size(fine) {5 {8 1} 4 {4 1} 3 {2 1} 2 {1 1} 1 {1 0.5} 0 {1 0.25}}
 # enable and bias mirror: width, length

@@ -72,9 +72,10 @@ XV2N4 gate2n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
 XRV2N gate2n vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=16.15
 
 * fixed tank capacitance, sets band 8 at vctrl 0.9 V near 4.0 GHz with the drawn divider
-* pair's injection input (about 106 fF a tank node in oscillation) on the tank
-XCFP tank_p vss sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
-XCFN tank_n vss sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
+* pair's injection input (about 85 fF a tank node in oscillation, after the pair was redrawn
+* with inj from its top edge) on the tank
+XCFP tank_p vss sky130_fd_pr__cap_mim_m3_1 w=14.86 l=14.86
+XCFN tank_n vss sky130_fd_pr__cap_mim_m3_1 w=14.86 l=14.86
 * wire estimate
 CwP tank_p vss 30f
 * wire estimate

@@ -56,7 +56,7 @@ Two commands do all the set-up on a fresh machine with signoff, ngspice and the 
 | `make lock` | the typical-corner lock of the whole transistor loop (bench lock, 20 to 60 minutes of CPU), and its plot in doc/plots/lock_tt.png |
 | `make test` | the measurement tests, the divider pair's GDS, then `signoff run` on both configurations side by side; `.ci/run` calls this |
 
-`make layout` writes the divider pair's GDS under build/gds from layout/nqc_divider_pair.tcl (Magic in batch), and `make layout-plot` draws doc/plots/nqc_divider_pair_layout.png from it. `make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing, and `make crossings` runs each block's bench at the four crossings of the specification's ranges, outside CI (doc/crossings.md). The logic bench and the models need Icarus Verilog 13 (iverilog and vvp), which `.ci/run` installs from Debian's packages where the machine lacks it. `make setup` installs the Python packages of requirements.txt (pytest and matplotlib), and both commands above run it first.
+`make layout` writes the divider pair's GDS under build/gds from layout/nqc_divider_pair.tcl (Magic in batch), and `make layout-plot` draws doc/plots/nqc_divider_pair_layout.png from it. `make layout-checks`, which `make test` runs before signoff, runs the layout checks that signoff does not make: `layout-caps` (p and n of every balanced net within 2 fF in the extraction), `antenna` (Magic's antenna check), `varactor-taps` (every varactor's well tap contacted, the stand-in for the licon.16 row) and `varactor-alone` (Magic's licon.16 report on the kit's lone varactor). Two recorded sweeps run outside CI: `make detector-mismatch` runs the detector bench over 10 fixed mismatch samples at tt and 5 at ss and ff, and `make acquire` runs the whole top at tt from the release of hold and fb_rst. `make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing, and `make crossings` runs each block's bench at the four crossings of the specification's ranges, outside CI (doc/crossings.md). The logic bench and the models need Icarus Verilog 13 (iverilog and vvp), which `.ci/run` installs from Debian's packages where the machine lacks it. `make setup` installs the Python packages of requirements.txt (pytest, matplotlib, numpy and KLayout's Python module), and both commands above run it first.
 
 ## Contents
 

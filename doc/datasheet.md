@@ -23,7 +23,7 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 | en | input | enables bias, pump, VCO and dividers |
 | hold | input | presets vctrl to mid-supply and stops the pump |
 | fb_rst | input | holds the feedback divider with fb low (active high) and falls with hold on one reference edge; fb rises at the release, and the count's first edge follows 15 ck_i cycles later |
-| chop | input | swaps the quadrature comparator's inputs |
+| chop | input | rotates the detector's four inputs a quarter turn ahead of its latches |
 | iq_swap | input | inverts the Q pair in its output buffers |
 | wide | input | moves the vctrl window from 0.5 and 1.3 V to 0.4 and 1.4 V (set in lock) |
 | band3..band0 | input | VCO band, higher code is lower frequency |
