@@ -173,8 +173,11 @@ def main():
         for index, error in enumerate(settle_errors):
             handle.write(f"settle,{index},{error:.6e}\n")
 
-    # models from the same parameters, on the settling run's band curve
-    overrides = {"kvco": kvco, "vco_v0": v0, "vco_f_band8": f_band8 - (band - 8) * step}
+    # models from the same parameters, on the settling run's band curve. The model runs at
+    # code 8, so the dividers' free-running frequency moves with the VCO's to the lock band.
+    divider_free = float(parameters["div_f_free"]) - (band - 8) * float(parameters["div_coarse_step"])
+    overrides = {"kvco": kvco, "vco_v0": v0, "vco_f_band8": f_band8 - (band - 8) * step,
+                 "div_f_free": divider_free}
     simulated = loopdeck.model_errors(parameters, overrides, settle_start, len(settle_errors), os.path.join(folder, "model"))
     gap = loopdeck.model_gap(simulated, settle_errors, settle_start["error"])
     with open(os.path.join(folder, "errors.csv"), "a") as handle:
