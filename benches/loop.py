@@ -27,7 +27,7 @@ SETTLE_STEP = "10p"
 
 # transistor run: the reference lags by HOLD_LAG, and every pair sees it at the start
 HOLD_CYCLES = 10
-HOLD_LAG = 8e-12
+HOLD_LAG = 20e-12
 
 # vctrl ripples at twice the vco frequency
 RIPPLE = 1 / (2 * TARGET)
