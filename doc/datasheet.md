@@ -173,7 +173,7 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 | Band 8 at vctrl 0.9 V | 3.998 GHz | 3.955 GHz | 4.044 GHz | |
 | Least single-ended tank swing | 0.78 V | 0.70 V | 0.80 V | |
 
-The bench loads each tank node with 40 fF as an estimate of the divider's injection input. The varactor range is 2.1 to 2.8 band steps at tt, and Kvco at band 8 stays within -14% and +7% of its lock-point value over vctrl 0.5 to 1.3 V. 
+The bench loads each tank node with a 6.19 um MIM, about 85 fF, standing in for the drawn pair's injection input in oscillation, and the VCO's fixed MIM is set with the pair itself on the tank (doc/notes/nqc_vco-redrawn-pair-load.md). The varactor range is 2.1 to 2.8 band steps at tt, and Kvco at band 8 stays within -14% and +7% of its lock-point value over vctrl 0.5 to 1.3 V. 
 
 ### Divider pair (bench divider)
 
@@ -363,23 +363,24 @@ At the crossings of the specification's ranges the current moves from 13.05 uA (
 
 ## Divider pair, drawn
 
-layout/nqc_divider_pair.tcl draws nqc_divider_pair in Magic from the kit's device generators (`make layout`). The two dividers are mirrored about the shared bias, and within each divider the p and n halves mirror about its tail, so out_p and out_n never share a stretch of track. Each Colpitts pfet keeps an n-well of its own on its tank node, the trim banks and tails sit inside the divider's row, and every divider has its own guard ring. The coils stay outside as pi models.
+layout/nqc_divider_pair.tcl draws nqc_divider_pair in Magic from the kit's device generators (`make layout`). Every device size sits in one table at the top of the script. Each divider is drawn outwards from its tank's axis, with the left half an exact mirror of the right. The four coarse switches are stacked on the axis and send their plates to mirror places on either side, the lower devices are interdigitated across the axis, the gate-bias resistor sits beside the tail, and the coupling MIM sits on the axis with the gate node dropped straight to the lower gates and inj leaving from the top edge (the bottom edge for Q). A contacted substrate strip on vss runs between I and Q, and the kit's diodes sit on the four coarse trim inputs. The Colpitts devices stay mirrored 66 um apart, because interleaving them raised each tank node from 108 to 147 fF. The coils stay outside as pi models.
 
 ![Divider pair layout](plots/nqc_divider_pair_layout.png)
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 64,151 um2 | `signoff run signoff/nqc_divider_pair.toml` (lvs) |
-| Extracted capacitance, whole pair | 2,821 fF | the same run (pex, capacitance only) |
-| Each tank node (i_p, i_n, q_p, q_n) | 108 to 110 fF | summed from the extracted netlist |
-| Each Colpitts source node (s_p, s_n) | 108 fF | summed from the extracted netlist |
-| Coarse-bank plate nodes (a9 to a6, b9 to b6) | 27 to 54 fF | summed from the extracted netlist |
-| Injection gate node g, injection port inj | 71 and 35 fF | summed from the extracted netlist |
-| Injection input at 4 GHz, small signal at the operating point | 96 fF extracted, 32 fF schematic | AC run of the pair alone at tt |
-| DRC | KLayout's deck clean; Magic reports licon.16 on each of the 24 varactors (doc/notes/nqc_divider_pair-layout-varactor-drc.md) | the same run (drc) |
-| LVS | match, 128 devices | the same run (lvs) |
+| Area | 77,253 um2 | `signoff run signoff/nqc_divider_pair.toml --only drc,lvs,pex` (build/runs/pair_checks2) |
+| Each tank node (i_p, i_n, q_p, q_n), wiring | 108.3 to 108.8 fF | `make layout-caps`, from signoff's capacitance-only extraction |
+| Each Colpitts source node (s_p, s_n), wiring | 128.9 to 129.4 fF | `make layout-caps` |
+| Coarse-bank plates, p and n of a bit | 45.9 and 44.7 fF (bit 9), 38.2 and 36.6 (8), 31.7 and 31.8 (7), 25.1 and 25.1 (6) | `make layout-caps`, which fails over 2 fF |
+| Injection gate node g, injection track inj | 64.3 and 11.6 fF (71.4 and 34.6 fF before the redraw) | `make layout-caps` |
+| Injection input at 4 GHz, small signal at the operating point | 68.9 fF (95.3 fF before the redraw, 32.3 fF on the schematic) | AC run of the pair alone at tt, before the bias and bank changes, not committed |
+| Antenna violations, Magic's antennacheck | 0 (8 before the diodes) | `make antenna` |
+| Varactor well taps with licon | 48 of 48, on 24 varactors | `make varactor-taps` |
+| DRC | Magic reports licon.16 on each of the 24 varactors, as on the kit's lone cap_var_lvt (`make varactor-alone`); open as a 'tool:' row in signoff/pending (doc/notes/nqc_divider_pair-layout-varactor-drc.md) | build/runs/pair_checks2 |
+| LVS | circuits match uniquely, 164 devices in each netlist | build/runs/pair_checks2 |
 
-The pair was centred on its extracted netlist by shrinking the fixed gate capacitors Mo_p and Mo_n from 34 to 8 um (doc/notes/nqc_divider_pair-extracted-tank-load.md), so the schematic alone now free-runs about 9% fast and every bench that lists the pair simulates the extracted netlist. The drawn pair's injection input loads each VCO tank node with about 64 fF more than the schematic's, and the VCO's fixed MIM was cut from 15.5 to 14.43 um square to take it back. The plate wiring of the coarse bank shrinks the steps of its small bits, because an off plate still couples through its parasitic capacitance. The LSB moves the divider by about 8.6 MHz at tt against 22.7 MHz on the schematic, so the bank is no longer binary, and the model bench fits the coarse step over codes 6 to 10.
+The coarse MIMs are 7.18, 5.08, 3.59 and 2.54 um square and the output load MIM 6.5 um, so that a coarse code moves the dividers by about 1.3 times the VCO's relative band step rather than 1.6 times (doc/notes/nqc_divider_pair-coarse-step-band-search.md). The lower gates are biased about 0.1 V above the tail diode (Rc of 2 um) with a 110 um tail (doc/notes/nqc_divider_pair-locking-margin.md). The VCO's fixed MIM is 14.86 um square for the redrawn pair's injection input (doc/notes/nqc_vco-redrawn-pair-load.md).
 
 ## Outputs (bench outputs)
 
