@@ -465,7 +465,7 @@ Cases
 Results
 ~~~~~~~
 
-The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``NQC_JOBS=1 signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_final``, which took 67 s of CPU and 69 s of wall time on one core.
+The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_m2``, which took about 65 s of CPU on two cores. The cal_fail and window rows are from the earlier run build/runs/logic_final, whose feedback divider model released on the first ck_i edge; those cases do not depend on the release.
 
 .. list-table::
    :header-rows: 1
