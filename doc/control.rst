@@ -465,7 +465,7 @@ Cases
 Results
 ~~~~~~~
 
-The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_m2``, which took about 65 s of CPU on two cores. The cal_fail and window rows are from the earlier run build/runs/logic_final, whose feedback divider model released on the first ck_i edge; those cases do not depend on the release.
+The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_m2``, which took about 65 s of CPU on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +498,7 @@ The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), 
      - 458 cycles, 14.65 us
      - 458 cycles computed
    * - reset to locked, W = 32 and W = 128
-     - 16.64 and 35.04 us
+     - 16.61 and 35.04 us
      -
    * - quadrature error at the pins, every calibration that locked
      - -0.409 (normal_ss) to -0.022 degrees
