@@ -98,9 +98,13 @@ def main():
     print(f"div_lock_range_mhz = {parameters['div_lock_range'] / 1e6:.1f}")
     print(f"fb_delay_ps = {parameters['fb_delay'] * 1e12:.1f}")
 
-    # the logic bench must cover this corner
-    blocks.check_ranges(blocks.coverage(parameters), blocks.read_ranges())
-    print("fit inside the logic bench's ranges")
+    # the logic bench must cover this corner. A fit outside its range fails the row on
+    # fits_outside_ranges, while the loop figures still print, so that a circuit fault
+    # that moves a fit out of range still shows on its own row.
+    outside = blocks.ranges_outside(blocks.coverage(parameters), blocks.read_ranges())
+    for line in outside:
+        print(f"fit outside the logic bench's ranges: {line}")
+    print(f"fits_outside_ranges = {len(outside)}")
 
     # loop figures from the same parameters
     loop = nqc_loop.Loop.from_mapping(parameters)

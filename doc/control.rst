@@ -292,7 +292,7 @@ Each calibration that must succeed is checked for: locked within 1200 cycles, no
 Parameter ranges
 ~~~~~~~~~~~~~~~~
 
-benches/logic/ranges.txt holds one range a parameter (name, low end, high end). The logic bench reads it through ``+ranges=PATH``, and the model bench checks every corner's fit against it and fails, naming each parameter outside its range. The ranges are the bench's own coverage, not limits of the specification, and they leave room for the divider pair's fits, whose sizes are still changing. The pump current is given as its product with the filter resistor, which the pump keeps within 5%. Band 8 and the VCO's tuning ends are taken at vctrl 0.9 V. The divider's tracking and coarse step are given against half the VCO's band 8 frequency and band step, since the two banks share one code.
+benches/logic/ranges.txt holds one range a parameter (name, low end, high end). The logic bench reads it through ``+ranges=PATH``, and the model bench checks every corner's fit against it, names each parameter outside its range and prints their count, fits_outside_ranges, which the project's row model_fit_ranges holds at 0. The loop figures still print beside it, so that a circuit fault that moves a fit out of range is also seen on its own row. The ranges are the bench's own coverage, not limits of the specification, and they leave room for the divider pair's fits, whose sizes are still changing. The pump current is given as its product with the filter resistor, which the pump keeps within 5%. Band 8 and the VCO's tuning ends are taken at vctrl 0.9 V. The divider's tracking and coarse step are given against half the VCO's band 8 frequency and band step, since the two banks share one code.
 
 The tt, ss and ff sets are the model bench's fits as they stand (schematic blocks with the extracted divider pair, ``NQC_SPICE_SLOTS=1 signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/model_final_C``):
 

@@ -207,7 +207,7 @@ The drawn divider pair, the detector, the logic and the models were read again w
    * - Q9
      - The logic bench's parameter ranges left out values that the model bench fits.
      - major
-     - One range table, benches/logic/ranges.txt, is read by both benches, and the model bench fails naming any fitted parameter outside it.
+     - One range table, benches/logic/ranges.txt, is read by both benches, and the model bench names any fitted parameter outside it, which fails the project's row model_fit_ranges.
      - The model bench at every corner, and the range tests in tests/test_blocks.py.
    * - Q10
      - The pump model clamped vctrl before checking it, and the VCO model accepted any frequency within 50%.

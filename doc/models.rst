@@ -120,7 +120,7 @@ Quadrature detector
 Parameters
 ----------
 
-Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the plusarg ``+NAME=value`` where one is given and otherwise from the default below. The defaults are the plan's nominal values, and the datasheet's typical figures where the plan gives none. A bench may overwrite a parameter hierarchically (``model.kvco = 75e6``) after time 0 and before it releases reset. Parameters are read at every event, so a change later in a run takes effect at the next event. The model bench measures every parameter at its corner in its own runs (``benches/model.py``, decks ``benches/model_*.sp``) and passes them as plusargs. It then checks every fit against the logic bench's ranges in ``benches/logic/ranges.txt`` and fails, naming each parameter that lies outside its range. No fitted file is committed. The bench runs two ngspice processes at once, and the environment variable NQC_SPICE_SLOTS sets another number.
+Each parameter is a ``real`` in ``nqc_loop_model``, in SI units, taken from the plusarg ``+NAME=value`` where one is given and otherwise from the default below. The defaults are the plan's nominal values, and the datasheet's typical figures where the plan gives none. A bench may overwrite a parameter hierarchically (``model.kvco = 75e6``) after time 0 and before it releases reset. Parameters are read at every event, so a change later in a run takes effect at the next event. The model bench measures every parameter at its corner in its own runs (``benches/model.py``, decks ``benches/model_*.sp``) and passes them as plusargs. It then checks every fit against the logic bench's ranges in ``benches/logic/ranges.txt``, names each parameter that lies outside its range and prints their count (``fits_outside_ranges``), which the row model_fit_ranges of signoff/nilquadclock.toml holds at 0. No fitted file is committed. The bench runs two ngspice processes at once, and the environment variable NQC_SPICE_SLOTS sets another number.
 
 The fits that the divider's injection radians and the VCO's rail runs give, with the loop figures of the same runs (``NQC_SPICE_SLOTS=1 signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/model_final_C``, schematic blocks with the extracted divider pair, figures from the model):
 

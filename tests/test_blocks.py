@@ -782,3 +782,19 @@ def test_tuning_ends_known_answer():
 def test_tuning_ends_need_a_rising_curve():
     with pytest.raises(edges.MeasurementError):
         blocks.tuning_ends(4.06e9, 4.00e9, 3.95e9, 60e6, 0.95, 0.9)
+
+
+def test_ranges_outside_names_each_value_in_both_orders():
+    values = blocks.coverage(fitted())
+    ranges = blocks.read_ranges()
+    for first, second in (("r_filter", "c2"), ("c2", "r_filter")):
+        changed = dict(values)
+        changed[first] = ranges[first][1] * 2
+        changed[second] = ranges[second][0] / 2
+        outside = blocks.ranges_outside(changed, ranges)
+        assert len(outside) == 2
+        assert any(line.startswith("r_filter = ") for line in outside)
+        assert any(line.startswith("c2 = ") for line in outside)
+    assert blocks.ranges_outside(values, ranges) == []
+    with pytest.raises(edges.MeasurementError):
+        blocks.ranges_outside({}, ranges)

@@ -719,8 +719,8 @@ def coverage(parameters):
     return values
 
 
-def check_ranges(values, ranges):
-    """Every value inside its range; each one outside is named."""
+def ranges_outside(values, ranges):
+    """Each fitted value outside its range, named; a missing value fails."""
     missing = [name for name in RANGE_NAMES if name not in values]
     if missing:
         raise edges.MeasurementError(f"no fitted value for {', '.join(missing)}")
@@ -730,6 +730,12 @@ def check_ranges(values, ranges):
         low, high = ranges[name]
         if not (math.isfinite(value) and low <= value <= high):
             outside.append(f"{name} = {value:.6g} outside {low:.6g} to {high:.6g}")
+    return outside
+
+
+def check_ranges(values, ranges):
+    """Every value inside its range; each one outside is named."""
+    outside = ranges_outside(values, ranges)
     if outside:
         raise edges.MeasurementError(f"fit outside the logic bench's ranges: {'; '.join(outside)}")
 
