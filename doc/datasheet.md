@@ -41,23 +41,23 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 
 | Figure | Value | Limit |
 |---|---|---|
-| Lock point found (vctrl) | 0.900 V | 0.4 to 1.4 V |
-| Kvco from the two open-loop runs | 85.0 MHz/V | |
-| Start-up shift of the first feedback edge | 37.9 ps | |
-| Phase error at the first edge pair | 68.7 ps | at least 50 ps |
+| Lock point found (vctrl) | 0.896 V | 0.4 to 1.4 V |
+| Kvco from the two open-loop runs | 89.0 MHz/V | |
+| Start-up shift of the first feedback edge | 30.9 ps | |
+| Phase error at the first edge pair | 68.8 ps | at least 50 ps |
 | Reference cycles | 41 | at least 40 |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.33 ps | at most 10 ps |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 3.3 ps | at most 50 ps |
-| Supply power over the last 8 cycles | 31.3 mW | at most 40 mW |
-| Model against the loop on the phase step, largest gap | 3.0% of the initial error | at most 20% |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.68 ps | at most 10 ps |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 0.40 ps | at most 50 ps |
+| Supply power over the last 8 cycles | 36.9 mW | at most 40 mW |
+| Model against the loop on the phase step, largest gap | 8.8% of the initial error | at most 20% |
 
 | Run record | Value |
 |---|---|
-| Devices in the netlist, MOSFETs and others | 738 |
+| Devices in the netlist, MOSFETs and others | 761 |
 | Simulated time, loop run | 328 ns, plus 2 x 48 ns open-loop and 34 ns start runs |
 | Integration | trap, 5 ps maximum step |
-| Time points, loop run | 66,069 |
-| CPU time, all four runs | 2,125 s, plus 113 s of block measurements (CI run, benches side by side) |
+| Time points, loop run | 66,072 |
+| CPU time, all four runs and block measurements | 1,737 s (CI run, benches side by side) |
 
 The figures are from the lock bench in the CI run of this landing, on the schematic blocks with the extracted divider pair. The phase error falls from 68.7 ps with no ringing and ends at a mean of 3.3 ps over the last eight cycles. The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The loop settles with the feedback edge lagging, because the PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which a static error of about 13 ps cancels. Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
 
@@ -196,7 +196,7 @@ Figures from the divider bench on the drawn pair's extracted netlist with Rc 2 u
 | Differential swing of divider I at code 0, peak | 1.32 V | 1.29 V | 1.16 V | |
 | Transient runs, simulated time, time points | 20, 1,257 ns, 85,959 | 20, 1,297 ns, 75,723 | 19, 1,301 ns, 111,311 | |
 
-The pair draws 3.85 mA at tt with 0.5 V of injection through 100 ohm (6.9 mW), against the plan's 6 mW, and 3.44 mA at rest. With Rc cut to 2 um the tail sits near 0.17 V, close to the edge of saturation, so it no longer holds the current against the injection as well as it did (3.50 mA at tt with Rc 13.5 um and the 90 um tail). The sustained range misses the plan's 4.2% at every corner, and the high side at ss is the narrowest (doc/notes/nqc_divider_pair-locking-margin.md).
+The table predates the scaled coarse bank and the 6.5 um load MIM (doc/notes/nqc_divider_pair-coarse-step-band-search.md). With them, the CI run of this landing (analog configuration) gives the same span at every corner, a tracking error of +1.59% (tt), -0.64% (ss) and +3.08% (ff) at the band code, a sustained range of 4% and 0.5% (tt), 3% and 0% (ss) and 4% and 0% (ff) below and above, and 3.87, 3.45 and 4.04 mA. The pair draws 3.85 mA at tt with 0.5 V of injection through 100 ohm (6.9 mW), against the plan's 6 mW, and 3.44 mA at rest. With Rc cut to 2 um the tail sits near 0.17 V, close to the edge of saturation, so it no longer holds the current against the injection as well as it did (3.50 mA at tt with Rc 13.5 um and the 90 um tail). The sustained range misses the plan's 4.2% at every corner, and the high side at ss is the narrowest (doc/notes/nqc_divider_pair-locking-margin.md).
 
 The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). Every operating point starts with source stepping (`noopiter gminsteps=0`), because on the extracted pair a Newton step can hand the kit's varactor an argument out of range for cosh, which voids a run (doc/notes/nqc_divider_pair-extracted-cosh.md). The bank's capacitance for the plate rows comes from the deck's own copies of its four MIMs, since the extracted pair's devices are renumbered (doc/notes/nqc_divider_pair-extracted-plate-probe.md).
 
@@ -369,7 +369,7 @@ layout/nqc_divider_pair.tcl draws nqc_divider_pair in Magic from the kit's devic
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 77,253 um2 | `signoff run signoff/nqc_divider_pair.toml --only drc,lvs,pex` (build/runs/pair_checks2) |
+| Area | 75,860 um2 | CI run of this landing, analog configuration |
 | Each tank node (i_p, i_n, q_p, q_n), wiring | 108.3 to 108.8 fF | `make layout-caps`, from signoff's capacitance-only extraction |
 | Each Colpitts source node (s_p, s_n), wiring | 128.9 to 129.4 fF | `make layout-caps` |
 | Coarse-bank plates, p and n of a bit | 45.9 and 44.7 fF (bit 9), 38.2 and 36.6 (8), 31.7 and 31.8 (7), 25.1 and 25.1 (6) | `make layout-caps`, which fails over 2 fF |
