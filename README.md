@@ -45,7 +45,7 @@ The rows still open, with their reasons and best figures, are listed in signoff/
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. The analog configuration ends SIGNOFF OPEN. The models configuration ended SIGNOFF FAIL in the CI run of this landing's last design change (51 minutes and 256 CPU-minutes on 8 cores), only because the filter fault was no longer caught (doc/notes/model-fit-ranges-fault.md), which the final change mends, because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
+The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. At present both runs end SIGNOFF OPEN (CI run of this landing, 45 minutes and 217 CPU-minutes on 8 cores), because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
 
 ## Use
 
