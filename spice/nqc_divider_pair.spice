@@ -41,8 +41,9 @@ XRw2 wb vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
-* output load trim, about 30 fF, with the two buffer inputs (about 11 fF) outside the pair.
-* MIM so that it moves with the vco's band bank over corners.
+* output load trim, about 90 fF, with the two buffer inputs (about 11 fF) outside the pair.
+* MIM so that it moves with the vco's band bank over corners; it holds the tank where the
+* coarse mims were scaled down to the vco's band step
 XCl_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 XCl_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 

@@ -719,41 +719,43 @@ def test_coverage_known_answer():
 
 
 def test_the_ranges_cover_a_fit():
-    blocks.check_ranges(blocks.coverage(fitted()), blocks.read_ranges())
+    assert blocks.ranges_outside(blocks.coverage(fitted()), blocks.read_ranges()) == []
 
 
 @pytest.mark.parametrize("name, value", [("det_tau", 41e-9), ("det_tau", 4e-9), ("div_lock_range", 19e6),
                                          ("div_lock_range", 121e6)])
-def test_a_fit_outside_a_range_fails_named(name, value):
+def test_a_fit_outside_a_range_is_named(name, value):
     values = blocks.coverage(fitted())
     values[name] = value
-    with pytest.raises(edges.MeasurementError, match=name):
-        blocks.check_ranges(values, blocks.read_ranges())
+    outside = blocks.ranges_outside(values, blocks.read_ranges())
+    assert len(outside) == 1 and outside[0].startswith(f"{name} = ")
 
 
-def test_tracking_outside_each_way_fails():
+def test_tracking_outside_each_way_is_named():
     ranges = blocks.read_ranges()
     for free, sign in ((1.9985e9 * 0.965, "-"), (1.9985e9 * 1.035, "")):
         parameters = fitted()
         parameters["div_f_free"] = free
-        with pytest.raises(edges.MeasurementError, match=f"div_tracking = {sign}0.035"):
-            blocks.check_ranges(blocks.coverage(parameters), ranges)
+        outside = blocks.ranges_outside(blocks.coverage(parameters), ranges)
+        assert [line for line in outside if line.startswith(f"div_tracking = {sign}0.035")]
 
 
-def test_every_range_outside_is_listed():
+@pytest.mark.parametrize("first, second", [("kvco", "c2"), ("c2", "kvco")])
+def test_every_range_outside_is_listed(first, second):
     values = blocks.coverage(fitted())
-    values["kvco"] = 120e6
-    values["c2"] = 1e-12
-    with pytest.raises(edges.MeasurementError) as raised:
-        blocks.check_ranges(values, blocks.read_ranges())
-    assert "kvco" in str(raised.value) and "c2" in str(raised.value)
+    ranges = blocks.read_ranges()
+    values[first] = ranges[first][1] * 2
+    values[second] = ranges[second][0] / 2
+    outside = blocks.ranges_outside(values, ranges)
+    assert len(outside) == 2
+    assert {line.split(" = ")[0] for line in outside} == {"kvco", "c2"}
 
 
 def test_a_missing_fit_fails():
     values = blocks.coverage(fitted())
     del values["fb_delay"]
     with pytest.raises(edges.MeasurementError, match="fb_delay"):
-        blocks.check_ranges(values, blocks.read_ranges())
+        blocks.ranges_outside(values, blocks.read_ranges())
 
 
 def test_the_range_table_reads():
@@ -783,18 +785,3 @@ def test_tuning_ends_need_a_rising_curve():
     with pytest.raises(edges.MeasurementError):
         blocks.tuning_ends(4.06e9, 4.00e9, 3.95e9, 60e6, 0.95, 0.9)
 
-
-def test_ranges_outside_names_each_value_in_both_orders():
-    values = blocks.coverage(fitted())
-    ranges = blocks.read_ranges()
-    for first, second in (("r_filter", "c2"), ("c2", "r_filter")):
-        changed = dict(values)
-        changed[first] = ranges[first][1] * 2
-        changed[second] = ranges[second][0] / 2
-        outside = blocks.ranges_outside(changed, ranges)
-        assert len(outside) == 2
-        assert any(line.startswith("r_filter = ") for line in outside)
-        assert any(line.startswith("c2 = ") for line in outside)
-    assert blocks.ranges_outside(values, ranges) == []
-    with pytest.raises(edges.MeasurementError):
-        blocks.ranges_outside({}, ranges)

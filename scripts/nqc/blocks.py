@@ -733,13 +733,6 @@ def ranges_outside(values, ranges):
     return outside
 
 
-def check_ranges(values, ranges):
-    """Every value inside its range; each one outside is named."""
-    outside = ranges_outside(values, ranges)
-    if outside:
-        raise edges.MeasurementError(f"fit outside the logic bench's ranges: {'; '.join(outside)}")
-
-
 # plusargs
 
 def format_plusargs(parameters):
