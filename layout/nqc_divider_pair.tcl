@@ -16,10 +16,10 @@ set size(cascode) {40 0.15 8}
 set size(colpitts) {210 0.5 10}
 set size(source_cap) {210 0.5 10}
 set size(tail) {110 0.5 10}
-set size(fixed_cap) {8 0.5 4}
+set size(fixed_cap) {26 0.5 10}
 set size(coupling) 10
 set size(tail_cap) 22
-set size(load_cap) 6.5
+set size(load_cap) 2
 set size(gate_bias) 21
 set size(source_bias) 27
 set size(well_bias) 27

@@ -31,21 +31,22 @@ XMs_p sc s_p sc vss sky130_fd_pr__nfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36
 XMs_n sc s_n sc vss sky130_fd_pr__nfet_01v8_lvt w=210 l=0.5 nf=10 ad=36.54 as=36.54 pd=255.48 ps=255.48
 XRs sc vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 
-* fixed tank capacitance, about 35 fF a node
-* channels at vdd/4 keep the oxide below 1.8 V at full swing. 8 um rather than the schematic
-* pair's 34 um: the drawn pair's wells, fringe and tracks add about 110 fF a tank node, and at
-* 8 um its extracted netlist free-runs about 1% below the vco's half frequency at tt, about 0%
-* at ss and 1% above at ff at the vco's band codes, centred on the corners rather than on tt
+* fixed tank capacitance, about 120 fF a node, gate capacitance rather than mim: with 90 fF
+* of mim here the extracted pair fell 2.4% from tt to ss at the lock band and rose 1.8% to ff,
+* while the vco's half frequency moves near 0.7%, because mim rises 11% at the high-cap corner
+* and the divider's devices slow it further when hot. 25 um puts the free-running frequency at
+* the lock band +0.9% (tt), -0.2% (ss) and +2.0% (ff) from 2 GHz, on the side where the
+* divider holds most (doc/notes/nqc_divider_pair-tracking-gate-cap.md).
+* channels at vdd/4 keep the oxide below 1.8 V at full swing.
 XRw1 vdd wb vss sky130_fd_pr__res_high_po w=0.35 l=81
 XRw2 wb vss vss sky130_fd_pr__res_high_po w=0.35 l=27
-XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.5 nf=10 ad=4.524 as=4.524 pd=34.68 ps=34.68
+XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.5 nf=10 ad=4.524 as=4.524 pd=34.68 ps=34.68
 
-* output load trim, about 90 fF, with the two buffer inputs (about 11 fF) outside the pair.
-* MIM so that it moves with the vco's band bank over corners; it holds the tank where the
-* coarse mims were scaled down to the vco's band step
-XCl_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XCl_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* smallest output mim, about 10 fF, with the two buffer inputs (about 11 fF) outside the pair;
+* the tank's fixed capacitance sits in the gate capacitors above
+XCl_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCl_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * coarse trim, differential mim pairs with one switch each. Every plate returns through
 * res_xhigh_po to its bit's inverse: at vdd when off, so the off switch sits at vgs = -vdd

@@ -1,0 +1,40 @@
+# Divider pair: free-running frequency against the VCO over corners
+
+## Cause
+
+With the scaled coarse bank and a 6.5 um output load MIM, the drawn pair's free-running frequency at the lock band sat +1.2% (tt, band 8), -1.2% (ss, band 7) and +3.0% (ff, band 9) from 2 GHz. The figures come from scratch decks run with plain ngspice (build/scratch/trk, not kept): the extracted pair fed by nqc_bias, its coils and buffers, fine code 32, with the VCO in place but disabled, as the outputs bench measures the dividers' free-running frequency. The divider bench of the CI run gave +1.59%, -0.64% and +3.08% at the band code. At ss the VCO's half frequency then lay above the dividers, on the side where their sustained range was 0 to 1%, and the outputs bench stopped in every ss sample.
+
+At a fixed band code the divider moved -3.0% from tt to ss and +3.0% to ff, and the VCO -0.8% and +0.5% (same decks, band 8, vctrl held at 0.9 V). One corner factor at a time, at tt, with an ideal 20 uA in place of the block's bias line:
+
+| Factor | Divider (schematic pair, 6.5 um load MIM, 8 um fixed gate capacitor) | VCO (extracted pair as its load) |
+|---|---|---|
+| MIM at the high-cap corner | -2.14% | -2.65% |
+| 105 C | -1.46% | -0.50% |
+| 1.71 V | +0.27% | +0.68% |
+| ss device parameters | +0.85% | +1.95% |
+| high-resistance corner | +0.11% | +0.16% |
+
+The bias line moves little over the corners (nqc_bias gives 20.9, 20.6 and 21.5 uA at tt, ss and ff, operating point), so the bias current does not cause the spread: the divider's frequency rises 0.59% for 10% more current and the VCO's falls 0.47%, and the high-resistance corner alone takes 18% off the current, which the 105 C of the ss corner gives back. The spread comes from the divider's devices when hot and from the VCO's varactor, which gains frequency with the ss threshold; the divider's own MIM only added to the fall at ss.
+
+## Fix
+
+The output load MIM went from 6.5 um to 2 um, the smallest drawn, and the fixed gate capacitor Mo from 8 to 26 um (10 fingers of 2.6 um), so that the fixed tank capacitance is gate capacitance, which the oxide corner moves the other way to MIM. With Mo at 28 um the schematic pair's shift from tt fell from -2.49% to -1.57% at ss and from +2.92% to +2.22% at ff. One factor at a time at 28 um:
+
+| Factor | Divider, Mo 28 um | VCO |
+|---|---|---|
+| MIM, high-cap and low-cap corners | -1.33%, +1.27% | -2.65%, +2.71% |
+| 105 C, -40 C | -1.33%, +1.66% | -0.50%, +0.44% |
+| 1.71 V, 1.89 V | +0.28%, -0.20% | +0.68%, -0.45% |
+| ss and ff device parameters | +0.82%, -0.42% | +1.95%, -1.64% |
+
+The MIM term now tracks the VCO less than before, and temperature and the devices' threshold remain; a divider that matched the VCO on all of them would need a varactor like the VCO's in its tank.
+
+Free-running at the lock band on the extracted pair (scratch decks as above):
+
+| Mo | tt, band 8 | ss, band 7 | ff, band 9 |
+|---|---|---|---|
+| 8 um with the 6.5 um load MIM | +1.22% | -1.16% | +2.99% |
+| 28 um | -0.03% | -1.01% | +1.13% |
+| 25 um | +0.86% | -0.16% | +2.02% |
+
+The centre is set on the side where the dividers hold most. The divider bench on the drawn pair with Mo at 25 um (`signoff sim signoff/nqc_divider_pair.toml divider --corner tt,ss,ff`, build/runs/t25_divider) gave a tracking error of +1.05%, +0.22% and +2.02% at the band code, and a sustained range of 3% below and 3% above (tt), 3.5% and 1.5% (ss) and 2.5% and 4.5% (ff), against 4% and 0.5%, 3% and 0%, 4% and 0% before. At ff, though, code 15 free-ran at 1.976 GHz and the span's low end fell to 3.88 GHz against 3.86, so Mo went to 26 um.
