@@ -16,7 +16,7 @@ set size(cascode) {40 0.15 8}
 set size(colpitts) {210 0.5 10}
 set size(source_cap) {210 0.5 10}
 set size(tail) {110 0.5 10}
-set size(fixed_cap) {26 0.5 10}
+set size(fixed_cap) {27 0.5 10}
 set size(coupling) 10
 set size(tail_cap) 22
 set size(load_cap) 2

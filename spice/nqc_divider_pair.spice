@@ -34,14 +34,15 @@ XRs sc vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 * fixed tank capacitance, about 120 fF a node, gate capacitance rather than mim: with 90 fF
 * of mim here the extracted pair fell 2.4% from tt to ss at the lock band and rose 1.8% to ff,
 * while the vco's half frequency moves near 0.7%, because mim rises 11% at the high-cap corner
-* and the divider's devices slow it further when hot. 25 um puts the free-running frequency at
-* the lock band +0.9% (tt), -0.2% (ss) and +2.0% (ff) from 2 GHz, on the side where the
-* divider holds most (doc/notes/nqc_divider_pair-tracking-gate-cap.md).
+* and the divider's devices slow it further when hot. 27 um puts the free-running frequency
+* at the band code -0.3% (ss) and +1.5% (ff) from 2 GHz (tt not run, about +0.5% from the 25
+* and 26 um runs), leaning to the side where the divider holds most, while code 15 still
+* reaches 3.85 GHz at ff (doc/notes/nqc_divider_pair-tracking-gate-cap.md).
 * channels at vdd/4 keep the oxide below 1.8 V at full swing.
 XRw1 vdd wb vss sky130_fd_pr__res_high_po w=0.35 l=81
 XRw2 wb vss vss sky130_fd_pr__res_high_po w=0.35 l=27
-XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.5 nf=10 ad=4.524 as=4.524 pd=34.68 ps=34.68
-XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.5 nf=10 ad=4.524 as=4.524 pd=34.68 ps=34.68
+XMo_p wb out_p wb vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 nf=10 ad=4.698 as=4.698 pd=35.88 ps=35.88
+XMo_n wb out_n wb vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 nf=10 ad=4.698 as=4.698 pd=35.88 ps=35.88
 
 * smallest output mim, about 10 fF, with the two buffer inputs (about 11 fF) outside the pair;
 * the tank's fixed capacitance sits in the gate capacitors above
