@@ -248,7 +248,7 @@ The drawn divider pair, the detector, the logic and the models were read again w
      - With 2% coarse tracking the divider margin cannot be met.
      - major
      - Tracking at most 1.5% at the loop's code, and a sustained range of at least 4.2% each side.
-     - The divider bench prints track_err_pct and the sustained range each side. Tracking holds within 1.5% at every corner. The sustained range is short of 4.2% on the high side at tt and ss and the low side at tt and ff (divider_quench in ``signoff/pending``, doc/notes/nqc_divider_pair-locking-margin.md).
+     - The divider bench prints track_err_pct and the sustained range each side. With the 6.5 um load MIM the tracking was +1.59%, -0.64% and +3.08% at tt, ss and ff; with the fixed tank capacitance in the gate capacitor Mo (27 um) it is +0.48%, -0.32% and +1.46% (CI run of this landing), within 1.5% at every corner (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The sustained range is short of 4.2% at every corner (divider_lock_per_code in ``signoff/pending``, doc/notes/nqc_divider_pair-locking-margin.md).
    * - D4
      - vctrl slews at about 0.3 V a ns, so the logic cannot limit the kick at hold release.
      - major

@@ -35,13 +35,13 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 | Ten cycles on transistors, VCO cycles per reference cycle | 31.987 (tt), 31.983 (ss), 31.984 (ff) | 31.9 to 32.1 | extracted | loop bench at each corner |
 | Ten cycles on transistors, correction of the right sign | 1 at each corner | 1 | extracted | loop bench at each corner |
 | Model against the settling run | 17.2% (tt), 25.0% (ss, missed), 9.6% (ff) | at most 20% | model and schematic | loop bench at each corner |
-| Quadrature error after trim, worst of I to Q and Ibar to Qbar | 0.03 deg at tt without mismatch, 0.46, 0.62 and 0.96 deg in tt samples 3, 5 and 4, 3.35 deg in tt sample 2, 1.15 deg in ff sample 4; ten runs stopped before they were judged, all of ss among them (missed) | at most 1.5 deg | extracted | outputs bench, each corner and 5 mismatch samples |
-| Duty cycle into 150 fF, untrimmed, lowest and highest of the four | 48.92 to 50.50% in the six runs that measured it (ten stopped, missed) | 48 to 52% | extracted | outputs bench, each corner and 5 mismatch samples |
+| Quadrature error after trim, worst of I to Q and Ibar to Qbar | 0.15 deg at tt and 0.25 deg at ss without mismatch; 1.18, 1.86, 1.68 and 2.72 deg in tt samples 1, 3, 4 and 5; 0.80, 1.13, 2.03, 1.80 and 1.89 deg in ss samples 1 to 5; 1.64, 1.30 and 5.57 deg in ff samples 1 to 3; tt sample 2, ff samples 4 and 5 and ff without mismatch stopped on readings that do not fall with the code (missed) | at most 1.5 deg | extracted | outputs bench, each corner and 5 mismatch samples |
+| Duty cycle into 150 fF, untrimmed, lowest and highest of the four | 48.38 to 50.33% in the 14 runs that measured it | 48 to 52% | extracted | outputs bench, each corner and 5 mismatch samples |
 | Control logic, cases and failed checks | 35 cases, 0 failures (one known miss outside the count), 0 unknown outputs after reset | at least 6 cases, 0, 0 | model | logic bench |
 
 The whole transistor loop's netlist holds 738 devices with the extracted pair. Its run at tt takes 328 ns of simulated time in 66,069 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
 
-The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench's model row at ss, after three recorded attempts, quadrature and duty at their third attempt (the dividers' tracking over the corners and their sustained range, divider_tracking and divider_quench, stop most outputs runs), and the failures found at the crossings of the specification's ranges (doc/crossings.md), which were not run again on the drawn pair.
+The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench's model row at ss, after three recorded attempts, quadrature and duty at their fourth attempt (with the dividers recentred on the VCO over the corners no outputs run quenches and 14 of 18 are judged, while the error after trim misses 1.5 deg in 8 samples), the dividers' sustained range (divider_lock_per_code), and the failures found at the crossings of the specification's ranges (doc/crossings.md), which were not run again on the drawn pair.
 
 ## Sign-off
 

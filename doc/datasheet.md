@@ -198,6 +198,8 @@ Figures from the divider bench on the drawn pair's extracted netlist with Rc 2 u
 
 The table predates the scaled coarse bank and the 6.5 um load MIM (doc/notes/nqc_divider_pair-coarse-step-band-search.md). With them, the CI run of this landing (analog configuration) gives the same span at every corner, a tracking error of +1.59% (tt), -0.64% (ss) and +3.08% (ff) at the band code, a sustained range of 4% and 0.5% (tt), 3% and 0% (ss) and 4% and 0% (ff) below and above, and 3.87, 3.45 and 4.04 mA. The pair draws 3.85 mA at tt with 0.5 V of injection through 100 ohm (6.9 mW), against the plan's 6 mW, and 3.44 mA at rest. With Rc cut to 2 um the tail sits near 0.17 V, close to the edge of saturation, so it no longer holds the current against the injection as well as it did (3.50 mA at tt with Rc 13.5 um and the 90 um tail). The sustained range misses the plan's 4.2% at every corner, and the high side at ss is the narrowest (doc/notes/nqc_divider_pair-locking-margin.md).
 
+With the fixed tank capacitance moved from the 6.5 um load MIM to the gate capacitor Mo (27 um), the CI run of this landing (divider bench on the drawn pair, models and analog configurations) gives a tracking error of +0.48% (tt), -0.32% (ss) and +1.46% (ff) at the band code, a sustained range of 2.5% below and 3% above at tt, 3% and 1% at ss and 1% and 4.5% at ff, and the span from 3.85 to 4.15 GHz at every corner. The ff low side is set by the swing test: divider I stayed phase locked to -2.5% while its swing fell by more than 2% between windows from -1.5% (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The CI run's figures are in signoff/pending and the run records below.
+
 The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). Every operating point starts with source stepping (`noopiter gminsteps=0`), because on the extracted pair a Newton step can hand the kit's varactor an argument out of range for cosh, which voids a run (doc/notes/nqc_divider_pair-extracted-cosh.md). The bank's capacitance for the plate rows comes from the deck's own copies of its four MIMs, since the extracted pair's devices are renumbered (doc/notes/nqc_divider_pair-extracted-plate-probe.md).
 
 The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider output outside the pair. Each divider node carries a 30 fF MIM inside nqc_divider_pair (doc/notes/nqc_divider_pair-buffer-load.md), and the drawn pair's wiring adds about 108 fF to each tank node, on which the pair is centred (doc/notes/nqc_divider_pair-extracted-tank-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is larger than the VCO's relative band step, and the drawn bank's steps are uneven, so the tracking error grows away from the band code. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
@@ -369,7 +371,7 @@ layout/nqc_divider_pair.tcl draws nqc_divider_pair in Magic from the kit's devic
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 75,860 um2 | CI run of this landing, analog configuration |
+| Area | 77,704 um2 (75,860 um2 with the 8 um fixed gate capacitor) | CI run of this landing, analog configuration |
 | Each tank node (i_p, i_n, q_p, q_n), wiring | 108.3 to 108.8 fF | `make layout-caps`, from signoff's capacitance-only extraction |
 | Each Colpitts source node (s_p, s_n), wiring | 128.9 to 129.4 fF | `make layout-caps` |
 | Coarse-bank plates, p and n of a bit | 45.9 and 44.7 fF (bit 9), 38.2 and 36.6 (8), 31.7 and 31.8 (7), 25.1 and 25.1 (6) | `make layout-caps`, which fails over 2 fF |
@@ -380,7 +382,7 @@ layout/nqc_divider_pair.tcl draws nqc_divider_pair in Magic from the kit's devic
 | DRC | Magic reports licon.16 on each of the 24 varactors, as on the kit's lone cap_var_lvt (`make varactor-alone`); open as a 'tool:' row in signoff/pending (doc/notes/nqc_divider_pair-layout-varactor-drc.md) | build/runs/pair_checks2 |
 | LVS | circuits match uniquely, 164 devices in each netlist | build/runs/pair_checks2 |
 
-The coarse MIMs are 7.18, 5.08, 3.59 and 2.54 um square and the output load MIM 6.5 um, so that a coarse code moves the dividers by about 1.3 times the VCO's relative band step rather than 1.6 times (doc/notes/nqc_divider_pair-coarse-step-band-search.md). The lower gates are biased about 0.1 V above the tail diode (Rc of 2 um) with a 110 um tail (doc/notes/nqc_divider_pair-locking-margin.md). The VCO's fixed MIM is 14.86 um square for the redrawn pair's injection input (doc/notes/nqc_vco-redrawn-pair-load.md).
+The coarse MIMs are 7.18, 5.08, 3.59 and 2.54 um square, so that a coarse code moves the dividers by about 1.3 times the VCO's relative band step rather than 1.6 times (doc/notes/nqc_divider_pair-coarse-step-band-search.md). The tank's fixed capacitance is the gate capacitor Mo (27 um, 10 fingers), with the output MIM at 2 um, so that the dividers' free-running frequency moves less over the corners than with the 6.5 um load MIM (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The lower gates are biased about 0.1 V above the tail diode (Rc of 2 um) with a 110 um tail (doc/notes/nqc_divider_pair-locking-margin.md). The VCO's fixed MIM is 14.86 um square for the redrawn pair's injection input (doc/notes/nqc_vco-redrawn-pair-load.md).
 
 ## Outputs (bench outputs)
 
@@ -429,6 +431,8 @@ The figures below are from the extracted pair, run at each corner with `signoff 
 At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg over the samples, missed in sample 2, where the I-to-Q and Ibar-to-Qbar errors differ by 1.7 deg before trim and the trim can only move both together. At ff it is 0.17 deg without mismatch and 0.56 to 1.15 deg in samples 1, 2, 3 and 5, met in each. Sample 4 had not finished when this table was written. The untrimmed duty lies within 49.41 to 50.30% at tt and 49.40 to 49.88% at ff, inside the 48 to 52% limit in every run that measured it. No run stopped on its band: every tt sample stayed on band 8, and at ff sample 1 moved from band 9 to 10 and sample 3 from 9 to 8, the two runs that had stopped on the band table in the CI run. The two passes' nulls lie 3.8 to 8.9 codes apart at tt (about 0.33 deg a code, so up to 1.5 deg each side of their mean), against the 1.5 deg a pass that finding D1 allows. The R1 push reached 50.99 to 51.02% on ck_i in every run that got that far. It moved the detector's null by 1.9 to 11 codes, while the mean of the two rising-edge errors at the null moved by 0.17 to 0.91 deg (0.61 deg in the ff run without mismatch), except in tt sample 3 (1.58 deg), so the null mostly follows the rising edges rather than ck_i's duty. The readings still drift with the start, so the null that the trimmed code's own reading gives can lie a few codes from the one interpolated through the three codes (doc/notes/outputs-chop-toggle.md).
 
 At ss every run stopped at its first start on a quenched divider Q, at band 7 with no band step, so ss gives no quadrature or duty figure (build/runs/outputs_ss, run before the detector's sizing was merged and with chop every 2.5 ns; neither touches the dividers). In sample 1 (build/runs/outputs_ss_first, the same start) divider Q's differential swing fell from about 3.4 V in the first nanosecond to 0.19 V at 5 ns, and was growing again by about 10% a nanosecond at 7.5 ns, while divider I held about 2 V. Its buffers stopped toggling. This is the quench of doc/notes/nqc_divider_pair-ss-quench.md, and it is reported as such rather than measured. In the CI run of the drawn pair it was seen in samples 2 to 4 only, while samples 1 and 5 ran on with untrimmed errors of 8 and 17 deg. The start differs from that run in its length (7.5 against 12 ns) and in chop toggling from the start with the rotated detector, neither of which loads the dividers, and the difference was not run down.
+
+With the dividers' fixed tank capacitance moved to the gate capacitor Mo (26 um in these runs, 27 um in the product) and the bench's chop guard raised from 1.2 to 1.45 ns (doc/notes/benches-outputs-chop-guard.md), every ss run and every tt run was judged (`signoff sim signoff/nilquadclock.toml outputs --corner ss` and `--corner tt,ff`, build/runs/t26g_outputs_ss and t26g_outputs_ttff, not the CI run). None quenched. At ss the dividers sat 0.52 to 1.40% below the VCO's half frequency on band 7, and the error after trim was 0.50 deg without mismatch (0.30 before trim) and 1.64, 1.09, 1.88, 1.70 and 1.29 deg in samples 1 to 5 (1.27, 1.58, 2.36, 2.87 and 2.25 before), missed in samples 1, 3 and 4. At tt it was 0.27 deg without mismatch and 0.72, 1.39, 1.95, 1.02 and 1.70 deg in samples 1 to 5, missed in samples 3 and 5, where the tables above, from before these changes, give 0.36 to 1.62 deg; which of the two changes moved them was not run down. At ff only sample 1 ran through (0.62 deg): the run without mismatch and samples 2, 4 and 5 stopped on readings that do not fall with the code, and sample 3 on an I-to-Q spacing of 348 deg. The duty lay within 48.42 to 50.34% in every run that measured it.
 
 | ss run | VCO at 0.95 V, band 7 | vctrl needed | Divider Q, 3.5 to 7.5 ns |
 |---|---|---|---|

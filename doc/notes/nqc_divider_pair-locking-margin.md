@@ -58,4 +58,4 @@ These are `signoff sim signoff/nilquadclock.toml divider --corner C --out build/
 
 ## Why 4.2% is out of reach
 
-Every change left the range lopsided: the high side quenches within 0.5 to 1.5% at ss while the low side holds beyond 3%, so the range is centred 1 to 2% below the free-running frequency there. For an LC divider the one-sided range is about 1/(2Q) times the ratio of the effective injected current to the oscillation current. With the coil's Q of 10 this is 5% times that ratio, and 4.2% each side would need a ratio of 0.84. In this topology the ratio comes from modulating the lower devices' current at 4 GHz, and a modulation deep enough for that ratio cuts them off, which is what quenches the divider. A lower tank Q (a shunt resistor) widens the range in proportion, but holding the swing above the buffer's limit then needs about twice the current, near 12 mW for the pair against the plan's 6 mW. The row therefore stays open, with its best figure in signoff/pending (divider_quench).
+Every change left the range lopsided: the high side quenches within 0.5 to 1.5% at ss while the low side holds beyond 3%, so the range is centred 1 to 2% below the free-running frequency there. For an LC divider the one-sided range is about 1/(2Q) times the ratio of the effective injected current to the oscillation current. With the coil's Q of 10 this is 5% times that ratio, and 4.2% each side would need a ratio of 0.84. In this topology the ratio comes from modulating the lower devices' current at 4 GHz, and a modulation deep enough for that ratio cuts them off, which is what quenches the divider. A lower tank Q (a shunt resistor) widens the range in proportion, but holding the swing above the buffer's limit then needs about twice the current, near 12 mW for the pair against the plan's 6 mW. The row therefore stays open, with its best figure in signoff/pending (divider_lock_per_code; divider_quench before the dividers were recentred, doc/notes/nqc_divider_pair-tracking-gate-cap.md).

@@ -20,6 +20,6 @@ A weaker injection does not help, and a sixth more tail current does. The tail M
 
 ## Status
 
-With the 90 um tail the loop bench's ten-cycle run at ss holds (31.987 cycles a reference cycle, build/runs/loop_ss). The margin is still thin: in the CI run of the outputs bench, divider Q's swing fell from 1.0 V to about 0.1 V within 5 ns in ss samples 2, 3 and 4, while divider I held 0.8 V, and those runs stopped on an I-to-Q spacing near 138 degrees. The quench is open in signoff/pending (divider_quench).
+With the 90 um tail the loop bench's ten-cycle run at ss holds (31.987 cycles a reference cycle, build/runs/loop_ss). The margin is still thin: in the CI run of the outputs bench, divider Q's swing fell from 1.0 V to about 0.1 V within 5 ns in ss samples 2, 3 and 4, while divider I held 0.8 V, and those runs stopped on an I-to-Q spacing near 138 degrees. The quench was open in signoff/pending (divider_quench) until the dividers were recentred on the VCO over the corners (doc/notes/nqc_divider_pair-tracking-gate-cap.md), after which no tt or ss run of the outputs bench quenched.
 
 At the VCO's own swing through the tank's resistance, the divider bench's sustained-range runs showed the extracted pair quenching at ss even at its free-running frequency. The cause there was the lower devices' gate bias, and the gate-bias resistor Rc and the tail were changed for it (doc/notes/nqc_divider_pair-locking-margin.md). The outputs bench was not run again on the changed pair.
