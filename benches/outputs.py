@@ -62,9 +62,9 @@ MAIN_STEP = "6p"
 
 # chop toggles every 3 ns through the main run, so every window reads both rotations, and
 # every code step and push falls on a toggle. The xor outputs take up to 1.4 ns to recover from
-# a toggle at ss (1.2 ns at tt), and the rotation's gates kick the edges of the four clocks that
-# come from 0.1 ns before to 0.75 ns after one, so those periods and edges are left out. The
-# guard leaves three whole periods of each 3 ns state (doc/notes/benches-outputs-chop-guard.md).
+# a toggle at ss, and the rotation's gates kick the edges of the four clocks that come from
+# 0.1 ns before to 0.75 ns after one, so those periods and edges are left out. The guard leaves
+# three whole periods of each 3 ns state (doc/notes/benches-outputs-chop-guard.md).
 CHOP_HALF = 3e-9
 CHOP_GUARD = 1.45e-9
 EDGE_KEEP_OUT = (0.1e-9, 0.75e-9)

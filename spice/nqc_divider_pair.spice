@@ -35,9 +35,9 @@ XRs sc vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 * of mim here the extracted pair fell 2.4% from tt to ss at the lock band and rose 1.8% to ff,
 * while the vco's half frequency moves near 0.7%, because mim rises 11% at the high-cap corner
 * and the divider's devices slow it further when hot. 27 um puts the free-running frequency
-* at the band code -0.3% (ss) and +1.5% (ff) from 2 GHz (tt not run, about +0.5% from the 25
-* and 26 um runs), leaning to the side where the divider holds most, while code 15 still
-* reaches 3.85 GHz at ff (doc/notes/nqc_divider_pair-tracking-gate-cap.md).
+* at the band code +0.48% (tt), -0.32% (ss) and +1.46% (ff) from 2 GHz (divider bench, CI run),
+* leaning to the side where the divider holds most, while code 15 still reaches 3.85 GHz at
+* ff, which 26 um did not (doc/notes/nqc_divider_pair-tracking-gate-cap.md).
 * channels at vdd/4 keep the oxide below 1.8 V at full swing.
 XRw1 vdd wb vss sky130_fd_pr__res_high_po w=0.35 l=81
 XRw2 wb vss vss sky130_fd_pr__res_high_po w=0.35 l=27

@@ -432,7 +432,7 @@ At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg ove
 
 At ss every run stopped at its first start on a quenched divider Q, at band 7 with no band step, so ss gives no quadrature or duty figure (build/runs/outputs_ss, run before the detector's sizing was merged and with chop every 2.5 ns; neither touches the dividers). In sample 1 (build/runs/outputs_ss_first, the same start) divider Q's differential swing fell from about 3.4 V in the first nanosecond to 0.19 V at 5 ns, and was growing again by about 10% a nanosecond at 7.5 ns, while divider I held about 2 V. Its buffers stopped toggling. This is the quench of doc/notes/nqc_divider_pair-ss-quench.md, and it is reported as such rather than measured. In the CI run of the drawn pair it was seen in samples 2 to 4 only, while samples 1 and 5 ran on with untrimmed errors of 8 and 17 deg. The start differs from that run in its length (7.5 against 12 ns) and in chop toggling from the start with the rotated detector, neither of which loads the dividers, and the difference was not run down.
 
-With the dividers' fixed tank capacitance moved to the gate capacitor Mo (26 um in these runs, 27 um in the product) and the bench's chop guard raised from 1.2 to 1.45 ns (doc/notes/benches-outputs-chop-guard.md), every ss run and every tt run was judged (`signoff sim signoff/nilquadclock.toml outputs --corner ss` and `--corner tt,ff`, build/runs/t26g_outputs_ss and t26g_outputs_ttff, not the CI run). None quenched. At ss the dividers sat 0.52 to 1.40% below the VCO's half frequency on band 7, and the error after trim was 0.50 deg without mismatch (0.30 before trim) and 1.64, 1.09, 1.88, 1.70 and 1.29 deg in samples 1 to 5 (1.27, 1.58, 2.36, 2.87 and 2.25 before), missed in samples 1, 3 and 4. At tt it was 0.27 deg without mismatch and 0.72, 1.39, 1.95, 1.02 and 1.70 deg in samples 1 to 5, missed in samples 3 and 5, where the tables above, from before these changes, give 0.36 to 1.62 deg; which of the two changes moved them was not run down. At ff only sample 1 ran through (0.62 deg): the run without mismatch and samples 2, 4 and 5 stopped on readings that do not fall with the code, and sample 3 on an I-to-Q spacing of 348 deg. The duty lay within 48.42 to 50.34% in every run that measured it.
+With the dividers' fixed tank capacitance moved to the gate capacitor Mo (26 um in these runs, 27 um in the product) and the bench's chop guard raised from 1.2 to 1.45 ns (doc/notes/benches-outputs-chop-guard.md), every ss run and every tt run was judged (`signoff sim signoff/nilquadclock.toml outputs --corner ss` and `--corner tt,ff`, build/runs/t26g_outputs_ss and t26g_outputs_ttff, not the CI run). None quenched. At ss the dividers sat 0.52 to 1.40% below the VCO's half frequency on band 7, and the error after trim was 0.50 deg without mismatch (0.30 before trim) and 1.64, 1.09, 1.88, 1.70 and 1.29 deg in samples 1 to 5 (1.27, 1.58, 2.36, 2.87 and 2.25 before), missed in samples 1, 3 and 4. At tt it was 0.27 deg without mismatch and 0.72, 1.39, 1.95, 1.02 and 1.70 deg in samples 1 to 5, missed in samples 3 and 5, where the tables above, from before these changes, give 0.36 to 1.62 deg; which of the two changes moved them was not run down. At ff only sample 1 ran through (0.62 deg): the run without mismatch and samples 2, 4 and 5 stopped on readings that do not fall with the code, and sample 3 on an I-to-Q spacing of 348 deg. The duty lay within 48.42 to 50.34% in every run that measured it. The CI run of this landing, with Mo at 27 um, judged 14 of 18 runs with none quenched; its figures are in the README and in signoff/pending (quadrature, duty_low, duty_high).
 
 | ss run | VCO at 0.95 V, band 7 | vctrl needed | Divider Q, 3.5 to 7.5 ns |
 |---|---|---|---|

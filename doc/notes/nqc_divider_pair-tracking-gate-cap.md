@@ -43,9 +43,9 @@ The centre is set on the side where the dividers hold most. The divider bench on
 |---|---|---|---|---|---|
 | 25 um | +1.05%, +0.22%, +2.02% | 3%, 3% | 3.5%, 1.5% | 2.5%, 4.5% | 3.88 GHz (missed) |
 | 26 um | +0.76%, -0.05%, +1.74% | 2.5%, 3% | 3.5%, 1.5% | 1%, 4.5% | 3.88 GHz (missed) |
-| 27 um | not run, -0.32%, +1.46% | not run | 3%, 1% | 1%, 4.5% | 3.85 GHz |
+| 27 um | +0.48%, -0.32%, +1.46% (tt from the CI run) | 2.5%, 3% (CI run) | 3%, 1% | 1%, 4.5% | 3.85 GHz |
 | 28 um | not run, -0.58%, +1.19% | not run | 3%, 1.5% | 1%, 4.5% | 3.85 GHz |
 
 Mo is 27 um, the narrowest that keeps the span. The ff low side of 1% at 26 to 28 um is the swing test: divider I's swing fell from 2.95 to 2.41 V over the first steps below the centre and failed the 2% fall between windows at -1.5%, while it stayed phase locked to -2.5% and divider Q, at the same detuning in the other run, held. The plan's 4.2% each side is still missed at every corner (divider_lock_per_code in signoff/pending).
 
-With Mo at 26 um, the outputs bench judged all six ss runs once its chop guard was mended (doc/notes/benches-outputs-chop-guard.md, build/runs/t26g_outputs_ss): the dividers sat 0.5 to 1.4% below the VCO's half frequency, none quenched, and the quadrature error after trim was 0.50 deg (nominal) and 1.64, 1.09, 1.88, 1.70 and 1.29 deg (samples 1 to 5). At tt all six ran through (0.27 deg nominal, 0.72 to 1.95 deg in the samples), and at ff only sample 1 (0.62 deg): the nominal run and samples 2, 4 and 5 stopped on readings that do not fall with the code, and sample 3 on an I-to-Q spacing of 348 deg (build/runs/t26g_outputs_ttff). The outputs bench was not run with Mo at 27 um before the CI run.
+With Mo at 26 um, the outputs bench judged all six ss runs once its chop guard was mended (doc/notes/benches-outputs-chop-guard.md, build/runs/t26g_outputs_ss): the dividers sat 0.5 to 1.4% below the VCO's half frequency, none quenched, and the quadrature error after trim was 0.50 deg (nominal) and 1.64, 1.09, 1.88, 1.70 and 1.29 deg (samples 1 to 5). At tt all six ran through (0.27 deg nominal, 0.72 to 1.95 deg in the samples), and at ff only sample 1 (0.62 deg): the nominal run and samples 2, 4 and 5 stopped on readings that do not fall with the code, and sample 3 on an I-to-Q spacing of 348 deg (build/runs/t26g_outputs_ttff). The outputs bench was not run with Mo at 27 um before the CI run. In the CI run of this landing (Mo 27 um) 14 of 18 runs were judged and none quenched; the dividers sat -0.7 to -0.1% (tt), -1.6 to -1.0% (ss) and +0.4 to +1.8% (ff) from the VCO's half frequency, and the error after trim still missed 1.5 deg in 8 samples (signoff/pending, quadrature).
