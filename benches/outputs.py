@@ -227,7 +227,10 @@ def segment(time, waves, threshold, start, stop, changed=None):
     chain = ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_i")
     for first, second in zip(chain, chain[1:]):
         series.append(quadrature.cycle_spacings(found[first], found[second], start, stop, kicks))
-    finals, tau, remaining = quadrature.settled_together(series, changed)
+    # the readings give three or four chop periods each, so the edge spacings, about eleven cycles
+    # each, set the time constant; the readings follow the same edges through the latches and XORs
+    # within a period (doc/notes/outputs-settling-from-edges.md)
+    finals, tau, remaining = quadrature.settled_together(series, changed, timing=range(2, len(series)))
     result["readings"] = finals[:2]
     result["spacings"] = [value % 360 for value in finals[2:]]
     result["tau"] = tau
@@ -414,6 +417,20 @@ def main():
         measured[code_] = segment(time, waves, threshold, start, stop, changed)
         untrimmed_window = (CENTRE_STOP - MEASURE, CENTRE_STOP)
         swing_untrimmed = swings(time, waves, threshold, *untrimmed_window)
+        # complement skews at the untrimmed code: each divider's differential rising crossing to its
+        # falling one, and each output to its complement, less 180 degrees. The trim moves I and Ibar
+        # together, so half the difference of the two outputs' skews stays after any trim.
+        kicks_untrimmed = keep_out(time, waves, threshold)
+        found_untrimmed = rising(time, waves, threshold)
+        skews = {}
+        for name in ("i", "q"):
+            difference_wave = blocks.difference(waves[f"{name}_p"], waves[f"{name}_n"])
+            up = edges.rising_edges(time, difference_wave, 0.0)
+            down = edges.rising_edges(time, [-value for value in difference_wave], 0.0)
+            skews[f"divider_{name}"] = quadrature.spacing_deg(up, down, *untrimmed_window) - 180
+            skews[f"output_{name}"] = quadrature.spacing_deg(
+                found_untrimmed[f"ck_{name}"], found_untrimmed[f"ck_{name}b"], *untrimmed_window,
+                kicks_untrimmed) - 180
         untrimmed = measured[FINE_CENTRE]
         kicks = keep_out(time, waves, threshold)
         duties = {name: quadrature.duty(time, waves[name], threshold, *untrimmed_window, kicks)
@@ -544,6 +561,8 @@ def main():
         print(f"buffer_tail_ua_{name} = {tails[name] * 1e6:.2f}")
         print(f"buffer_bias_ua_{name} = {biases[name] * 1e6:.3f}")
     print(f"mismatch_kept = {int(kept)}")
+    for name in ("divider_i", "divider_q", "output_i", "output_q"):
+        print(f"complement_skew_{name}_deg = {skews[name]:.3f}")
     print(f"bias_line_ua_by_run = {' '.join(f'{-value * 1e6:.4f}' for value in currents)}")
     for value, _, _, _ in windows:
         entry = measured[value]

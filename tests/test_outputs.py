@@ -215,6 +215,36 @@ def test_settled_together_shares_the_time_constant():
     assert remaining[0] == pytest.approx(4.0 * math.exp(-7.5 / 1.5), rel=0.1)
 
 
+def test_settled_together_takes_the_time_constant_from_the_timing_records():
+    import math
+    # two edge records of eleven cycles with 0.1 deg of cycle noise, settling with 1.5 ns
+    moments = [k * 0.5e-9 for k in range(1, 12)]
+    edge_a = [92.0 - 4.0 * math.exp(-m / 1.5e-9) + (0.1 if k % 2 else -0.1) for k, m in enumerate(moments)]
+    edge_b = [88.0 + 2.0 * math.exp(-m / 1.5e-9) + (0.1 if k % 3 else -0.1) for k, m in enumerate(moments)]
+    # a reading of three chop periods that settles with them towards 50, with 3 units of noise that
+    # make it nearly straight, so that alone it fits a long time constant almost exactly
+    reading_moments = [1.0e-9, 2.5e-9, 4.0e-9]
+    reading = [50.0 - 40.0 * math.exp(-m / 1.5e-9) + noise for m, noise in zip(reading_moments, (0.0, -3.0, 3.0))]
+    records = [(reading_moments, reading), (moments, edge_a), (moments, edge_b)]
+    finals, tau, _ = quadrature.settled_together(records, 0.0, timing=[1, 2])
+    assert tau == pytest.approx(1.5e-9, rel=0.1)
+    assert finals[0] == pytest.approx(50.0, abs=2.0)
+    assert finals[1] == pytest.approx(92.0, abs=0.1)
+    assert finals[2] == pytest.approx(88.0, abs=0.1)
+    # with every record setting it, the short reading takes the choice and lands far off
+    finals_all, tau_all, _ = quadrature.settled_together(records, 0.0)
+    assert tau_all > 3e-9
+    assert abs(finals_all[0] - 50.0) > 10.0
+
+
+def test_settled_together_rejects_timing_records_not_given():
+    moments = [0.0, 1e-9, 2e-9, 3e-9]
+    records = [(moments, [1.0, 2.0, 2.5, 2.7])]
+    for timing in ([1], [], [0, 0], [-1]):
+        with pytest.raises(edges.MeasurementError):
+            quadrature.settled_together(records, 0.0, timing=timing)
+
+
 def test_settled_together_rejects_short_or_bad_records():
     with pytest.raises(edges.MeasurementError):
         quadrature.settled_together([([0.0, 1e-9], [1.0, 2.0])], 0.0)

@@ -292,13 +292,17 @@ def exponential_fit(moments, values, start, tau):
     return final, amplitude, residual
 
 
-def settled_together(series, start, shortest=0.3e-9, longest=20e-9):
+def settled_together(series, start, shortest=0.3e-9, longest=20e-9, timing=None):
     """Final values of several records that settle with one time constant
     after `start`, each record given as (moments, values). The time constant
-    minimises the sum of the residuals, each record's weighted by the inverse
-    of the least residual it reaches alone, so a flat, noisy record cannot pull
-    it. Returns the finals, the time constant and, for each record, the
-    correction still to come after its last point."""
+    minimises the sum of the residuals of the records listed in `timing` (all
+    of them where it is None), each record's weighted by the inverse of the
+    least residual it reaches alone, so a flat, noisy record cannot pull it.
+    A record of three or four points fits some time constant almost exactly
+    and would take the choice over, so such records are left out of `timing`
+    and take the time constant that the longer records give. Returns the
+    finals, the time constant and, for each record, the correction still to
+    come after its last point."""
     if not series:
         raise edges.MeasurementError("no records to fit")
     for moments, values in series:
@@ -306,17 +310,21 @@ def settled_together(series, start, shortest=0.3e-9, longest=20e-9):
             raise edges.MeasurementError("an exponential fit needs three or more points")
         if any(not math.isfinite(value) for value in values):
             raise edges.MeasurementError("a record holds a value that is not finite")
+    chosen = list(range(len(series))) if timing is None else list(timing)
+    if not chosen or any(not 0 <= index < len(series) for index in chosen) or len(set(chosen)) != len(chosen):
+        raise edges.MeasurementError(f"the records that set the time constant, {chosen}, are not among the {len(series)} given")
     grid = []
     tau = shortest
     while tau <= longest * 1.0001:
         grid.append((tau, [exponential_fit(moments, values, start, tau) for moments, values in series]))
         tau *= 1.05
-    weights = []
-    for index, (moments, values) in enumerate(series):
+    weights = {}
+    for index in chosen:
+        moments, values = series[index]
         least = min(fits[index][2] for _, fits in grid)
         spread = max(values) - min(values)
-        weights.append(1 / (least + 1e-6 * len(values) * spread ** 2 + 1e-30))
-    tau, fits = min(grid, key=lambda entry: sum(weight * fit[2] for weight, fit in zip(weights, entry[1])))
+        weights[index] = 1 / (least + 1e-6 * len(values) * spread ** 2 + 1e-30)
+    tau, fits = min(grid, key=lambda entry: sum(weight * entry[1][index][2] for index, weight in weights.items()))
     remaining = [abs(fit[1]) * math.exp(-(moments[-1] - start) / tau) for fit, (moments, _) in zip(fits, series)]
     return [fit[0] for fit in fits], tau, remaining
 
