@@ -203,7 +203,7 @@ The drawn divider pair, the detector, the logic and the models were read again w
      - The outputs bench took one band a corner, so 5 of 15 runs stopped.
      - major
      - The bench steps the band as the logic does while vctrl would leave 0.5 to 1.3 V, and measures the detuning at the band it ends on (doc/notes/outputs-band-search.md).
-     - The outputs bench at every corner and sample. In the runs that built it, ff samples 1 and 3 stepped a band and every run that was not stopped by a quench gave figures.
+     - The outputs bench at every corner and sample. In build/runs/o6_tt, o6_ss and o6_ff no run stopped on its band and none quenched, and ff samples 1 and 3 stepped a band. Four ff runs stop on readings that do not fall with the code, where the dividers sit at the end of their range (doc/notes/outputs-quadrature-after-trim-misses.md).
    * - Q9
      - The logic bench's parameter ranges left out values that the model bench fits.
      - major

@@ -398,51 +398,59 @@ The outputs bench (benches/outputs.py with benches/outputs.sp) drives the extrac
 
 The first band of each corner is the model bench's lock band (8, 7 and 9 at tt, ss and ff). Each chop state's SAR pass runs on that state's readings against the comparator's decisions in that state. The rounded mean of the two end codes is loaded, and the final half-LSB move is taken where both states agree, as in nqc_control. The error after trim is the larger of the I-to-Q and Ibar-to-Qbar rising-edge errors at that code, each the settled value of an exponential fitted cycle by cycle. Before trim is fine code 32. The detector's null is the mean of the two passes' nulls, interpolated through the three codes read. Each divider's detuning is its free-running frequency against half the VCO's, at the band that the sample ends on. A run stops where a divider's differential swing falls below 0.1 V peak to peak (a quench), and where the R1 push ends more than 0.2 point from 51%. The notes outputs-band-search.md, outputs-chop-toggle.md, outputs-order-at-ff.md and outputs-r1-push.md in doc/notes/ give the reasons for these steps.
 
-The figures below are from the extracted pair, run at each corner with `signoff sim signoff/nilquadclock.toml outputs --corner C --samples 5 -j 2 --out build/runs/outputs_C`, which also runs the corner without mismatch (nominal). Errors are in degrees, positive where Q or Qbar comes late, and the null is in fine codes.
+The figures below are from the extracted pair, run at each corner with `signoff sim signoff/nilquadclock.toml outputs --corner C -j 3 --out build/runs/o6_C` (nine runs side by side on 8 cores), which also runs the corner without mismatch (nominal). Errors are in degrees, positive where Q or Qbar comes late. Before trim is fine code 32, and the null is in fine codes. Detuning is each divider's free-running frequency against half the VCO's, at the band the sample ends on.
 
-| Corner, sample | Band (steps) | Detuning I, Q (%) | Before trim, I to Q and Ibar to Qbar | Trim code | After trim, I to Q and Ibar to Qbar | Detector's null, pass 0, pass 1 and mean | R1 case: ck_i duty, null shift, mean error at the null before and after the push |
+| Corner, sample | Band (steps) | Detuning I, Q (%) | Before trim, I to Q and Ibar to Qbar | Trim code | After trim, I to Q and Ibar to Qbar | Error after trim | Detector's null, pass 0, pass 1 and mean |
 |---|---|---|---|---|---|---|---|
-| tt nominal | 8 (0) | -1.30, -1.29 | +0.60, +0.59 | 33 | +0.31, +0.32 | 35.5, 31.1, 33.3 | 51.01%, +2.4, +0.12 to +0.45 |
-| tt 1 | 8 (0) | -1.07, -1.04 | +0.58, -0.77 | 31 | +0.15, -1.25 | 35.7, 26.8, 31.2 | 51.00%, +6.6, +0.15 to -0.39 |
-| tt 2 | 8 (0) | -1.55, -1.57 | +0.53, +2.29 | 34 | -0.11, +1.62 | 36.5, 32.7, 34.6 | 51.02%, +1.9, +0.31 to +0.62 |
-| tt 3 | 8 (0) | -1.24, -1.26 | +0.93, +2.00 | 36 | -0.21, +0.87 | 40.7, 32.1, 36.4 | 51.01%, +11.0, -1.79 to -3.37 |
-| tt 4 | 8 (0) | -1.55, -1.54 | +0.05, +1.85 | 34 | -0.75, +1.06 | 36.8, 31.9, 34.3 | 51.02%, +2.4, -0.10 to -0.36 |
-| tt 5 | 8 (0) | -1.41, -1.39 | -0.16, +0.31 | 33 | -0.36, +0.14 | 35.7, 30.1, 32.9 | 51.02%, +2.4, -0.27 to -0.10 |
-| ff nominal | 9 (0) | +0.95, +0.94 | -0.73, -0.83 | 28 | -0.10, -0.17 | 26.5, 30.8, 28.7 | 50.99%, +8.0, +0.06 to -0.55 |
-| ff 1 | 10 (1) | +0.66, +0.66 | -0.56, -1.22 | 28 | -0.49, -1.15 | 27.0, 28.2, 27.6 | 50.98%, +8.6, +0.18 to -0.45 |
-| ff 2 | 9 (0) | +0.65, +0.63 | -0.37, +0.29 | 32 | -0.56, +0.06 | 30.4, 33.1, 31.7 | 50.98%, +4.7, +0.05 to -0.51 |
-| ff 3 | 8 (1) | +1.44, +1.41 | -0.10, +0.68 | 34 | -0.92, -0.13 | 33.0, 34.8, 33.9 | 50.99%, +7.9, -0.14 to -1.05 |
-| ff 5 | 9 (0) | +0.81, +0.83 | -0.91, -0.96 | 29 | -0.72, -0.74 | 32.3, 25.3, 28.8 | 50.99%, +7.7, -0.54 to -0.72 |
+| tt nominal | 8 (0) | -0.51, -0.22 | -0.79, -0.75 | 29 | -0.14, -0.10 | 0.14 | 30.2, 28.9, 29.5 |
+| tt 1 | 8 (0) | -0.53, -0.19 | -1.63, -0.67 | 29 | -1.17, -0.26 | 1.17 | 28.4, 28.6, 28.5 |
+| tt 2 | 8 (0) | -0.67, -0.42 | -0.45, +1.30 | 33 | -0.77, +1.04 | 1.04 | 32.8, 34.3, 33.5 |
+| tt 3 | 8 (0) | -0.71, -0.35 | -3.46, -0.53 | 26 | -1.44, +1.60 | 1.60 | 26.0, 25.7, 25.9 |
+| tt 4 | 8 (0) | -0.38, -0.15 | -1.90, -0.37 | 28 | -1.80, -0.24 | 1.80 | 23.4, 32.2, 27.8 |
+| tt 5 | 8 (0) | -0.41, -0.08 | -3.52, -1.29 | 24 | -0.78, +1.48 | 1.48 | 25.5, 22.7, 24.1 |
+| ss nominal | 7 (0) | -1.51, -1.11 | -0.18, -0.24 | 32 | -0.24, -0.16 | 0.24 | 28.0, 36.2, 32.1 |
+| ss 1 | 7 (0) | -1.50, -1.08 | -0.77, +0.74 | 32 | -0.78, +0.66 | 0.78 | 27.7, 37.9, 32.8 |
+| ss 2 | 7 (0) | -1.63, -1.27 | +0.26, +1.76 | 36 | -1.02, +0.65 | 1.02 | 32.2, 40.9, 36.5 |
+| ss 3 | 7 (0) | -1.61, -1.15 | -3.38, -0.56 | 26 | -1.65, +1.58 | 1.65 | 27.4, 24.7, 26.0 |
+| ss 4 | 7 (0) | -1.39, -1.06 | -1.67, +0.90 | 21 | +1.58, +4.21 | 4.21 | -7.3, 41.1, 16.9 |
+| ss 5 | 7 (0) | -1.41, -0.98 | -3.00, -0.91 | 26 | -1.42, +0.76 | 1.42 | 25.8, 25.9, 25.8 |
+| ff nominal | 9 (0) | stopped | | | | | |
+| ff 1 | 10 (1) | +0.41, +0.60 | -2.55, -1.44 | 27 | -0.83, +0.29 | 0.83 | 26.4, 28.4, 27.4 |
+| ff 2 | 9 (0) | +1.08, +1.12 | -0.61, +0.99 | 32 | -0.21, +1.31 | 1.31 | 30.3, 34.0, 32.2 |
+| ff 3 | 8 (1) | stopped | | | | | |
+| ff 4 | 9 (0) | stopped | | | | | |
+| ff 5 | 9 (0) | stopped | | | | | |
 
-| Corner, sample | Duty ck_i (%) | ck_q | ck_ib | ck_qb | Divider swing I and Q at the end (V) | CPU |
-|---|---|---|---|---|---|---|
-| tt nominal | 49.65 | 49.69 | 50.10 | 50.06 | 2.362, 2.339 | 205 s |
-| tt 1 | 49.45 | 49.62 | 50.16 | 50.02 | 2.531, 2.465 | 197 s |
-| tt 2 | 49.89 | 50.22 | 50.26 | 49.80 | 2.245, 2.233 | 219 s |
-| tt 3 | 49.56 | 49.41 | 50.30 | 49.91 | 2.363, 2.324 | 218 s |
-| tt 4 | 49.89 | 49.80 | 50.18 | 49.97 | 2.202, 2.184 | 225 s |
-| tt 5 | 49.76 | 49.88 | 50.05 | 49.88 | 2.304, 2.277 | 199 s |
-| ff nominal | 49.50 | 49.67 | 49.60 | 49.69 | 2.148, 2.144 | 294 s |
-| ff 1 | 49.40 | 49.58 | 49.63 | 49.69 | 2.403, 2.335 | 407 s |
-| ff 2 | 49.54 | 49.88 | 49.59 | 49.45 | 2.083, 2.098 | 424 s |
-| ff 3 | 49.48 | 49.51 | 49.80 | 49.60 | 2.116, 2.075 | 375 s |
-| ff 5 | 49.56 | 49.67 | 49.47 | 49.46 | 2.158, 2.146 | 298 s |
+The complement skew is the spacing from a rising edge to its complement's rising edge less 180 degrees, at fine code 32: at the dividers' tank nodes (differential crossings) and at the buffer outputs. The duty is untrimmed, and the R1 case pushes ck_i to 51%.
 
-At tt the error after trim is 0.32 deg without mismatch and 0.36 to 1.62 deg over the samples, missed in sample 2, where the I-to-Q and Ibar-to-Qbar errors differ by 1.7 deg before trim and the trim can only move both together. At ff it is 0.17 deg without mismatch and 0.56 to 1.15 deg in samples 1, 2, 3 and 5, met in each. Sample 4 had not finished when this table was written. The untrimmed duty lies within 49.41 to 50.30% at tt and 49.40 to 49.88% at ff, inside the 48 to 52% limit in every run that measured it. No run stopped on its band: every tt sample stayed on band 8, and at ff sample 1 moved from band 9 to 10 and sample 3 from 9 to 8, the two runs that had stopped on the band table in the CI run. The two passes' nulls lie 3.8 to 8.9 codes apart at tt (about 0.33 deg a code, so up to 1.5 deg each side of their mean), against the 1.5 deg a pass that finding D1 allows. The R1 push reached 50.99 to 51.02% on ck_i in every run that got that far. It moved the detector's null by 1.9 to 11 codes, while the mean of the two rising-edge errors at the null moved by 0.17 to 0.91 deg (0.61 deg in the ff run without mismatch), except in tt sample 3 (1.58 deg), so the null mostly follows the rising edges rather than ck_i's duty. The readings still drift with the start, so the null that the trimmed code's own reading gives can lie a few codes from the one interpolated through the three codes (doc/notes/outputs-chop-toggle.md).
+| Corner, sample | Complement skew, dividers I and Q | Complement skew, outputs I and Q | Duty, lowest to highest (%) | R1 case, ck_i duty | CPU |
+|---|---|---|---|---|---|
+| tt nominal | -0.03, -0.03 | -0.93, -0.55 | 49.52 to 50.05 | 51.01% | 379 s |
+| tt 1 | +0.06, -0.01 | -0.60, +0.22 | 49.67 to 50.33 | 51.01% | 323 s |
+| tt 2 | -0.03, -0.07 | -1.43, +0.86 | 49.23 to 49.99 | 51.01% | 327 s |
+| tt 3 | -0.12, -0.12 | -3.15, +0.34 | 49.23 to 50.25 | 51.01% | 362 s |
+| tt 4 | -0.02, -0.05 | -0.76, +1.16 | 49.46 to 49.97 | 51.02% | 395 s |
+| tt 5 | -0.05, +0.04 | -1.69, +0.74 | 49.38 to 50.14 | 51.01% | 397 s |
+| ss nominal | -0.07, -0.07 | -2.14, -1.40 | 48.73 to 49.95 | 51.01% | 342 s |
+| ss 1 | +0.04, -0.06 | -1.67, -0.07 | 48.91 to 50.21 | 51.01% | 302 s |
+| ss 2 | -0.06, -0.10 | -2.71, -0.01 | 48.45 to 50.01 | 51.02% | 309 s |
+| ss 3 | -0.15, -0.15 | -4.51, -0.48 | 48.38 to 50.10 | 51.03% | 295 s |
+| ss 4 | -0.06, -0.07 | -2.48, +0.88 | 48.60 to 49.86 | 50.98% | 353 s |
+| ss 5 | -0.09, -0.01 | -2.44, +0.18 | 48.62 to 49.97 | 51.03% | 353 s |
+| ff nominal | stopped | | | | |
+| ff 1 | +0.05, +0.00 | +0.30, +1.40 | 49.62 to 49.85 | 50.99% | 470 s |
+| ff 2 | -0.00, -0.01 | -1.08, +0.54 | 49.28 to 49.97 | 50.99% | 370 s |
+| ff 3 | stopped | | | | |
+| ff 4 | stopped | | | | |
+| ff 5 | stopped | | | | |
 
-At ss every run stopped at its first start on a quenched divider Q, at band 7 with no band step, so ss gives no quadrature or duty figure (build/runs/outputs_ss, run before the detector's sizing was merged and with chop every 2.5 ns; neither touches the dividers). In sample 1 (build/runs/outputs_ss_first, the same start) divider Q's differential swing fell from about 3.4 V in the first nanosecond to 0.19 V at 5 ns, and was growing again by about 10% a nanosecond at 7.5 ns, while divider I held about 2 V. Its buffers stopped toggling. This is the quench of doc/notes/nqc_divider_pair-ss-quench.md, and it is reported as such rather than measured. In the CI run of the drawn pair it was seen in samples 2 to 4 only, while samples 1 and 5 ran on with untrimmed errors of 8 and 17 deg. The start differs from that run in its length (7.5 against 12 ns) and in chop toggling from the start with the rotated detector, neither of which loads the dividers, and the difference was not run down.
+The error after trim meets 1.5 degrees in both runs without mismatch that were judged (0.14 deg at tt, 0.24 deg at ss) and in 9 of the 13 judged samples. It misses in tt samples 3 and 4 (1.60 and 1.80 deg) and ss samples 3 and 4 (1.65 and 4.21 deg). At ff the run without mismatch and samples 3, 4 and 5 stop on readings that do not fall with the code. doc/notes/outputs-quadrature-after-trim-misses.md traces the misses to three causes.
 
-With the dividers' fixed tank capacitance moved to the gate capacitor Mo (26 um in these runs, 27 um in the product) and the bench's chop guard raised from 1.2 to 1.45 ns (doc/notes/benches-outputs-chop-guard.md), every ss run and every tt run was judged (`signoff sim signoff/nilquadclock.toml outputs --corner ss` and `--corner tt,ff`, build/runs/t26g_outputs_ss and t26g_outputs_ttff, not the CI run). None quenched. At ss the dividers sat 0.52 to 1.40% below the VCO's half frequency on band 7, and the error after trim was 0.50 deg without mismatch (0.30 before trim) and 1.64, 1.09, 1.88, 1.70 and 1.29 deg in samples 1 to 5 (1.27, 1.58, 2.36, 2.87 and 2.25 before), missed in samples 1, 3 and 4. At tt it was 0.27 deg without mismatch and 0.72, 1.39, 1.95, 1.02 and 1.70 deg in samples 1 to 5, missed in samples 3 and 5, where the tables above, from before these changes, give 0.36 to 1.62 deg; which of the two changes moved them was not run down. At ff only sample 1 ran through (0.62 deg): the run without mismatch and samples 2, 4 and 5 stopped on readings that do not fall with the code, and sample 3 on an I-to-Q spacing of 348 deg. The duty lay within 48.42 to 50.34% in every run that measured it. The CI run of this landing, with Mo at 27 um, judged 14 of 18 runs with none quenched; its figures are in the README and in signoff/pending (quadrature, duty_low, duty_high).
+- The trim moves ck_i and ck_ib together, so half the difference of the I and Q outputs' complement skews stays after trim. The dividers' own skew is within 0.15 deg in every run, and the buffers give the whole difference, -0.82 to -3.49 deg over the tt samples and -1.60 to -4.03 deg over the ss samples. In tt and ss sample 3 half of it is above 1.5 deg.
+- At ff the dividers free-run about 1.1% above the VCO's half frequency, where the divider bench finds 1% of sustained range below the free-running frequency (divider_lock_per_code), so their phase follows the VCO's drift more than the fine code.
+- In ss sample 4 the readings' settling after each chop toggle (about 0.33 ns) was extrapolated with the edges' 2.7 ns, and pass 0's null came out at code -7.3.
 
-| ss run | VCO at 0.95 V, band 7 | vctrl needed | Divider Q, 3.5 to 7.5 ns |
-|---|---|---|---|
-| ss nominal | 4.0006 GHz | 0.941 V | 0.334 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
-| ss 1 | 4.0087 GHz | 0.823 V | 0.323 V peak to peak, ck_q and ck_qb rose 1 and 0 times |
-| ss 2 | 4.0016 GHz | 0.926 V | 0.348 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
-| ss 3 | 3.9983 GHz | 0.975 V | 0.318 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
-| ss 4 | 3.9992 GHz | 0.962 V | 0.340 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
-| ss 5 | 4.0001 GHz | 0.948 V | 0.323 V peak to peak, ck_q and ck_qb rose 0 and 0 times |
-
+The duty lies within 48.38 to 50.33% in every judged run, inside 48 to 52%. No run quenched or stopped on its band. ff sample 1 stepped from band 9 to 10 and sample 3 from 9 to 8. The CPU times are from runs sharing the machine with other work, and each run's four ngspice stages took about 44 s (free), 68 s (comparator), 37 s (band) and 175 s (main) in tt sample 1.
 
 ## Run records
 
@@ -457,7 +465,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | loop | measurements, pre-runs, settling run, ten-cycle run | 256 ns (26,668 points) and 87.4 ns (17,622 points) at tt | 1,081 to 1,405 s (CI run) |
 | lock | two open-loop runs, start run, loop run, measurements | 328 ns, 66,069 points | 2,125 s for the four runs and 113 s of block measurements (CI run) |
 | acquire | three cases of the whole top from hold release, outside CI | 44 ns each, 8,892 to 8,898 points | 711 s for the three, sharing one core with the loop bench (build/runs/acquire_tt) |
-| outputs | free-running, comparator, band and main runs, one process a sample | 10 ns, 280 ns, 7.5 ns a band tried, then 58.5 to 64.5 ns at 6 ps | 197 to 225 s a sample at tt and 375 to 424 s at ff (build/runs/outputs_tt and outputs_ff, on a machine shared with other runs) |
+| outputs | free-running, comparator, band and main runs, one process a sample | 10 ns (about 1,050 points), 280 ns (about 3,090 points), 7.5 ns a band tried (about 1,280 points), then 58.5 ns at 6 ps (11,207 to 11,216 points) | 295 to 470 s a judged sample, of which 171 to 219 s in the main run (build/runs/o6_tt, o6_ss and o6_ff, nine runs side by side on 8 cores) |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
 | detector | runs at 90, 88 and 92 degrees and with ck_i at 51% duty, chop raised at 85 ns, a short order run with Q leading, and the comparator sweep with the 2 GHz clocks stopped | 4 x 184 ns, 12 ns and 417 ns | 152 s (tt), 151 s (ss) and 162 s (ff) (build/runs/det_g_*); 3,019 s for the 20 mismatch samples of make detector-mismatch |
 
