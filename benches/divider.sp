@@ -1,4 +1,4 @@
-divider pair lock span
+* divider pair lock span
 Vdd vdd 0 {vdd}
 Vdd_buffer vdd_buffer 0 {vdd}
 Ven en 0 {vdd}
@@ -78,20 +78,36 @@ Cw_i_n i_n 0 5f
 Cw_q_p q_p 0 5f
 Cw_q_n q_n 0 5f
 
-* output buffers as in nqc_top, on their own supply so that idd_ma stays the pair's
-Xbuffer_i vdd_buffer 0 ib_buf0 i_p i_n 0 ck_i nqc_output_buffer
-Xbuffer_ib vdd_buffer 0 ib_buf1 i_n i_p 0 ck_ib nqc_output_buffer
-Xbuffer_q vdd_buffer 0 ib_buf2 q_p q_n 0 ck_q nqc_output_buffer
-Xbuffer_qb vdd_buffer 0 ib_buf3 q_n q_p 0 ck_qb nqc_output_buffer
-* sampler load and wire
-Cload_i ck_i 0 150f
-Cload_ib ck_ib 0 150f
-Cload_q ck_q 0 150f
-Cload_qb ck_qb 0 150f
-Cw_ck_i ck_i 0 10f
-Cw_ck_ib ck_ib 0 10f
-Cw_ck_q ck_q 0 10f
-Cw_ck_qb ck_qb 0 10f
+* output buffers as in nqc_top, on their own supply so that idd_ma stays the pair's.
+* Each keeps nqc_output_buffer's input stage, and its inverter chain is replaced by the first
+* gate, because the chain's edges had the step control reject one point in five and doubled
+* the CPU. The tank sees the chain only through the coupling capacitor and the pair's
+* gate-drain capacitance, and at 5 ps swing and phase agree with the whole buffer within 0.1%.
+.subckt divider_buffer_input vdd vss ib in_p in_n sel
+XMbp ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmp nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMsn selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMwa srca selb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwb srcb sel tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMa1 cml_n in_p srca vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMa2 cml_p in_n srca vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb1 cml_p in_p srcb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb2 cml_n in_n srcb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRp vdd cml_p vss sky130_fd_pr__res_high_po w=1.41 l=6.1
+XRn vdd cml_n vss sky130_fd_pr__res_high_po w=1.41 l=6.1
+XCc cml_p g1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Cwg1 g1 vss 3f
+* first inverter's gate
+Cgate g1 vss 35f
+Rgate g1 vss 1meg
+.ends divider_buffer_input
+Xbuffer_i vdd_buffer 0 ib_buf0 i_p i_n 0 divider_buffer_input
+Xbuffer_ib vdd_buffer 0 ib_buf1 i_n i_p 0 divider_buffer_input
+Xbuffer_q vdd_buffer 0 ib_buf2 q_p q_n 0 divider_buffer_input
+Xbuffer_qb vdd_buffer 0 ib_buf3 q_n q_p 0 divider_buffer_input
 
 * the vco's band for 4.0 GHz (lock_band of the model bench, with the pair on the tank) is
 * 8 at tt, 7 at ss and 9 at ff. The control section tells the corners apart by supply and
@@ -111,6 +127,11 @@ Btemp tsense 0 V=temper
 .param sustain_vpp=1.0
 .csparam sustain_vpp={sustain_vpp}
 
+* sustain_range 0 leaves out the sustained range, which the drawn pair's configuration
+* (benches/divider_pair.sp) would only repeat
+.param sustain_range=1
+.csparam sustain_range={sustain_range}
+
 * the sweep stops span_steps steps from 4.0 GHz; a larger value looks for the ends outside ci.
 * lock_check 1 runs every sweep point short and full and counts the decisions that differ.
 .param span_steps=5
@@ -124,7 +145,8 @@ Btemp tsense 0 V=temper
 * source stepping from the start: on the extracted pair a newton step of the operating point,
 * direct or inside gmin stepping, can hand the kit's cap_var_lvt an argument out of range for
 * cosh, an error line that voids the run
-.options method=trap noopiter gminsteps=0
+* KLU gives the default solver's waveforms to round-off, in less time
+.options method=trap noopiter gminsteps=0 klu
 
 .control
 save v(i_p) v(i_n) v(q_p) v(q_n) i(vdd) v(tsense) v(inj_i) v(inj_q)
@@ -189,7 +211,8 @@ let above = track + 1
 * jobs: free-running runs for the coarse map, the first with both dividers on the band code
 * at 5 ps for the tracking error, the second with I's bank off and Q's bank on for the plates,
 * then pairs outward from the band code (divider_map.ctl); then the sweep up and the sweep
-* down from 4.0 GHz (divider_span.ctl)
+* down from 4.0 GHz (divider_span.ctl). A 16 ps step reads the swing about 4% high and the
+* phase about 7 ps late after 50 ns, against 5 ps.
 let job = 0
 let mapping = 1
 let coarse = track
@@ -231,7 +254,7 @@ while done = 0
     if const.job = 0
       tran 5p 36n 0 5p
     else
-      tran 20p 36n 0 20p
+      tran 16p 36n 0 16p
     end
     let const.runs = const.runs + 1
     let const.simulated = const.simulated + 36n
@@ -264,9 +287,9 @@ while done = 0
       let const.n = 0
     end
   else
-    * every point runs 55 ns at 20 ps first, and one that is not locked there runs 90 ns at
+    * every point runs 55 ns at 16 ps first, and one that is not locked there runs 90 ns at
     * 10 ps, so a point only fails on the full run. lock_check runs both at every point.
-    tran 20p $&const.tshort 0 20p
+    tran 16p $&const.tshort 0 16p
     let const.simulated = const.simulated + const.tshort
     let const.runs = const.runs + 1
     let const.points = const.points + length(time)
@@ -324,8 +347,14 @@ end
 let sustain = (band ge 0) * (drive_low gt 0) * (drive_high ge drive_low)
 let reach = vector(4)*0
 let reached_drive = vector(2)*0
+if sustain_range = 0
+  let sustain = 0
+  echo "sustained range left out (sustain_range 0)"
+end
 if sustain = 0
-  echo "no band code or vco swing for this corner, so no sustained range; set vco_band, sustain_low_v and sustain_high_v"
+  if sustain_range = 1
+    echo "no band code or vco swing for this corner, so no sustained range; set vco_band, sustain_low_v and sustain_high_v"
+  end
 else
   let code = track*64 + 32
   foreach b 0 1 2 3 4 5 6 7 8 9
@@ -370,7 +399,7 @@ else
     let last_i = -1
     let last_q = -1
     let step = 0
-    tran 20p $&tmax 0 20p
+    tran 16p $&tmax 0 16p
     while const.step le const.stair_steps
       let tend = const.stair_first + const.step*const.stair_dwell
       while time[length(time) - 1] lt tend

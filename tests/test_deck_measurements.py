@@ -715,6 +715,37 @@ def test_divider_deck_reference_mims_match_the_bank():
     assert copies == bank
 
 
+
+def test_divider_deck_buffer_input_matches_the_cell():
+    """The divider deck loads the tanks with nqc_output_buffer's input stage alone, so it must be the cell's, line for line."""
+    root = os.path.join(os.path.dirname(__file__), "..")
+
+    def devices(text, name):
+        body = re.search(rf"^\.subckt {name} .*?$(.*?)^\.ends", text, re.M | re.S | re.I)[1]
+        return [line.strip() for line in body.splitlines() if line.strip() and not line.startswith("*")]
+
+    with open(os.path.join(root, "spice", "nqc_output_buffer.spice")) as handle:
+        cell = devices(handle.read(), "nqc_output_buffer")
+    with open(os.path.join(root, "benches", "divider.sp")) as handle:
+        stand_in = devices(handle.read(), "divider_buffer_input")
+    chain = re.compile(r"^(XRf|XM[1-4][np]|Cwout) ")
+    assert len(cell) == 26
+    assert [line for line in cell if not chain.match(line)] == stand_in[:-2]
+    assert [line.split()[0] for line in stand_in[-2:]] == ["Cgate", "Rgate"]
+
+
+def test_divider_pair_deck_leaves_out_the_sustained_range():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    with open(os.path.join(root, "benches", "divider_pair.sp")) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
+    assert lines[1] == [".include", "divider.sp"]
+    assert [".param", "sustain_range=0"] in lines[2:]
+    with open(os.path.join(root, "benches", "divider.sp")) as handle:
+        deck = handle.read()
+    assert deck.startswith("*")
+    assert re.search(r"^\.param sustain_range=1$", deck, re.M)
+
+
 # feedback divider release from reset
 
 RELEASE = {"stop": "40n", "held": 0, "first": "0.085n", "count": "7.54n", "third": "8n",
