@@ -80,9 +80,10 @@ Cw_q_n q_n 0 5f
 
 * output buffers as in nqc_top, on their own supply so that idd_ma stays the pair's.
 * Each keeps nqc_output_buffer's input stage, and its inverter chain is replaced by the first
-* gate, because the chain's edges had the step control reject one point in five and doubled
-* the CPU. The tank sees the chain only through the coupling capacitor and the pair's
-* gate-drain capacitance, and at 5 ps swing and phase agree with the whole buffer within 0.1%.
+* inverter's gate capacitance, because the chain's edges had the step control reject one point
+* in five and doubled the CPU. The tank sees the chain only through the coupling capacitor and
+* the input pair's gate-drain capacitance: at 5 ps the tank swing agrees with the whole
+* buffer's within 0.1% and its phase within 0.1 ps.
 .subckt divider_buffer_input vdd vss ib in_p in_n sel
 XMbp ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMmp nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
