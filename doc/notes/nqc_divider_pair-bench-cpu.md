@@ -60,7 +60,7 @@ The ss and ff runs of the deck before (build/cpu_study/hdr_ss and hdr_ff) are th
 | runs/new1_pair_ss | analog | ss | now | 19 | 893 ns | 60,922 | 309 s |
 | runs/new1_pair_ff | analog | ff | now | 19 | 893 ns | 60,936 | 320 s |
 
-Every run locks from 3.85 to 4.15 GHz, chose the same coarse code at every input and needed no 90 ns rerun. The analog configuration's figures are the models configuration's, less the sustained range.
+Every run locks from 3.85 to 4.15 GHz at the first code tried, and none needed a 90 ns rerun. Each input got the coarse code of the deck before, except 3.97 GHz at ss, which took code 8 against 7. Half that input (1.985 GHz) lies almost midway between the two codes: code 7 (from the 5 ps run) free-runs at 1.99356 GHz and code 8 at 1.97671 GHz now, 1.97535 GHz before, so the 0.07% that code 8 moved with the step decided the choice. The analog configuration's figures and codes are the models configuration's, less the sustained range.
 
 | Figure | tt before | tt now | ss before | ss now | ff before | ff now |
 |---|---|---|---|---|---|---|
