@@ -29,17 +29,22 @@ CODE_GAP = 6
 LOCK_GUESS = {"tt": (8, 0.92, 70.8e6), "ss": (7, 0.95, 68.3e6), "ff": (9, 0.94, 61.2e6)}
 VCTRL_MIN, VCTRL_MAX = 0.5, 1.3
 
-# free-running dividers, vco off
+# free-running dividers, vco off, once at the band that the sample ends on
 FREE_STOP = 10e-9
 FREE_WINDOW = 4e-9
 FREE_STEP = "10p"
 
-# comparator alone, clocks stopped: clk rises at 4 ns + k x 8 ns and chop toggles every cycle.
+# comparator alone, clocks stopped: clk rises at 1 ns + k x 2 ns and chop toggles every cycle.
 # Each level is tried once in each chop state. The trim's decisions take the decision at the
 # nearest level, so a comparator whose decision does not follow its input is seen as it is.
+# The clock runs at 500 MHz here, since a point costs the whole circuit and most points fall on
+# the edges. Its decisions matched those at 125 MHz level by level at tt and ss (the runs in
+# doc/notes/outputs-bench-cpu.md).
 COMPARE_LEVELS = [0.0] + [sign * level for level in (2.5e-3, 5e-3, 7.5e-3, 10e-3, 15e-3, 20e-3, 40e-3, 120e-3)
                           for sign in (1, -1)]
 CLOCK_PERIOD = 8e-9
+COMPARE_PERIOD = 2e-9
+COMPARE_SET = 0.25e-9
 COMPARE_STEP = "200p"
 
 # main run, a start at each band tried and then codes moved between stops. After a code step
@@ -57,7 +62,9 @@ TRIM_SPAN = 9e-9
 FIT_DELAY = 0.5e-9
 MAIN_STOP = 100e-9
 # 6 ps against 5 ps moved the trimmed error by 0.004 deg, the untrimmed by 0.012 deg and each duty by
-# 0.004 point in tt sample 2 (build/runs/rot5c_tt and rot6_tt), for a third less CPU
+# 0.004 point in tt sample 2 (build/runs/rot5c_tt and rot6_tt), for a third less CPU. Keep 6 ps: at
+# 8 ps the null moved by 0.66 code in ff sample 1 and the trim ended one code higher, 0.69 deg off
+# (build/runs/new8_ff1 against build/runs/o6_ff).
 MAIN_STEP = "6p"
 
 # chop toggles every 3 ns through the main run, so every window reads both rotations, and
@@ -69,9 +76,11 @@ CHOP_HALF = 3e-9
 CHOP_GUARD = 1.45e-9
 EDGE_KEEP_OUT = (0.1e-9, 0.75e-9)
 
-# r1 case: ck_i pushed to 51% duty by a current into the output, the first push from the two
-# tt samples of build/runs/new_tt (0.14 to 0.145 mA a point) and the next ones on the secant
-PULL_PER_POINT = 0.14e-3
+# r1 case: ck_i pushed to 51% duty by a current into the output, the first push sized by the
+# corner's gain and the next ones on the secant. The gains are those of the last pushes of samples
+# 1 to 3 at each corner in build/runs/o6_tt, o6_ss and o6_ff (0.123 to 0.127, 0.074 to 0.075 and
+# 0.228 to 0.230 mA a point), so the first push lands within about 0.05 point of 51%.
+PULL_PER_POINT = {"tt": 0.125e-3, "ss": 0.0745e-3, "ff": 0.2285e-3}
 PULL_TARGET = 51.0
 PULL_AIM = 0.1
 PULL_TOLERANCE = 0.2
@@ -187,6 +196,15 @@ class Session:
         self.log.close()
 
 
+def without_run(text):
+    """The deck with its control block cut down to the save list, so that
+    ngspice waits for the bench's own commands."""
+    parts = text.split("\n.control\n")
+    if len(parts) != 2 or "\n.endc" not in parts[1]:
+        raise edges.MeasurementError("the deck has no single control block to replace")
+    return parts[0] + f"\n.control\nsave {VECTORS}\n.endc\n.end\n"
+
+
 def operating_currents(text):
     """Bias line currents from the initial transient solutions in a log, one list a run."""
     return [float(value) for value in re.findall(r"^vib_buf0#branch\s+(\S+)", text, re.MULTILINE)]
@@ -289,6 +307,7 @@ def main():
     supply = float(vdd)
     threshold = supply / 2
     first_band, start_vctrl, kvco = LOCK_GUESS.get(process, LOCK_GUESS["tt"])
+    pull_per_point = PULL_PER_POINT.get(process, PULL_PER_POINT["tt"])
 
     for link, target in (("header.spice", header), ("cells.spice", netlist)):
         path = os.path.join(folder, link)
@@ -298,34 +317,29 @@ def main():
         if os.path.lexists(path):
             os.remove(path)
         os.symlink(os.path.abspath(target), path)
+    # the deck's own run is left out, so the session starts with the comparator's
     with open(DECK) as handle:
         deck_text = blocks.fill_deck(handle.read(), {
             "band": first_band, "vctrl": f"{start_vctrl:.4f}", "fine_i": FINE_CENTRE, "vco_on": 0,
-            "divider_on": 1, "stop": f"{FREE_STOP:.4e}", "max_step": FREE_STEP, "force_cm": f"{threshold:.4f}",
+            "divider_on": 0, "force": 1, "chopping": 1, "chop_delay": f"{COMPARE_PERIOD:.4e}",
+            "chop_half": f"{COMPARE_PERIOD:.4e}", "clock_period": f"{COMPARE_PERIOD:.4e}",
+            "force_difference": COMPARE_LEVELS[0], "force_cm": f"{threshold:.4f}",
         })
+    deck_text = without_run(deck_text)
 
     session = Session(folder, deck_text)
     stages = {}
     try:
-        # free-running dividers at the first band, vco off
-        free = {first_band: free_running(*edges.read_columns(os.path.join(folder, "outputs.dat"), COLUMNS))}
-        stages["free"] = (session.cpu_seconds(), FREE_STOP, session.points[-1])
-
         # comparator alone, each level in both chop states, one cycle each
-        cpu = session.cpu_seconds()
-        session.send("alterparam vco_on=0", "alterparam divider_on=0", "alterparam force=1",
-                     "alterparam chopping=1", f"alterparam chop_delay={CLOCK_PERIOD:.4e}",
-                     f"alterparam chop_half={CLOCK_PERIOD:.4e}",
-                     f"alterparam force_difference={COMPARE_LEVELS[0]}", "reset")
         decisions = []
         cycles = [(level, chop) for level in COMPARE_LEVELS for chop in (0, 1)]
-        compare_stop = CLOCK_PERIOD * (len(cycles) + 1)
+        compare_stop = COMPARE_PERIOD * (len(cycles) + 1)
         for cycle, (level, chop) in enumerate(cycles):
             if cycle > 0:
                 session.send(f"alter vforce_p dc={threshold + level / 2:.6f}",
                              f"alter vforce_n dc={threshold - level / 2:.6f}")
-            # stopped 1 ns into the next cycle, once chop has toggled and before clk rises
-            advance(session, CLOCK_PERIOD * (cycle + 1) + 1e-9, first=cycle == 0, stop=compare_stop,
+            # stopped just into the next cycle, once chop has toggled and well before clk rises
+            advance(session, COMPARE_PERIOD * (cycle + 1) + COMPARE_SET, first=cycle == 0, stop=compare_stop,
                     step=COMPARE_STEP)
             text = session.send("let qerr_now = v(qerr)[length(v(qerr))-1]",
                                 "let chop_now = v(chop)[length(v(chop))-1]",
@@ -339,7 +353,8 @@ def main():
                 raise edges.MeasurementError(f"chop is not in the expected state at cycle {cycle}")
             decisions.append((level, chop, int(qerr_level > threshold)))
         session.send("delete all", "resume", "rusage tranpoints")
-        stages["comparator"] = (session.cpu_seconds() - cpu, compare_stop, session.points[-1])
+        # from the start of ngspice, so the parse counts here
+        stages["comparator"] = (session.cpu_seconds(), compare_stop, session.points[-1])
         crossings = [quadrature.comparator_crossings(decisions, chop) for chop in (0, 1)]
         if not crossings[0] or not crossings[1]:
             raise edges.MeasurementError("the comparator never changed its decision over the levels tried")
@@ -354,7 +369,8 @@ def main():
         while True:
             session.send("alterparam vco_on=1", "alterparam divider_on=1", "alterparam force=0",
                          "alterparam chopping=1", f"alterparam chop_delay={CHOP_HALF:.4e}",
-                         f"alterparam chop_half={CHOP_HALF:.4e}", f"alterparam band={band}",
+                         f"alterparam chop_half={CHOP_HALF:.4e}", f"alterparam clock_period={CLOCK_PERIOD:.4e}",
+                         f"alterparam band={band}",
                          f"alterparam vctrl={start_vctrl:.4f}", "reset")
             advance(session, START, first=True, stop=MAIN_STOP)
             time, waves = session.waves("start.dat")
@@ -474,7 +490,7 @@ def main():
         # r1 case: ck_i pushed to 51% duty, each push held for a whole chop cycle
         for attempt in range(PULL_TRIES):
             if attempt == 0:
-                pull = (PULL_TARGET - pull_duties[0]) * PULL_PER_POINT
+                pull = quadrature.first_pull(pull_duties[0], PULL_TARGET, pull_per_point)
             else:
                 pull = quadrature.next_pull(pulls, pull_duties, PULL_TARGET)
             session.send(f"alter ipull dc={pull:.6e}")
@@ -495,14 +511,13 @@ def main():
         before_pull = segment(time, waves, threshold, *before_window)
         pulled = segment(time, waves, threshold, *pulled_window)
 
-        # free-running dividers again where the band moved, with the codes put back
-        if band not in free:
-            cpu = session.cpu_seconds()
-            session.send(*alter_code(supply, FINE_CENTRE), "alter ipull dc=0", "alter iiq_swap dc=0",
-                         "alterparam vco_on=0", "alterparam chopping=0", "reset", "delete all",
-                         f"tran 1p {FREE_STOP:.4e} 0 {FREE_STEP}")
-            free[band] = free_running(*session.waves("free.dat"))
-            stages["free_final"] = (session.cpu_seconds() - cpu, FREE_STOP, session.points[-1])
+        # free-running dividers at the band that the sample ends on, with the codes and vctrl put back
+        cpu = session.cpu_seconds()
+        session.send(*alter_code(supply, FINE_CENTRE), "alter ipull dc=0", "alter iiq_swap dc=0",
+                     f"alter vc dc={start_vctrl:.5f}", "alterparam vco_on=0", "alterparam chopping=0",
+                     "reset", "delete all", f"tran 1p {FREE_STOP:.4e} 0 {FREE_STEP}")
+        free_i, free_q = free_running(*session.waves("free.dat"))
+        stages["free"] = (session.cpu_seconds() - cpu, FREE_STOP, session.points[-1])
         log_text = open(session.log_path).read()
     finally:
         session.close()
@@ -510,7 +525,7 @@ def main():
 
     # the bias line currents at each run's operating point show whether reset kept the mismatch
     currents = operating_currents(log_text)
-    expected_runs = 2 + len(trials) + (len(free) - 1)
+    expected_runs = 2 + len(trials)
     if len(currents) < expected_runs:
         raise edges.MeasurementError(f"{len(currents)} operating points in the log, expected {expected_runs}")
     kept = max(currents) - min(currents) <= 1e-4 * abs(currents[0])
@@ -535,7 +550,6 @@ def main():
     pulled_null = null_at(pushed)
     at_pulled_null = at_code(pushed_spacings, pulled_null)
 
-    free_i, free_q = free[band]
     detuning = {name: quadrature.detuning_pct(frequency, vco_frequency) for name, frequency in (("i", free_i),
                                                                                                   ("q", free_q))}
     untrimmed_errors = quadrature.edge_errors_deg(untrimmed["spacings"])

@@ -190,6 +190,22 @@ def test_operating_currents_from_log():
 
 # settling fits
 
+def test_deck_without_its_run():
+    import outputs
+    with open(outputs.DECK) as handle:
+        text = handle.read()
+    cut = outputs.without_run(text)
+    assert "Xdetector vdd 0 ib_det clk chop" in cut
+    assert ".tran 1p {stop} 0 {max_step}" in cut
+    assert "\nrun\n" not in cut and "wrdata" not in cut
+    assert cut.count(".control") == 1 and cut.rstrip().endswith(".end")
+    assert f"save {outputs.VECTORS}" in cut
+    with pytest.raises(edges.MeasurementError):
+        outputs.without_run(text.replace(".control", "* control"))
+    with pytest.raises(edges.MeasurementError):
+        outputs.without_run(text + "\n.control\nrun\n.endc\n")
+
+
 def test_exponential_fit_known():
     moments = [k * 0.5e-9 for k in range(1, 20)]
     values = [90.0 + 3.0 * pow(2.718281828459045, -moment / 2e-9) for moment in moments]
@@ -390,6 +406,30 @@ def test_next_pull_on_the_secant():
     # a duty that falls with the pull gives a negative step from 51.5%
     assert quadrature.next_pull([0.0, 0.1e-3], [51.5, 51.0], 51.0) == pytest.approx(0.1e-3)
     assert quadrature.next_pull([0.0, 0.1e-3], [50.0, 51.5], 51.0) == pytest.approx(0.1e-3 * 2 / 3)
+
+
+# (corner, duty without a push, last push in A, its duty) of samples 1 to 3 in build/runs/o6_tt,
+# o6_ss and o6_ff, each pushed twice with the single gain of 0.14 mA a point
+PUSHES = [("tt", 49.948, 0.1318e-3, 51.012), ("tt", 49.509, 0.1890e-3, 51.007), ("tt", 49.534, 0.1825e-3, 51.013),
+          ("ss", 49.632, 0.1038e-3, 51.011), ("ss", 49.170, 0.1389e-3, 51.020), ("ss", 49.081, 0.1436e-3, 51.034),
+          ("ff", 49.775, 0.2760e-3, 50.988), ("ff", 49.344, 0.3779e-3, 50.990)]
+
+
+def test_first_pull_lands_near_the_target_at_each_corner():
+    import outputs
+    for corner, start, pull, reached in PUSHES:
+        gain = pull / (reached - start)
+        first = quadrature.first_pull(start, 51.0, outputs.PULL_PER_POINT[corner])
+        assert abs(start + first / gain - 51.0) < outputs.PULL_AIM
+    assert quadrature.first_pull(49.5, 51.0, 0.125e-3) == pytest.approx(0.1875e-3)
+    assert quadrature.first_pull(51.5, 51.0, 0.125e-3) == pytest.approx(-0.0625e-3)
+
+
+def test_first_pull_needs_a_gain_and_a_duty():
+    with pytest.raises(edges.MeasurementError):
+        quadrature.first_pull(49.5, 51.0, 0.0)
+    with pytest.raises(edges.MeasurementError):
+        quadrature.first_pull(float("nan"), 51.0, 0.125e-3)
 
 
 def test_next_pull_needs_a_moving_duty():

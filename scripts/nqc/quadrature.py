@@ -421,6 +421,16 @@ def next_band(band, needed, low, high, bands=16):
     return moved
 
 
+def first_pull(duty_now, target, per_point):
+    """The first current pushed into ck_i for `target` duty, from the duty
+    without a push and the corner's gain in amperes a point."""
+    if any(not math.isfinite(value) for value in (duty_now, target, per_point)):
+        raise edges.MeasurementError("a duty or the gain is not a finite number")
+    if per_point <= 0:
+        raise edges.MeasurementError(f"the gain of the push must be positive, not {per_point}")
+    return (target - duty_now) * per_point
+
+
 def next_pull(pulls, duties, target):
     """The next current pushed into ck_i for `target` duty, on the secant
     through the last two (pull, duty) points."""
