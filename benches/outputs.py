@@ -34,17 +34,14 @@ FREE_STOP = 10e-9
 FREE_WINDOW = 4e-9
 FREE_STEP = "10p"
 
-# comparator alone, clocks stopped: clk rises at 1 ns + k x 2 ns and chop toggles every cycle.
+# comparator alone, clocks stopped: clk rises at 4 ns + k x 8 ns and chop toggles every cycle.
 # Each level is tried once in each chop state. The trim's decisions take the decision at the
 # nearest level, so a comparator whose decision does not follow its input is seen as it is.
-# The clock runs at 500 MHz here, since a point costs the whole circuit and most points fall on
-# the edges. Its decisions matched those at 125 MHz level by level at tt and ss (the runs in
-# doc/notes/outputs-bench-cpu.md).
+# Keep the reference rate: at 2 and 4 ns the decision at zero input without mismatch followed the
+# previous one and moved the tt trim by a code (doc/notes/outputs-bench-cpu.md).
 COMPARE_LEVELS = [0.0] + [sign * level for level in (2.5e-3, 5e-3, 7.5e-3, 10e-3, 15e-3, 20e-3, 40e-3, 120e-3)
                           for sign in (1, -1)]
 CLOCK_PERIOD = 8e-9
-COMPARE_PERIOD = 2e-9
-COMPARE_SET = 0.25e-9
 COMPARE_STEP = "200p"
 
 # main run, a start at each band tried and then codes moved between stops. After a code step
@@ -321,9 +318,8 @@ def main():
     with open(DECK) as handle:
         deck_text = blocks.fill_deck(handle.read(), {
             "band": first_band, "vctrl": f"{start_vctrl:.4f}", "fine_i": FINE_CENTRE, "vco_on": 0,
-            "divider_on": 0, "force": 1, "chopping": 1, "chop_delay": f"{COMPARE_PERIOD:.4e}",
-            "chop_half": f"{COMPARE_PERIOD:.4e}", "clock_period": f"{COMPARE_PERIOD:.4e}",
-            "force_difference": COMPARE_LEVELS[0], "force_cm": f"{threshold:.4f}",
+            "divider_on": 0, "force": 1, "chopping": 1, "chop_delay": f"{CLOCK_PERIOD:.4e}",
+            "chop_half": f"{CLOCK_PERIOD:.4e}", "force_difference": COMPARE_LEVELS[0], "force_cm": f"{threshold:.4f}",
         })
     deck_text = without_run(deck_text)
 
@@ -333,13 +329,13 @@ def main():
         # comparator alone, each level in both chop states, one cycle each
         decisions = []
         cycles = [(level, chop) for level in COMPARE_LEVELS for chop in (0, 1)]
-        compare_stop = COMPARE_PERIOD * (len(cycles) + 1)
+        compare_stop = CLOCK_PERIOD * (len(cycles) + 1)
         for cycle, (level, chop) in enumerate(cycles):
             if cycle > 0:
                 session.send(f"alter vforce_p dc={threshold + level / 2:.6f}",
                              f"alter vforce_n dc={threshold - level / 2:.6f}")
-            # stopped just into the next cycle, once chop has toggled and well before clk rises
-            advance(session, COMPARE_PERIOD * (cycle + 1) + COMPARE_SET, first=cycle == 0, stop=compare_stop,
+            # stopped 1 ns into the next cycle, once chop has toggled and before clk rises
+            advance(session, CLOCK_PERIOD * (cycle + 1) + 1e-9, first=cycle == 0, stop=compare_stop,
                     step=COMPARE_STEP)
             text = session.send("let qerr_now = v(qerr)[length(v(qerr))-1]",
                                 "let chop_now = v(chop)[length(v(chop))-1]",
@@ -369,8 +365,7 @@ def main():
         while True:
             session.send("alterparam vco_on=1", "alterparam divider_on=1", "alterparam force=0",
                          "alterparam chopping=1", f"alterparam chop_delay={CHOP_HALF:.4e}",
-                         f"alterparam chop_half={CHOP_HALF:.4e}", f"alterparam clock_period={CLOCK_PERIOD:.4e}",
-                         f"alterparam band={band}",
+                         f"alterparam chop_half={CHOP_HALF:.4e}", f"alterparam band={band}",
                          f"alterparam vctrl={start_vctrl:.4f}", "reset")
             advance(session, START, first=True, stop=MAIN_STOP)
             time, waves = session.waves("start.dat")

@@ -19,7 +19,6 @@ nilquadclock outputs bench, the four clocks with the vco, divider pair, buffers 
 .param chopping=0
 .param chop_delay=8n
 .param chop_half=8n
-.param clock_period=8n
 .param stop=24n
 .param max_step=5p
 
@@ -141,8 +140,8 @@ Xdummy_ib vdd 0 ck_ib nqc_divider_dummy
 Xdummy_q vdd 0 ck_q nqc_divider_dummy
 Xdummy_qb vdd 0 ck_qb nqc_divider_dummy
 
-* comparator clock, at the reference rate unless the bench sets clock_period, rising at half a period
-Vclk clk_src 0 pulse(0 {vdd} {clock_period/2} 50p 50p {clock_period/2-50p} {clock_period})
+* comparator clock at the reference rate, rising at 4 ns + k x 8 ns
+Vclk clk_src 0 pulse(0 {vdd} 4n 50p 50p 3.95n 8n)
 Rclk clk_src clk 50
 * chop toggles every chop_half when chopping, at each falling half of clk by default
 Vchop chop_src 0 pulse(0 {vdd*chopping} {chop_delay} 50p 50p {chop_half-50p} {2*chop_half})
@@ -182,7 +181,7 @@ Skick_iq xdetector.avg_iq kick_average start 0 start_pin
 Skick_iqb_mid xdetector.avg_iqb_mid kick_average start 0 start_pin
 Skick_iqb xdetector.avg_iqb kick_average start 0 start_pin
 
-.options method=trap noopiter
+.options method=trap
 .tran 1p {stop} 0 {max_step}
 
 .control
