@@ -37,8 +37,8 @@ FREE_STEP = "10p"
 # comparator alone, clocks stopped: clk rises at 4 ns + k x 8 ns and chop toggles every cycle.
 # Each level is tried once in each chop state. The trim's decisions take the decision at the
 # nearest level, so a comparator whose decision does not follow its input is seen as it is.
-# Keep the reference rate: at 2 and 4 ns the decision at zero input without mismatch followed the
-# previous one and moved the tt trim by a code (doc/notes/outputs-bench-cpu.md).
+# The sweep stays at the reference rate, since at 2 and 4 ns the decision at zero input without
+# mismatch followed the previous one and moved the tt trim by a code (doc/notes/outputs-bench-cpu.md).
 COMPARE_LEVELS = [0.0] + [sign * level for level in (2.5e-3, 5e-3, 7.5e-3, 10e-3, 15e-3, 20e-3, 40e-3, 120e-3)
                           for sign in (1, -1)]
 CLOCK_PERIOD = 8e-9
@@ -59,9 +59,9 @@ TRIM_SPAN = 9e-9
 FIT_DELAY = 0.5e-9
 MAIN_STOP = 100e-9
 # 6 ps against 5 ps moved the trimmed error by 0.004 deg, the untrimmed by 0.012 deg and each duty by
-# 0.004 point in tt sample 2 (build/runs/rot5c_tt and rot6_tt), for a third less CPU. Keep 6 ps: at
-# 8 ps the null moved by 0.66 code in ff sample 1 and the trim ended one code higher, 0.69 deg off
-# (build/runs/new8_ff1 against build/runs/o6_ff).
+# 0.004 point in tt sample 2 (build/runs/rot5c_tt and rot6_tt), for a third less CPU. At 8 ps the null
+# moved by 0.66 code in ff sample 1 and the trim ended one code higher, 0.69 deg off (build/runs/new8_ff1
+# against build/runs/o6_ff), so the step stays at 6 ps.
 MAIN_STEP = "6p"
 
 # chop toggles every 3 ns through the main run, so every window reads both rotations, and
