@@ -1,7 +1,7 @@
 nilquadclock outputs bench, the four clocks with the vco, divider pair, buffers and detector
 * benches/outputs.py links header.spice and cells.spice into the run folder, sets the .param
-* values and continues in the same ngspice process with alterparam. Run alone, the deck gives
-* the untrimmed clocks at fine code 32.
+* values, keeps only the save list of the control block and drives one ngspice process with
+* tran, alter and alterparam. Run alone, the deck gives the untrimmed clocks at fine code 32.
 .include header.spice
 .include cells.spice
 
