@@ -390,11 +390,10 @@ The outputs bench (benches/outputs.py with benches/outputs.sp) drives the extrac
 
 | Run | What it does |
 |---|---|
-| free | dividers free-running with the VCO off, at the corner's first band, 10 ns at 10 ps |
 | comparator | the detector's comparator with its averaged inputs forced to 17 levels from -120 to +120 mV, once in each chop state |
 | band | a start at each band tried, the VCO measured from 3.5 to 7.5 ns, and one band step towards the window while the vctrl needed for 4.0 GHz lies outside 0.5 to 1.3 V |
-| main | the last start carried on at the vctrl for 4.0 GHz, the I/Q order read from 8.5 to 12.5 ns, divider I's fine code stepped to 32, 16 codes towards the null and then near it, the trimmed code loaded, and ck_i pushed to 51% duty (the R1 case), with chop toggling every 3 ns, 6 ps steps |
-| free again | the dividers free-running at the band that the sample ends on, where the band moved |
+| main | the last start carried on at the vctrl for 4.0 GHz, the I/Q order read from 8.5 to 12.5 ns, divider I's fine code stepped to 32, 16 codes towards the null and then near it, the trimmed code loaded, and ck_i pushed to 51% duty (the R1 case, its first push sized by the corner's gain), with chop toggling every 3 ns, 6 ps steps |
+| free | the dividers free-running with the VCO off, at the band that the sample ends on, 10 ns at 10 ps |
 
 The first band of each corner is the model bench's lock band (8, 7 and 9 at tt, ss and ff). Each chop state's SAR pass runs on that state's readings against the comparator's decisions in that state. The rounded mean of the two end codes is loaded, and the final half-LSB move is taken where both states agree, as in nqc_control. The error after trim is the larger of the I-to-Q and Ibar-to-Qbar rising-edge errors at that code, each the settled value of an exponential fitted cycle by cycle. Before trim is fine code 32. The detector's null is the mean of the two passes' nulls, interpolated through the three codes read. Each divider's detuning is its free-running frequency against half the VCO's, at the band that the sample ends on. A run stops where a divider's differential swing falls below 0.1 V peak to peak (a quench), and where the R1 push ends more than 0.2 point from 51%. The notes outputs-band-search.md, outputs-chop-toggle.md, outputs-order-at-ff.md and outputs-r1-push.md in doc/notes/ give the reasons for these steps.
 
@@ -465,7 +464,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | loop | measurements, pre-runs, settling run, ten-cycle run | 256 ns (26,668 points) and 87.4 ns (17,622 points) at tt | 1,081 to 1,405 s (CI run) |
 | lock | two open-loop runs, start run, loop run, measurements | 328 ns, 66,069 points | 2,125 s for the four runs and 113 s of block measurements (CI run) |
 | acquire | three cases of the whole top from hold release, outside CI | 44 ns each, 8,892 to 8,898 points | 711 s for the three, sharing one core with the loop bench (build/runs/acquire_tt) |
-| outputs | free-running, comparator, band and main runs, one process a sample | 10 ns (about 1,050 points), 280 ns (about 3,090 points), 7.5 ns a band tried (about 1,280 points), then 58.5 ns at 6 ps (11,207 to 11,216 points) | 295 to 470 s a judged sample, of which 171 to 219 s in the main run (build/runs/o6_tt, o6_ss and o6_ff, nine runs side by side on 8 cores) |
+| outputs | comparator, band, main and free-running runs, one process a sample | 280 ns (about 3,090 points), 7.5 ns a band tried (about 1,280 points), 52.5 ns at 6 ps (about 10,200 points), then 10 ns (about 1,070 points) | 249 to 441 s a judged sample, 1,800, 1,653 and 2,151 s for the six runs at tt, ss and ff (build/runs/fin_tt, fin_ss and fin_ff, with other runs on the machine); the figures above, from the runs before this order and the single push, are the same to the last printed digit apart from the R1 case |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
 | detector | runs at 90, 88 and 92 degrees and with ck_i at 51% duty, chop raised at 85 ns, a short order run with Q leading, and the comparator sweep with the 2 GHz clocks stopped | 4 x 184 ns, 12 ns and 417 ns | 152 s (tt), 151 s (ss) and 162 s (ff) (build/runs/det_g_*); 3,019 s for the 20 mismatch samples of make detector-mismatch |
 
