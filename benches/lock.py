@@ -20,12 +20,19 @@ SETTLED_WINDOW = 8
 # because the first feedback edge comes late while the oscillators start and
 # a reference on the steady train would see that shift as phase error
 INITIAL_LEAD = 70e-12
-PRE_RUN = 34e-9
-# open-loop runs that find the lock point, as the band search and acquire would
-FREQUENCY_RUN = 48e-9
-FREQUENCY_SETTLE = 16e-9
+# three feedback edges at tt, where the first comes about 7 ns in, and a
+# pre-run that finds fewer runs again for LONG_PRE_RUN
+PRE_RUN = 25e-9
+LONG_PRE_RUN = 34e-9
+# open-loop runs that find the lock point, as the band search and acquire would.
+# The tank's frequency still falls by about 0.1 MHz a ns at 20 ns after the
+# start and settles with a time constant near 7 ns, so it is taken over the
+# last 12 ns of each run, where it lies within about 0.1 MHz of its end.
+FREQUENCY_RUN = 30e-9
+FREQUENCY_SETTLE = 18e-9
 VCTRL_LOW = 0.85
 VCTRL_HIGH = 1.05
+FREQUENCY_PROBES = loopdeck.PROBES + (("tank_p", "v(xtop.tank_p)"), ("tank_n", "v(xtop.tank_n)"))
 
 
 def preset(vdd, vctrl, behavioural=False):
@@ -69,40 +76,51 @@ def main():
     threshold = float(vdd) / 2
     held_low = 1.0
 
+    # the loop model's parameters from the corner's block measurements
+    parameters = None
+    measure_cpu = 0.0
+    if not behavioural:
+        parameters = blocks.measure(header, netlist, os.path.join(folder, "blocks"), vdd, corner)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        measure_cpu = used.ru_utime + used.ru_stime
+
     # open-loop frequency at two control voltages, side by side
     frequency_runs = []
     for name, level in (("frequency_low", VCTRL_LOW), ("frequency_high", VCTRL_HIGH)):
-        run = loopdeck.Run(folder, name)
+        run = loopdeck.Run(folder, name, FREQUENCY_PROBES)
         run.start(
             loopdeck.deck(header, netlists, top, vdd, preset(float(vdd), level, behavioural), held_low, FREQUENCY_RUN,
-                          run.data_path, f"nilquadclock open loop {corner}", force_vctrl=level),
+                          run.data_path, f"nilquadclock open loop {corner}", force_vctrl=level,
+                          probes=FREQUENCY_PROBES),
             FREQUENCY_RUN,
         )
         frequency_runs.append((level, run))
     points = []
     for level, run in frequency_runs:
         time, waves = run.finish()
-        points.append((level, loopdeck.feedback_frequency(time, waves["fb"], threshold, FREQUENCY_SETTLE)))
-    vctrl_lock = loopdeck.lock_point(points[0], points[1], 1 / loopdeck.REF_PERIOD)
+        points.append((level, loopdeck.tank_frequency(time, waves, FREQUENCY_SETTLE, FREQUENCY_RUN)))
+    kvco = (points[1][1] - points[0][1]) / (VCTRL_HIGH - VCTRL_LOW)
+    vctrl_lock = loopdeck.lock_point(points[0], points[1], 32 / loopdeck.REF_PERIOD)
     if not 0.4 <= vctrl_lock <= 1.4:
         raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V lies outside the pump's range")
     start = preset(float(vdd), vctrl_lock, behavioural)
 
     # feedback edges at the lock point with the reference held low
     pre = loopdeck.Run(folder, "pre_run")
-    time, waves = pre.simulate(
-        loopdeck.deck(header, netlists, top, vdd, start, held_low, PRE_RUN, pre.data_path,
-                      f"nilquadclock loop start {corner}", force_vctrl=vctrl_lock),
-        PRE_RUN,
-    )
-    first = edges.rising_edges(time, waves["fb"], threshold)
-    if len(first) < 4:
-        raise edges.MeasurementError(f"{len(first)} feedback edges in the pre-run, expected 4")
-    start_shift = loopdeck.start_shift(first)
 
-    # reference ahead of the pre-run's edges, then the loop's run
+    def pre_deck(stop):
+        return loopdeck.deck(header, netlists, top, vdd, start, held_low, stop, pre.data_path,
+                             f"nilquadclock loop start {corner}", force_vctrl=vctrl_lock)
+
+    pre.start(pre_deck(PRE_RUN), PRE_RUN)
+    time, waves, first = loopdeck.pre_run_edges(pre, pre_deck, threshold, LONG_PRE_RUN)
+    start_shift = loopdeck.start_shift(first)
+    pre_run_length = time[-1]
+
+    # reference ahead of the pre-run's edges, then the loop's run, which ends
+    # once the last pair's feedback edge has passed
     ref_edges = loopdeck.reference_edges(first, -INITIAL_LEAD, CYCLES + 1)
-    stop = ref_edges[-1] + 1e-9
+    stop = ref_edges[-1] + 0.5e-9
     probes = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"),)
     run = loopdeck.Run(folder, "loop", probes)
     time, waves = run.simulate(
@@ -114,6 +132,7 @@ def main():
     feedback = edges.rising_edges(time, waves["fb"], threshold)
     errors = edges.edge_errors(reference, feedback)
     wander, offset = edges.settled_figures(errors, SETTLED_WINDOW)
+    drift = loopdeck.drift(errors, SETTLED_WINDOW)
     window_start, window_stop = reference[-SETTLED_WINDOW - 1], reference[-1]
     current = edges.mean_between(time, waves["idd"], window_start, window_stop)
     power = -current * float(vdd)
@@ -124,13 +143,23 @@ def main():
     print(f"ref_cycles = {len(errors)}")
     print(f"phase_wander_ps = {wander * 1e12:.3f}")
     print(f"phase_offset_ps = {offset * 1e12:.3f}")
+    print(f"phase_drift_ps = {drift * 1e12:.3f}")
+    if parameters is not None:
+        print(f"model_static_error_ps = {loopdeck.static_error(parameters) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
-    print(f"kvco_mhz_per_v = {32 * (points[1][1] - points[0][1]) / (VCTRL_HIGH - VCTRL_LOW) / 1e6:.1f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"simulated_ns = {time[-1] * 1e9:.1f}")
     print(f"time_points = {run.points}")
     print(f"devices = {devices}")
+    print(f"frequency_run_ns = {FREQUENCY_RUN * 1e9:.1f}")
+    print(f"frequency_run_points = {sum(job.points for _, job in frequency_runs)}")
+    print(f"frequency_run_cpu_s = {sum(job.cpu_seconds for _, job in frequency_runs):.0f}")
+    print(f"pre_run_ns = {pre_run_length * 1e9:.1f}")
+    print(f"pre_run_points = {pre.points}")
+    print(f"pre_run_cpu_s = {pre.cpu_seconds:.0f}")
+    print(f"loop_run_cpu_s = {run.cpu_seconds:.0f}")
     cpu = pre.cpu_seconds + run.cpu_seconds + sum(job.cpu_seconds for _, job in frequency_runs)
     print(f"cpu_s = {cpu:.0f}")
     with open(os.path.join(folder, "errors.csv"), "w") as handle:
@@ -142,20 +171,21 @@ def main():
         return
 
     # loop model from the corner's block measurements, its vco on this run's open-loop line
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    parameters = blocks.measure(header, netlist, os.path.join(folder, "blocks"), vdd, corner)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"measure_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
-    kvco = 32 * (points[1][1] - points[0][1]) / (VCTRL_HIGH - VCTRL_LOW)
+    # and its reference on this run's edges
+    print(f"measure_cpu_s = {measure_cpu:.0f}")
     overrides = {"kvco": kvco, "vco_v0": vctrl_lock, "vco_f_band8": 32 / loopdeck.REF_PERIOD}
     begin = loopdeck.first_pair_state(time, waves, reference, feedback)
-    simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"))
+    simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"),
+                                      reference)
     print(f"model_initial_error_ps = {begin['error'] * 1e12:.2f}")
     print(f"model_error_pct = {loopdeck.model_gap(simulated, errors, begin['error']):.2f}")
     with open(os.path.join(folder, "model_errors.csv"), "w") as handle:
         handle.write("pair,error_s\n")
         for index, error in enumerate(simulated):
             handle.write(f"{index},{error:.6e}\n")
+    total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"bench_cpu_s = {total.ru_utime + total.ru_stime + own.ru_utime + own.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

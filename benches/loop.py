@@ -18,8 +18,11 @@ from nqc import blocks, edges, loopdeck  # noqa: E402
 TARGET = 4.0e9
 SETTLED_WINDOW = 8
 
-# settling run: the reference lags every feedback edge by SETTLE_LAG at the start
-SETTLE_CYCLES = 32
+# settling run: the reference lags every feedback edge by SETTLE_LAG at the start.
+# The error overshoots near the 34th cycle at tt and then returns on the tail
+# of the filter's zero, which still moves it by 0.3 ps a cycle at the 44th, so
+# the run lasts until the tail moves less than 0.2 ps a cycle at every corner.
+SETTLE_CYCLES = 64
 SETTLE_LAG = 60e-12
 # the behavioural oscillator is analytic in time, so the step only has to follow
 # the 2 GHz buffers and the pump's pulses; 10 ps halves the run against 5 ps
@@ -34,10 +37,15 @@ RIPPLE = 1 / (2 * TARGET)
 STEP_WINDOW = 12 * RIPPLE
 LEAST_SPREAD = 2e-12
 
-# pre-runs with the reference held low give the first three feedback edges,
-# wherever the feedback divider's count starts
-PRE_RUN = 32e-9
+# pre-runs with the reference held low give the first three feedback edges. The
+# first comes within a reference period wherever the feedback divider's count
+# starts, so PRE_RUN holds three in every run seen (the latest third edge near
+# 24 ns at ff), and a pre-run that finds fewer runs again for LONG_PRE_RUN.
+PRE_RUN = 27e-9
+LONG_PRE_RUN = 35e-9
 HELD_LOW = 1.0
+# the tank's start-up drift has mostly gone by then
+VCO_AFTER = 16e-9
 
 HOLD_PROBES = loopdeck.PROBES + (("nz", "v(xtop.xfilter.nz)"), ("tank_p", "v(xtop.tank_p)"),
                                  ("tank_n", "v(xtop.tank_n)"), ("i_p", "v(xtop.i_p)"), ("i_n", "v(xtop.i_n)"),
@@ -118,41 +126,58 @@ def main():
     settle_preset = loopdeck.Preset(band=band, vctrl=settle_vctrl, initial=loopdeck.start_kick(supply, True))
     hold_preset = loopdeck.Preset(band=band, vctrl=vctrl_lock, initial=loopdeck.start_kick(supply))
 
-    # pre-runs side by side, vctrl held at the lock point
+    # pre-runs and then the two runs side by side, or one ngspice run at a time
+    # where NQC_SPICE_SLOTS is 1
+    side_by_side = int(os.environ.get("NQC_SPICE_SLOTS", "2")) > 1
     settle_pre = new_run(folder, "settle_pre", SETTLE_PROBES)
-    settle_pre.start(loopdeck.deck(header, behavioural_netlists, "nqc_top_bhv", vdd, settle_preset, HELD_LOW, PRE_RUN,
-                                   settle_pre.data_path, f"nilquadclock settling pre-run {corner}",
-                                   force_vctrl=settle_vctrl, probes=SETTLE_PROBES, max_step=SETTLE_STEP), PRE_RUN)
     hold_pre = new_run(folder, "hold_pre", HOLD_PROBES)
-    hold_pre.start(loopdeck.deck(header, top, "nqc_top", vdd, hold_preset, HELD_LOW, PRE_RUN,
-                                 hold_pre.data_path, f"nilquadclock transistor pre-run {corner}",
-                                 force_vctrl=vctrl_lock, probes=HOLD_PROBES), PRE_RUN)
-    time, waves = settle_pre.finish()
-    settle_reference = loopdeck.reference_edges(edges.rising_edges(time, waves["fb"], threshold), SETTLE_LAG, SETTLE_CYCLES)
+    hold = new_run(folder, "hold", HOLD_PROBES)
+
+    def settle_pre_deck(stop):
+        return loopdeck.deck(header, behavioural_netlists, "nqc_top_bhv", vdd, settle_preset, HELD_LOW, stop,
+                             settle_pre.data_path, f"nilquadclock settling pre-run {corner}",
+                             force_vctrl=settle_vctrl, probes=SETTLE_PROBES, max_step=SETTLE_STEP)
+
+    def hold_pre_deck(stop):
+        return loopdeck.deck(header, top, "nqc_top", vdd, hold_preset, HELD_LOW, stop,
+                             hold_pre.data_path, f"nilquadclock transistor pre-run {corner}",
+                             force_vctrl=vctrl_lock, probes=HOLD_PROBES)
+
+    # a failed transistor pre-run is reported once the settling run is measured
+    transistor = {}
+
+    def start_hold():
+        try:
+            time, waves, found = loopdeck.pre_run_edges(hold_pre, hold_pre_deck, threshold, LONG_PRE_RUN)
+            transistor["vco_offset"] = frequency(loopdeck.tank_crossings(time, waves), VCO_AFTER) - TARGET
+            hold_reference = loopdeck.reference_edges(found, HOLD_LAG, HOLD_CYCLES + 1)
+            hold_stop = hold_reference[-1] + 0.5e-9
+            hold.start(loopdeck.deck(header, top, "nqc_top", vdd, hold_preset, hold_reference, hold_stop,
+                                     hold.data_path, f"nilquadclock transistor run {corner}", probes=HOLD_PROBES),
+                       hold_stop)
+            transistor["started"] = True
+        except edges.MeasurementError as error:
+            transistor["failure"] = error
+
+    settle_pre.start(settle_pre_deck(PRE_RUN), PRE_RUN)
+    if side_by_side:
+        hold_pre.start(hold_pre_deck(PRE_RUN), PRE_RUN)
+    _, _, found = loopdeck.pre_run_edges(settle_pre, settle_pre_deck, threshold, LONG_PRE_RUN)
+    settle_reference = loopdeck.reference_edges(found, SETTLE_LAG, SETTLE_CYCLES)
     settle = new_run(folder, "settle", SETTLE_PROBES)
-    settle_stop = settle_reference[-1] + 1e-9
+    settle_stop = settle_reference[-1] + 0.5e-9
     settle.start(loopdeck.deck(header, behavioural_netlists, "nqc_top_bhv", vdd, settle_preset, settle_reference,
                                settle_stop, settle.data_path, f"nilquadclock settling run {corner}",
                                probes=SETTLE_PROBES, max_step=SETTLE_STEP), settle_stop)
-
-    # a failed transistor pre-run is reported once the settling run is measured
-    hold = None
-    try:
-        time, waves = hold_pre.finish()
-        hold_reference = loopdeck.reference_edges(edges.rising_edges(time, waves["fb"], threshold), HOLD_LAG, HOLD_CYCLES + 1)
-        vco_offset = frequency(loopdeck.tank_crossings(time, waves), PRE_RUN / 2) - TARGET
-        hold = new_run(folder, "hold", HOLD_PROBES)
-        hold_stop = hold_reference[-1] + 0.5e-9
-        hold.start(loopdeck.deck(header, top, "nqc_top", vdd, hold_preset, hold_reference, hold_stop, hold.data_path,
-                                 f"nilquadclock transistor run {corner}", probes=HOLD_PROBES), hold_stop)
-    except edges.MeasurementError as error:
-        hold_failure = error
+    if side_by_side:
+        start_hold()
 
     time, waves = settle.finish()
     reference = edges.rising_edges(time, waves["ref"], threshold)
     feedback = edges.rising_edges(time, waves["fb"], threshold)
     settle_errors = edges.edge_errors(reference, feedback)
     wander, offset = edges.settled_figures(settle_errors, SETTLED_WINDOW)
+    drift = loopdeck.drift(settle_errors, SETTLED_WINDOW)
     settle_start = loopdeck.first_pair_state(time, waves, reference, feedback)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
@@ -162,6 +187,8 @@ def main():
     print(f"settle_cycles = {len(settle_errors)}")
     print(f"settle_wander_ps = {wander * 1e12:.3f}")
     print(f"settle_offset_ps = {offset * 1e12:.3f}")
+    print(f"settle_drift_ps = {drift * 1e12:.3f}")
+    print(f"model_static_error_ps = {loopdeck.static_error(parameters) * 1e12:.2f}")
     print(f"settle_vctrl_v = {settle_vctrl:.4f}")
     print(f"settle_vctrl_end_v = {waves['vctrl'][-1]:.4f}")
     print(f"settle_simulated_ns = {time[-1] * 1e9:.1f}")
@@ -178,7 +205,8 @@ def main():
     divider_free = float(parameters["div_f_free"]) - (band - 8) * float(parameters["div_coarse_step"])
     overrides = {"kvco": kvco, "vco_v0": v0, "vco_f_band8": f_band8 - (band - 8) * step,
                  "div_f_free": divider_free}
-    simulated = loopdeck.model_errors(parameters, overrides, settle_start, len(settle_errors), os.path.join(folder, "model"))
+    simulated = loopdeck.model_errors(parameters, overrides, settle_start, len(settle_errors), os.path.join(folder, "model"),
+                                      reference)
     gap = loopdeck.model_gap(simulated, settle_errors, settle_start["error"])
     with open(os.path.join(folder, "errors.csv"), "a") as handle:
         for index, error in enumerate(simulated):
@@ -186,8 +214,11 @@ def main():
     print(f"model_initial_error_ps = {settle_start['error'] * 1e12:.2f}")
     print(f"model_error_pct = {gap:.2f}")
 
-    if hold is None:
-        raise hold_failure
+    if not side_by_side:
+        hold_pre.start(hold_pre_deck(PRE_RUN), PRE_RUN)
+        start_hold()
+    if "started" not in transistor:
+        raise transistor["failure"]
     time, waves = hold.finish()
     reference = edges.rising_edges(time, waves["ref"], threshold)
     feedback = edges.rising_edges(time, waves["fb"], threshold)
@@ -198,7 +229,7 @@ def main():
     # the last pair has no room after it for the step's line
     corrected, gain, balance, steps = correction(hold_errors[:-1], time, waves["vctrl"], reference, parameters)
     print(f"hold_cycles_per_ref = {cycles / HOLD_CYCLES:.4f}")
-    print(f"hold_vco_offset_mhz = {vco_offset / 1e6:.3f}")
+    print(f"hold_vco_offset_mhz = {transistor['vco_offset'] / 1e6:.3f}")
     print(f"hold_first_error_ps = {hold_errors[0] * 1e12:.3f}")
     print(f"hold_last_error_ps = {hold_errors[-1] * 1e12:.3f}")
     for index, (error, jump) in enumerate(zip(hold_errors, steps)):
@@ -215,6 +246,9 @@ def main():
     print(f"hold_time_points = {hold.points}")
     print(f"hold_cpu_s = {hold.cpu_seconds:.0f}")
     print(f"pre_run_cpu_s = {settle_pre.cpu_seconds + hold_pre.cpu_seconds:.0f}")
+    for name, run in (("settle_pre", settle_pre), ("hold_pre", hold_pre)):
+        print(f"{name}_simulated_ns = {run.stop * 1e9:.1f}")
+        print(f"{name}_time_points = {run.points}")
     with open(os.path.join(folder, "errors.csv"), "a") as handle:
         for index, error in enumerate(hold_errors):
             handle.write(f"hold,{index},{error:.6e}\n")

@@ -14,6 +14,10 @@ module nqc_model_step_tb;
   real vctrl;
   real ref_edges[$];
   real fb_edges[$];
+  real ref_offsets[$];
+  string ref_file;
+  integer handle;
+  real offset;
 
   nqc_loop_model model (
     .\ref (ref_clock), .en(1'b1), .hold(1'b0), .fb_rst(1'b0), .chop(1'b0), .iq_swap(1'b0), .wide(1'b1),
@@ -32,6 +36,25 @@ module nqc_model_step_tb;
     if (cycles < 1 || init_error <= -0.5 * ref_period || init_error >= 0.5 * ref_period)
       $fatal(1, "model_step: cycles %0d or init_error %g s out of range", cycles, init_error);
 
+    // reference edges of the transistor run, as seconds after its first edge
+    if ($value$plusargs("ref_edges=%s", ref_file)) begin
+      handle = $fopen(ref_file, "r");
+      if (handle == 0)
+        $fatal(1, "model_step: cannot open ref_edges file %s", ref_file);
+      while ($fscanf(handle, "%f", offset) == 1)
+        ref_offsets.push_back(offset);
+      if (!$feof(handle))
+        $fatal(1, "model_step: %s holds something other than numbers", ref_file);
+      $fclose(handle);
+      if (ref_offsets.size() < cycles + 1 || ref_offsets[0] != 0.0)
+        $fatal(1, "model_step: %s needs %0d edges from 0, it has %0d", ref_file, cycles + 1, ref_offsets.size());
+      for (int k = 1; k <= cycles; k++)
+        if (ref_offsets[k] - ref_offsets[k - 1] <= 0.5 * ref_period)
+          $fatal(1, "model_step: reference edges %0d and %0d of %s are too close", k - 1, k, ref_file);
+    end else
+      for (int k = 0; k <= cycles; k++)
+        ref_offsets.push_back(k * ref_period);
+
     // loaded at the start as well, so that the oscillators run at the measured
     // state's frequency before the first pair. The divider's locked phase
     // follows the VCO frequency, and a start at vdd/2 would shift ck_i.
@@ -48,13 +71,14 @@ module nqc_model_step_tb;
     model.pump.preset(init_vctrl, init_vc1);
     #((first_ref - $realtime * 1e-9) * 1e9);
 
-    repeat (cycles + 1) begin
+    for (int k = 0; k <= cycles; k++) begin
+      #((first_ref + ref_offsets[k] - $realtime * 1e-9) * 1e9);
       ref_edges.push_back($realtime * 1e-9);
       ref_clock = 1'b1;
       #(0.5 * ref_period * 1e9);
       ref_clock = 1'b0;
-      #(0.5 * ref_period * 1e9);
     end
+    #(0.5 * ref_period * 1e9);
 
     // each reference edge against the nearest feedback edge
     for (int k = 0; k < cycles; k++) begin

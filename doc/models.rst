@@ -274,7 +274,7 @@ The fits that the divider's injection radians and the VCO's rail runs give, with
 Phase-step bench
 ----------------
 
-``benches/model_step.sv`` (module ``nqc_model_step_tb``) runs ``nqc_loop_model`` with band 8, coarse trims 8 and fine trims 32 from the state a transistor run measured at its first edge pair. It needs the plusargs ``init_error`` (s, feedback edge minus reference edge, positive when fb lags), ``init_vctrl`` and ``init_vc1`` (V, vctrl and the node between R and C1 at the earlier edge of the pair) and ``cycles``, with ``ref_period`` (8e-9 s) optional. The first reference edge is placed 10 ns in, the first feedback edge ``init_error`` from it with ``first_edge``, and both filter nodes are loaded at the earlier of the two. It prints ``error K SECONDS`` for each reference edge K from 0, pairing it with the nearest rising edge of fb, then ``done``. A missing plusarg ends the run with ``$fatal``.
+``benches/model_step.sv`` (module ``nqc_model_step_tb``) runs ``nqc_loop_model`` with band 8, coarse trims 8 and fine trims 32 from the state a transistor run measured at its first edge pair. It needs the plusargs ``init_error`` (s, feedback edge minus reference edge, positive when fb lags), ``init_vctrl`` and ``init_vc1`` (V, vctrl and the node between R and C1 at the earlier edge of the pair) and ``cycles``, with ``ref_period`` (8e-9 s) optional. The first reference edge is placed 10 ns in, the first feedback edge ``init_error`` from it with ``first_edge``, and both filter nodes are loaded at the earlier of the two. The reference runs at ``ref_period`` unless ``ref_edges`` names a file of the transistor run's own reference edges, one a line in seconds after its first edge (0 first), at least ``cycles`` + 1 of them and more than half a period apart. The loop and lock benches pass it, because their first three reference edges follow a starting oscillator's feedback edges and not the period. It prints ``error K SECONDS`` for each reference edge K from 0, pairing it with the nearest rising edge of fb, then ``done``. A missing plusarg, or an edge file that cannot be read, is short or holds anything but numbers, ends the run with ``$fatal``.
 
 Compile and run it with every model file::
 

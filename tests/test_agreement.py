@@ -225,3 +225,24 @@ def test_model_conventions(tmp_path):
     assert figures["dead_fb_edges"] == 0
     assert figures["dead_vctrl"] == pytest.approx(1.8, abs=1e-6)
     assert figures["dead_vc_high"] == 1
+
+
+def test_step_bench_on_a_steady_edge_file_matches_its_own_reference(step_bench, tmp_path):
+    path = tmp_path / "steady.txt"
+    path.write_text("".join(f"{index * 8e-9:.9e}\n" for index in range(13)))
+    arguments = ["+init_error=70e-12", "+init_vctrl=0.9", "+init_vc1=0.9", "+cycles=12"]
+    own = agreement.read_errors(run_step(step_bench, *arguments).stdout)
+    fed = agreement.read_errors(run_step(step_bench, *arguments, f"+ref_edges={path}").stdout)
+    assert fed == own
+
+
+@pytest.mark.parametrize("content", [None, "0\n8e-9\n16e-9\n", "0\n8e-9\nlate\n", "1e-9\n" + "8e-9\n" * 12])
+def test_step_bench_edge_file_missing_short_or_garbled_fails(step_bench, tmp_path, content):
+    path = tmp_path / "edges.txt"
+    if content is not None:
+        path.write_text(content)
+    result = run_step(step_bench, "+init_error=70e-12", "+init_vctrl=0.9", "+init_vc1=0.9", "+cycles=12",
+                      f"+ref_edges={path}")
+    assert "FATAL" in result.stdout + result.stderr
+    with pytest.raises(agreement.AgreementError):
+        agreement.read_errors(result.stdout)

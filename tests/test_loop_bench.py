@@ -91,6 +91,42 @@ def test_model_gap_known_answer_and_bad_input():
     with pytest.raises(edges.MeasurementError):
         loopdeck.model_gap(model[:3], measured[:3], -60e-12)
 
+MODEL_PUMP = {"icp_up": 400e-6, "icp_dn": 400e-6, "r_filter": 13.2e3, "c1": 27.6e-12, "c2": 1.38e-12,
+              "pfd_reset": 200e-12, "fb_delay": 465e-12}
+MODEL_START = {"error": 70e-12, "vctrl": 0.9, "vc1": 0.9}
+
+
+def test_model_gap_with_unequal_first_edges(tmp_path):
+    # a run whose second and third reference edges come 30 ps early, as where the
+    # reference sits on a starting oscillator's edges
+    steady = [2e-9 + index * 8e-9 for index in range(16)]
+    early = steady[:1] + [edge - 30e-12 for edge in steady[1:]]
+    circuit = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "run"), early)
+    assert circuit[1] - circuit[0] == pytest.approx(30e-12 - 2.04e-12, abs=0.1e-12)
+
+    fed = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "fed"), early)
+    assert loopdeck.model_gap(fed, circuit, 70e-12) == pytest.approx(0, abs=1e-9)
+    blind = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "blind"))
+    assert loopdeck.model_gap(blind, circuit, 70e-12) == pytest.approx(100 * 30 / 70, abs=0.2)
+    assert loopdeck.model_gap(circuit, blind, 70e-12) == pytest.approx(100 * 30 / 70, abs=0.2)
+
+
+def test_model_with_too_few_reference_edges_fails(tmp_path):
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path), [2e-9 + k * 8e-9 for k in range(15)])
+
+
+def test_model_with_a_garbled_reference_file_fails(tmp_path, monkeypatch):
+    def garbled(reference, cycles, folder):
+        path = os.path.join(folder, "ref_edges.txt")
+        with open(path, "w") as handle:
+            handle.write("0\n8e-9\nabc\n")
+        return path
+    monkeypatch.setattr(loopdeck, "write_reference", garbled)
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path), [2e-9 + k * 8e-9 for k in range(16)])
+
+
 # reference placement
 
 def test_reference_edges_follow_the_pre_run():

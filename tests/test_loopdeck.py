@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -80,14 +81,15 @@ def test_start_shift_sign_and_size():
     train = [2e-9 + k * 8e-9 for k in range(5)]
     late = [train[0] + 30e-12] + train[1:]
     early = [train[0] - 30e-12] + train[1:]
-    assert loopdeck.start_shift(late) == pytest.approx(30e-12)
-    assert loopdeck.start_shift(early) == pytest.approx(-30e-12)
+    assert loopdeck.start_shift(late) == pytest.approx(30e-12, abs=1e-18)
+    assert loopdeck.start_shift(early) == pytest.approx(-30e-12, abs=1e-18)
     assert loopdeck.start_shift(train) == pytest.approx(0, abs=1e-18)
+    assert loopdeck.start_shift(late[:3]) == pytest.approx(30e-12, abs=1e-18)
 
 
 def test_start_shift_needs_a_train():
     with pytest.raises(edges.MeasurementError):
-        loopdeck.start_shift([1e-9, 9e-9, 17e-9])
+        loopdeck.start_shift([1e-9, 9e-9])
 
 
 def test_count_devices_missing_top_fails(tmp_path):
@@ -165,3 +167,154 @@ def test_transient_op_fails_without_the_start_state():
     assert loopdeck.log_problem(TRANSIENT_OP + "Transient timepoints = 9\n") == "Transient op started"
     assert loopdeck.log_problem(TRANSIENT_OP + "start state lost\n") == "start state lost"
     assert loopdeck.log_problem("Initial Transient Solution\nstart state lost\n") == "start state lost"
+
+
+# drift over the last cycles
+
+def test_drift_known_slope_and_sign():
+    falling = [60e-12 - 0.5e-12 * index + (0.1e-12 if index % 2 else -0.1e-12) for index in range(40)]
+    assert loopdeck.drift(falling, 8) == pytest.approx(-0.5e-12 + 0.4e-12 / 42, abs=1e-18)
+    rising = [-error for error in falling]
+    assert loopdeck.drift(rising, 8) == pytest.approx(-loopdeck.drift(falling, 8), abs=1e-18)
+
+
+def test_drift_uses_only_the_window():
+    errors = [100e-12] * 10 + [5e-12 + 0.25e-12 * index for index in range(8)]
+    assert loopdeck.drift(errors, 8) == pytest.approx(0.25e-12, abs=1e-18)
+    assert loopdeck.drift([2e-12] * 20, 8) == 0
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12] * 7, [1e-12] * 7 + [float("nan")]])
+def test_drift_short_or_bad_input_fails(errors):
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.drift(errors, 8)
+
+
+# the model's static error
+
+PUMP = {"icp_up": 400e-6, "icp_dn": 400e-6, "pfd_reset": 200e-12, "pump_offset_charge": -5.6e-15}
+
+
+def test_static_error_pays_the_offset_charge():
+    assert loopdeck.static_error(PUMP) == pytest.approx(14e-12, abs=1e-18)
+    assert loopdeck.static_error({**PUMP, "pump_offset_charge": 5.6e-15}) == pytest.approx(-14e-12, abs=1e-18)
+
+
+def test_static_error_of_a_current_mismatch_in_both_orders():
+    # more down current needs a lagging feedback edge, more up current a leading one,
+    # and the wider pulse is the one whose current sets the width
+    assert loopdeck.static_error({**PUMP, "icp_dn": 440e-6, "pump_offset_charge": 0}) == pytest.approx(20e-12, abs=1e-18)
+    assert loopdeck.static_error({**PUMP, "icp_up": 440e-6, "pump_offset_charge": 0}) == pytest.approx(-20e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("change", [{"icp_up": 0.0}, {"pfd_reset": float("nan")}])
+def test_static_error_bad_input_fails(change):
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.static_error({**PUMP, **change})
+
+
+def test_static_error_missing_input_fails():
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.static_error({key: value for key, value in PUMP.items() if key != "pump_offset_charge"})
+
+
+# the model's reference file
+
+def test_reference_file_follows_the_run(tmp_path):
+    reference = [2.07e-9, 9.995e-9, 17.99e-9, 25.99e-9]
+    path = loopdeck.write_reference(reference, 4, str(tmp_path))
+    with open(path) as handle:
+        offsets = [float(line) for line in handle]
+    assert offsets == pytest.approx([0, 7.925e-9, 15.92e-9, 23.92e-9, 31.92e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("reference", [[2e-9, 10e-9, 18e-9], [2e-9, 10e-9, 12e-9, 20e-9], [2e-9, float("nan"), 18e-9, 26e-9]])
+def test_reference_file_short_close_or_bad_fails(tmp_path, reference):
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.write_reference(reference, 4, str(tmp_path))
+
+
+# vctrl staircase of the lock bench's open-loop run
+
+def test_staircase_steps_at_its_moments():
+    steps = loopdeck.force_steps([(0.0, 0.85), (22e-9, 1.05)])
+    fields = [float(field) for field in loopdeck.force_points(steps).split()]
+    assert fields == pytest.approx([0, 0.85, 21.99e-9, 0.85, 22.01e-9, 1.05], abs=1e-15)
+    assert loopdeck.force_steps(0.92) == [(0.0, 0.92)]
+
+
+@pytest.mark.parametrize("steps", [[], [(1e-9, 0.85)], [(0.0, 0.85), (22e-9, 1.05), (22e-9, 0.9)],
+                                   [(0.0, 0.85), (10e-12, 1.05)]])
+def test_staircase_out_of_order_fails(steps):
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.force_steps(steps)
+
+
+def test_staircase_deck_starts_at_its_first_level():
+    text = kicked_deck(force_vctrl=[(0.0, 0.85), (22e-9, 1.05)])
+    assert "Vforce vctrl_force 0 pwl(0.000000e+00 0.85 2.199000e-08 0.85 2.201000e-08 1.05)" in text
+    assert "Vforce_on force_on 0 1" in text
+    assert "Vstart0 start0 0 0.85" in text
+
+
+def test_tank_frequency_in_a_window():
+    step = 5e-12
+    time = [index * step for index in range(int(20e-9 / step) + 1)]
+    frequency = [4.01e9 if moment < 10e-9 else 4.02e9 for moment in time]
+    phase, phases = 0.0, []
+    for index, moment in enumerate(time):
+        phases.append(phase)
+        phase += 2 * math.pi * frequency[index] * step
+    waves = {"tank_p": [0.9 + 0.3 * math.sin(value) for value in phases],
+             "tank_n": [0.9 - 0.3 * math.sin(value) for value in phases]}
+    assert loopdeck.tank_frequency(time, waves, 2e-9, 10e-9) == pytest.approx(4.01e9, rel=1e-6)
+    assert loopdeck.tank_frequency(time, waves, 11e-9, 20e-9) == pytest.approx(4.02e9, rel=1e-6)
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.tank_frequency(time, waves, 19.7e-9, 20e-9)
+
+
+# pre-runs that run again where they find too few feedback edges
+
+class FakeRun:
+    def __init__(self, first_edge):
+        self.first_edge = first_edge
+        self.stops = []
+        self.cpu_seconds = 0.0
+
+    def waves(self, stop):
+        time = [index * 0.05e-9 for index in range(int(stop / 0.05e-9) + 1)]
+        level = [1.8 if moment >= self.first_edge and (moment - self.first_edge) % 8e-9 < 4e-9 else 0.0
+                 for moment in time]
+        return time, {"fb": level}
+
+    def finish(self):
+        self.stops.append(25e-9)
+        self.cpu_seconds = 10.0
+        return self.waves(25e-9)
+
+    def simulate(self, text, stop):
+        assert text == f"deck {stop:.0e}"
+        self.stops.append(stop)
+        self.cpu_seconds = 14.0
+        return self.waves(stop)
+
+
+def test_pre_run_with_three_edges_runs_once():
+    run = FakeRun(6.9e-9)
+    _, _, found = loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9)
+    assert run.stops == [25e-9]
+    assert found == pytest.approx([6.875e-9, 14.875e-9, 22.875e-9], abs=1e-15)
+
+
+def test_pre_run_with_two_edges_runs_again_longer():
+    run = FakeRun(9.9e-9)
+    _, _, found = loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9)
+    assert run.stops == [25e-9, 34e-9]
+    assert len(found) == 4
+    assert run.cpu_seconds == 24.0
+
+
+def test_pre_run_without_edges_fails():
+    run = FakeRun(40e-9)
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9)

@@ -1,6 +1,7 @@
 """Decks for the closed loop around nqc_top, on transistors or with the
 behavioural oscillator and dividers."""
 
+import math
 import os
 import re
 import subprocess
@@ -155,6 +156,31 @@ def falling_points(moment, supply):
     return f"0 {supply:g} {moment - half:.6e} {supply:g} {moment + half:.6e} 0"
 
 
+FORCE_EDGE = 20e-12
+
+
+def force_steps(force_vctrl):
+    """A forced vctrl as (moment, volts) steps from time zero: one level, or
+    a list of steps for a staircase."""
+    if force_vctrl is None:
+        return [(0.0, None)]
+    if not isinstance(force_vctrl, (list, tuple)):
+        return [(0.0, float(force_vctrl))]
+    steps = [(float(moment), float(level)) for moment, level in force_vctrl]
+    if not steps or steps[0][0] != 0 or any(later <= earlier + FORCE_EDGE
+                                            for (earlier, _), (later, _) in zip(steps, steps[1:])):
+        raise edges.MeasurementError("a vctrl staircase starts at zero and rises in time")
+    return steps
+
+
+def force_points(steps):
+    """PWL points of a staircase, each step's edge centred on its moment."""
+    points = [(0.0, steps[0][1])]
+    for (_, before), (moment, level) in zip(steps, steps[1:]):
+        points += [(moment - FORCE_EDGE / 2, before), (moment + FORCE_EDGE / 2, level)]
+    return " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
+
+
 def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None,
          probes=PROBES, max_step=MAX_STEP, drives=None):
     supply = float(vdd)
@@ -187,11 +213,15 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
     # vctrl through 1 ohm, for the whole of a forced run and for the start of a
     # free one. Both then solve one circuit at the operating point, so that a free
     # run starts its feedback divider at the count its forced pre-run found.
-    vctrl = preset.vctrl if force_vctrl is None else force_vctrl
+    steps = force_steps(force_vctrl)
+    vctrl = preset.vctrl if force_vctrl is None else steps[0][1]
     release = "1" if force_vctrl is not None else f"pwl(0 1 {START_RELEASE} 0)"
     # a switch here stalls ngspice's transient op at ff, so the path is a current
     # source scaled by the release level
-    lines.append(f"Vforce vctrl_force 0 {vctrl}")
+    if len(steps) > 1:
+        lines.append(f"Vforce vctrl_force 0 pwl({force_points(steps)})")
+    else:
+        lines.append(f"Vforce vctrl_force 0 {vctrl}")
     lines.append(f"Vforce_on force_on 0 {release}")
     lines.append("Bforce vctrl_force vctrl I = v(vctrl_force, vctrl) * v(force_on)")
     initial = {"v(vctrl)": vctrl, "v(xtop.xfilter.nz)": vctrl}
@@ -294,6 +324,29 @@ class Run:
         return self.finish()
 
 
+def tank_frequency(time, waves, start, stop):
+    """VCO frequency between two moments, by a least-squares fit to the tank's
+    rising zero crossings."""
+    found = [moment for moment in tank_crossings(time, waves) if start <= moment <= stop]
+    return edges.train_frequency(found, f"tank crossings from {start:.3e} to {stop:.3e} s")
+
+
+def pre_run_edges(run, deck_for, threshold, long_stop, needed=3):
+    """Waveforms and feedback edges of a started pre-run, run again until
+    long_stop where it found fewer than `needed` edges. The run's CPU counts
+    both attempts."""
+    time, waves = run.finish()
+    found = edges.rising_edges(time, waves["fb"], threshold)
+    if len(found) < needed:
+        spent = run.cpu_seconds
+        time, waves = run.simulate(deck_for(long_stop), long_stop)
+        run.cpu_seconds += spent
+        found = edges.rising_edges(time, waves["fb"], threshold)
+        if len(found) < needed:
+            raise edges.MeasurementError(f"{len(found)} feedback edges in {long_stop:.3e} s, expected {needed}")
+    return time, waves, found
+
+
 def feedback_frequency(time, values, threshold, after):
     """Mean frequency of the rising edges after `after`, by a least-squares
     fit of edge time against edge number."""
@@ -305,7 +358,7 @@ def start_shift(feedback_edges):
     """How far the first feedback edge lies after the steady edge train,
     extrapolated back from the second edge on."""
     train = feedback_edges[1:]
-    if len(train) < 3:
+    if len(train) < 2:
         raise edges.MeasurementError("too few feedback edges for the edge train")
     period = (train[-1] - train[0]) / (len(train) - 1)
     return feedback_edges[0] - (train[0] - period)
@@ -374,13 +427,18 @@ def tank_crossings(time, waves):
 MODEL_MEASURED = ("icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset", "fb_delay")
 
 
-def model_errors(parameters, overrides, start, cycles, folder):
+def model_errors(parameters, overrides, start, cycles, folder, reference=None):
     """REF-to-FB errors of the SystemVerilog loop model (benches/model_step.sv)
-    from a measured state at the first edge pair."""
+    from a measured state at the first edge pair. Given the run's own
+    reference edges, the model's reference follows them, and otherwise it
+    runs at the reference period from the first pair."""
     missing = [name for name in MODEL_MEASURED if name not in parameters]
     if missing:
         raise edges.MeasurementError(f"no measured {', '.join(missing)} for the model")
     os.makedirs(folder, exist_ok=True)
+    edge_arguments = []
+    if reference is not None:
+        edge_arguments = [f"+ref_edges={write_reference(reference, cycles, folder)}"]
     image = os.path.join(folder, "model_step.vvp")
     sources = [os.path.join(ROOT, "benches", "model_step.sv")]
     model = os.path.join(ROOT, "model")
@@ -393,7 +451,7 @@ def model_errors(parameters, overrides, start, cycles, folder):
     values.update(overrides)
     arguments = [f"+{name}={float(value):.9g}" for name, value in sorted(values.items())]
     arguments += [f"+init_error={start['error']:.6e}", f"+init_vctrl={start['vctrl']:.6f}",
-                  f"+init_vc1={start['vc1']:.6f}", f"+cycles={cycles}"]
+                  f"+init_vc1={start['vc1']:.6f}", f"+cycles={cycles}"] + edge_arguments
     result = subprocess.run(["vvp", "-n", image] + arguments, capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "model_step.log"), "w") as handle:
         handle.write(" ".join(arguments) + "\n" + result.stdout + result.stderr)
@@ -403,6 +461,55 @@ def model_errors(parameters, overrides, start, cycles, folder):
         return agreement.read_errors(result.stdout, f"{folder}/model_step.log")
     except agreement.AgreementError as error:
         raise edges.MeasurementError(str(error)) from error
+
+
+def write_reference(reference, cycles, folder):
+    """The model's reference file: each edge in seconds after the first, the
+    run's first `cycles` edges and one more a period after the last."""
+    if len(reference) < cycles:
+        raise edges.MeasurementError(f"{len(reference)} reference edges for {cycles} model cycles")
+    if not all(math.isfinite(edge) for edge in reference[:cycles]):
+        raise edges.MeasurementError("a reference edge is not finite")
+    offsets = [edge - reference[0] for edge in reference[:cycles]]
+    offsets.append(offsets[-1] + REF_PERIOD)
+    if any(later - earlier <= REF_PERIOD / 2 for earlier, later in zip(offsets, offsets[1:])):
+        raise edges.MeasurementError("reference edges closer than half a period")
+    path = os.path.join(folder, "ref_edges.txt")
+    with open(path, "w") as handle:
+        handle.write("0\n" + "".join(f"{offset:.9e}\n" for offset in offsets[1:]))
+    return path
+
+
+def drift(errors, window):
+    """Slope of a least-squares line through the last `window` edge errors,
+    in seconds a reference cycle. Positive means the feedback edge is falling
+    further behind."""
+    if len(errors) < max(window, 3):
+        raise edges.MeasurementError(f"{len(errors)} edge errors, too few for a drift over {window}")
+    tail = errors[-window:]
+    if not all(math.isfinite(error) for error in tail):
+        raise edges.MeasurementError("an edge error is not finite")
+    middle = (window - 1) / 2
+    mean = sum(tail) / window
+    spread = sum((index - middle) ** 2 for index in range(window))
+    return sum((index - middle) * (error - mean) for index, error in enumerate(tail)) / spread
+
+
+def static_error(parameters):
+    """Error at which the model's pump delivers no net charge a comparison.
+    The wider pulse must pay for the offset charge and for the difference of
+    the up and down currents over the reset pulse that both carry."""
+    try:
+        up = float(parameters["icp_up"])
+        down = float(parameters["icp_dn"])
+        reset = float(parameters["pfd_reset"])
+        charge = float(parameters["pump_offset_charge"])
+    except KeyError as error:
+        raise edges.MeasurementError(f"no measured {error} for the static error") from error
+    if not (up > 0 and down > 0 and math.isfinite(reset) and math.isfinite(charge)):
+        raise edges.MeasurementError("the pump currents, reset and charge cannot give a static error")
+    shortfall = (down - up) * reset - charge
+    return shortfall / (up if shortfall >= 0 else down)
 
 
 def model_gap(model, circuit, initial):
