@@ -234,28 +234,7 @@ def test_reference_file_short_close_or_bad_fails(tmp_path, reference):
         loopdeck.write_reference(reference, 4, str(tmp_path))
 
 
-# vctrl staircase of the lock bench's open-loop run
-
-def test_staircase_steps_at_its_moments():
-    steps = loopdeck.force_steps([(0.0, 0.85), (22e-9, 1.05)])
-    fields = [float(field) for field in loopdeck.force_points(steps).split()]
-    assert fields == pytest.approx([0, 0.85, 21.99e-9, 0.85, 22.01e-9, 1.05], abs=1e-15)
-    assert loopdeck.force_steps(0.92) == [(0.0, 0.92)]
-
-
-@pytest.mark.parametrize("steps", [[], [(1e-9, 0.85)], [(0.0, 0.85), (22e-9, 1.05), (22e-9, 0.9)],
-                                   [(0.0, 0.85), (10e-12, 1.05)]])
-def test_staircase_out_of_order_fails(steps):
-    with pytest.raises(edges.MeasurementError):
-        loopdeck.force_steps(steps)
-
-
-def test_staircase_deck_starts_at_its_first_level():
-    text = kicked_deck(force_vctrl=[(0.0, 0.85), (22e-9, 1.05)])
-    assert "Vforce vctrl_force 0 pwl(0.000000e+00 0.85 2.199000e-08 0.85 2.201000e-08 1.05)" in text
-    assert "Vforce_on force_on 0 1" in text
-    assert "Vstart0 start0 0 0.85" in text
-
+# tank frequency in a window
 
 def test_tank_frequency_in_a_window():
     step = 5e-12

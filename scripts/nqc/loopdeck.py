@@ -156,31 +156,6 @@ def falling_points(moment, supply):
     return f"0 {supply:g} {moment - half:.6e} {supply:g} {moment + half:.6e} 0"
 
 
-FORCE_EDGE = 20e-12
-
-
-def force_steps(force_vctrl):
-    """A forced vctrl as (moment, volts) steps from time zero: one level, or
-    a list of steps for a staircase."""
-    if force_vctrl is None:
-        return [(0.0, None)]
-    if not isinstance(force_vctrl, (list, tuple)):
-        return [(0.0, float(force_vctrl))]
-    steps = [(float(moment), float(level)) for moment, level in force_vctrl]
-    if not steps or steps[0][0] != 0 or any(later <= earlier + FORCE_EDGE
-                                            for (earlier, _), (later, _) in zip(steps, steps[1:])):
-        raise edges.MeasurementError("a vctrl staircase starts at zero and rises in time")
-    return steps
-
-
-def force_points(steps):
-    """PWL points of a staircase, each step's edge centred on its moment."""
-    points = [(0.0, steps[0][1])]
-    for (_, before), (moment, level) in zip(steps, steps[1:]):
-        points += [(moment - FORCE_EDGE / 2, before), (moment + FORCE_EDGE / 2, level)]
-    return " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
-
-
 def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None,
          probes=PROBES, max_step=MAX_STEP, drives=None):
     supply = float(vdd)
@@ -213,15 +188,11 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
     # vctrl through 1 ohm, for the whole of a forced run and for the start of a
     # free one. Both then solve one circuit at the operating point, so that a free
     # run starts its feedback divider at the count its forced pre-run found.
-    steps = force_steps(force_vctrl)
-    vctrl = preset.vctrl if force_vctrl is None else steps[0][1]
+    vctrl = preset.vctrl if force_vctrl is None else force_vctrl
     release = "1" if force_vctrl is not None else f"pwl(0 1 {START_RELEASE} 0)"
     # a switch here stalls ngspice's transient op at ff, so the path is a current
     # source scaled by the release level
-    if len(steps) > 1:
-        lines.append(f"Vforce vctrl_force 0 pwl({force_points(steps)})")
-    else:
-        lines.append(f"Vforce vctrl_force 0 {vctrl}")
+    lines.append(f"Vforce vctrl_force 0 {vctrl}")
     lines.append(f"Vforce_on force_on 0 {release}")
     lines.append("Bforce vctrl_force vctrl I = v(vctrl_force, vctrl) * v(force_on)")
     initial = {"v(vctrl)": vctrl, "v(xtop.xfilter.nz)": vctrl}
