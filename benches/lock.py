@@ -25,11 +25,11 @@ INITIAL_LEAD = 70e-12
 PRE_RUN = 25e-9
 LONG_PRE_RUN = 34e-9
 # open-loop runs that find the lock point, as the band search and acquire would.
-# The tank's frequency still falls by about 0.1 MHz a ns at 20 ns after the
-# start and settles with a time constant near 7 ns, so it is taken over the
-# last 12 ns of each run, where it lies within about 0.1 MHz of its end.
-FREQUENCY_RUN = 30e-9
-FREQUENCY_SETTLE = 18e-9
+# The tank's frequency still falls by about 0.03 MHz a ns at 25 ns after the
+# start, so it is taken from 24 ns on, which centres the fit where the feedback
+# edges' fit of the earlier 48 ns runs lay.
+FREQUENCY_RUN = 40e-9
+FREQUENCY_SETTLE = 24e-9
 VCTRL_LOW = 0.85
 VCTRL_HIGH = 1.05
 FREQUENCY_PROBES = loopdeck.PROBES + (("tank_p", "v(xtop.tank_p)"), ("tank_n", "v(xtop.tank_n)"))
@@ -84,8 +84,15 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         measure_cpu = used.ru_utime + used.ru_stime
 
-    # open-loop frequency at two control voltages, side by side
+    # open-loop frequency at two control voltages, side by side unless NQC_SPICE_SLOTS is 1
+    side_by_side = int(os.environ.get("NQC_SPICE_SLOTS", "2")) > 1
     frequency_runs = []
+    points = []
+
+    def frequency_at(level, run):
+        time, waves = run.finish()
+        points.append((level, loopdeck.tank_frequency(time, waves, FREQUENCY_SETTLE, FREQUENCY_RUN)))
+
     for name, level in (("frequency_low", VCTRL_LOW), ("frequency_high", VCTRL_HIGH)):
         run = loopdeck.Run(folder, name, FREQUENCY_PROBES)
         run.start(
@@ -95,10 +102,11 @@ def main():
             FREQUENCY_RUN,
         )
         frequency_runs.append((level, run))
-    points = []
-    for level, run in frequency_runs:
-        time, waves = run.finish()
-        points.append((level, loopdeck.tank_frequency(time, waves, FREQUENCY_SETTLE, FREQUENCY_RUN)))
+        if not side_by_side:
+            frequency_at(level, run)
+    if side_by_side:
+        for level, run in frequency_runs:
+            frequency_at(level, run)
     kvco = (points[1][1] - points[0][1]) / (VCTRL_HIGH - VCTRL_LOW)
     vctrl_lock = loopdeck.lock_point(points[0], points[1], 32 / loopdeck.REF_PERIOD)
     if not 0.4 <= vctrl_lock <= 1.4:
