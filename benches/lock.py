@@ -184,7 +184,7 @@ def main():
     overrides = {"kvco": kvco, "vco_v0": vctrl_lock, "vco_f_band8": 32 / loopdeck.REF_PERIOD}
     begin = loopdeck.first_pair_state(time, waves, reference, feedback)
     simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"),
-                                      reference)
+                                      reference, start_shift)
     print(f"model_initial_error_ps = {begin['error'] * 1e12:.2f}")
     print(f"model_error_pct = {loopdeck.model_gap(simulated, errors, begin['error']):.2f}")
     with open(os.path.join(folder, "model_errors.csv"), "w") as handle:

@@ -164,6 +164,7 @@ def main():
         hold_pre.start(hold_pre_deck(PRE_RUN), PRE_RUN)
     _, _, found = loopdeck.pre_run_edges(settle_pre, settle_pre_deck, threshold, LONG_PRE_RUN)
     settle_reference = loopdeck.reference_edges(found, SETTLE_LAG, SETTLE_CYCLES)
+    settle_shift = loopdeck.start_shift(found)
     settle = new_run(folder, "settle", SETTLE_PROBES)
     settle_stop = settle_reference[-1] + 0.5e-9
     settle.start(loopdeck.deck(header, behavioural_netlists, "nqc_top_bhv", vdd, settle_preset, settle_reference,
@@ -206,11 +207,12 @@ def main():
     overrides = {"kvco": kvco, "vco_v0": v0, "vco_f_band8": f_band8 - (band - 8) * step,
                  "div_f_free": divider_free}
     simulated = loopdeck.model_errors(parameters, overrides, settle_start, len(settle_errors), os.path.join(folder, "model"),
-                                      reference)
+                                      reference, settle_shift)
     gap = loopdeck.model_gap(simulated, settle_errors, settle_start["error"])
     with open(os.path.join(folder, "errors.csv"), "a") as handle:
         for index, error in enumerate(simulated):
             handle.write(f"model,{index},{error:.6e}\n")
+    print(f"settle_start_shift_ps = {settle_shift * 1e12:.2f}")
     print(f"model_initial_error_ps = {settle_start['error'] * 1e12:.2f}")
     print(f"model_error_pct = {gap:.2f}")
 

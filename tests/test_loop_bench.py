@@ -117,7 +117,7 @@ def test_model_with_too_few_reference_edges_fails(tmp_path):
 
 
 def test_model_with_a_garbled_reference_file_fails(tmp_path, monkeypatch):
-    def garbled(reference, cycles, folder):
+    def garbled(reference, cycles, folder, start_shift):
         path = os.path.join(folder, "ref_edges.txt")
         with open(path, "w") as handle:
             handle.write("0\n8e-9\nabc\n")

@@ -398,18 +398,20 @@ def tank_crossings(time, waves):
 MODEL_MEASURED = ("icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset", "fb_delay")
 
 
-def model_errors(parameters, overrides, start, cycles, folder, reference=None):
+def model_errors(parameters, overrides, start, cycles, folder, reference=None, start_shift=0.0):
     """REF-to-FB errors of the SystemVerilog loop model (benches/model_step.sv)
     from a measured state at the first edge pair. Given the run's own
     reference edges, the model's reference follows them, and otherwise it
-    runs at the reference period from the first pair."""
+    runs at the reference period from the first pair. The model's oscillators
+    start without the run's late first feedback edge (start_shift, from the
+    pre-run), so the later edges move by it to keep each pair's error."""
     missing = [name for name in MODEL_MEASURED if name not in parameters]
     if missing:
         raise edges.MeasurementError(f"no measured {', '.join(missing)} for the model")
     os.makedirs(folder, exist_ok=True)
     edge_arguments = []
     if reference is not None:
-        edge_arguments = [f"+ref_edges={write_reference(reference, cycles, folder)}"]
+        edge_arguments = [f"+ref_edges={write_reference(reference, cycles, folder, start_shift)}"]
     image = os.path.join(folder, "model_step.vvp")
     sources = [os.path.join(ROOT, "benches", "model_step.sv")]
     model = os.path.join(ROOT, "model")
@@ -434,14 +436,17 @@ def model_errors(parameters, overrides, start, cycles, folder, reference=None):
         raise edges.MeasurementError(str(error)) from error
 
 
-def write_reference(reference, cycles, folder):
+def write_reference(reference, cycles, folder, start_shift=0.0):
     """The model's reference file: each edge in seconds after the first, the
-    run's first `cycles` edges and one more a period after the last."""
+    run's first `cycles` edges and one more a period after the last, every
+    edge after the first moved later by start_shift."""
     if len(reference) < cycles:
         raise edges.MeasurementError(f"{len(reference)} reference edges for {cycles} model cycles")
     if not all(math.isfinite(edge) for edge in reference[:cycles]):
         raise edges.MeasurementError("a reference edge is not finite")
-    offsets = [edge - reference[0] for edge in reference[:cycles]]
+    if not math.isfinite(start_shift) or abs(start_shift) >= REF_PERIOD / 4:
+        raise edges.MeasurementError(f"start shift {start_shift!r} s cannot move the reference")
+    offsets = [0.0] + [edge - reference[0] + start_shift for edge in reference[1:cycles]]
     offsets.append(offsets[-1] + REF_PERIOD)
     if any(later - earlier <= REF_PERIOD / 2 for earlier, later in zip(offsets, offsets[1:])):
         raise edges.MeasurementError("reference edges closer than half a period")
