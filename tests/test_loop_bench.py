@@ -111,6 +111,18 @@ def test_model_gap_with_unequal_first_edges(tmp_path):
     assert loopdeck.model_gap(circuit, blind, 70e-12) == pytest.approx(100 * 30 / 70, abs=0.2)
 
 
+def test_model_sees_the_run_after_its_start_shift(tmp_path):
+    # a run whose first feedback edge came 16 ps late and whose reference followed
+    # that edge: the pfd saw the same error at the second pair, and so must the model
+    steady = [2e-9 + index * 8e-9 for index in range(16)]
+    placed = steady[:1] + [edge - 16e-12 for edge in steady[1:]]
+    own = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "own"))
+    shifted = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "shifted"), placed, 16e-12)
+    assert loopdeck.model_gap(shifted, own, 70e-12) == pytest.approx(0, abs=1e-9)
+    unshifted = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "unshifted"), placed)
+    assert loopdeck.model_gap(unshifted, own, 70e-12) == pytest.approx(100 * 16 / 70, abs=0.2)
+
+
 def test_model_with_too_few_reference_edges_fails(tmp_path):
     with pytest.raises(edges.MeasurementError):
         loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path), [2e-9 + k * 8e-9 for k in range(15)])

@@ -228,6 +228,24 @@ def test_reference_file_follows_the_run(tmp_path):
     assert offsets == pytest.approx([0, 7.925e-9, 15.92e-9, 23.92e-9, 31.92e-9], abs=1e-18)
 
 
+def test_reference_file_moves_later_edges_by_the_start_shift(tmp_path):
+    # the run's first feedback edge came 16 ps late, so its second reference edge sits 16 ps early
+    reference = [2.0e-9, 9.984e-9, 17.984e-9, 25.984e-9]
+    path = loopdeck.write_reference(reference, 4, str(tmp_path), 16e-12)
+    with open(path) as handle:
+        offsets = [float(line) for line in handle]
+    assert offsets == pytest.approx([0, 8e-9, 16e-9, 24e-9, 32e-9], abs=1e-18)
+    path = loopdeck.write_reference(reference, 4, str(tmp_path), -16e-12)
+    with open(path) as handle:
+        assert float(handle.readlines()[1]) == pytest.approx(7.968e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("shift", [float("nan"), 3e-9])
+def test_reference_file_bad_start_shift_fails(tmp_path, shift):
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.write_reference([2e-9, 10e-9, 18e-9, 26e-9], 4, str(tmp_path), shift)
+
+
 @pytest.mark.parametrize("reference", [[2e-9, 10e-9, 18e-9], [2e-9, 10e-9, 12e-9, 20e-9], [2e-9, float("nan"), 18e-9, 26e-9]])
 def test_reference_file_short_close_or_bad_fails(tmp_path, reference):
     with pytest.raises(edges.MeasurementError):
