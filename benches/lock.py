@@ -26,8 +26,8 @@ PRE_RUN = 25e-9
 LONG_PRE_RUN = 34e-9
 # open-loop runs that find the lock point, as the band search and acquire would.
 # The tank's frequency still falls by about 0.03 MHz a ns at 25 ns after the
-# start, so it is taken from 24 ns on, which centres the fit where the feedback
-# edges' fit of the earlier 48 ns runs lay.
+# start, so it is fitted from 24 ns on, and a shorter run would move the lock
+# point by a few millivolts.
 FREQUENCY_RUN = 40e-9
 FREQUENCY_SETTLE = 24e-9
 VCTRL_LOW = 0.85
