@@ -32,13 +32,18 @@ Every run is `signoff sim signoff/nilquadclock.toml BENCH --corner C --out build
 | | settling run | 512.0 ns | 51,977 | 397 |
 | | ten-cycle run | 88.2 ns | 17,780 | 528 |
 | | whole bench | | 77,889 | 1,356 |
+| loop, ff, after (after_loop_ff) | block measurements | | | 309 |
+| | two pre-runs | 27 ns, 27 ns | 3,091, 5,415 | 248 |
+| | settling run | 511.6 ns | 58,317 | 433 |
+| | ten-cycle run | 87.2 ns | 17,580 | 654 |
+| | whole bench | | 84,403 | 1,645 |
 | lock, tt, after (after_lock_tt2) | block measurements | | | 160 |
 | | two open-loop runs | 40 ns, 40 ns | 16,030 together | 521 |
 | | pre-run | 25 ns | 5,015 | 190 |
 | | loop run | 327.3 ns | 65,966 | 1,953 |
 | | whole bench | | 87,011 | 2,824 |
 
-The lock bench before these changes ran two 48 ns open-loop runs, a 34 ns pre-run and a 328 ns loop run of 66,069 points, about 92,000 points in all, so the cut is about 5% of its points.
+The CI run of the previous landing gave 1,165, 1,081 and 1,405 CPU-s for the loop bench at tt, ss and ff, with 256 ns settling runs and ten-cycle runs of about 17,650 points. The lock bench before these changes ran two 48 ns open-loop runs, a 34 ns pre-run and a 328 ns loop run of 66,069 points, about 92,000 points in all, so the cut is about 5% of its points.
 
 ## Further cuts not made
 

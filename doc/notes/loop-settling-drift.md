@@ -19,8 +19,9 @@ A scratch run of the settling deck for 90 cycles (build/runs/x_settle20, tt) sho
 | build/runs/before_loop_tt | tt | 32 | +0.288 ps | 2.05 ps | 14.86 ps | |
 | build/runs/after_loop_tt | tt | 64 | -0.143 ps | 0.98 ps | 11.66 ps | +13.65 ps |
 | build/runs/after_loop_ss | ss | 64 | -0.117 ps | 0.83 ps | 8.27 ps | +17.42 ps |
+| build/runs/after_loop_ff | ff | 64 | -0.389 ps | 2.67 ps | 19.82 ps | +14.85 ps |
 
-All from the settling run (behavioural oscillator and dividers, every other block on the schematic, the divider pair extracted). The settling run ends below the model's static error at tt and ss and is still falling there, while the model approaches its static error from above. The lock bench on transistors settles at +2.4 ps against the same +13.65 ps (build/runs/after_lock_tt2).
+At ff 64 cycles are not enough. The error peaks near +24.7 ps at the 41st cycle and is still falling faster at the end (drift -0.09 ps a cycle at the 48th cycle, -0.32 at the 56th and -0.39 at the 64th), so the ff settling run misses the 0.2 ps a cycle that the run's length was chosen for. All from the settling run (behavioural oscillator and dividers, every other block on the schematic, the divider pair extracted). The settling run ends below the model's static error at tt and ss and is still falling there, while the model approaches its static error from above. The lock bench on transistors settles at +2.4 ps against the same +13.65 ps (build/runs/after_lock_tt2).
 
 ## The model's reference
 
@@ -35,5 +36,7 @@ Reruns of the model alone on the loop bench's saved waveforms give the following
 | build/runs/before_loop_tt | 17.31% | 16.70% | 17.13% |
 | build/runs/after_loop_tt | 18.04% | 17.41% | 17.88% |
 | build/runs/after_loop_ss | 30.66% | 30.30% | 30.44% |
+
+The ff bench ran with the start shift (1.74 ps) and gives 10.47% (build/runs/after_loop_ff).
 
 The 64-cycle run moves the tt gap from 17.1% to 17.9%, because the model's overshoot peaks near +26 ps at the 35th cycle against +15.7 ps in the settling run.
