@@ -40,3 +40,7 @@ Reruns of the model alone on the loop bench's saved waveforms give the following
 The ff bench ran with the start shift (1.74 ps) and gives 10.47% (build/runs/after_loop_ff).
 
 The 64-cycle run moves the tt gap from 17.1% to 17.9%, because the model's overshoot peaks near +26 ps at the 35th cycle against +15.7 ps in the settling run.
+
+A scratch continuation of the ff settling deck to 120 cycles (build/runs/x_settle_ff, 10 ps step) gives a drift of -0.249 ps a cycle at the 72nd cycle, -0.199 at the 88th, -0.154 at the 96th and -0.047 at the 120th. The ff settling run therefore needs about 96 cycles. The bench still runs 64, and no bench run used a longer one.
+
+The lock bench with the start shift (build/runs/after_lock_tt3) gives a gap of 5.31%, a drift of +0.033 ps a cycle, 0.223 ps peak to peak and 2.443 ps mean over the last 8 cycles, and 2,399 CPU-s for the whole bench.
