@@ -18,7 +18,7 @@ The last column names the test or run that covers each finding. Where that part 
      - With ck_i at 50.8% duty and ck_q, ck_qb at 50%, a plain XOR detector balances where the I-to-Q rising-edge spacing is 1.44 degrees off, so the trim settles on a point the quadrature row measures as wrong.
      - blocking
      - nqc_quadrature_detector regenerates I and Q with latches set and reset by rising edges only (I by ck_i and ck_ib, Q by ck_q and ck_qb) before the XOR comparison. All four outputs load it equally.
-     - Detector block bench (``signoff sim ... detector``) with ck_i at 51% duty. The outputs bench (schematic pair, CI run) pushes ck_i towards 51% duty at the trimmed code and prints r1_error_deg, the rising-edge error there (1.98 degrees at tt without mismatch in the CI run of the previous landing; 0.39 to 11.1 degrees over the samples on the drawn pair in the CI run of this landing). In the runs that built the bench, the push moved the mean rising-edge error at the detector's null by at most 0.33 degrees (doc/datasheet.md, Outputs).
+     - Detector block bench (``signoff sim ... detector``) with ck_i at 51% duty. The outputs bench (schematic pair, CI run) pushes ck_i towards 51% duty at the trimmed code and prints r1_error_deg, the rising-edge error there (1.98 degrees at tt without mismatch in the CI run of the previous landing; 0.39 to 11.1 degrees over the samples on the drawn pair in the CI run of an earlier landing, and 0.28 to 10.28 degrees over the 14 judged runs in the CI run of this landing). In the runs that built the bench, the push moved the mean rising-edge error at the detector's null by at most 0.33 degrees (doc/datasheet.md, Outputs).
    * - R2
      - Bands 51 MHz apart and one count of 31 MHz: with 4.0 GHz 46 MHz above the chosen band's centre, vctrl rails, most windows still read exactly 64, lock is declared one band short, and lol with endless restarts follows.
      - blocking
@@ -58,7 +58,7 @@ The last column names the test or run that covers each finding. Where that part 
      - One ib_buf output for four buffers would share 5 uA each on one bias node.
      - minor
      - nqc_bias has one output per buffer, placed symmetrically.
-     - The bias block bench prints the four buffer currents and their spread. The outputs bench feeds the buffers from nqc_bias and prints each buffer's tail current: 533 to 592 uA at tt, 471 to 528 uA at ss and 531 to 600 uA at ff over the mismatch samples that ran, with the rebuilt 600 uA buffers (CI run of this landing).
+     - The bias block bench prints the four buffer currents and their spread. The outputs bench feeds the buffers from nqc_bias and prints each buffer's tail current: 523 to 601 uA at tt, 487 to 526 uA at ss and 516 to 573 uA at ff over the runs that were judged, with the rebuilt 600 uA buffers (CI run of this landing).
    * - R10
      - Start, four band steps, two lock windows, order and trim add to 26.9 us against the 25 us stretch row.
      - minor
@@ -123,7 +123,7 @@ The first landing was read again after the whole transistor loop had locked at t
      - The divider pair's low end at ff is 3.85 GHz against 3.86 GHz with one 30 MHz sweep step of margin, and ff tracks 2.2% above the VCO's half frequency against the 2% budget.
      - major
      - Tracking within 2% at every corner before the pair is drawn. The pair had been centred on a 30 fF stand-in for the buffer load that the top does not have, so each divider node now carries a 30 fF MIM inside nqc_divider_pair, and the benches load the pair with the real buffers (doc/notes/nqc_divider_pair-buffer-load.md).
-     - The divider bench's track_err_pct at the VCO's band code for 4.0 GHz: -0.22% (tt), +0.58% (ss) and +1.30% (ff) on the schematic with res_high_po returns and 10 fF wire estimates, +0.49%, +1.18% and +2.01% in the CI run of the previous landing with no wire estimates, and -0.84%, -0.22% and +1.15% on the drawn pair's extracted netlist in the CI run of this landing, after Mo_p and Mo_n were cut from 34 to 8 um for its wiring (doc/notes/nqc_divider_pair-extracted-tank-load.md). The span reaches at least 3.85 and 4.15 GHz at every corner in both configurations. The drawn coarse bank is uneven and its step is still larger than the VCO's relative band step (divider_coarse_bank in ``signoff/pending``), and the crossings were not run again on the drawn pair.
+     - The divider bench's track_err_pct at the VCO's band code for 4.0 GHz: -0.22% (tt), +0.58% (ss) and +1.30% (ff) on the schematic with res_high_po returns and 10 fF wire estimates, +0.49%, +1.18% and +2.01% in the CI run of the previous landing with no wire estimates, and -0.84%, -0.22% and +1.15% on the drawn pair's extracted netlist in the CI run of an earlier landing, after Mo_p and Mo_n were cut from 34 to 8 um for its wiring (doc/notes/nqc_divider_pair-extracted-tank-load.md). The span reaches at least 3.85 and 4.15 GHz at every corner in both configurations. The drawn coarse bank is uneven and its step is still larger than the VCO's relative band step (divider_coarse_bank in ``signoff/pending``), and the crossings were not run again on the drawn pair.
    * - P1
      - The benches planned for the following landings add up to about 394 CPU-minutes, 49 minutes on 8 cores against the 30-minute aim.
      - major
@@ -153,7 +153,7 @@ The first landing was read again after the whole transistor loop had locked at t
 Review of the drawn pair
 ------------------------
 
-The drawn divider pair, the detector, the logic and the models were read again with the per-sample results of the outputs bench, which missed quadrature in four samples and stopped in five. Findings Q1 to Q14 are faults of the circuits, the layout, the benches and CI, and D1 to D5 are faults found in the fixes planned for them. Q12 to Q14 belong to the closing of the corners and CI's CPU budget and are not covered yet.
+The drawn divider pair, the detector, the logic and the models were read again with the per-sample results of the outputs bench, which missed quadrature in four samples and stopped in five. Findings Q1 to Q14 are faults of the circuits, the layout, the benches and CI, and D1 to D5 are faults found in the fixes planned for them. Q12 to Q14 belong to the closing of the corners and CI's CPU budget. Q13 is not covered yet, and Q12 and Q14 only in part.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +222,8 @@ The drawn divider pair, the detector, the logic and the models were read again w
    * - Q12
      - The settling figures pass while the error still drifts.
      - major
-     - Not built yet.
-     - None yet.
+     - The loop bench's settling run lasts 64 reference cycles, and both benches print the drift over the last 8 cycles (settle_drift_ps, phase_drift_ps) and the model's static error beside the measured offset. The model takes the run's own reference edges, each after the first moved by the pre-run's start shift (doc/notes/loop-settling-drift.md).
+     - The loop bench at every corner and the lock bench at tt, and the known-answer tests of the drift, the static error and the gap with unequal first edges in tests/test_loopdeck.py and tests/test_agreement.py. At ff the drift after 64 cycles is -0.39 ps a cycle against the 0.2 ps aimed at, and about 96 cycles are needed (settle_drift in ``signoff/pending``).
    * - Q13
      - The process skew corners are not among the crossings.
      - moderate
@@ -232,8 +232,8 @@ The drawn divider pair, the detector, the logic and the models were read again w
    * - Q14
      - CI costs more than 200 CPU-minutes.
      - major
-     - Not built yet.
-     - None yet (cpu_budget in ``signoff/pending``).
+     - The divider bench runs with KLU, the buffers' input stage as its load and a 16 ps step, and the drawn pair's configuration leaves out the sustained range that the models configuration measures (doc/notes/nqc_divider_pair-bench-cpu.md). The outputs bench runs one free-running run, last, and one R1 push (doc/notes/outputs-bench-cpu.md). CI starts the benches in the order of the locked rows, so the lock bench cannot go first (doc/notes/ci-bench-order.md).
+     - The CI run's time and the datasheet's run records. CI is still over 200 CPU-minutes (cpu_budget in ``signoff/pending``).
    * - D1
      - With the rotation the two passes end twice each pass's own offset apart, and at 6.4 degrees one pass saturates.
      - major
@@ -248,7 +248,7 @@ The drawn divider pair, the detector, the logic and the models were read again w
      - With 2% coarse tracking the divider margin cannot be met.
      - major
      - Tracking at most 1.5% at the loop's code, and a sustained range of at least 4.2% each side.
-     - The divider bench prints track_err_pct and the sustained range each side. With the 6.5 um load MIM the tracking was +1.59%, -0.64% and +3.08% at tt, ss and ff; with the fixed tank capacitance in the gate capacitor Mo (27 um) it is +0.48%, -0.32% and +1.46% (CI run of this landing), within 1.5% at every corner (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The sustained range is short of 4.2% at every corner (divider_lock_per_code in ``signoff/pending``, doc/notes/nqc_divider_pair-locking-margin.md).
+     - The divider bench prints track_err_pct and the sustained range each side. With the 6.5 um load MIM the tracking was +1.59%, -0.64% and +3.08% at tt, ss and ff; with the fixed tank capacitance in the gate capacitor Mo (27 um) it is +0.49%, -0.32% and +1.47% (CI run of this landing), within 1.5% at every corner (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The sustained range is short of 4.2% at every corner (divider_lock_per_code in ``signoff/pending``, doc/notes/nqc_divider_pair-locking-margin.md).
    * - D4
      - vctrl slews at about 0.3 V a ns, so the logic cannot limit the kick at hold release.
      - major

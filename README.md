@@ -19,33 +19,33 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 |---|---|---|---|---|
 | Phase error at the first edge pair | 68.5 ps | at least 50 ps | extracted | lock bench at tt |
 | Reference cycles simulated, whole transistor loop | 41 | at least 40 | extracted | lock bench at tt |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.58 ps | at most 10 ps | extracted | lock bench's loop run at tt |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 0.31 ps | at most 50 ps | extracted | lock bench's loop run at tt |
-| Model against the whole transistor loop on the phase step | 8.2% | at most 20% | model and extracted | lock bench at tt |
-| Supply power in lock | 36.8 mW | at most 40 mW | extracted | lock bench's loop run at tt |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.223 ps | at most 10 ps | extracted | lock bench's loop run at tt |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 2.44 ps, drifting +0.03 ps a cycle, against the model's static error of +13.65 ps | at most 50 ps | extracted | lock bench's loop run at tt |
+| Model against the whole transistor loop on the phase step | 5.31% | at most 20% | model and extracted | lock bench at tt |
+| Supply power in lock | 36.84 mW | at most 40 mW | extracted | lock bench's loop run at tt |
 | VCO range, lowest and highest over all bands | 3.725 to 4.251 GHz (ss), 3.789 to 4.281 GHz (tt), 3.852 to 4.300 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
 | Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.9% (tt), 215.3% (ff) | at least 30% | schematic | vco bench at each corner |
 | Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit) | 3.86 to 4.14 GHz | extracted | divider bench at each corner, both configurations |
-| Divider free-running at the VCO's band code, against 2.000 GHz | +0.48% (tt), -0.32% (ss), +1.46% (ff) | 1.5% (plan) | extracted | divider bench at each corner |
-| Divider sustained range at the band code at the VCO's own swing, below and above its free-running frequency | 2.5% and 3% (tt), 3% and 1% (ss), 1% and 4.5% (ff) (missed) | at least 4.2% each side (plan) | extracted | divider bench at each corner |
+| Divider free-running at the VCO's band code, against 2.000 GHz | +0.49% (tt), -0.32% (ss), +1.47% (ff) | 1.5% (plan) | extracted | divider bench at each corner |
+| Divider sustained range at the band code at the VCO's own swing, below and above its free-running frequency | 2.5% and 3% (tt), 3% and 1.5% (ss), 1% and 4.5% (ff) (missed) | at least 4.2% each side (plan) | extracted | divider bench at each corner |
 | Bandwidth, open-loop unity gain | 1.85 MHz (tt), 1.71 MHz (ss), 1.65 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
 | Phase margin | 59.7 deg (tt), 59.9 deg (ss), 57.8 deg (ff) | at least 55 deg | model | model bench at each corner |
 | Reset to lock with every trim done | 22.75 us (tt), 22.72 us (ss and ff) | at most 25 us (stretch) | model | model bench at each corner |
-| Settling run from a lagging reference, peak to peak over the last 8 cycles | 2.05 ps (tt), 2.76 ps (ss), 5.20 ps (ff) | at most 10 ps | schematic, behavioural oscillator | loop bench at each corner |
+| Settling run from a lagging reference, peak to peak over the last 8 of 64 cycles | 0.98 ps (tt), 0.83 ps (ss), 2.67 ps (ff), drifting -0.14, -0.12 and -0.39 ps a cycle | at most 10 ps | schematic, behavioural oscillator | loop bench at each corner |
 | Ten cycles on transistors, VCO cycles per reference cycle | 31.993 (tt), 31.988 (ss), 31.986 (ff) | 31.9 to 32.1 | extracted | loop bench at each corner |
 | Ten cycles on transistors, correction of the right sign | 1 at each corner | 1 | extracted | loop bench at each corner |
-| Model against the settling run | 17.3% (tt), 29.2% (ss, missed), 10.2% (ff) | at most 20% | model and schematic | loop bench at each corner |
-| Quadrature error after trim, worst of I to Q and Ibar to Qbar | 0.15 deg at tt and 0.25 deg at ss without mismatch; 1.18, 1.86, 1.68 and 2.72 deg in tt samples 1, 3, 4 and 5; 0.80, 1.13, 2.03, 1.80 and 1.89 deg in ss samples 1 to 5; 1.64, 1.30 and 5.57 deg in ff samples 1 to 3; tt sample 2, ff samples 4 and 5 and ff without mismatch stopped on readings that do not fall with the code (missed) | at most 1.5 deg | extracted | outputs bench, each corner and 5 mismatch samples |
+| Model against the settling run | 17.9% (tt), 30.4% (ss, missed), 10.5% (ff) | at most 20% | model and schematic | loop bench at each corner |
+| Quadrature error after trim, worst of I to Q and Ibar to Qbar | 0.14 deg at tt and 0.24 deg at ss without mismatch; 1.17, 1.04, 1.60, 1.80 and 1.48 deg in tt samples 1 to 5; 0.78, 1.02, 1.65, 4.21 and 1.42 deg in ss samples 1 to 5; 0.83 and 1.31 deg in ff samples 1 and 2; ff samples 3 to 5 and ff without mismatch stopped on readings that do not fall with the code (missed) | at most 1.5 deg | extracted | outputs bench, each corner and 5 mismatch samples |
 | Duty cycle into 150 fF, untrimmed, lowest and highest of the four | 48.38 to 50.33% in the 14 runs that measured it | 48 to 52% | extracted | outputs bench, each corner and 5 mismatch samples |
 | Control logic, cases and failed checks | 35 cases, 0 failures (one known miss outside the count), 0 unknown outputs after reset | at least 6 cases, 0, 0 | model | logic bench |
 
-The whole transistor loop's netlist holds 738 devices with the extracted pair. Its run at tt takes 328 ns of simulated time in 66,069 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
+The whole transistor loop's netlist holds 738 devices with the extracted pair. Its run at tt takes 327.3 ns of simulated time in 65,966 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
 
-The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench's model row at ss, after three recorded attempts, quadrature and duty at their fourth attempt (with the dividers recentred on the VCO over the corners no outputs run quenches and 14 of 18 are judged, while the error after trim misses 1.5 deg in 8 samples), the dividers' sustained range (divider_lock_per_code), and the failures found at the crossings of the specification's ranges (doc/crossings.md), which were not run again on the drawn pair.
+The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench's model row at ss, after three recorded attempts, quadrature and duty at their fifth attempt (no outputs run quenches and 14 of 18 are judged, while the error after trim misses 1.5 deg in 4 samples, from the output buffers' complement skew, the dividers' range at ff and the readings' settling, doc/notes/outputs-quadrature-after-trim-misses.md), the dividers' sustained range (divider_lock_per_code), CI's CPU (cpu_budget), and the failures found at the crossings of the specification's ranges (doc/crossings.md), which were not run again on the drawn pair.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. At present both runs end SIGNOFF OPEN (CI run of this landing, 87 minutes and 421 CPU-minutes on 8 cores, against 45 minutes and 217 CPU-minutes in the run of the earlier landing; the plan's table allows 200 CPU-minutes, see cpu_budget in signoff/pending), because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
+The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. At present both runs end SIGNOFF OPEN (CI run of this landing, 51 minutes and 240 CPU-minutes on 8 cores, against 87 minutes and 421 CPU-minutes in the run of the earlier landing; the plan's table allows 200 CPU-minutes, see cpu_budget in signoff/pending), because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
 
 ## Use
 

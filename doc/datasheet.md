@@ -41,27 +41,29 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 
 | Figure | Value | Limit |
 |---|---|---|
-| Lock point found (vctrl) | 0.896 V | 0.4 to 1.4 V |
-| Kvco from the two open-loop runs | 89.0 MHz/V | |
-| Start-up shift of the first feedback edge | 30.9 ps | |
-| Phase error at the first edge pair | 68.8 ps | at least 50 ps |
+| Lock point found (vctrl) | 0.893 V | 0.4 to 1.4 V |
+| Kvco from the two open-loop runs | 89.9 MHz/V | |
+| Start-up shift of the first feedback edge | 16.2 ps | |
+| Phase error at the first edge pair | 68.5 ps | at least 50 ps |
 | Reference cycles | 41 | at least 40 |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.68 ps | at most 10 ps |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 0.40 ps | at most 50 ps |
-| Supply power over the last 8 cycles | 36.9 mW | at most 40 mW |
-| Model against the loop on the phase step, largest gap | 8.8% of the initial error | at most 20% |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.223 ps | at most 10 ps |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 2.44 ps | at most 50 ps |
+| Drift over the last 8 cycles (phase_drift_ps) | +0.033 ps a cycle | |
+| Static error that the model's pump gives | +13.65 ps | |
+| Supply power over the last 8 cycles | 36.84 mW | at most 40 mW |
+| Model against the loop on the phase step, largest gap | 5.31% of the initial error | at most 20% |
 
 | Run record | Value |
 |---|---|
-| Devices in the netlist, MOSFETs and others | 761 |
-| Simulated time, loop run | 328 ns, plus 2 x 48 ns open-loop and 34 ns start runs |
+| Devices in the netlist, MOSFETs and others | 785 |
+| Simulated time | 327.3 ns loop run, 2 x 40 ns open-loop runs and a 25 ns start run |
 | Integration | trap, 5 ps maximum step |
-| Time points, loop run | 66,072 |
-| CPU time, all four runs and block measurements | 1,737 s (CI run, benches side by side) |
+| Time points | 65,966 in the loop run, 16,030 in the open-loop runs and 5,015 in the start run |
+| CPU time | 1,291 s loop run, 514 s open-loop runs, 137 s start run, 160 s block measurements, 2,103 s in all (CI run, benches side by side) |
 
-The figures are from the lock bench in the CI run of this landing, on the schematic blocks with the extracted divider pair. The phase error falls from 68.7 ps with no ringing and ends at a mean of 3.3 ps over the last eight cycles. The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The loop settles with the feedback edge lagging, because the PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which a static error of about 13 ps cancels. Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
+The figures are from the lock bench in the CI run of this landing, on the schematic blocks with the extracted divider pair. The phase error falls from 68.5 ps with no ringing and ends at a mean of 2.44 ps over the last eight cycles, still moving 0.03 ps a cycle. The open-loop runs take the lock point from the tank's crossings from 24 ns on (doc/notes/loop-lock-bench-cpu.md). The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which in the model a static error of +13.65 ps would cancel, while the transistor loop ends at a mean of 2.44 ps after 41 cycles (loop_static_offset in signoff/pending). Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
 
-The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 3.0% with the pump's measured net charge in the model on the extracted pair (5.9% on the schematic pair in the CI run of the previous landing; doc/notes/lock-model-start-and-static-offset.md).
+The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 5.31% with the pump's measured net charge in the model and the run's own reference edges, each after the first moved later by the pre-run's 16.2 ps start shift (doc/notes/lock-model-start-and-static-offset.md, doc/notes/loop-settling-drift.md).
 
 The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
 
@@ -71,18 +73,20 @@ The loop bench (benches/loop.py) takes the corner's block figures from the model
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band and vctrl for 4.0 GHz | 8, 0.922 V | 7, 0.954 V | 9, 0.967 V | |
-| Settling run, initial error | 60.3 ps | 60.3 ps | 60.3 ps | at least 50 ps |
-| Settling run, peak to peak over the last 8 cycles | 3.08 ps | 4.42 ps | 5.39 ps | at most 10 ps |
-| Settling run, mean magnitude over the last 8 cycles | 15.7 ps | 11.5 ps | 21.3 ps | at most 50 ps |
-| Ten-cycle run, VCO cycles per reference cycle | 31.988 | 31.987 | 31.994 | 31.9 to 32.1 |
-| Ten-cycle run, fitted pump gain against the measured Icp | 385 against 402 uA | 334 against 324 uA | 524 against 506 uA | within a factor of 2 |
+| Band and vctrl for 4.0 GHz | 8, 0.909 V | 7, 0.906 V | 9, 0.945 V | |
+| Settling run, initial error | 60.3 ps | 60.2 ps | 60.3 ps | at least 50 ps |
+| Settling run, peak to peak over the last 8 of 64 cycles | 0.98 ps | 0.83 ps | 2.67 ps | at most 10 ps |
+| Settling run, mean magnitude over the last 8 cycles | 11.7 ps | 8.3 ps | 19.8 ps | at most 50 ps |
+| Settling run, drift over the last 8 cycles (settle_drift_ps) | -0.14 ps a cycle | -0.12 ps a cycle | -0.39 ps a cycle | |
+| Static error that the model's pump gives | +13.65 ps | +17.42 ps | +14.85 ps | |
+| Ten-cycle run, VCO cycles per reference cycle | 31.993 | 31.988 | 31.986 | 31.9 to 32.1 |
+| Ten-cycle run, fitted pump gain against the measured Icp | 399 against 402 uA | 363 against 324 uA | 519 against 506 uA | within a factor of 2 |
 | Ten-cycle run, correction of the right sign | 1 | 1 | 1 | 1 |
-| Model against the settling run | 14.6% | 24.6% (missed) | 9.0% | at most 20% |
-| Simulated time and time points, settling and ten-cycle runs | 256 ns, 26,668; 87.4 ns, 17,622 | 256 ns, 26,044; 87.7 ns, 17,679 | 256 ns, 30,990; 87.7 ns, 17,680 | |
-| CPU time of the bench | 1,165 s | 1,081 s | 1,405 s | 600 s (plan) |
+| Model against the settling run | 17.9% | 30.4% (missed) | 10.5% | at most 20% |
+| Simulated time and time points, settling and ten-cycle runs | 511.7 ns, 52,978; 87.4 ns, 17,622 | 512.0 ns, 51,977; 88.2 ns, 17,780 | 511.6 ns, 58,317; 87.2 ns, 17,580 | |
+| CPU time of the bench | 1,137 s | 1,106 s | 1,328 s | 600 s (plan) |
 
-The figures are from the loop bench in the CI run of this landing, on the schematic blocks and the extracted divider pair (the settling run with the behavioural oscillator and dividers). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss and the run counted 32.129 cycles a reference cycle; the 90 um tail holds it (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction is now met at every corner; at ss on the schematic pair it had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, which the lock bench at tt follows, but the settling run at ss does not settle towards the static error it gives (doc/notes/lock-model-start-and-static-offset.md), and that miss is listed in signoff/pending. The CPU times were taken with the benches side by side on 8 cores, and the bench is over its share of the plan's CPU table.
+The figures are from the loop bench in the CI run of this landing, on the schematic blocks and the extracted divider pair (the settling run with the behavioural oscillator and dividers). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss and the run counted 32.129 cycles a reference cycle; the 90 um tail holds it (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction is now met at every corner; at ss on the schematic pair it had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, but neither the lock bench at tt nor the settling runs end at the static error it gives (2.4 ps against 13.65 ps at tt in the lock bench), and at ss the model's gap misses (doc/notes/lock-model-start-and-static-offset.md), which is listed in signoff/pending. The settling run lasts 64 cycles so that its drift shows whether the loop has settled. At ff it is still falling 0.39 ps a cycle there and needs about 96 cycles (doc/notes/loop-settling-drift.md, settle_drift in signoff/pending). The CPU times were taken with the benches side by side on 8 cores, and the bench is over its share of the plan's CPU table.
 
 After the feedback divider's reset was added, the loop bench was run again at tt alone (`signoff sim signoff/nilquadclock.toml loop --corner tt --out build/runs/loop_tt`, 1,099 CPU-s on one core, schematic blocks with the extracted pair, the settling run with the behavioural oscillator and dividers). Every row is still met: initial error 60.26 ps, peak to peak 3.52 ps and mean magnitude 14.8 ps over the last 8 cycles, 31.988 VCO cycles a reference cycle, correction 1 (fitted pump gain 340 against 402 uA) and a model gap of 15.7%. ss and ff were not run again.
 
@@ -196,9 +200,9 @@ Figures from the divider bench on the drawn pair's extracted netlist with Rc 2 u
 | Differential swing of divider I at code 0, peak | 1.32 V | 1.29 V | 1.16 V | |
 | Transient runs, simulated time, time points | 20, 1,257 ns, 85,959 | 20, 1,297 ns, 75,723 | 19, 1,301 ns, 111,311 | |
 
-The table predates the scaled coarse bank and the 6.5 um load MIM (doc/notes/nqc_divider_pair-coarse-step-band-search.md). With them, the CI run of this landing (analog configuration) gives the same span at every corner, a tracking error of +1.59% (tt), -0.64% (ss) and +3.08% (ff) at the band code, a sustained range of 4% and 0.5% (tt), 3% and 0% (ss) and 4% and 0% (ff) below and above, and 3.87, 3.45 and 4.04 mA. The pair draws 3.85 mA at tt with 0.5 V of injection through 100 ohm (6.9 mW), against the plan's 6 mW, and 3.44 mA at rest. With Rc cut to 2 um the tail sits near 0.17 V, close to the edge of saturation, so it no longer holds the current against the injection as well as it did (3.50 mA at tt with Rc 13.5 um and the 90 um tail). The sustained range misses the plan's 4.2% at every corner, and the high side at ss is the narrowest (doc/notes/nqc_divider_pair-locking-margin.md).
+The table predates the scaled coarse bank and the 6.5 um load MIM (doc/notes/nqc_divider_pair-coarse-step-band-search.md). With them, the CI run of an earlier landing (analog configuration) gave the same span at every corner, a tracking error of +1.59% (tt), -0.64% (ss) and +3.08% (ff) at the band code, a sustained range of 4% and 0.5% (tt), 3% and 0% (ss) and 4% and 0% (ff) below and above, and 3.87, 3.45 and 4.04 mA. The pair draws 3.85 mA at tt with 0.5 V of injection through 100 ohm (6.9 mW), against the plan's 6 mW, and 3.44 mA at rest. With Rc cut to 2 um the tail sits near 0.17 V, close to the edge of saturation, so it no longer holds the current against the injection as well as it did (3.50 mA at tt with Rc 13.5 um and the 90 um tail). The sustained range misses the plan's 4.2% at every corner, and the high side at ss is the narrowest (doc/notes/nqc_divider_pair-locking-margin.md).
 
-With the fixed tank capacitance moved from the 6.5 um load MIM to the gate capacitor Mo (27 um), the CI run of this landing (divider bench on the drawn pair, models and analog configurations) gives a tracking error of +0.48% (tt), -0.32% (ss) and +1.46% (ff) at the band code, a sustained range of 2.5% below and 3% above at tt, 3% and 1% at ss and 1% and 4.5% at ff, and the span from 3.85 to 4.15 GHz at every corner. The ff low side is set by the swing test: divider I stayed phase locked to -2.5% while its swing fell by more than 2% between windows from -1.5% (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The CI run's figures are in signoff/pending and the run records below.
+With the fixed tank capacitance moved from the 6.5 um load MIM to the gate capacitor Mo (27 um), the CI run of the earlier landing (divider bench on the drawn pair, models and analog configurations) gave a tracking error of +0.48% (tt), -0.32% (ss) and +1.46% (ff) at the band code, a sustained range of 2.5% below and 3% above at tt, 3% and 1% at ss and 1% and 4.5% at ff, and the span from 3.85 to 4.15 GHz at every corner. In the CI run of this landing, with the bench on KLU, the buffers' input stage as the load and a 16 ps step, the tracking error is +0.49%, -0.32% and +1.47%, the ss high side reads 1.5% (1.5% also at 5 ps in a check run) and the rest is unchanged (doc/notes/nqc_divider_pair-bench-cpu.md). The ff low side is set by the swing test: divider I stayed phase locked to -2.5% while its swing fell by more than 2% between windows from -1.5% (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The CI run's figures are in signoff/pending and the run records below.
 
 The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). Every operating point starts with source stepping (`noopiter gminsteps=0`), because on the extracted pair a Newton step can hand the kit's varactor an argument out of range for cosh, which voids a run (doc/notes/nqc_divider_pair-extracted-cosh.md). The bank's capacitance for the plate rows comes from the deck's own copies of its four MIMs, since the extracted pair's devices are renumbered (doc/notes/nqc_divider_pair-extracted-plate-probe.md).
 
@@ -458,17 +462,17 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt (earlier run) |
-| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases, extracted pair | 1,257 to 1,301 ns in 19 or 20 runs (75,723 to 111,311 points) | 634 s (tt), 525 s (ss) and 926 s (ff), models configuration (build/runs/final_divider_*); 2,064 s for the three corners and the checks in the analog configuration (build/runs/j_pair_signoff) |
+| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 16 ps step | 1,293 ns in 21 runs (85,999 points) at tt in the models configuration, 893 ns in 19 runs (60,920 points) in the analog configuration | 551 s (tt), 465 s (ss) and 514 s (ff) in the models configuration and 388, 309 and 320 s in the analog configuration, with other runs on the machine (build/runs/new1_* and new1_pair_* of doc/notes/nqc_divider_pair-bench-cpu.md) |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
 | model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 168 to 335 s (CI run) |
-| loop | measurements, pre-runs, settling run, ten-cycle run | 256 ns (26,668 points) and 87.4 ns (17,622 points) at tt | 1,081 to 1,405 s (CI run) |
-| lock | two open-loop runs, start run, loop run, measurements | 328 ns, 66,069 points | 2,125 s for the four runs and 113 s of block measurements (CI run) |
+| loop | measurements, pre-runs, settling run of 64 cycles, ten-cycle run | 511.7 ns (52,978 points) and 87.4 ns (17,622 points) at tt | 1,137 s (tt), 1,106 s (ss) and 1,328 s (ff) (CI run) |
+| lock | two open-loop runs, start run, loop run, measurements | 2 x 40 ns (16,030 points), 25 ns (5,015 points), then 327.3 ns (65,966 points) | 514 s for the open-loop runs, 137 s for the start run, 1,291 s for the loop run and 160 s of block measurements, 2,103 s in all (CI run) |
 | acquire | three cases of the whole top from hold release, outside CI | 44 ns each, 8,892 to 8,898 points | 711 s for the three, sharing one core with the loop bench (build/runs/acquire_tt) |
 | outputs | comparator, band, main and free-running runs, one process a sample | 280 ns (about 3,090 points), 7.5 ns a band tried (about 1,280 points), 52.5 ns at 6 ps (about 10,200 points), then 10 ns (about 1,070 points) | 249 to 441 s a judged sample, 1,800, 1,653 and 2,151 s for the six runs at tt, ss and ff (build/runs/fin_tt, fin_ss and fin_ff, with other runs on the machine); the figures above, from the runs before this order and the single push, are the same to the last printed digit apart from the R1 case |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
 | detector | runs at 90, 88 and 92 degrees and with ck_i at 51% duty, chop raised at 85 ns, a short order run with Q leading, and the comparator sweep with the 2 GHz clocks stopped | 4 x 184 ns, 12 ns and 417 ns | 152 s (tt), 151 s (ss) and 162 s (ff) (build/runs/det_g_*); 3,019 s for the 20 mismatch samples of make detector-mismatch |
 
-The CI run of this landing took 58 minutes and 314 CPU-minutes on 8 cores, both configurations side by side. The divider, detector, outputs, loop and lock benches are over their share of the plan's 200 CPU-minute budget, and a 2-core machine would pass CI's 120-minute limit, which is listed in signoff/pending (cpu_budget).
+The CI run of this landing took 51 minutes and 240 CPU-minutes on 8 cores (/usr/bin/time), both configurations side by side, against 87 minutes and 421 CPU-minutes before the divider and outputs benches were cut. The outputs runs took 203 to 290 s each in that run. CI is still over the plan's 200 CPU-minutes, and a 2-core machine would take about 120 minutes, which is listed in signoff/pending (cpu_budget). CI starts the benches in the order of the locked rows, so the lock bench starts after the outputs runs (doc/notes/ci-bench-order.md).
 
 ## Not yet measured
 
