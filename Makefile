@@ -7,7 +7,7 @@ LOCK_RUN := build/signoff/nilquadclock.sim.lock/spec/lock/tt
 
 LAYOUT_CONFIG := signoff/nqc_divider_pair.toml
 
-.PHONY: setup lock acquire sim layout layout-plot layout-checks layout-caps antenna varactor-taps varactor-alone test clean
+.PHONY: setup lock acquire flow sim layout layout-plot layout-checks layout-caps antenna varactor-taps varactor-alone test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,6 +20,10 @@ lock: setup
 # hold and fb_rst released on a reference edge, whole top on transistors at tt, outside ci
 acquire: layout
 	signoff sim $(CONFIG) acquire --corner tt --out build/runs/acquire_tt
+
+# control logic through the stock OpenROAD flow, work in build/flow
+flow:
+	flow/run.sh
 
 # one bench at one corner, while designing
 sim:
