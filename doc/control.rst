@@ -274,7 +274,41 @@ The state field reads 0 idle, 1 start, 2 and 3 band, 4 acquire, 5 step, 6 order,
 Implementation
 --------------
 
-``verilator --lint-only -Wall rtl/*.sv`` reports nothing. ``yosys -p "read_slang rtl/*.sv; synth -top nqc_control"`` maps the design to 192 flip-flops and 1324 cells of yosys's generic library. Of the flip-flops, 14 are clocked on the falling edge of fb4 and 14 on its rising edge. The stock OpenROAD flow is run by the flow script, which is not part of this page.
+``verilator --lint-only -Wall rtl/*.sv`` reports nothing. ``yosys -p "read_slang rtl/*.sv; synth -top nqc_control"`` maps the design to 192 flip-flops and 1324 cells of yosys's generic library. Of the flip-flops, 14 are clocked on the falling edge of fb4 and 14 on its rising edge. ``make flow`` (flow/run.sh) places and routes the logic with OpenROAD-flow-scripts' stock sky130hd flow under the constraints of flow/nqc_control.sdc, and the datasheet gives its figures.
+
+Timing constraints
+~~~~~~~~~~~~~~~~~~
+
+ref is the master clock. It is not a port of nqc_control, so the constraints define it as a virtual clock of 8 ns and define clk on its time base with four times its period. nqc_prescaler toggles on the falling edge of ref, so clk rises 4.28 to 4.45 ns after a rising edge of ref (prescaler bench at ff and ss), which is clk's source latency. fb4 is a clock of its own with a period of 29 ns, below the 29.8 ns of the VCO's highest frequency (4.30 GHz) over 128.
+
+hold and fb_rst are sampled by nqc_release_retimer on the first rising edge of ref after the clk edge that launches them, and they are timed against that edge with a hold check. The retimer's setup time, with the route to it, is taken as at most 0.5 ns and its hold time as at most 0.1 ns. If hold reached the retimer before a ref edge and fb_rst after it, hold would fall one reference period before the feedback divider is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports or paths
+     - Constraint
+     - Reason
+   * - hold, fb_rst
+     - output delay against ref, 0.5 ns late and -0.1 ns early
+     - sampled by the retimer on the next rising edge of ref
+   * - rst_n, qerr, order, vc_low, vc_high
+     - 4 ns from the port, no hold check
+     - each reaches only the first flop of a synchroniser
+   * - between clk and fb4, both ways
+     - 32 ns, no hold check
+     - request and acknowledges pass synchronisers, and the count is read at least two clk cycles after the acknowledges fall
+   * - bus_en, bus_write, bus_addr, bus_wdata
+     - input delay against clk, 16 ns late and 0 early
+     - a host on clk uses half a cycle on its side
+   * - bus_rdata
+     - output delay against clk, 16 ns late and 0 early
+     - as the bus inputs
+   * - en, chop, iq_swap, wide, band, trim_i, trim_q, flags, locked
+     - output delay against clk, 16 ns late and 0 early
+     - read as levels, and the sequencer waits cycles after each change
+
+Every input is driven by a buf_2 and every output carries 20 fF. Every cell and net delay carries a 5% derate, early and late.
 
 Logic bench
 -----------

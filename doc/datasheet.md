@@ -146,6 +146,55 @@ nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/co
 
 The logic also passes `verilator --lint-only -Wall` and yosys's read_slang and generic synthesis (191 flip-flops). The stock OpenROAD flow is not run yet.
 
+## Control logic, placed and routed (bench flow)
+
+nqc_control is taken through OpenROAD-flow-scripts' stock sky130hd flow by flow/run.sh (`make flow`), from synthesis with yosys's read_slang through floorplan, placement, clock tree and detailed routing to the kit's KLayout DRC deck. The flow times the slow and fast corners together on the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest that the kit has to the locked ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) corners. The slow library's supply is 0.11 V below the corner's, so its delays are pessimistic. Every delay carries a 5% derate, early and late, and timing is repaired once the clock tree is built, with a hold margin of 0.1 ns. At the end of the flow a timing report is written at each corner on the final database with its extracted parasitics. doc/control.rst gives the constraints.
+
+The figures are from `signoff sim signoff/nilquadclock.toml flow --out build/runs/flow`, whose flow reports lie under build/runs/flow/spec/flow/tt/orfs. The flow's `make lvs` fails as installed and is not run, and no check of the flow's GDS is made by signoff.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Cells after synthesis | 1,235, with 192 flip-flops (14 on the falling edge of fb4) | |
+| Standard cells after routing | 1,343, with 384 tap cells besides | |
+| Cell area, tap cells included | 13,518 um2 | |
+| Die | 172.8 x 172.8 um | |
+| Core utilisation | 47.1% | |
+| Routing and DRC violations (route_violations) | 0 (detailed route 0, antenna 0, KLayout DRC 0) | 0 |
+| Derate (derate_pct) | 5% | at least 5% |
+
+The clock tree of clk has a clkbuf_16 root and 16 clkbuf_16 leaves over 164 flip-flops, and that of fb4 a root and 2 leaves over 28, with 15 and 1 inverters as dummy loads. The insertion delay runs from the clock pin to the flip-flops' rising clock edges (both edges for fb4) and includes the derate. OpenSTA's report_clock_latency in the timing report gives it with clk's source latency included, which is taken off here.
+
+| Clock tree | slow | fast |
+|---|---|---|
+| clk, insertion delay | 0.95 to 1.08 ns | 0.38 to 0.43 ns |
+| clk, setup skew | 0.057 ns | 0.024 ns |
+| fb4, insertion delay | 0.55 to 0.63 ns | 0.21 to 0.24 ns |
+| fb4, setup skew | 0.029 ns | 0.012 ns |
+
+| Slack | slow | fast | Limit |
+|---|---|---|---|
+| Worst setup slack (setup_slack_ns is the lower) | 0.592 ns, hold into the retimer | 2.211 ns, hold into the retimer | at least 0 |
+| Worst hold slack (hold_slack_ns is the lower) | 0.079 ns, removal in the fb4 falling-edge counter | 0.082 ns, the same path | at least 0 |
+| Setup into the retimer, hold and fb_rst | 0.592 and 0.888 ns | 2.211 and 2.273 ns | |
+| Hold into the retimer, hold and fb_rst | 6.084 and 6.013 ns | 4.868 and 4.850 ns | |
+| Release slack (release_slack_ns, worst of the four rows above) | 0.592 ns | | above 0 |
+| Worst setup slack within clk | 7.417 ns | 12.977 ns | |
+| Worst setup slack within fb4 | 24.704 ns | 27.644 ns | |
+
+hold and fb_rst leave nqc_control later than the earlier estimate of 4.9 to 5.0 ns after a ref edge. At the slow corner hold reaches its port 6.91 ns after the ref edge that precedes the clk edge: 4.45 ns of prescaler, 1.07 ns from the clk pin through the tree, 1.13 ns of clock-to-Q in its flip-flop (dfstp_1) and 0.25 ns in the port buffer. That leaves 0.59 ns against the 7.5 ns that the constraints allow before the next ref edge, rather than the 3 ns first expected. At the fast corner the same path takes 5.29 ns.
+
+The latency of clk behind ref comes from the prescaler bench (benches/prescaler.sp), which drives nqc_prescaler's schematic from ref with 50 ps edges through 50 ohm into 20 fF and measures from a rising edge of ref to the next rising edge of clk.
+
+| Prescaler bench | tt | ss | ff |
+|---|---|---|---|
+| Latency of clk from a rising edge of ref | 4.343 ns | 4.451 ns | 4.278 ns |
+| Division ratio | 4 | 4 | 4 |
+
+| Run record | Value |
+|---|---|
+| flow | one flow run from synthesis to DRC, with OpenROAD on 2 threads; 345 CPU-s (cpu_s) and 223 s on 2 cores (build/runs/flow) |
+| prescaler | one 100 ns transient at each corner, trap with a 5 ps maximum step, 20,158 time points, about 3 CPU-s a corner with signoff's own start (build/runs/prescaler_tt, _ss and _ff) |
+
 ## Blocks
 
 Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/, run by `signoff sim signoff/nilquadclock.toml BENCH --corner CORNER`. The figures are from those runs, on the schematic.
