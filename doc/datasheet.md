@@ -148,7 +148,7 @@ The logic also passes `verilator --lint-only -Wall` and yosys's read_slang and g
 
 ## Control logic, placed and routed (bench flow)
 
-nqc_control is taken through OpenROAD-flow-scripts' stock sky130hd flow by flow/run.sh (`make flow`), from synthesis with yosys's read_slang through floorplan, placement, clock tree and detailed routing to the kit's KLayout DRC deck. The flow times the slow and fast corners together on the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest that the kit has to the locked ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) corners. The slow library's supply is 0.11 V below the corner's, so its delays are pessimistic. Every delay carries a 5% derate, early and late, and timing is repaired once the clock tree is built, with a hold margin of 0.1 ns. At the end of the flow a timing report is written at each corner on the final database with its extracted parasitics. doc/control.rst gives the constraints.
+nqc_control is taken through OpenROAD-flow-scripts' stock sky130hd flow by flow/run.sh (`make flow`), from synthesis with yosys's read_slang through floorplan, placement, clock tree and detailed routing to the kit's KLayout DRC deck. The flow times the slow and fast corners together on the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest that the kit has to the locked ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) corners. The slow library's supply is 0.11 V below the corner's, so its delays are pessimistic. Every delay carries a 5% derate, early and late, and timing is repaired once the clock tree is built, with a hold margin of 0.1 ns. At the end of the flow a timing report is written at each corner on the routed database with OpenRCX's extracted parasitics, so every slack below comes from the extracted layout. doc/control.rst gives the constraints.
 
 The figures are from `signoff sim signoff/nilquadclock.toml flow --out build/runs/flow`, whose flow reports lie under build/runs/flow/spec/flow/tt/orfs. The flow's `make lvs` fails as installed and is not run, and no check of the flow's GDS is made by signoff.
 
@@ -173,8 +173,8 @@ The clock tree of clk has a clkbuf_16 root and 16 clkbuf_16 leaves over 164 flip
 
 | Slack | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack (setup_slack_ns is the lower) | 0.592 ns, hold into the retimer | 2.211 ns, hold into the retimer | at least 0 |
-| Worst hold slack (hold_slack_ns is the lower) | 0.079 ns, removal in the fb4 falling-edge counter | 0.082 ns, the same path | at least 0 |
+| Worst setup slack (setup_slack_ns, the lower of the two) | 0.592 ns, hold into the retimer | 2.211 ns, hold into the retimer | at least 0 |
+| Worst hold slack (hold_slack_ns, the lower of the two) | 0.079 ns, removal in the fb4 falling-edge counter | 0.082 ns, the same path | at least 0 |
 | Setup into the retimer, hold and fb_rst | 0.592 and 0.888 ns | 2.211 and 2.273 ns | |
 | Hold into the retimer, hold and fb_rst | 6.084 and 6.013 ns | 4.868 and 4.850 ns | |
 | Release slack (release_slack_ns, worst of the four rows above) | 0.592 ns | | above 0 |
@@ -192,7 +192,7 @@ The latency of clk behind ref comes from the prescaler bench (benches/prescaler.
 
 | Run record | Value |
 |---|---|
-| flow | one flow run from synthesis to DRC, with OpenROAD on 2 threads; 345 CPU-s (cpu_s) and 223 s on 2 cores (build/runs/flow) |
+| flow | one flow run from synthesis to DRC with OpenROAD on 2 threads and no simulation, 360 CPU-s (cpu_s) and 234 s on 2 cores (build/runs/flow); earlier runs of the same flow took 330 to 345 CPU-s |
 | prescaler | one 100 ns transient at each corner, trap with a 5 ps maximum step, 20,158 time points, about 3 CPU-s a corner with signoff's own start (build/runs/prescaler_tt, _ss and _ff) |
 
 ## Blocks
