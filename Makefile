@@ -80,15 +80,17 @@ CROSSING_BENCHES := pfd window buffer detector tspc vco divider charge_pump
 CROSSING_BIAS := $(foreach corner,$(CROSSING_CORNERS),crossing.bias.$(corner))
 CROSSING_BLOCKS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing.$(bench).$(corner)))
 CROSSING_LOOP := crossing.loop.ss_cold crossing.loop.ff_hot
+# the spur where the pump's mismatch is largest
+CROSSING_PUMP := crossing.pump.ss_rc_low
 
-.PHONY: crossings $(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP)
+.PHONY: crossings $(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP) $(CROSSING_PUMP)
 
 # a run that fails or misses a row does not stop the others, and the target then fails
 crossings:
-	$(MAKE) -k $(CROSSING_BIAS); bias=$$?; $(MAKE) -k $(CROSSING_BLOCKS) $(CROSSING_LOOP) && exit $$bias
+	$(MAKE) -k $(CROSSING_BIAS); bias=$$?; $(MAKE) -k $(CROSSING_BLOCKS) $(CROSSING_LOOP) $(CROSSING_PUMP) && exit $$bias
 
 # cpu time per run in build/crossings/NAME.cpu (user and system seconds, signoff included)
-$(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP): crossing.%:
+$(CROSSING_BIAS) $(CROSSING_BLOCKS) $(CROSSING_LOOP) $(CROSSING_PUMP): crossing.%:
 	@mkdir -p build/crossings
 	/usr/bin/time -f "%U %S" -o build/crossings/$*.cpu signoff sim $(CROSSINGS) $(basename $*) \
 	  --corner $(subst .,,$(suffix $*)) --out build/crossings/$* > build/crossings/$*.log 2>&1 \
