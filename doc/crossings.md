@@ -28,6 +28,7 @@ Every figure below comes from the schematic, simulated in ngspice 45 with the ki
 | nqc_vco | vco | Misses vco_fmin at ss_rc_low (3.965 GHz against at most 3.90 GHz), and Kvco there is 96.4 MHz/V, just above the plan's 80 MHz/V + 20%. |
 | nqc_divider_pair | divider | Meets both span rows at all four. At the code that puts the VCO nearest 4.0 GHz it sits 3.2% (ss_cold) and 3.5% (ss_rc_low) below half the VCO's frequency, outside the plan's 2%. |
 | nqc_charge_pump | charge_pump | Works at all four. Up/down mismatch is 3.99% at ss_rc_low, against the plan's 2%. Icp x R is 4.97 to 5.03 V at 1.71 V and 5.59 V at ff_rc_high, outside 5.3 V +-5%, while Icp x R / vdd stays within 1.3% of tt. |
+| reference spur | pump | Runs at ss_rc_low only, where it gives -88.01 dBc at the VCO, within the spur row's -42 dBc. |
 | whole loop | loop | Runs at ss_cold and ff_hot only. Stops at ss_cold in its block measurements (divider I not locked at band 12). Misses loop_initial_error, loop_wander, loop_count, loop_correction and loop_model at ff_hot. |
 
 The failures are kept as rows of crossings/nilquadclock_crossings.toml (crossing_bias_start_slow, crossing_vco_kvco, crossing_pump_mismatch), besides the locked rows that every corner of that configuration inherits (vco_fmin at ss_rc_low, the loop rows at ss_cold). Their causes are in doc/notes/nqc_bias-slow-ramp-cold.md, doc/notes/nqc_vco-range-at-low-cap.md, doc/notes/nqc_divider_pair-coarse-slope-crossings.md and doc/notes/nqc_charge_pump-mismatch-ss-rc-low.md. No row holds the divider's offset at ss_rc_low, because no bench prints the offset at the code that the loop needs, and the loop bench was not run there.
@@ -154,6 +155,23 @@ The runs used spice/nqc_charge_pump.spice as it stood at 05:02 UTC, during the p
 
 Icp follows vdd over a res_high_po matched to the filter resistor, so Icp x R follows the supply. The 5% budget on Icp x R holds for Icp x R / vdd, which is 2.945 at tt, but not for Icp x R itself at 1.71 V or 1.89 V. The mismatch at ss_rc_low is described in doc/notes/nqc_charge_pump-mismatch-ss-rc-low.md.
 
+## Reference spur (bench pump)
+
+The pump bench (benches/pump.py, described in the datasheet's section on the reference spur) ran at ss_rc_low only, the crossing where the charge pump bench found 3.99% of up/down mismatch, with `make crossing.pump.ss_rc_low` (build/crossings/pump.ss_rc_low). It holds nqc_bias itself, so it reads no ibias. The locked spur row judges it there as at the corners. The ss column is the locked corner's run (build/runs/pump3_ss).
+
+| Figure | ss_rc_low | ss | Limit |
+|---|---|---|---|
+| Band and lock point, VCO with the stand-in load | 15, 0.927 V | 6, 0.819 V | |
+| Kvco at the lock point | 84.6 MHz/V | 82.3 MHz/V | |
+| PFD and pump without the VCO, net charge a comparison with ref and fb aligned | +1.46 fC | +1.28 fC | |
+| Static offset with the VCO on vctrl | -5.14 ps | -5.75 ps | |
+| Ripple at 125 MHz | 117.5 uV | 68.0 uV | |
+| Spur at the VCO, worst harmonic | -88.01 dBc (125 MHz) | -92.99 dBc (125 MHz) | at most -42 dBc |
+| Spur at the 2 GHz outputs | -94.03 dBc | -99.01 dBc | |
+| 8 GHz ripple on vctrl, peak to peak | 23.80 mV | 18.50 mV | |
+
+The VCO runs high at ss_rc_low (doc/notes/nqc_vco-range-at-low-cap.md), so the band nearest 4.0 GHz at mid-supply is the last, 15, where it locks at 0.927 V. The first pair of open-loop runs, centred at 1.007 V with the plan's 80 MHz/V, put the lock point outside itself, and a second pair around 0.924 V gave it. The 3.99% mismatch was read at vctrl 1.4 V on the pump during its redesign (doc/notes/nqc_charge_pump-mismatch-ss-rc-low.md). At this lock point the PFD and pump with the VCO on vctrl balance 5.1 ps from zero, and the spur stays 46 dB inside the row. The bench took two ripple runs to bring the net charge within 0.2 fC.
+
 ## Whole loop (bench loop)
 
 The loop bench (benches/loop.py) runs every block on transistors with nqc_bias itself feeding them, so it needs no ibias. It ran at the two temperature crossings only, as the specification's ten-cycle transistor loop does. Both runs used the charge pump that stood in spice/nqc_charge_pump.spice at the time, before its redesign was finished, so both must be repeated with the final pump.
@@ -188,4 +206,5 @@ In the ten-cycle transistor run at ff_hot the first pair's error is 17.8 ps, and
 | divider | 857 s | 744 s | 898 s | 962 s | 3461 s |
 | charge_pump | 81.6 s | 83.1 s | 76.3 s | 74.5 s | 316 s |
 | loop | 169 s | 1377 s | not run | not run | 1546 s |
-| All | | | | | 11359 s (189 minutes) |
+| pump | not run | not run | 242 s | not run | 242 s |
+| All | | | | | 11601 s (193 minutes) |

@@ -287,6 +287,47 @@ With fb at 120 MHz, up is high 50% of the time against 2% for dn at tt.
 
 Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the filter resistor), so it moves with the +-5% supply, and the plan's 5% budget for Icp x R holds only for Icp x R / vdd, which stays within 0.3% over the corners. The up/down matching loop is a slow trim (unity gain 9 to 126 kHz), and the replica buffer holds the idle node within about 40 mV of vctrl before every switch-over in a run of lone up and down pulses, where it drifted by 0.5 to 0.6 V before the repair. The trim resistor from the replica node to vctrl leaks the amplifier's offset into vctrl, a few nA, which doubles the pulse-pair step and is worth about 1 ps of static phase offset in the loop. The remaining net charge error at ss and ff is the pump's own up/down pulse asymmetry.
 
+### Reference spur (bench pump)
+
+The pump bench (benches/pump.py) takes the reference spur from vctrl's ripple with the PFD, charge pump, loop filter, vctrl window and VCO on transistors, all fed by nqc_bias. ref enters through 50 ohm with 50 ps edges. fb comes from nqc_feedback_divider, clocked at 2 GHz through 50 ohm with 35 ps edges, and both prescalers load ref and fb as in nqc_top. The VCO loads vctrl as in nqc_top. Its tank carries the coil, the wire estimates and a MIM of about 85 fF on each node in place of the divider pair's injection input, the stand-in of the vco bench and of the model bench's band runs. The VCO with the extracted pair and its output buffers costs about ten times the CPU of the VCO alone a time point (model bench).
+
+The bench picks the band nearest 4.0 GHz at mid-supply from bands 8 and 9. Two open-loop runs of the VCO 50 mV either side of the lock point give Kvco and the lock point, which is moved and run again if it falls outside the pair. ref's edges are then placed against the feedback divider's own edge train. Short runs without the VCO find the offset at which the PFD and pump deliver no net charge a comparison, the pump's output current integrated over a reference period. The VCO's ripple on vctrl moves that charge, so ripple runs with the VCO then move fb until their own charge is within 0.2 fC (doc/notes/pump-vco-charge.md). A ripple run holds vctrl at the lock point for the first 20 ns while the VCO starts, releases it between two comparisons, lets one reference period settle and analyses the next four. The ripple must repeat: no harmonic may change from one period to the next by more than 5% of the largest, or by more than 20 uV where that is more, and a run that does not repeat is run again with four more periods (doc/notes/pump-ripple-repeat.md).
+
+The ripple is vctrl's moving average over half a VCO period, which removes the 8 GHz ripple, less its moving average over one reference period, which removes drift and settling. Its components A_k at k times 125 MHz, for k = 1 to 16, give the spur at the VCO, 20 log10(Kvco A_k / (2 k f_ref)), and spur_dbc is the worst of them. The dividers halve the phase deviation, so the spur at the 2 GHz outputs is 6 dB lower. The 8 GHz ripple is twice the amplitude of vctrl's component at twice the VCO frequency, the largest over the analysed periods, each read from 1.5 ns after its ref edge to 1 ns before the next.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band and lock point, VCO with the stand-in load | 8, 1.036 V | 6, 0.819 V | 9, 0.899 V | |
+| Kvco at the lock point | 88.3 MHz/V | 82.3 MHz/V | 71.3 MHz/V | |
+| VCO in the ripple run | 4.00014 GHz | 3.99994 GHz | 4.00010 GHz | |
+| PFD and pump without the VCO, net charge a comparison with ref and fb aligned | -1.00 fC | +1.28 fC | -15.90 fC | |
+| PFD and pump without the VCO, offset of nil charge (fb lagging where positive) | +2.38 ps | -3.86 ps | +36.43 ps | |
+| Charge that the VCO's ripple adds at that offset | -0.13 fC | +0.63 fC | +15.93 fC | |
+| Static offset with the VCO on vctrl | +2.32 ps | -5.75 ps | +3.80 ps | |
+| Net charge a comparison over the analysed periods | -0.160 fC | -0.009 fC | +0.025 fC | within 0.2 fC (bench) |
+| Ripple at 125 MHz | 116.7 uV | 68.0 uV | 92.4 uV | |
+| Spur at the VCO, worst harmonic | -87.70 dBc (125 MHz) | -92.99 dBc (125 MHz) | -91.59 dBc (125 MHz) | at most -42 dBc |
+| Spur at the 2 GHz outputs | -93.72 dBc | -99.01 dBc | -97.61 dBc | |
+| 8 GHz ripple on vctrl, peak to peak | 27.62 mV | 18.50 mV | 39.72 mV | |
+| Largest change of a harmonic from one period to the next | 3.27 uV | 2.31 uV | 11.23 uV | 5% of the largest or 20 uV (bench) |
+
+| Run record | tt | ss | ff |
+|---|---|---|---|
+| Runs | 2 band, 2 Kvco, 1 edge, 3 charge, 1 ripple | 2 band, 2 Kvco, 1 edge, 3 charge, 2 ripple | 2 band, 2 Kvco, 1 edge, 3 charge, 3 ripple |
+| Simulated time, the last ripple run and all runs | 65.2 ns, 314.2 ns | 65.4 ns, 380.3 ns | 69.1 ns, 467.8 ns |
+| Time points, the last ripple run and all runs | 27,758, 103,485 | 27,843, 131,534 | 29,406, 166,529 |
+| CPU time, the last ripple run and the bench | 71 s, 155 s | 65 s, 222 s | 83 s, 299 s |
+
+The figures are from `signoff sim signoff/nilquadclock.toml pump --corner C --out build/runs/pump3_C`, on the schematic, with the tt and ss benches side by side on one ngspice process each. The VCO and ripple runs keep a 2.5 ps maximum step, 50 steps a cycle of the 8 GHz ripple, and the VCO runs keep it too so that trap integration slows the tank alike in both. The edge and charge runs, with 2 GHz as their highest frequency, keep 5 ps. The bench takes 2.6 to 5 CPU-minutes a corner against the plan's 2, because each ripple run costs about 70 CPU-s and the charge must be balanced with the VCO on vctrl, which takes three ripple runs at ff.
+
+Every corner meets the row by more than 45 dB. The harmonics at tt are nearly flat from 125 MHz to 2 GHz (117 to 124 uV), so the ripple is the short pulse of each comparison, not a net charge. A net charge of 0.2 fC a comparison is worth up to 35 uV at 125 MHz, so at these levels the spur is good to a few dB. At ss an earlier version of the bench, which stopped at the pump's own balance with +0.63 fC left, gave -86.84 dBc (build/runs/pump_ss).
+
+The stand-in load is larger than what the drawn pair presents in oscillation. The model bench with the extracted pair locks band 8 at 0.909 V at tt with Kvco 76.0 MHz/V (`signoff sim ... model --corner tt --out build/runs/ref_model_tt`), where this bench locks at 1.036 V with 88.3 MHz/V, 1.3 dB higher on the spur. At ss this bench picks band 6, where the model bench in the CI run quoted in its section picks band 7.
+
+With the real fb edge the PFD and pump balance near zero offset at tt and ss, against +12.9 ps with the model bench's ideal 50 ps edge, and with the VCO's ripple on vctrl the static offset lies within 6 ps of zero at every corner. The lock bench's whole transistor loop at tt ends at a mean of 2.44 ps against this bench's +2.32 ps (doc/notes/loop-static-offset-fb-edge.md). The 8 GHz ripple lies at twice the VCO frequency, a harmonic of the carrier and not a reference sideband, and its effect on the loop is the charge that it adds a comparison.
+
+The planted fault for this row (tests/faults/pump_hold_gate_swapped.patch) swaps the two gates of the pump's hold preset transmission gate, so that it conducts in lock and the preset divider pulls vctrl towards vdd. The loop cancels the leak, 23 uA at tt, with a lone down pulse of 0.7 to 0.9 ns, and the spur rises to -35.44, -36.85 and -33.00 dBc at tt, ss and ff. The down sink drawn at half width, the slip first planted, raises the spur only to -46.95, -53.72 and -46.10 dBc, inside the row, so the row does not catch it (doc/notes/pump-planted-fault.md).
+
 ### vctrl window (bench window)
 
 | Figure | tt |
