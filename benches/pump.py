@@ -27,8 +27,7 @@ BAND_WINDOW = 6e-9
 
 # Kvco from two runs either side of the lock point. The tank still drifts by a few
 # hundredths of a MHz a ns at 25 ns, so the frequency is taken late, near the time at
-# which the ripple run is measured. The first pair is centred with the plan's gain,
-# and a pair whose lock point falls outside it is run again around that point.
+# which the ripple run is measured. The plan's gain only centres the first pair.
 KVCO_RUN = 40e-9
 KVCO_WINDOW = 12e-9
 KVCO_SPAN = 0.05
@@ -38,28 +37,22 @@ KVCO_PAIRS = 3
 EDGES_RUN = 26e-9
 EDGE_TRAIN_TOLERANCE = 1e-12
 
-# the pump's own balance, without the vco: the first comparison holds the start, so the
-# last two of five count
+# the pump's own balance without the vco, from the last two of five comparisons
 SEARCH_COMPARISONS = 5
 SEARCH_USED = 2
 SEARCH_FIRST = (0.0, 20e-12)
 SEARCH_RUNS = 8
 CHARGE_TOLERANCE = 0.2e-15
 
-# The vco's ripple moves the pump's charge (by 16 fC at ff), so the ripple runs start from the
-# pump's own balance and move fb until the charge with the vco is within
-# RIPPLE_CHARGE_TOLERANCE. Its sawtooth is then at most 35 uV at 125 MHz on the filter's
-# 0.7 kOhm, a spur near -99 dBc at 80 MHz/V.
+# The vco's ripple moves the pump's charge (by 16 fC at ff), so the ripple runs move fb
+# until their own charge is nil. 0.2 fC leaves at most 35 uV at 125 MHz on the filter's
+# 0.7 kOhm, a spur near -99 dBc.
 RIPPLE_RUNS = 4
 RIPPLE_CHARGE_TOLERANCE = 0.2e-15
 
-# ripple run: vctrl is held until the vco has started, then one period settles and the
-# last REPEAT_PERIODS + 1 periods are judged and analysed. The ripple repeats where no
-# harmonic changes from one period to the next by more than REPEAT_TOLERANCE of the
-# largest (0.4 dB), or than REPEAT_FLOOR (a spur near -104 dBc at 80 MHz/V) where that is
-# more. At ff the first harmonic alternates by up to 7 uV from one period to the next
-# with the charge balanced. A ripple that does not repeat runs once more with
-# EXTRA_PERIODS more.
+# ripple run: vctrl held while the vco starts, one period to settle, then four analysed.
+# The floor (a spur near -104 dBc) passes the few uV by which the first harmonic
+# alternates from one period to the next at ff.
 RELEASE_AFTER = 20e-9
 SETTLE_PERIODS = 1
 REPEAT_PERIODS = 3
