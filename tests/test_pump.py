@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import types
 
 import pytest
 
@@ -9,7 +10,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import pump  # noqa: E402
-from nqc import edges, spur  # noqa: E402
+from nqc import blocks, edges, spur  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 PERIOD = 8e-9
@@ -282,3 +283,54 @@ def test_reference_leads_a_lagging_feedback_edge():
     assert pump.first_reference(1e-9, 20e-12) == pytest.approx(0.98e-9)
     assert pump.first_reference(1e-9, -700e-12) == pytest.approx(1.7e-9)
     assert pump.first_reference(0.3e-9, 200e-12) == pytest.approx(8.1e-9)
+
+
+def test_repeat_change_finds_a_step_early_or_late():
+    for step_at in (14e-9, 30e-9):
+        def stepped(moment, step_at=step_at):
+            amplitude = 1e-3 if moment < step_at else 1.2e-3
+            return 0.9 + amplitude * math.cos(2 * math.pi * F_REF * moment)
+
+        amplitudes, change = harmonics(stepped)
+        assert 0.1e-3 < change < 0.3e-3
+        assert not spur.repeats(amplitudes, change, 0.05, 20e-6)
+
+
+# the bench's reading of an ngspice log
+
+USAGE = types.SimpleNamespace(ru_utime=1.0, ru_stime=0.5)
+
+
+def reaped(tmp_path, log_name):
+    run = pump.Run(str(tmp_path), "ripple", "pump_ripple.sp", {}, "header.spice", "cells.spice", ["vctrl"], 1e-9)
+    os.makedirs(run.folder)
+    run.log_path = os.path.join(run.folder, "ngspice.log")
+    with open(os.path.join(CASES, log_name)) as source, open(run.log_path, "w") as copy:
+        copy.write(source.read())
+    run.log = open(run.log_path, "a")
+    run.reaped(0, USAGE)
+    return run
+
+
+def test_singular_matrix_in_source_stepping_passes(tmp_path):
+    run = reaped(tmp_path, "ngspice_op_source_stepping.log")
+    assert run.points == 120
+    assert run.cpu_seconds == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("name", ["ngspice_singular_transient.log", "ngspice_timestep.log",
+                                  "blocks_ngspice_no_points.log", "pump_deck_error.log"])
+def test_failed_runs_fail(tmp_path, name):
+    with pytest.raises(edges.MeasurementError):
+        reaped(tmp_path, name)
+
+
+def test_every_pump_deck_takes_its_values():
+    for deck, names in (
+        ("pump_vco.sp", ["band", "vc", "stop"]),
+        ("pump_edges.sp", ["stop"]),
+        ("pump_charge.sp", ["vlock", "first", "stop"]),
+        ("pump_ripple.sp", ["vlock", "band", "first", "release", "stop"]),
+    ):
+        with open(os.path.join(blocks.BENCHES, deck)) as handle:
+            blocks.fill_deck(handle.read(), {name: 1 for name in names})
