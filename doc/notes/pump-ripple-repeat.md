@@ -4,7 +4,7 @@ The pump bench takes the spur from vctrl's ripple over the last four reference p
 
 ## The settling after the hold
 
-The ripple run holds vctrl at the lock point while the VCO starts and releases it 20 ns in. After the release vctrl's mean stood 1.8 mV above its final level and fell by a factor of 0.63 a period, the share between C2 and C1 through R (about 17 ns), because the VCO's tank keeps settling for tens of nanoseconds and its varactor wells with it (the tank fell from 4.0046 to 3.9997 GHz over the 93 ns run). The first version took a line through the periods' means out of vctrl, which leaves that decay in every harmonic as a slope within each period. At tt the largest change from one period to the next was 77.1 uV in the 65 ns run and 11.5 uV in the 97 ns run, against a largest harmonic of 124 uV (build/runs/pump_tt1).
+The ripple run holds vctrl at the lock point while the VCO starts and releases it 20 ns in. After the release vctrl's mean stood 1.8 mV above its final level and fell by a factor of 0.63 a period, the share between C2 and C1 through R (about 17 ns), because the VCO's tank keeps settling for tens of nanoseconds and its varactor wells with it (the tank fell from 4.0046 to 3.9997 GHz over the 93 ns run). The first version took a line through the periods' means out of vctrl, which leaves that decay in every harmonic as a slope within each period. At tt the largest change from one period to the next was 77.1 uV in the 65 ns run and 11.5 uV in the 93 ns run, against a largest harmonic of 124 uV (build/runs/pump_tt1).
 
 The ripple is now vctrl's moving average over one ripple period (half a VCO period) less its moving average over one reference period. The second is constant for a ripple that repeats and follows a drift or a settling, so it takes them out. On the same run the change fell to 0.5 to 3.5 uV from the first whole period after the release.
 
