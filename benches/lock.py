@@ -181,11 +181,12 @@ def main():
     # loop model from the corner's block measurements, its vco on this run's open-loop line
     # and its reference on this run's edges
     print(f"measure_cpu_s = {measure_cpu:.0f}")
-    overrides = {"kvco": kvco, "vco_v0": vctrl_lock, "vco_f_band8": 32 / loopdeck.REF_PERIOD}
+    overrides = {"kvco": kvco, "vco_v0": vctrl_lock, "vco_f_band8": 32 / loopdeck.REF_PERIOD, **start.model_start()}
     begin = loopdeck.first_pair_state(time, waves, reference, feedback)
     simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"),
                                       reference, start_shift)
     print(f"model_initial_error_ps = {begin['error'] * 1e12:.2f}")
+    print(f"retime_delay_ps = {parameters['retime_delay'] * 1e12:.1f}")
     print(f"model_error_pct = {loopdeck.model_gap(simulated, errors, begin['error']):.2f}")
     with open(os.path.join(folder, "model_errors.csv"), "w") as handle:
         handle.write("pair,error_s\n")

@@ -205,7 +205,7 @@ def main():
     # code 8, so the dividers' free-running frequency moves with the VCO's to the lock band.
     divider_free = float(parameters["div_f_free"]) - (band - 8) * float(parameters["div_coarse_step"])
     overrides = {"kvco": kvco, "vco_v0": v0, "vco_f_band8": f_band8 - (band - 8) * step,
-                 "div_f_free": divider_free}
+                 "div_f_free": divider_free, **settle_preset.model_start()}
     simulated = loopdeck.model_errors(parameters, overrides, settle_start, len(settle_errors), os.path.join(folder, "model"),
                                       reference, settle_shift)
     gap = loopdeck.model_gap(simulated, settle_errors, settle_start["error"])
@@ -214,6 +214,7 @@ def main():
             handle.write(f"model,{index},{error:.6e}\n")
     print(f"settle_start_shift_ps = {settle_shift * 1e12:.2f}")
     print(f"model_initial_error_ps = {settle_start['error'] * 1e12:.2f}")
+    print(f"retime_delay_ps = {parameters['retime_delay'] * 1e12:.1f}")
     print(f"model_error_pct = {gap:.2f}")
 
     if not side_by_side:

@@ -97,6 +97,7 @@ def main():
     print(f"div_free_ghz = {parameters['div_f_free'] / 1e9:.4f}")
     print(f"div_lock_range_mhz = {parameters['div_lock_range'] / 1e6:.1f}")
     print(f"fb_delay_ps = {parameters['fb_delay'] * 1e12:.1f}")
+    print(f"retime_delay_ps = {parameters['retime_delay'] * 1e12:.1f}")
 
     # the logic bench must cover this corner. A fit outside its range fails the row on
     # fits_outside_ranges, while the loop figures still print, so that a circuit fault

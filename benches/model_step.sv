@@ -32,6 +32,9 @@ module nqc_model_step_tb;
     if (!$value$plusargs("init_error=%f", init_error) || !$value$plusargs("init_vctrl=%f", init_vctrl)
         || !$value$plusargs("init_vc1=%f", init_vc1) || !$value$plusargs("cycles=%d", cycles))
       $fatal(1, "model_step: init_error, init_vctrl, init_vc1 and cycles are required");
+    // the retimer's start state must be the one the transistor run pinned
+    if (!$test$plusargs("hold_start=") || !$test$plusargs("fb_rst_start="))
+      $fatal(1, "model_step: hold_start and fb_rst_start are required");
     void'($value$plusargs("ref_period=%f", ref_period));
     if (cycles < 1 || init_error <= -0.5 * ref_period || init_error >= 0.5 * ref_period)
       $fatal(1, "model_step: cycles %0d or init_error %g s out of range", cycles, init_error);

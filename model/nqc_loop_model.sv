@@ -75,8 +75,13 @@ module nqc_loop_model (
   real fb_delay = argument("fb_delay", 465e-12);
   real fb_dead = argument("fb_dead", 0.0);
 
+  // release retimer, and its state at time 0
+  real retime_delay = argument("retime_delay", 150e-12);
+  real hold_start = argument("hold_start", 1.0);
+  real fb_rst_start = argument("fb_rst_start", 0.0);
+
   logic up, dn, alive, fb_count;
-  logic hold_ref, fb_rst_ref, retimed;
+  logic hold_ref, fb_rst_ref, hold_pump, fb_rst_divider;
   real vc1, f_vco, theta_i, theta_q, spacing, pin_spacing, averaged;
   logic locked_i, locked_q;
 
@@ -94,17 +99,30 @@ module nqc_loop_model (
 
   nqc_prescaler_model reference_prescaler (.in(\ref ), .out(clk));
 
-  // hold and fb_rst reach the pump and the feedback divider on a ref edge. Until the
-  // first ref edge they pass straight through, so that a bench's preset at time 0 stays.
-  initial retimed = 1'b0;
+  // hold and fb_rst reach the pump and the feedback divider retime_delay after a ref
+  // edge. While en is low the retimer holds hold set and fb_rst clear, and it keeps that
+  // state after en rises until the next ref edge. A bench that starts with en high gives
+  // the state at time 0 as hold_start and fb_rst_start, as a deck pins it.
+  initial begin
+    hold_ref = hold_start > 0.5;
+    fb_rst_ref = fb_rst_start > 0.5;
+  end
 
-  // clock to output of the retiming flop, as the acquire bench drives hold and fb_rst
-  localparam real RETIME_DELAY = 0.3e-9;
+  always @(posedge \ref )
+    if (en === 1'b1) begin
+      hold_ref <= #(retime_delay * 1e9) hold;
+      fb_rst_ref <= #(retime_delay * 1e9) fb_rst;
+    end
 
-  always @(posedge \ref ) begin
-    hold_ref <= #(RETIME_DELAY * 1e9) hold;
-    fb_rst_ref <= #(RETIME_DELAY * 1e9) fb_rst;
-    retimed <= #(RETIME_DELAY * 1e9) 1'b1;
+  always @(en, hold_ref, fb_rst_ref)
+    if (en !== 1'b1 && (hold_ref !== 1'b1 || fb_rst_ref !== 1'b0)) begin
+      hold_ref <= 1'b1;
+      fb_rst_ref <= 1'b0;
+    end
+
+  always_comb begin
+    hold_pump = en === 1'b1 ? hold_ref : 1'b1;
+    fb_rst_divider = en === 1'b1 ? fb_rst_ref : 1'b0;
   end
 
   nqc_pfd_model pfd (
@@ -112,7 +130,7 @@ module nqc_loop_model (
   );
 
   nqc_charge_pump_model pump (
-    .up(up), .dn(dn), .en(en), .hold(retimed ? hold_ref : hold),
+    .up(up), .dn(dn), .en(en), .hold(hold_pump),
     .vdd(vdd), .icp_up(icp_up), .icp_dn(icp_dn),
     .pump_offset_charge(pump_offset_charge), .r_filter(r_filter), .c1(c1), .c2(c2), .closed(alive),
     .vctrl(vctrl), .vc1(vc1),
@@ -143,7 +161,7 @@ module nqc_loop_model (
   );
 
   nqc_feedback_divider_model feedback_divider (
-    .rst(retimed ? fb_rst_ref : fb_rst), .fb_delay(fb_delay),
+    .rst(fb_rst_divider), .fb_delay(fb_delay),
     .seg_t0(iseg_t0), .seg_y0(iseg_y0), .seg_a1(iseg_a1), .seg_a2(iseg_a2), .seg_a3(iseg_a3),
     .seg_tau(iseg_tau), .seg_count(iseg_count), .fb(fb_count)
   );

@@ -5,9 +5,16 @@
 
 Xbias vdd vss en ib_vco ib_div ib_cp ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_det ib_win nqc_bias
 
+* hold and fb_rst leave the logic about 5 ns after a ref edge and reach the pump
+* and the feedback divider on the next one
+Xretimer vdd vss en ref hold fb_rst hold_retimed fb_rst_retimed nqc_release_retimer
+* wire estimate
+Cw_hold_retimed hold_retimed vss 5f
+Cw_fb_rst_retimed fb_rst_retimed vss 5f
+
 * phase loop
 Xpfd vdd vss ref fb up up_b dn dn_b nqc_pfd
-Xpump vdd vss ib_cp en hold up up_b dn dn_b vctrl nqc_charge_pump
+Xpump vdd vss ib_cp en hold_retimed up up_b dn dn_b vctrl nqc_charge_pump
 Xfilter vctrl vss nqc_loop_filter
 Xwindow vdd vss ib_win vctrl wide vc_low vc_high nqc_vctrl_window
 
@@ -38,8 +45,7 @@ Xbuffer_q vdd vss ib_buf2 q_p q_n iq_swap ck_q nqc_output_buffer
 Xbuffer_qb vdd vss ib_buf3 q_n q_p iq_swap ck_qb nqc_output_buffer
 
 * feedback divider with equal dummies on the other outputs
-* fb_rst comes from the logic retimed on a reference edge and falls with hold
-Xfeedback vdd vss fb_rst ck_i fb nqc_feedback_divider
+Xfeedback vdd vss fb_rst_retimed ck_i fb nqc_feedback_divider
 Xdummy_ib vdd vss ck_ib nqc_divider_dummy
 Xdummy_q vdd vss ck_q nqc_divider_dummy
 Xdummy_qb vdd vss ck_qb nqc_divider_dummy

@@ -190,7 +190,15 @@ def test_top_and_divider_ports_carry_the_reset():
         joined = handle.read().replace("\n+", " ")
     header = next(line for line in joined.splitlines() if line.startswith(".subckt nqc_top"))
     assert header.split()[2:] == loopdeck.TOP_PORTS.replace("vdd 0", "vdd vss", 1).split()
-    instance = next(line for line in joined.splitlines() if line.startswith("Xfeedback"))
-    assert instance.split() == ["Xfeedback", "vdd", "vss", "fb_rst", "ck_i", "fb", "nqc_feedback_divider"]
+    lines = joined.splitlines()
+    retimer = next(line for line in lines if line.startswith("Xretimer"))
+    assert retimer.split() == ["Xretimer", "vdd", "vss", "en", "ref", "hold", "fb_rst", "hold_retimed",
+                               "fb_rst_retimed", "nqc_release_retimer"]
+    instance = next(line for line in lines if line.startswith("Xfeedback"))
+    assert instance.split() == ["Xfeedback", "vdd", "vss", "fb_rst_retimed", "ck_i", "fb", "nqc_feedback_divider"]
+    pump = next(line for line in lines if line.startswith("Xpump"))
+    assert pump.split()[5] == "hold_retimed"
+    with open(os.path.join(spice, "nqc_release_retimer.spice")) as handle:
+        assert ".subckt nqc_release_retimer vdd vss en ref hold_in fb_rst_in hold fb_rst" in handle.read()
     with open(os.path.join(spice, "nqc_feedback_divider.spice")) as handle:
         assert ".subckt nqc_feedback_divider vdd vss rst in out" in handle.read()

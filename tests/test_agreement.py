@@ -135,8 +135,13 @@ def step_bench(tmp_path_factory):
                          os.path.join(ROOT, "benches", "model_step.sv"))
 
 
-def run_step(image, *arguments):
-    return subprocess.run(["vvp", "-n", image] + list(arguments), capture_output=True, text=True)
+# the retimer starts released, as the loop decks pin it
+RELEASED = ["+hold_start=0", "+fb_rst_start=0"]
+
+
+def run_step(image, *arguments, released=True):
+    return subprocess.run(["vvp", "-n", image] + list(arguments) + (RELEASED if released else []),
+                          capture_output=True, text=True)
 
 
 def linear_errors(initial, count, **changes):
@@ -179,6 +184,23 @@ def test_step_bench_without_its_start_fails(step_bench):
     assert result.returncode != 0
     with pytest.raises(agreement.AgreementError):
         agreement.read_errors(result.stdout)
+
+
+def test_step_bench_without_the_retimer_start_fails(step_bench):
+    result = run_step(step_bench, "+init_error=70e-12", "+init_vctrl=0.9", "+init_vc1=0.9", "+cycles=10",
+                      released=False)
+    assert result.returncode != 0
+    assert "hold_start and fb_rst_start are required" in result.stdout + result.stderr
+
+
+def test_step_bench_with_hold_set_at_the_start_loses_the_step(step_bench):
+    # hold set until the first ref edge presets vctrl to mid-supply and stops the pump,
+    # so the first pairs no longer follow the linear loop
+    held = run_step(step_bench, "+init_error=70e-12", "+init_vctrl=0.95", "+init_vc1=0.95", "+cycles=20",
+                    "+hold_start=1", "+fb_rst_start=0", released=False)
+    released = run_step(step_bench, "+init_error=70e-12", "+init_vctrl=0.95", "+init_vc1=0.95", "+cycles=20")
+    assert agreement.gap_pct(agreement.read_errors(held.stdout), agreement.read_errors(released.stdout),
+                             70e-12) > 20.0
 
 
 def test_model_conventions(tmp_path):

@@ -49,6 +49,7 @@ def test_every_model_deck_takes_its_values():
         ("model_detector.sp", ["stop"]),
         ("model_pfd.sp", ["vlock", "cycles", "start", "period"]),
         ("model_tspc.sp", ["stop"]),
+        ("model_retimer.sp", ["stop"]),
         ("model_pump.sp", ["vlock", "band"]),
     ):
         with open(os.path.join(blocks.BENCHES, deck)) as handle:
@@ -564,6 +565,52 @@ def test_feedback_delay_no_output_fails():
         blocks.feedback_delay(time, clock, stages[::-1], [0.0] * len(time), 0.9)
 
 
+# retimer release
+
+def release_waves(hold_fall, fb_rst_fall, stop=16e-9):
+    """ref rising at 2 and 10 ns; hold and fb_rst high from the start and
+    falling at the given moments, 20 ps edges."""
+    def ramp(t, moment):
+        return min(1.0, max(0.0, (t - moment) / 20e-12 + 0.5))
+
+    def falling(moment):
+        return lambda t: 1.8 * (1.0 - ramp(t, moment))
+
+    time, ref = sampled(lambda t: 1.8 * (ramp(t, 2e-9) - ramp(t, 6e-9) + ramp(t, 10e-9) - ramp(t, 14e-9)), stop)
+
+    _, hold = sampled(falling(hold_fall), stop)
+    _, fb_rst = sampled(falling(fb_rst_fall), stop)
+    return time, ref, {"hold": hold, "fb_rst": fb_rst}
+
+
+def test_release_delay_is_the_later_output_in_both_orders():
+    time, ref, outputs = release_waves(10.15e-9, 10.17e-9)
+    assert blocks.release_delay(time, ref, outputs, 0.9) == pytest.approx(170e-12, abs=2e-12)
+    time, ref, outputs = release_waves(10.17e-9, 10.15e-9)
+    assert blocks.release_delay(time, ref, outputs, 0.9) == pytest.approx(170e-12, abs=2e-12)
+
+
+def test_release_delay_counts_from_the_last_clock_edge():
+    time, ref, outputs = release_waves(10.35e-9, 10.35e-9)
+    assert blocks.release_delay(time, ref, outputs, 0.9) == pytest.approx(350e-12, abs=2e-12)
+
+
+def test_release_delay_of_a_transparent_latch_fails():
+    # the inputs fell at 7 ns and the outputs followed, 5 ns after the 2 ns edge
+    time, ref, outputs = release_waves(7.1e-9, 7.1e-9)
+    with pytest.raises(edges.MeasurementError, match="within 2 ns"):
+        blocks.release_delay(time, ref, outputs, 0.9)
+
+
+def test_release_delay_needs_one_fall_of_each_output():
+    time, ref, outputs = release_waves(10.15e-9, 10.15e-9)
+    outputs["fb_rst"] = [1.8] * len(time)
+    with pytest.raises(edges.MeasurementError, match="fb_rst falls 0 times"):
+        blocks.release_delay(time, ref, outputs, 0.9)
+    with pytest.raises(edges.MeasurementError):
+        blocks.release_delay(time, ref, {}, 0.9)
+
+
 # window
 
 def window_waves(levels):
@@ -698,7 +745,7 @@ def fitted():
         "kvco": 60e6, "vco_v0": 0.95, "vco_f_band8": 4.0e9, "vco_band_step": 26e6,
         "vco_tune_low": -50e6, "vco_tune_high": 60e6,
         "div_f_free": 1.9785e9, "div_coarse_step": 20.8e6, "div_fine_step": 0.4e6, "div_lock_range": 50e6,
-        "fb_delay": 450e-12,
+        "fb_delay": 450e-12, "retime_delay": 170e-12,
         "vc_low_set": 0.5, "vc_low_clear": 0.535, "vc_high_set": 1.3, "vc_high_clear": 1.265,
         "vc_low_set_wide": 0.4, "vc_low_clear_wide": 0.435, "vc_high_set_wide": 1.4, "vc_high_clear_wide": 1.365,
         "det_gain": 25e-3, "det_tau": 20e-9,

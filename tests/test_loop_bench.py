@@ -92,8 +92,9 @@ def test_model_gap_known_answer_and_bad_input():
         loopdeck.model_gap(model[:3], measured[:3], -60e-12)
 
 MODEL_PUMP = {"icp_up": 400e-6, "icp_dn": 400e-6, "r_filter": 13.2e3, "c1": 27.6e-12, "c2": 1.38e-12,
-              "pfd_reset": 200e-12, "fb_delay": 465e-12}
+              "pfd_reset": 200e-12, "fb_delay": 465e-12, "retime_delay": 170e-12}
 MODEL_START = {"error": 70e-12, "vctrl": 0.9, "vc1": 0.9}
+RELEASED = loopdeck.Preset().model_start()
 
 
 def test_model_gap_with_unequal_first_edges(tmp_path):
@@ -101,12 +102,12 @@ def test_model_gap_with_unequal_first_edges(tmp_path):
     # reference sits on a starting oscillator's edges
     steady = [2e-9 + index * 8e-9 for index in range(16)]
     early = steady[:1] + [edge - 30e-12 for edge in steady[1:]]
-    circuit = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "run"), early)
+    circuit = loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path / "run"), early)
     assert circuit[1] - circuit[0] == pytest.approx(30e-12 - 2.04e-12, abs=0.1e-12)
 
-    fed = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "fed"), early)
+    fed = loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path / "fed"), early)
     assert loopdeck.model_gap(fed, circuit, 70e-12) == pytest.approx(0, abs=1e-9)
-    blind = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "blind"))
+    blind = loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path / "blind"))
     assert loopdeck.model_gap(blind, circuit, 70e-12) == pytest.approx(100 * 30 / 70, abs=0.2)
     assert loopdeck.model_gap(circuit, blind, 70e-12) == pytest.approx(100 * 30 / 70, abs=0.2)
 
@@ -116,16 +117,16 @@ def test_model_sees_the_run_after_its_start_shift(tmp_path):
     # that edge: the pfd saw the same error at the second pair, and so must the model
     steady = [2e-9 + index * 8e-9 for index in range(16)]
     placed = steady[:1] + [edge - 16e-12 for edge in steady[1:]]
-    own = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "own"))
-    shifted = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "shifted"), placed, 16e-12)
+    own = loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path / "own"))
+    shifted = loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path / "shifted"), placed, 16e-12)
     assert loopdeck.model_gap(shifted, own, 70e-12) == pytest.approx(0, abs=1e-9)
-    unshifted = loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path / "unshifted"), placed)
+    unshifted = loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path / "unshifted"), placed)
     assert loopdeck.model_gap(unshifted, own, 70e-12) == pytest.approx(100 * 16 / 70, abs=0.2)
 
 
 def test_model_with_too_few_reference_edges_fails(tmp_path):
     with pytest.raises(edges.MeasurementError):
-        loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path), [2e-9 + k * 8e-9 for k in range(15)])
+        loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path), [2e-9 + k * 8e-9 for k in range(15)])
 
 
 def test_model_with_a_garbled_reference_file_fails(tmp_path, monkeypatch):
@@ -136,7 +137,7 @@ def test_model_with_a_garbled_reference_file_fails(tmp_path, monkeypatch):
         return path
     monkeypatch.setattr(loopdeck, "write_reference", garbled)
     with pytest.raises(edges.MeasurementError):
-        loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 16, str(tmp_path), [2e-9 + k * 8e-9 for k in range(16)])
+        loopdeck.model_errors(MODEL_PUMP, RELEASED, MODEL_START, 16, str(tmp_path), [2e-9 + k * 8e-9 for k in range(16)])
 
 
 # reference placement
@@ -285,7 +286,12 @@ def test_first_pair_state():
 def test_model_needs_measured_pump_and_filter(tmp_path):
     start = {"error": -60e-12, "vctrl": 0.98, "vc1": 0.98}
     with pytest.raises(edges.MeasurementError):
-        loopdeck.model_errors({"kvco": 80e6, "icp_up": 400e-6}, {}, start, 8, str(tmp_path))
+        loopdeck.model_errors({"kvco": 80e6, "icp_up": 400e-6}, RELEASED, start, 8, str(tmp_path))
+
+
+def test_model_needs_the_retimer_start(tmp_path):
+    with pytest.raises(edges.MeasurementError, match="retimer"):
+        loopdeck.model_errors(MODEL_PUMP, {}, MODEL_START, 8, str(tmp_path))
 
 
 # ngspice logs

@@ -123,7 +123,29 @@ def test_start_state_pinned_not_by_ic():
     assert pins["xtop.xfilter.nz"] == pytest.approx(0.92)
     assert pins["xtop.xpfd.arm_fb"] == 0 and pins["xtop.xpfd.arm_ref"] == 0
     assert pins["xtop.xpfd.dn_dyn"] == pytest.approx(1.89)
-    assert len(pins) == 12
+    # the retimer starts released: hold and fb_rst low, so each latch's inverse node high
+    assert pins["xtop.xretimer.hs1"] == pytest.approx(1.89) and pins["xtop.xretimer.hs2"] == 0
+    assert pins["xtop.xretimer.fs1"] == pytest.approx(1.89) and pins["xtop.xretimer.fs2"] == 0
+    assert len(pins) == 16
+
+
+def test_retimer_start_follows_the_preset():
+    held = loopdeck.Preset(hold=1, fb_rst=1)
+    assert held.pins()["hold"] == 1 and held.pins()["fb_rst"] == 1
+    assert held.model_start() == {"hold_start": 1, "fb_rst_start": 1}
+    start = loopdeck.retimer_start({"hold": 1, "fb_rst": 0}, 1.8)
+    assert start == {"v(xtop.xretimer.hs1)": 0.0, "v(xtop.xretimer.hs2)": 1.8,
+                     "v(xtop.xretimer.fs1)": 1.8, "v(xtop.xretimer.fs2)": 0.0}
+    swapped = loopdeck.retimer_start({"hold": 0, "fb_rst": 1}, 1.8)
+    assert swapped["v(xtop.xretimer.hs1)"] == 1.8 and swapped["v(xtop.xretimer.fs2)"] == 1.8
+    text = loopdeck.deck("h.spice", ["c.spice"], "nqc_top", "1.8", held, 2e-9, 20e-9, "x.dat", "t")
+    assert "Vstart3 start3 0 1.8" in text and "Sstart3 xtop.xretimer.hs2 start3 start 0 start_pin" in text
+
+
+@pytest.mark.parametrize("levels", [{"hold": 1}, {"hold": 1, "fb_rst": 0.5}, {"hold": 0, "fb_rst": 0, "en": 1}])
+def test_retimer_start_bad_levels_fail(levels):
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.retimer_start(levels, 1.8)
 
 
 def test_start_state_checked_at_first_point():

@@ -72,3 +72,34 @@ def test_feedback_divider_release(tmp_path):
     # plus 450 ps, and one fb period of 8 ns after that
     assert rises[:3] == pytest.approx([10.18, 17.95, 25.95], abs=1e-4)
     assert errors(text) == []
+
+
+# release retimer
+
+def transitions(text, name):
+    return [(int(level), float(moment))
+            for level, moment in re.findall(rf"^{name} ([01]) at (\S+) ns$", text, re.MULTILINE)]
+
+
+def test_retimer_state_from_en_and_its_delay(tmp_path):
+    text = simulate(tmp_path, "nqc_retimer_tb", "model_retimer_tb.sv", "+retime_delay=0.35e-9", "+fb_dead=1")
+    # set and clear while en is low through two ref edges, kept after en rises at 15 ns until the
+    # edge at 18 ns, then the logic's levels 0.35 ns later, and back at once when en falls at 31 ns
+    assert transitions(text, "hold") == [(1, 0.0), (0, pytest.approx(18.35)), (1, pytest.approx(31.0))]
+    assert transitions(text, "fb_rst") == [(0, 0.0), (1, pytest.approx(18.35)), (0, pytest.approx(31.0))]
+    assert errors(text) == []
+
+
+def test_retimer_delay_follows_its_parameter(tmp_path):
+    text = simulate(tmp_path, "nqc_retimer_tb", "model_retimer_tb.sv", "+retime_delay=0.15e-9", "+fb_dead=1")
+    assert transitions(text, "hold")[1] == (0, pytest.approx(18.15))
+
+
+def test_retimer_start_state_holds_until_the_first_edge(tmp_path):
+    pinned = simulate(tmp_path, "nqc_retimer_tb", "model_retimer_tb.sv", "+en_start=1", "+hold_start=0",
+                      "+fb_rst_start=1", "+fb_dead=1")
+    assert transitions(pinned, "hold") == [(0, 0.0), (1, pytest.approx(31.0))]
+    clocked = simulate(tmp_path, "nqc_retimer_tb", "model_retimer_tb.sv", "+en_start=1", "+retime_delay=0.2e-9",
+                       "+fb_dead=1")
+    assert transitions(clocked, "hold") == [(1, 0.0), (0, pytest.approx(2.2)), (1, pytest.approx(31.0))]
+    assert transitions(clocked, "fb_rst") == [(0, 0.0), (1, pytest.approx(2.2)), (0, pytest.approx(31.0))]

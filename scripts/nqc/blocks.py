@@ -33,7 +33,7 @@ PARAMETERS = (
     "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
     "det_gain", "det_offset", "det_tau",
     "div_f_free", "div_coarse_step", "div_fine_step", "div_lock_range",
-    "fb_delay", "q_leads", "fb_dead", "pump_offset_charge",
+    "fb_delay", "q_leads", "fb_dead", "pump_offset_charge", "retime_delay",
 )
 
 
@@ -557,6 +557,26 @@ def feedback_delay(time, clock, stages, output, threshold):
     return found[-1] - moment
 
 
+def release_delay(time, clock, outputs, threshold, longest=2e-9):
+    """The retimer's release delay: from each output's one falling edge back
+    to the last rising clock edge before it, the later of the outputs. An
+    output that falls more than `longest` after its clock edge was not
+    clocked there."""
+    rising = edges.rising_edges(time, clock, threshold)
+    delays = []
+    for name, values in outputs.items():
+        falls = falling_edges(time, values, threshold)
+        if len(falls) != 1:
+            raise edges.MeasurementError(f"{name} falls {len(falls)} times, expected once")
+        earlier = [edge for edge in rising if edge < falls[0]]
+        if not earlier or falls[0] - earlier[-1] > longest:
+            raise edges.MeasurementError(f"{name} does not fall within {longest * 1e9:g} ns of a clock edge")
+        delays.append(falls[0] - earlier[-1])
+    if not delays:
+        raise edges.MeasurementError("no retimer output to measure")
+    return max(delays)
+
+
 def window_thresholds(time, vctrl, vc_low, vc_high, wide, threshold):
     """Set and clear levels of both comparators with wide low and high: the
     vctrl at which each output rises (set) and falls (clear)."""
@@ -657,7 +677,7 @@ RANGE_V0 = 0.9
 RANGE_NAMES = (
     "vdd", "icp_r", "icp_mismatch", "r_filter", "c1", "c2", "pfd_reset", "pump_offset_charge",
     "kvco", "vco_f_band8", "vco_band_step", "vco_tune_low", "vco_tune_high",
-    "div_tracking", "div_coarse_ratio", "div_fine_step", "div_lock_range", "fb_delay",
+    "div_tracking", "div_coarse_ratio", "div_fine_step", "div_lock_range", "fb_delay", "retime_delay",
     "vc_low_set", "vc_low_clear", "vc_high_set", "vc_high_clear",
     "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
     "det_gain", "det_tau",
@@ -810,6 +830,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                                           "start": f"{PFD_START:.6g}", "period": f"{PFD_PERIOD:.6g}"},
                   ["up", "dn", "vctrl", "nz"], PFD_START + PFD_CYCLES * PFD_PERIOD)
         tspc = run("tspc", "model_tspc.sp", {"stop": "14n"}, ["ck_i", "q1", "q2", "q3", "fb"], 14e-9)
+        retimer = run("retimer", "model_retimer.sp", {"stop": "16n"}, ["ref", "hold", "fb_rst"], 16e-9)
 
         frequencies = {}
         for band, band_job in band_runs.items():
@@ -887,6 +908,9 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         time, waves = pool.wait(tspc).waves()
         delay = feedback_delay(time, waves["ck_i"], [waves["q3"], waves["q2"], waves["q1"]], waves["fb"], threshold)
 
+        time, waves = pool.wait(retimer).waves()
+        retime = release_delay(time, waves["ref"], {"hold": waves["hold"], "fb_rst": waves["fb_rst"]}, threshold)
+
         pool.wait(pump)
         icp_up, icp_dn = pump_currents(pump.log_text)
         resistance, c1, c2, shunt = fit_filter(*read_admittance(os.path.join(pump.folder, "model_pump_ac.dat")))
@@ -923,6 +947,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         "q_leads": vco["q_leads"],
         "fb_dead": 0,
         "pump_offset_charge": pump_charge,
+        "retime_delay": retime,
         "lock_band": band,
         "lock_vctrl": vctrl_lock,
         "det_null_deg": null,

@@ -41,18 +41,29 @@ def code_bits(value, width):
 
 
 class Preset:
-    """Codes and voltages that a calibration would have loaded."""
+    """Codes and voltages that a calibration would have loaded. hold and
+    fb_rst are the logic's levels at the top pins, and the release retimer
+    starts with the same levels at its outputs."""
 
-    def __init__(self, band=8, fine_i=32, fine_q=32, iq_swap=0, vctrl=0.9, initial=None):
+    def __init__(self, band=8, fine_i=32, fine_q=32, iq_swap=0, vctrl=0.9, initial=None, hold=0, fb_rst=0,
+                 wide=1):
         self.band = band
         self.fine_i = fine_i
         self.fine_q = fine_q
         self.iq_swap = iq_swap
         self.vctrl = vctrl
         self.initial = dict(initial or {})
+        self.hold = hold
+        self.fb_rst = fb_rst
+        self.wide = wide
+
+    def model_start(self):
+        """The retimer's start state as the loop model takes it."""
+        return {"hold_start": self.hold, "fb_rst_start": self.fb_rst}
 
     def pins(self):
-        levels = {"en": 1, "hold": 0, "fb_rst": 0, "chop": 0, "iq_swap": self.iq_swap, "wide": 1}
+        levels = {"en": 1, "hold": self.hold, "fb_rst": self.fb_rst, "chop": 0, "iq_swap": self.iq_swap,
+                  "wide": self.wide}
         for index, bit in enumerate(code_bits(self.band, 4)):
             levels[f"band{3 - index}"] = bit
         for name, fine in (("i", self.fine_i), ("q", self.fine_q)):
@@ -91,6 +102,24 @@ def start_kick(vdd, behavioural=False):
     }
     if behavioural:
         initial["v(xtop.xoscillator.dev)"] = 0
+    return initial
+
+
+# slave latch of each retimer flop: the node that carries the output's inverse, then its own
+RETIMER_LATCHES = {"hold": ("xtop.xretimer.hs1", "xtop.xretimer.hs2"),
+                   "fb_rst": ("xtop.xretimer.fs1", "xtop.xretimer.fs2")}
+
+
+def retimer_start(levels, vdd):
+    """Start state of the release retimer's latches for output levels given
+    as {"hold": 0 or 1, "fb_rst": 0 or 1}. The decks hold ref low for tens of
+    ns and en high, so nothing else sets them."""
+    if set(levels) != set(RETIMER_LATCHES) or any(level not in (0, 1) for level in levels.values()):
+        raise edges.MeasurementError(f"retimer start {levels!r} is not a 0 or 1 for hold and fb_rst")
+    initial = {}
+    for output, (inverse, node) in RETIMER_LATCHES.items():
+        initial[f"v({inverse})"] = vdd * (1 - levels[output])
+        initial[f"v({node})"] = vdd * levels[output]
     return initial
 
 
@@ -197,6 +226,7 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
     lines.append("Bforce vctrl_force vctrl I = v(vctrl_force, vctrl) * v(force_on)")
     initial = {"v(vctrl)": vctrl, "v(xtop.xfilter.nz)": vctrl}
     initial.update(preset.initial)
+    initial.update(retimer_start({"hold": preset.hold, "fb_rst": preset.fb_rst}, supply))
     pins = start_pins(initial)
     # start state held by switches that open within the first picosecond. Unlike
     # .ic they stay in the circuit when ngspice falls back to its transient op.
@@ -394,13 +424,14 @@ def tank_crossings(time, waves):
     return edges.rising_edges(time, difference, 0.0)
 
 
-# the pump, filter, pfd and feedback divider must come from the corner's own measurement
-MODEL_MEASURED = ("icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset", "fb_delay")
+# the pump, filter, pfd, feedback divider and retimer must come from the corner's own measurement
+MODEL_MEASURED = ("icp_up", "icp_dn", "r_filter", "c1", "c2", "pfd_reset", "fb_delay", "retime_delay")
 
 
 def model_errors(parameters, overrides, start, cycles, folder, reference=None, start_shift=0.0):
     """REF-to-FB errors of the SystemVerilog loop model (benches/model_step.sv)
-    from a measured state at the first edge pair. Given the run's own
+    from a measured state at the first edge pair, with the retimer's start
+    state among the overrides as the run's preset gives it. Given the run's own
     reference edges, the model's reference follows them, and otherwise it
     runs at the reference period from the first pair. The model's oscillators
     start without the run's late first feedback edge (start_shift, from the
@@ -408,6 +439,8 @@ def model_errors(parameters, overrides, start, cycles, folder, reference=None, s
     missing = [name for name in MODEL_MEASURED if name not in parameters]
     if missing:
         raise edges.MeasurementError(f"no measured {', '.join(missing)} for the model")
+    if any(name not in overrides for name in Preset().model_start()):
+        raise edges.MeasurementError("no retimer start state for the model")
     os.makedirs(folder, exist_ok=True)
     edge_arguments = []
     if reference is not None:
