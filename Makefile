@@ -17,9 +17,9 @@ lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/plots/lock_tt.png "Lock at tt, whole loop on transistors (schematic, lock bench)"
 
-# hold and fb_rst released on a reference edge, whole top on transistors at tt, outside ci
+# hold and fb_rst released from clk through the retimer, whole top on transistors, outside ci
 acquire: layout
-	signoff sim $(CONFIG) acquire --corner tt --out build/runs/acquire_tt
+	signoff sim $(CONFIG) acquire --corner $(CORNER) --out build/runs/acquire_$(CORNER)
 
 # one bench at one corner, while designing
 sim:

@@ -88,7 +88,8 @@ The ports of ``nqc_loop_model`` are those of nqc_top (doc/datasheet.md, "Pins of
 Blocks
 ------
 
-hold and fb_rst reach the pump and the feedback divider on the rising edge of ref after they change, as the analog path retimes them. Until the first edge of ref they pass straight through, so that a bench's preset at time 0 stands.
+Release retimer
+   hold and fb_rst reach the pump and the feedback divider retime_delay after the rising edge of ref that follows their change, as nqc_release_retimer passes them on. While en is low the retimer holds hold set and fb_rst clear whatever ref does, and after en rises it keeps that state until the next rising edge of ref. Its state at time 0 is hold_start and fb_rst_start, which a bench that starts with en high sets to the levels its deck pins on the retimer's latches. The defaults are the state with en low.
 
 PFD
    up is set by the rising edge of ref and dn by the rising edge of fb, and both are cleared pfd_reset after both are high. With en low both stay low.
@@ -260,6 +261,16 @@ The fits that the divider's injection radians and the VCO's rail runs give, with
      - 465e-12
      - ck_i to fb
      - model_tspc
+   * - retime_delay
+     - s
+     - 150e-12
+     - ref to the retimer's hold and fb_rst at their release, the later of the two falling outputs
+     - model_retimer
+   * - hold_start, fb_rst_start
+     - 0 or 1
+     - 1, 0
+     - the retimer's outputs at time 0
+     - set by the bench
    * - q_leads
      - 0 or 1
      - 0
@@ -274,12 +285,12 @@ The fits that the divider's injection radians and the VCO's rail runs give, with
 Phase-step bench
 ----------------
 
-``benches/model_step.sv`` (module ``nqc_model_step_tb``) runs ``nqc_loop_model`` with band 8, coarse trims 8 and fine trims 32 from the state a transistor run measured at its first edge pair. It needs the plusargs ``init_error`` (s, feedback edge minus reference edge, positive when fb lags), ``init_vctrl`` and ``init_vc1`` (V, vctrl and the node between R and C1 at the earlier edge of the pair) and ``cycles``, with ``ref_period`` (8e-9 s) optional. The first reference edge is placed 10 ns in, the first feedback edge ``init_error`` from it with ``first_edge``, and both filter nodes are loaded at the earlier of the two. The reference runs at ``ref_period`` unless ``ref_edges`` names a file of the transistor run's own reference edges, one a line in seconds after its first edge (0 first), at least ``cycles`` + 1 of them and more than half a period apart. The loop and lock benches pass it, because their first three reference edges follow a starting oscillator's feedback edges and not the period. It prints ``error K SECONDS`` for each reference edge K from 0, pairing it with the nearest rising edge of fb, then ``done``. A missing plusarg, or an edge file that cannot be read, is short or holds anything but numbers, ends the run with ``$fatal``.
+``benches/model_step.sv`` (module ``nqc_model_step_tb``) runs ``nqc_loop_model`` with band 8, coarse trims 8 and fine trims 32 from the state a transistor run measured at its first edge pair. It needs the plusargs ``init_error`` (s, feedback edge minus reference edge, positive when fb lags), ``init_vctrl`` and ``init_vc1`` (V, vctrl and the node between R and C1 at the earlier edge of the pair), ``cycles``, and ``hold_start`` and ``fb_rst_start`` (0 for a run started in lock, as the loop decks pin the retimer), with ``ref_period`` (8e-9 s) optional. The first reference edge is placed 10 ns in, the first feedback edge ``init_error`` from it with ``first_edge``, and both filter nodes are loaded at the earlier of the two. The reference runs at ``ref_period`` unless ``ref_edges`` names a file of the transistor run's own reference edges, one a line in seconds after its first edge (0 first), at least ``cycles`` + 1 of them and more than half a period apart. The loop and lock benches pass it, because their first three reference edges follow a starting oscillator's feedback edges and not the period. It prints ``error K SECONDS`` for each reference edge K from 0, pairing it with the nearest rising edge of fb, then ``done``. A missing plusarg, or an edge file that cannot be read, is short or holds anything but numbers, ends the run with ``$fatal``.
 
 Compile and run it with every model file::
 
    iverilog -g2012 -o step.vvp -s nqc_model_step_tb benches/model_step.sv model/*.sv
-   vvp -n step.vvp +init_error=70e-12 +init_vctrl=0.9 +init_vc1=0.9 +cycles=40
+   vvp -n step.vvp +init_error=70e-12 +init_vctrl=0.9 +init_vc1=0.9 +cycles=40 +hold_start=0 +fb_rst_start=0
 
 Loop analysis
 -------------
@@ -311,7 +322,7 @@ prints ``model_error_pct``. The specification's limit is 20%.
 Verification
 ------------
 
-``tests/test_loop_analysis.py`` checks the loop analysis against a textbook type-II third-order loop with its zero at fc/4.5 and its pole at 4.5 fc, which has :math:`\arctan 4.5 - \arctan(1/4.5) = 64.94` degrees of phase margin, less 2.88 degrees with the sampling delay at 2 MHz, and checks the phase-step response against a direct integration of the loop's equations. ``tests/test_agreement.py`` checks the reader and the gap, runs the step bench in Icarus against the linear loop (2.6% of the step apart with the plan's values, 40% with the pump current doubled), and runs ``tests/cases/model_conventions_tb.sv``, which checks each sign above: the band curve, the trim's direction, qerr against chop, order against q_leads and iq_swap, the window's hysteresis, and a dead VCO. ``tests/test_models.py`` runs three short benches in ``tests/cases``: the VCO on a vctrl ramp that passes its tuning end at a known time (one assertion error there and the saturated frequency, none with a wider range), the pump held up until vctrl reaches the rail (one assertion error with the loop closed, none with it open), and the feedback divider released from reset (the first fb edge at the next ck_i edge plus fb_delay).
+``tests/test_loop_analysis.py`` checks the loop analysis against a textbook type-II third-order loop with its zero at fc/4.5 and its pole at 4.5 fc, which has :math:`\arctan 4.5 - \arctan(1/4.5) = 64.94` degrees of phase margin, less 2.88 degrees with the sampling delay at 2 MHz, and checks the phase-step response against a direct integration of the loop's equations. ``tests/test_agreement.py`` checks the reader and the gap, runs the step bench in Icarus against the linear loop (2.6% of the step apart with the plan's values, 40% with the pump current doubled), and runs ``tests/cases/model_conventions_tb.sv``, which checks each sign above: the band curve, the trim's direction, qerr against chop, order against q_leads and iq_swap, the window's hysteresis, and a dead VCO. ``tests/test_models.py`` runs four short benches in ``tests/cases``: the VCO on a vctrl ramp that passes its tuning end at a known time (one assertion error there and the saturated frequency, none with a wider range), the pump held up until vctrl reaches the rail (one assertion error with the loop closed, none with it open), the feedback divider released from reset (the first fb edge at the next ck_i edge plus fb_delay), and the release retimer (the state from en through two ref edges and until the first edge after en rises, the logic's levels retime_delay after that edge, and the start state held until the first edge).
 
 Limits of the models
 --------------------

@@ -336,7 +336,8 @@ module nqc_logic_tb;
   endtask
 
   // the model bench's fits at each corner (signoff sim ... model --corner C), schematic blocks
-  // with the extracted divider pair
+  // with the extracted divider pair. retime_delay comes from a later model bench run, the first
+  // with the retimer in the top, and the other values were not renewed with it.
   task automatic set_fit(input string corner);
     if (corner == "tt") begin
       set_loop(1.80, 401.6e-6, 0.0036, 13.01e3, 27.89e-12, 1.792e-12, 197.3e-12, -5.19e-15);
@@ -351,6 +352,7 @@ module nqc_logic_tb;
       model.div_fine_step = 0.432e6;
       model.div_lock_range = 57.27e6;
       model.fb_delay = 458.5e-12;
+      model.retime_delay = 137.7e-12;
       model.vc_low_set = 0.5028;
       model.vc_low_clear = 0.5369;
       model.vc_high_set = 1.3050;
@@ -373,6 +375,7 @@ module nqc_logic_tb;
       model.div_fine_step = 0.340e6;
       model.div_lock_range = 32.67e6;
       model.fb_delay = 633.9e-12;
+      model.retime_delay = 174.1e-12;
       model.vc_low_set = 0.4777;
       model.vc_low_clear = 0.5107;
       model.vc_high_set = 1.2402;
@@ -395,6 +398,7 @@ module nqc_logic_tb;
       model.div_fine_step = 0.464e6;
       model.div_lock_range = 58.76e6;
       model.fb_delay = 344.8e-12;
+      model.retime_delay = 109.9e-12;
       model.vc_low_set = 0.5281;
       model.vc_low_clear = 0.5624;
       model.vc_high_set = 1.3687;
@@ -427,6 +431,7 @@ module nqc_logic_tb;
                       needed_range(ranged("div_lock_range", end_point), ranged("div_fine_step", end_point),
                                    ranged("kvco", end_point), 0.2),
                       name == "high" ? 0.2 : -0.2, ranged("fb_delay", end_point));
+      model.retime_delay = ranged("retime_delay", end_point);
       set_detector(ranged("det_gain", end_point), ranged("det_tau", end_point));
     end else if (name == "random") begin
       real r_filter, kvco, fine_step, detuning;
@@ -447,6 +452,7 @@ module nqc_logic_tb;
                       needed_range(ranged("div_lock_range", uniform(0, 1)), fine_step, kvco, detuning),
                       detuning, ranged("fb_delay", uniform(0, 1)));
       set_detector(ranged("det_gain", uniform(0, 1)), ranged("det_tau", uniform(0, 1)));
+      model.retime_delay = ranged("retime_delay", uniform(0, 1));
     end else $fatal(1, "unknown parameter set %s", name);
     $display("note: set %s: vdd %.3f V, icp %.0f/%.0f uA, R %.2f kohm, C1 %.2f pF, C2 %.3f pF, reset %.0f ps",
              name, model.vdd, model.icp_up * 1e6, model.icp_dn * 1e6, model.r_filter * 1e-3,
@@ -454,9 +460,10 @@ module nqc_logic_tb;
     $display("note: set %s: kvco %.1f MHz/V at %.3f V, band 8 %.4f GHz, step %.1f MHz, tuning %.1f to %.1f MHz",
              name, model.kvco * 1e-6, model.vco_v0, model.vco_f_band8 * 1e-9, model.vco_band_step * 1e-6,
              model.vco_tune_low * 1e-6, model.vco_tune_high * 1e-6);
-    $display("note: set %s: divider %.4f GHz (tracking %.2f%%), coarse %.2f MHz, fine %.3f MHz, range %.1f MHz, fb delay %.0f ps",
+    $display("note: set %s: divider %.4f GHz (tracking %.2f%%), coarse %.2f MHz, fine %.3f MHz, range %.1f MHz, fb delay %.0f ps, release delay %.0f ps",
              name, model.div_f_free * 1e-9, 100.0 * tracking(), model.div_coarse_step * 1e-6,
-             model.div_fine_step * 1e-6, model.div_lock_range * 1e-6, model.fb_delay * 1e12);
+             model.div_fine_step * 1e-6, model.div_lock_range * 1e-6, model.fb_delay * 1e12,
+             model.retime_delay * 1e12);
     $display("note: set %s: window %.3f to %.3f V (wide %.3f to %.3f V), detector %.1f mV/deg, %.1f ns",
              name, model.vc_low_set, model.vc_high_set, model.vc_low_set_wide, model.vc_high_set_wide,
              model.det_gain * 1e3, model.det_tau * 1e9);

@@ -186,12 +186,19 @@ def falling_points(moment, supply):
 
 
 def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, force_vctrl=None,
-         probes=PROBES, max_step=MAX_STEP, drives=None):
+         probes=PROBES, max_step=MAX_STEP, drives=None, driven=(), circuit=()):
+    """The deck of one run. `drives` gives top pins a PWL source through the
+    logic's resistance, and the pins in `driven` get no source, because the
+    lines of `circuit` drive them."""
     supply = float(vdd)
     drives = dict(drives or {})
-    unknown = sorted(set(drives) - set(preset.pins()))
+    unknown = sorted((set(drives) | set(driven)) - set(preset.pins()))
     if unknown:
         raise edges.MeasurementError(f"no top pin {', '.join(unknown)} to drive")
+    if set(drives) & set(driven):
+        raise edges.MeasurementError(f"{', '.join(sorted(set(drives) & set(driven)))} driven twice")
+    if driven and not circuit:
+        raise edges.MeasurementError(f"nothing drives {', '.join(sorted(driven))}")
     lines = [title]
     lines.append(f".include {header}")
     for netlist in netlists:
@@ -206,12 +213,15 @@ def deck(header, netlists, top, vdd, preset, ref_first, stop, data_path, title, 
         )
     lines.append(f"Rref ref_source ref {REF_RESISTANCE}")
     for pin, level in preset.pins().items():
+        if pin in driven:
+            continue
         if pin in drives:
             lines.append(f"V{pin} {pin}_source 0 pwl({drives[pin]})")
             lines.append(f"R{pin} {pin}_source {pin} {LOGIC_RESISTANCE}")
         else:
             lines.append(f"V{pin} {pin} 0 {supply * level}")
     lines.append(f"Xtop {TOP_PORTS} {top}")
+    lines.extend(circuit)
     for output in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
         lines.append(f"Cload_{output} {output} 0 {OUTPUT_LOAD}")
     # vctrl through 1 ohm, for the whole of a forced run and for the start of a
