@@ -174,6 +174,8 @@ def refine_points(results, count):
     found. Between jumps the count's first edge moves earlier against ref as
     ref moves later, so the latest edge lies just after a jump, between the
     shift that gave it and the next earlier shift tried."""
+    if not results:
+        raise edges.MeasurementError("no release phase to refine")
     ordered = sorted(results, key=lambda result: result["shift"])
     worst = max(range(len(ordered)), key=lambda index: ordered[index]["count_error"])
     high = ordered[worst]["shift"]

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import sys
@@ -202,3 +203,87 @@ def test_top_and_divider_ports_carry_the_reset():
         assert ".subckt nqc_release_retimer vdd vss en ref hold_in fb_rst_in hold fb_rst" in handle.read()
     with open(os.path.join(spice, "nqc_feedback_divider.spice")) as handle:
         assert ".subckt nqc_feedback_divider vdd vss rst in out" in handle.read()
+
+
+# the acquire bench's release phases
+
+def acquire_bench():
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "acquire.py")
+    spec = importlib.util.spec_from_file_location("acquire_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def sawtooth(shifts, jump, start=-100e-12):
+    """The count's first edge against ref: earlier by each ps that ref moves
+    later, one ck_i period later again past the jump."""
+    period = 500e-12
+    return [{"shift": shift, "count_error": start - shift + period * (math.floor((shift - jump) / period) + 1)}
+            for shift in shifts]
+
+
+def test_refine_splits_the_bracket_below_the_latest_edge():
+    bench = acquire_bench()
+    shifts = [0, 125e-12, 250e-12, 375e-12]
+    results = sawtooth(shifts, 300e-12)
+    assert max(results, key=lambda result: result["count_error"])["shift"] == 375e-12
+    assert bench.refine_points(results, 3) == pytest.approx([281.25e-12, 312.5e-12, 343.75e-12])
+    assert bench.refine_points(results[::-1], 3) == pytest.approx([281.25e-12, 312.5e-12, 343.75e-12])
+
+
+def test_refine_wraps_below_the_first_phase():
+    bench = acquire_bench()
+    results = sawtooth([0, 125e-12, 250e-12, 375e-12], -50e-12)
+    assert bench.refine_points(results, 3) == pytest.approx([-93.75e-12, -62.5e-12, -31.25e-12])
+
+
+def test_refine_again_inside_the_new_bracket():
+    bench = acquire_bench()
+    results = sawtooth([0, 125e-12, 250e-12, 375e-12], 300e-12)
+    results += sawtooth(bench.refine_points(results, 3), 300e-12)
+    assert bench.refine_points(results, 3) == pytest.approx([289.0625e-12, 296.875e-12, 304.6875e-12])
+
+
+def test_refine_without_results_fails():
+    with pytest.raises(edges.MeasurementError):
+        acquire_bench().refine_points([], 3)
+
+
+def test_edge_before():
+    bench = acquire_bench()
+    assert bench.edge_before([1e-9, 9e-9, 17e-9], 10e-9, "ref") == 9e-9
+    with pytest.raises(edges.MeasurementError):
+        bench.edge_before([11e-9], 10e-9, "ref")
+
+
+def test_registers_need_the_kit_cells(monkeypatch, tmp_path):
+    bench = acquire_bench()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(edges.MeasurementError):
+        bench.registers(1.8, 3e-9)
+
+
+def test_acquire_deck_releases_through_the_registers(monkeypatch, tmp_path):
+    bench = acquire_bench()
+    cells = tmp_path.joinpath(*bench.REGISTER_CELLS)
+    cells.parent.mkdir(parents=True)
+    cells.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    preset = loopdeck.Preset(band=7, vctrl=0.855, initial=bench.start_state(1.71), hold=1, fb_rst=1, wide=0)
+    text = loopdeck.deck("h.spice", ["c.spice"], "nqc_top", "1.71", preset, 2e-9, 44e-9, "x.dat", "t",
+                         driven=("hold", "fb_rst"), circuit=bench.registers(1.71, 3e-9))
+    lines = text.splitlines()
+    assert f"Xhold_register clk data set_b 0 0 vdd vdd hold {bench.REGISTER}" in lines
+    assert f"Xfb_rst_register clk data set_b 0 0 vdd vdd fb_rst {bench.REGISTER}" in lines
+    assert not any(line.startswith(("Vhold ", "Vfb_rst ")) for line in lines)
+    assert "Vwide wide 0 0.0" in lines
+    # the ref prescaler and the retimer start pinned, the retimer with hold and fb_rst set
+    pinned = {line.split()[1]: line for line in lines if line.startswith("Sstart")}
+    assert "xtop.xprescaler_ref.q2" in pinned and "xtop.xretimer.hs2" in pinned
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.deck("h.spice", ["c.spice"], "nqc_top", "1.71", preset, 2e-9, 44e-9, "x.dat", "t",
+                      driven=("hold",))
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.deck("h.spice", ["c.spice"], "nqc_top", "1.71", preset, 2e-9, 44e-9, "x.dat", "t",
+                      drives={"hold": "0 0"}, driven=("hold",), circuit=["X"])

@@ -163,6 +163,7 @@ Each block is one SPICE subcircuit in spice/ with a bench of its own in benches/
 | nqc_feedback_divider | 48 | | 43 uA (before the reset devices) |
 | nqc_divider_dummy (three) | 14 | | 27 uA each (before the reset devices) |
 | nqc_prescaler (two) | 22 | | 3.3 uA each |
+| nqc_release_retimer | 50 | | 14 uA at 125 MHz |
 | nqc_quadrature_detector | 165 | 4 res_high_po, 6 MIM | 2.94 mA |
 
 ### VCO (bench vco)
@@ -309,6 +310,35 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 | Highest input frequency found | 6.5 GHz | 4.5 GHz | at least 7.0 GHz |
 
 These figures are from `signoff sim signoff/nilquadclock.toml tspc --corner C --out build/runs/tspc_C` after the reset was added, on the schematic (48, 36 and 44 CPU-s). doc/blocks/nqc_tspc.md gives the reset's timing.
+
+### Release retimer (bench retimer)
+
+nqc_release_retimer passes nqc_control's hold and fb_rst to the pump and the feedback divider on the rising edge of ref. The logic registers both on clk, which rises about 4.3 ns after ref's rising edge, so they reach the retimer about 5 ns after a ref edge and leave it one clock-to-Q after the next one. Each output comes from a static master-slave flop with transmission gates behind a two-inverter clock buffer. While en is low the flops hold hold set and fb_rst clear whatever ref and the inputs do, and they keep that state after en rises until the next rising edge of ref. Because the flops are static, a deck that holds ref low for tens of ns keeps the state that its start pins give the slave latches.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | |
+| en | input | low sets hold and clears fb_rst |
+| ref | input | clocks both flops on its rising edge |
+| hold_in, fb_rst_in | input | nqc_control's registered hold and fb_rst (top pins hold and fb_rst) |
+| hold, fb_rst | output | the pump's hold and the feedback divider's rst |
+
+The bench (benches/retimer.sp) drives ref through 50 ohm with 50 ps edges, and en, hold_in and fb_rst_in through 1 kohm with 100 ps edges, each change 5 ns after a ref edge. The outputs drive the charge pump's hold input and the feedback divider's rst input, with 5 fF of wire each. en is low until 15 ns, again from 86 to 95 ns with ref low and from 107 ns with ref high, and ref is held low from 46 to 90 ns. The clock-to-Q is taken from ref's mid-swing at the cell's pin to the output's.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| ref to hold falling (the release) | 137.7 ps | 174.1 ps | 109.9 ps | |
+| ref to fb_rst falling (the release) | 128.0 ps | 161.4 ps | 103.0 ps | |
+| ref to hold rising, to fb_rst rising | 156.2, 160.6 ps | 199.7, 205.3 ps | 123.9, 126.3 ps | |
+| Clock-to-Q, worst of the four (clock_to_q_ns) | 0.161 ns | 0.205 ns | 0.126 ns | at most 0.4 ns (plan) |
+| Fall time at the loads, 80 to 20%, hold and fb_rst | 35.4, 33.7 ps | 45.5, 43.1 ps | 28.2, 27.0 ps | |
+| State from en held through ref edges and until the first ref edge after en rises (en_state_ok) | 1 | 1 | 1 | 1 |
+| en's fall to the state from en, worst output | 376 ps | 515 ps | 273 ps | |
+| Largest drift of the held state over 39 ns with ref low | 0.005 mV | 0.006 mV | 0.003 mV | |
+| Supply current, clocked at 125 MHz and held | 14.1 uA, 3.7 nA | 13.8 uA, 17.8 nA | 14.5 uA, 1.7 nA | |
+| ref input capacitance | 5.12 fF | 5.08 fF | 5.17 fF | |
+
+The figures are from `signoff sim signoff/nilquadclock.toml retimer --corner C --out build/runs/ret_C`, on the schematic. Each run simulates 115 ns in 23,160 time points (trap integration, 5 ps maximum step) and took 17, 17 and 21 CPU-s at tt, ss and ff, signoff included. The model bench measures the release delay again in its own deck (benches/model_retimer.sp) with the same loads, as the later of the two falling outputs, and gives it to the loop model as retime_delay.
 
 ### Quadrature detector (bench detector)
 
