@@ -34,10 +34,12 @@ REGISTER_WIRE = "10f"
 PRESCALER_START = {"a1": 0, "b1": 1, "q1": 0, "a2": 0, "b2": 1, "q2": 1}
 RELEASE_EDGE = 1
 
-# ref moved against the oscillators over one ck_i cycle, then around the phase where the
-# count's first edge comes latest, a bracket of three at a time
+# ref moved against the free-running oscillators in four steps over one ck_i cycle, then
+# twice three phases inside the step where the count's first edge jumps a ck_i cycle later,
+# which brings the latest and earliest count edges found within 8 ps of that jump
 SWEEP = 4
 REFINE = 2
+REFINE_POINTS = 3
 
 # vctrl ripples at twice the vco frequency, so its mean is taken over one ripple period
 RIPPLE = 1 / (2 * TARGET)
@@ -140,31 +142,34 @@ def run_case(name, shift, band, header, netlists, vdd, folder, corner):
     after = [index for index, moment in enumerate(time) if moment > hold]
     flagged = [pin for pin in ("vc_low", "vc_high") if max(waves[pin][index] for index in after) > threshold]
 
-    print(f"{name}_ref_shift_ps = {shift * 1e12:.1f}")
-    print(f"{name}_clk_after_ref_ns = {(clock - edge_before(reference_all, clock, 'ref')) * 1e9:.3f}")
-    print(f"{name}_register_hold_ps = {(logic - clock) * 1e12:.1f}")
-    print(f"{name}_register_fb_rst_ps = {(logic_reset - clock) * 1e12:.1f}")
-    print(f"{name}_logic_to_ref_ns = {(release_ref - max(logic, logic_reset)) * 1e9:.3f}")
-    print(f"{name}_retimer_hold_ps = {(hold - release_ref) * 1e12:.1f}")
-    print(f"{name}_retimer_fb_rst_ps = {(reset - release_ref) * 1e12:.1f}")
-    print(f"{name}_ck_i_phase_ps = {ck_phase * 1e12:.1f}")
-    print(f"{name}_vco_offset_mhz = {vco_offset / 1e6:.2f}")
-    print(f"{name}_up_at_release = {1 if pending else 0}")
-    print(f"{name}_first_fb_after_release_ns = {(first_fb - reset) * 1e9:.3f}")
-    print(f"{name}_count_edge_after_release_ns = {(errors[1] + reference[1] - reset) * 1e9:.3f}")
-    print(f"{name}_first_up_ps = {up_width * 1e12:.1f}")
-    print(f"{name}_first_dn_ps = {dn_width * 1e12:.1f}")
-    print(f"{name}_vctrl_release_v = {before:.4f}")
-    print(f"{name}_vctrl_excursion_v = {largest:.4f}")
-    print(f"{name}_vctrl_low_v = {lowest:.4f}")
-    print(f"{name}_vctrl_high_v = {highest:.4f}")
-    print(f"{name}_vctrl_end_v = {waves['vctrl'][-1]:.4f}")
-    print(f"{name}_window_flags = {len(flagged)}")
+    lines = []
+    lines.append(f"{name}_ref_shift_ps = {shift * 1e12:.1f}")
+    lines.append(f"{name}_clk_after_ref_ns = {(clock - edge_before(reference_all, clock, 'ref')) * 1e9:.3f}")
+    lines.append(f"{name}_register_hold_ps = {(logic - clock) * 1e12:.1f}")
+    lines.append(f"{name}_register_fb_rst_ps = {(logic_reset - clock) * 1e12:.1f}")
+    lines.append(f"{name}_logic_to_ref_ns = {(release_ref - max(logic, logic_reset)) * 1e9:.3f}")
+    lines.append(f"{name}_retimer_hold_ps = {(hold - release_ref) * 1e12:.1f}")
+    lines.append(f"{name}_retimer_fb_rst_ps = {(reset - release_ref) * 1e12:.1f}")
+    lines.append(f"{name}_ck_i_phase_ps = {ck_phase * 1e12:.1f}")
+    lines.append(f"{name}_vco_offset_mhz = {vco_offset / 1e6:.2f}")
+    lines.append(f"{name}_up_at_release = {1 if pending else 0}")
+    lines.append(f"{name}_first_fb_after_release_ns = {(first_fb - reset) * 1e9:.3f}")
+    lines.append(f"{name}_count_edge_after_release_ns = {(errors[1] + reference[1] - reset) * 1e9:.3f}")
+    lines.append(f"{name}_first_up_ps = {up_width * 1e12:.1f}")
+    lines.append(f"{name}_first_dn_ps = {dn_width * 1e12:.1f}")
+    lines.append(f"{name}_vctrl_release_v = {before:.4f}")
+    lines.append(f"{name}_vctrl_excursion_v = {largest:.4f}")
+    lines.append(f"{name}_vctrl_low_v = {lowest:.4f}")
+    lines.append(f"{name}_vctrl_high_v = {highest:.4f}")
+    lines.append(f"{name}_vctrl_end_v = {waves['vctrl'][-1]:.4f}")
+    lines.append(f"{name}_window_flags = {len(flagged)}")
     for index, error in enumerate(errors):
-        print(f"{name} reference edge {index} after release: fb error {error * 1e12:.1f} ps")
-    print(f"{name}_simulated_ns = {time[-1] * 1e9:.1f}")
-    print(f"{name}_time_points = {run.points}")
-    print(f"{name}_cpu_s = {run.cpu_seconds:.0f}")
+        lines.append(f"{name} reference edge {index} after release: fb error {error * 1e12:.1f} ps")
+    lines.append(f"{name}_simulated_ns = {time[-1] * 1e9:.1f}")
+    lines.append(f"{name}_time_points = {run.points}")
+    lines.append(f"{name}_cpu_s = {run.cpu_seconds:.0f}")
+    sys.stdout.write("".join(line + "\n" for line in lines))
+    sys.stdout.flush()
     return {"shift": shift, "count_error": errors[1], "lowest": lowest, "highest": highest,
             "flags": len(flagged), "cpu": run.cpu_seconds}
 
@@ -221,7 +226,7 @@ def main():
 
     run_all([index * CK_PERIOD / SWEEP for index in range(SWEEP)])
     for _ in range(REFINE):
-        run_all(refine_points(results, 3))
+        run_all(refine_points(results, REFINE_POINTS))
 
     worst = max(results, key=lambda result: result["count_error"])
     lowest = min(result["lowest"] for result in results)

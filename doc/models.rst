@@ -91,6 +91,8 @@ Blocks
 Release retimer
    hold and fb_rst reach the pump and the feedback divider retime_delay after the rising edge of ref that follows their change, as nqc_release_retimer passes them on. While en is low the retimer holds hold set and fb_rst clear whatever ref does, and after en rises it keeps that state until the next rising edge of ref. Its state at time 0 is hold_start and fb_rst_start, which a bench that starts with en high sets to the levels its deck pins on the retimer's latches. The defaults are the state with en low.
 
+   The model bench measures retime_delay on nqc_release_retimer with the pump's hold input and the feedback divider's rst input as its loads (deck model_retimer), as 137.7 ps at tt, 174.1 ps at ss and 109.9 ps at ff (``signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/model_C``, schematic retimer). The logic bench's corner sets take these values, and its range table allows 80 to 400 ps.
+
 PFD
    up is set by the rising edge of ref and dn by the rising edge of fb, and both are cleared pfd_reset after both are high. With en low both stay low.
 

@@ -90,23 +90,33 @@ The figures are from the loop bench in the CI run of this landing, on the schema
 
 After the feedback divider's reset was added, the loop bench was run again at tt alone (`signoff sim signoff/nilquadclock.toml loop --corner tt --out build/runs/loop_tt`, 1,099 CPU-s on one core, schematic blocks with the extracted pair, the settling run with the behavioural oscillator and dividers). Every row is still met: initial error 60.26 ps, peak to peak 3.52 ps and mean magnitude 14.8 ps over the last 8 cycles, 31.988 VCO cycles a reference cycle, correction 1 (fitted pump gain 340 against 402 uA) and a model gap of 15.7%. ss and ff were not run again.
 
-## Acquire at tt (bench acquire)
+## Acquire at every corner (bench acquire)
 
-The acquire bench (benches/acquire.py, `make acquire`, outside CI) starts the whole top on transistors, schematic blocks with the extracted divider pair, with hold and fb_rst high and vctrl at hold's mid-supply preset. Both fall 0.3 ns after the second reference edge, driven as the logic's retimed outputs would be, with 100 ps edges through 1 kohm, and the run goes on for four reference cycles. The first pump pulse is counted from hold's fall, and vctrl's excursion is taken on its mean over one ripple period, from its level at release. Band 8 is where the lock bench starts, and band 9 puts the VCO one band step low. In the third case fb_rst falls 7.5 ns after hold, which times the first fb edge as a reset state counting 16 input cycles would. The figures are from `signoff sim signoff/nilquadclock.toml acquire --corner tt --out build/runs/acquire_tt`, on the schematic blocks with the extracted pair.
+The acquire bench (benches/acquire.py, `make acquire CORNER=C`, outside CI) runs the whole top on transistors, schematic blocks with the extracted divider pair, from the release of hold and fb_rst. nqc_control's two registers are stood in for by the kit's own flop with an asynchronous set, sky130_fd_sc_hd__dfstp_4 as transistors from the kit's SPICE netlist, one for hold and one for fb_rst. Both are clocked by the top's clk pin and drive the top's hold and fb_rst pins through 10 fF of wire. They are set for the first ns, take a low input 1 ns after the first ref edge, and fall after the next rising edge of clk, which the ref prescaler's pinned start state puts on ref's first falling edge. nqc_release_retimer in the top then passes the release to the pump and the feedback divider one clock-to-Q after the second ref edge, so the oscillators have run for 8 ns. vctrl starts at hold's mid-supply preset with wide low, so the narrow window applies. The band, the lock point, the window thresholds and the release delay come from the model bench's block measurements, made again at the corner in the same run, and the band is the one nearest 4.0 GHz at the preset, as the band search would leave it. Each run goes on for four reference cycles after the release.
 
-| Figure | Band 8 | Band 9 | Band 8, fb_rst 7.5 ns late |
+The count's first fb edge follows the 15th rising edge of ck_i after the release, so its error at the next ref edge depends on ck_i's phase at release and jumps by one ck_i cycle where the release just misses an edge. The bench moves ref against the free-running oscillators in four steps over one ck_i cycle, then twice runs three phases inside the step where the count edge jumps, ten runs in all, so the latest and the earliest count edges found lie within 8 ps of the jump. vctrl's level is its mean over one ripple period, and the lowest and highest are taken over all ten runs from the release to the end.
+
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| VCO against 4.0 GHz before release | +0.16 MHz | -26.7 MHz | +0.16 MHz |
-| up high when hold falls | yes | yes | yes |
-| fb_rst fall to the first fb rise | 0.058 ns | 0.058 ns | 0.058 ns |
-| First pump pulse, up and dn | 375 and 182 ps | 375 and 182 ps | 7,875 and 180 ps |
-| vctrl at release | 0.907 V | 0.906 V | 0.907 V |
-| vctrl's largest excursion over four cycles | -0.063 V | +0.066 V | +0.830 V |
-| vctrl, lowest and highest | 0.844 and 0.914 V | 0.906 and 0.973 V | 0.792 and 1.737 V |
-| fb error at the four reference edges after the first | -98 to -89 ps | +15 to +171 ps | -130 to -823 ps |
-| CPU time, 44 ns simulated | 245 s (8,892 points) | 253 s (8,892 points) | 213 s (8,898 points) |
+| Band, lock point (vctrl for 4.0 GHz) | 8, 0.909 V | 7, 0.906 V | 9, 0.945 V |
+| Narrow window, vc_low and vc_high set | 0.503, 1.305 V | 0.478, 1.240 V | 0.528, 1.369 V |
+| VCO against 4.0 GHz before release | +3.8 to +4.0 MHz | -3.0 to -2.9 MHz | +6.3 to +6.6 MHz |
+| ref to clk, clk to the registers' hold and fb_rst | 4.249 ns, 337 ps | 4.339 ns, 471 ps | 4.191 ns, 248 ps |
+| Registers' fall to the retimer's ref edge | 3.41 ns | 3.19 ns | 3.56 ns |
+| ref to the retimer's hold and fb_rst at release | 137.8, 128.4 ps | 174.2, 161.8 ps | 110.0, 103.4 ps |
+| First pump pulse, up and dn | 357 and 182 ps | 463 and 230 ps | 276 and 144 ps |
+| Release to the count's first fb edge, earliest and latest phase | 7.522 and 8.014 ns | 7.726 and 8.219 ns | 7.387 and 7.879 ns |
+| fb error at the next ref edge, earliest and latest phase | -349.5 and +142.5 ps | -112.0 and +380.5 ps | -509.2 and -17.4 ps |
+| vctrl at release | 0.907 V | 0.861 V | 0.951 V |
+| vctrl at the latest phase, highest | 0.980 V | 1.034 V | 0.956 V |
+| vctrl over all ten runs, lowest and highest | 0.718 and 0.980 V | 0.813 and 1.034 V | 0.637 and 0.957 V |
+| vc_low or vc_high set after release in any run | no | no | no |
+| Simulated time and time points a run | 44.0 to 44.4 ns, 8,898 to 8,973 | 44.0 to 44.4 ns, 8,898 to 8,973 | 44.0 to 44.4 ns, 8,898 to 8,973 |
+| CPU time, block measurements and the ten runs | 118 s and 2,855 s (240 to 322 s a run) | 212 s and 2,949 s (260 to 322 s a run) | 150 s and 2,747 s (229 to 355 s a run) |
 
-vctrl stays within 0.07 V of its preset in both bands, well inside the window comparators' 0.5 and 1.3 V. The late case shows the kick that the reset prevents: with up held on from the reference edges seen during reset, the pump runs until fb rises and vctrl reaches 1.74 V. An earlier reset state that released fb on the first rising ck_i edge left the first pulse at 0.9 ns and every later fb edge about 0.9 ns late, and vctrl passed 1.3 V within four cycles (doc/notes/nqc_feedback_divider-acquire-reset.md). Only tt was run. The netlist holds 751 MOSFETs.
+The figures are from `NQC_SPICE_SLOTS=3 signoff sim signoff/nilquadclock.toml acquire --corner C --out build/runs/acquire_C` (20, 22 and 20 minutes), on the schematic blocks with the extracted pair. The netlist holds 835 MOSFETs in the top, and the two registers come on top of them. vctrl stays inside the narrow window at every corner and every phase, and neither comparator is set. The largest excursion upwards comes at ss, where the latest count edge lags ref by 380 ps, the retimer's 162 ps plus 219 ps of waiting for ck_i, and vctrl peaks at 1.034 V within the four cycles, 0.206 V below vc_high, and has fallen to 1.021 V at the end. The largest excursion downwards comes at ff, where the earliest count edge leads ref by 509 ps and vctrl falls to 0.637 V, 0.109 V above vc_low. The error at the first ref edge after release (+179, +224 and +144 ps) is the retimer's delay and fb's rise at release, and the up pulse that the PFD kept from the reference edges seen during reset ends there.
+
+The oscillators have run for only 8 ns at the release, while in a calibration they run through the band search first. The tank still drifts down from its start, so the VCO runs 4.6 MHz (tt), 0.8 MHz (ss) and 6.5 MHz (ff) above the frequency that the lock point gives at the preset. Over the four cycles that moves the fb error by about 9, 2 and 13 ps a cycle towards fb leading, which lowers both extremes slightly against a VCO at its settled frequency. The registers are one kit cell each with a wire estimate, so their clk to output delay is not that of the synthesised logic, which the flow will give. An earlier version of this bench drove hold and fb_rst from ideal sources 0.3 ns after a ref edge at tt alone, with vctrl within 0.07 V of its preset at bands 8 and 9 (build/runs/acquire_tt of the earlier landing). The first ff run of this version stopped on the bench's 30-minute time-out with one ngspice process, and the time-out is now 90 minutes.
 
 ## Loop model (bench model)
 
