@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Vsense_retimer vdd vdd_retimer 0
 
 * reference through 50 ohm with 50 ps edges. Rising edges at 2 to 42 ns, then
-* held low for 44 ns as in the loop benches' pre-runs, then 90 to 106 ns
+* held low for 44 ns as in the loop benches' pre-runs, then 90 to 138 ns
 Vref ref_src 0 pwl(0 0 1.975n 0 2.025n {vdd} 5.975n {vdd} 6.025n 0
 + 9.975n 0 10.025n {vdd} 13.975n {vdd} 14.025n 0
 + 17.975n 0 18.025n {vdd} 21.975n {vdd} 22.025n 0
@@ -13,21 +13,29 @@ Vref ref_src 0 pwl(0 0 1.975n 0 2.025n {vdd} 5.975n {vdd} 6.025n 0
 + 41.975n 0 42.025n {vdd} 45.975n {vdd} 46.025n 0
 + 89.975n 0 90.025n {vdd} 93.975n {vdd} 94.025n 0
 + 97.975n 0 98.025n {vdd} 101.975n {vdd} 102.025n 0
-+ 105.975n 0 106.025n {vdd} 109.975n {vdd} 110.025n 0)
++ 105.975n 0 106.025n {vdd} 109.975n {vdd} 110.025n 0
++ 113.975n 0 114.025n {vdd} 117.975n {vdd} 118.025n 0
++ 121.975n 0 122.025n {vdd} 125.975n {vdd} 126.025n 0
++ 129.975n 0 130.025n {vdd} 133.975n {vdd} 134.025n 0
++ 137.975n 0 138.025n {vdd} 141.975n {vdd} 142.025n 0)
 Rref ref_src ref_in 50
 Vsense_ref ref_in ref 0
 
 * logic outputs through 1 kohm with 100 ps edges, each change 5 ns after a
 * reference edge as the logic's clk registers give them
-* en low to 15 ns, from 86 to 95 ns and from 107 ns, the last while ref is high
+* en low to 15 ns, from 86 to 95 ns and from 107 to 119 ns, the second fall while ref is high
 Ven en_src 0 pwl(0 0 14.95n 0 15.05n {vdd} 85.95n {vdd} 86.05n 0 94.95n 0 95.05n {vdd}
-+ 106.95n {vdd} 107.05n 0)
++ 106.95n {vdd} 107.05n 0 118.95n 0 119.05n {vdd})
 Ren en_src en 1k
-* hold_in: 0, then 1 at 23 ns, 0 at 31 ns
-Vhold hold_src 0 pwl(0 0 22.95n 0 23.05n {vdd} 30.95n {vdd} 31.05n 0)
+* hold_in: 0, then 1 at 23 ns, 0 at 31 ns, 1 at 119 ns, and 0 at 129.6 ns, 0.4 ns
+* before the edge that must take it
+Vhold hold_src 0 pwl(0 0 22.95n 0 23.05n {vdd} 30.95n {vdd} 31.05n 0
++ 118.95n 0 119.05n {vdd} 129.55n {vdd} 129.65n 0)
 Rhold hold_src hold_in 1k
-* fb_rst_in: 1, then 0 at 31 ns, 1 at 39 ns
-Vfb_rst fb_rst_src 0 pwl(0 {vdd} 30.95n {vdd} 31.05n 0 38.95n 0 39.05n {vdd})
+* fb_rst_in: 1, then 0 at 31 ns, 1 at 39 ns, 0 at 119 ns, and 1 at 130.1 ns, 0.1 ns
+* after the edge that must not take it
+Vfb_rst fb_rst_src 0 pwl(0 {vdd} 30.95n {vdd} 31.05n 0 38.95n 0 39.05n {vdd}
++ 118.95n {vdd} 119.05n 0 130.05n 0 130.15n {vdd})
 Rfb_rst fb_rst_src fb_rst_in 1k
 
 Xretimer vdd_retimer 0 en ref hold_in fb_rst_in hold fb_rst nqc_release_retimer
@@ -51,7 +59,7 @@ Xfeedback vdd 0 fb_rst ck_i fb nqc_feedback_divider
 Cfb fb 0 10f
 
 .options method=trap
-.tran 1p 115n 0 5p
+.tran 1p 141n 0 5p
 
 .control
 run
@@ -209,6 +217,36 @@ let q_ref = 0
 meas tran q_ref integ i(vsense_ref) from=25.9n to=26.5n > /dev/null
 let cin_ref_ff = q_ref/vsup/1f
 echo "cin_ref_ff = $&cin_ref_ff"
+
+* setup and hold that the logic's constraints allow the retimer: hold_in falls
+* 0.4 ns before the 130 ns edge and hold must follow that edge, while fb_rst_in
+* rises 0.1 ns after it and fb_rst must wait for the 138 ns edge
+let t_ref130 = 0
+let t_ref138 = 0
+let t_hold_in130 = 0
+let t_fb_rst_in130 = 0
+let t_hold130 = 0
+let t_fb130 = 0
+let hold_before = 0
+let fb_rst_before = 1
+meas tran t_ref130 when v(ref)=$vth rise=1 from=129n > /dev/null
+meas tran t_ref138 when v(ref)=$vth rise=1 from=137n > /dev/null
+meas tran t_hold_in130 when v(hold_in)=$vth fall=1 from=129n > /dev/null
+meas tran t_fb_rst_in130 when v(fb_rst_in)=$vth rise=1 from=129n > /dev/null
+meas tran hold_before min v(hold) from=122.9n to=129.9n > /dev/null
+meas tran fb_rst_before max v(fb_rst) from=122.9n to=137.9n > /dev/null
+meas tran t_hold130 when v(hold)=$vth fall=1 from=129n > /dev/null
+meas tran t_fb130 when v(fb_rst)=$vth rise=1 from=129n > /dev/null
+let setup_ps = (t_ref130 - t_hold_in130)/1p
+let hold_ps = (t_fb_rst_in130 - t_ref130)/1p
+let setup_ok = (t_ref130 gt 129n) * (t_hold_in130 gt 129n) * (hold_before gt vhigh)
+let setup_ok = setup_ok * (t_hold130 gt t_ref130) * (t_hold130 lt t_ref130 + 2n)
+let hold_ok = (t_ref138 gt 137n) * (t_fb_rst_in130 gt 129n) * (fb_rst_before lt vlow)
+let hold_ok = hold_ok * (t_fb130 gt t_ref138) * (t_fb130 lt t_ref138 + 2n)
+echo "setup_tested_ps = $&setup_ps"
+echo "hold_tested_ps = $&hold_ps"
+echo "setup_ok = $&setup_ok"
+echo "hold_ok = $&hold_ok"
 .endc
 
 .end

@@ -281,7 +281,7 @@ Timing constraints
 
 ref is the master clock. It is not a port of nqc_control, so the constraints define it as a virtual clock of 8 ns and define clk on its time base with four times its period. nqc_prescaler toggles on the falling edge of ref, so clk rises 4.28 to 4.45 ns after a rising edge of ref (prescaler bench at ff and ss), which is clk's source latency. fb4 is a clock of its own with a period of 29 ns, below the 29.8 ns of the VCO's highest frequency (4.30 GHz) over 128.
 
-hold and fb_rst are sampled by nqc_release_retimer on the first rising edge of ref after the clk edge that launches them, and they are timed against that edge with a hold check. The retimer's setup time, with the route to it, is taken as at most 0.5 ns and its hold time as at most 0.1 ns. If hold reached the retimer before a ref edge and fb_rst after it, hold would fall one reference period before the feedback divider is released.
+hold and fb_rst are sampled by nqc_release_retimer on the first rising edge of ref after the clk edge that launches them, and they are timed against that edge with a hold check. The constraints allow the retimer 0.5 ns of setup with the route to it, and 0.1 ns of hold. The retimer bench holds it to both at every corner: an input that changes 0.4 ns before a ref edge is taken at that edge, and one that changes 0.1 ns after it waits for the next (rows retimer_setup and retimer_hold). If hold reached the retimer before a ref edge and fb_rst after it, hold would fall one reference period before the feedback divider is released.
 
 .. list-table::
    :header-rows: 1

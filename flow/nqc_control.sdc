@@ -35,8 +35,9 @@ set_load 0.02 [all_outputs]
 
 # release into nqc_release_retimer
 # the retimer samples hold and fb_rst on the first rising edge of ref after the clk edge that launches
-# them, so they are timed against that edge; -max is the retimer's setup time (a kit flop's is 0.27 ns
-# at ss) with the route across nqc_top, and -min allows it a hold time of 0.1 ns
+# them, so they are timed against that edge. The retimer bench shows it takes an input 0.4 ns ahead of
+# its edge and ignores one 0.1 ns after it at every corner, so -max is 0.4 ns with 0.1 ns for the route
+# across nqc_top and -min allows a hold time of 0.1 ns
 set release_outputs [get_ports {hold fb_rst}]
 set_output_delay -clock ref -max 0.5 $release_outputs
 set_output_delay -clock ref -min -0.1 $release_outputs
