@@ -423,7 +423,7 @@ nqc_release_retimer passes nqc_control's hold and fb_rst to the pump and the fee
 | hold_in, fb_rst_in | input | nqc_control's registered hold and fb_rst (top pins hold and fb_rst) |
 | hold, fb_rst | output | the pump's hold and the feedback divider's rst |
 
-The bench (benches/retimer.sp) drives ref through 50 ohm with 50 ps edges, and en, hold_in and fb_rst_in through 1 kohm with 100 ps edges, each change 5 ns after a ref edge. The outputs drive the charge pump's hold input and the feedback divider's rst input, with 5 fF of wire each. en is low until 15 ns, again from 86 to 95 ns with ref low and from 107 ns with ref high, and ref is held low from 46 to 90 ns. The clock-to-Q is taken from ref's mid-swing at the cell's pin to the output's.
+The bench (benches/retimer.sp) drives ref through 50 ohm with 50 ps edges, and en, hold_in and fb_rst_in through 1 kohm with 100 ps edges, each change 5 ns after a ref edge. The outputs drive the charge pump's hold input and the feedback divider's rst input, with 5 fF of wire each. en is low until 15 ns, again from 86 to 95 ns with ref low and from 107 to 119 ns with ref high, and ref is held low from 46 to 90 ns. At the end hold_in falls 0.4 ns before the ref edge at 130 ns, which must take it, and fb_rst_in rises 0.1 ns after that edge, which must not. The clock-to-Q is taken from ref's mid-swing at the cell's pin to the output's.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -433,12 +433,14 @@ The bench (benches/retimer.sp) drives ref through 50 ohm with 50 ps edges, and e
 | Clock-to-Q, worst of the four (clock_to_q_ns) | 0.161 ns | 0.205 ns | 0.126 ns | at most 0.4 ns (plan) |
 | Fall time at the loads, 80 to 20%, hold and fb_rst | 35.4, 33.7 ps | 45.5, 43.1 ps | 28.2, 27.0 ps | |
 | State from en held through ref edges and until the first ref edge after en rises (en_state_ok) | 1 | 1 | 1 | 1 |
+| Input 0.4 ns before a ref edge taken at that edge (setup_ok) | 1 | 1 | 1 | 1 (the logic's constraints) |
+| Input 0.1 ns after a ref edge left to the next edge (hold_ok) | 1 | 1 | 1 | 1 (the logic's constraints) |
 | en's fall to the state from en, worst output | 376 ps | 515 ps | 273 ps | |
 | Largest drift of the held state over 39 ns with ref low | 0.005 mV | 0.006 mV | 0.003 mV | |
 | Supply current, clocked at 125 MHz and held | 14.1 uA, 3.7 nA | 13.8 uA, 17.8 nA | 14.5 uA, 1.7 nA | |
 | ref input capacitance | 5.12 fF | 5.08 fF | 5.17 fF | |
 
-The figures are from `signoff sim signoff/nilquadclock.toml retimer --corner C --out build/runs/ret_C`, on the schematic. Each run simulates 115 ns in 23,160 time points (trap integration, 5 ps maximum step) and took 17, 17 and 21 CPU-s at tt, ss and ff, signoff included. The model bench measures the release delay again in its own deck (benches/model_retimer.sp) with the same loads, as the later of the two falling outputs, and gives it to the loop model as retime_delay.
+The figures are from `signoff sim signoff/nilquadclock.toml retimer --corner C --out build/runs/ret_C`, on the schematic. Each run of the bench as it was then simulated 115 ns in 23,160 time points (trap integration, 5 ps maximum step) and took 17, 17 and 21 CPU-s at tt, ss and ff, signoff included. The setup and hold rows come from the bench with the two input changes added (build/runs/ret_setup_C), which simulates 141 ns in 28,420 time points at ss and took 21.7 CPU-s at tt, and which repeats every other figure of the table to its last digit. The model bench measures the release delay again in its own deck (benches/model_retimer.sp) with the same loads, as the later of the two falling outputs, and gives it to the loop model as retime_delay.
 
 ### Quadrature detector (bench detector)
 

@@ -10,7 +10,7 @@ Every state of the ripple is a valid count, so the divider needs no reset to div
 
 ## Reset
 
-rst holds the count two input cycles past the terminal count (q1 = 0, q2 = q3 = 1, q4 = 0) and masks fb low through the output nor. The control logic asserts rst (its output fb_rst, retimed on a reference edge) for the last reference cycles before acquire and releases it on the same reference edge as hold. While fb is held, every reference edge leaves the PFD's up output high, so the pump conducts as soon as hold falls and goes on until the next fb edge. The release unmasks fb, which then rises within about 0.1 ns and ends that pulse. The count's own first fb edge follows 15 rising input edges later, so fb lands about one input period earlier than a plain count of 16 would put it, which takes back most of the ck_i to fb delay and the logic's retiming delay. With the logic's retiming delay taken as 0.3 ns, the error left at the next reference edge lies between -0.16 and +0.24 ns at tt, +0.03 and +0.43 ns at ss and -0.28 and +0.12 ns at ff over the phase of ck_i, from the release figures below (doc/notes/nqc_feedback_divider-acquire-reset.md).
+rst holds the count two input cycles past the terminal count (q1 = 0, q2 = q3 = 1, q4 = 0) and masks fb low through the output nor. The control logic asserts rst (its output fb_rst, retimed on ref's rising edge by nqc_release_retimer) for the last reference cycles before acquire and releases it on the same reference edge as hold. While fb is held, every reference edge leaves the PFD's up output high, so the pump conducts as soon as hold falls and goes on until the next fb edge. The release unmasks fb, which then rises within about 0.1 ns and ends that pulse. The count's own first fb edge follows 15 rising input edges later, so fb lands about one input period earlier than a plain count of 16 would put it, which takes back most of the ck_i to fb delay and the logic's retiming delay. With the retiming delay first taken as 0.3 ns, the release figures below put the error left at the next reference edge between -0.16 and +0.24 ns at tt, +0.03 and +0.43 ns at ss and -0.28 and +0.12 ns at ff over the phase of ck_i (doc/notes/nqc_feedback_divider-acquire-reset.md). nqc_release_retimer releases fb_rst 128, 161 and 103 ps after ref at tt, ss and ff (bench retimer), and the acquire bench on the whole top measures the error at the latest phase of ck_i as +142.5, +380.5 and -17.4 ps (doc/datasheet.md, Acquire).
 
 The input keeps running during reset. A 1 um nfet holds a1 low against the sampler's pfet pair, so b1 stays precharged and each rising input edge pulls q1 low. Stage 2, whose clock q1 is then low, is set by a pfet on q2. Stages 3 and 4 see a clock held high, so they stay in their evaluate phase, and their reset acts on the nodes that evaluate: b3 is pulled low so that q3 is held high by its own pull-up, and in stage 4 a4 is cleared, b4 held high and q4 pulled low. Every reset device is of minimum width except the a1 nfet and the nor's 8 um rst pfet, and only a1's nfet fights its own stage. The nor's q4 pfet is 3 um, so that fb still rises in about 100 ps through the two series pfets (120 ps with 2 um). nqc_divider_dummy carries the same 1 um nfet on a1 with its gate on vss, so the dummy's input load still equals the divider's. rst drives 11.5 um of gate in all, 8 um of it the nor's pfet.
 
@@ -21,7 +21,7 @@ The release is asynchronous to ck_i, so the count's first edge comes 15 input pe
 | Cell | Port | Direction | Description |
 |---|---|---|---|
 | all | vdd, vss | supply | 1.71 to 1.89 V |
-| nqc_feedback_divider | rst | input | fb_rst from the logic, active high, retimed on a reference edge |
+| nqc_feedback_divider | rst | input | fb_rst from the logic, active high, retimed on ref's rising edge by nqc_release_retimer |
 | nqc_feedback_divider | in | input | ck_i, 2.0 GHz rail to rail |
 | nqc_feedback_divider | out | output | fb, 125 MHz rail to rail |
 | nqc_divider_dummy | in | input | ck_ib, ck_q or ck_qb |
