@@ -7,7 +7,6 @@ Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
 import itertools
 import math
 import os
-import re
 import resource
 import sys
 
@@ -71,23 +70,11 @@ class Run(blocks.Run):
     finds its operating point by source stepping, which reports a singular matrix in
     a step that then completes."""
 
-    def reaped(self, status, usage):
-        self.log.close()
-        self.cpu_seconds = usage.ru_utime + usage.ru_stime
-        code = os.waitstatus_to_exitcode(status)
-        with open(self.log_path) as handle:
-            self.log_text = handle.read()
-        if code != 0:
-            raise edges.MeasurementError(f"ngspice exited with {code}, see {self.log_path}")
-        problem = loopdeck.log_problem(self.log_text)
-        if problem is None and "Error on line" in self.log_text:
+    def log_problem(self, text):
+        problem = loopdeck.log_problem(text)
+        if problem is None and "Error on line" in text:
             problem = "Error on line"
-        if problem:
-            raise edges.MeasurementError(f"ngspice reported '{problem}', see {self.log_path}")
-        match = re.search(r"Transient timepoints\s*=\s*(\d+)", self.log_text)
-        if not match:
-            raise edges.MeasurementError(f"no time-point count in {self.log_path}")
-        self.points = int(match.group(1))
+        return problem
 
 
 def tank_frequency(time, waves, start, stop):

@@ -259,3 +259,78 @@ The drawn divider pair, the detector, the logic and the models were read again w
      - major
      - The sustained range counts a divider held only while its swing stays above the buffer's input limit and does not fall over two windows.
      - The divider bench's sustained-range runs and their tests in tests/test_deck_measurements.py.
+
+Review of the quadrature landing
+--------------------------------
+
+The landings after the drawn pair were read again with a CI run on a clean clone, runs of the acquire bench at ss and ff, of the outputs bench at the skew corners and on new mismatch draws, and of the lock bench from a start 100 mV below its lock point. Findings E1 to E7 are faults of the circuits, benches and CI, and F1 to F5 are faults found in the fixes planned for them. E1, E6, F4 and F5 are covered. The others are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - No circuit retimes hold and fb_rst on ref. Driven from clk plus a 0.7 ns flop, fb lags ref by 5.15 ns after release at ss and vctrl reaches 1.65 V against vc_high at 1.24 V.
+     - blocking
+     - nqc_release_retimer, two static flops on ref's rising edge as transistors, sits in nqc_top between the logic's hold and fb_rst and the pump and feedback divider. Its clock-to-Q is 0.161, 0.205 and 0.126 ns at tt, ss and ff, and the model bench measures it again as the loop model's release delay (137.7, 174.1 and 109.9 ps).
+     - The retimer bench at every corner (rows retimer_clock_to_q, retimer_setup and retimer_hold). ``make acquire CORNER=C`` at tt, ss and ff, driven by the kit's dfstp_4 flops on clk through the retimer at each corner's own band and over ten phases of ck_i: vctrl stays within 0.718 to 0.980 V, 0.813 to 1.034 V and 0.637 to 0.957 V, inside the narrow window (doc/datasheet.md, Acquire). The lock bench at tt and the loop bench at ss with the retimer in the top still meet their rows, apart from loop_model at ss, which was missed before.
+   * - E2
+     - The divider bench runs at 16 steps a cycle of its injection, which moves the sustained range by two thirds of a step.
+     - major
+     - At least 50 steps a cycle of the highest frequency in every run, or a recorded check at half the step.
+     - Not built yet (divider_bench_step in ``signoff/pending``).
+   * - E3
+     - The divider model's locking range is 2 to 5 times the circuit's sustained range, so no model, loop or logic case shows why the outputs bench stops at ff.
+     - major
+     - Each side fitted from the sustained-range staircase, an asymmetric model range and a narrower range table.
+     - Not built yet (divider_model_range in ``signoff/pending``).
+   * - E4
+     - The loop benches' start shift rests on three feedback edges, with no check that the train is steady.
+     - minor
+     - Four edges again, or three with a check that the last two intervals agree.
+     - Not built yet (pre_run_edges in ``signoff/pending``).
+   * - E5
+     - On new draws and at the skew corners the trim leaves up to 1.87 degrees, sf stops, and the buffers' inversion adds 0.5 to 0.7 degrees to Q's complement skew.
+     - major
+     - The order set at the dividers, the buffers' delay sigma halved and the dividers centred at every corner.
+     - Not built yet (quadrature, divider_tracking and crossing_skew_corners in ``signoff/pending``).
+   * - E6
+     - signoff starts the benches in the order of the locked rows, so the lock bench, the longest run, started about 50 minutes into CI.
+     - moderate
+     - The locked rows name the lock and loop benches first, then logic, flow, outputs and divider.
+     - The start order read from the run folders of the CI run of this landing (doc/notes/ci-bench-order.md).
+   * - E7
+     - The lock bench's Kvco (secant of the whole top, 89.9 MHz/V) and the model bench's (local slope, 76.0 MHz/V) differ by 18% at tt.
+     - moderate
+     - One Kvco, the local slope at the lock point with the loop's real loads, used by every bench.
+     - Not built yet (kvco_one_measure in ``signoff/pending``). The pump bench also takes its own Kvco, on the VCO benches' stand-in load (pump_vco_load).
+   * - F1
+     - 200 CPU-minutes cannot be met once every run keeps 50 steps a cycle.
+     - blocking
+     - The CPU table rebuilt at 310 CPU-minutes with the lock bench first.
+     - The datasheet's run records and the CI run's time (cpu_budget in ``signoff/pending``).
+   * - F2
+     - A settling run with a behavioural feedback divider drops the real fb edge that the settled offset depends on.
+     - major
+     - The feedback divider's last stage stays on transistors in the settling run. The pump bench measures the PFD and pump's net charge with the real fb edge (doc/notes/loop-static-offset-fb-edge.md).
+     - The pump bench's net charge at every corner. The settling run is not changed yet (loop_static_offset and loop_model in ``signoff/pending``).
+   * - F3
+     - The buffers' sel path is not where the 0.5 to 0.7 degrees comes from, and a buffer-bench test of it cannot fail.
+     - major
+     - The order set at the dividers, judged on the outputs bench with iq_swap forced both ways.
+     - Not built yet (quadrature in ``signoff/pending``).
+   * - F4
+     - A TSPC retimer floats while a deck holds ref low, and a static one can power up with fb_rst high.
+     - major
+     - Static flops with an asynchronous state from en (hold set, fb_rst clear), their slave latches among the decks' start pins and the same state in the model.
+     - The retimer bench's en_state_ok and held-state drift over 39 ns with ref low (row retimer_en_state), the lock and loop benches' start pins, and the model's retimer test in tests/test_models.py.
+   * - F5
+     - The flow's constraints time hold and fb_rst against clk alone, so hold could fall one reference period before fb_rst.
+     - major
+     - ref is the master clock and clk a generated divide-by-4 clock with the prescaler's latency (prescaler bench). hold and fb_rst have output delays against ref's next rising edge with a hold check, within the setup and hold that the retimer bench shows.
+     - The flow bench's release_slack_ns, 0.592 ns at the slow library (setup of hold into the retimer), and its parser's tests in tests/test_flow_reports.py.

@@ -89,6 +89,13 @@ class Run:
             ["ngspice", "-b", self.deck], cwd=self.folder, stdout=self.log, stderr=subprocess.STDOUT
         )
 
+    def log_problem(self, text):
+        # the varactor model's cosh range message is harmless, as in the lock bench
+        for marker in ("fatal", "singular matrix", "Timestep too small", "aborted", "Error on line"):
+            if marker in text:
+                return marker
+        return None
+
     def reaped(self, status, usage):
         self.log.close()
         self.cpu_seconds = usage.ru_utime + usage.ru_stime
@@ -97,10 +104,9 @@ class Run:
             self.log_text = handle.read()
         if code != 0:
             raise edges.MeasurementError(f"ngspice exited with {code}, see {self.log_path}")
-        # the varactor model's cosh range message is harmless, as in the lock bench
-        for marker in ("fatal", "singular matrix", "Timestep too small", "aborted", "Error on line"):
-            if marker in self.log_text:
-                raise edges.MeasurementError(f"ngspice reported '{marker}', see {self.log_path}")
+        problem = self.log_problem(self.log_text)
+        if problem:
+            raise edges.MeasurementError(f"ngspice reported '{problem}', see {self.log_path}")
         if self.stop:
             match = re.search(r"Transient timepoints\s*=\s*(\d+)", self.log_text)
             if not match:
