@@ -17,12 +17,12 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
-| Phase error at the first edge pair | 68.5 ps | at least 50 ps | extracted | lock bench at tt |
+| Phase error at the first edge pair | 68.22 ps | at least 50 ps | extracted | lock bench at tt |
 | Reference cycles simulated, whole transistor loop | 41 | at least 40 | extracted | lock bench at tt |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.223 ps | at most 10 ps | extracted | lock bench's loop run at tt |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 2.44 ps, drifting +0.03 ps a cycle, against the model's static error of +13.65 ps | at most 50 ps | extracted | lock bench's loop run at tt |
-| Model against the whole transistor loop on the phase step | 5.31% | at most 20% | model and extracted | lock bench at tt |
-| Supply power in lock | 36.84 mW | at most 40 mW | extracted | lock bench's loop run at tt |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.164 ps | at most 10 ps | extracted | lock bench's loop run at tt |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 2.34 ps, drifting +0.02 ps a cycle, against the model's static error of +13.65 ps | at most 50 ps | extracted | lock bench's loop run at tt |
+| Model against the whole transistor loop on the phase step | 5.55% | at most 20% | model and extracted | lock bench at tt |
+| Supply power in lock | 36.85 mW | at most 40 mW | extracted | lock bench's loop run at tt |
 | VCO range, lowest and highest over all bands | 3.725 to 4.251 GHz (ss), 3.789 to 4.281 GHz (tt), 3.852 to 4.300 GHz (ff) | at most 3.90 and at least 4.10 GHz | schematic | vco bench at each corner |
 | Least overlap of adjacent bands, share of a step | 108.6% (ss), 172.9% (tt), 215.3% (ff) | at least 30% | schematic | vco bench at each corner |
 | Divider pair input span locked, gap-free from 4.0 GHz | at least 3.85 to 4.15 GHz at each corner (the sweep stops one step past each limit) | 3.86 to 4.14 GHz | extracted | divider bench at each corner, both configurations |
@@ -31,21 +31,25 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 | Bandwidth, open-loop unity gain | 1.85 MHz (tt), 1.71 MHz (ss), 1.65 MHz (ff) | 1.4 to 2.6 MHz | model | model bench at each corner |
 | Phase margin | 59.7 deg (tt), 59.9 deg (ss), 57.8 deg (ff) | at least 55 deg | model | model bench at each corner |
 | Reset to lock with every trim done | 22.75 us (tt), 22.72 us (ss and ff) | at most 25 us (stretch) | model | model bench at each corner |
-| Settling run from a lagging reference, peak to peak over the last 8 of 64 cycles | 0.98 ps (tt), 0.83 ps (ss), 2.67 ps (ff), drifting -0.14, -0.12 and -0.39 ps a cycle | at most 10 ps | schematic, behavioural oscillator | loop bench at each corner |
+| Settling run from a lagging reference, peak to peak over the last 8 of 64 cycles | 1.06 ps (tt), 0.85 ps (ss), 2.76 ps (ff), drifting -0.14, -0.12 and -0.40 ps a cycle | at most 10 ps | schematic, behavioural oscillator | loop bench at each corner |
 | Ten cycles on transistors, VCO cycles per reference cycle | 31.993 (tt), 31.988 (ss), 31.986 (ff) | 31.9 to 32.1 | extracted | loop bench at each corner |
 | Ten cycles on transistors, correction of the right sign | 1 at each corner | 1 | extracted | loop bench at each corner |
-| Model against the settling run | 17.9% (tt), 30.4% (ss, missed), 10.5% (ff) | at most 20% | model and schematic | loop bench at each corner |
+| Model against the settling run | 17.9% (tt), 30.3% (ss, missed), 10.6% (ff) | at most 20% | model and schematic | loop bench at each corner |
 | Quadrature error after trim, worst of I to Q and Ibar to Qbar | 0.14 deg at tt and 0.24 deg at ss without mismatch; 1.17, 1.04, 1.60, 1.80 and 1.48 deg in tt samples 1 to 5; 0.78, 1.02, 1.65, 4.21 and 1.42 deg in ss samples 1 to 5; 0.83 and 1.31 deg in ff samples 1 and 2; ff samples 3 to 5 and ff without mismatch stopped on readings that do not fall with the code (missed) | at most 1.5 deg | extracted | outputs bench, each corner and 5 mismatch samples |
 | Duty cycle into 150 fF, untrimmed, lowest and highest of the four | 48.38 to 50.33% in the 14 runs that measured it | 48 to 52% | extracted | outputs bench, each corner and 5 mismatch samples |
+| Reference spur at the VCO, worst harmonic of 125 MHz | -87.7 dBc (tt), -93.0 dBc (ss), -91.6 dBc (ff), 6 dB lower at the 2 GHz outputs | at most -42 dBc | schematic | pump bench at each corner |
+| Release retimer, ref to hold and fb_rst, worst edge | 0.161 ns (tt), 0.205 ns (ss), 0.126 ns (ff) | at most 0.4 ns (plan) | schematic | retimer bench at each corner |
+| vctrl after the release of hold and fb_rst from clk through the retimer, over ten phases of ck_i | 0.718 to 0.980 V (tt), 0.813 to 1.034 V (ss), 0.637 to 0.957 V (ff), inside the window | vc_low to vc_high | extracted | acquire bench at each corner, outside CI (`make acquire`) |
 | Control logic, cases and failed checks | 35 cases, 0 failures (one known miss outside the count), 0 unknown outputs after reset | at least 6 cases, 0, 0 | model | logic bench |
+| Control logic through the stock OpenROAD flow: violations, worst setup and hold slack, derate | 0 violations, 0.592 ns setup (hold into the retimer at the slow library), 0.079 ns hold, 5% derate | 0, at least 0, at least 0, at least 5% | routed layout (OpenRCX) | flow bench |
 
-The whole transistor loop's netlist holds 738 devices with the extracted pair. Its run at tt takes 327.3 ns of simulated time in 65,966 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
+The whole transistor loop's netlist holds 835 devices with the extracted pair and the release retimer. Its run at tt takes 327.3 ns of simulated time in 65,966 time points (trap integration, 5 ps maximum step). No random jitter is given, because the noise budget is not built yet, and the jitter of this noiseless run is not random jitter.
 
-The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the loop bench's model row at ss, after three recorded attempts, quadrature and duty at their fifth attempt (no outputs run quenches and 14 of 18 are judged, while the error after trim misses 1.5 deg in 4 samples, from the output buffers' complement skew, the dividers' range at ff and the readings' settling, doc/notes/outputs-quadrature-after-trim-misses.md), the dividers' sustained range (divider_lock_per_code), CI's CPU (cpu_budget), and the failures found at the crossings of the specification's ranges (doc/crossings.md), which were not run again on the drawn pair.
+The rows still open, with their reasons and best figures, are listed in signoff/pending, and `.ci/run` prints that list. Among them are the noise budget and the divider's third-order fit, which are not built yet, the loop bench's model row at ss, after three recorded attempts, quadrature and duty at their fifth attempt (no outputs run quenches and 14 of 18 are judged, while the error after trim misses 1.5 deg in 4 samples, from the output buffers' complement skew, the dividers' range at ff and the readings' settling, doc/notes/outputs-quadrature-after-trim-misses.md), the dividers' sustained range (divider_lock_per_code), CI's CPU (cpu_budget), and the failures found at the crossings of the specification's ranges (doc/crossings.md), which were not run again on the drawn pair.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. At present both runs end SIGNOFF OPEN (CI run of this landing, 51 minutes and 240 CPU-minutes on 8 cores, against 87 minutes and 421 CPU-minutes in the run of the earlier landing; the plan's table allows 200 CPU-minutes, see cpu_budget in signoff/pending), because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
+The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. At present both runs end SIGNOFF OPEN (CI run of this landing, 62 minutes and 343 CPU-minutes on 8 cores, against 51 minutes and 240 CPU-minutes in the run of the earlier landing; the plan's table allows 310 CPU-minutes, see cpu_budget in signoff/pending), because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
 
 ## Use
 
@@ -56,7 +60,7 @@ Two commands do all the set-up on a fresh machine with signoff, ngspice and the 
 | `make lock` | the typical-corner lock of the whole transistor loop (bench lock, 20 to 60 minutes of CPU), and its plot in doc/plots/lock_tt.png |
 | `make test` | the measurement tests, the divider pair's GDS, then `signoff run` on both configurations side by side; `.ci/run` calls this |
 
-`make layout` writes the divider pair's GDS under build/gds from layout/nqc_divider_pair.tcl (Magic in batch), and `make layout-plot` draws doc/plots/nqc_divider_pair_layout.png from it. `make layout-checks`, which `make test` runs before signoff, runs the layout checks that signoff does not make: `layout-caps` (p and n of every balanced net within 2 fF in the extraction), `antenna` (Magic's antenna check), `varactor-taps` (every varactor's well tap contacted, the stand-in for the licon.16 row) and `varactor-alone` (Magic's licon.16 report on the kit's lone varactor). Two recorded sweeps run outside CI: `make detector-mismatch` runs the detector bench over 10 fixed mismatch samples at tt and 5 at ss and ff, and `make acquire` runs the whole top at tt from the release of hold and fb_rst. `make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing, and `make crossings` runs each block's bench at the four crossings of the specification's ranges, outside CI (doc/crossings.md). The logic bench and the models need Icarus Verilog 13 (iverilog and vvp), which `.ci/run` installs from Debian's packages where the machine lacks it. `make setup` installs the Python packages of requirements.txt (pytest, matplotlib, numpy and KLayout's Python module), and both commands above run it first.
+`make layout` writes the divider pair's GDS under build/gds from layout/nqc_divider_pair.tcl (Magic in batch), and `make layout-plot` draws doc/plots/nqc_divider_pair_layout.png from it. `make layout-checks`, which `make test` runs before signoff, runs the layout checks that signoff does not make: `layout-caps` (p and n of every balanced net within 2 fF in the extraction), `antenna` (Magic's antenna check), `varactor-taps` (every varactor's well tap contacted, the stand-in for the licon.16 row) and `varactor-alone` (Magic's licon.16 report on the kit's lone varactor). Two recorded sweeps run outside CI: `make detector-mismatch` runs the detector bench over 10 fixed mismatch samples at tt and 5 at ss and ff, and `make acquire CORNER=ss` runs the whole top at one corner from the release of hold and fb_rst, driven from clk by the kit's flops through nqc_release_retimer over ten phases of ck_i. `make flow` takes nqc_control through OpenROAD-flow-scripts' stock sky130hd flow under $FLOW_HOME (flow/run.sh, work in build/flow), as the flow bench does in CI. The flow's own `make lvs` fails as installed, so it is left out, and signoff makes no check of the flow's GDS. `make sim BENCH=vco CORNER=ss` runs one bench at one corner while designing, and `make crossings` runs each block's bench at the four crossings of the specification's ranges, outside CI (doc/crossings.md). The flow bench needs yosys with read_slang, OpenROAD and KLayout. The logic bench and the models need Icarus Verilog 13 (iverilog and vvp), which `.ci/run` installs from Debian's packages where the machine lacks it. `make setup` installs the Python packages of requirements.txt (pytest, matplotlib, numpy and KLayout's Python module), and both commands above run it first.
 
 ## Contents
 
@@ -66,6 +70,7 @@ Two commands do all the set-up on a fresh machine with signoff, ngspice and the 
 | spice/ | one hand-written subcircuit per block, the coil pi models (Q of 10) and the top netlist nqc_top |
 | benches/ | ngspice decks for each block, the measurement scripts they share, the model, loop and lock benches, and the logic bench (benches/logic/) |
 | rtl/ | the control logic nqc_control in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration, the logic's timing constraints and the flow's timing report script |
 | model/ | the real-number SystemVerilog models of the blocks, the Python loop analysis and the model's agreement measure, and the behavioural oscillator and dividers of the loop's settling run |
 | scripts/ | the loop deck builder, edge measurements and block measurements used by the command benches, and the lock plot |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults (tests/faults/) |

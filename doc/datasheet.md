@@ -21,8 +21,8 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 | vdd, vss | supply | 1.8 V |
 | ref | input | 125 MHz reference |
 | en | input | enables bias, pump, VCO and dividers |
-| hold | input | presets vctrl to mid-supply and stops the pump |
-| fb_rst | input | holds the feedback divider with fb low (active high) and falls with hold on one reference edge; fb rises at the release, and the count's first edge follows 15 ck_i cycles later |
+| hold | input | presets vctrl to mid-supply and stops the pump, taken on ref's rising edge by nqc_release_retimer (set while en is low) |
+| fb_rst | input | holds the feedback divider with fb low (active high), taken on ref's rising edge by nqc_release_retimer (clear while en is low) and released with hold one clock-to-Q after that edge; fb rises at the release, and the count's first edge follows 15 ck_i cycles later |
 | chop | input | rotates the detector's four inputs a quarter turn ahead of its latches |
 | iq_swap | input | inverts the Q pair in its output buffers |
 | wide | input | moves the vctrl window from 0.5 and 1.3 V to 0.4 and 1.4 V (set in lock) |
@@ -42,28 +42,29 @@ The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `ma
 | Figure | Value | Limit |
 |---|---|---|
 | Lock point found (vctrl) | 0.893 V | 0.4 to 1.4 V |
-| Kvco from the two open-loop runs | 89.9 MHz/V | |
+| Kvco from the two open-loop runs | 89.7 MHz/V | |
 | Start-up shift of the first feedback edge | 16.2 ps | |
-| Phase error at the first edge pair | 68.5 ps | at least 50 ps |
+| Phase error at the first edge pair | 68.22 ps | at least 50 ps |
 | Reference cycles | 41 | at least 40 |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.223 ps | at most 10 ps |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 2.44 ps | at most 50 ps |
-| Drift over the last 8 cycles (phase_drift_ps) | +0.033 ps a cycle | |
+| REF-to-FB error, peak to peak over the last 8 cycles | 0.164 ps | at most 10 ps |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 2.34 ps | at most 50 ps |
+| Drift over the last 8 cycles (phase_drift_ps) | +0.019 ps a cycle | |
 | Static error that the model's pump gives | +13.65 ps | |
-| Supply power over the last 8 cycles | 36.84 mW | at most 40 mW |
-| Model against the loop on the phase step, largest gap | 5.31% of the initial error | at most 20% |
+| Supply power over the last 8 cycles | 36.85 mW | at most 40 mW |
+| Release delay of the retimer, the model's retime_delay | 137.7 ps | |
+| Model against the loop on the phase step, largest gap | 5.55% of the initial error | at most 20% |
 
 | Run record | Value |
 |---|---|
-| Devices in the netlist, MOSFETs and others | 785 |
+| Devices in the netlist, MOSFETs and others | 835, with nqc_release_retimer's 50 |
 | Simulated time | 327.3 ns loop run, 2 x 40 ns open-loop runs and a 25 ns start run |
 | Integration | trap, 5 ps maximum step |
 | Time points | 65,966 in the loop run, 16,030 in the open-loop runs and 5,015 in the start run |
-| CPU time | 1,291 s loop run, 514 s open-loop runs, 137 s start run, 160 s block measurements, 2,103 s in all (CI run, benches side by side) |
+| CPU time | 1,830 s loop run, 650 s open-loop runs, 203 s start run, 212 s block measurements, 2,896 s in all (CI run, benches side by side) |
 
-The figures are from the lock bench in the CI run of this landing, on the schematic blocks with the extracted divider pair. The phase error falls from 68.5 ps with no ringing and ends at a mean of 2.44 ps over the last eight cycles, still moving 0.03 ps a cycle. The open-loop runs take the lock point from the tank's crossings from 24 ns on (doc/notes/loop-lock-bench-cpu.md). The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which in the model a static error of +13.65 ps would cancel, while the transistor loop ends at a mean of 2.44 ps after 41 cycles (loop_static_offset in signoff/pending). Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and is listed in signoff/pending.
+The figures are from the lock bench in the CI run of this landing, on the schematic blocks with the extracted divider pair. The phase error falls from 68.2 ps with no ringing and ends at a mean of 2.34 ps over the last eight cycles, still moving 0.02 ps a cycle. The open-loop runs take the lock point from the tank's crossings from 24 ns on (doc/notes/loop-lock-bench-cpu.md). The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which in the model a static error of +13.65 ps would cancel, while the transistor loop ends at a mean of 2.34 ps after 41 cycles. The pump bench, with fb from the feedback divider's own output stage and the VCO on vctrl, puts the nil charge at +2.32 ps at tt, which agrees with the transistor loop (Reference spur, and loop_static_offset in signoff/pending). Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and which the pump bench measures at every corner (Reference spur).
 
-The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 5.31% with the pump's measured net charge in the model and the run's own reference edges, each after the first moved later by the pre-run's 16.2 ps start shift (doc/notes/lock-model-start-and-static-offset.md, doc/notes/loop-settling-drift.md).
+The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 5.55% with the pump's measured net charge in the model and the run's own reference edges, each after the first moved later by the pre-run's 16.2 ps start shift (doc/notes/lock-model-start-and-static-offset.md, doc/notes/loop-settling-drift.md).
 
 The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
 
@@ -74,19 +75,20 @@ The loop bench (benches/loop.py) takes the corner's block figures from the model
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band and vctrl for 4.0 GHz | 8, 0.909 V | 7, 0.906 V | 9, 0.945 V | |
-| Settling run, initial error | 60.3 ps | 60.2 ps | 60.3 ps | at least 50 ps |
-| Settling run, peak to peak over the last 8 of 64 cycles | 0.98 ps | 0.83 ps | 2.67 ps | at most 10 ps |
-| Settling run, mean magnitude over the last 8 cycles | 11.7 ps | 8.3 ps | 19.8 ps | at most 50 ps |
-| Settling run, drift over the last 8 cycles (settle_drift_ps) | -0.14 ps a cycle | -0.12 ps a cycle | -0.39 ps a cycle | |
+| Settling run, initial error | 60.5 ps | 60.5 ps | 60.6 ps | at least 50 ps |
+| Settling run, peak to peak over the last 8 of 64 cycles | 1.06 ps | 0.85 ps | 2.76 ps | at most 10 ps |
+| Settling run, mean magnitude over the last 8 cycles | 11.6 ps | 8.3 ps | 19.9 ps | at most 50 ps |
+| Settling run, drift over the last 8 cycles (settle_drift_ps) | -0.14 ps a cycle | -0.12 ps a cycle | -0.40 ps a cycle | |
+| Release delay of the retimer, the model's retime_delay | 137.7 ps | 174.1 ps | 109.9 ps | |
 | Static error that the model's pump gives | +13.65 ps | +17.42 ps | +14.85 ps | |
 | Ten-cycle run, VCO cycles per reference cycle | 31.993 | 31.988 | 31.986 | 31.9 to 32.1 |
-| Ten-cycle run, fitted pump gain against the measured Icp | 399 against 402 uA | 363 against 324 uA | 519 against 506 uA | within a factor of 2 |
+| Ten-cycle run, fitted pump gain against the measured Icp | 402 against 402 uA | 363 against 324 uA | 518 against 506 uA | within a factor of 2 |
 | Ten-cycle run, correction of the right sign | 1 | 1 | 1 | 1 |
-| Model against the settling run | 17.9% | 30.4% (missed) | 10.5% | at most 20% |
-| Simulated time and time points, settling and ten-cycle runs | 511.7 ns, 52,978; 87.4 ns, 17,622 | 512.0 ns, 51,977; 88.2 ns, 17,780 | 511.6 ns, 58,317; 87.2 ns, 17,580 | |
-| CPU time of the bench | 1,137 s | 1,106 s | 1,328 s | 600 s (plan) |
+| Model against the settling run | 17.9% | 30.3% (missed) | 10.6% | at most 20% |
+| Simulated time and time points, settling and ten-cycle runs | 511.7 ns, 52,984; 87.4 ns, 17,622 | 512.0 ns, 51,977; 88.2 ns, 17,779 | 511.6 ns, 58,322; 87.2 ns, 17,580 | |
+| CPU time of the bench | 1,684 s | 1,667 s | 1,930 s | 780 s (plan) |
 
-The figures are from the loop bench in the CI run of this landing, on the schematic blocks and the extracted divider pair (the settling run with the behavioural oscillator and dividers). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss and the run counted 32.129 cycles a reference cycle; the 90 um tail holds it (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction is now met at every corner; at ss on the schematic pair it had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, but neither the lock bench at tt nor the settling runs end at the static error it gives (2.4 ps against 13.65 ps at tt in the lock bench), and at ss the model's gap misses (doc/notes/lock-model-start-and-static-offset.md), which is listed in signoff/pending. The settling run lasts 64 cycles so that its drift shows whether the loop has settled. At ff it is still falling 0.39 ps a cycle there and needs about 96 cycles (doc/notes/loop-settling-drift.md, settle_drift in signoff/pending). The CPU times were taken with the benches side by side on 8 cores, and the bench is over its share of the plan's CPU table.
+The figures are from the loop bench in the CI run of this landing, with nqc_release_retimer in the top, on the schematic blocks and the extracted divider pair (the settling run with the behavioural oscillator and dividers). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss and the run counted 32.129 cycles a reference cycle; the 90 um tail holds it (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction is now met at every corner; at ss on the schematic pair it had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, but neither the lock bench at tt nor the settling runs end at the static error it gives (2.4 ps against 13.65 ps at tt in the lock bench), and at ss the model's gap misses (doc/notes/lock-model-start-and-static-offset.md), which is listed in signoff/pending. The settling run lasts 64 cycles so that its drift shows whether the loop has settled. At ff it is still falling 0.40 ps a cycle there and needs about 96 cycles (doc/notes/loop-settling-drift.md, settle_drift in signoff/pending). The CPU times were taken with the benches side by side on 8 cores, and the bench is over its share of the plan's CPU table. Alone on a quieter machine the same bench took 1,121 CPU-s at ss (build/runs/loop_ss).
 
 After the feedback divider's reset was added, the loop bench was run again at tt alone (`signoff sim signoff/nilquadclock.toml loop --corner tt --out build/runs/loop_tt`, 1,099 CPU-s on one core, schematic blocks with the extracted pair, the settling run with the behavioural oscillator and dividers). Every row is still met: initial error 60.26 ps, peak to peak 3.52 ps and mean magnitude 14.8 ps over the last 8 cycles, 31.988 VCO cycles a reference cycle, correction 1 (fitted pump gain 340 against 402 uA) and a model gap of 15.7%. ss and ff were not run again.
 
@@ -124,22 +126,23 @@ The model bench (benches/model.py) measures the blocks at its corner in short ru
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock band and vctrl, with the pair on the tank | 8, 0.922 V | 7, 0.954 V | 9, 0.967 V | 0.4 to 1.4 V |
-| Icp, up and down | 401.6 and 403.0 uA | 323.1 and 324.9 uA | 504.9 and 506.2 uA | |
-| R, C1 and C2 seen at vctrl | 13.0 kOhm, 27.9 pF, 1.79 pF | 15.4 kOhm, 31.1 pF, 1.92 pF | 10.8 kOhm, 24.9 pF, 1.69 pF | |
-| Kvco at the lock point | 71.5 MHz/V | 67.0 MHz/V | 61.0 MHz/V | 80 MHz/V +-20% (plan) |
+| Lock band and vctrl, with the pair on the tank | 8, 0.909 V | 7, 0.906 V | 9, 0.945 V | 0.4 to 1.4 V |
+| Icp, mean of up and down | 402.3 uA | 324.2 uA | 505.6 uA | |
+| R, C1 and C2 seen at vctrl | 13.0 kOhm, 27.9 pF, 1.80 pF | 15.4 kOhm, 31.1 pF, 1.92 pF | 10.8 kOhm, 25.0 pF, 1.70 pF | |
+| Kvco at the lock point | 76.0 MHz/V | 74.9 MHz/V | 62.0 MHz/V | 80 MHz/V +-20% (plan) |
 | Band step | 26.4 MHz | 28.4 MHz | 23.5 MHz | |
 | PFD reset pulse | 197 ps | 252 ps | 156 ps | |
-| Net pump charge a comparison, ref and fb aligned, and the static error it gives | -5.19 fC, 12.9 ps | -5.17 fC, 16.0 ps | -7.28 fC, 14.4 ps | |
-| Detector gain, averager time constant | 25.6 mV/deg, 21.1 ns | 37.4 mV/deg, 28.3 ns | 25.5 mV/deg, 15.9 ns | |
-| Divider free-running at coarse 8 on the line through coarse 6 and 10, coarse step, fine step | 2.0006 GHz, 22.3 MHz, 0.43 MHz | 1.9581 GHz, 22.4 MHz, 0.34 MHz | 2.0496 GHz, 20.0 MHz, 0.46 MHz | |
-| Divider locking range (model's Adler fit) | 114.5 MHz | 56.0 MHz | 105.9 MHz | |
-| Bandwidth (open-loop unity gain), model | 1.75 MHz | 1.55 MHz | 1.63 MHz | 1.4 to 2.6 MHz |
-| Phase margin, model | 59.9 deg | 60.5 deg | 57.8 deg | at least 55 deg |
+| Net pump charge a comparison, ref and fb aligned, and the static error it gives | -5.20 fC, 12.9 ps | -5.17 fC, 16.0 ps | -7.30 fC, 14.5 ps | |
+| Detector gain, averager time constant | 23.2 mV/deg, 20.0 ns | 26.3 mV/deg, 26.5 ns | 24.1 mV/deg, 15.3 ns | |
+| Divider free-running as the model fits it, coarse step, fine step | 1.9994 GHz, 14.4 MHz, 0.40 MHz | 1.9705 GHz, 15.7 MHz, 0.34 MHz | 2.0370 GHz, 12.3 MHz, 0.43 MHz | |
+| Divider locking range each side (model's Adler fit) | 50.2 MHz | 47.7 MHz | 39.6 MHz | |
+| Release delay of the retimer (retime_delay) | 137.7 ps | 174.1 ps | 109.9 ps | |
+| Bandwidth (open-loop unity gain), model | 1.85 MHz | 1.71 MHz | 1.65 MHz | 1.4 to 2.6 MHz |
+| Phase margin, model | 59.7 deg | 59.9 deg | 57.8 deg | at least 55 deg |
 | Reset to locked with every trim done, model | 22.7 us | 22.7 us | 22.7 us | at most 25 us (stretch) |
-| CPU time of the bench | 168 s | 295 s | 335 s | |
+| CPU time of the bench | 169 s | 264 s | 300 s | |
 
-The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 24% below the plan's 80 MHz/V, and it is listed in signoff/pending. The divider's coarse step is fitted over codes 6 to 10, because the drawn bank's plate wiring makes its small bits' steps smaller than their MIMs (doc/notes/nqc_divider_pair-coarse-bank-plate-wiring.md), and the locking range at ss is narrower than on the schematic (86.3 MHz in the CI run of the previous landing), because the drawn pair's gate wiring takes part of the injection. C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
+The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 23% below the plan's 80 MHz/V, and it is listed in signoff/pending (kvco_spread). The divider's coarse step is fitted over codes 6 to 10, because the drawn bank's plate wiring makes its small bits' steps smaller than their MIMs (doc/notes/nqc_divider_pair-coarse-bank-plate-wiring.md). The model's locking range is symmetric and does not follow the circuit's sustained range on each side (divider_model_range in signoff/pending). C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
 
 ## Control logic
 
@@ -154,7 +157,7 @@ nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/co
 | Reset to locked with one band step | 25.3 us | |
 | cal_fail with fb4 stuck low, after reset | 457 cycles (5W + 137) | |
 
-The logic also passes `verilator --lint-only -Wall` and yosys's read_slang and generic synthesis (191 flip-flops). The stock OpenROAD flow is not run yet.
+The logic also passes `verilator --lint-only -Wall`. The next section gives it placed and routed by the stock OpenROAD flow.
 
 ## Control logic, placed and routed (bench flow)
 
@@ -596,16 +599,19 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt (earlier run) |
 | divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 16 ps step | 1,293 ns in 21 runs (85,999 points) at tt in the models configuration, 893 ns in 19 runs (60,920 points) in the analog configuration | 551 s (tt), 465 s (ss) and 514 s (ff) in the models configuration and 388, 309 and 320 s in the analog configuration, with other runs on the machine (build/runs/new1_* and new1_pair_* of doc/notes/nqc_divider_pair-bench-cpu.md) |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
-| model | eight block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 168 to 335 s (CI run) |
-| loop | measurements, pre-runs, settling run of 64 cycles, ten-cycle run | 511.7 ns (52,978 points) and 87.4 ns (17,622 points) at tt | 1,137 s (tt), 1,106 s (ss) and 1,328 s (ff) (CI run) |
-| lock | two open-loop runs, start run, loop run, measurements | 2 x 40 ns (16,030 points), 25 ns (5,015 points), then 327.3 ns (65,966 points) | 514 s for the open-loop runs, 137 s for the start run, 1,291 s for the loop run and 160 s of block measurements, 2,103 s in all (CI run) |
-| acquire | three cases of the whole top from hold release, outside CI | 44 ns each, 8,892 to 8,898 points | 711 s for the three, sharing one core with the loop bench (build/runs/acquire_tt) |
+| model | nine block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 169, 264 and 300 s at tt, ss and ff (CI run) |
+| loop | measurements, pre-runs, settling run of 64 cycles, ten-cycle run | 511.7 ns (52,984 points) and 87.4 ns (17,622 points) at tt | 1,684 s (tt), 1,667 s (ss) and 1,930 s (ff) (CI run) |
+| lock | two open-loop runs, start run, loop run, measurements | 2 x 40 ns (16,030 points), 25 ns (5,015 points), then 327.3 ns (65,966 points) | 650 s for the open-loop runs, 203 s for the start run, 1,830 s for the loop run and 212 s of block measurements, 2,896 s in all (CI run) |
+| acquire | block measurements and ten phases of ck_i on the whole top from hold release, outside CI | 44.0 to 44.4 ns a run, 8,898 to 8,973 points | 2,973 s (tt), 3,161 s (ss) and 2,897 s (ff), three ngspice processes at a time (build/runs/acquire_C) |
+| pump | band and Kvco runs of the VCO, an edges pre-run, charge runs without the VCO and ripple runs with it | 314 to 468 ns in all, 103,485 to 166,529 points, the last ripple run 65 to 69 ns at 2.5 ps (about 28,000 points) | 174 s (tt), 254 s (ss) and 346 s (ff) (CI run) |
+| retimer | one run | 141 ns, 28,420 points | about 22 s |
+| flow | the stock OpenROAD flow from synthesis to DRC, 2 threads, no simulation | | 389 s (CI run) |
 | outputs | comparator, band, main and free-running runs, one process a sample | 280 ns (about 3,090 points), 7.5 ns a band tried (about 1,280 points), 52.5 ns at 6 ps (about 10,200 points), then 10 ns (about 1,070 points) | 249 to 441 s a judged sample, 1,800, 1,653 and 2,151 s for the six runs at tt, ss and ff (build/runs/fin_tt, fin_ss and fin_ff, with other runs on the machine); the figures above, from the runs before this order and the single push, are the same to the last printed digit apart from the R1 case |
 | logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
 | detector | runs at 90, 88 and 92 degrees and with ck_i at 51% duty, chop raised at 85 ns, a short order run with Q leading, and the comparator sweep with the 2 GHz clocks stopped | 4 x 184 ns, 12 ns and 417 ns | 152 s (tt), 151 s (ss) and 162 s (ff) (build/runs/det_g_*); 3,019 s for the 20 mismatch samples of make detector-mismatch |
 
-The CI run of this landing took 51 minutes and 240 CPU-minutes on 8 cores (/usr/bin/time), both configurations side by side, against 87 minutes and 421 CPU-minutes before the divider and outputs benches were cut. The outputs runs took 203 to 290 s each in that run. CI is still over the plan's 200 CPU-minutes, and a 2-core machine would take about 120 minutes, which is listed in signoff/pending (cpu_budget). CI starts the benches in the order of the locked rows, so the lock bench starts after the outputs runs (doc/notes/ci-bench-order.md).
+The CI run of this landing took 62 minutes and 343 CPU-minutes on 8 cores (/usr/bin/time, user 20,405 s and system 150 s), both configurations side by side, against 51 minutes and 240 CPU-minutes in the run of the earlier landing and the plan's table of 310 CPU-minutes. The rise comes from the pump bench (774 s for three corners), its planted fault, which reruns it at every corner, the flow (389 s), and the lock and loop benches, which took 793 s and 1,710 s more than in the earlier run. The outputs runs took 246 to 421 s each, the loop bench 1,667 to 1,930 s a corner against 1,121 s at ss alone on a quieter machine, and the lock bench 2,896 s. The signoff run started the flow, logic, lock and loop benches first, within 3 s of its start, as the locked rows now order them. CI is over the plan's table, which is listed in signoff/pending (cpu_budget).
 
 ## Not yet measured
 
-The reference spur, random jitter, the stock OpenROAD flow of the logic and the pump's planted fault are not built yet. The VCO, charge-pump and logic CPU times above are from earlier runs, and the crossings in doc/crossings.md were not run again on the drawn pair. signoff/pending lists each open item with its reason.
+Random jitter (the noise budget) and the divider's third-order fit are not built yet. The VCO and charge-pump CPU times above are from earlier runs, and the crossings in doc/crossings.md were not run again on the drawn pair, apart from the pump bench at ss_rc_low. signoff/pending lists each open item with its reason.

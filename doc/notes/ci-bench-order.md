@@ -9,3 +9,7 @@ That is the order in which the figures of the locked [[spec]] rows name their be
 ## Consequence
 
 The wall time cannot be cut by starting the lock bench first from the project's files. It follows from the CPU of the benches ahead of it: on 8 cores the lock bench starts once the vco, divider and outputs runs have drained to fewer than 8 at a time, so the cost of the 18 outputs runs sets its start. CI's wall time comes down with the CPU of the outputs, divider and loop benches (cpu_budget in signoff/pending), and a bench's own ngspice runs that do not depend on each other can run side by side within the bench to shorten its path.
+
+## Fix
+
+The locked rows now name the lock and loop benches first, then logic, flow, outputs and divider. In the CI run of this landing the first file of each run folder under build/signoff/nilquadclock/spec shows the order: flow and logic at the run's start, lock and the three loop corners 3 s later together with the first outputs samples, then the rest of the outputs runs, divider, model, pump, vco and retimer. The lock bench therefore runs beside the outputs runs from the start.
