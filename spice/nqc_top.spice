@@ -5,8 +5,8 @@
 
 Xbias vdd vss en ib_vco ib_div ib_cp ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_det ib_win nqc_bias
 
-* hold and fb_rst leave the logic about 5 ns after a ref edge and reach the pump
-* and the feedback divider on the next one
+* hold and fb_rst leave the logic 5.3 to 6.9 ns after a ref edge (flow bench) and
+* reach the pump and the feedback divider on the next one
 Xretimer vdd vss en ref hold fb_rst hold_retimed fb_rst_retimed nqc_release_retimer
 * wire estimate
 Cw_hold_retimed hold_retimed vss 5f

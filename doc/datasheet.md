@@ -416,7 +416,7 @@ These figures are from `signoff sim signoff/nilquadclock.toml tspc --corner C --
 
 ### Release retimer (bench retimer)
 
-nqc_release_retimer passes nqc_control's hold and fb_rst to the pump and the feedback divider on the rising edge of ref. The logic registers both on clk, which rises about 4.3 ns after ref's rising edge, so they reach the retimer about 5 ns after a ref edge and leave it one clock-to-Q after the next one. Each output comes from a static master-slave flop with transmission gates behind a two-inverter clock buffer. While en is low the flops hold hold set and fb_rst clear whatever ref and the inputs do, and they keep that state after en rises until the next rising edge of ref. Because the flops are static, a deck that holds ref low for tens of ns keeps the state that its start pins give the slave latches.
+nqc_release_retimer passes nqc_control's hold and fb_rst to the pump and the feedback divider on the rising edge of ref. The logic registers both on clk, which rises about 4.3 ns after ref's rising edge, so they reach the retimer 5.3 to 6.9 ns after a ref edge in the routed logic (bench flow) and leave it one clock-to-Q after the next one. Each output comes from a static master-slave flop with transmission gates behind a two-inverter clock buffer. While en is low the flops hold hold set and fb_rst clear whatever ref and the inputs do, and they keep that state after en rises until the next rising edge of ref. Because the flops are static, a deck that holds ref low for tens of ns keeps the state that its start pins give the slave latches.
 
 | Pin | Direction | Function |
 |---|---|---|
