@@ -7,7 +7,7 @@ LOCK_RUN := build/signoff/nilquadclock.sim.lock/spec/lock/tt
 
 LAYOUT_CONFIG := signoff/nqc_divider_pair.toml
 
-.PHONY: setup lock acquire flow sim layout layout-plot layout-checks layout-caps antenna varactor-taps varactor-alone test clean
+.PHONY: setup lock acquire flow divider-fit sim layout layout-plot layout-checks layout-caps antenna varactor-taps varactor-alone test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,6 +20,12 @@ lock: setup
 # hold and fb_rst released from clk through the retimer, whole top on transistors, outside ci
 acquire: layout
 	signoff sim $(CONFIG) acquire --corner $(CORNER) --out build/runs/acquire_$(CORNER)
+
+# divider fit at tt on the extracted pair, with its plot
+DIVIDER_FIT_RUN := build/runs/divider_fit_tt
+divider-fit: layout
+	signoff sim $(CONFIG) divider_fit --corner tt --out $(DIVIDER_FIT_RUN)
+	$(PYTHON) scripts/plot_divider_fit.py $(DIVIDER_FIT_RUN)/spec/divider_fit/tt doc/plots/divider_fit.png "Divider fit at tt, extracted pair (divider_fit bench, $(DIVIDER_FIT_RUN))"
 
 # control logic through the stock OpenROAD flow, work in build/flow
 flow:
