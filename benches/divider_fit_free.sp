@@ -11,7 +11,7 @@ Rinj_q inj_q 0 100
 
 .csparam stop={stop}
 .ic v(i_p)={vdd+0.005} v(i_n)={vdd-0.005} v(q_p)={vdd+0.005} v(q_n)={vdd-0.005}
-.options method=trap noopiter gminsteps=0 klu
+.options method=trap noopiter gminsteps=0
 
 .control
 save v(i_p) v(i_n) v(q_p) v(q_n)

@@ -20,7 +20,9 @@ Rinj_q src_q inj_q 100
 * the divider bench's start: a small differential kick, and source stepping in the
 * operating point because a newton step can hand cap_var_lvt an argument out of range
 .ic v(i_p)={vdd+0.005} v(i_n)={vdd-0.005} v(q_p)={vdd+0.005} v(q_n)={vdd-0.005}
-.options method=trap noopiter gminsteps=0 klu
+* no klu: with it an 80 ns run at 50 mV stopped at 54.9 ns on cap_var_lvt's cosh range and a
+* time step too small, and the default solver runs the same deck through
+.options method=trap noopiter gminsteps=0
 
 .control
 save v(i_p) v(i_n) v(q_p) v(q_n)

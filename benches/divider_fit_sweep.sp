@@ -20,7 +20,7 @@ Vtail xpair.xi_t 0 {bias_tail}
 .csparam bias_gate={bias_gate}
 .csparam span={span}
 .csparam points={points}
-.options noopiter gminsteps=0 klu
+.options noopiter gminsteps=0
 
 .control
 save @r.xcoil_i.rp[i] v(xpair.xi_g)

@@ -16,7 +16,7 @@ Itank_p 0 i_p dc 0 ac 0
 Itank_n i_n 0 dc 0 ac 0
 
 .csparam f_inject={f_inject}
-.options noopiter gminsteps=0 klu
+.options noopiter gminsteps=0
 
 .control
 op
