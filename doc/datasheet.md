@@ -306,6 +306,50 @@ The runs with `--at span_steps=10` sweep to 3.70 and 4.30 GHz and show how far t
 
 The low end is therefore 40 MHz below the limit at ss and 70 MHz at ff, so ss rather than ff is the tighter corner. At ff the end of the coarse bank sets it, since 3.85 GHz already needs code 14. At ss the start of divider Q sets it. At 3.79 GHz on code 11, Q has reached only 0.062 V peak to peak by 90 ns and is still growing 45% in 8 ns, and on code 12 neither divider oscillates. Near this end the lock test passes dividers that are still growing (Q at 0.13 V and growing 63% in 8 ns at 3.82 GHz), so the ss low end depends on the run length (doc/notes/nqc_divider_pair-slow-start-ss.md).
 
+### Divider fit (bench divider_fit)
+
+The bench predicts the divider pair's locking range from a third-order fit of its core's transfer, with Rategh and Lee's equations 17 and 18 ("Superharmonic Injection Locked Oscillators as Low Power Frequency Dividers", section "Injection Locking"), and sets it against lock runs of the extracted pair. All figures are from `signoff sim signoff/nilquadclock.toml divider_fit --corner tt --out build/runs/fit_tt4` (extracted pair with the schematic coils, tt only), and doc/plots/divider_fit.png is drawn from that run by `make divider-fit` (scripts/plot_divider_fit.py).
+
+The pair runs at the band code for 4.0 GHz at tt (coarse 8, fine 32) with the divider bench's loads: the coils, 5 fF of wire on each output and the four buffers' input stages. Both injection ports are driven in antiphase through 100 ohm, and the amplitude in the table is the source's. Four analyses come from the same netlist:
+
+| Analysis | Deck | What it gives |
+|---|---|---|
+| Operating point and AC | benches/divider_fit_tank.sp | the core's bias, the incident amplitude at the lower gates per volt at the source (4 GHz), and the differential tank impedance from 1.2 to 2.8 GHz with the core at its bias |
+| DC sweep | benches/divider_fit_sweep.sp | the current that one half of divider I draws from its tank node against its lower gate voltage, with the tail node held at its operating point as its bypass holds it at 2 and 4 GHz |
+| Free-running transient, 40 ns | benches/divider_fit_free.sp | the pair's free-running frequency (the divider bench's count) |
+| Lock transients | benches/divider_fit_lock.sp | the divider bench's lock decision (benches/divider_lock.ctl) at one amplitude and frequency |
+
+The fit f(x) = a0 + a1 x + a2 x^2 + a3 x^3 is a least-squares cubic over 101 points, with x the lower gate's excursion from its bias, over the gate's own amplitude at the largest injection (0.7097 x 500 mV). The two halves of a divider drive its tank nodes in antiphase, so H_o, the impedance that one half's current meets, is half the differential impedance at its peak. Q is the peak's frequency over its half-power width. The prediction is centred on twice the free-running frequency, which is the paper's w_r, and V_i is the incident amplitude at the gate.
+
+| Figure | Value |
+|---|---|
+| Lower gate, tail and tap bias | 1.002 V, 0.166 V, 0.885 V |
+| Incident amplitude at the lower gates per volt at the source | 0.7097 |
+| Fit span | plus and minus 0.3548 V |
+| a0, a1, a2, a3 | 0.8439 mA, 5.484 mS, 6.147 mA/V^2, -8.894 mA/V^3 |
+| Largest residual of the fit | 66.2 uA |
+| Tank peak, H_o, Q | 2.00388 GHz, 1314.8 ohm, 13.72 |
+| Free-running frequency | 2.00960 GHz |
+
+Equation 17 bounds the detuning by |H_o a2 V_i / 2Q|, and the range ends where the term under the root of equation 18 turns negative on the better of the two phases. That term stays positive over the whole range at every amplitude (0.71 at 50 mV and 0.46 at 500 mV, where sin(phi) reaches 1), so equation 17 alone sets the prediction here.
+
+Each end is searched from the predicted end. At 500 mV four runs a side halve the detuning until a run locks and then halve the bracket. Each smaller amplitude starts from its own predicted end scaled by the ratio of measured to predicted end found on that side at the amplitude above, and takes three runs a side at a factor of 1.5 before halving. The centre is taken as locked. The measured end is the midpoint of the last bracket, and a side on which no run or every run locked would be printed as an open bracket (none in this run). Lock runs last 40 ns at 5 ps, and 80 ns at 50 mV, where the pull-in is slower (doc/notes/divider_fit-search-bracket.md).
+
+The gap is |W_p - W_m| / W_m of the range width, with W_p the predicted and W_m the measured width of the injection frequency range, and gap_max_pct is the largest over the six amplitudes. The specification's stretch row allows 25%.
+
+| Amplitude | Predicted range | Predicted width | Low end, not locked and locked | High end, locked and not locked | Measured width | Gap |
+|---|---|---|---|---|---|---|
+| 50 mV | 3.9772 to 4.0612 GHz | 84.0 MHz | 3.9871, 3.9935 GHz | 4.0406, 4.0449 GHz | 52.5 MHz | 60.1% |
+| 100 mV | 3.9352 to 4.1032 GHz | 168.1 MHz | 3.9621, 3.9735 GHz | 4.0649, 4.0763 GHz | 102.8 MHz | 63.5% |
+| 200 mV | 3.8511 to 4.1873 GHz | 336.1 MHz | 3.9195, 3.9361 GHz | 4.1004, 4.1208 GHz | 182.8 MHz | 83.9% |
+| 300 mV | 3.7671 to 4.2713 GHz | 504.2 MHz | 3.9084, 3.9306 GHz | 4.1300, 4.1521 GHz | 221.6 MHz | 127.6% |
+| 400 mV | 3.6831 to 4.3553 GHz | 672.3 MHz | 3.8879, 3.9142 GHz | 4.1242, 4.1505 GHz | 236.3 MHz | 184.4% |
+| 500 mV | 3.5990 to 4.4394 GHz | 840.3 MHz | 3.8616, 3.9142 GHz | 4.1242, 4.1768 GHz | 262.6 MHz | 220.0% |
+
+gap_max_pct is 220.0% at 500 mV, so the stretch row divider_fit is missed and stays in signoff/pending. The brackets leave each measured width uncertain by up to 20% (plus or minus 52.5 MHz at 500 mV), which moves no gap below 25%. The prediction is 1.6 times the measured width at 50 and 100 mV and grows with the amplitude, because equation 17 is linear in V_i while the measured range flattens above 300 mV (doc/notes/divider_fit-prediction-wide.md).
+
+The run took 1,287 CPU-s (21.5 CPU-minutes) against the 10 CPU-minutes of the plan's table, with two ngspice processes at a time. Its 39 transient runs (the free-running run and 38 lock runs) simulated 1,800 ns in 360,312 time points at a 5 ps step, 50 steps a cycle of the 4 GHz injection. The lock runs took 1,250 CPU-s, 372 s of it the six 80 ns runs at 50 mV. The operating point, AC and DC sweep took under 12 CPU-s. The decks use ngspice's default solver, because with KLU an 80 ns run at 50 mV stopped on a time step too small (doc/notes/divider_fit-klu-time-step.md).
+
 ### Output buffer (bench buffer)
 
 | Figure | tt | ss | ff |
