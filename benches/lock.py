@@ -20,29 +20,18 @@ SETTLED_WINDOW = 8
 # because the first feedback edge comes late while the oscillators start and
 # a reference on the steady train would see that shift as phase error
 INITIAL_LEAD = 70e-12
-# three feedback edges at tt, where the first comes about 7 ns in, and a
-# pre-run that finds fewer runs again for LONG_PRE_RUN
-PRE_RUN = 25e-9
-LONG_PRE_RUN = 34e-9
-# open-loop runs that find the lock point, as the band search and acquire would.
-# The tank's frequency still falls by about 0.03 MHz a ns at 25 ns after the
-# start, so it is fitted from 24 ns on, and a shorter run would move the lock
-# point by a few millivolts.
-FREQUENCY_RUN = 40e-9
-FREQUENCY_SETTLE = 24e-9
-VCTRL_LOW = 0.85
-VCTRL_HIGH = 1.05
-FREQUENCY_PROBES = loopdeck.PROBES + (("tank_p", "v(xtop.tank_p)"), ("tank_n", "v(xtop.tank_n)"))
+# four feedback edges at tt, where the first comes about 7 ns in, and a pre-run
+# whose edges are not yet a steady train runs again for LONG_PRE_RUN
+PRE_RUN = 34e-9
+LONG_PRE_RUN = 42e-9
 
 
-def preset(vdd, vctrl, behavioural=False):
-    """Lock point and start-up state at the typical corner, from the block
-    benches."""
-    return loopdeck.Preset(band=8, fine_i=32, fine_q=32, vctrl=vctrl,
+def preset(vdd, band, vctrl, behavioural=False):
+    return loopdeck.Preset(band=band, fine_i=32, fine_q=32, vctrl=vctrl,
                            initial=loopdeck.start_kick(vdd, behavioural))
 
 
-# stand-in for the vco and dividers at the typical corner, from the vco bench
+# stand-in for the vco and dividers at the typical corner, locking at v0 on band 8
 BEHAVIOURAL = {"f0": "4e9", "kv": "80e6", "v0": "0.9", "fstep": "38e6", "band_ref": "8"}
 
 
@@ -76,42 +65,20 @@ def main():
     threshold = float(vdd) / 2
     held_low = 1.0
 
-    # the loop model's parameters from the corner's block measurements
+    # band, lock point and Kvco from the corner's block measurements, which the
+    # model bench makes on the vco with the divider pair and buffers on its tank
     parameters = None
     measure_cpu = 0.0
-    if not behavioural:
+    if behavioural:
+        band = int(BEHAVIOURAL["band_ref"])
+        kvco = float(BEHAVIOURAL["kv"])
+        vctrl_lock = float(BEHAVIOURAL["v0"]) + (4e9 - float(BEHAVIOURAL["f0"])) / kvco
+    else:
         parameters = blocks.measure(header, netlist, os.path.join(folder, "blocks"), vdd, corner)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         measure_cpu = used.ru_utime + used.ru_stime
-
-    # open-loop frequency at two control voltages, side by side unless NQC_SPICE_SLOTS is 1
-    side_by_side = int(os.environ.get("NQC_SPICE_SLOTS", "2")) > 1
-    frequency_runs = []
-    points = []
-
-    def frequency_at(level, run):
-        time, waves = run.finish()
-        points.append((level, loopdeck.tank_frequency(time, waves, FREQUENCY_SETTLE, FREQUENCY_RUN)))
-
-    for name, level in (("frequency_low", VCTRL_LOW), ("frequency_high", VCTRL_HIGH)):
-        run = loopdeck.Run(folder, name, FREQUENCY_PROBES)
-        run.start(
-            loopdeck.deck(header, netlists, top, vdd, preset(float(vdd), level, behavioural), held_low, FREQUENCY_RUN,
-                          run.data_path, f"nilquadclock open loop {corner}", force_vctrl=level,
-                          probes=FREQUENCY_PROBES),
-            FREQUENCY_RUN,
-        )
-        frequency_runs.append((level, run))
-        if not side_by_side:
-            frequency_at(level, run)
-    if side_by_side:
-        for level, run in frequency_runs:
-            frequency_at(level, run)
-    kvco = (points[1][1] - points[0][1]) / (VCTRL_HIGH - VCTRL_LOW)
-    vctrl_lock = loopdeck.lock_point(points[0], points[1], 32 / loopdeck.REF_PERIOD)
-    if not 0.4 <= vctrl_lock <= 1.4:
-        raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V lies outside the pump's range")
-    start = preset(float(vdd), vctrl_lock, behavioural)
+        band, vctrl_lock, kvco = blocks.lock_figures(parameters)
+    start = preset(float(vdd), band, vctrl_lock, behavioural)
 
     # feedback edges at the lock point with the reference held low
     pre = loopdeck.Run(folder, "pre_run")
@@ -157,18 +124,16 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"band = {band}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"simulated_ns = {time[-1] * 1e9:.1f}")
     print(f"time_points = {run.points}")
     print(f"devices = {devices}")
-    print(f"frequency_run_ns = {FREQUENCY_RUN * 1e9:.1f}")
-    print(f"frequency_run_points = {sum(job.points for _, job in frequency_runs)}")
-    print(f"frequency_run_cpu_s = {sum(job.cpu_seconds for _, job in frequency_runs):.0f}")
     print(f"pre_run_ns = {pre_run_length * 1e9:.1f}")
     print(f"pre_run_points = {pre.points}")
     print(f"pre_run_cpu_s = {pre.cpu_seconds:.0f}")
     print(f"loop_run_cpu_s = {run.cpu_seconds:.0f}")
-    cpu = pre.cpu_seconds + run.cpu_seconds + sum(job.cpu_seconds for _, job in frequency_runs)
+    cpu = pre.cpu_seconds + run.cpu_seconds
     print(f"cpu_s = {cpu:.0f}")
     with open(os.path.join(folder, "errors.csv"), "w") as handle:
         handle.write("ref_edge_s,error_s\n")
@@ -178,10 +143,9 @@ def main():
     if behavioural:
         return
 
-    # loop model from the corner's block measurements, its vco on this run's open-loop line
-    # and its reference on this run's edges
+    # loop model from the corner's block measurements, its reference on this run's edges
     print(f"measure_cpu_s = {measure_cpu:.0f}")
-    overrides = {"kvco": kvco, "vco_v0": vctrl_lock, "vco_f_band8": 32 / loopdeck.REF_PERIOD, **start.model_start()}
+    overrides = {**blocks.model_band_overrides(parameters), **start.model_start()}
     begin = loopdeck.first_pair_state(time, waves, reference, feedback)
     simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"),
                                       reference, start_shift)

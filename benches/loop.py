@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Loop at one corner in two runs, the settling run with the behavioural
-oscillator and dividers fitted at the corner and ten reference cycles of the
-whole transistor loop started in lock, and the loop model against the
-settling run.
+"""Loop at one corner in two runs, the settling run in the phase domain and
+ten reference cycles of the whole transistor loop started in lock, and the
+loop model against the settling run.
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
 
@@ -20,12 +19,12 @@ SETTLED_WINDOW = 8
 
 # settling run: the reference lags every feedback edge by SETTLE_LAG at the start.
 # The error overshoots near the 34th cycle at tt and then returns on the tail
-# of the filter's zero, which still moves it by 0.3 ps a cycle at the 44th, so
-# the run lasts until the tail moves less than 0.2 ps a cycle at every corner.
-SETTLE_CYCLES = 64
+# of the filter's zero, which at ff still moves it by 0.2 ps a cycle at the 88th,
+# so the run lasts until the tail moves less than 0.2 ps a cycle at every corner.
+SETTLE_CYCLES = 128
 SETTLE_LAG = 60e-12
-# the behavioural oscillator is analytic in time, so the step only has to follow
-# the 2 GHz buffers and the pump's pulses; 10 ps halves the run against 5 ps
+# the settling run's fastest transistors are the feedback divider's last stage at
+# 250 MHz, so 10 ps keeps 400 steps a cycle there and 10 across the pump's pulses
 SETTLE_STEP = "10p"
 
 # transistor run: the reference lags by HOLD_LAG, and every pair sees it at the start
@@ -37,12 +36,12 @@ RIPPLE = 1 / (2 * TARGET)
 STEP_WINDOW = 12 * RIPPLE
 LEAST_SPREAD = 2e-12
 
-# pre-runs with the reference held low give the first three feedback edges. The
+# pre-runs with the reference held low give the first four feedback edges. The
 # first comes within a reference period wherever the feedback divider's count
-# starts, so PRE_RUN holds three in every run seen (the latest third edge near
-# 24 ns at ff), and a pre-run that finds fewer runs again for LONG_PRE_RUN.
-PRE_RUN = 27e-9
-LONG_PRE_RUN = 35e-9
+# starts (the latest fourth edge near 32 ns at ff), and a pre-run whose edges are
+# not yet a steady train runs again for LONG_PRE_RUN.
+PRE_RUN = 35e-9
+LONG_PRE_RUN = 43e-9
 HELD_LOW = 1.0
 # the tank's start-up drift has mostly gone by then
 VCO_AFTER = 16e-9
@@ -64,17 +63,13 @@ def new_run(folder, name, probes):
 
 
 def lock_values(parameters):
+    band, vctrl, kvco = blocks.lock_figures(parameters)
     try:
-        band = int(parameters["lock_band"])
-        vctrl = float(parameters["lock_vctrl"])
-        kvco = float(parameters["kvco"])
         v0 = float(parameters["vco_v0"])
         f_band8 = float(parameters["vco_f_band8"])
         step = float(parameters["vco_band_step"])
     except KeyError as error:
         raise edges.MeasurementError(f"the corner's parameters lack {error}") from error
-    if not 0 <= band <= 15 or not 0.4 <= vctrl <= 1.4:
-        raise edges.MeasurementError(f"band {band} at {vctrl:.3f} V lies outside the codes or the pump's range")
     return band, vctrl, kvco, v0, f_band8, step
 
 
@@ -112,18 +107,19 @@ def main():
     measure_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     measure_cpu = measure_cpu.ru_utime + measure_cpu.ru_stime
 
-    # behavioural oscillator on the measured band curve
+    # phase-domain clock on the measured band curve, into the feedback divider's last stage
     behavioural = {"f0": f"{f_band8:.6e}", "kv": f"{kvco:.6e}", "v0": f"{v0:.6f}",
                    "fstep": f"{step:.6e}", "band_ref": "8"}
-    top_path = os.path.join(folder, "nqc_top_bhv.spice")
-    with open(os.path.join(ROOT, "spice", "nqc_top.spice")) as handle:
-        text = loopdeck.behavioural_top(handle.read(), behavioural)
+    top_path = os.path.join(folder, "nqc_top_phase.spice")
+    with open(os.path.join(ROOT, "spice", "nqc_top.spice")) as top_file, \
+            open(os.path.join(ROOT, "spice", "nqc_feedback_divider.spice")) as divider_file:
+        text = loopdeck.phase_domain_top(top_file.read(), divider_file.read(), behavioural)
     with open(top_path, "w") as handle:
         handle.write(text)
-    behavioural_netlists = [netlist, os.path.join(ROOT, "model", "nqc_oscillator_bhv.spice"), top_path]
-    # the behavioural loop starts at its own lock point, where fb runs at exactly the reference period
+    behavioural_netlists = [netlist, os.path.join(ROOT, "model", "nqc_feedback_clock_bhv.spice"), top_path]
+    # the phase-domain loop starts at its own lock point, where fb runs at exactly the reference period
     settle_vctrl = v0 + (TARGET - f_band8 + (band - 8) * step) / kvco
-    settle_preset = loopdeck.Preset(band=band, vctrl=settle_vctrl, initial=loopdeck.start_kick(supply, True))
+    settle_preset = loopdeck.Preset(band=band, vctrl=settle_vctrl, initial=loopdeck.phase_domain_kick(supply))
     hold_preset = loopdeck.Preset(band=band, vctrl=vctrl_lock, initial=loopdeck.start_kick(supply))
 
     # pre-runs and then the two runs side by side, or one ngspice run at a time
@@ -134,7 +130,7 @@ def main():
     hold = new_run(folder, "hold", HOLD_PROBES)
 
     def settle_pre_deck(stop):
-        return loopdeck.deck(header, behavioural_netlists, "nqc_top_bhv", vdd, settle_preset, HELD_LOW, stop,
+        return loopdeck.deck(header, behavioural_netlists, "nqc_top_phase", vdd, settle_preset, HELD_LOW, stop,
                              settle_pre.data_path, f"nilquadclock settling pre-run {corner}",
                              force_vctrl=settle_vctrl, probes=SETTLE_PROBES, max_step=SETTLE_STEP)
 
@@ -167,7 +163,7 @@ def main():
     settle_shift = loopdeck.start_shift(found)
     settle = new_run(folder, "settle", SETTLE_PROBES)
     settle_stop = settle_reference[-1] + 0.5e-9
-    settle.start(loopdeck.deck(header, behavioural_netlists, "nqc_top_bhv", vdd, settle_preset, settle_reference,
+    settle.start(loopdeck.deck(header, behavioural_netlists, "nqc_top_phase", vdd, settle_preset, settle_reference,
                                settle_stop, settle.data_path, f"nilquadclock settling run {corner}",
                                probes=SETTLE_PROBES, max_step=SETTLE_STEP), settle_stop)
     if side_by_side:
@@ -201,11 +197,8 @@ def main():
         for index, error in enumerate(settle_errors):
             handle.write(f"settle,{index},{error:.6e}\n")
 
-    # models from the same parameters, on the settling run's band curve. The model runs at
-    # code 8, so the dividers' free-running frequency moves with the VCO's to the lock band.
-    divider_free = float(parameters["div_f_free"]) - (band - 8) * float(parameters["div_coarse_step"])
-    overrides = {"kvco": kvco, "vco_v0": v0, "vco_f_band8": f_band8 - (band - 8) * step,
-                 "div_f_free": divider_free, **settle_preset.model_start()}
+    # model from the same parameters
+    overrides = {**blocks.model_band_overrides(parameters), **settle_preset.model_start()}
     simulated = loopdeck.model_errors(parameters, overrides, settle_start, len(settle_errors), os.path.join(folder, "model"),
                                       reference, settle_shift)
     gap = loopdeck.model_gap(simulated, settle_errors, settle_start["error"])

@@ -24,9 +24,10 @@ BAND = blocks.BAND_CENTRE
 BAND_RUN = 16e-9
 BAND_WINDOW = 6e-9
 
-# Kvco from two runs either side of the lock point. The tank still drifts by a few
-# hundredths of a MHz a ns at 25 ns, so the frequency is taken late, near the time at
-# which the ripple run is measured. The plan's gain only centres the first pair.
+# the lock point of this bench's vco from two runs either side of it. The tank still
+# drifts by a few hundredths of a MHz a ns at 25 ns, so the frequency is taken late,
+# near the time at which the ripple run is measured. The plan's gain only centres the
+# first pair. The spur's Kvco is the loops' own, with the divider pair on the tank.
 KVCO_RUN = 40e-9
 KVCO_WINDOW = 12e-9
 KVCO_SPAN = 0.05
@@ -114,8 +115,10 @@ def main():
     runs = []
     numbers = itertools.count()
 
-    def run(name, deck, values, columns, stop):
-        job = Run(folder, name, deck, {"stop": f"{stop:.6e}", **values}, header, netlist, columns, stop)
+    def run(name, deck, values, columns, stop, stop_parameter=True):
+        if stop_parameter:
+            values = {"stop": f"{stop:.6e}", **values}
+        job = Run(folder, name, deck, values, header, netlist, columns, stop)
         runs.append(job)
         return pool.submit(job)
 
@@ -133,7 +136,7 @@ def main():
         band = blocks.choose_band(at_middle[BAND], step, TARGET)
         estimate = middle + (TARGET - (at_middle[BAND] - step * (band - BAND))) / KVCO_GUESS
 
-        # kvco and the lock point
+        # the lock point of this bench's vco
         for attempt in range(KVCO_PAIRS):
             levels = (estimate - KVCO_SPAN, estimate + KVCO_SPAN)
             pair = [run(f"kvco{attempt}_{side}", "pump_vco.sp", {"band": band, "vc": f"{level:.4f}"},
@@ -143,9 +146,9 @@ def main():
             for level, job in zip(levels, pair):
                 time, waves = pool.wait(job).waves()
                 points.append((level, tank_frequency(time, waves, KVCO_RUN - KVCO_WINDOW, KVCO_RUN)))
-            kvco = (points[1][1] - points[0][1]) / (levels[1] - levels[0])
-            if kvco <= 0:
-                raise edges.MeasurementError(f"Kvco {kvco:.4g} Hz/V is not positive at band {band}")
+            secant = (points[1][1] - points[0][1]) / (levels[1] - levels[0])
+            if secant <= 0:
+                raise edges.MeasurementError(f"Kvco {secant:.4g} Hz/V is not positive at band {band}")
             vctrl_lock = loopdeck.lock_point(points[0], points[1], TARGET)
             if abs(vctrl_lock - estimate) <= KVCO_SPAN:
                 break
@@ -154,6 +157,22 @@ def main():
             raise edges.MeasurementError(f"no lock point within {KVCO_SPAN} V of {KVCO_PAIRS} pairs of runs")
         if not blocks.VCTRL_MIN <= vctrl_lock <= blocks.VCTRL_MAX:
             raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V at band {band} lies outside the pump's range")
+
+        # Kvco at the lock point with the divider pair and buffers on the tank, from a
+        # second run centred on the first's curve where the lock point lies beyond its reach
+        centre = vctrl_lock
+        for attempt in range(2):
+            loaded = blocks.oscillator_points(pool.wait(
+                run(f"kvco_loaded{attempt}", blocks.LOCKED_VCO_DECK, blocks.locked_vco_values(band, centre),
+                    blocks.LOCKED_VCO_COLUMNS, blocks.LOCKED_VCO_STOP, stop_parameter=False)))
+            try:
+                kvco, loaded_lock = blocks.locked_vco_lock(loaded)
+                break
+            except edges.MeasurementError:
+                if attempt:
+                    raise
+                value, slope = blocks.vco_curve(loaded["vctrl"], loaded["vco"], loaded["moments"])
+                centre += (TARGET - value(centre)) / slope(centre)
 
         time, waves = pool.wait(edge_run).waves()
         train = edge_train(edges.rising_edges(time, waves["fb"], threshold))
@@ -255,6 +274,8 @@ def main():
     print(f"band_step_mhz = {step / 1e6:.2f}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"loaded_vctrl_lock_v = {loaded_lock:.4f}")
+    print(f"secant_kvco_mhz_per_v = {secant / 1e6:.2f}")
     print(f"vco_ghz = {result['f_vco'] / 1e9:.5f}")
     print(f"net_charge_fc = {aligned_charge * 1e15:.3f}")
     print(f"pump_offset_ps = {pump_offset * 1e12:.2f}")

@@ -84,12 +84,44 @@ def test_start_shift_sign_and_size():
     assert loopdeck.start_shift(late) == pytest.approx(30e-12, abs=1e-18)
     assert loopdeck.start_shift(early) == pytest.approx(-30e-12, abs=1e-18)
     assert loopdeck.start_shift(train) == pytest.approx(0, abs=1e-18)
-    assert loopdeck.start_shift(late[:3]) == pytest.approx(30e-12, abs=1e-18)
+    assert loopdeck.start_shift(late[:4]) == pytest.approx(30e-12, abs=1e-18)
 
 
-def test_start_shift_needs_a_train():
+def test_start_shift_of_a_measured_train():
+    # lock bench pre-run at tt, four feedback edges
+    found = [6.908451228e-09, 1.4889721112e-08, 2.2887204971e-08, 3.0885410073e-08]
+    assert loopdeck.start_shift(found) == pytest.approx(16.57e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("found", [[1e-9, 9e-9], [1e-9, 9e-9, 17e-9], []])
+def test_start_shift_needs_a_train_of_three(found):
+    with pytest.raises(edges.MeasurementError, match="expected 4"):
+        loopdeck.start_shift(found)
+
+
+@pytest.mark.parametrize("change", [2e-12, -2e-12])
+def test_start_shift_unsteady_train_fails(change):
+    # the second interval of the train longer or shorter than the first
+    found = [2.03e-9, 10e-9, 18e-9, 26e-9 + change]
+    with pytest.raises(edges.MeasurementError, match="not steady"):
+        loopdeck.start_shift(found)
+
+
+def test_start_shift_steady_within_tolerance():
+    found = [2.03e-9, 10e-9, 18e-9, 26e-9 + 0.5e-12]
+    assert loopdeck.start_shift(found) == pytest.approx(30e-12 + 0.25e-12, abs=1e-18)
+
+
+def test_start_shift_reads_only_the_last_two_intervals():
+    # an early interval off the train does not fail a train steady at its end
+    found = [2.03e-9, 10e-9, 18.005e-9, 26.005e-9, 34.005e-9]
+    assert loopdeck.train_problem(found) is None
+
+
+@pytest.mark.parametrize("found", [[2e-9, 10e-9, 18e-9, float("nan")], [2e-9, 10e-9, 9e-9, 8e-9]])
+def test_start_shift_garbled_edges_fail(found):
     with pytest.raises(edges.MeasurementError):
-        loopdeck.start_shift([1e-9, 9e-9])
+        loopdeck.start_shift(found)
 
 
 def test_count_devices_missing_top_fails(tmp_path):
@@ -301,9 +333,11 @@ class FakeRun:
         self.cpu_seconds = 0.0
 
     def waves(self, stop):
-        time = [index * 0.05e-9 for index in range(int(stop / 0.05e-9) + 1)]
-        level = [1.8 if moment >= self.first_edge and (moment - self.first_edge) % 8e-9 < 4e-9 else 0.0
-                 for moment in time]
+        # on whole samples of 0.05 ns, so that every edge lies exactly a period after the last
+        count = round(stop / 0.05e-9)
+        first = round(self.first_edge / 0.05e-9)
+        time = [index * 0.05e-9 for index in range(count + 1)]
+        level = [1.8 if index >= first and (index - first) % 160 < 80 else 0.0 for index in range(count + 1)]
         return time, {"fb": level}
 
     def finish(self):
@@ -318,19 +352,42 @@ class FakeRun:
         return self.waves(stop)
 
 
-def test_pre_run_with_three_edges_runs_once():
-    run = FakeRun(6.9e-9)
+def test_pre_run_with_four_edges_runs_once():
+    run = FakeRun(0.9e-9)
     _, _, found = loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9)
     assert run.stops == [25e-9]
-    assert found == pytest.approx([6.875e-9, 14.875e-9, 22.875e-9], abs=1e-15)
+    assert found == pytest.approx([0.875e-9, 8.875e-9, 16.875e-9, 24.875e-9], abs=1e-15)
 
 
-def test_pre_run_with_two_edges_runs_again_longer():
-    run = FakeRun(9.9e-9)
+def test_pre_run_with_three_edges_runs_again_longer():
+    run = FakeRun(6.9e-9)
     _, _, found = loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9)
     assert run.stops == [25e-9, 34e-9]
     assert len(found) == 4
     assert run.cpu_seconds == 24.0
+
+
+def test_pre_run_unsteady_at_both_lengths_fails():
+    run = FakeRun(0.9e-9)
+    original = run.waves
+
+    def drifting(stop):
+        time, waves = original(stop)
+        # every interval 0.1 ns longer than the one before
+        level = [0.0] * len(time)
+        edge, interval = 0.9e-9, 8e-9
+        while edge < stop:
+            for index, moment in enumerate(time):
+                if edge <= moment < edge + 3e-9:
+                    level[index] = 1.8
+            edge += interval
+            interval += 0.1e-9
+        return time, {"fb": level}
+
+    run.waves = drifting
+    with pytest.raises(edges.MeasurementError, match="not steady"):
+        loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9)
+    assert run.stops == [25e-9, 34e-9]
 
 
 def test_pre_run_without_edges_fails():

@@ -781,6 +781,27 @@ def read_plusargs(path):
         raise edges.MeasurementError(str(error)) from error
 
 
+# Kvco with the loop's own loads: the vco with the divider pair and the output
+# buffers on its tank, at four vctrl levels about the expected lock point
+
+LOCKED_VCO_DECK = "model_vco.sp"
+LOCKED_VCO_COLUMNS = ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "vctrl"]
+LOCKED_VCO_STOP = 37e-9
+
+
+def locked_vco_values(band, centre):
+    centre = min(max(centre, 0.5 + VCTRL_SPAN), 1.3 - VCTRL_SPAN)
+    levels = [centre, centre + VCTRL_SPAN, centre - VCTRL_SPAN]
+    return {"band": band, "fine": FINE_CENTRE, "vc1": f"{levels[0]:.4f}", "vc2": f"{levels[1]:.4f}",
+            "vc3": f"{levels[2]:.4f}", "first": "16n", "segment": "7n"}
+
+
+def locked_vco_lock(points):
+    """Kvco as the local slope at the lock point, and the lock point, from
+    oscillator_points of a LOCKED_VCO_DECK run."""
+    return vco_lock(points["vctrl"], points["vco"], points["moments"], reach=VCTRL_SPAN / 2)
+
+
 # the whole measurement
 
 def measure(header, netlist, folder, vdd, corner, runs=None):
@@ -802,12 +823,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
     try:
         # vco with its divider pair at band 8, and the vco alone either side of it for the step
         def locked_run(band, centre, name):
-            centre = min(max(centre, 0.5 + VCTRL_SPAN), 1.3 - VCTRL_SPAN)
-            levels = [centre, centre + VCTRL_SPAN, centre - VCTRL_SPAN]
-            return run(name, "model_vco.sp",
-                       {"band": band, "fine": FINE_CENTRE, "vc1": f"{levels[0]:.4f}", "vc2": f"{levels[1]:.4f}",
-                        "vc3": f"{levels[2]:.4f}", "first": "16n", "segment": "7n"},
-                       ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "vctrl"], 37e-9, urgent=True)
+            return run(name, LOCKED_VCO_DECK, locked_vco_values(band, centre), LOCKED_VCO_COLUMNS, LOCKED_VCO_STOP,
+                       urgent=True)
 
         job = locked_run(BAND_CENTRE, middle, f"vco_band{BAND_CENTRE}_divider")
         band_runs = {
@@ -857,7 +874,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         vctrl_lock = None
         if vco["locked"]:
             try:
-                kvco, vctrl_lock = vco_lock(vco["vctrl"], vco["vco"], vco["moments"], reach=VCTRL_SPAN / 2)
+                kvco, vctrl_lock = locked_vco_lock(vco)
             except edges.MeasurementError:
                 pass
         if band != BAND_CENTRE or vctrl_lock is None:
@@ -865,7 +882,7 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
             centre = middle + (TARGET + step * (band - BAND_CENTRE) - value(middle)) / slope(middle)
             job = locked_run(band, centre, f"vco_band{band}_divider_again")
             vco = oscillator_points(pool.wait(job))
-            kvco, vctrl_lock = vco_lock(vco["vctrl"], vco["vco"], vco["moments"], reach=VCTRL_SPAN / 2)
+            kvco, vctrl_lock = locked_vco_lock(vco)
         if not VCTRL_MIN <= vctrl_lock <= VCTRL_MAX:
             raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V at band {band} lies outside the pump's range")
 
@@ -962,6 +979,33 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         "vctrl_shunt": shunt,
     }
     return parameters
+
+
+def lock_figures(parameters):
+    """Band, lock vctrl and Kvco of a corner's measurement. Kvco is the local
+    slope at the lock point of model_vco.sp, the vco with the divider pair and
+    output buffers on its tank, and every loop bench takes it from here."""
+    try:
+        band = int(parameters["lock_band"])
+        vctrl = float(parameters["lock_vctrl"])
+        kvco = float(parameters["kvco"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise edges.MeasurementError(f"the corner's parameters lack {error}") from error
+    if not 0 <= band <= 15 or not VCTRL_MIN <= vctrl <= VCTRL_MAX:
+        raise edges.MeasurementError(f"band {band} at {vctrl:.3f} V lies outside the codes or the pump's range")
+    if not kvco > 0 or not math.isfinite(kvco):
+        raise edges.MeasurementError(f"Kvco {kvco!r} Hz/V is not positive")
+    return band, vctrl, kvco
+
+
+def model_band_overrides(parameters):
+    """The loop model runs at code 8, so its vco curve and the dividers'
+    free-running frequency move to the lock band."""
+    band, vctrl, kvco = lock_figures(parameters)
+    offset = band - BAND_CENTRE
+    return {"kvco": kvco, "vco_v0": vctrl,
+            "vco_f_band8": float(parameters["vco_f_band8"]) - offset * float(parameters["vco_band_step"]),
+            "div_f_free": float(parameters["div_f_free"]) - offset * float(parameters["div_coarse_step"])}
 
 
 def oscillator_points(job, first=16e-9, segment=7e-9, window=3e-9, need_dividers=True):

@@ -81,6 +81,14 @@ TOP_PORTS = (
 )
 
 
+def phase_domain_kick(vdd):
+    """Start state of the phase-domain top: the pfd's as in start_kick, and
+    the clock's phase integrator at zero."""
+    initial = {key: value for key, value in start_kick(vdd).items() if "xpfd" in key}
+    initial["v(xtop.xclock.dev)"] = 0
+    return initial
+
+
 def start_kick(vdd, behavioural=False):
     """Start-up state of the loop decks. The pfd's dynamic nodes float while
     armed, so they start high, and the oscillators start from a kick. The
@@ -143,6 +151,74 @@ def behavioural_top(text, parameters):
         f"nqc_oscillator_bhv {settings}"
     )
     return body.replace(".ends nqc_top_bhv", instance + "\n.ends nqc_top_bhv")
+
+
+# blocks of nqc_top above 250 MHz that the phase-domain top leaves out; the
+# detector and the dummies load only the 2 GHz clocks
+PHASE_DOMAIN_DROPPED = OSCILLATOR_INSTANCES + (
+    "Cw_tank_p", "Cw_tank_n", "Cw_i_p", "Cw_i_n", "Cw_q_p", "Cw_q_n",
+    "Xbuffer_i", "Xbuffer_ib", "Xbuffer_q", "Xbuffer_qb", "Xdummy_ib", "Xdummy_q", "Xdummy_qb",
+    "Xdetector", "Cw_ck_i", "Cw_ck_ib", "Cw_ck_q", "Cw_ck_qb", "Xfeedback",
+)
+# stage 4, the reset inverter and the output gate of nqc_feedback_divider
+LAST_STAGE_DEVICES = tuple(f"XM4{index}" for index in range(1, 10)) + tuple(
+    f"XMR{index}" for index in range(4, 9)) + tuple(f"XMO{index}" for index in range(1, 5))
+# pins that only the dropped blocks drove, held by a resistor so that no node floats
+PHASE_DOMAIN_HELD = ("ck_i", "ck_ib", "ck_q", "ck_qb", "qerr", "order")
+
+
+def without_instances(text, names):
+    lines = []
+    skipping = False
+    for line in text.splitlines():
+        if line.startswith("+") and skipping:
+            continue
+        skipping = line.split()[0] in names if line.split() else False
+        if not skipping:
+            lines.append(line)
+    return lines
+
+
+def last_stage(text):
+    """nqc_feedback_divider's last toggle stage and output gate on their own,
+    as subcircuit nqc_feedback_last_stage clocked at its q3 input."""
+    found = {}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "nqc_feedback_divider"]:
+            if words[2:] != ["vdd", "vss", "rst", "in", "out"]:
+                raise edges.MeasurementError(f"nqc_feedback_divider has ports {' '.join(words[2:])}")
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0] in LAST_STAGE_DEVICES:
+            found[words[0]] = line
+    missing = [name for name in LAST_STAGE_DEVICES if name not in found]
+    if missing:
+        raise edges.MeasurementError(f"nqc_feedback_divider lacks {', '.join(missing)} of its last stage")
+    body = [found[name] for name in LAST_STAGE_DEVICES]
+    if any(re.search(r"\b(in|q1|q2|a3|b3)\b", line.split(None, 1)[1]) for line in body):
+        raise edges.MeasurementError("the last stage reaches into the earlier stages")
+    return "\n".join([".subckt nqc_feedback_last_stage vdd vss rst q3 out"] + body
+                     + [".ends nqc_feedback_last_stage"]) + "\n"
+
+
+def phase_domain_top(top_text, divider_text, parameters):
+    """nqc_top as subcircuit nqc_top_phase, with the behavioural clock in
+    place of everything from the vco to the feedback divider's third stage.
+    The last stage and the output gate stay on transistors, from the divider's
+    own netlist."""
+    body = "\n".join(without_instances(top_text, PHASE_DOMAIN_DROPPED))
+    body = re.sub(r"\bnqc_top\b", "nqc_top_phase", body)
+    if ".ends nqc_top_phase" not in body:
+        raise edges.MeasurementError("no nqc_top subcircuit to rebuild")
+    settings = " ".join(f"{key}={value}" for key, value in parameters.items())
+    added = [f"Xclock vdd vss vctrl band3 band2 band1 band0 q3 nqc_feedback_clock_bhv {settings}",
+             "Xfeedback vdd vss fb_rst_retimed q3 fb nqc_feedback_last_stage"]
+    added += [f"Rheld_{pin} {pin} vss 1meg" for pin in PHASE_DOMAIN_HELD]
+    body = body.replace(".ends nqc_top_phase", "\n".join(added) + "\n.ends nqc_top_phase")
+    return last_stage(divider_text) + "\n" + body + "\n"
 
 
 def reference_points(rising, supply):
@@ -342,19 +418,20 @@ def tank_frequency(time, waves, start, stop):
     return edges.train_frequency(found, f"tank crossings from {start:.3e} to {stop:.3e} s")
 
 
-def pre_run_edges(run, deck_for, threshold, long_stop, needed=3):
+def pre_run_edges(run, deck_for, threshold, long_stop):
     """Waveforms and feedback edges of a started pre-run, run again until
-    long_stop where it found fewer than `needed` edges. The run's CPU counts
+    long_stop where its edges hold no steady train yet. The run's CPU counts
     both attempts."""
     time, waves = run.finish()
     found = edges.rising_edges(time, waves["fb"], threshold)
-    if len(found) < needed:
+    if train_problem(found):
         spent = run.cpu_seconds
         time, waves = run.simulate(deck_for(long_stop), long_stop)
         run.cpu_seconds += spent
         found = edges.rising_edges(time, waves["fb"], threshold)
-        if len(found) < needed:
-            raise edges.MeasurementError(f"{len(found)} feedback edges in {long_stop:.3e} s, expected {needed}")
+        problem = train_problem(found)
+        if problem:
+            raise edges.MeasurementError(f"{problem} in {long_stop:.3e} s")
     return time, waves, found
 
 
@@ -365,12 +442,35 @@ def feedback_frequency(time, values, threshold, after):
     return edges.train_frequency(found, f"feedback edges after {after:.3e} s")
 
 
+# the first feedback edge comes late while the oscillators start, so a train of
+# three edges follows it, and its two intervals must agree
+TRAIN_EDGES = 3
+STEADY_TOLERANCE = 1e-12
+
+
+def train_problem(feedback_edges):
+    """Why the edges after the first are not a steady train, or None."""
+    train = list(feedback_edges[1:])
+    if len(train) < TRAIN_EDGES:
+        return f"{len(feedback_edges)} feedback edges, expected {TRAIN_EDGES + 1}"
+    if not all(math.isfinite(edge) for edge in feedback_edges):
+        return "a feedback edge is not finite"
+    earlier, later = train[-2] - train[-3], train[-1] - train[-2]
+    if min(earlier, later) <= 0:
+        return "feedback edges out of order"
+    if abs(later - earlier) > STEADY_TOLERANCE:
+        return (f"feedback intervals of {earlier * 1e9:.4f} and {later * 1e9:.4f} ns, "
+                f"not steady within {STEADY_TOLERANCE * 1e12:g} ps")
+    return None
+
+
 def start_shift(feedback_edges):
     """How far the first feedback edge lies after the steady edge train,
     extrapolated back from the second edge on."""
+    problem = train_problem(feedback_edges)
+    if problem:
+        raise edges.MeasurementError(problem)
     train = feedback_edges[1:]
-    if len(train) < 2:
-        raise edges.MeasurementError("too few feedback edges for the edge train")
     period = (train[-1] - train[0]) / (len(train) - 1)
     return feedback_edges[0] - (train[0] - period)
 
