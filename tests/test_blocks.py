@@ -832,3 +832,41 @@ def test_tuning_ends_need_a_rising_curve():
     with pytest.raises(edges.MeasurementError):
         blocks.tuning_ends(4.06e9, 4.00e9, 3.95e9, 60e6, 0.95, 0.9)
 
+
+
+# the one Kvco of the loop benches
+
+LOCK = {"lock_band": 7, "lock_vctrl": 0.95, "kvco": 75e6, "vco_f_band8": 4.02e9, "vco_band_step": 20e6,
+        "div_f_free": 2.03e9, "div_coarse_step": 15e6}
+
+
+def test_lock_figures_known_answer():
+    assert blocks.lock_figures(LOCK) == (7, 0.95, 75e6)
+
+
+@pytest.mark.parametrize("change", [{"lock_band": 16}, {"lock_vctrl": 1.5}, {"lock_vctrl": 0.3}, {"kvco": 0.0},
+                                    {"kvco": -76e6}, {"kvco": float("nan")}, {"kvco": "garbled"}])
+def test_lock_figures_bad_input_fails(change):
+    with pytest.raises(edges.MeasurementError):
+        blocks.lock_figures({**LOCK, **change})
+
+
+def test_lock_figures_missing_input_fails():
+    with pytest.raises(edges.MeasurementError, match="kvco"):
+        blocks.lock_figures({key: value for key, value in LOCK.items() if key != "kvco"})
+
+
+@pytest.mark.parametrize("band, vco, divider", [(7, 4.04e9, 2.045e9), (9, 4.00e9, 2.015e9), (8, 4.02e9, 2.03e9)])
+def test_model_band_overrides_move_to_the_lock_band(band, vco, divider):
+    overrides = blocks.model_band_overrides({**LOCK, "lock_band": band})
+    assert overrides["kvco"] == 75e6 and overrides["vco_v0"] == 0.95
+    assert overrides["vco_f_band8"] == pytest.approx(vco, abs=1)
+    assert overrides["div_f_free"] == pytest.approx(divider, abs=1)
+
+
+def test_locked_vco_values_centre_and_limits():
+    values = blocks.locked_vco_values(7, 0.9)
+    assert (values["vc1"], values["vc2"], values["vc3"]) == ("0.9000", "1.0000", "0.8000")
+    assert values["band"] == 7
+    assert blocks.locked_vco_values(7, 1.4)["vc1"] == "1.2000"
+    assert blocks.locked_vco_values(7, 0.2)["vc1"] == "0.6000"

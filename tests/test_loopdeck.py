@@ -394,3 +394,76 @@ def test_pre_run_without_edges_fails():
     run = FakeRun(40e-9)
     with pytest.raises(edges.MeasurementError):
         loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9)
+
+
+# phase-domain top of the settling run
+
+SPICE = os.path.join(os.path.dirname(__file__), "..", "spice")
+
+
+def read_spice(name):
+    with open(os.path.join(SPICE, name)) as handle:
+        return handle.read()
+
+
+def phase_top():
+    return loopdeck.phase_domain_top(read_spice("nqc_top.spice"), read_spice("nqc_feedback_divider.spice"),
+                                     {"f0": "4e9", "kv": "76e6"})
+
+
+def instances(text, subcircuit):
+    body = text.split(f".subckt {subcircuit}")[1].split(f".ends {subcircuit}")[0]
+    return {line.split()[0]: line for line in body.splitlines()[1:] if line.split() and line[0] in "XRCBMV"}
+
+
+def test_phase_domain_top_keeps_the_last_stage_on_transistors():
+    text = phase_top()
+    stage = instances(text, "nqc_feedback_last_stage")
+    assert sorted(stage) == sorted(loopdeck.LAST_STAGE_DEVICES)
+    assert all("sky130_fd_pr__" in line for line in stage.values())
+    top = instances(text, "nqc_top_phase")
+    assert top["Xclock"].split()[:9] == ["Xclock", "vdd", "vss", "vctrl", "band3", "band2", "band1", "band0", "q3"]
+    assert "nqc_feedback_clock_bhv f0=4e9 kv=76e6" in top["Xclock"]
+    assert top["Xfeedback"].split() == ["Xfeedback", "vdd", "vss", "fb_rst_retimed", "q3", "fb", "nqc_feedback_last_stage"]
+
+
+def test_phase_domain_top_drops_everything_above_250_mhz():
+    top = instances(phase_top(), "nqc_top_phase")
+    for name in loopdeck.PHASE_DOMAIN_DROPPED:
+        if name != "Xfeedback":
+            assert name not in top
+    for kept in ("Xpfd", "Xpump", "Xfilter", "Xretimer", "Xbias", "Xwindow", "Xprescaler_fb", "Xprescaler_ref"):
+        assert kept in top
+    for pin in loopdeck.PHASE_DOMAIN_HELD:
+        assert f"Rheld_{pin}" in top
+    assert "nqc_divider_pair" not in phase_top() and "nqc_output_buffer" not in phase_top()
+
+
+def test_last_stage_missing_device_fails():
+    text = read_spice("nqc_feedback_divider.spice").replace("XMO2 ", "XMOX ")
+    with pytest.raises(edges.MeasurementError, match="XMO2"):
+        loopdeck.last_stage(text)
+
+
+def test_last_stage_other_ports_fail():
+    text = read_spice("nqc_feedback_divider.spice").replace("vdd vss rst in out", "vdd vss in rst out")
+    with pytest.raises(edges.MeasurementError, match="ports"):
+        loopdeck.last_stage(text)
+
+
+def test_last_stage_reaching_an_earlier_stage_fails():
+    text = read_spice("nqc_feedback_divider.spice").replace("XM42 a4 q3 s4", "XM42 a4 q2 s4")
+    with pytest.raises(edges.MeasurementError, match="earlier stages"):
+        loopdeck.last_stage(text)
+
+
+def test_phase_domain_top_without_nqc_top_fails():
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.phase_domain_top("* empty\n", read_spice("nqc_feedback_divider.spice"), {})
+
+
+def test_phase_domain_kick_pins_only_nodes_it_keeps():
+    initial = loopdeck.phase_domain_kick(1.8)
+    assert initial["v(xtop.xclock.dev)"] == 0
+    assert initial["v(xtop.xpfd.up_dyn)"] == 1.8 and initial["v(xtop.xpfd.arm_ref)"] == 0
+    assert not any("tank" in key or "i_p" in key or "q_p" in key for key in initial)
