@@ -34,6 +34,9 @@ KVCO_SPAN = 0.05
 KVCO_GUESS = 80e6
 KVCO_PAIRS = 3
 
+LOADED_RUNS = 3
+LOADED_CENTRING = 0.025
+
 EDGES_RUN = 26e-9
 EDGE_TRAIN_TOLERANCE = 1e-12
 
@@ -158,21 +161,28 @@ def main():
         if not blocks.VCTRL_MIN <= vctrl_lock <= blocks.VCTRL_MAX:
             raise edges.MeasurementError(f"lock point {vctrl_lock:.3f} V at band {band} lies outside the pump's range")
 
-        # Kvco at the lock point with the divider pair and buffers on the tank, from a
-        # second run centred on the first's curve where the lock point lies beyond its reach
-        centre = vctrl_lock
-        for attempt in range(2):
+        # Kvco at the lock point with the divider pair and buffers on the tank. The curve is
+        # not quadratic over 0.3 V, so its slope is read from runs centred near the lock
+        # point, as the model bench's are, and a lock point farther off is run again.
+        centre = middle
+        for attempt in range(LOADED_RUNS):
             loaded = blocks.oscillator_points(pool.wait(
                 run(f"kvco_loaded{attempt}", blocks.LOCKED_VCO_DECK, blocks.locked_vco_values(band, centre),
                     blocks.LOCKED_VCO_COLUMNS, blocks.LOCKED_VCO_STOP, stop_parameter=False)))
             try:
                 kvco, loaded_lock = blocks.locked_vco_lock(loaded)
-                break
             except edges.MeasurementError:
-                if attempt:
+                if attempt == LOADED_RUNS - 1:
                     raise
                 value, slope = blocks.vco_curve(loaded["vctrl"], loaded["vco"], loaded["moments"])
                 centre += (TARGET - value(centre)) / slope(centre)
+                continue
+            if abs(loaded_lock - centre) <= LOADED_CENTRING:
+                break
+            centre = loaded_lock
+        else:
+            raise edges.MeasurementError(f"the loaded vco's lock point is not within {LOADED_CENTRING} V of "
+                                         f"the centre of its runs after {LOADED_RUNS} runs")
 
         time, waves = pool.wait(edge_run).waves()
         train = edge_train(edges.rising_edges(time, waves["fb"], threshold))
