@@ -90,6 +90,8 @@ def main():
     pre.start(pre_deck(PRE_RUN), PRE_RUN)
     time, waves, first = loopdeck.pre_run_edges(pre, pre_deck, threshold, LONG_PRE_RUN)
     start_shift = loopdeck.start_shift(first)
+    # the whole top at the preset vctrl, against 4.0 GHz
+    vco_offset = 32 / loopdeck.train_period(first) - 32 / loopdeck.REF_PERIOD
     pre_run_length = time[-1]
 
     # reference ahead of the pre-run's edges, then the loop's run, which ends
@@ -126,6 +128,7 @@ def main():
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
     print(f"band = {band}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"vco_offset_mhz = {vco_offset / 1e6:.3f}")
     print(f"simulated_ns = {time[-1] * 1e9:.1f}")
     print(f"time_points = {run.points}")
     print(f"devices = {devices}")
@@ -143,9 +146,12 @@ def main():
     if behavioural:
         return
 
-    # loop model from the corner's block measurements, its reference on this run's edges
+    # loop model from the corner's block measurements, its reference on this run's edges.
+    # The whole top runs a little off 4.0 GHz at the lock point of the vco deck, so the
+    # model's vco runs at the pre-run's frequency there, and both pull in from it.
     print(f"measure_cpu_s = {measure_cpu:.0f}")
     overrides = {**blocks.model_band_overrides(parameters), **start.model_start()}
+    overrides["vco_f_band8"] += vco_offset
     begin = loopdeck.first_pair_state(time, waves, reference, feedback)
     simulated = loopdeck.model_errors(parameters, overrides, begin, len(errors), os.path.join(folder, "model"),
                                       reference, start_shift)

@@ -467,3 +467,16 @@ def test_phase_domain_kick_pins_only_nodes_it_keeps():
     assert initial["v(xtop.xclock.dev)"] == 0
     assert initial["v(xtop.xpfd.up_dyn)"] == 1.8 and initial["v(xtop.xpfd.arm_ref)"] == 0
     assert not any("tank" in key or "i_p" in key or "q_p" in key for key in initial)
+
+
+def test_train_period_from_the_second_edge_on():
+    found = [2.03e-9, 10e-9, 17.998e-9, 25.996e-9]
+    assert loopdeck.train_period(found) == pytest.approx(7.998e-9, abs=1e-18)
+    assert loopdeck.train_period([found[0] - 1e-9] + found[1:]) == pytest.approx(7.998e-9, abs=1e-18)
+
+
+def test_train_period_unsteady_or_short_fails():
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.train_period([2e-9, 10e-9, 18e-9])
+    with pytest.raises(edges.MeasurementError):
+        loopdeck.train_period([2e-9, 10e-9, 18e-9, 26.01e-9])

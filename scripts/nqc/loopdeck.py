@@ -464,15 +464,20 @@ def train_problem(feedback_edges):
     return None
 
 
-def start_shift(feedback_edges):
-    """How far the first feedback edge lies after the steady edge train,
-    extrapolated back from the second edge on."""
+def train_period(feedback_edges):
+    """Mean period of the steady train after the first feedback edge."""
     problem = train_problem(feedback_edges)
     if problem:
         raise edges.MeasurementError(problem)
     train = feedback_edges[1:]
-    period = (train[-1] - train[0]) / (len(train) - 1)
-    return feedback_edges[0] - (train[0] - period)
+    return (train[-1] - train[0]) / (len(train) - 1)
+
+
+def start_shift(feedback_edges):
+    """How far the first feedback edge lies after the steady edge train,
+    extrapolated back from the second edge on."""
+    period = train_period(feedback_edges)
+    return feedback_edges[0] - (feedback_edges[1] - period)
 
 
 def lock_point(low, high, target):
