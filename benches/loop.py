@@ -144,7 +144,10 @@ def main():
 
     def start_hold():
         try:
-            time, waves, found = loopdeck.pre_run_edges(hold_pre, hold_pre_deck, threshold, LONG_PRE_RUN)
+            # the transistor run takes no start shift, and at ff its tank still drifts
+            # about 1 ps an interval at 43 ns, so its train need not be steady
+            time, waves, found = loopdeck.pre_run_edges(hold_pre, hold_pre_deck, threshold, LONG_PRE_RUN,
+                                                        steady=False)
             transistor["vco_offset"] = frequency(loopdeck.tank_crossings(time, waves), VCO_AFTER) - TARGET
             hold_reference = loopdeck.reference_edges(found, HOLD_LAG, HOLD_CYCLES + 1)
             hold_stop = hold_reference[-1] + 0.5e-9

@@ -34,7 +34,7 @@ KVCO_SPAN = 0.05
 KVCO_GUESS = 80e6
 KVCO_PAIRS = 3
 
-LOADED_RUNS = 3
+LOADED_RUNS = 2
 LOADED_CENTRING = 0.025
 
 EDGES_RUN = 26e-9
@@ -125,8 +125,14 @@ def main():
         runs.append(job)
         return pool.submit(job)
 
+    def loaded_run(band, centre, number):
+        return run(f"kvco_loaded{number}", blocks.LOCKED_VCO_DECK, blocks.locked_vco_values(band, centre),
+                   blocks.LOCKED_VCO_COLUMNS, blocks.LOCKED_VCO_STOP, stop_parameter=False)
+
     try:
-        # band nearest the target at mid-supply, from bands 8 and 9
+        # the band as the loops choose it, from the loaded vco at band 8 and mid-supply,
+        # and the band step from this bench's bands 8 and 9
+        first_loaded = loaded_run(BAND, middle, 0)
         band_runs = {band: run(f"band{band}", "pump_vco.sp", {"band": band, "vc": f"{middle:.4f}"},
                                ["tank_p", "tank_n"], BAND_RUN)
                      for band in (BAND, BAND + 1)}
@@ -136,7 +142,9 @@ def main():
             time, waves = pool.wait(job).waves()
             at_middle[band] = tank_frequency(time, waves, BAND_RUN - BAND_WINDOW, BAND_RUN)
         step = blocks.band_step(at_middle[BAND], at_middle[BAND + 1], BAND, BAND + 1)
-        band = blocks.choose_band(at_middle[BAND], step, TARGET)
+        loaded = blocks.oscillator_points(pool.wait(first_loaded), need_dividers=False)
+        value, slope = blocks.vco_curve(loaded["vctrl"], loaded["vco"], loaded["moments"])
+        band = blocks.choose_band(value(middle), step, TARGET)
         estimate = middle + (TARGET - (at_middle[BAND] - step * (band - BAND))) / KVCO_GUESS
 
         # the lock point of this bench's vco
@@ -165,24 +173,22 @@ def main():
         # not quadratic over 0.3 V, so its slope is read from runs centred near the lock
         # point, as the model bench's are, and a lock point farther off is run again.
         centre = middle
-        for attempt in range(LOADED_RUNS):
-            loaded = blocks.oscillator_points(pool.wait(
-                run(f"kvco_loaded{attempt}", blocks.LOCKED_VCO_DECK, blocks.locked_vco_values(band, centre),
-                    blocks.LOCKED_VCO_COLUMNS, blocks.LOCKED_VCO_STOP, stop_parameter=False)))
+        if band != BAND or not loaded["locked"]:
+            centre = middle + (TARGET + step * (band - BAND) - value(middle)) / slope(middle)
+            loaded = blocks.oscillator_points(pool.wait(loaded_run(band, centre, 1)))
+        for number in range(2, 2 + LOADED_RUNS):
             try:
                 kvco, loaded_lock = blocks.locked_vco_lock(loaded)
+                if abs(loaded_lock - centre) <= LOADED_CENTRING:
+                    break
+                centre = loaded_lock
             except edges.MeasurementError:
-                if attempt == LOADED_RUNS - 1:
-                    raise
                 value, slope = blocks.vco_curve(loaded["vctrl"], loaded["vco"], loaded["moments"])
                 centre += (TARGET - value(centre)) / slope(centre)
-                continue
-            if abs(loaded_lock - centre) <= LOADED_CENTRING:
-                break
-            centre = loaded_lock
-        else:
-            raise edges.MeasurementError(f"the loaded vco's lock point is not within {LOADED_CENTRING} V of "
-                                         f"the centre of its runs after {LOADED_RUNS} runs")
+            if number == 1 + LOADED_RUNS:
+                raise edges.MeasurementError(f"the loaded vco's lock point is not within {LOADED_CENTRING} V of "
+                                             f"the centre of its runs after {LOADED_RUNS} more runs")
+            loaded = blocks.oscillator_points(pool.wait(loaded_run(band, centre, number)))
 
         time, waves = pool.wait(edge_run).waves()
         train = edge_train(edges.rising_edges(time, waves["fb"], threshold))

@@ -293,7 +293,7 @@ The landings after the drawn pair were read again with a CI run on a clean clone
      - The loop benches' start shift rests on three feedback edges, with no check that the train is steady.
      - minor
      - Four edges again, or three with a check that the last two intervals agree.
-     - Not built yet (pre_run_edges in ``signoff/pending``).
+     - start_shift and pre_run_edges in scripts/nqc/loopdeck.py need four feedback edges, the last two intervals within 1 ps, and a pre-run that falls short runs again longer. The lock bench's pre-run is 34 ns and the loop bench's 35 ns. The lock bench at tt (build/runs/lock2_tt) and the loop bench at tt, ss and ff (build/runs/loop1_C). Tests in tests/test_loopdeck.py: a measured train with its known shift, an unsteady train in both directions, too few edges, garbled edges, and a pre-run unsteady at both lengths.
    * - E5
      - On new draws and at the skew corners the trim leaves up to 1.87 degrees, sf stops, and the buffers' inversion adds 0.5 to 0.7 degrees to Q's complement skew.
      - major
@@ -308,7 +308,7 @@ The landings after the drawn pair were read again with a CI run on a clean clone
      - The lock bench's Kvco (secant of the whole top, 89.9 MHz/V) and the model bench's (local slope, 76.0 MHz/V) differ by 18% at tt.
      - moderate
      - One Kvco, the local slope at the lock point with the loop's real loads, used by every bench.
-     - Not built yet (kvco_one_measure in ``signoff/pending``). The pump bench also takes its own Kvco, on the VCO benches' stand-in load (pump_vco_load).
+     - blocks.locked_vco_lock on benches/model_vco.sp (the VCO with the extracted pair and the buffers on its tank) gives Kvco for the model, lock, loop, pump and acquire benches, 76.04 MHz/V at tt. The lock bench's open-loop runs are gone, and its model runs at the whole top's pre-run frequency at the preset vctrl (build/runs/lock2_tt). The pump bench at tt gives 76.04 MHz/V at 0.9089 V (build/runs/pump2_tt). Its ripple deck keeps the stand-in load (pump_vco_load in ``signoff/pending``). Tests of lock_figures and model_band_overrides in tests/test_blocks.py.
    * - F1
      - 200 CPU-minutes cannot be met once every run keeps 50 steps a cycle.
      - blocking

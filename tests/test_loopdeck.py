@@ -480,3 +480,32 @@ def test_train_period_unsteady_or_short_fails():
         loopdeck.train_period([2e-9, 10e-9, 18e-9])
     with pytest.raises(edges.MeasurementError):
         loopdeck.train_period([2e-9, 10e-9, 18e-9, 26.01e-9])
+
+
+def test_pre_run_for_placement_alone_needs_no_steady_train():
+    run = FakeRun(0.9e-9)
+    original = run.waves
+
+    def drifting(stop):
+        time, _ = original(stop)
+        level = [0.0] * len(time)
+        edge, interval = 0.9e-9, 8e-9
+        while edge < stop:
+            for index, moment in enumerate(time):
+                if edge <= moment < edge + 3e-9:
+                    level[index] = 1.8
+            edge += interval
+            interval += 0.1e-9
+        return time, {"fb": level}
+
+    run.waves = drifting
+    _, _, found = loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9, steady=False)
+    assert run.stops == [25e-9, 34e-9]
+    assert len(found) == 5
+    assert loopdeck.train_problem(found) is not None
+
+
+def test_pre_run_for_placement_alone_still_needs_four_edges():
+    run = FakeRun(20e-9)
+    with pytest.raises(edges.MeasurementError, match="expected 4"):
+        loopdeck.pre_run_edges(run, lambda stop: f"deck {stop:.0e}", 0.9, 34e-9, steady=False)

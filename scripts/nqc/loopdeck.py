@@ -418,18 +418,20 @@ def tank_frequency(time, waves, start, stop):
     return edges.train_frequency(found, f"tank crossings from {start:.3e} to {stop:.3e} s")
 
 
-def pre_run_edges(run, deck_for, threshold, long_stop):
+def pre_run_edges(run, deck_for, threshold, long_stop, steady=True):
     """Waveforms and feedback edges of a started pre-run, run again until
-    long_stop where its edges hold no steady train yet. The run's CPU counts
-    both attempts."""
+    long_stop where its edges hold no steady train yet. A pre-run that only
+    places the reference, with no start shift taken from it, needs the edges
+    but not a steady train (steady False). The run's CPU counts both
+    attempts."""
     time, waves = run.finish()
     found = edges.rising_edges(time, waves["fb"], threshold)
-    if train_problem(found):
+    if train_problem(found, steady):
         spent = run.cpu_seconds
         time, waves = run.simulate(deck_for(long_stop), long_stop)
         run.cpu_seconds += spent
         found = edges.rising_edges(time, waves["fb"], threshold)
-        problem = train_problem(found)
+        problem = train_problem(found, steady)
         if problem:
             raise edges.MeasurementError(f"{problem} in {long_stop:.3e} s")
     return time, waves, found
@@ -448,8 +450,9 @@ TRAIN_EDGES = 3
 STEADY_TOLERANCE = 1e-12
 
 
-def train_problem(feedback_edges):
-    """Why the edges after the first are not a steady train, or None."""
+def train_problem(feedback_edges, steady=True):
+    """Why the edges after the first are not a steady train, or None. With
+    steady False only the count, order and values are checked."""
     train = list(feedback_edges[1:])
     if len(train) < TRAIN_EDGES:
         return f"{len(feedback_edges)} feedback edges, expected {TRAIN_EDGES + 1}"
@@ -458,7 +461,7 @@ def train_problem(feedback_edges):
     earlier, later = train[-2] - train[-3], train[-1] - train[-2]
     if min(earlier, later) <= 0:
         return "feedback edges out of order"
-    if abs(later - earlier) > STEADY_TOLERANCE:
+    if steady and abs(later - earlier) > STEADY_TOLERANCE:
         return (f"feedback intervals of {earlier * 1e9:.4f} and {later * 1e9:.4f} ns, "
                 f"not steady within {STEADY_TOLERANCE * 1e12:g} ps")
     return None
