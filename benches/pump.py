@@ -130,8 +130,9 @@ def main():
                    blocks.LOCKED_VCO_COLUMNS, blocks.LOCKED_VCO_STOP, stop_parameter=False)
 
     try:
-        # the band as the loops choose it, from the loaded vco at band 8 and mid-supply,
-        # and the band step from this bench's bands 8 and 9
+        # Kvco at the band that the loops choose, from the loaded vco at band 8 and mid-supply,
+        # and the ripple at the band that this bench's own vco chooses, whose lock point lies
+        # nearer the loops' than the stand-in load gives at their band
         first_loaded = loaded_run(BAND, middle, 0)
         band_runs = {band: run(f"band{band}", "pump_vco.sp", {"band": band, "vc": f"{middle:.4f}"},
                                ["tank_p", "tank_n"], BAND_RUN)
@@ -144,7 +145,8 @@ def main():
         step = blocks.band_step(at_middle[BAND], at_middle[BAND + 1], BAND, BAND + 1)
         loaded = blocks.oscillator_points(pool.wait(first_loaded), need_dividers=False)
         value, slope = blocks.vco_curve(loaded["vctrl"], loaded["vco"], loaded["moments"])
-        band = blocks.choose_band(value(middle), step, TARGET)
+        loop_band = blocks.choose_band(value(middle), step, TARGET)
+        band = blocks.choose_band(at_middle[BAND], step, TARGET)
         estimate = middle + (TARGET - (at_middle[BAND] - step * (band - BAND))) / KVCO_GUESS
 
         # the lock point of this bench's vco
@@ -173,9 +175,9 @@ def main():
         # not quadratic over 0.3 V, so its slope is read from runs centred near the lock
         # point, as the model bench's are, and a lock point farther off is run again.
         centre = middle
-        if band != BAND or not loaded["locked"]:
-            centre = middle + (TARGET + step * (band - BAND) - value(middle)) / slope(middle)
-            loaded = blocks.oscillator_points(pool.wait(loaded_run(band, centre, 1)))
+        if loop_band != BAND or not loaded["locked"]:
+            centre = middle + (TARGET + step * (loop_band - BAND) - value(middle)) / slope(middle)
+            loaded = blocks.oscillator_points(pool.wait(loaded_run(loop_band, centre, 1)))
         for number in range(2, 2 + LOADED_RUNS):
             try:
                 kvco, loaded_lock = blocks.locked_vco_lock(loaded)
@@ -188,7 +190,7 @@ def main():
             if number == 1 + LOADED_RUNS:
                 raise edges.MeasurementError(f"the loaded vco's lock point is not within {LOADED_CENTRING} V of "
                                              f"the centre of its runs after {LOADED_RUNS} more runs")
-            loaded = blocks.oscillator_points(pool.wait(loaded_run(band, centre, number)))
+            loaded = blocks.oscillator_points(pool.wait(loaded_run(loop_band, centre, number)))
 
         time, waves = pool.wait(edge_run).waves()
         train = edge_train(edges.rising_edges(time, waves["fb"], threshold))
@@ -290,6 +292,7 @@ def main():
     print(f"band_step_mhz = {step / 1e6:.2f}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"loaded_band = {loop_band}")
     print(f"loaded_vctrl_lock_v = {loaded_lock:.4f}")
     print(f"secant_kvco_mhz_per_v = {secant / 1e6:.2f}")
     print(f"vco_ghz = {result['f_vco'] / 1e9:.5f}")
