@@ -313,12 +313,12 @@ The landings after the drawn pair were read again with a CI run on a clean clone
      - 200 CPU-minutes cannot be met once every run keeps 50 steps a cycle.
      - blocking
      - The CPU table rebuilt at 310 CPU-minutes with the lock bench first.
-     - The datasheet's run records and the CI run's time (cpu_budget in ``signoff/pending``).
+     - The datasheet's run records and the CI run's time (cpu_budget in ``signoff/pending``). For the loop and lock share: the loop bench's settling run is in the phase domain and costs 147 to 161 CPU-s for 128 cycles, and the bench takes 976, 1,071 and 1,380 CPU-s at tt, ss and ff alone (build/runs/loop1_tt, loop1_ss and loop2_ff), over the table's 13 minutes because of the ten-cycle transistor run. The lock bench without its open-loop runs takes 2,312 CPU-s with the 34 ns pre-run (build/runs/lock2_tt), against 35 minutes. Neither was measured in CI.
    * - F2
      - A settling run with a behavioural feedback divider drops the real fb edge that the settled offset depends on.
      - major
      - The feedback divider's last stage stays on transistors in the settling run. The pump bench measures the PFD and pump's net charge with the real fb edge (doc/notes/loop-static-offset-fb-edge.md).
-     - The pump bench's net charge at every corner. The settling run is not changed yet (loop_static_offset and loop_model in ``signoff/pending``).
+     - The pump bench's net charge at every corner. The loop bench's settling run in the phase domain (nqc_top_phase from scripts/nqc/loopdeck.py, model/nqc_feedback_clock_bhv.spice driving the last stage at 250 MHz) at tt, ss and ff, drifting -0.114, -0.086 and -0.011 ps a cycle over its last 8 of 128 cycles and ending at 6.67, 4.32 and 11.13 ps (build/runs/loop1_tt, loop1_ss and loop2_ff), and its tests in tests/test_loopdeck.py. loop_model at ss (30.37%) and loop_static_offset stay in ``signoff/pending``.
    * - F3
      - The buffers' sel path is not where the 0.5 to 0.7 degrees comes from, and a buffer-bench test of it cannot fail.
      - major

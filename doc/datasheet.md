@@ -37,60 +37,73 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 
 ## Whole loop at tt
 
-The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `make lock`), with the codes that a calibration would load given as DC levels: band 8, coarse trims 8, fine trims 32, iq_swap 0 and wide 1. The bench first finds the lock point as the band search and acquire would. Two open-loop runs hold vctrl at 0.85 and 1.05 V and measure the feedback frequency, and vctrl and the filter's C1 start at the interpolated voltage for exactly 125 MHz. A third run at that voltage gives the feedback edges with the reference held low. The first feedback edge comes late while the oscillators start, so the reference's first three edges are placed 70 ps ahead of the pre-run's first three feedback edges, and the rest follow at the reference period. The reference enters through 50 ohm with 50 ps edges, and each output drives 150 fF.
+The whole loop runs on transistors at tt in the lock bench (benches/lock.py, `make lock`), with the codes that a calibration would load given as DC levels: band 8, coarse trims 8, fine trims 32, iq_swap 0 and wide 1. The band, the lock point and Kvco come from the model bench's measurement at the same corner, run by the bench itself: the local slope at the lock point of the VCO with the extracted divider pair and the output buffers on its tank (benches/model_vco.sp). vctrl and the filter's C1 start at that lock point. A pre-run at that voltage gives the feedback edges with the reference held low. The first feedback edge comes late while the oscillators start, so the reference's first three edges are placed 70 ps ahead of the pre-run's first three feedback edges, and the rest follow at the reference period. The pre-run lasts 34 ns and needs four feedback edges, the last two intervals within 1 ps, and one that falls short runs again for 42 ns. The reference enters through 50 ohm with 50 ps edges, and each output drives 150 fF.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Lock point found (vctrl) | 0.893 V | 0.4 to 1.4 V |
-| Kvco from the two open-loop runs | 89.7 MHz/V | |
-| Start-up shift of the first feedback edge | 16.2 ps | |
-| Phase error at the first edge pair | 68.22 ps | at least 50 ps |
+| Lock point (vctrl), model bench's measurement | 0.9089 V | 0.4 to 1.4 V |
+| Kvco at the lock point, model bench's measurement | 76.04 MHz/V | |
+| Whole top at the lock point in the pre-run, against 4.0 GHz | +1.078 MHz | |
+| Start-up shift of the first feedback edge | 16.57 ps | |
+| Phase error at the first edge pair | 68.17 ps | at least 50 ps |
 | Reference cycles | 41 | at least 40 |
-| REF-to-FB error, peak to peak over the last 8 cycles | 0.164 ps | at most 10 ps |
-| REF-to-FB error, mean magnitude over the last 8 cycles | 2.34 ps | at most 50 ps |
-| Drift over the last 8 cycles (phase_drift_ps) | +0.019 ps a cycle | |
+| REF-to-FB error, peak to peak over the last 8 cycles | 2.86 ps | at most 10 ps |
+| REF-to-FB error, mean magnitude over the last 8 cycles | 11.94 ps | at most 50 ps |
+| Drift over the last 8 cycles (phase_drift_ps) | +0.398 ps a cycle | |
 | Static error that the model's pump gives | +13.65 ps | |
 | Supply power over the last 8 cycles | 36.85 mW | at most 40 mW |
 | Release delay of the retimer, the model's retime_delay | 137.7 ps | |
-| Model against the loop on the phase step, largest gap | 5.55% of the initial error | at most 20% |
+| Model against the loop on the phase step, largest gap | 9.55% of the initial error | at most 20% |
 
 | Run record | Value |
 |---|---|
 | Devices in the netlist, MOSFETs and others | 835, with nqc_release_retimer's 50 |
-| Simulated time | 327.3 ns loop run, 2 x 40 ns open-loop runs and a 25 ns start run |
+| Simulated time | 327.3 ns loop run and a 34 ns pre-run |
 | Integration | trap, 5 ps maximum step |
-| Time points | 65,966 in the loop run, 16,030 in the open-loop runs and 5,015 in the start run |
-| CPU time | 1,830 s loop run, 650 s open-loop runs, 203 s start run, 212 s block measurements, 2,896 s in all (CI run, benches side by side) |
+| Time points | 65,964 in the loop run and 6,815 in the pre-run |
+| CPU time | 1,951 s loop run, 184 s pre-run, 176 s block measurements, 2,312 s for the bench (one ngspice process, the machine shared with other runs) |
 
-The figures are from the lock bench in the CI run of this landing, on the schematic blocks with the extracted divider pair. The phase error falls from 68.2 ps with no ringing and ends at a mean of 2.34 ps over the last eight cycles, still moving 0.02 ps a cycle. The open-loop runs take the lock point from the tank's crossings from 24 ns on (doc/notes/loop-lock-bench-cpu.md). The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which in the model a static error of +13.65 ps would cancel, while the transistor loop ends at a mean of 2.34 ps after 41 cycles. The pump bench, with fb from the feedback divider's own output stage and the VCO on vctrl, puts the nil charge at +2.32 ps at tt, which agrees with the transistor loop (Reference spur, and loop_static_offset in signoff/pending). Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and which the pump bench measures at every corner (Reference spur).
+The figures are from `signoff sim signoff/nilquadclock.toml lock --corner tt --out build/runs/lock2_tt`, on the schematic blocks with the extracted divider pair. The whole top runs 1.08 MHz above 4.0 GHz at the model bench's lock point, so the loop pulls vctrl from 0.909 to 0.890 V while it settles. The phase error falls from 68.2 ps with no ringing and ends at a mean of 11.94 ps over the last eight cycles, still moving 0.40 ps a cycle. In the CI run of this landing, started at the lock point of the earlier open-loop runs (0.893 V, the secant of the whole top at 0.85 and 1.05 V, 89.7 MHz/V), it ended at 2.34 ps and 0.02 ps a cycle. The rebuilt output buffers draw about 2.5 mA more than before, which is most of the rise in power from 25.9 mW. doc/plots/lock_tt.png is the earlier run on the schematic pair, and it was not drawn again. The PFD and pump deliver a net down charge of about 5 fC a comparison with aligned inputs, which in the model a static error of +13.65 ps would cancel, while the transistor loop of the CI run ended at a mean of 2.34 ps after 41 cycles. The pump bench, with fb from the feedback divider's own output stage and the VCO on vctrl, puts the nil charge at +2.32 ps at tt, which agrees with the transistor loop (Reference spur, and loop_static_offset in signoff/pending). Before the pump repair the loop rang at about 6 MHz after the start (7.9 ps peak to peak over the last eight cycles), with the behavioural oscillator too, and from a lagging reference it did not settle. The cause was the pump's idle node, which drifted up to 120 mV from vctrl while the up/down matching loop chased vctrl, and whose charge the switches shared into vctrl at every switch-over (doc/notes/nqc_charge_pump-idle-drift.md). vctrl also carries about 30 mV peak to peak of ripple at twice the VCO frequency, which comes back from the tank through the varactor wells, and which the pump bench measures at every corner (Reference spur).
 
-The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The gap was 117.5% with the reference placed on the steady feedback edge train and 24% with it placed on the pre-run's edges, and it is 5.55% with the pump's measured net charge in the model and the run's own reference edges, each after the first moved later by the pre-run's 16.2 ps start shift (doc/notes/lock-model-start-and-static-offset.md, doc/notes/loop-settling-drift.md).
+The lock bench also runs the model bench's block measurements at tt and compares the SystemVerilog loop model, started from the measured state at the first edge pair, with this run (lock_model). The model's VCO runs at the whole top's frequency at the preset vctrl, read from the pre-run's steady feedback train, and with Kvco from the loaded VCO deck the gap is 9.55%. With the model's VCO at exactly 4.0 GHz there the gap was 37.08%, because the model then has no pull-in (build/runs/lock1_tt). The model's reference follows the run's own edges, each after the first moved later by the pre-run's 16.57 ps start shift (doc/notes/lock-model-start-and-static-offset.md, doc/notes/loop-settling-drift.md).
 
-The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
+The behavioural variant of the same bench (`signoff sim signoff/nilquadclock.toml loop_behavioural --corner tt`) replaces the VCO, the dividers and their coils with model/nqc_oscillator_bhv.spice and keeps every other block on transistors. It takes its lock point and Kvco (80 MHz/V) from that stand-in and runs no open-loop runs, and it was not run again. After the pump repair it ends at 0.83 ps peak to peak and 3.6 ps mean over the last eight cycles with the reference 70 ps ahead, and at 0.86 ps and 16.5 ps with it 70 ps behind, where the error overshoots to +17 ps and is still returning at the 41st cycle. Both runs took about 1,600 s of CPU on a loaded machine.
 
 ## Loop at every corner (bench loop)
 
-The loop bench (benches/loop.py) takes the corner's block figures from the model bench's measurements, then runs two loops. The settling run uses the behavioural VCO and dividers fitted to the measured band curve, with every other block on transistors, and starts with the reference 60 ps behind the feedback edge train. The ten-cycle run is the whole transistor top, started in lock at the band and vctrl that the corner's own VCO measurement gives for 4.0 GHz, with the reference 8 ps behind. hold_correction is 1 where the vctrl steps at the edge pairs follow the pairs' errors with the right sign and a gain (slope times C2) within a factor of two of the measured pump current. The SystemVerilog models, fitted in the same run, start from the settling run's measured state at its first edge pair, and the gap is the largest difference of the two error sequences as a share of the initial error. The figures are from `signoff sim ... loop --corner C`, on the schematic.
+The loop bench (benches/loop.py) takes the corner's block figures from the model bench's measurements, then runs two loops. The settling run is in the phase domain. A behavioural clock (model/nqc_feedback_clock_bhv.spice) integrates the VCO's phase from vctrl and the band code with the band curve fitted at the corner, and drives the feedback divider's last stage at 250 MHz through 1 kohm with edges of about 90 ps. That stage, its reset devices and the output gate are the transistors of nqc_feedback_divider, so the fb edge is the circuit's. The bias, retimer, PFD, pump, filter, window and both prescalers are on transistors too. The VCO, the divider pair, the buffers, the dummies, the detector and the first three stages of the feedback divider are left out, and the behavioural clock puts no load or ripple on vctrl. The behavioural clock is bench scaffolding and not part of the IP. The run starts with the reference 60 ps behind the feedback edge train and lasts 128 reference cycles at a 10 ps maximum step, 400 steps a cycle of the 250 MHz clock.
+
+The ten-cycle run is the whole transistor top, started in lock at the band and vctrl that the corner's own VCO measurement gives for 4.0 GHz, with the reference 20 ps behind. hold_correction is 1 where the vctrl steps at the edge pairs follow the pairs' errors with the right sign and a gain (slope times C2) within a factor of two of the measured pump current. The SystemVerilog models, fitted in the same run, start from the settling run's measured state at its first edge pair, and the gap is the largest difference of the two error sequences as a share of the initial error. Kvco is the local slope at the lock point of benches/model_vco.sp, the VCO with the extracted divider pair and the output buffers on its tank, which every loop bench takes from the same measurement (blocks.lock_figures).
+
+Both runs place the reference on a pre-run's feedback edges with the reference held low. A pre-run needs four feedback edges, and one that falls short runs again for 43 ns. The settling run's start shift comes from its pre-run, whose last two intervals must agree within 1 ps. The ten-cycle run takes no start shift, so its pre-run needs the four edges alone. At ff the tank's start-up drift still changes the interval by 1.1 ps at 43 ns (build/runs/loop1_ff).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band and vctrl for 4.0 GHz | 8, 0.909 V | 7, 0.906 V | 9, 0.945 V | |
-| Settling run, initial error | 60.5 ps | 60.5 ps | 60.6 ps | at least 50 ps |
-| Settling run, peak to peak over the last 8 of 64 cycles | 1.06 ps | 0.85 ps | 2.76 ps | at most 10 ps |
-| Settling run, mean magnitude over the last 8 cycles | 11.6 ps | 8.3 ps | 19.9 ps | at most 50 ps |
-| Settling run, drift over the last 8 cycles (settle_drift_ps) | -0.14 ps a cycle | -0.12 ps a cycle | -0.40 ps a cycle | |
+| Band, vctrl for 4.0 GHz and Kvco there | 8, 0.909 V, 76.04 MHz/V | 7, 0.906 V, 74.92 MHz/V | 9, 0.945 V, 61.95 MHz/V | |
+| Settling run, initial error | 60.51 ps | 60.48 ps | 60.55 ps | at least 50 ps |
+| Settling run, peak to peak over the last 8 of 128 cycles | 0.694 ps | 0.527 ps | 0.075 ps | at most 10 ps |
+| Settling run, mean magnitude over the last 8 cycles | 6.67 ps | 4.32 ps | 11.13 ps | at most 50 ps |
+| Settling run, drift over the last 8 cycles (settle_drift_ps) | -0.114 ps a cycle | -0.086 ps a cycle | -0.011 ps a cycle | |
+| Settling run, start shift of its pre-run | -17.70 ps | -3.60 ps | -0.05 ps | |
 | Release delay of the retimer, the model's retime_delay | 137.7 ps | 174.1 ps | 109.9 ps | |
 | Static error that the model's pump gives | +13.65 ps | +17.42 ps | +14.85 ps | |
 | Ten-cycle run, VCO cycles per reference cycle | 31.993 | 31.988 | 31.986 | 31.9 to 32.1 |
+| Ten-cycle run, VCO against 4.0 GHz in its pre-run | +1.270 MHz | +0.338 MHz | +1.094 MHz | |
 | Ten-cycle run, fitted pump gain against the measured Icp | 402 against 402 uA | 363 against 324 uA | 518 against 506 uA | within a factor of 2 |
 | Ten-cycle run, correction of the right sign | 1 | 1 | 1 | 1 |
-| Model against the settling run | 17.9% | 30.3% (missed) | 10.6% | at most 20% |
-| Simulated time and time points, settling and ten-cycle runs | 511.7 ns, 52,984; 87.4 ns, 17,622 | 512.0 ns, 51,977; 88.2 ns, 17,779 | 511.6 ns, 58,322; 87.2 ns, 17,580 | |
-| CPU time of the bench | 1,684 s | 1,667 s | 1,930 s | 780 s (plan) |
+| Model against the settling run | 17.56% | 30.37% (missed) | 10.90% | at most 20% |
 
-The figures are from the loop bench in the CI run of this landing, with nqc_release_retimer in the top, on the schematic blocks and the extracted divider pair (the settling run with the behavioural oscillator and dividers). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss and the run counted 32.129 cycles a reference cycle; the 90 um tail holds it (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction is now met at every corner; at ss on the schematic pair it had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md). The model carries the pump's net charge at aligned inputs, but neither the lock bench at tt nor the settling runs end at the static error it gives (2.4 ps against 13.65 ps at tt in the lock bench), and at ss the model's gap misses (doc/notes/lock-model-start-and-static-offset.md), which is listed in signoff/pending. The settling run lasts 64 cycles so that its drift shows whether the loop has settled. At ff it is still falling 0.40 ps a cycle there and needs about 96 cycles (doc/notes/loop-settling-drift.md, settle_drift in signoff/pending). The CPU times were taken with the benches side by side on 8 cores, and the bench is over its share of the plan's CPU table. Alone on a quieter machine the same bench took 1,121 CPU-s at ss (build/runs/loop_ss).
+| Run record | tt | ss | ff |
+|---|---|---|---|
+| Settling run, simulated time, time points and CPU | 1,017.7 ns, 103,315, 153 s | 1,017.7 ns, 103,320, 161 s | 1,021.7 ns, 103,712, 155 s |
+| Ten-cycle run, simulated time, time points and CPU | 87.4 ns, 17,622, 447 s | 88.2 ns, 17,779, 484 s | 87.2 ns, 17,580, 674 s |
+| Pre-runs, 35 ns each, time points (settling and ten-cycle) and CPU | 3,517 and 7,015, 234 s | 3,517 and 7,015, 186 s | 3,517 and 7,015, 300 s |
+| Block measurements, CPU | 141 s | 239 s | 250 s |
+| The bench, CPU | 976 s | 1,071 s | 1,380 s |
 
-After the feedback divider's reset was added, the loop bench was run again at tt alone (`signoff sim signoff/nilquadclock.toml loop --corner tt --out build/runs/loop_tt`, 1,099 CPU-s on one core, schematic blocks with the extracted pair, the settling run with the behavioural oscillator and dividers). Every row is still met: initial error 60.26 ps, peak to peak 3.52 ps and mean magnitude 14.8 ps over the last 8 cycles, 31.988 VCO cycles a reference cycle, correction 1 (fitted pump gain 340 against 402 uA) and a model gap of 15.7%. ss and ff were not run again.
+The figures are from `signoff sim signoff/nilquadclock.toml loop --corner C --out build/runs/loop1_C` (ff: build/runs/loop2_ff), on the schematic blocks with the extracted divider pair, each bench alone with one ngspice process and the machine shared with other runs. The settling run's figures come from the phase-domain top and the ten-cycle run's from the whole transistor top. Every row is met apart from the model's gap at ss, which is listed in signoff/pending (loop_model). The bench took 16 to 23 CPU-minutes a corner against the 13 of the CPU table in architecture.md, because the ten-cycle run and its pre-run on the whole top take 630 to 974 s of it.
+
+The settling run ends drifting less than 0.2 ps a cycle at every corner. In the 64-cycle run at 2 GHz the ff error was still falling 0.39 ps a cycle at the end (doc/notes/loop-settling-drift.md, doc/notes/loop-phase-domain-settling.md). It ends at a mean of 6.67, 4.32 and 11.13 ps against the model's static error of +13.65, +17.42 and +14.85 ps, because the model's static error comes from the model bench's PFD deck with an ideal 50 ps fb edge (loop_static_offset in signoff/pending). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction at ss on the schematic pair had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md).
 
 ## Acquire at every corner (bench acquire)
 
@@ -354,14 +367,15 @@ Icp x R follows vdd by design (Icp = k vdd / R_rep with R_rep matched to the fil
 
 The pump bench (benches/pump.py) takes the reference spur from vctrl's ripple with the PFD, charge pump, loop filter, vctrl window and VCO on transistors, all fed by nqc_bias. ref enters through 50 ohm with 50 ps edges. fb comes from nqc_feedback_divider, clocked at 2 GHz through 50 ohm with 35 ps edges, and both prescalers load ref and fb as in nqc_top. The VCO loads vctrl as in nqc_top. Its tank carries the coil, the wire estimates and a MIM of about 85 fF on each node in place of the divider pair's injection input, the stand-in of the vco bench and of the model bench's band runs. The VCO with the extracted pair and its output buffers costs about ten times the CPU of the VCO alone a time point (model bench).
 
-The bench picks the band nearest 4.0 GHz at mid-supply from bands 8 and 9. Two open-loop runs of the VCO 50 mV either side of the lock point give Kvco and the lock point, which is moved and run again if it falls outside the pair. ref's edges are then placed against the feedback divider's own edge train. Short runs without the VCO find the offset at which the PFD and pump deliver no net charge a comparison, the pump's output current integrated over a reference period. The VCO's ripple on vctrl moves that charge, so ripple runs with the VCO then move fb until their own charge is within 0.2 fC (doc/notes/pump-vco-charge.md). A ripple run holds vctrl at the lock point for the first 20 ns while the VCO starts, releases it between two comparisons, lets one reference period settle and analyses the next four. The ripple must repeat: no harmonic may change from one period to the next by more than 5% of the largest, or by more than 20 uV where that is more, and a run that does not repeat is run again with four more periods (doc/notes/pump-ripple-repeat.md).
+The bench picks the band nearest 4.0 GHz at mid-supply from bands 8 and 9. Two open-loop runs of the VCO 50 mV either side of the lock point give the lock point, which is moved and run again if it falls outside the pair. Kvco is the loops' own, the local slope at the lock point of benches/model_vco.sp (the VCO with the extracted divider pair and the output buffers on its tank) at the band that the loops choose, from runs centred within 25 mV of the lock point (doc/notes/pump-kvco-off-centre.md). ref's edges are then placed against the feedback divider's own edge train. Short runs without the VCO find the offset at which the PFD and pump deliver no net charge a comparison, the pump's output current integrated over a reference period. The VCO's ripple on vctrl moves that charge, so ripple runs with the VCO then move fb until their own charge is within 0.2 fC (doc/notes/pump-vco-charge.md). A ripple run holds vctrl at the lock point for the first 20 ns while the VCO starts, releases it between two comparisons, lets one reference period settle and analyses the next four. The ripple must repeat: no harmonic may change from one period to the next by more than 5% of the largest, or by more than 20 uV where that is more, and a run that does not repeat is run again with four more periods (doc/notes/pump-ripple-repeat.md).
 
 The ripple is vctrl's moving average over half a VCO period, which removes the 8 GHz ripple, less its moving average over one reference period, which removes drift and settling. Its components A_k at k times 125 MHz, for k = 1 to 16, give the spur at the VCO, 20 log10(Kvco A_k / (2 k f_ref)), and spur_dbc is the worst of them. The dividers halve the phase deviation, so the spur at the 2 GHz outputs is 6 dB lower. The 8 GHz ripple is twice the amplitude of vctrl's component at twice the VCO frequency, the largest over the analysed periods, each read from 1.5 ns after its ref edge to 1 ns before the next.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band and lock point, VCO with the stand-in load | 8, 1.036 V | 6, 0.819 V | 9, 0.899 V | |
-| Kvco at the lock point | 88.3 MHz/V | 82.3 MHz/V | 71.3 MHz/V | |
+| Kvco, loaded VCO at the loops' band and lock point | 76.04 MHz/V (band 8, 0.909 V) | 75.28 MHz/V (band 7, 0.905 V) | 62.39 MHz/V (band 9, 0.944 V) | |
+| Secant of the stand-in VCO's two runs, not used | 88.31 MHz/V | 82.34 MHz/V | 71.28 MHz/V | |
 | VCO in the ripple run | 4.00014 GHz | 3.99994 GHz | 4.00010 GHz | |
 | PFD and pump without the VCO, net charge a comparison with ref and fb aligned | -1.00 fC | +1.28 fC | -15.90 fC | |
 | PFD and pump without the VCO, offset of nil charge (fb lagging where positive) | +2.38 ps | -3.86 ps | +36.43 ps | |
@@ -369,23 +383,23 @@ The ripple is vctrl's moving average over half a VCO period, which removes the 8
 | Static offset with the VCO on vctrl | +2.32 ps | -5.75 ps | +3.80 ps | |
 | Net charge a comparison over the analysed periods | -0.160 fC | -0.009 fC | +0.025 fC | within 0.2 fC (bench) |
 | Ripple at 125 MHz | 116.7 uV | 68.0 uV | 92.4 uV | |
-| Spur at the VCO, worst harmonic | -87.70 dBc (125 MHz) | -92.99 dBc (125 MHz) | -91.59 dBc (125 MHz) | at most -42 dBc |
-| Spur at the 2 GHz outputs | -93.72 dBc | -99.01 dBc | -97.61 dBc | |
+| Spur at the VCO, worst harmonic | -89.00 dBc (125 MHz) | -93.77 dBc (125 MHz) | -92.75 dBc (125 MHz) | at most -42 dBc |
+| Spur at the 2 GHz outputs | -95.02 dBc | -99.79 dBc | -98.77 dBc | |
 | 8 GHz ripple on vctrl, peak to peak | 27.62 mV | 18.50 mV | 39.72 mV | |
 | Largest change of a harmonic from one period to the next | 3.27 uV | 2.31 uV | 11.23 uV | 5% of the largest or 20 uV (bench) |
 
 | Run record | tt | ss | ff |
 |---|---|---|---|
-| Runs | 2 band, 2 Kvco, 1 edge, 3 charge, 1 ripple | 2 band, 2 Kvco, 1 edge, 3 charge, 2 ripple | 2 band, 2 Kvco, 1 edge, 3 charge, 3 ripple |
-| Simulated time, the last ripple run and all runs | 65.2 ns, 314.2 ns | 65.4 ns, 380.3 ns | 69.1 ns, 467.8 ns |
-| Time points, the last ripple run and all runs | 27,758, 103,485 | 27,843, 131,534 | 29,406, 166,529 |
-| CPU time, the last ripple run and the bench | 71 s, 155 s | 65 s, 222 s | 83 s, 299 s |
+| Runs | 2 band, 2 lock point, 1 loaded, 1 edge, 3 charge, 1 ripple | 2 band, 2 lock point, 3 loaded, 1 edge, 3 charge, 2 ripple | 2 band, 2 lock point, 2 loaded, 1 edge, 3 charge, 3 ripple |
+| Simulated time, the last ripple run and all runs | 65.2 ns, 351.2 ns | 65.4 ns, 491.3 ns | 69.1 ns, 541.8 ns |
+| Time points, the last ripple run and all runs | 27,758, 110,910 | 27,843, 153,812 | 29,406, 181,380 |
+| CPU time, the last ripple run and the bench | 62 s, 234 s | 65 s, 454 s | 82 s, 511 s |
 
-The figures are from `signoff sim signoff/nilquadclock.toml pump --corner C --out build/runs/pump3_C`, on the schematic, with the tt and ss benches side by side on one ngspice process each. The VCO and ripple runs keep a 2.5 ps maximum step, 50 steps a cycle of the 8 GHz ripple, and the VCO runs keep it too so that trap integration slows the tank alike in both. The edge and charge runs, with 2 GHz as their highest frequency, keep 5 ps. The bench takes 2.6 to 5 CPU-minutes a corner against the plan's 2, because each ripple run costs about 70 CPU-s and the charge must be balanced with the VCO on vctrl, which takes three ripple runs at ff.
+The figures are from `signoff sim signoff/nilquadclock.toml pump --corner C --out build/runs/pump2_tt` (ss and ff: build/runs/pump4_ss and pump4_ff), on the schematic blocks with the extracted pair in the loaded VCO runs, each bench with one ngspice process and the machine shared with other runs. The charge, ripple and static offset figures are the same as in the runs before the loaded VCO (build/runs/pump3_C), because the ripple deck and its lock point did not change. The VCO and ripple runs keep a 2.5 ps maximum step, 50 steps a cycle of the 8 GHz ripple, and the VCO runs keep it too so that trap integration slows the tank alike in both. The edge and charge runs, with 2 GHz as their highest frequency, keep 5 ps. The bench takes 3.9 to 8.5 CPU-minutes a corner against the plan's 2, because each ripple run costs about 70 CPU-s, the charge must be balanced with the VCO on vctrl, which takes three ripple runs at ff, and the loaded VCO runs cost about 70 CPU-s each.
 
 Every corner meets the row by more than 45 dB. The harmonics at tt are nearly flat from 125 MHz to 2 GHz (117 to 124 uV), so the ripple is the short pulse of each comparison, not a net charge. A net charge of 0.2 fC a comparison is worth up to 35 uV at 125 MHz, so at these levels the spur is good to a few dB. At ss an earlier version of the bench, which stopped at the pump's own balance with +0.63 fC left, gave -86.84 dBc (build/runs/pump_ss).
 
-The stand-in load is larger than what the drawn pair presents in oscillation. The model bench with the extracted pair locks band 8 at 0.909 V at tt with Kvco 76.0 MHz/V (`signoff sim ... model --corner tt --out build/runs/ref_model_tt`), where this bench locks at 1.036 V with 88.3 MHz/V, 1.3 dB higher on the spur. At ss this bench picks band 6, where the model bench in the CI run quoted in its section picks band 7.
+The stand-in load on the ripple deck's tank is larger than what the drawn pair presents in oscillation. The loaded VCO locks band 8 at 0.909 V at tt, where the ripple deck locks at 1.036 V. At ss the ripple deck picks band 6 at 0.819 V, where the loops pick band 7 at 0.905 V, and the ripple is taken at band 6, because at band 7 the stand-in VCO locks at 1.294 V with its varactor near saturation (pump_vco_load in signoff/pending). The secant Kvco of the stand-in VCO put the spur 1.06 dB higher at tt.
 
 With the real fb edge the PFD and pump balance near zero offset at tt and ss, against +12.9 ps with the model bench's ideal 50 ps edge, and with the VCO's ripple on vctrl the static offset lies within 6 ps of zero at every corner. The lock bench's whole transistor loop at tt ends at a mean of 2.44 ps against this bench's +2.32 ps (doc/notes/loop-static-offset-fb-edge.md). The 8 GHz ripple lies at twice the VCO frequency, a harmonic of the carrier and not a reference sideband, and its effect on the loop is the charge that it adds a comparison.
 
@@ -600,10 +614,10 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 16 ps step | 1,293 ns in 21 runs (85,999 points) at tt in the models configuration, 893 ns in 19 runs (60,920 points) in the analog configuration | 551 s (tt), 465 s (ss) and 514 s (ff) in the models configuration and 388, 309 and 320 s in the analog configuration, with other runs on the machine (build/runs/new1_* and new1_pair_* of doc/notes/nqc_divider_pair-bench-cpu.md) |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
 | model | nine block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 169, 264 and 300 s at tt, ss and ff (CI run) |
-| loop | measurements, pre-runs, settling run of 64 cycles, ten-cycle run | 511.7 ns (52,984 points) and 87.4 ns (17,622 points) at tt | 1,684 s (tt), 1,667 s (ss) and 1,930 s (ff) (CI run) |
-| lock | two open-loop runs, start run, loop run, measurements | 2 x 40 ns (16,030 points), 25 ns (5,015 points), then 327.3 ns (65,966 points) | 650 s for the open-loop runs, 203 s for the start run, 1,830 s for the loop run and 212 s of block measurements, 2,896 s in all (CI run) |
+| loop | measurements, two 35 ns pre-runs, settling run of 128 cycles in the phase domain at 10 ps, ten-cycle run on the whole transistor top | 1,017.7 ns (103,315 points) and 87.4 ns (17,622 points) at tt | 976 s (tt), 1,071 s (ss) and 1,380 s (ff) alone (build/runs/loop1_tt, loop1_ss and loop2_ff) |
+| lock | measurements, 34 ns pre-run, loop run | 34 ns (6,815 points), then 327.3 ns (65,964 points) | 184 s for the pre-run, 1,951 s for the loop run and 176 s of block measurements, 2,312 s in all (build/runs/lock2_tt) |
 | acquire | block measurements and ten phases of ck_i on the whole top from hold release, outside CI | 44.0 to 44.4 ns a run, 8,898 to 8,973 points | 2,973 s (tt), 3,161 s (ss) and 2,897 s (ff), three ngspice processes at a time (build/runs/acquire_C) |
-| pump | band and Kvco runs of the VCO, an edges pre-run, charge runs without the VCO and ripple runs with it | 314 to 468 ns in all, 103,485 to 166,529 points, the last ripple run 65 to 69 ns at 2.5 ps (about 28,000 points) | 174 s (tt), 254 s (ss) and 346 s (ff) (CI run) |
+| pump | band and lock-point runs of the VCO, loaded VCO runs for Kvco, an edges pre-run, charge runs without the VCO and ripple runs with it | 351 to 542 ns in all, 110,910 to 181,380 points, the last ripple run 65 to 69 ns at 2.5 ps (about 28,000 points) | 234 s (tt), 454 s (ss) and 511 s (ff) (build/runs/pump2_tt, pump4_ss and pump4_ff) |
 | retimer | one run | 141 ns, 28,420 points | about 22 s |
 | flow | the stock OpenROAD flow from synthesis to DRC, 2 threads, no simulation | | 389 s (CI run) |
 | outputs | comparator, band, main and free-running runs, one process a sample | 280 ns (about 3,090 points), 7.5 ns a band tried (about 1,280 points), 52.5 ns at 6 ps (about 10,200 points), then 10 ns (about 1,070 points) | 249 to 441 s a judged sample, 1,800, 1,653 and 2,151 s for the six runs at tt, ss and ff (build/runs/fin_tt, fin_ss and fin_ff, with other runs on the machine); the figures above, from the runs before this order and the single push, are the same to the last printed digit apart from the R1 case |

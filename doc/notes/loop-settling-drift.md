@@ -44,3 +44,5 @@ The 64-cycle run moves the tt gap from 17.1% to 17.9%, because the model's overs
 A scratch continuation of the ff settling deck to 120 cycles (build/runs/x_settle_ff, 10 ps step) gives a drift of -0.249 ps a cycle at the 72nd cycle, -0.199 at the 88th, -0.154 at the 96th and -0.047 at the 120th. The ff settling run therefore needs about 96 cycles. The bench still runs 64, and no bench run used a longer one.
 
 The lock bench with the start shift (build/runs/after_lock_tt3) gives a gap of 5.31%, a drift of +0.033 ps a cycle, 0.223 ps peak to peak and 2.443 ps mean over the last 8 cycles, and 2,399 CPU-s for the whole bench.
+
+The settling run now lasts 128 cycles in the phase domain, and ff ends drifting -0.011 ps a cycle (doc/notes/loop-phase-domain-settling.md).
