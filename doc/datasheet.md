@@ -101,9 +101,9 @@ Both runs place the reference on a pre-run's feedback edges with the reference h
 | Block measurements, CPU | 141 s | 239 s | 250 s |
 | The bench, CPU | 976 s | 1,071 s | 1,380 s |
 
-The figures are from `signoff sim signoff/nilquadclock.toml loop --corner C --out build/runs/loop1_C` (ff: build/runs/loop2_ff), on the schematic blocks with the extracted divider pair, each bench alone with one ngspice process and the machine shared with other runs. The settling run's figures come from the phase-domain top and the ten-cycle run's from the whole transistor top. Every row is met apart from the model's gap at ss, which is listed in signoff/pending (loop_model). The bench took 16 to 23 CPU-minutes a corner against the 13 of the CPU table in architecture.md, because the ten-cycle run and its pre-run on the whole top take 630 to 974 s of it.
+The figures are from `signoff sim signoff/nilquadclock.toml loop --corner C --out build/runs/loop1_C` (ff: build/runs/loop2_ff), on the schematic blocks with the extracted divider pair, each bench alone with one ngspice process and the machine shared with other runs. The settling run's figures come from the phase-domain top and the ten-cycle run's from the whole transistor top. Every row is met apart from the model's gap at ss, which is listed in signoff/pending (loop_model). The bench took 16 to 23 CPU-minutes a corner against the 13 of the CPU table in architecture.md, because the ten-cycle run and its pre-run on the whole top take 670 to 974 s of it.
 
-The settling run ends drifting less than 0.2 ps a cycle at every corner. In the 64-cycle run at 2 GHz the ff error was still falling 0.39 ps a cycle at the end (doc/notes/loop-settling-drift.md, doc/notes/loop-phase-domain-settling.md). It ends at a mean of 6.67, 4.32 and 11.13 ps against the model's static error of +13.65, +17.42 and +14.85 ps, because the model's static error comes from the model bench's PFD deck with an ideal 50 ps fb edge (loop_static_offset in signoff/pending). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction at ss on the schematic pair had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md).
+The settling run ends drifting less than 0.2 ps a cycle at every corner. The tt settling deck at a 5 ps step (build/runs/halfstep_tt) moves each settling row by less than a tenth of its margin, but its edge errors by up to 1.33 ps, about 2.2% of the initial error, and the model was not run on them (doc/notes/loop-phase-domain-settling.md). In the 64-cycle run at 2 GHz the ff error was still falling 0.39 ps a cycle at the end (doc/notes/loop-settling-drift.md, doc/notes/loop-phase-domain-settling.md). It ends at a mean of 6.67, 4.32 and 11.13 ps against the model's static error of +13.65, +17.42 and +14.85 ps, because the model's static error comes from the model bench's PFD deck with an ideal 50 ps fb edge (loop_static_offset in signoff/pending). With the pair's first 75 um tail, divider I died under the VCO's injection in the ten-cycle run at ss (doc/notes/nqc_divider_pair-ss-quench.md). At ff the whole top solves only by ngspice's transient operating point, and the decks hold their start state with switches and start a forced pre-run and its free run from one operating point (doc/notes/loop-ff-operating-point.md). The correction at ss on the schematic pair had been pulled by the first pair's vctrl step (doc/notes/loop-ss-correction-first-pair.md).
 
 ## Acquire at every corner (bench acquire)
 
@@ -399,7 +399,7 @@ The figures are from `signoff sim signoff/nilquadclock.toml pump --corner C --ou
 
 Every corner meets the row by more than 45 dB. The harmonics at tt are nearly flat from 125 MHz to 2 GHz (117 to 124 uV), so the ripple is the short pulse of each comparison, not a net charge. A net charge of 0.2 fC a comparison is worth up to 35 uV at 125 MHz, so at these levels the spur is good to a few dB. At ss an earlier version of the bench, which stopped at the pump's own balance with +0.63 fC left, gave -86.84 dBc (build/runs/pump_ss).
 
-The stand-in load on the ripple deck's tank is larger than what the drawn pair presents in oscillation. The loaded VCO locks band 8 at 0.909 V at tt, where the ripple deck locks at 1.036 V. At ss the ripple deck picks band 6 at 0.819 V, where the loops pick band 7 at 0.905 V, and the ripple is taken at band 6, because at band 7 the stand-in VCO locks at 1.294 V with its varactor near saturation (pump_vco_load in signoff/pending). The secant Kvco of the stand-in VCO put the spur 1.06 dB higher at tt.
+The stand-in load on the ripple deck's tank is larger than what the drawn pair presents in oscillation. The loaded VCO locks band 8 at 0.909 V at tt, where the ripple deck locks at 1.036 V. At ss the ripple deck picks band 6 at 0.819 V, where the loops pick band 7 at 0.905 V, and the ripple is taken at band 6, because at band 7 the stand-in VCO locks at 1.294 V with its varactor near saturation (pump_vco_load in signoff/pending). The secant Kvco of the stand-in VCO (88.3 MHz/V) put the spur 1.3 dB higher at tt.
 
 With the real fb edge the PFD and pump balance near zero offset at tt and ss, against +12.9 ps with the model bench's ideal 50 ps edge, and with the VCO's ripple on vctrl the static offset lies within 6 ps of zero at every corner. The lock bench's whole transistor loop at tt ends at a mean of 2.44 ps against this bench's +2.32 ps (doc/notes/loop-static-offset-fb-edge.md). The 8 GHz ripple lies at twice the VCO frequency, a harmonic of the carrier and not a reference sideband, and its effect on the loop is the charge that it adds a comparison.
 
