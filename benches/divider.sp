@@ -133,6 +133,11 @@ Btemp tsense 0 V=temper
 .param sustain_range=1
 .csparam sustain_range={sustain_range}
 
+* span_search 0 stops after the tracking run, for the model bench, which needs only the
+* sustained range
+.param span_search=1
+.csparam span_search={span_search}
+
 * the sweep stops span_steps steps from 4.0 GHz; a larger value looks for the ends outside ci.
 * lock_check 1 runs every sweep point short and full and counts the decisions that differ.
 .param span_steps=5
@@ -212,8 +217,9 @@ let above = track + 1
 * jobs: free-running runs for the coarse map, the first with both dividers on the band code
 * at 5 ps for the tracking error, the second with I's bank off and Q's bank on for the plates,
 * then pairs outward from the band code (divider_map.ctl); then the sweep up and the sweep
-* down from 4.0 GHz (divider_span.ctl). A 16 ps step reads the swing about 4% high and the
-* phase about 7 ps late after 50 ns, against 5 ps.
+* down from 4.0 GHz (divider_span.ctl). Every run steps at most 5 ps, 50 steps a cycle of the
+* 4 GHz input, because trap integration runs the 2 GHz tank 0.3% slow at 16 ps, two thirds of a
+* staircase step.
 let job = 0
 let mapping = 1
 let coarse = track
@@ -234,6 +240,9 @@ while done = 0
     .include divider_coarse.ctl
     let const.coarse_q = const.coarse
     let const.tlock = const.tshort
+    if const.dir*(const.n eq 0) = 1
+      let const.tlock = 90n
+    end
   end
   let code = const.coarse*64 + 32
   let code_q = const.coarse_q*64 + 32
@@ -252,11 +261,7 @@ while done = 0
   alter @vinj_q[sin] = [ 0 $&amp $&fin 0 0 180 ]
 
   if const.dir = 0
-    if const.job = 0
-      tran 5p 36n 0 5p
-    else
-      tran 16p 36n 0 16p
-    end
+    tran 5p 36n 0 5p
     let const.runs = const.runs + 1
     let const.simulated = const.simulated + 36n
     let const.points = const.points + length(time)
@@ -269,6 +274,9 @@ while done = 0
       let const.track_q = frq
       let const.coarse = 0
       let const.coarse_q = 15
+      if const.span_search = 0
+        let const.done = 1
+      end
     else
       if const.job = 1
         .include divider_plates.ctl
@@ -288,10 +296,11 @@ while done = 0
       let const.n = 0
     end
   else
-    * every point runs 55 ns at 16 ps first, and one that is not locked there runs 90 ns at
-    * 10 ps, so a point only fails on the full run. lock_check runs both at every point.
-    tran 16p $&const.tshort 0 16p
-    let const.simulated = const.simulated + const.tshort
+    * 4.0 GHz runs 90 ns at once. Every other point runs 55 ns first, and one that is not
+    * locked there runs 90 ns, so a point only fails on the full run. lock_check runs both at
+    * every point.
+    tran 5p $&const.tlock 0 5p
+    let const.simulated = const.simulated + const.tlock
     let const.runs = const.runs + 1
     let const.points = const.points + length(time)
     let half = const.fin/2
@@ -303,8 +312,8 @@ while done = 0
       let full = 0
     end
     if full = 1
-      echo "input $&const.fin Hz coarse $&const.coarse locked $&ok by $&tlock s, run to 90 ns at 10 ps"
-      tran 10p 90n 0 10p
+      echo "input $&const.fin Hz coarse $&const.coarse locked $&ok by $&tlock s, run to 90 ns"
+      tran 5p 90n 0 5p
       let const.runs = const.runs + 1
       let const.simulated = const.simulated + 90n
       let const.points = const.points + length(time)
@@ -379,7 +388,7 @@ else
   let step = 0
   while step le stair_steps
     let pause_from = stair_first + step*stair_dwell
-    let pause_to = pause_from + 21p
+    let pause_to = pause_from + 9p
     stop when time > $&pause_from when time < $&pause_to
     let step = step + 1
   end
@@ -400,7 +409,7 @@ else
     let last_i = -1
     let last_q = -1
     let step = 0
-    tran 16p $&tmax 0 16p
+    tran 5p $&tmax 0 5p
     while const.step le const.stair_steps
       let tend = const.stair_first + const.step*const.stair_dwell
       while time[length(time) - 1] lt tend
@@ -442,8 +451,10 @@ setplot const
 let lock_low = lo/1e9
 let lock_high = hi/1e9
 let free_ghz = fmap[8]/1e9
-echo "lock_low_ghz = $&lock_low"
-echo "lock_high_ghz = $&lock_high"
+if span_search = 1
+  echo "lock_low_ghz = $&lock_low"
+  echo "lock_high_ghz = $&lock_high"
+end
 if unlocked_low > 0
   let unlocked_low_ghz = unlocked_low/1e9
   echo "unlocked_low_ghz = $&unlocked_low_ghz"
@@ -496,5 +507,8 @@ echo "time_points = $&points"
 if lock_check = 1
   echo "lock_disagreements = $&disagree"
 end
+
+* cpu of every analysis together (total analysis time) and points, for the cpu table
+rusage all
 .endc
 .end

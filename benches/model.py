@@ -95,7 +95,9 @@ def main():
     print(f"iq_spacing_deg = {parameters['iq_spacing']:.2f}")
     print(f"det_tau_ns = {parameters['det_tau'] * 1e9:.2f}")
     print(f"div_free_ghz = {parameters['div_f_free'] / 1e9:.4f}")
-    print(f"div_lock_range_mhz = {parameters['div_lock_range'] / 1e6:.1f}")
+    print(f"div_lock_low_mhz = {parameters['div_lock_low'] / 1e6:.1f}")
+    print(f"div_lock_high_mhz = {parameters['div_lock_high'] / 1e6:.1f}")
+    print(f"div_adler_range_mhz = {parameters['div_adler_range'] / 1e6:.1f}")
     print(f"fb_delay_ps = {parameters['fb_delay'] * 1e12:.1f}")
     print(f"retime_delay_ps = {parameters['retime_delay'] * 1e12:.1f}")
 

@@ -408,11 +408,11 @@ The tt, ss and ff sets are the model bench's fits as they stand (schematic block
      - 0.340 MHz
      - 0.464 MHz
      - 0.2 to 0.6 MHz
-   * - div_lock_range
-     - 57.3 MHz
-     - 32.7 MHz
-     - 58.8 MHz
-     - 20 to 120 MHz
+   * - div_lock_low, div_lock_high
+     - 50.0, 70.0 MHz
+     - 49.0, 29.4 MHz
+     - 10.3, 92.2 MHz
+     - 8 to 55 MHz, 25 to 95 MHz
    * - fb_delay
      - 459 ps
      - 634 ps
@@ -442,8 +442,9 @@ The tt, ss and ff sets are the model bench's fits as they stand (schematic block
 The low set takes the low end of every range and the high set the high end, except the band step, which takes the other end. The four random sets draw each parameter uniformly from its range with a fixed seed, and the eight window thresholds move together between their ends. Three couplings keep a drawn set one that the loop can lock:
 
 - The band step is cut to 85% of Kvco times the narrow window's width, so that adjacent bands overlap inside the window, as the vco bench requires of the circuit.
-- The divider's detuning at the band nearest 4.0 GHz is 20% of its locking range below (low set) or above (high set) half the VCO's frequency, and drawn within 30% for the random sets. Its tracking follows from that.
-- The divider's locking range is raised where it falls short of the fine trim's span plus 0.3 times Kvco (a 0.6 V excursion of vctrl) over what the detuning leaves, up to the high end.
+- The divider's detuning at the band nearest 4.0 GHz is 20% of its locking range on that side below (low set) or above (high set) half the VCO's frequency, and drawn within 30% for the random sets. Its tracking follows from that.
+- Each side of the divider's locking range is raised where it falls short of the fine trim's span plus 0.3 times Kvco (a 0.6 V excursion of vctrl) over what the detuning leaves, up to the high end of that side's range.
+- The corner sets' divider ranges are the divider bench's sustained range at 5 ps (2.5% and 3.5% at tt, 2.5% and 1.5% at ss, 0.5% and 4.5% at ff) times the set's own free-running frequency.
 
 The corner sets take the fits as they are, so normal_ss shows the ss fit's own margin.
 
@@ -495,6 +496,9 @@ Cases
    * - halt_after_lol
      -
      - auto_restart cleared, then lol forced. The sequencer must halt with the codes held and the pump on, and a written restart must clear lol and calibrate again.
+   * - divider_off_centre_ff
+     - E3
+     - the ff set with both dividers free-running 1.5% above half of 4.0 GHz at the set's band. It must lock and calibrate with both dividers locked to the VCO.
 
 Results
 ~~~~~~~

@@ -283,12 +283,12 @@ The landings after the drawn pair were read again with a CI run on a clean clone
      - The divider bench runs at 16 steps a cycle of its injection, which moves the sustained range by two thirds of a step.
      - major
      - At least 50 steps a cycle of the highest frequency in every run, or a recorded check at half the step.
-     - Not built yet (divider_bench_step in ``signoff/pending``).
+     - The divider bench at 5 ps in every run, the 4.0 GHz point at 90 ns, at tt, ss and ff (``signoff sim signoff/nilquadclock.toml divider --corner C --out build/runs/div5_C``, extracted pair): sustained range 2.5% and 3.5% (tt), 2.5% and 1.5% (ss), 0.5% and 4.5% (ff), and the ff span's low end at 3.88 GHz, a miss (doc/notes/nqc_divider_pair-bench-step.md). The outputs bench's 6 ps main run beside a 3 ps run at tt without mismatch (build/runs/out3p_tt), which moves no printed figure by more than a tenth of its row's margin (doc/notes/benches-steps-per-cycle.md).
    * - E3
      - The divider model's locking range is 2 to 5 times the circuit's sustained range, so no model, loop or logic case shows why the outputs bench stops at ff.
      - major
      - Each side fitted from the sustained-range staircase, an asymmetric model range and a narrower range table.
-     - Not built yet (divider_model_range in ``signoff/pending``).
+     - The model bench's own staircase run at tt, ss and ff (``signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/mod5_C``, mod5b_tt at tt), div_lock_low and div_lock_high in the model, the range table at 8 to 55 MHz and 25 to 95 MHz, and the logic bench's case divider_off_centre_ff, which fails with normal_ff (doc/notes/model-divider-range-per-side.md).
    * - E4
      - The loop benches' start shift rests on three feedback edges, with no check that the train is steady.
      - minor

@@ -103,7 +103,7 @@ VCO
    :math:`f = f_{band8} - \Delta f_{band} (band - 8) + \min(\max(K_{vco} (v_{ctrl} - v_0), f_{low}), f_{high})`, in Hz, where :math:`f_{low}` and :math:`f_{high}` (vco_tune_low and vco_tune_high) are the frequencies of the varactor's two ends against the frequency at :math:`v_0`. The gain term stops where the line reaches them, at :math:`v_0 + f_{low}/K_{vco}` and :math:`v_0 + f_{high}/K_{vco}`, and those crossings are solved inside each vctrl segment. vctrl beyond either point while the VCO runs is an assertion error. The phase in VCO cycles is the integral of f. With en low or fb_dead set the phase stops.
 
 Divider pair
-   Each divider's free-running frequency is :math:`f_{free} = f_{div} - \Delta f_{coarse} (trim[9:6] - 8) - \Delta f_{fine} (trim[5:0] - 32)`. Each follows Adler's relation for the superharmonic divider (Rategh and Lee, "Superharmonic Injection Locked Oscillators as Low Power Frequency Dividers", section III, equation 17), :math:`\sin\theta = (f_{inj}/2 - f_{free}) / f_{lock}`, where :math:`\theta` is the lag of the output's second harmonic against the injection, in radians of the injection. The output phase in its own cycles is half the VCO phase minus :math:`\theta/4\pi`. The relation is static, so the dividers follow the VCO with no lag of their own. Divider Q, injected from the other tank node, sits a quarter of its cycle after divider I, and half a cycle further when q_leads is 1, so the I-to-Q rising-edge spacing is
+   Each divider's free-running frequency is :math:`f_{free} = f_{div} - \Delta f_{coarse} (trim[9:6] - 8) - \Delta f_{fine} (trim[5:0] - 32)`. Each follows Adler's relation for the superharmonic divider (Rategh and Lee, "Superharmonic Injection Locked Oscillators as Low Power Frequency Dividers", section III, equation 17), :math:`\sin\theta = (f_{inj}/2 - f_{free}) / f_{lock}`, where :math:`\theta` is the lag of the output's second harmonic against the injection, in radians of the injection. :math:`f_{lock}` is div_lock_low where :math:`f_{inj}/2` lies below :math:`f_{free}` and div_lock_high where it lies above, because the drawn pair holds lock further on one side than on the other. The output phase in its own cycles is half the VCO phase minus :math:`\theta/4\pi`. The relation is static, so the dividers follow the VCO with no lag of their own. Divider Q, injected from the other tank node, sits a quarter of its cycle after divider I, and half a cycle further when q_leads is 1, so the I-to-Q rising-edge spacing is
 
    .. math::
 
@@ -253,11 +253,11 @@ The fits that the divider's injection radians and the VCO's rail runs give, with
      - 16e6, 0.333e6
      - free-running frequency a code, positive, a higher code is lower
      - model_divider
-   * - div_lock_range
+   * - div_lock_low, div_lock_high
      - Hz
-     - 45e6
-     - half-width of the locking range at the output, at the VCO's injection swing
-     - model_vco (lag in radians of the injection against detuning)
+     - 45e6, 45e6
+     - locking range at the output below and above the free-running frequency, at the VCO's injection swing
+     - divider bench's deck (benches/model_divider_sustain.sp): the sustained range of both staircase runs at the band code, at 5 ps, times the free-running frequency at the band
    * - fb_delay
      - s
      - 465e-12
@@ -330,6 +330,7 @@ Limits of the models
 --------------------
 
 - The dividers follow Adler's static relation and have no phase dynamics of their own. A code step moves their phase at once.
+- Each side of the locking range is the circuit's sustained range, read in 0.5% steps of a staircase that stops at 4.5%. Near the free-running frequency the circuit's phase slope follows Adler's fit to the VCO run (div_adler_range_mhz, printed beside the ranges), which the model does not use.
 - The averager has one pole, while the circuit has two (near 4 and 12 ns). det_tau is fitted as the delay of the averaged signal.
 - Kvco is constant over vctrl up to the varactor's ends, where it falls to zero at once. The pump currents and the offset charge do not depend on vctrl, and vctrl stops exactly at the rails.
 - hold presets both filter nodes at once, while the circuit's preset charges C1 through R.

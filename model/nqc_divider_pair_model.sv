@@ -1,8 +1,9 @@
 `timescale 1ns/1fs
 
-// injection-locked divider pair, sin(theta) = (f_inj/2 - f_free) / div_lock_range
-// with theta the lag of the output's second harmonic against the injection, in
-// radians of the injection, so the output lags by theta / 2 of its own radians
+// injection-locked divider pair, sin(theta) = (f_inj/2 - f_free) / range, where range is
+// div_lock_low below the free-running frequency and div_lock_high above it, and theta is
+// the lag of the output's second harmonic against the injection, in radians of the
+// injection, so the output lags by theta / 2 of its own radians
 module nqc_divider_pair_model (
   input  logic       enable,
   input  logic [9:0] trim_i,
@@ -10,7 +11,8 @@ module nqc_divider_pair_model (
   input  real        div_f_free,
   input  real        div_coarse_step,
   input  real        div_fine_step,
-  input  real        div_lock_range,
+  input  real        div_lock_low,
+  input  real        div_lock_high,
   input  real        q_leads,
   input  real        vseg_t0,
   input  real        vseg_y0,
@@ -75,6 +77,11 @@ module nqc_divider_pair_model (
       cosine_squared = 1e-4;
   endfunction
 
+  // the circuit holds lock further on one side than the other
+  function automatic real side_range(input real offset);
+    side_range = offset < 0.0 ? div_lock_low : div_lock_high;
+  endfunction
+
   function automatic real wrap(input real cycles);
     wrap = cycles - $floor(cycles);
   endfunction
@@ -99,8 +106,8 @@ module nqc_divider_pair_model (
     active = enable === 1'b1 && injection > 0.0 && ^{trim_i, trim_q} !== 1'bx;
     was_locked_i = locked_i;
     was_locked_q = locked_q;
-    detune_i = (0.5 * injection - free_frequency(trim_i)) / div_lock_range;
-    detune_q = (0.5 * injection - free_frequency(trim_q)) / div_lock_range;
+    detune_i = (0.5 * injection - free_frequency(trim_i)) / side_range(0.5 * injection - free_frequency(trim_i));
+    detune_q = (0.5 * injection - free_frequency(trim_q)) / side_range(0.5 * injection - free_frequency(trim_q));
     locked_i = active && detune_i >= -1.0 && detune_i <= 1.0;
     locked_q = active && detune_q >= -1.0 && detune_q <= 1.0;
 
@@ -111,7 +118,7 @@ module nqc_divider_pair_model (
     // divider i, the one the feedback divider counts
     if (locked_i) begin
       theta_i = $asin(detune_i);
-      gain_i = 1.0 / (2.0 * div_lock_range * $sqrt(cosine_squared(detune_i)));
+      gain_i = 1.0 / (2.0 * side_range(detune_i) * $sqrt(cosine_squared(detune_i)));
       locked_phase = 0.5 * vco_phase - theta_i / (4.0 * PI);
       // on acquiring lock the half cycle nearest the free-running phase is taken
       if (!was_locked_i)
@@ -131,7 +138,7 @@ module nqc_divider_pair_model (
     // divider q, a quarter cycle after i, in the half-cycle state q_leads gives
     if (locked_q) begin
       theta_q = $asin(detune_q);
-      gain_q = 1.0 / (2.0 * div_lock_range * $sqrt(cosine_squared(detune_q)));
+      gain_q = 1.0 / (2.0 * side_range(detune_q) * $sqrt(cosine_squared(detune_q)));
       q_y0 = 0.5 * vco_phase - theta_q / (4.0 * PI) - 0.25 - 0.5 * (q_leads > 0.5 ? 1.0 : 0.0);
       q_a1 = 0.5 * vco_a1 - gain_q * vseg_a2 / (2.0 * PI);
       q_a2 = 0.5 * vseg_a2;
@@ -160,7 +167,7 @@ module nqc_divider_pair_model (
         else $error("divider I out of lock: detuning %g of the locking range", detune_i);
       assert (locked_q || (was_active && !was_locked_q))
         else $error("divider Q out of lock: detuning %g of the locking range", detune_q);
-      assert (div_lock_range > 0.0 && div_coarse_step > 0.0 && div_fine_step > 0.0)
+      assert (div_lock_low > 0.0 && div_lock_high > 0.0 && div_coarse_step > 0.0 && div_fine_step > 0.0)
         else $error("divider: locking range and trim steps must be positive");
     end
     assert (enable !== 1'b1 || ^{trim_i, trim_q} !== 1'bx)

@@ -68,7 +68,8 @@ module nqc_loop_model (
   real div_f_free = argument("div_f_free", 2.0e9);
   real div_coarse_step = argument("div_coarse_step", 16e6);
   real div_fine_step = argument("div_fine_step", 0.333e6);
-  real div_lock_range = argument("div_lock_range", 45e6);
+  real div_lock_low = argument("div_lock_low", 45e6);
+  real div_lock_high = argument("div_lock_high", 45e6);
   real q_leads = argument("q_leads", 0.0);
 
   // feedback path
@@ -151,7 +152,7 @@ module nqc_loop_model (
   nqc_divider_pair_model dividers (
     .enable(alive), .trim_i(trim_i), .trim_q(trim_q),
     .div_f_free(div_f_free), .div_coarse_step(div_coarse_step), .div_fine_step(div_fine_step),
-    .div_lock_range(div_lock_range), .q_leads(q_leads),
+    .div_lock_low(div_lock_low), .div_lock_high(div_lock_high), .q_leads(q_leads),
     .vseg_t0(pseg_t0), .vseg_y0(pseg_y0), .vseg_a1(pseg_a1), .vseg_a2(pseg_a2),
     .vseg_a3(pseg_a3), .vseg_tau(pseg_tau), .vseg_count(pseg_count),
     .seg_t0(iseg_t0), .seg_y0(iseg_y0), .seg_a1(iseg_a1), .seg_a2(iseg_a2), .seg_a3(iseg_a3),

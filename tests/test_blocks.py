@@ -13,6 +13,11 @@ from nqc import blocks, edges  # noqa: E402
 CASES = os.path.join(HERE, "cases")
 
 
+def read_case(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
 def case(name):
     return os.path.join(CASES, name)
 
@@ -744,7 +749,8 @@ def fitted():
         "pfd_reset": 200e-12, "pump_offset_charge": -5e-15,
         "kvco": 60e6, "vco_v0": 0.95, "vco_f_band8": 4.0e9, "vco_band_step": 26e6,
         "vco_tune_low": -50e6, "vco_tune_high": 60e6,
-        "div_f_free": 1.9785e9, "div_coarse_step": 20.8e6, "div_fine_step": 0.4e6, "div_lock_range": 50e6,
+        "div_f_free": 1.9785e9, "div_coarse_step": 20.8e6, "div_fine_step": 0.4e6, "div_lock_low": 50e6,
+        "div_lock_high": 60e6,
         "fb_delay": 450e-12, "retime_delay": 170e-12,
         "vc_low_set": 0.5, "vc_low_clear": 0.535, "vc_high_set": 1.3, "vc_high_clear": 1.265,
         "vc_low_set_wide": 0.4, "vc_low_clear_wide": 0.435, "vc_high_set_wide": 1.4, "vc_high_clear_wide": 1.365,
@@ -769,8 +775,9 @@ def test_the_ranges_cover_a_fit():
     assert blocks.ranges_outside(blocks.coverage(fitted()), blocks.read_ranges()) == []
 
 
-@pytest.mark.parametrize("name, value", [("det_tau", 41e-9), ("det_tau", 4e-9), ("div_lock_range", 19e6),
-                                         ("div_lock_range", 121e6)])
+@pytest.mark.parametrize("name, value", [("det_tau", 41e-9), ("det_tau", 4e-9), ("div_lock_low", 7e6),
+                                         ("div_lock_low", 56e6), ("div_lock_high", 24e6),
+                                         ("div_lock_high", 96e6)])
 def test_a_fit_outside_a_range_is_named(name, value):
     values = blocks.coverage(fitted())
     values[name] = value
@@ -832,3 +839,69 @@ def test_tuning_ends_need_a_rising_curve():
     with pytest.raises(edges.MeasurementError):
         blocks.tuning_ends(4.06e9, 4.00e9, 3.95e9, 60e6, 0.95, 0.9)
 
+
+
+# the divider's sustained range from the staircase run
+
+def test_sustained_range_known_answer():
+    assert blocks.sustained_range(read_case("blocks_sustain_good.log")) == pytest.approx((0.025, 0.035), rel=1e-12)
+
+
+def test_sustained_range_keeps_its_sides_in_either_order():
+    text = read_case("blocks_sustain_good.log")
+    lines = text.splitlines()
+    low = next(line for line in lines if line.startswith("sustained_low_pct"))
+    high = next(line for line in lines if line.startswith("sustained_high_pct"))
+    swapped = "\n".join(high if line == low else low if line == high else line for line in lines) + "\n"
+    assert blocks.sustained_range(swapped) == pytest.approx((0.025, 0.035), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("blocks_sustain_missing.log", "0 lines of sustained_high_pct"),
+    ("blocks_sustain_garbled.log", "sustained_low_pct"),
+    ("blocks_sustain_zero.log", "no range on that side"),
+    ("blocks_sustain_unheld.log", "did not hold"),
+])
+def test_a_bad_staircase_run_fails(name, message):
+    with pytest.raises(edges.MeasurementError, match=message):
+        blocks.sustained_range(read_case(name))
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("blocks_stepped_good.log", None),
+    ("blocks_stepped_failed.log", "singular matrix"),
+    ("blocks_stepped_singular_after.log", "singular matrix"),
+])
+def test_a_stepped_run_forgives_only_a_completed_stepping(name, problem):
+    run = blocks.SteppedRun(CASES, "stepped", "model_divider_sustain.sp", {}, "h", "n", [], 0)
+    assert run.log_problem(read_case(name)) == problem
+
+
+class Usage:
+    ru_utime = 120.0
+    ru_stime = 1.5
+
+
+def reap_stepped(tmp_path, text):
+    run = blocks.SteppedRun(str(tmp_path), "stepped", "model_divider_sustain.sp", {}, "h", "n", [], 0)
+    run.log_path = str(tmp_path / "ngspice.log")
+    with open(run.log_path, "w") as handle:
+        handle.write(text)
+    run.log = open(run.log_path, "a")
+    run.reaped(0, Usage())
+    return run
+
+
+def test_a_stepped_run_records_its_points_and_simulated_time(tmp_path):
+    run = reap_stepped(tmp_path, read_case("blocks_sustain_good.log"))
+    assert run.points == 273901
+    assert run.stop == pytest.approx(1368e-9, rel=1e-12)
+    assert run.cpu_seconds == pytest.approx(121.5)
+
+
+@pytest.mark.parametrize("dropped", ["Transient timepoints", "simulated_ns"])
+def test_a_stepped_run_without_its_counts_fails(tmp_path, dropped):
+    text = "".join(line for line in read_case("blocks_sustain_good.log").splitlines(True)
+                   if not line.startswith(dropped))
+    with pytest.raises(edges.MeasurementError, match="no time-point count"):
+        reap_stepped(tmp_path, text)

@@ -200,8 +200,10 @@ def test_offset_cases_catch_the_final_move_slip(tmp_path):
     # the chop 1 decision carries the offset's sign, so one sign of each offset is caught
     assert failed & {"offset_steps_plus", "offset_steps_minus"}
     assert failed & {"offset_12mv_plus", "offset_12mv_minus"}
+    # the slip shows as the loaded code off the null or as the error at the pins
     for name in failed:
-        assert any("within one step of the null" in failure for failure in results[name].failures)
+        assert any("within one step of the null" in failure or "quadrature error" in failure
+                   for failure in results[name].failures)
 
 
 # a known miss stays listed but leaves the failure count; any other failure still counts

@@ -284,11 +284,11 @@ module nqc_logic_tb;
   endtask
 
   // band 8 at 0.9 V; the divider's detuning at the band nearest 4.0 GHz is given as a
-  // share of its locking range, and its tracking follows
+  // share of its locking range on that side, and its tracking follows
   task automatic set_oscillators(input real kvco, input real f_band8, input real band_step,
                                  input real tune_low, input real tune_high, input real coarse_ratio,
-                                 input real fine_step, input real lock_range, input real detuning,
-                                 input real fb_delay);
+                                 input real fine_step, input real lock_low, input real lock_high,
+                                 input real detuning, input real fb_delay);
     real lock_band, coarse_step;
     lock_band = 8.0 + $floor((f_band8 - TARGET_HZ) / band_step + 0.5);
     coarse_step = 0.5 * band_step * coarse_ratio;
@@ -298,23 +298,25 @@ module nqc_logic_tb;
     model.vco_band_step = band_step;
     model.vco_tune_low = tune_low;
     model.vco_tune_high = tune_high;
-    model.div_f_free = 0.5 * TARGET_HZ - detuning * lock_range + coarse_step * (lock_band - 8.0);
+    model.div_f_free = 0.5 * TARGET_HZ - detuning * (detuning < 0.0 ? lock_low : lock_high)
+                       + coarse_step * (lock_band - 8.0);
     model.div_coarse_step = coarse_step;
     model.div_fine_step = fine_step;
-    model.div_lock_range = lock_range;
+    model.div_lock_low = lock_low;
+    model.div_lock_high = lock_high;
     model.fb_delay = fb_delay;
   endtask
 
   // The logic needs dividers that stay locked through the trim's span and the vctrl
   // excursion after release (up to 0.6 V), so a drawn locking range is raised to that where
   // it falls short. The corner sets take the fits as they are.
-  function automatic real needed_range(input real drawn, input real fine_step, input real kvco,
-                                       input real detuning);
+  function automatic real needed_range(input string side, input real drawn, input real fine_step,
+                                       input real kvco, input real detuning);
     real needed;
     needed = (32.0 * fine_step + 0.3 * kvco) / (0.9 - (detuning < 0.0 ? -detuning : detuning));
     needed_range = drawn > needed ? drawn : needed;
-    if (needed_range > ranged("div_lock_range", 1.0))
-      needed_range = ranged("div_lock_range", 1.0);
+    if (needed_range > ranged(side, 1.0))
+      needed_range = ranged(side, 1.0);
   endfunction
 
   // adjacent bands must overlap inside the narrow window, as the vco bench requires of the
@@ -337,7 +339,9 @@ module nqc_logic_tb;
 
   // the model bench's fits at each corner (signoff sim ... model --corner C), schematic blocks
   // with the extracted divider pair. retime_delay comes from a later model bench run, the first
-  // with the retimer in the top, and the other values were not renewed with it.
+  // with the retimer in the top, and the other values were not renewed with it. The divider's
+  // ranges below and above are the divider bench's sustained range at 5 ps (2.5 and 3.5% at
+  // tt, 2.5 and 1.5% at ss, 0.5 and 4.5% at ff) times the set's own free-running frequency.
   task automatic set_fit(input string corner);
     if (corner == "tt") begin
       set_loop(1.80, 401.6e-6, 0.0036, 13.01e3, 27.89e-12, 1.792e-12, 197.3e-12, -5.19e-15);
@@ -350,7 +354,8 @@ module nqc_logic_tb;
       model.div_f_free = 2.00059e9;
       model.div_coarse_step = 22.32e6;
       model.div_fine_step = 0.432e6;
-      model.div_lock_range = 57.27e6;
+      model.div_lock_low = 50.01e6;
+      model.div_lock_high = 70.02e6;
       model.fb_delay = 458.5e-12;
       model.retime_delay = 137.7e-12;
       model.vc_low_set = 0.5028;
@@ -373,7 +378,8 @@ module nqc_logic_tb;
       model.div_f_free = 1.95807e9;
       model.div_coarse_step = 22.40e6;
       model.div_fine_step = 0.340e6;
-      model.div_lock_range = 32.67e6;
+      model.div_lock_low = 48.95e6;
+      model.div_lock_high = 29.37e6;
       model.fb_delay = 633.9e-12;
       model.retime_delay = 174.1e-12;
       model.vc_low_set = 0.4777;
@@ -396,7 +402,8 @@ module nqc_logic_tb;
       model.div_f_free = 2.04962e9;
       model.div_coarse_step = 19.97e6;
       model.div_fine_step = 0.464e6;
-      model.div_lock_range = 58.76e6;
+      model.div_lock_low = 10.25e6;
+      model.div_lock_high = 92.23e6;
       model.fb_delay = 344.8e-12;
       model.retime_delay = 109.9e-12;
       model.vc_low_set = 0.5281;
@@ -428,8 +435,10 @@ module nqc_logic_tb;
                       ranged("vco_tune_low", end_point),
                       ranged("vco_tune_high", end_point), ranged("div_coarse_ratio", end_point),
                       ranged("div_fine_step", end_point),
-                      needed_range(ranged("div_lock_range", end_point), ranged("div_fine_step", end_point),
-                                   ranged("kvco", end_point), 0.2),
+                      needed_range("div_lock_low", ranged("div_lock_low", end_point),
+                                   ranged("div_fine_step", end_point), ranged("kvco", end_point), 0.2),
+                      needed_range("div_lock_high", ranged("div_lock_high", end_point),
+                                   ranged("div_fine_step", end_point), ranged("kvco", end_point), 0.2),
                       name == "high" ? 0.2 : -0.2, ranged("fb_delay", end_point));
       model.retime_delay = ranged("retime_delay", end_point);
       set_detector(ranged("det_gain", end_point), ranged("det_tau", end_point));
@@ -449,7 +458,9 @@ module nqc_logic_tb;
                       ranged("vco_tune_low", uniform(0, 1)),
                       ranged("vco_tune_high", uniform(0, 1)), ranged("div_coarse_ratio", uniform(0, 1)),
                       fine_step,
-                      needed_range(ranged("div_lock_range", uniform(0, 1)), fine_step, kvco, detuning),
+                      needed_range("div_lock_low", ranged("div_lock_low", uniform(0, 1)), fine_step, kvco, detuning),
+                      needed_range("div_lock_high", ranged("div_lock_high", uniform(0, 1)), fine_step, kvco,
+                                   detuning),
                       detuning, ranged("fb_delay", uniform(0, 1)));
       set_detector(ranged("det_gain", uniform(0, 1)), ranged("det_tau", uniform(0, 1)));
       model.retime_delay = ranged("retime_delay", uniform(0, 1));
@@ -460,9 +471,10 @@ module nqc_logic_tb;
     $display("note: set %s: kvco %.1f MHz/V at %.3f V, band 8 %.4f GHz, step %.1f MHz, tuning %.1f to %.1f MHz",
              name, model.kvco * 1e-6, model.vco_v0, model.vco_f_band8 * 1e-9, model.vco_band_step * 1e-6,
              model.vco_tune_low * 1e-6, model.vco_tune_high * 1e-6);
-    $display("note: set %s: divider %.4f GHz (tracking %.2f%%), coarse %.2f MHz, fine %.3f MHz, range %.1f MHz, fb delay %.0f ps, release delay %.0f ps",
+    $display("note: set %s: divider %.4f GHz (tracking %.2f%%), coarse %.2f MHz, fine %.3f MHz, range %.1f and %.1f MHz, fb delay %.0f ps, release delay %.0f ps",
              name, model.div_f_free * 1e-9, 100.0 * tracking(), model.div_coarse_step * 1e-6,
-             model.div_fine_step * 1e-6, model.div_lock_range * 1e-6, model.fb_delay * 1e12,
+             model.div_fine_step * 1e-6, model.div_lock_low * 1e-6, model.div_lock_high * 1e-6,
+             model.fb_delay * 1e12,
              model.retime_delay * 1e12);
     $display("note: set %s: window %.3f to %.3f V (wide %.3f to %.3f V), detector %.1f mV/deg, %.1f ns",
              name, model.vc_low_set, model.vc_high_set, model.vc_low_set_wide, model.vc_high_set_wide,
@@ -475,7 +487,7 @@ module nqc_logic_tb;
     real free, detune;
     free = model.div_f_free - model.div_coarse_step * ($itor(band) - 8.0)
            - model.div_fine_step * (fine_code - 32.0);
-    detune = (0.5 * TARGET_HZ - free) / model.div_lock_range;
+    detune = (0.5 * TARGET_HZ - free) / (0.5 * TARGET_HZ < free ? model.div_lock_low : model.div_lock_high);
     divider_theta = $asin(detune);
   endfunction
 
@@ -604,6 +616,29 @@ module nqc_logic_tb;
     real lock_us;
     normal_calibration(set, 3.0, {"normal ", set}, lock_us);
     $display("lock_time_us = %.3f", lock_us);
+  endtask
+
+  // the ff fit with both dividers free-running the given share above half of 4.0 GHz at the
+  // fit's own band, where the circuit holds lock to 1% below its free-running frequency
+  task automatic case_off_centre(input real share);
+    int cycles, fit_band;
+    real lock_us;
+    apply_set("ff");
+    fit_band = 8 + $rtoi($floor((model.vco_f_band8 - TARGET_HZ) / model.vco_band_step + 0.5));
+    model.div_f_free = (1.0 + share) * 0.5 * TARGET_HZ + model.div_coarse_step * (fit_band - 8.0);
+    null_code = uniform(8.0, 56.0);
+    place_null = 1'b1;
+    release_reset(3.0);
+    watch_release("ff", 1200, cycles);
+    lock_us = since_release_us();
+    $display("note: dividers %.1f%% above centre at band %0d: locked %b in band %0d after %.3f us, dividers locked %b %b",
+             100.0 * share, fit_band, locked, band, lock_us, model.dividers.locked_i, model.dividers.locked_q);
+    check(locked === 1'b1, "locked within 1200 cycles");
+    check(model.dividers.locked_i === 1'b1 && model.dividers.locked_q === 1'b1, "both dividers locked to the vco");
+    if (locked === 1'b1) begin
+      check_calibrated("off centre");
+      hold_lock(3, 64);
+    end
   endtask
 
   task automatic case_fb_dead();
@@ -923,6 +958,7 @@ module nqc_logic_tb;
       32: begin name = "rail_high_hold"; if (execute) case_rail(0.7, 0.0, 1'b0); end
       33: begin name = "rail_low_hold"; if (execute) case_rail(-0.7, 0.0, 1'b0); end
       34: begin name = "halt_after_lol"; if (execute) case_halt(); end
+      35: begin name = "divider_off_centre_ff"; if (execute) case_off_centre(0.015); end
       default: ;
     endcase
   endtask

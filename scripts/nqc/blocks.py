@@ -17,6 +17,8 @@ TARGET = 4.0e9
 BAND_CENTRE = 8
 FINE_CENTRE = 32
 DIVIDER_CODES = (6, 10)
+SUSTAIN_FILES = ("divider.sp",) + tuple(f"divider_{name}.ctl" for name in (
+    "coarse", "frequency", "lock", "map", "plates", "reach", "span", "sustain"))
 VCTRL_SPAN = 0.1
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
 EDGE_WINDOW = 4e-9
@@ -32,7 +34,7 @@ PARAMETERS = (
     "vc_low_set", "vc_low_clear", "vc_high_set", "vc_high_clear",
     "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
     "det_gain", "det_offset", "det_tau",
-    "div_f_free", "div_coarse_step", "div_fine_step", "div_lock_range",
+    "div_f_free", "div_coarse_step", "div_fine_step", "div_lock_low", "div_lock_high",
     "fb_delay", "q_leads", "fb_dead", "pump_offset_charge", "retime_delay",
 )
 
@@ -52,8 +54,9 @@ def fill_deck(text, values):
 class Run:
     """One ngspice run of a model_ deck in a folder of its own."""
 
-    def __init__(self, folder, name, deck, values, header, netlist, columns, stop):
+    def __init__(self, folder, name, deck, values, header, netlist, columns, stop, links=()):
         self.folder = os.path.join(folder, name)
+        self.links = tuple(links)
         self.name = name
         self.deck = deck
         self.values = dict(values)
@@ -70,7 +73,8 @@ class Run:
         os.makedirs(self.folder, exist_ok=True)
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
             handle.write(loopdeck.SPICEINIT)
-        for link, target in (("header.spice", self.header), ("cells.spice", self.netlist)):
+        shared = tuple((link, os.path.join(BENCHES, link)) for link in self.links)
+        for link, target in (("header.spice", self.header), ("cells.spice", self.netlist)) + shared:
             path = os.path.join(self.folder, link)
             if os.path.lexists(path):
                 os.remove(path)
@@ -118,6 +122,25 @@ class Run:
         if self.stop and time[-1] < self.stop * (1 - 1e-6):
             raise edges.MeasurementError(f"{self.name} stopped at {time[-1]:.4e} s of {self.stop:.4e} s")
         return time, columns
+
+
+class SteppedRun(Run):
+    """A run of the divider bench's deck, which finds its operating point by
+    source stepping; a singular matrix in a step counts only if stepping
+    does not complete."""
+
+    def log_problem(self, text):
+        completed = text.find("Source stepping completed")
+        return super().log_problem(text if completed < 0 else text[completed:])
+
+    def reaped(self, status, usage):
+        super().reaped(status, usage)
+        points = re.search(r"^Transient timepoints\s*=\s*(\d+)", self.log_text, re.MULTILINE)
+        simulated = re.search(r"^simulated_ns = (\S+)\s*$", self.log_text, re.MULTILINE)
+        if not (points and simulated):
+            raise edges.MeasurementError(f"no time-point count or simulated time in {self.log_path}")
+        self.points = int(points.group(1))
+        self.stop = float(simulated.group(1)) * 1e-9
 
 
 class Pool:
@@ -410,6 +433,27 @@ def lock_range(output_frequencies, phases, free_frequency):
     return math.sqrt(1 / slope ** 2 + detuning ** 2)
 
 
+def sustained_range(log_text):
+    """The divider bench's sustained range below and above the free-running
+    frequency, as shares, from its printed figures. The run must have held
+    both dividers at their own free-running frequency."""
+    if "did not hold at its own free-running frequency" in log_text:
+        raise edges.MeasurementError("a divider did not hold at its own free-running frequency in the staircase")
+    shares = []
+    for side in ("low", "high"):
+        found = re.findall(rf"^sustained_{side}_pct = (\S+)\s*$", log_text, re.MULTILINE)
+        if len(found) != 1:
+            raise edges.MeasurementError(f"{len(found)} lines of sustained_{side}_pct in the staircase run")
+        try:
+            share = float(found[0]) / 100
+        except ValueError as error:
+            raise edges.MeasurementError(f"sustained_{side}_pct: {error}") from error
+        if not (math.isfinite(share) and share > 0):
+            raise edges.MeasurementError(f"sustained_{side}_pct is {found[0]}, no range on that side")
+        shares.append(share)
+    return tuple(shares)
+
+
 def iq_spacing(i_edges, q_edges, frequency, start, stop):
     """I-to-Q rising-edge spacing in degrees of the output."""
     return 360 * edge_phase(q_edges, i_edges, frequency, start, stop)
@@ -683,7 +727,7 @@ RANGE_V0 = 0.9
 RANGE_NAMES = (
     "vdd", "icp_r", "icp_mismatch", "r_filter", "c1", "c2", "pfd_reset", "pump_offset_charge",
     "kvco", "vco_f_band8", "vco_band_step", "vco_tune_low", "vco_tune_high",
-    "div_tracking", "div_coarse_ratio", "div_fine_step", "div_lock_range", "fb_delay", "retime_delay",
+    "div_tracking", "div_coarse_ratio", "div_fine_step", "div_lock_low", "div_lock_high", "fb_delay", "retime_delay",
     "vc_low_set", "vc_low_clear", "vc_high_set", "vc_high_clear",
     "vc_low_set_wide", "vc_low_clear_wide", "vc_high_set_wide", "vc_high_clear_wide",
     "det_gain", "det_tau",
@@ -794,8 +838,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
     pool = Pool(int(os.environ.get("NQC_SPICE_SLOTS", "2")))
     made = [] if runs is None else runs
 
-    def run(name, deck, values, columns, stop, urgent=False):
-        job = Run(folder, name, deck, values, header, netlist, columns, stop)
+    def run(name, deck, values, columns, stop, urgent=False, links=(), kind=Run):
+        job = kind(folder, name, deck, values, header, netlist, columns, stop, links)
         made.append(job)
         return pool.submit(job, urgent)
 
@@ -809,6 +853,9 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                         "vc3": f"{levels[2]:.4f}", "first": "16n", "segment": "7n"},
                        ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "vctrl"], 37e-9, urgent=True)
 
+        # the divider bench's own deck and staircase, the longest run, so it starts first
+        sustain = run("divider_sustain", "model_divider_sustain.sp", {}, [], 0, urgent=True, links=SUSTAIN_FILES,
+                      kind=SteppedRun)
         job = locked_run(BAND_CENTRE, middle, f"vco_band{BAND_CENTRE}_divider")
         band_runs = {
             band: run(f"vco_band{band}", "model_vco_band.sp", {"band": band, "vc": f"{middle:.4f}", "stop": "16n"},
@@ -889,6 +936,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         )
         free_at_band = free - coarse_step * (band - BAND_CENTRE)
         lock_half_width = lock_range(vco["locked_output"], vco["locked_phase"], free_at_band)
+        pool.wait(sustain)
+        sustained_low, sustained_high = sustained_range(sustain.log_text)
 
         # detector
         time, waves = pool.wait(detector).waves()
@@ -948,7 +997,9 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         "div_f_free": free,
         "div_coarse_step": coarse_step,
         "div_fine_step": fine_step,
-        "div_lock_range": lock_half_width,
+        "div_lock_low": sustained_low * free_at_band,
+        "div_lock_high": sustained_high * free_at_band,
+        "div_adler_range": lock_half_width,
         "fb_delay": delay,
         "q_leads": vco["q_leads"],
         "fb_dead": 0,

@@ -267,13 +267,26 @@ The table predates the scaled coarse bank and the 6.5 um load MIM (doc/notes/nqc
 
 With the fixed tank capacitance moved from the 6.5 um load MIM to the gate capacitor Mo (27 um), the CI run of the earlier landing (divider bench on the drawn pair, models and analog configurations) gave a tracking error of +0.48% (tt), -0.32% (ss) and +1.46% (ff) at the band code, a sustained range of 2.5% below and 3% above at tt, 3% and 1% at ss and 1% and 4.5% at ff, and the span from 3.85 to 4.15 GHz at every corner. In the CI run of this landing, with the bench on KLU, the buffers' input stage as the load and a 16 ps step, the tracking error is +0.49%, -0.32% and +1.47%, the ss high side reads 1.5% (1.5% also at 5 ps in a check run) and the rest is unchanged (doc/notes/nqc_divider_pair-bench-cpu.md). The ff low side is set by the swing test: divider I stayed phase locked to -2.5% while its swing fell by more than 2% between windows from -1.5% (doc/notes/nqc_divider_pair-tracking-gate-cap.md). The CI run's figures are in signoff/pending and the run records below.
 
+Every run of the bench now steps at most 5 ps, 50 steps a cycle of the 4 GHz injection, because at 16 ps trap integration ran the divider's tank about 0.3% slow while the staircase started from a free-running frequency taken at 5 ps (doc/notes/nqc_divider_pair-bench-step.md). The 4.0 GHz point runs 90 ns. The runs at 5 ps (`signoff sim signoff/nilquadclock.toml divider --corner C --out build/runs/div5_C`, models configuration, extracted pair) give the figures below, which replace the 16 ps figures of the CI run of this landing.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Input span locked, gap-free from 4.0 GHz | 3.85 to 4.15 GHz | 3.85 to 4.15 GHz | 3.88 to 4.15 GHz (missed) | at most 3.86 and at least 4.14 GHz |
+| Free-running at the band code (8, 7, 9) against 2.000 GHz | +0.49% | -0.32% | +1.47% | 1.5% (plan) |
+| Sustained range at the band code, below and above | 2.5%, 3.5% | 2.5%, 1.5% | 0.5%, at least 4.5% (the staircase's end) | at least 4.2% each side (plan, missed) |
+| I-to-Q phase at 4.0 GHz, equal codes | 269.91 deg | 269.85 deg | 269.96 deg | |
+| Differential output swing at 4.0 GHz, peak | 1.36 V | 1.28 V | 1.30 V | |
+| Supply current of the pair at 4.0 GHz | 3.85 mA | 3.54 mA | 4.04 mA | |
+
+At ff the coarse bank's end sets the low end. Code 15 free-runs at 1.9709 GHz at 5 ps, and 3.85 GHz needs 2.3% below it, while the low side holds 0.5%, so 3.85 GHz fails on codes 15 and 14 and the span stops at 3.88 GHz. The ff low side is the swing test, because divider I stays phase locked to -1.5% while its swing falls 2.3% between the windows at -1%.
+
 The plate returns were res_high_po of the same size in the runs of the next section, where the off bank drew 77.9 uS at tt and divider I swung 0.78 V at code 0 (doc/notes/nqc_divider_pair-plate-resistor-value.md). Every operating point starts with source stepping (`noopiter gminsteps=0`), because on the extracted pair a Newton step can hand the kit's varactor an argument out of range for cosh, which voids a run (doc/notes/nqc_divider_pair-extracted-cosh.md). The bank's capacitance for the plate rows comes from the deck's own copies of its four MIMs, since the extracted pair's devices are renumbered (doc/notes/nqc_divider_pair-extracted-plate-probe.md).
 
 The bench drives both injection ports with antiphase 0.5 V sinusoids through 100 ohm and loads the pair as nqc_top does, with the four output buffers into 150 fF and 10 fF of wire each and 5 fF of wire on each divider output outside the pair. Each divider node carries a 30 fF MIM inside nqc_divider_pair (doc/notes/nqc_divider_pair-buffer-load.md), and the drawn pair's wiring adds about 108 fF to each tank node, on which the pair is centred (doc/notes/nqc_divider_pair-extracted-tank-load.md). The Colpitts and fixed tank capacitors are MOS gate capacitors, and the load trim is MIM, so the dividers move with the VCO over corners. The divider's coarse step is larger than the VCO's relative band step, and the drawn bank's steps are uneven, so the tracking error grows away from the band code. The bench holds the VCO's band code for 4.0 GHz at each corner (from the model bench) to print the tracking error.
 
-The coarse map is taken from free-running runs of 36 ns at fine 32, two codes a run. The first run has both dividers at the band code with a 5 ps step, and the others run at 20 ps. The second runs divider I with its bank off (code 0) and divider Q with its bank on (code 15), and gives the plate rows (benches/divider_plates.ctl). The rest map codes outward from the band code until code 8 and two codes beyond each end of the sweep are mapped (benches/divider_map.ctl). Because the map falls with the code, every input then gets the same nearest code and the same retry code as with all sixteen codes mapped, and the bench fails if a mapped code does not fall. This takes 7 runs at every corner, against 9 before.
+The coarse map is taken from free-running runs of 36 ns at fine 32, two codes a run. The first run has both dividers at the band code, and every run steps at most 5 ps. The second runs divider I with its bank off (code 0) and divider Q with its bank on (code 15), and gives the plate rows (benches/divider_plates.ctl). The rest map codes outward from the band code until code 8 and two codes beyond each end of the sweep are mapped (benches/divider_map.ctl). Because the map falls with the code, every input then gets the same nearest code and the same retry code as with all sixteen codes mapped, and the bench fails if a mapped code does not fall. This takes 7 runs at every corner, against 9 before.
 
-The sweep runs in 30 MHz steps from 4.0 GHz and stops five steps out (span_steps), one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Each input gets the coarse code nearest half its frequency, and one retry with the next nearest code. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows, over the 24 ns before the decision time (benches/divider_lock.ctl). Every point, 4.0 GHz included, first runs 55 ns at a 20 ps step, and the 4.0 GHz point gives the phase, swing and current rows over its last windows. A point that is not locked there runs again for 90 ns at 10 ps, so a point only fails on the full run. With `--at lock_check=1` every point runs both ways and the bench counts the decisions that differ.
+The sweep runs in 30 MHz steps from 4.0 GHz and stops five steps out (span_steps), one step past each limit, so the span reaches at least 3.85 and 4.15 GHz at every corner. Each input gets the coarse code nearest half its frequency, and one retry with the next nearest code. Lock needs both dividers phase locked with at least 0.1 V peak to peak that does not fall by more than 2% between the last two 8 ns windows, over the 24 ns before the decision time (benches/divider_lock.ctl). The 4.0 GHz point runs 90 ns and gives the phase, swing and current rows over its last windows. Every other point first runs 55 ns, and a point that is not locked there runs again for 90 ns, so a point only fails on the full run. With `--at lock_check=1` every point runs both ways and the bench counts the decisions that differ.
 
 The sustained range (sustained_low_pct, sustained_high_pct) is the plan's Divider lock per code. Both dividers sit on the band code at fine 32, and each injection port is driven through 250 ohm, half the parallel resistance of the VCO's coil at 4 GHz, at the VCO's least and greatest tank swing at that code over vctrl 0.4 to 1.4 V with the pair as its load (bench divider_drive). The source is raised 1.155 times against the drop into the injection input, and the bench prints the swing reached at inj_i. The input starts at twice each divider's own free-running frequency for 60 ns, with its swing rising over the first 15 ns, and then steps by 0.5% every 20 ns with its phase kept continuous, up to 4.5%. A step is held when the phase against the step's frequency moves by at most 0.03 cycle over the first 8 ns window and 0.01 cycle over the second, the differential swing is at least 1.0 V peak to peak (0.25 V peak a side, the buffer bench's smallest drive) and it falls by at most 2% between the windows (benches/divider_sustain.ctl). One run takes I down and Q up at the least swing and the other I up and Q down at the greatest, and each figure is the last step held from the centre, the worst of I and Q, as a share of the divider's own free-running frequency (benches/divider_reach.ctl).
 
@@ -588,7 +601,7 @@ The error after trim meets 1.5 degrees in both runs without mismatch that were j
 - At ff the dividers free-run about 1.1% above the VCO's half frequency, where the divider bench finds 1% of sustained range below the free-running frequency (divider_lock_per_code), so their phase follows the VCO's drift more than the fine code.
 - In ss sample 4 the readings' settling after each chop toggle (about 0.33 ns) was extrapolated with the edges' 2.7 ns, and pass 0's null came out at code -7.3.
 
-The duty lies within 48.38 to 50.33% in every judged run, inside 48 to 52%. No run quenched or stopped on its band. ff sample 1 stepped from band 9 to 10 and sample 3 from 9 to 8. The CPU times are from runs sharing the machine with other work, and each run's four ngspice stages took about 44 s (free), 68 s (comparator), 37 s (band) and 175 s (main) in tt sample 1.
+The main run's 6 ps step is 42 steps a cycle of the VCO, so it stands beside a run at 3 ps at tt without mismatch (build/runs/out3p_tt, extracted pair, 346 CPU-s). There the error after trim reads 0.164 against 0.14 deg, the trim code stays 29 and the duty 49.52 to 50.05%, so no printed figure moves by more than a tenth of its row's margin (doc/notes/benches-steps-per-cycle.md). The duty lies within 48.38 to 50.33% in every judged run, inside 48 to 52%. No run quenched or stopped on its band. ff sample 1 stepped from band 9 to 10 and sample 3 from 9 to 8. The CPU times are from runs sharing the machine with other work, and each run's four ngspice stages took about 44 s (free), 68 s (comparator), 37 s (band) and 175 s (main) in tt sample 1.
 
 ## Run records
 
@@ -597,7 +610,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt (earlier run) |
-| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 16 ps step | 1,293 ns in 21 runs (85,999 points) at tt in the models configuration, 893 ns in 19 runs (60,920 points) in the analog configuration | 551 s (tt), 465 s (ss) and 514 s (ff) in the models configuration and 388, 309 and 320 s in the analog configuration, with other runs on the machine (build/runs/new1_* and new1_pair_* of doc/notes/nqc_divider_pair-bench-cpu.md) |
+| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 5 ps step | 1,368 ns in 21 runs (273,901 points) at tt, 1,288 ns in 21 runs (257,917 points) at ss and 1,643 ns in 24 runs (328,946 points) at ff in the models configuration | 901 s (tt), 826 s (ss) and 978 s (ff) in the models configuration, two runs side by side (build/runs/div5_C), against the table's 15 minutes a corner |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
 | model | nine block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 169, 264 and 300 s at tt, ss and ff (CI run) |
 | loop | measurements, pre-runs, settling run of 64 cycles, ten-cycle run | 511.7 ns (52,984 points) and 87.4 ns (17,622 points) at tt | 1,684 s (tt), 1,667 s (ss) and 1,930 s (ff) (CI run) |
