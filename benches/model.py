@@ -60,7 +60,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     runs = []
-    parameters = blocks.measure(header, netlist, folder, vdd, corner, runs)
+    parameters = blocks.measure(header, netlist, folder, vdd, corner, runs, staircase=True)
     path = os.path.join(folder, PARAMETER_FILE)
     text = blocks.format_plusargs(parameters)
     with open(path, "w") as handle:

@@ -827,10 +827,12 @@ def read_plusargs(path):
 
 # the whole measurement
 
-def measure(header, netlist, folder, vdd, corner, runs=None):
+def measure(header, netlist, folder, vdd, corner, runs=None, staircase=False):
     """Every parameter of nqc_loop_model at this corner, plus lock_band and
     lock_vctrl, the band and vctrl where the VCO with its divider pair runs
-    at 4.0 GHz. Each run is appended to `runs` when a list is given."""
+    at 4.0 GHz. Each run is appended to `runs` when a list is given. With
+    staircase the divider's range on each side comes from the divider
+    bench's sustained range, and otherwise both sides take Adler's fit."""
     supply = float(vdd)
     middle = supply / 2
     threshold = supply / 2
@@ -854,8 +856,9 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
                        ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "vctrl"], 37e-9, urgent=True)
 
         # the divider bench's own deck and staircase, the longest run, so it starts first
-        sustain = run("divider_sustain", "model_divider_sustain.sp", {}, [], 0, urgent=True, links=SUSTAIN_FILES,
-                      kind=SteppedRun)
+        if staircase:
+            sustain = run("divider_sustain", "model_divider_sustain.sp", {}, [], 0, urgent=True,
+                          links=SUSTAIN_FILES, kind=SteppedRun)
         job = locked_run(BAND_CENTRE, middle, f"vco_band{BAND_CENTRE}_divider")
         band_runs = {
             band: run(f"vco_band{band}", "model_vco_band.sp", {"band": band, "vc": f"{middle:.4f}", "stop": "16n"},
@@ -936,8 +939,11 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         )
         free_at_band = free - coarse_step * (band - BAND_CENTRE)
         lock_half_width = lock_range(vco["locked_output"], vco["locked_phase"], free_at_band)
-        pool.wait(sustain)
-        sustained_low, sustained_high = sustained_range(sustain.log_text)
+        lock_low = lock_high = lock_half_width
+        if staircase:
+            pool.wait(sustain)
+            sustained_low, sustained_high = sustained_range(sustain.log_text)
+            lock_low, lock_high = sustained_low * free_at_band, sustained_high * free_at_band
 
         # detector
         time, waves = pool.wait(detector).waves()
@@ -997,8 +1003,8 @@ def measure(header, netlist, folder, vdd, corner, runs=None):
         "div_f_free": free,
         "div_coarse_step": coarse_step,
         "div_fine_step": fine_step,
-        "div_lock_low": sustained_low * free_at_band,
-        "div_lock_high": sustained_high * free_at_band,
+        "div_lock_low": lock_low,
+        "div_lock_high": lock_high,
         "div_adler_range": lock_half_width,
         "fb_delay": delay,
         "q_leads": vco["q_leads"],

@@ -6,7 +6,7 @@ The divider model took one locking range, fitted with Adler's relation to divide
 
 ## Fix
 
-The model now takes div_lock_low and div_lock_high, and Adler's relation uses the range of the side on which the injection lies. The model bench runs the divider bench's own deck (benches/model_divider_sustain.sp includes benches/divider.sp with span_search 0), which takes the free-running frequency at the band code at 5 ps and then both staircase runs, as the divider bench does. The first staircase run alone (divider I down and divider Q up, both at the VCO's least swing) read 2.0% above at ss against the divider bench's 1.5% in a model bench run that was not kept, because divider I at the greatest swing holds least on that side. Each side is the last step held times the fitted free-running frequency at the lock band. The Adler fit is still printed (div_adler_range_mhz) for comparison. The logic bench's table now allows 8 to 55 MHz below and 25 to 95 MHz above, the circuit's sides at the three corners with about half a step to spare, and its corner sets take the divider bench's shares times their own free-running frequency.
+The model now takes div_lock_low and div_lock_high, and Adler's relation uses the range of the side on which the injection lies. The model bench runs the divider bench's own deck (benches/model_divider_sustain.sp includes benches/divider.sp with span_search 0), which takes the free-running frequency at the band code at 5 ps and then both staircase runs, as the divider bench does. The first staircase run alone (divider I down and divider Q up, both at the VCO's least swing) read 2.0% above at ss against the divider bench's 1.5% in a model bench run that was not kept, because divider I at the greatest swing holds least on that side. Each side is the last step held times the fitted free-running frequency at the lock band. The Adler fit is still printed (div_adler_range_mhz) for comparison. The lock, loop and acquire benches measure the blocks again for their own model comparisons without the staircase, which would add about 4 CPU-minutes to each and has no drive levels at the crossings, so they give both sides Adler's fit as before. The logic bench's table now allows 8 to 55 MHz below and 25 to 95 MHz above, the circuit's sides at the three corners with about half a step to spare, and its corner sets take the divider bench's shares times their own free-running frequency.
 
 ## What it shows
 
