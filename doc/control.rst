@@ -503,6 +503,8 @@ Cases
 Results
 ~~~~~~~
 
+With the divider model's range per side (doc/notes/model-divider-range-per-side.md), the run ``signoff sim signoff/nilquadclock.toml logic --out build/runs/logic5`` (model, 47 CPU-s on one core) gives 36 cases and 181 failures. normal_ff and divider_off_centre_ff fail with both dividers out of lock at release and vctrl at the rails, and every check and assertion counted is in those two cases. Every other case passes, and fb4_phase_28ns is still the known miss. The table below is from the run before the change.
+
 The figures come from the model (nqc_loop_model with nqc_control in Icarus 13), in the run ``signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_m2``, which took about 65 s of CPU on two cores.
 
 .. list-table::
