@@ -48,7 +48,14 @@ def lock_time(folder, plusargs):
     image = os.path.join(folder, "lock_time.vvp")
     _, compile_cpu = timed(["iverilog", "-g2012", "-o", image, "-s", LOCK_TIME_TOP] + sources,
                            folder, "lock_time_compile.log")
-    text, run_cpu = timed(["vvp", "-n", image] + plusargs, folder, "lock_time.log")
+    try:
+        text, run_cpu = timed(["vvp", "-n", image] + plusargs, folder, "lock_time.log")
+    except edges.MeasurementError:
+        with open(os.path.join(folder, "lock_time.log")) as handle:
+            miss = blocks.lock_time_miss(handle.read())
+        if miss is None:
+            raise
+        raise blocks.NotLocked(miss)
     return blocks.parse_lock_time(text), compile_cpu + run_cpu
 
 
@@ -114,9 +121,15 @@ def main():
     print(f"bandwidth_mhz = {loop.unity_gain_frequency() / 1e6:.4f}")
     print(f"phase_margin_deg = {loop.phase_margin_deg():.3f}")
 
-    lock_us, logic_cpu = lock_time(folder, text.split())
-    print(f"lock_time_us = {lock_us:.3f}")
-    print(f"logic_cpu_s = {logic_cpu:.1f}")
+    # a calibration that does not lock leaves lock_time without a value, so its row fails,
+    # while the loop figures above still stand
+    try:
+        lock_us, logic_cpu = lock_time(folder, text.split())
+        print(f"lock_time_us = {lock_us:.3f}")
+        print(f"logic_cpu_s = {logic_cpu:.1f}")
+    except blocks.NotLocked as miss:
+        print(f"lock time: the calibration did not lock ({miss})")
+        logic_cpu = 0.0
     print(f"cpu_s = {sum(run.cpu_seconds for run in runs) + logic_cpu:.0f}")
 
 

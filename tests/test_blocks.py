@@ -905,3 +905,16 @@ def test_a_stepped_run_without_its_counts_fails(tmp_path, dropped):
                    if not line.startswith(dropped))
     with pytest.raises(edges.MeasurementError, match="no time-point count"):
         reap_stepped(tmp_path, text)
+
+
+def test_lock_time_miss_reads_the_benchs_own_report():
+    text = read_case("blocks_lock_time_not_locked.log")
+    assert blocks.lock_time_miss(text) == "not locked within 1500 cycles (cal_fail 1, no_fb 0, band 11)"
+    with pytest.raises(edges.MeasurementError):
+        blocks.parse_lock_time(text)
+
+
+@pytest.mark.parametrize("name", ["blocks_lock_time_twice.log", "blocks_lock_time_good.log",
+                                  "blocks_lock_time_garbled.log"])
+def test_lock_time_miss_is_none_for_other_outcomes(name):
+    assert blocks.lock_time_miss(read_case(name)) is None

@@ -703,6 +703,20 @@ def detector_gain(level_below, level_above, below, above):
 LOCK_TIME = re.compile(r"^lock_time_us = (\S+)$", re.MULTILINE)
 
 
+class NotLocked(edges.MeasurementError):
+    """The lock-time bench ran, and the calibration did not lock."""
+
+
+NOT_LOCKED = re.compile(r"^FATAL: .*\block_time: (not locked within .*)$", re.MULTILINE)
+
+
+def lock_time_miss(text):
+    """The lock-time bench's one report that the calibration did not lock,
+    or None for any other outcome."""
+    found = NOT_LOCKED.findall(text)
+    return found[0].strip() if len(found) == 1 else None
+
+
 def parse_lock_time(text):
     """The one lock_time_us figure of nqc_lock_time_tb, in us."""
     if re.search(r"\b(FATAL|ERROR|Error)\b", text) or "$fatal" in text:
