@@ -134,10 +134,10 @@ The fits that the divider's injection radians and the VCO's rail runs give, with
      - tt
      - ss
      - ff
-   * - div_lock_range
-     - 57.3 MHz
-     - 32.7 MHz
-     - 58.8 MHz
+   * - div_lock_low, div_lock_high (build/runs/mod6_C, not the runs above)
+     - 50.0, 70.0 MHz
+     - 49.7, 29.8 MHz
+     - 10.1, 91.1 MHz
    * - vctrl where the VCO saturates, low and high
      - 0.103, 1.714 V
      - 0.007, 1.491 V

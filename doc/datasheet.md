@@ -136,7 +136,7 @@ The model bench (benches/model.py) measures the blocks at its corner in short ru
 | Detector gain, averager time constant | 23.2 mV/deg, 20.0 ns | 26.3 mV/deg, 26.5 ns | 24.1 mV/deg, 15.3 ns | |
 | Divider free-running as the model fits it, coarse step, fine step | 1.9994 GHz, 14.4 MHz, 0.40 MHz | 1.9705 GHz, 15.7 MHz, 0.34 MHz | 2.0370 GHz, 12.3 MHz, 0.43 MHz | |
 | Divider locking range each side (Adler's fit, printed for comparison) | 50.2 MHz | 47.7 MHz | 39.6 MHz | |
-| Divider locking range below and above, the model's (build/runs/mod6_C) | 50.0, 70.0 MHz | SS_LOW, SS_HIGH MHz | FF_LOW, FF_HIGH MHz | 8 to 55 MHz and 25 to 95 MHz (range table) |
+| Divider locking range below and above, the model's (build/runs/mod6_C) | 50.0, 70.0 MHz | 49.7, 29.8 MHz | 10.1, 91.1 MHz | 8 to 55 MHz and 25 to 95 MHz (range table) |
 | Release delay of the retimer (retime_delay) | 137.7 ps | 174.1 ps | 109.9 ps | |
 | Bandwidth (open-loop unity gain), model | 1.85 MHz | 1.71 MHz | 1.65 MHz | 1.4 to 2.6 MHz |
 | Phase margin, model | 59.7 deg | 59.9 deg | 57.8 deg | at least 55 deg |
@@ -611,10 +611,10 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt (earlier run) |
-| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 5 ps step | 1,368 ns in 21 runs (273,901 points) at tt, 1,288 ns in 21 runs (257,917 points) at ss and 1,643 ns in 24 runs (328,946 points) at ff in the models configuration | 901 s (tt), 826 s (ss) and 978 s (ff) in the models configuration, two runs side by side (build/runs/div5_C), against the table's 15 minutes a corner |
+| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 5 ps step | 1,368 ns in 21 runs (273,901 points) at tt, 1,288 ns in 21 runs (257,917 points) at ss and 1,643 ns in 24 runs (328,946 points) at ff in the models configuration | 901 s (tt), 826 s (ss) and 978 s (ff) in the models configuration, two runs side by side (build/runs/div5_C), against the table's 15 minutes a corner; in the analog configuration 19 runs, 928 ns and 185,760 points in 590 s at tt and 22 runs, 1,163 ns and 232,790 points in 670 s at ff (build/runs/pair5_C), against its 8 minutes |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
 | model | nine block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 169, 264 and 300 s at tt, ss and ff (CI run) |
-| model, divider staircase | the divider bench's tracking run and both staircase runs at 5 ps, one ngspice process (build/runs/mod6_C) | 476 ns (95,342 points) at tt, SS_STAIR at ss, FF_STAIR at ff | 271 s of 393 s for the whole bench at tt, SS_CPU at ss, FF_CPU at ff, against the table's 4 minutes a corner |
+| model, divider staircase | the divider bench's tracking run and both staircase runs at 5 ps, one ngspice process (build/runs/mod6_C) | 476 ns (95,342 points) at tt, 396 ns (79,321 points) at ss, 516 ns (103,360 points) at ff | 271 s of 398 s for the whole bench at tt, 243 of 478 s at ss and 306 of 531 s at ff, against the table's 4 minutes a corner |
 | loop | measurements, pre-runs, settling run of 64 cycles, ten-cycle run | 511.7 ns (52,984 points) and 87.4 ns (17,622 points) at tt | 1,684 s (tt), 1,667 s (ss) and 1,930 s (ff) (CI run) |
 | lock | two open-loop runs, start run, loop run, measurements | 2 x 40 ns (16,030 points), 25 ns (5,015 points), then 327.3 ns (65,966 points) | 650 s for the open-loop runs, 203 s for the start run, 1,830 s for the loop run and 212 s of block measurements, 2,896 s in all (CI run) |
 | acquire | block measurements and ten phases of ck_i on the whole top from hold release, outside CI | 44.0 to 44.4 ns a run, 8,898 to 8,973 points | 2,973 s (tt), 3,161 s (ss) and 2,897 s (ff), three ngspice processes at a time (build/runs/acquire_C) |
