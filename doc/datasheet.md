@@ -611,7 +611,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | Bench | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
 | vco | 32 runs, every band at 0.4 and 1.4 V | 32 x 20 ns | 331 s at tt (earlier run) |
-| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 5 ps step | 1,368 ns in 21 runs (273,901 points) at tt, 1,288 ns in 21 runs (257,917 points) at ss and 1,643 ns in 24 runs (328,946 points) at ff in the models configuration | 901 s (tt), 826 s (ss) and 978 s (ff) in the models configuration, two runs side by side (build/runs/div5_C), against the table's 15 minutes a corner; in the analog configuration 19 runs, 928 ns and 185,760 points in 590 s at tt and 22 runs, 1,163 ns and 232,790 points in 670 s at ff (build/runs/pair5_C), against its 8 minutes |
+| divider | free-running runs for the coarse map, lock search at each input, two sustained-range staircases (models configuration only), extracted pair, KLU, 5 ps step | 1,368 ns in 21 runs (273,901 points) at tt, 1,288 ns in 21 runs (257,917 points) at ss and 1,643 ns in 24 runs (328,946 points) at ff in the models configuration | 901 s (tt), 826 s (ss) and 978 s (ff) in the models configuration, two runs side by side (build/runs/div5_C), against the table's 15 minutes a corner; in the analog configuration 19 runs, 928 ns and 185,760 points in 590 s at tt, 19 runs, 928 ns and 185,788 points in 526 s at ss and 22 runs, 1,163 ns and 232,790 points in 670 s at ff (build/runs/pair5_C), against its 8 minutes |
 | charge_pump | DC rows, two transients | 100 ns and 3.5 us | 88 s at tt (earlier run) |
 | model | nine block runs and Icarus | 14 to 37 ns each, at most 7,426 points | 169, 264 and 300 s at tt, ss and ff (CI run) |
 | model, divider staircase | the divider bench's tracking run and both staircase runs at 5 ps, one ngspice process (build/runs/mod6_C) | 476 ns (95,342 points) at tt, 396 ns (79,321 points) at ss, 516 ns (103,360 points) at ff | 271 s of 398 s for the whole bench at tt, 243 of 478 s at ss and 306 of 531 s at ff, against the table's 4 minutes a corner |

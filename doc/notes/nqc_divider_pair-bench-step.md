@@ -25,4 +25,4 @@ Every run of the deck now steps at most 5 ps, 50 steps a cycle of the injection:
 
 With the tank no longer slow, the ss low side falls a step (divider Q at the greatest swing fails step 6), and the tt high side gains one. At ff divider I at the least swing is still phase locked at -1% and -1.5%, but its swing falls by 2.3% and 3.0% between the windows, so the swing test stops it at 0.5%. The map at ff sits 0.3% higher than at 16 ps, so code 15, the end of the bank, free-runs at 1.9709 GHz, and 3.85 GHz (1.925 GHz at the output, 2.3% below it) is beyond the low side on codes 15 and 14. The ff span row divider_low therefore misses at 3.88 GHz, where the 16 ps runs passed. The bank needs more range at ff, or the low side more margin, and neither was changed here.
 
-The runs cost 15.0, 13.8 and 16.3 CPU-minutes against the table's 15 a corner. The analog configuration runs the same map and lock points without the staircase, about two thirds of the points.
+The runs cost 15.0, 13.8 and 16.3 CPU-minutes against the table's 15 a corner. The analog configuration runs the same map and lock points without the staircase (`signoff sim signoff/nqc_divider_pair.toml divider --corner C --out build/runs/pair5_C`): 590, 526 and 670 CPU-s at tt, ss and ff against its 8 minutes, with the same span (3.88 GHz at ff).
