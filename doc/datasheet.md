@@ -143,7 +143,7 @@ The model bench (benches/model.py) measures the blocks at its corner in short ru
 | Reset to locked with every trim done, model | 22.7 us | 22.7 us | 22.7 us | at most 25 us (stretch) |
 | CPU time of the bench | 169 s | 264 s | 300 s | |
 
-The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 23% below the plan's 80 MHz/V, and it is listed in signoff/pending (kvco_spread). The divider's coarse step is fitted over codes 6 to 10, because the drawn bank's plate wiring makes its small bits' steps smaller than their MIMs (doc/notes/nqc_divider_pair-coarse-bank-plate-wiring.md). The model's locking range below and above the free-running frequency comes from the divider bench's own staircase, run by the model bench at 5 ps (benches/model_divider_sustain.sp), as the last step held times the fitted free-running frequency at the lock band (doc/notes/model-divider-range-per-side.md). C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
+The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 23% below the plan's 80 MHz/V, and it is listed in signoff/pending (kvco_spread). The divider's coarse step is fitted over codes 6 to 10, because the drawn bank's plate wiring makes its small bits' steps smaller than their MIMs (doc/notes/nqc_divider_pair-coarse-bank-plate-wiring.md). The model's locking range below and above the free-running frequency comes from the divider bench's own staircase, run by the model bench at 5 ps (benches/model_divider_sustain.sp), as the last step held times the fitted free-running frequency at the lock band (doc/notes/model-divider-range-per-side.md). With it, the lock-time run at ff ends in cal_fail at band 11, because the fitted dividers free-run about 1.2% above half of 4.0 GHz at band 9 while the low side holds 0.5%, so the ff lock time above is from the model before the change (build/runs/mod7_ff, where bandwidth and phase margin are unchanged at 1.647 MHz and 57.8 deg). C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
 
 ## Control logic
 
