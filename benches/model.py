@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import nqc_loop  # noqa: E402
+import nqc_noise  # noqa: E402
 from nqc import blocks, edges  # noqa: E402
 
 PARAMETER_FILE = "model_params.txt"
@@ -67,6 +68,12 @@ def main():
         handle.write(text)
     sys.stdout.write(text)
 
+    # random-jitter estimate, at tt only
+    noise = None
+    if corner == "tt":
+        slots = int(os.environ.get("NQC_SPICE_SLOTS", "2"))
+        noise = nqc_noise.measure(header, netlist, folder, parameters, runs, slots)
+
     # run record
     with open(os.path.join(folder, "model_runs.csv"), "w") as handle:
         handle.write("run,cpu_s,simulated_ns,time_points\n")
@@ -111,6 +118,10 @@ def main():
     loop = nqc_loop.Loop.from_mapping(parameters)
     print(f"bandwidth_mhz = {loop.unity_gain_frequency() / 1e6:.4f}")
     print(f"phase_margin_deg = {loop.phase_margin_deg():.3f}")
+    if noise is not None:
+        print("random jitter below is an estimate from .noise and the vco's impulse sensitivity function")
+        for name, value in noise.items():
+            print(f"{name} = {value:.4g}")
 
     lock_us, logic_cpu = lock_time(folder, text.split())
     print(f"lock_time_us = {lock_us:.3f}")
@@ -121,6 +132,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (edges.MeasurementError, nqc_loop.LoopError, KeyError, OSError) as error:
+    except (edges.MeasurementError, nqc_loop.LoopError, nqc_noise.NoiseError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
