@@ -7,7 +7,7 @@ LOCK_RUN := build/signoff/nilquadclock.sim.lock/spec/lock/tt
 
 LAYOUT_CONFIG := signoff/nqc_divider_pair.toml
 
-.PHONY: setup lock acquire flow sim layout layout-plot layout-checks layout-caps antenna varactor-taps varactor-alone test clean
+.PHONY: setup lock noise-plot acquire flow sim layout layout-plot layout-checks layout-caps antenna varactor-taps varactor-alone test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,6 +16,12 @@ setup:
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/plots/lock_tt.png "Lock at tt, whole loop on transistors (schematic, lock bench)"
+
+# model bench at tt with the noise budget, and its phase noise plot
+NOISE_RUN := build/runs/noise_model_tt
+noise-plot: setup layout
+	signoff sim $(CONFIG) model --corner tt --out $(NOISE_RUN)
+	$(PYTHON) scripts/plot_phase_noise.py $(NOISE_RUN)/spec/model/tt doc/plots/phase_noise_tt.png "Phase noise at the 2 GHz output, estimate (model bench at tt, $(NOISE_RUN))"
 
 # hold and fb_rst released from clk through the retimer, whole top on transistors, outside ci
 acquire: layout
