@@ -144,6 +144,55 @@ The model bench (benches/model.py) measures the blocks at its corner in short ru
 
 The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 23% below the plan's 80 MHz/V, and it is listed in signoff/pending (kvco_spread). The divider's coarse step is fitted over codes 6 to 10, because the drawn bank's plate wiring makes its small bits' steps smaller than their MIMs (doc/notes/nqc_divider_pair-coarse-bank-plate-wiring.md). The model's locking range is symmetric and does not follow the circuit's sustained range on each side (divider_model_range in signoff/pending). C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
 
+## Random jitter (estimate)
+
+The random jitter is an estimate. ngspice gives no device noise in a transient and has no periodic noise analysis, so the model bench builds the phase noise of the 2 GHz outputs from .noise at fixed operating points and from the VCO's impulse sensitivity function (ISF), following A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators". The jitter of a noiseless transient is never used. Each source is shaped by the loop's transfer, computed from the model bench's own fit at tt (Icp, R, C1, C2, Kvco at the lock point, N = 32 and the reference's sampling delay), and the jitter integrates L(f) at the 2 GHz output from 10 kHz to 62.5 MHz. Figures are from the model bench at tt, build/runs/noise_model_tt, with every block from its schematic and the divider pair extracted. model/nqc_noise.py holds the equations and benches/noise_*.sp the decks.
+
+| Source | How it is obtained | Transfer to the 2 GHz output | Jitter, estimate | Plan's budget |
+|---|---|---|---|---|
+| VCO | ISF from 20 charge kicks in one transient at the lock point (band 8, vctrl 0.909 V, the extracted pair and the buffers on the tank), tank node noise currents from .noise at 10 bias points of the cycle | 1 / (1 + G), halved, through the divider's tracking | 0.886 ps | 0.4 ps |
+| Charge pump and PFD | pump output noise current from .noise with up and dn both on, times the reset pulse's share of the period (197 ps of 8 ns, 2.47%) | Z(s) 2 pi Kvco / s / (1 + G), halved, through the divider's tracking | 0.413 ps | 0.6 ps |
+| Loop filter resistor | 4kTR in series with R, to vctrl through C1 / (C1 + C2 + s R C1 C2) | as the pump from vctrl | 0.041 ps | 0.3 ps |
+| Reference | assumed crystal floor of -150 dBc/Hz at 125 MHz | N G / (1 + G), halved, through the divider's tracking | 0.114 ps | 0.2 ps |
+| Dividers | noise current across the divider's tank from .noise, sinusoidal ISF | own noise times 1 - H outside the tracking band | 0.017 ps | 0.3 ps, with the buffers and TSPC |
+| Output buffer | noise voltage at the first inverter's trip point from .noise over that node's falling slew (26.1 V/ns), 177 fs rms an edge | white, sampled at 2 GHz | 0.044 ps | (as above) |
+| Feedback divider | not included (noise_feedback_divider in signoff/pending) | | | (as above) |
+| Total, root sum of squares | | | 0.987 ps | 0.9 ps (limit 1.5 ps, stretch 1.2 ps) |
+
+The divider's tracking H is first order, with its corner at the model's locking range at tt (50.2 MHz each side). The prescalers clock only the logic and are off the loop's path, so they add nothing to the outputs.
+
+![Phase noise at tt by source](plots/phase_noise_tt.png)
+
+doc/plots/phase_noise_tt.png is drawn from the bench's phase_noise.csv by scripts/plot_phase_noise.py (`make noise-plot`).
+
+### VCO
+
+The kick run holds vctrl at the fitted lock point through 1 ohm and puts 20 kicks of 20 fC into tank_p, 6.05 cycles apart so that their phases step by a twentieth of a cycle, then one kick of 40 fC. Each phase step comes from a fit of the tank's zero crossings before and after the kick with one period and a step. The integration keeps 200 steps a cycle of 4 GHz (1.25 ps, trap). The noise deck forces tank_p and tank_n at 10 points of the last cycle before the kicks and reads the short-circuit noise current into each node and into both (for the cross term). tank_n's ISF is taken as tank_p's half a cycle on.
+
+| Figure | Value |
+|---|---|
+| ISF rms and dc terms, a charge into tank_p | 0.321 and -0.101 rad/pC |
+| Double kick against twice the single kick's ISF | 1.8% of the largest step (the bench fails above 10%) |
+| Free-running VCO at 1 MHz from 4.0 GHz, estimate | -94.5 dBc/Hz |
+
+Noise near the carrier's harmonics is taken at the carrier and weighted by the ISF less its dc term (the 1/f^2 region). Noise at the offset itself is averaged over the cycle and weighted by the dc term (the 1/f^3 region). The 1/f^3 region reaches beyond 10 MHz, so the VCO takes 0.886 ps against its budget of 0.4 ps. The baseband noise at the tank comes mostly from nqc_bias's devices, mirrored 1:300 into the VCO's tail (doc/notes/noise-vco-tail-bias-noise.md). The total still meets the limit and the stretch row.
+
+### Limits of the estimate
+
+The reference floor is an assumption, not a measurement. The pump's noise enters only while both sources conduct, and the PFD's own edge noise is not modelled beyond that. The VCO's noise deck leaves the divider pair off the tank. The dividers' own noise uses a sinusoidal ISF, the 16 nH tank of the top and the swing of the kick run (1.41 V peak across the tank), so their flicker is not upconverted. The buffer's figure takes the first inverter alone, whose slow edge sets the buffer's timing. The feedback divider's edge jitter is not included, because its output nor could not be held at its trip point at a reasonable cost (doc/notes/noise-feedback-divider-trip-point.md).
+
+### Run record
+
+| Run | What runs | Simulated time and time points | CPU time |
+|---|---|---|---|
+| noise_vco_isf | VCO, extracted divider pair and four buffers, 21 kicks | 41.8 ns, 33,691 points | 263.0 s |
+| noise_vco | .noise at 10 bias points, three outputs each, 1 kHz to 10 GHz | | 1.4 s |
+| noise_pump | .noise, 1 kHz to 10 GHz | | 0.4 s |
+| noise_divider | .noise, 1 kHz to 10 GHz | | 0.7 s |
+| noise_edges | buffer and feedback divider transient at 2.5 ps, then .noise of the static buffer to 100 GHz | 24.0 ns, 9,608 points | 8.2 s |
+
+The noise runs add 274 CPU-s to the model bench at tt, which took 401 CPU-s in all in this run with one ngspice process at a time, against 9 CPU-minutes at tt in the plan's table.
+
 ## Control logic
 
 nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/control.rst gives its ports, registers, sequence and flags. Its self-checking bench (bench logic) closes the loops around the real-number models in Icarus over parameter ranges that cover the three corners, and a reset test counts outputs still unknown after reset.
