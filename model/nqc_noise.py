@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Random-jitter estimate of the 2.0 GHz outputs from .noise and the VCO's
 impulse sensitivity function (ISF). Every phase-noise figure here is an
 estimate: ngspice has no periodic noise analysis and its devices are silent
@@ -6,16 +5,15 @@ in transient."""
 
 import math
 import os
-import sys
 
 import numpy as np
 
 import nqc_loop
 
 BOLTZMANN = 1.380649e-23
+# 27 C, the tt corner
 TEMPERATURE = 300.15
 
-F_REF = 125e6
 F_OUT = 2.0e9
 # integration band of the specification's jitter row
 BAND_LOW = 10e3
@@ -35,8 +33,6 @@ BIAS_POINTS = 10
 
 # divider tank, the differential inductance of nqc_coil_ct in the top
 DIVIDER_INDUCTANCE = 16e-9
-
-SOURCES = ("vco", "pump", "filter_resistor", "reference", "dividers", "buffer")
 
 
 class NoiseError(ValueError):
