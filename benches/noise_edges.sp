@@ -1,4 +1,4 @@
-nilquadclock noise bench, edge slews of the output buffer and feedback divider, and the buffer's noise at its trip point
+nilquadclock noise bench, edge slews of the output buffer and feedback divider, and their noise at their trip points
 * the model bench links header.spice and cells.spice into the run folder and sets the .param values
 .include header.spice
 .include cells.spice
@@ -41,6 +41,19 @@ Rstatic_n static_in static_n 100
 Xbuffer_static vdd 0 ib_buf1 static_p static_n 0 ck_static nqc_output_buffer
 Cload_static ck_static 0 150f
 
+* static copy of the feedback divider out of reset with q4 held by a source, loaded as in the
+* switching copy; the control section moves q4 to the level that puts fb at mid-supply
+Xfeedback_static vdd 0 0 0 fb_static nqc_feedback_divider
+Vq4_static xfeedback_static.q4 0 dc 0.9 ac 1
+Cwfb_static fb_static 0 5f
+Xpfd_static vdd 0 0 fb_static up_s up_b_s dn_s dn_b_s nqc_pfd
+Cup_s up_s 0 20f
+Cupb_s up_b_s 0 20f
+Cdn_s dn_s 0 20f
+Cdnb_s dn_b_s 0 20f
+Xprescaler_static vdd 0 fb_static fb4_static nqc_prescaler
+Clogic_static fb4_static 0 20f
+
 .ic v(xpfd.up_dyn)={vdd} v(xpfd.dn_dyn)={vdd}
 .options method=trap
 
@@ -56,5 +69,30 @@ wrdata noise_edges.dat v(xbuffer.x1) v(xfeedback.q4) v(fb) v(ck_i)
 noise v(xbuffer_static.x1) vstatic_in dec 10 1k 100g 1
 setplot noise1
 write noise_edges_buffer.raw
+
+* trip point of the output nor by 16 halvings of q4 between the rails
+setplot const
+let low = 0
+let high = supply
+let half = supply / 2
+repeat 16
+  let middle = (low + high) / 2
+  alter vq4_static dc = $&middle
+  op
+  set level = $&v(fb_static)
+  setplot const
+  if $level > half
+    let low = middle
+  else
+    let high = middle
+  end
+end
+let middle = (low + high) / 2
+alter vq4_static dc = $&middle
+echo trip q4 $&middle
+noise v(fb_static) vq4_static dec 10 1k 100g 1
+setplot previous
+write noise_edges_fb.raw
+rusage totaltime
 .endc
 .end

@@ -347,6 +347,15 @@ class Budget:
         shaping = np.abs(1 - self.divider_tracking(frequency)) ** 2
         return free_running * shaping
 
+    def feedback_edge(self, frequency, sigma):
+        """White edge jitter sigma, s rms, of fb at the pfd input, one sample a
+        reference period. An fb edge error is a phase error at the pfd input, so
+        it reaches the output as the reference does."""
+        rate = 1 / self.loop.ref_period
+        gain = self.open_loop(frequency)
+        transfer = self.loop.divide * gain / (1 + gain) * self.to_output_from_vco(frequency)
+        return self.edge(frequency, sigma, rate, carrier=rate) * np.abs(transfer) ** 2
+
     @staticmethod
     def edge(frequency, sigma, rate, carrier=F_OUT):
         """White edge jitter sigma, s rms, sampled once per cycle at `rate`,
@@ -484,6 +493,7 @@ def measure(header, netlist, folder, parameters, runs, slots=1):
     pump_spectrum = spectrum(pump, "noise_pump.raw")
     divider_spectrum = spectrum(divider, "noise_divider.raw")
     buffer_spectrum = spectrum(edge_run, "noise_edges_buffer.raw")
+    fb_spectrum = spectrum(edge_run, "noise_edges_fb.raw")
 
     time, waves = edge_run.waves()
     supply = float(parameters["vdd"])
@@ -503,6 +513,8 @@ def measure(header, netlist, folder, parameters, runs, slots=1):
     vco_free = vco_phase_noise(frequency, sensitivity, node_p, node_n, node_d, vco_frequency)
     divider_free = divider_phase_noise(frequency, divider_spectrum, divider_amplitude, vco_frequency / 2)
     buffer_sigma = edge_sigma(buffer_spectrum, buffer_slew)
+    fb_slew = float(np.median(fb_slews))
+    fb_sigma = edge_sigma(fb_spectrum, fb_slew)
     parts = {
         "vco": budget.vco(frequency, vco_free),
         "pump": budget.pump(frequency, pump_spectrum.at(frequency), duty),
@@ -510,6 +522,7 @@ def measure(header, netlist, folder, parameters, runs, slots=1):
         "reference": budget.reference(frequency),
         "dividers": budget.divider(frequency, divider_free),
         "buffer": Budget.edge(frequency, buffer_sigma, F_OUT),
+        "feedback_divider": budget.feedback_edge(frequency, fb_sigma),
     }
     write_table(os.path.join(folder, "phase_noise.csv"), frequency, parts)
 
@@ -524,7 +537,8 @@ def measure(header, netlist, folder, parameters, runs, slots=1):
     figures["isf_linearity_error"] = linearity
     figures["buffer_edge_jitter_fs"] = buffer_sigma * 1e15
     figures["buffer_slew_v_per_ns"] = buffer_slew * 1e-9
-    figures["fb_slew_v_per_ns"] = float(np.median(fb_slews)) * 1e-9
+    figures["fb_slew_v_per_ns"] = fb_slew * 1e-9
+    figures["fb_edge_jitter_fs"] = fb_sigma * 1e15
     figures["divider_swing_v"] = divider_amplitude
     figures["pump_duty"] = duty
     if linearity > 0.1:

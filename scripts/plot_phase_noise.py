@@ -21,6 +21,7 @@ LABELS = {
     "reference": "reference (assumed -150 dBc/Hz)",
     "dividers": "divider, own noise",
     "buffer": "output buffer edges",
+    "feedback_divider": "feedback divider fb edges",
 }
 
 

@@ -22,6 +22,7 @@ class FirstOrderLoop:
     """G = fc / (j f), no filter, for the shaping tests."""
 
     divide = 32.0
+    ref_period = 8e-9
 
     def __init__(self, corner):
         self.corner = corner
@@ -112,6 +113,23 @@ def test_edge_jitter_integrates_to_its_share_of_the_band():
     frequency = np.linspace(0.0, 1e9, 11)
     density = Budget.edge(frequency, sigma, 2e9)
     assert nqc_noise.jitter_seconds(frequency, density) == pytest.approx(sigma, rel=1e-9)
+
+
+def test_feedback_edge_jitter_through_a_first_order_loop():
+    sigma = 1e-12
+    corner = 1e6
+    budget = Budget(FirstOrderLoop(corner), 1e15)
+    frequency = np.logspace(0, 12, 120001)
+    density = budget.feedback_edge(frequency, sigma)
+    expected = sigma * math.sqrt(math.pi * corner / 125e6)
+    assert nqc_noise.jitter_seconds(frequency, density) == pytest.approx(expected, rel=1e-3)
+
+
+def test_feedback_edge_in_band_is_the_same_edge_at_the_output():
+    sigma = 1e-12
+    budget = Budget(FirstOrderLoop(1e9), 1e15)
+    density = budget.feedback_edge(np.array([10e3]), sigma)
+    assert density[0] == pytest.approx(Budget.edge(np.array([10e3]), sigma, 125e6)[0], rel=1e-6)
 
 
 # spectra
