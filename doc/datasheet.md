@@ -146,7 +146,7 @@ The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_p
 
 ## Random jitter (estimate)
 
-The random jitter is an estimate. ngspice gives no device noise in a transient and has no periodic noise analysis, so the model bench builds the phase noise of the 2 GHz outputs from .noise at fixed operating points and from the VCO's impulse sensitivity function (ISF), following A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators". The jitter of a noiseless transient is never used. Each source is shaped by the loop's transfer, computed from the model bench's own fit at tt (Icp, R, C1, C2, Kvco at the lock point, N = 32 and the reference's sampling delay), and the jitter integrates L(f) at the 2 GHz output from 10 kHz to 62.5 MHz. Figures are from the model bench at tt, build/runs/noise_model_tt, with every block from its schematic and the divider pair extracted. model/nqc_noise.py holds the equations and benches/noise_*.sp the decks.
+The random jitter is an estimate. ngspice gives no device noise in a transient and has no periodic noise analysis, so the model bench builds the phase noise of the 2 GHz outputs from .noise at fixed operating points and from the VCO's impulse sensitivity function (ISF), following A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators". The jitter of a noiseless transient is never used. Each source is shaped by the loop's transfer, computed from the model bench's own fit at tt (Icp, R, C1, C2, Kvco at the lock point, N = 32 and the reference's sampling delay), and the jitter integrates L(f) at the 2 GHz output from 10 kHz to 62.5 MHz. Figures are from the model bench at tt, build/runs/noise2_model_tt, with every block from its schematic and the divider pair extracted. model/nqc_noise.py holds the equations and benches/noise_*.sp the decks.
 
 | Source | How it is obtained | Transfer to the 2 GHz output | Jitter, estimate | Plan's budget |
 |---|---|---|---|---|
@@ -156,8 +156,8 @@ The random jitter is an estimate. ngspice gives no device noise in a transient a
 | Reference | assumed crystal floor of -150 dBc/Hz at 125 MHz | N G / (1 + G), halved, through the divider's tracking | 0.114 ps | 0.2 ps |
 | Dividers | noise current across the divider's tank from .noise, sinusoidal ISF | own noise times 1 - H outside the tracking band | 0.017 ps | 0.3 ps, with the buffers and TSPC |
 | Output buffer | noise voltage at the first inverter's trip point from .noise over that node's falling slew (26.1 V/ns), 177 fs rms an edge | white, sampled at 2 GHz | 0.044 ps | (as above) |
-| Feedback divider | not included (noise_feedback_divider in signoff/pending) | | | (as above) |
-| Total, root sum of squares | | | 0.987 ps | 0.9 ps (limit 1.5 ps, stretch 1.2 ps) |
+| Feedback divider | noise voltage at fb from .noise with q4 held at the output nor's trip point (0.885 V), over fb's rising slew (19.2 V/ns), 180 fs rms an edge | white at the PFD input, sampled at 125 MHz, then as the reference | 0.046 ps | (as above) |
+| Total, root sum of squares | | | 0.988 ps | 0.9 ps (limit 1.5 ps, stretch 1.2 ps) |
 
 The divider's tracking H is first order, with its corner at the model's locking range at tt (50.2 MHz each side). The prescalers clock only the logic and are off the loop's path, so they add nothing to the outputs.
 
@@ -179,19 +179,19 @@ Noise near the carrier's harmonics is taken at the carrier and weighted by the I
 
 ### Limits of the estimate
 
-The reference floor is an assumption, not a measurement. The pump's noise enters only while both sources conduct, and the PFD's own edge noise is not modelled beyond that. The VCO's noise deck leaves the divider pair off the tank. The dividers' own noise uses a sinusoidal ISF, the 16 nH tank of the top and the swing of the kick run (1.41 V peak across the tank), so their flicker is not upconverted. The buffer's figure takes the first inverter alone, whose slow edge sets the buffer's timing. The feedback divider's edge jitter is not included, because its output nor could not be held at its trip point at a reasonable cost (doc/notes/noise-feedback-divider-trip-point.md).
+The reference floor is an assumption, not a measurement. The pump's noise enters only while both sources conduct, and the PFD's own edge noise is not modelled beyond that. The VCO's noise deck leaves the divider pair off the tank. The dividers' own noise uses a sinusoidal ISF, the 16 nH tank of the top and the swing of the kick run (1.41 V peak across the tank), so their flicker is not upconverted. The buffer's figure takes the first inverter alone, whose slow edge sets the buffer's timing. The feedback divider's figure takes its output nor alone, with q4 held by an ideal source at the level that 16 halvings between the rails find for fb at mid-supply, so stage 4's own noise at q4 is not in it (doc/notes/noise-feedback-divider-trip-point.md).
 
 ### Run record
 
 | Run | What runs | Simulated time and time points | CPU time |
 |---|---|---|---|
-| noise_vco_isf | VCO, extracted divider pair and four buffers, 21 kicks | 41.8 ns, 33,691 points | 263.0 s |
-| noise_vco | .noise at 10 bias points, three outputs each, 1 kHz to 10 GHz | | 1.4 s |
-| noise_pump | .noise, 1 kHz to 10 GHz | | 0.4 s |
-| noise_divider | .noise, 1 kHz to 10 GHz | | 0.7 s |
-| noise_edges | buffer and feedback divider transient at 2.5 ps, then .noise of the static buffer to 100 GHz | 24.0 ns, 9,608 points | 8.2 s |
+| noise_vco_isf | VCO, extracted divider pair and four buffers, 21 kicks | 41.8 ns, 33,691 points | 243.4 s |
+| noise_vco | .noise at 10 bias points, three outputs each, 1 kHz to 10 GHz | | 1.8 s |
+| noise_pump | .noise, 1 kHz to 10 GHz | | 0.3 s |
+| noise_divider | .noise, 1 kHz to 10 GHz | | 0.9 s |
+| noise_edges | buffer and feedback divider transient at 2.5 ps, .noise of the static buffer to 100 GHz, 16 .op runs of the static feedback divider and its .noise to 100 GHz | 24.0 ns, 9,608 points | 37.0 s |
 
-The noise runs add 274 CPU-s to the model bench at tt, which took 401 CPU-s in all in this run with one ngspice process at a time, against 9 CPU-minutes at tt in the plan's table.
+The noise runs add 283 CPU-s to the model bench at tt, which took 424 CPU-s in all in this run with one ngspice process at a time, against 9 CPU-minutes at tt in the plan's table.
 
 ## Control logic
 
