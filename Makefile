@@ -18,7 +18,7 @@ lock: setup
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/plots/lock_tt.png "Lock at tt, whole loop on transistors (schematic, lock bench)"
 
 # model bench at tt with the noise budget, and its phase noise plot
-NOISE_RUN := build/runs/noise_model_tt
+NOISE_RUN := build/runs/noise2_model_tt
 noise-plot: setup layout
 	signoff sim $(CONFIG) model --corner tt --out $(NOISE_RUN)
 	$(PYTHON) scripts/plot_phase_noise.py $(NOISE_RUN)/spec/model/tt doc/plots/phase_noise_tt.png "Phase noise at the 2 GHz output, estimate (model bench at tt, $(NOISE_RUN))"
