@@ -158,6 +158,55 @@ The model bench (benches/model.py) measures the blocks at its corner in short ru
 
 The net pump charge comes from the model bench's PFD deck (nqc_pfd, nqc_charge_pump and nqc_loop_filter with ideal aligned edges), as the change of C1 v(nz) plus C2 v(vctrl) a comparison over the second to fourth. It is the switches' injected and shared charge, because the up and dn pulses differ by only 1 ps, and a loop that cancels it settles 13 to 16 ps with the feedback lagging. The pump model adds it as both pulses end. Kvco at ff is 23% below the plan's 80 MHz/V, and it is listed in signoff/pending (kvco_spread). The divider's coarse step is fitted over codes 6 to 10, because the drawn bank's plate wiring makes its small bits' steps smaller than their MIMs (doc/notes/nqc_divider_pair-coarse-bank-plate-wiring.md). The model's locking range below and above the free-running frequency comes from the divider bench's own staircase, run by the model bench at 5 ps (benches/model_divider_sustain.sp), as the last step held times the fitted free-running frequency at the lock band (doc/notes/model-divider-range-per-side.md). With it, the lock-time run at ff ends in cal_fail at band 11, because the fitted dividers free-run about 1.2% above half of 4.0 GHz at band 9 while the low side holds 0.5%, so the ff lock time above is from the model before the change (build/runs/mod7_ff, where bandwidth and phase margin are unchanged at 1.647 MHz and 57.8 deg). C2 measures 1.7 to 2.0 pF against 1.40 pF drawn, because the VCO's varactor input loads vctrl. The lock time is the same at every corner, because calibration succeeds at the first attempt and its length is a count of clk cycles.
 
+## Random jitter (estimate)
+
+The random jitter is an estimate. ngspice gives no device noise in a transient and has no periodic noise analysis, so the model bench builds the phase noise of the 2 GHz outputs from .noise at fixed operating points and from the VCO's impulse sensitivity function (ISF), following A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators". The jitter of a noiseless transient is never used. Each source is shaped by the loop's transfer, computed from the model bench's own fit at tt (Icp, R, C1, C2, Kvco at the lock point, N = 32 and the reference's sampling delay), and the jitter integrates L(f) at the 2 GHz output from 10 kHz to 62.5 MHz. Figures are from the model bench at tt, build/runs/noise2_model_tt, with every block from its schematic and the divider pair extracted. model/nqc_noise.py holds the equations and benches/noise_*.sp the decks.
+
+| Source | How it is obtained | Transfer to the 2 GHz output | Jitter, estimate | Plan's budget |
+|---|---|---|---|---|
+| VCO | ISF from 20 charge kicks in one transient at the lock point (band 8, vctrl 0.909 V, the extracted pair and the buffers on the tank), tank node noise currents from .noise at 10 bias points of the cycle | 1 / (1 + G), halved, through the divider's tracking | 0.886 ps | 0.4 ps |
+| Charge pump and PFD | pump output noise current from .noise with up and dn both on, times the reset pulse's share of the period (197 ps of 8 ns, 2.47%) | Z(s) 2 pi Kvco / s / (1 + G), halved, through the divider's tracking | 0.413 ps | 0.6 ps |
+| Loop filter resistor | 4kTR in series with R, to vctrl through C1 / (C1 + C2 + s R C1 C2) | as the pump from vctrl | 0.041 ps | 0.3 ps |
+| Reference | assumed crystal floor of -150 dBc/Hz at 125 MHz | N G / (1 + G), halved, through the divider's tracking | 0.114 ps | 0.2 ps |
+| Dividers | noise current across the divider's tank from .noise, sinusoidal ISF | own noise times 1 - H outside the tracking band | 0.017 ps | 0.3 ps, with the buffers and TSPC |
+| Output buffer | noise voltage at the first inverter's trip point from .noise over that node's falling slew (26.1 V/ns), 177 fs rms an edge | white, sampled at 2 GHz | 0.044 ps | (as above) |
+| Feedback divider | noise voltage at fb from .noise with q4 held at the output nor's trip point (0.885 V), over fb's rising slew (19.2 V/ns), 180 fs rms an edge | white at the PFD input, sampled at 125 MHz, then as the reference | 0.046 ps | (as above) |
+| Total, root sum of squares | | | 0.988 ps | 0.9 ps (limit 1.5 ps, stretch 1.2 ps) |
+
+The divider's tracking H is first order, with its corner at the model's locking range at tt (50.2 MHz each side). The prescalers clock only the logic and are off the loop's path, so they add nothing to the outputs.
+
+![Phase noise at tt by source](plots/phase_noise_tt.png)
+
+doc/plots/phase_noise_tt.png is drawn from the bench's phase_noise.csv by scripts/plot_phase_noise.py (`make noise-plot`).
+
+### VCO
+
+The kick run holds vctrl at the fitted lock point through 1 ohm and puts 20 kicks of 20 fC into tank_p, 6.05 cycles apart so that their phases step by a twentieth of a cycle, then one kick of 40 fC. Each phase step comes from a fit of the tank's zero crossings before and after the kick with one period and a step. The integration keeps 200 steps a cycle of 4 GHz (1.25 ps, trap). The noise deck forces tank_p and tank_n at 10 points of the last cycle before the kicks and reads the short-circuit noise current into each node and into both (for the cross term). tank_n's ISF is taken as tank_p's half a cycle on.
+
+| Figure | Value |
+|---|---|
+| ISF rms and dc terms, a charge into tank_p | 0.321 and -0.101 rad/pC |
+| Double kick against twice the single kick's ISF | 1.8% of the largest step (the bench fails above 10%) |
+| Free-running VCO at 1 MHz from 4.0 GHz, estimate | -94.5 dBc/Hz |
+
+Noise near the carrier's harmonics is taken at the carrier and weighted by the ISF less its dc term (the 1/f^2 region). Noise at the offset itself is averaged over the cycle and weighted by the dc term (the 1/f^3 region). The 1/f^3 region reaches beyond 10 MHz, so the VCO takes 0.886 ps against its budget of 0.4 ps. The baseband noise at the tank comes mostly from nqc_bias's devices, mirrored 1:300 into the VCO's tail (doc/notes/noise-vco-tail-bias-noise.md). The total still meets the limit and the stretch row.
+
+### Limits of the estimate
+
+The reference floor is an assumption, not a measurement. The pump's noise enters only while both sources conduct, and the PFD's own edge noise is not modelled beyond that. The VCO's noise deck leaves the divider pair off the tank. The dividers' own noise uses a sinusoidal ISF, the 16 nH tank of the top and the swing of the kick run (1.41 V peak across the tank), so their flicker is not upconverted. The buffer's figure takes the first inverter alone, whose slow edge sets the buffer's timing. The feedback divider's figure takes its output nor alone, with q4 held by an ideal source at the level that 16 halvings between the rails find for fb at mid-supply, so stage 4's own noise at q4 is not in it (doc/notes/noise-feedback-divider-trip-point.md).
+
+### Run record
+
+| Run | What runs | Simulated time and time points | CPU time |
+|---|---|---|---|
+| noise_vco_isf | VCO, extracted divider pair and four buffers, 21 kicks | 41.8 ns, 33,691 points | 243.4 s |
+| noise_vco | .noise at 10 bias points, three outputs each, 1 kHz to 10 GHz | | 1.8 s |
+| noise_pump | .noise, 1 kHz to 10 GHz | | 0.3 s |
+| noise_divider | .noise, 1 kHz to 10 GHz | | 0.9 s |
+| noise_edges | buffer and feedback divider transient at 2.5 ps, .noise of the static buffer to 100 GHz, 16 .op runs of the static feedback divider and its .noise to 100 GHz | 24.0 ns, 9,608 points | 37.0 s |
+
+The noise runs add 283 CPU-s to the model bench at tt, which took 424 CPU-s in all in this run with one ngspice process at a time, against 9 CPU-minutes at tt in the plan's table.
+
 ## Control logic
 
 nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/control.rst gives its ports, registers, sequence and flags. Its self-checking bench (bench logic) closes the loops around the real-number models in Icarus over parameter ranges that cover the three corners, and a reset test counts outputs still unknown after reset.
