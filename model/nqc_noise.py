@@ -309,7 +309,7 @@ class Budget:
         return 2 * np.pi * self.loop.kvco / s / (1 + self.open_loop(frequency))
 
     def divider_tracking(self, frequency):
-        """A divider's first-order tracking of its injection, corner at its lock range."""
+        """A divider's first-order tracking of its injection, corner at Adler's lock range near the centre."""
         return 1 / (1 + 1j * np.asarray(frequency, dtype=float) / self.lock_range)
 
     def to_output_from_vco(self, frequency):
@@ -508,7 +508,7 @@ def measure(header, netlist, folder, parameters, runs, slots=1):
     vco_frequency = 1 / vco_period
     frequency = offsets()
     loop = nqc_loop.Loop.from_mapping(parameters)
-    budget = Budget(loop, parameters["div_lock_range"])
+    budget = Budget(loop, parameters["div_adler_range"])
     duty = parameters["pfd_reset"] / loop.ref_period
     vco_free = vco_phase_noise(frequency, sensitivity, node_p, node_n, node_d, vco_frequency)
     divider_free = divider_phase_noise(frequency, divider_spectrum, divider_amplitude, vco_frequency / 2)
