@@ -263,7 +263,7 @@ The drawn divider pair, the detector, the logic and the models were read again w
 Review of the quadrature landing
 --------------------------------
 
-The landings after the drawn pair were read again with a CI run on a clean clone, runs of the acquire bench at ss and ff, of the outputs bench at the skew corners and on new mismatch draws, and of the lock bench from a start 100 mV below its lock point. Findings E1 to E7 are faults of the circuits, benches and CI, and F1 to F5 are faults found in the fixes planned for them. E1, E6, F4 and F5 are covered. The others are not built yet and stand in ``signoff/pending``.
+The landings after the drawn pair were read again with a CI run on a clean clone, runs of the acquire bench at ss and ff, of the outputs bench at the skew corners and on new mismatch draws, and of the lock bench from a start 100 mV below its lock point. Findings E1 to E7 are faults of the circuits, benches and CI, and F1 to F5 are faults found in the fixes planned for them. E1, E6, F4 and F5 were covered in the landing of the retimer, and E2 to E4, E7, F1 and F2 in the landing of the noise budget and divider fit, each by the runs and tests named below. E5 and F3 are not built yet and stand in ``signoff/pending``, as do the misses that the true divider step and range brought out (the divider span's low end at ff and the logic cases at the ff fit).
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ The landings after the drawn pair were read again with a CI run on a clean clone
      - The divider model's locking range is 2 to 5 times the circuit's sustained range, so no model, loop or logic case shows why the outputs bench stops at ff.
      - major
      - Each side fitted from the sustained-range staircase, an asymmetric model range and a narrower range table.
-     - The model bench's own staircase run at tt, ss and ff (``signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/mod5_C``, mod5b_tt at tt), div_lock_low and div_lock_high in the model, the range table at 8 to 55 MHz and 25 to 95 MHz, and the logic bench's case divider_off_centre_ff, which fails with normal_ff (doc/notes/model-divider-range-per-side.md).
+     - The model bench's own staircase run at tt, ss and ff (``signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/mod6_C``, mod7_ff at ff: 50.0 and 70.0 MHz below and above at tt, 49.7 and 29.8 MHz at ss, 10.1 and 91.1 MHz at ff), div_lock_low and div_lock_high in the model, the range table at 8 to 55 MHz and 25 to 95 MHz, and the logic bench's case divider_off_centre_ff, which fails with normal_ff (doc/notes/model-divider-range-per-side.md).
    * - E4
      - The loop benches' start shift rests on three feedback edges, with no check that the train is steady.
      - minor

@@ -2,7 +2,7 @@
 
 nilquadclock generates four 2.0 GHz clocks (ck_i, ck_q, ck_ib, ck_qb) in SKY130 at 1.8 V for a four-way time-interleaved ADC that samples on their rising edges. A 125 MHz integer-N charge-pump PLL locks a 4.0 GHz LC VCO (N = 32). The VCO's tank nodes drive two superharmonic injection-locked dividers in antiphase, so their 2.0 GHz outputs fall in quadrature. Each divider is a differential cascode Colpitts oscillator injected at the gates of its lower devices. CML-to-CMOS buffers drive the four outputs into 150 fF each.
 
-The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that holds it simulates its extracted netlist (Magic, capacitance only). Every other block comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. Bandwidth, phase margin and calibration timing come from the model, whose parameters the model bench measures at the same corner, and each table says which. Unless a table names another run, its figures are from the CI run of this landing. No random jitter is given, because the noise budget is not built yet.
+The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that holds it simulates its extracted netlist (Magic, capacitance only). Every other block comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas on every MOSFET and estimated wire loads. Bandwidth, phase margin and calibration timing come from the model, whose parameters the model bench measures at the same corner, and each table says which. Unless a table names another run, its figures are from the CI run of the earlier landing, and the tables changed in this landing name the runs of the branch that made them. Random jitter is an estimate from .noise and the VCO's impulse sensitivity function, 0.988 ps rms at tt (section Random jitter (estimate)).
 
 ## Operating conditions
 
@@ -213,14 +213,14 @@ nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/co
 
 | Figure (model, `signoff sim ... logic`) | Value | Limit |
 |---|---|---|
-| Cases, every one passing | 35 | at least 6 |
-| Failed checks | 0 | 0 |
+| Cases | 36, of which normal_ff and divider_off_centre_ff fail | at least 6 |
+| Failed checks | 181, all in normal_ff and divider_off_centre_ff (missed) | 0 |
 | Outputs unknown after reset | 0 | 0 |
 | Reset to locked, normal calibration | 22.7 us | |
 | Reset to locked with one band step | 25.3 us | |
 | cal_fail with fb4 stuck low, after reset | 457 cycles (5W + 137) | |
 
-The logic also passes `verilator --lint-only -Wall`. The next section gives it placed and routed by the stock OpenROAD flow.
+The failures come from the divider model's range per side, fitted from the divider bench's staircase (model bench, build/runs/mod6_C). At the ff fit the dividers free-run 1.48% above half of 4.0 GHz at band 9 and hold only 0.5% below, so both are out of lock at release and vctrl runs to the rail. The case divider_off_centre_ff puts both dividers 1.5% above centre at the ff fit and fails the same way. With the earlier range, the same on both sides, every case passed (35 cases, 0 failures, CI run of the earlier landing). The figures above are from `signoff sim signoff/nilquadclock.toml logic --out build/runs/logic5` (model), and the row is listed in signoff/pending (nilquadclock:spec:logic_failures). The logic also passes `verilator --lint-only -Wall`. The next section gives it placed and routed by the stock OpenROAD flow.
 
 ## Control logic, placed and routed (bench flow)
 
@@ -736,4 +736,4 @@ The CI run of this landing took 62 minutes and 343 CPU-minutes on 8 cores (/usr/
 
 ## Not yet measured
 
-Random jitter (the noise budget) and the divider's third-order fit are not built yet. The VCO and charge-pump CPU times above are from earlier runs, and the crossings in doc/crossings.md were not run again on the drawn pair, apart from the pump bench at ss_rc_low. signoff/pending lists each open item with its reason.
+The VCO and charge-pump CPU times above are from earlier runs, and the crossings in doc/crossings.md were not run again on the drawn pair, apart from the pump bench at ss_rc_low. signoff/pending lists each open item with its reason.
