@@ -241,3 +241,38 @@ def test_known_miss_in_another_case_still_counts():
     cases = [result("normal_tt", 11, 0, {"lock_time_us": 22.7}),
              result("rail_high_step", 12, 0, {"lock_time_retry_us": 25.3}), excursion]
     assert figures(logic.summarize(cases, 0, 0))["failures"] == 1
+
+
+# a known case leaves every one of its failures outside the count, assertions included
+
+def known_case_cases(order):
+    slipped = result("normal_ff", 11, 2, errors=88)
+    cases = [result("normal_tt", 11, 0, {"lock_time_us": 22.7, "vctrl_release_high_v": 1.01,
+                                         "vctrl_release_low_v": 0.82}),
+             result("rail_high_step", 12, 0, {"lock_time_retry_us": 25.3}), slipped,
+             result("divider_off_centre_ff", 9, 1, errors=3)]
+    return cases if order else cases[::-1]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_known_case_is_listed_outside_the_count(order):
+    lines = logic.summarize(known_case_cases(order), 0, 0)
+    found = figures(lines)
+    assert found["failures"] == 0
+    assert found["known_misses"] == 2
+    assert any(entry.startswith("known miss, outside the failure count: normal_ff: 90 failures") for entry in lines)
+    assert any(entry.startswith("listed miss: divider_off_centre_ff") for entry in lines)
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_a_failure_beside_a_known_case_still_counts(order):
+    cases = known_case_cases(order)
+    cases.append(result("offset_12mv_plus", 10, 1))
+    assert figures(logic.summarize(cases, 0, 0))["failures"] == 1
+
+
+def test_the_same_failure_in_a_case_not_known_still_counts():
+    cases = [result("normal_tt", 11, 0, {"lock_time_us": 22.7, "vctrl_release_high_v": 1.01,
+                                         "vctrl_release_low_v": 0.82}),
+             result("rail_high_step", 12, 0, {"lock_time_retry_us": 25.3}), result("normal_ss", 11, 2, errors=88)]
+    assert figures(logic.summarize(cases, 0, 0))["failures"] == 90

@@ -19,9 +19,9 @@ Trap integration runs a tank slow by about (w h)^2/12, so every run must keep at
 | retimer | one run | 5 ps | 125 MHz ref | 1,600 | not needed |
 | lock | open-loop, start and loop runs | 5 ps | 4 GHz VCO, 8 GHz ripple on vctrl | 50 of the VCO, 25 of the ripple | none |
 | loop | ten-cycle transistor run | 5 ps | 4 GHz VCO, 8 GHz ripple on vctrl | 50 of the VCO, 25 of the ripple | none |
-| loop | settling run, behavioural oscillator | 10 ps | 4 GHz behavioural VCO, 2 GHz buffers | 25 of the VCO, 50 of the buffers | none |
+| loop | settling run in the phase domain | 10 ps | 250 MHz clock into the feedback divider's last stage | 400 | 5 ps at tt (doc/notes/loop-phase-domain-settling.md) |
 
-The divider and outputs benches were mended here. The others below 50 steps a cycle without a half-step check are the lock and loop runs, where vctrl carries the VCO's 8 GHz ripple at 25 steps a cycle, and the loop bench's settling run, whose behavioural oscillator is analytic in time but whose 4 GHz edges are sampled at 25 steps a cycle. The outputs bench's comparator sweep runs with the 2 GHz clocks stopped, so its 40 steps a cycle of clk concern only the latch's decision, and it was not checked.
+The divider and outputs benches were mended here. The lock and loop runs keep 50 steps a cycle of the 4 GHz VCO, while vctrl carries the VCO's 8 GHz ripple at 25 steps a cycle. Neither bench measures the ripple, which the pump bench takes at 2.5 ps, and no half-step check of the lock or loop runs was made. The loop bench's settling run now runs in the phase domain, where the fastest waveform on transistors is the 250 MHz clock into the feedback divider's last stage. The outputs bench's comparator sweep runs with the 2 GHz clocks stopped, so its 40 steps a cycle of clk concern only the latch's decision, and it was not checked.
 
 ## Outputs bench at half its main step
 
