@@ -288,7 +288,7 @@ The landings after the drawn pair were read again with a CI run on a clean clone
      - The divider model's locking range is 2 to 5 times the circuit's sustained range, so no model, loop or logic case shows why the outputs bench stops at ff.
      - major
      - Each side fitted from the sustained-range staircase, an asymmetric model range and a narrower range table.
-     - The model bench's own staircase run at tt, ss and ff (``signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/mod6_C``, mod7_ff at ff: 50.0 and 70.0 MHz below and above at tt, 49.7 and 29.8 MHz at ss, 10.1 and 91.1 MHz at ff), div_lock_low and div_lock_high in the model, the range table at 8 to 55 MHz and 25 to 95 MHz, and the logic bench's case divider_off_centre_ff, which fails with normal_ff (doc/notes/model-divider-range-per-side.md).
+     - The model bench's own staircase run at tt, ss and ff (``signoff sim signoff/nilquadclock.toml model --corner C --out build/runs/mod6_C``, mod7_ff at ff: 50.0 and 70.0 MHz below and above at tt, 49.7 and 29.8 MHz at ss, 10.1 and 91.1 MHz at ff), div_lock_low and div_lock_high in the model, the range table at 8 to 55 MHz and 25 to 95 MHz, and the logic bench's case divider_off_centre_ff, which fails with normal_ff. Both stand as known misses outside the logic bench's failure count (logic_ff_divider_range in ``signoff/pending``, doc/notes/model-divider-range-per-side.md).
    * - E4
      - The loop benches' start shift rests on three feedback edges, with no check that the train is steady.
      - minor
