@@ -333,4 +333,22 @@ The landings after the drawn pair were read again with a CI run on a clean clone
      - The flow's constraints time hold and fb_rst against clk alone, so hold could fall one reference period before fb_rst.
      - major
      - ref is the master clock and clk a generated divide-by-4 clock with the prescaler's latency (prescaler bench). hold and fb_rst have output delays against ref's next rising edge with a hold check, within the setup and hold that the retimer bench shows.
-     - The flow bench's release_slack_ns, 0.592 ns at the slow library (setup of hold into the retimer), and its parser's tests in tests/test_flow_reports.py.
+     - The flow bench's release_slack_ns, 0.596 ns at the slow library (setup of hold into the retimer), and its parser's tests in tests/test_flow_reports.py.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Acquire's band step onto band 0 or 15 leaves trim_sat low.
+     - minor
+     - trim_sat is set wherever a band step leaves the band at 0 or 15, clamped steps included.
+     - The logic cases rail_low_step_onto_band_15, rail_high_step_onto_band_0 and both clamped cases.

@@ -281,6 +281,7 @@ module nqc_control (
                   steps <= steps + 2'd1;
                   if (vc_high_sync && band != 4'd0) band <= band - 4'd1;
                   else if (!vc_high_sync && band != 4'd15) band <= band + 4'd1;
+                  if (vc_high_sync ? band <= 4'd1 : band >= 4'd14) trim_sat <= 1'b1;
                   state <= STEP;
                   timer <= '0;
                 end

@@ -557,13 +557,13 @@ module nqc_logic_tb;
   endtask
 
   // checks after a calibration that must succeed
-  task automatic check_calibrated(input string label);
+  task automatic check_calibrated(input string label, input logic saturated = 1'b0);
     real error_deg, lsb;
     logic [15:0] status;
     check(locked === 1'b1, {label, ": locked"});
-    check(cal_fail === 1'b0 && no_fb === 1'b0 && lol === 1'b0 && trim_sat === 1'b0,
-          $sformatf("%s: no flag (trim_sat %b cal_fail %b no_fb %b lol %b)", label,
-                    trim_sat, cal_fail, no_fb, lol));
+    check(cal_fail === 1'b0 && no_fb === 1'b0 && lol === 1'b0 && trim_sat === saturated,
+          $sformatf("%s: flags trim_sat %b cal_fail %b no_fb %b lol %b, trim_sat %b expected", label,
+                    trim_sat, cal_fail, no_fb, lol, saturated));
     check(en === 1'b1 && hold === 1'b0 && wide === 1'b1 && chop === 1'b0, {label, ": enables in lock"});
     check(trim_i[9:6] === band && trim_q === {band, 6'd32}, {label, ": coarse trims follow the band"});
     check(vctrl > model.vc_low_set && vctrl < model.vc_high_set,
@@ -574,7 +574,7 @@ module nqc_logic_tb;
     check(error_deg > -lsb - 1e-3 && error_deg < lsb + 1e-3,
           $sformatf("%s: quadrature error %.3f deg within one step of %.3f deg", label, error_deg, lsb));
     bus_read_word(ADDR_STATUS, status);
-    check(status[4] === 1'b1 && status[3:0] === 4'd0, {label, ": status register reads locked"});
+    check(status[4] === 1'b1 && status[3:0] === {3'd0, saturated}, {label, ": status register reads locked"});
     $display("note: %s: band %0d, trim_i fine %0d, null at %.2f, vctrl %.3f V, quadrature error %.3f deg",
              label, band, trim_i[5:0], null_code, vctrl, error_deg);
   endtask
@@ -784,6 +784,52 @@ module nqc_logic_tb;
     if (expect_step && shift_fraction == 0.0) $display("lock_time_retry_us = %.3f", lock_us);
   endtask
 
+  // the tt set moved so that the band search ends one band from an end of the bank. Both
+  // dividers sit 60% of their locking range from half of 4.0 GHz at the end band, on the side
+  // the step takes them to, so that they hold lock over every band the search visits. Acquire
+  // must then step onto the end band and flag it. With clamp set the VCO moves again after that
+  // step, so the next railed reading is clamped at the end band and the third gives cal_fail.
+  task automatic case_rail_end(input logic top, input logic clamp);
+    int cycles, chosen, end_band;
+    real lock_us, centre_hz, half_widths;
+    apply_set("tt");
+    end_band = top ? 15 : 0;
+    half_widths = top ? -1.3 : 1.3;
+    centre_hz = TARGET_HZ - model.kvco * (window_centre() - model.vco_v0);
+    model.vco_f_band8 = centre_hz + model.vco_band_step * ($itor(end_band) + (top ? -1.0 : 1.0) - 8.0);
+    model.div_f_free = 0.5 * TARGET_HZ + (top ? -0.6 * model.div_lock_high : 0.6 * model.div_lock_low)
+                       + model.div_coarse_step * ($itor(end_band) - 8.0);
+    null_code = 33.7;
+    place_null = 1'b1;
+    release_reset(3.0);
+    @(negedge hold);
+    chosen = band;
+    check(chosen == end_band + (top ? -1 : 1), $sformatf("band search ends at %0d, one from %0d", chosen, end_band));
+
+    // 4.0 GHz placed 1.3 window half-widths beyond the searched band's centre
+    centre_hz = TARGET_HZ - model.kvco * (window_centre() - model.vco_v0 + half_widths * window_half_width());
+    model.vco_f_band8 = centre_hz + model.vco_band_step * ($itor(chosen) - 8.0);
+    if (clamp) begin
+      wait (band === end_band[3:0] || cal_fail === 1'b1);
+      model.vco_f_band8 = model.vco_f_band8 + (top ? 1.0 : -1.0) * model.vco_band_step;
+    end
+    wait_outcome(1600, cycles);
+    lock_us = since_release_us();
+    $display("note: searched band %0d, locked %b, cal_fail %b, trim_sat %b in band %0d at %.3f V after %.3f us",
+             chosen, locked, cal_fail, trim_sat, band, vctrl, lock_us);
+    check(band === end_band[3:0], $sformatf("band %0d, expected %0d", band, end_band));
+    if (clamp) begin
+      check(cal_fail === 1'b1 && locked === 1'b0, "cal_fail after a clamped step");
+      check(trim_sat === 1'b1, $sformatf("trim_sat %b with cal_fail at band %0d", trim_sat, band));
+    end else begin
+      check(locked === 1'b1, "locked");
+      if (locked === 1'b1) begin
+        check_calibrated("end band", 1'b1);
+        hold_lock(3, 64);
+      end
+    end
+  endtask
+
   task automatic case_restart();
     int cycles;
     apply_set("tt");
@@ -959,6 +1005,10 @@ module nqc_logic_tb;
       33: begin name = "rail_low_hold"; if (execute) case_rail(-0.7, 0.0, 1'b0); end
       34: begin name = "halt_after_lol"; if (execute) case_halt(); end
       35: begin name = "divider_off_centre_ff"; if (execute) case_off_centre(0.015); end
+      36: begin name = "rail_low_step_onto_band_15"; if (execute) case_rail_end(1'b1, 1'b0); end
+      37: begin name = "rail_high_step_onto_band_0"; if (execute) case_rail_end(1'b0, 1'b0); end
+      38: begin name = "rail_low_clamped_at_band_15"; if (execute) case_rail_end(1'b1, 1'b1); end
+      39: begin name = "rail_high_clamped_at_band_0"; if (execute) case_rail_end(1'b0, 1'b1); end
       default: ;
     endcase
   endtask

@@ -42,8 +42,8 @@ The divider pair is drawn (layout/nqc_divider_pair.tcl), and every bench that ho
 | Reference spur at the VCO, worst harmonic of 125 MHz | -89.00 dBc (tt), -93.77 dBc (ss), -92.75 dBc (ff), 6 dB lower at the 2 GHz outputs | at most -42 dBc | schematic | pump bench at each corner, build/runs/pump2_tt, pump4_ss and pump4_ff |
 | Release retimer, ref to hold and fb_rst, worst edge | 0.161 ns (tt), 0.205 ns (ss), 0.126 ns (ff) | at most 0.4 ns (plan) | schematic | retimer bench at each corner |
 | vctrl after the release of hold and fb_rst from clk through the retimer, over ten phases of ck_i | 0.718 to 0.980 V (tt), 0.813 to 1.034 V (ss), 0.637 to 0.957 V (ff), inside the window | vc_low to vc_high | extracted | acquire bench at each corner, outside CI (`make acquire`) |
-| Control logic, cases and failed checks | 36 cases, 0 failures, 0 unknown outputs after reset; three known misses outside the count: normal_ff and divider_off_centre_ff, where the dividers sit beyond the ff fit's 0.5% low side (181 failures between them), and fb4_phase_28ns | at least 6 cases, 0, 0 | model | logic bench, build/runs/logic_known |
-| Control logic through the stock OpenROAD flow: violations, worst setup and hold slack, derate | 0 violations, 0.592 ns setup (hold into the retimer at the slow library), 0.079 ns hold, 5% derate | 0, at least 0, at least 0, at least 5% | routed layout (OpenRCX) | flow bench |
+| Control logic, cases and failed checks | 40 cases, 0 failures, 0 unknown outputs after reset; three known misses outside the count: normal_ff and divider_off_centre_ff, where the dividers sit beyond the ff fit's 0.5% low side (181 failures between them), and fb4_phase_28ns | at least 6 cases, 0, 0 | model | logic bench, build/runs/logic_end |
+| Control logic through the stock OpenROAD flow: violations, worst setup and hold slack, derate | 0 violations, 0.596 ns setup (hold into the retimer at the slow library), 0.120 ns hold, 5% derate | 0, at least 0, at least 0, at least 5% | routed layout (OpenRCX) | flow bench, build/runs/flow_end |
 
 The whole transistor loop's netlist holds 835 devices with the extracted pair and the release retimer. Its run at tt takes 327.3 ns of simulated time in 65,964 time points (trap integration, 5 ps maximum step). The jitter of this noiseless run is not random jitter. The random jitter above is an estimate from .noise and the VCO's impulse sensitivity function (doc/datasheet.md, Random jitter (estimate)).
 

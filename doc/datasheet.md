@@ -213,51 +213,51 @@ nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/co
 
 | Figure (model, `signoff sim ... logic`) | Value | Limit |
 |---|---|---|
-| Cases | 36, of which normal_ff, divider_off_centre_ff and fb4_phase_28ns are known misses | at least 6 |
+| Cases | 40, of which normal_ff, divider_off_centre_ff and fb4_phase_28ns are known misses | at least 6 |
 | Failed checks outside the known misses | 0 (181 in normal_ff and divider_off_centre_ff) | 0 |
 | Outputs unknown after reset | 0 | 0 |
 | Reset to locked, normal calibration | 22.7 us | |
 | Reset to locked with one band step | 25.3 us | |
-| cal_fail with fb4 stuck low, after reset | 457 cycles (5W + 137) | |
+| cal_fail with fb4 stuck low, after reset | 458 cycles (5W + 138) | |
 
-The failures come from the divider model's range per side, fitted from the divider bench's staircase (model bench, build/runs/mod6_C). At the ff fit the dividers free-run 1.48% above half of 4.0 GHz at band 9 and hold only 0.5% below, so both are out of lock at release and vctrl runs to the rail. The case divider_off_centre_ff puts both dividers 1.5% above centre at the ff fit and fails the same way. With the earlier range, the same on both sides, every case passed (35 cases, 0 failures, CI run of the earlier landing). The figures above are from `signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_known` (model), and both cases stand as known misses outside the failure count (benches/logic.py), so every other case and the planted logic slips are still judged. They are listed in signoff/pending (logic_ff_divider_range). The logic also passes `verilator --lint-only -Wall`. The next section gives it placed and routed by the stock OpenROAD flow.
+The failures come from the divider model's range per side, fitted from the divider bench's staircase (model bench, build/runs/mod6_C). At the ff fit the dividers free-run 1.48% above half of 4.0 GHz at band 9 and hold only 0.5% below, so both are out of lock at release and vctrl runs to the rail. The case divider_off_centre_ff puts both dividers 1.5% above centre at the ff fit and fails the same way. With the earlier range, the same on both sides, every case passed (35 cases, 0 failures, CI run of the earlier landing). The figures above are from `signoff sim signoff/nilquadclock.toml logic --out build/runs/logic_end` (model), and both cases stand as known misses outside the failure count (benches/logic.py), so every other case and the planted logic slips are still judged. They are listed in signoff/pending (logic_ff_divider_range). The logic also passes `verilator --lint-only -Wall`. The next section gives it placed and routed by the stock OpenROAD flow.
 
 ## Control logic, placed and routed (bench flow)
 
 nqc_control is taken through OpenROAD-flow-scripts' stock sky130hd flow by flow/run.sh (`make flow`), from synthesis with yosys's read_slang through floorplan, placement, clock tree and detailed routing to the kit's KLayout DRC deck. The flow times the slow and fast corners together on the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest that the kit has to the locked ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) corners. The slow library's supply is 0.11 V below the corner's, so its delays are pessimistic. Every delay carries a 5% derate, early and late, and timing is repaired once the clock tree is built, with a hold margin of 0.1 ns. At the end of the flow a timing report is written at each corner on the routed database with OpenRCX's extracted parasitics, so every slack below comes from the extracted layout. doc/control.rst gives the constraints.
 
-The figures are from `signoff sim signoff/nilquadclock.toml flow --out build/runs/flow`, whose flow reports lie under build/runs/flow/spec/flow/tt/orfs. The flow's `make lvs` fails as installed and is not run, and no check of the flow's GDS is made by signoff.
+The figures are from `signoff sim signoff/nilquadclock.toml flow --out build/runs/flow_end`, whose flow reports lie under build/runs/flow_end/spec/flow/tt/orfs. The flow's `make lvs` fails as installed and is not run, and no check of the flow's GDS is made by signoff.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cells after synthesis | 1,235, with 192 flip-flops (14 on the falling edge of fb4) | |
-| Standard cells after routing | 1,343, with 384 tap cells besides | |
-| Cell area, tap cells included | 13,518 um2 | |
-| Die | 172.8 x 172.8 um | |
-| Core utilisation | 47.1% | |
+| Cells after synthesis | 1,237, with 192 flip-flops (14 on the falling edge of fb4) | |
+| Standard cells after routing | 1,357, with 378 tap cells besides | |
+| Cell area, tap cells included | 13,506 um2 | |
+| Die | 171.6 x 171.6 um | |
+| Core utilisation | 48.2% | |
 | Routing and DRC violations (route_violations) | 0 (detailed route 0, antenna 0, KLayout DRC 0) | 0 |
 | Derate (derate_pct) | 5% | at least 5% |
 
-The clock tree of clk has a clkbuf_16 root and 16 clkbuf_16 leaves over 164 flip-flops, and that of fb4 a root and 2 leaves over 28, with 15 and 1 inverters as dummy loads. The insertion delay runs from the clock pin to the flip-flops' rising clock edges (both edges for fb4) and includes the derate. OpenSTA's report_clock_latency in the timing report gives it with clk's source latency included, which is taken off here.
+The clock tree of clk has a clkbuf_16 root and 16 clkbuf_16 leaves over 164 flip-flops, and that of fb4 a root and 2 leaves over 28, with 15 dummy loads on clk (13 inverters and 2 clkbuf_1) and a clkbuf_8 on fb4. The insertion delay runs from the clock pin to the flip-flops' rising clock edges (both edges for fb4) and includes the derate. OpenSTA's report_clock_latency in the timing report gives it with clk's source latency included, which is taken off here.
 
 | Clock tree | slow | fast |
 |---|---|---|
-| clk, insertion delay | 0.95 to 1.08 ns | 0.38 to 0.43 ns |
-| clk, setup skew | 0.057 ns | 0.024 ns |
-| fb4, insertion delay | 0.55 to 0.63 ns | 0.21 to 0.24 ns |
+| clk, insertion delay | 0.96 to 1.07 ns | 0.38 to 0.43 ns |
+| clk, setup skew | 0.047 ns | 0.019 ns |
+| fb4, insertion delay | 0.58 to 0.66 ns | 0.23 to 0.25 ns |
 | fb4, setup skew | 0.029 ns | 0.012 ns |
 
 | Slack | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack (setup_slack_ns, the lower of the two) | 0.592 ns, hold into the retimer | 2.211 ns, hold into the retimer | at least 0 |
-| Worst hold slack (hold_slack_ns, the lower of the two) | 0.079 ns, removal in the fb4 falling-edge counter | 0.082 ns, the same path | at least 0 |
-| Setup into the retimer, hold and fb_rst | 0.592 and 0.888 ns | 2.211 and 2.273 ns | |
-| Hold into the retimer, hold and fb_rst | 6.084 and 6.013 ns | 4.868 and 4.850 ns | |
-| Release slack (release_slack_ns, worst of the four rows above) | 0.592 ns | | above 0 |
-| Worst setup slack within clk | 7.417 ns | 12.977 ns | |
-| Worst setup slack within fb4 | 24.704 ns | 27.644 ns | |
+| Worst setup slack (setup_slack_ns, the lower of the two) | 0.596 ns, hold into the retimer | 2.211 ns, hold into the retimer | at least 0 |
+| Worst hold slack (hold_slack_ns, the lower of the two) | 0.194 ns, removal (asynchronous group) | 0.120 ns, removal in the fb4 rising-edge counter | at least 0 |
+| Setup into the retimer, hold and fb_rst | 0.596 and 0.924 ns | 2.211 and 2.288 ns | |
+| Hold into the retimer, hold and fb_rst | 6.080 and 5.980 ns | 4.868 and 4.837 ns | |
+| Release slack (release_slack_ns, worst of the four rows above) | 0.596 ns | | above 0 |
+| Worst setup slack within clk | 9.026 ns | 13.601 ns | |
+| Worst setup slack within fb4 | 24.395 ns | 27.614 ns | |
 
-hold and fb_rst leave nqc_control later than the earlier estimate of 4.9 to 5.0 ns after a ref edge. At the slow corner hold reaches its port 6.91 ns after the ref edge that precedes the clk edge: 4.45 ns of prescaler, 1.07 ns from the clk pin through the tree, 1.13 ns of clock-to-Q in its flip-flop (dfstp_1) and 0.25 ns in the port buffer. That leaves 0.59 ns against the 7.5 ns that the constraints allow before the next ref edge, rather than the 3 ns first expected. At the fast corner the same path takes 5.29 ns.
+hold and fb_rst leave nqc_control later than the earlier estimate of 4.9 to 5.0 ns after a ref edge. At the slow corner hold reaches its port 6.90 ns after the ref edge that precedes the clk edge: 4.45 ns of prescaler, 1.07 ns from the clk pin through the tree, 1.13 ns of clock-to-Q in its flip-flop (dfstp_1) and 0.26 ns in the port buffer. That leaves 0.60 ns against the 7.5 ns that the constraints allow before the next ref edge, rather than the 3 ns first expected. At the fast corner the same path takes 5.29 ns.
 
 The latency of clk behind ref comes from the prescaler bench (benches/prescaler.sp), which drives nqc_prescaler's schematic from ref with 50 ps edges through 50 ohm into 20 fF and measures from a rising edge of ref to the next rising edge of clk.
 
@@ -268,7 +268,7 @@ The latency of clk behind ref comes from the prescaler bench (benches/prescaler.
 
 | Run record | Value |
 |---|---|
-| flow | one flow run from synthesis to DRC with OpenROAD on 2 threads and no simulation, 360 CPU-s (cpu_s) and 234 s on 2 cores (build/runs/flow); earlier runs of the same flow took 330 to 345 CPU-s |
+| flow | one flow run from synthesis to DRC with OpenROAD on 2 threads and no simulation, 499 CPU-s (cpu_s, build/runs/flow_end) |
 | prescaler | one 100 ns transient at each corner, trap with a 5 ps maximum step, 20,158 time points, about 3 CPU-s a corner with signoff's own start (build/runs/prescaler_tt, _ss and _ff) |
 
 ## Blocks
@@ -729,7 +729,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | retimer | one run | 141 ns, 28,420 points | about 22 s |
 | flow | the stock OpenROAD flow from synthesis to DRC, 2 threads, no simulation | | 389 s (CI run) |
 | outputs | comparator, band, main and free-running runs, one process a sample | 280 ns (about 3,090 points), 7.5 ns a band tried (about 1,280 points), 52.5 ns at 6 ps (about 10,200 points), then 10 ns (about 1,070 points) | 249 to 441 s a judged sample, 1,800, 1,653 and 2,151 s for the six runs at tt, ss and ff (build/runs/fin_tt, fin_ss and fin_ff, with other runs on the machine); the figures above, from the runs before this order and the single push, are the same to the last printed digit apart from the R1 case |
-| logic | reset test and 35 cases in Icarus | up to 200 us each | 102 s (earlier run) |
+| logic | reset test and 40 cases in Icarus | up to 200 us each | 99 s on two cores (build/runs/logic_end) |
 | detector | runs at 90, 88 and 92 degrees and with ck_i at 51% duty, chop raised at 85 ns, a short order run with Q leading, and the comparator sweep with the 2 GHz clocks stopped | 4 x 184 ns, 12 ns and 417 ns | 152 s (tt), 151 s (ss) and 162 s (ff) (build/runs/det_g_*); 3,019 s for the 20 mismatch samples of make detector-mismatch |
 
 The CI run of this landing (commit 1886606, a clean clone with an empty HOME) took 70 minutes and 462 CPU-minutes on 8 cores (/usr/bin/time, user 27,543 s and system 159 s), both configurations side by side, against 62 minutes and 343 CPU-minutes in the run of the earlier landing and the plan's table of 310 CPU-minutes. Its benches printed the same figures as the runs named in the tables above. The rise comes from the divider bench at 5 ps in both configurations (1,139 to 1,391 s a corner with the machine full, against 526 to 978 s alone), the divider fit (1,634 s), and the model bench's staircase and noise budget (947 s at tt, 556 and 614 s at ss and ff). The loop bench took 1,295 to 1,535 s a corner and the lock bench 2,601 s, both less than before. The outputs runs took 267 to 395 s each. That run failed only in its faults check: the two planted logic slips could catch nothing while normal_ff and divider_off_centre_ff failed logic_failures on their own. The two cases are now known misses outside the count (section Control logic). With them, `signoff run signoff/nilquadclock.toml --only faults` on commit 2c2ad99 caught both slips (logic_failures 4 and 8 with the patches). The whole of `.ci/run` was not run again on that commit. CI is over the plan's table, which is listed in signoff/pending (cpu_budget).
