@@ -196,6 +196,8 @@ Lock monitor and restart
 
 Counts run back to back from the lock decision in acquire. In the order, trim and locked states a count that times out, a count error above 2, or vc_low or vc_high at the end of a count raises lol. wide is high in these states, so vctrl can drift between the narrow and the wide thresholds after lock without a loss of lock. With auto_restart set (the default) the sequencer then goes through idle, which reloads every reset value including iq_swap and holds en low for one cycle, and calibrates again from the band search. Without auto_restart it waits in halt.
 
+The band and trim codes hold the values found at calibration and are not tracked. A later change of temperature or supply that takes vctrl outside the wide window raises lol, and with auto_restart the outputs are not valid until the new calibration has locked (22.7 us at tt, model). No bench of the project changes temperature or supply after a calibration, so the range over which one calibration holds lock has not been measured.
+
 Flags
 -----
 

@@ -209,7 +209,7 @@ The noise runs add 283 CPU-s to the model bench at tt, which took 424 CPU-s in a
 
 ## Control logic
 
-nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/control.rst gives its ports, registers, sequence and flags. Its self-checking bench (bench logic) closes the loops around the real-number models in Icarus over parameter ranges that cover the three corners, and a reset test counts outputs still unknown after reset.
+nqc_control (rtl/) calibrates and watches the loop, clocked at 31.25 MHz. doc/control.rst gives its ports, registers, sequence and flags. Its self-checking bench (bench logic) closes the loops around the real-number models in Icarus over parameter ranges that cover the three corners, and a reset test counts outputs still unknown after reset. The band and trim codes hold the values found at calibration and are not tracked, so a later change of temperature or supply that takes vctrl outside the wide window raises lol, and with auto_restart the outputs are not valid until the new calibration has locked (22.7 us at tt, model).
 
 | Figure (model, `signoff sim ... logic`) | Value | Limit |
 |---|---|---|
