@@ -51,7 +51,7 @@ The rows still open, with their reasons and best figures, are listed in signoff/
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. The CI run of this landing's commit 1886606 took 70 minutes and 462 CPU-minutes on 8 cores, against 62 minutes and 343 CPU-minutes in the run of the earlier landing and the plan's table of 310 CPU-minutes (cpu_budget in signoff/pending). In it the drawn pair's configuration ended SIGNOFF OPEN and the models configuration SIGNOFF FAIL on its faults check alone, because two planted logic slips could catch nothing while two ff cases failed on their own. Those cases are now known misses outside the logic bench's count. In `signoff run signoff/nilquadclock.toml --only faults` on commit 2c2ad99 both slips were caught again (logic_failures 4 and 8 with the patches, 0 without). The whole of `.ci/run` was not run again on that commit. Both configurations are expected to end SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built yet. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
+The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It judges what the project builds against the locked limits: signoff/nilquadclock.toml, of kind models, includes signoff/nilquadclock.limits.toml and runs every bench, and signoff/nqc_divider_pair.toml, of kind analog, includes signoff/nqc_divider_pair.limits.toml and checks the drawn divider pair (DRC, LVS, extraction and the divider bench on the extracted netlist). Only a last line of SIGNOFF PASS is signed off. The CI run of commit bcdf81e (a clean clone with an empty HOME) took 87 minutes and 555 CPU-minutes on 8 cores, against 70 minutes and 462 CPU-minutes in the run of the earlier landing and the plan's table of 310 CPU-minutes (cpu_budget in signoff/pending). Both configurations ended SIGNOFF OPEN, with every failure on the pending list, and every planted fault was caught. The layout also needs Magic, Netgen and KLayout with the kit's set-up under $PDK_ROOT.
 
 ## Use
 
