@@ -732,7 +732,7 @@ Each bench runs one corner a process, one thread a simulation. CPU time is for o
 | logic | reset test and 40 cases in Icarus | up to 200 us each | 99 s on two cores (build/runs/logic_end) |
 | detector | runs at 90, 88 and 92 degrees and with ck_i at 51% duty, chop raised at 85 ns, a short order run with Q leading, and the comparator sweep with the 2 GHz clocks stopped | 4 x 184 ns, 12 ns and 417 ns | 152 s (tt), 151 s (ss) and 162 s (ff) (build/runs/det_g_*); 3,019 s for the 20 mismatch samples of make detector-mismatch |
 
-The CI run of commit bcdf81e (a clean clone with an empty HOME) took 87 minutes and 555 CPU-minutes on 8 cores (/usr/bin/time, user 33,131 s and system 179 s), both configurations side by side, against 70 minutes and 462 CPU-minutes in the run of the earlier landing (commit 1886606) and the plan's table of 310 CPU-minutes. Both configurations ended SIGNOFF OPEN and the faults check caught every planted fault. Its benches printed the same figures as the runs named in the tables above. The benches that print their CPU took 10 to 31% more than in the earlier run, apart from the lock bench, which took 4% less (loop 1,458, 1,542 and 1,771 s, lock 2,488 s, model 1,049, 664 and 793 s, divider_fit 2,033 s, pump 315, 565 and 678 s, outputs 257 to 417 s a judged run), the flow 461 s, and the faults 1,317 s of the run's wall time. CI is over the plan's table, which is listed in signoff/pending (cpu_budget).
+The CI run of commit bcdf81e (a clean clone with an empty HOME) took 87 minutes and 555 CPU-minutes on 8 cores (/usr/bin/time, user 33,131 s and system 179 s), both configurations side by side, against 70 minutes and 462 CPU-minutes in the run of the earlier landing (commit 1886606) and the plan's table of 310 CPU-minutes. Both configurations ended SIGNOFF OPEN and the faults check caught every planted fault. Its benches printed the same figures as the runs named in the tables above. The loop, model, divider_fit, pump and flow benches took 10 to 31% more CPU than in the earlier run (loop 1,458, 1,542 and 1,771 s, model 1,049, 664 and 793 s, divider_fit 2,033 s, pump 315, 565 and 678 s, flow 461 s), the lock bench 4% less (2,488 s), and the outputs runs 257 to 417 s each against 267 to 395 s. The faults took 1,317 s of the run's wall time. CI is over the plan's table, which is listed in signoff/pending (cpu_budget).
 
 ## Not yet measured
 
